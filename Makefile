@@ -1,0 +1,88 @@
+# duty-corner: aged corners of sky130_fd_sc_hd, characterised with ngspice.
+#   make                       every mission's library for all cells built so far
+#   make test                  unit tests, the CI sample flow and the project's own checks
+#   make signoff               signoff run on what the CI sample built
+#   make CELLS=... MISSIONS=... a subset
+
+LIBRARY   := sky130_fd_sc_hd
+ALL_CELLS := clkinv_8 a221oi_1
+CELLS     ?= $(ALL_CELLS)
+MISSIONS  ?= $(basename $(notdir $(wildcard missions/*.toml)))
+
+# The CI sample: every cell at the fresh corner and one aged mission. The
+# signoff configuration names exactly these corners.
+CI_CELLS    := clkinv_8 a221oi_1
+CI_MISSIONS := tt_025C_1v80 whatif_pfet_50mv
+
+# Workers per cell, and cells side by side, so that both together fill the machine
+JOBS     ?= 2
+PARALLEL ?= $(shell n=$$(nproc); p=$$((n / $(JOBS))); [ $$p -gt 0 ] || p=1; echo $$p)
+# A batch scheduler prefix for the simulation steps, such as srun
+SUBMIT   ?=
+
+BUILD := build
+BIN   := $(BUILD)/cmake/duty-corner
+DECKS := decks/arc.sp decks/capacitance.sp decks/spice.toml
+
+export PDK_ROOT PDK
+
+.PHONY: all deps bin libs unit flow checks test signoff clean
+.DELETE_ON_ERROR:
+
+all: deps
+	$(MAKE) bin
+	$(MAKE) -j$(PARALLEL) libs
+
+deps:
+	tools/install-deps
+
+bin:
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/cmake -j$(shell nproc)
+
+# PER CELL AND CORNER
+cell_lib = $(BUILD)/lib/$(1)/$(LIBRARY)__$(1).lib
+libs: $(foreach m,$(MISSIONS),$(call cell_lib,$(m)))
+
+$(BUILD)/%.sp: $(BIN)
+	@mission=$$(dirname $*); cell=$$(basename $*); \
+	$(BIN) age --mission missions/$$mission.toml --cell $$cell --out $@ > $@.shifts
+
+# A cell whose run fails leaves no fragment and a .failed note; the merge then
+# needs its pending row, so one failed cell does not cost the corner.
+.SECONDEXPANSION:
+$(BUILD)/%.lib: $(BUILD)/$$(subst /cells/,/,$$*).sp $(DECKS) $(BIN)
+	@mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); rm -f $(BUILD)/$*.failed; \
+	$(SUBMIT) $(BIN) characterise --mission missions/$$mission.toml --cell $$cell --jobs $(JOBS) \
+	  --netlist $< --out $@ > $(BUILD)/$*.characterise.log 2>&1 \
+	  || { tail -n 3 $(BUILD)/$*.characterise.log | tee $(BUILD)/$*.failed; echo "$$cell at $$mission failed"; }
+
+$(BUILD)/lib/%.lib: $$(foreach c,$$(CELLS),$(BUILD)/$$(firstword $$(subst /, ,$$*))/cells/$(LIBRARY)__$$(c).lib) \
+		signoff/pending $(BIN)
+	@mission=$(firstword $(subst /, ,$*)); \
+	$(BIN) merge --mission missions/$$mission.toml --cells "$(CELLS)" \
+	  --fragments $(BUILD)/$$mission/cells --pending signoff/pending --out $@
+
+$(BIN): $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
+	$(MAKE) bin
+
+# TESTS AND CHECKS
+unit: bin
+	cd $(BUILD)/cmake && ctest --output-on-failure -j$(shell nproc)
+
+flow: bin
+	$(MAKE) -j$(PARALLEL) libs CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
+
+checks: flow
+	tests/second_simulation.sh $(BIN)
+
+test: deps
+	$(MAKE) unit
+	$(MAKE) flow
+	$(MAKE) checks
+
+signoff:
+	signoff run signoff/duty_corner.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,229 @@
+#include "deck/deck.h"
+
+#include <toml++/toml.hpp>
+
+#include <algorithm>
+#include <cctype>
+#include <cstdio>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+namespace dc {
+
+namespace {
+
+// The fast edge that sets the starting level, thresholds to thresholds
+constexpr double preSlewNs = 0.05;
+constexpr double preStartNs = 0.1;
+
+// Time for the output to settle after an edge, grown with the load's share of the grid
+constexpr double settleBaseNs = 0.5;
+constexpr double settleAtMaxLoadNs = 8.0;
+
+// Steps per window from the measured edge to the stop time
+constexpr double stepsPerWindow = 100.0;
+
+std::string number(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+std::string sourceName(const std::string& pin) { return "v_" + lower(pin); }
+std::string loadName(const std::string& pin) { return "cload_" + lower(pin); }
+
+std::string constantPwl(double level) { return "0 " + number(level) + " 1 " + number(level); }
+
+}  // namespace
+
+std::string readText(const std::string& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw DeckError(path + ": cannot read");
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+std::string agedSubckt(const KitSubckt& subckt, const std::function<double(const KitDevice&)>& shiftOf,
+                       const std::vector<std::string>& commentLines) {
+  std::ostringstream out;
+  for (const auto& line : commentLines) out << "* " << line << "\n";
+  out << ".subckt " << subckt.name;
+  for (const auto& port : subckt.ports) out << " " << port;
+  out << "\n";
+  for (const auto& device : subckt.devices) {
+    std::string gate = device.gate;
+    if (device.isPfet()) {
+      gate = device.name + "_nbti";
+      out << "Vnbti_" << device.name << " " << gate << " " << device.gate << " DC " << number(shiftOf(device))
+          << "\n";
+    }
+    out << device.name << " " << device.drain << " " << gate << " " << device.source << " " << device.bulk << " "
+        << device.model;
+    if (!device.parameters.empty()) out << " " << device.parameters;
+    out << "\n";
+  }
+  out << ".ends\n";
+  return out.str();
+}
+
+std::string fillTemplate(const std::string& text, const std::map<std::string, std::string>& values,
+                         const std::string& source) {
+  static const std::regex placeholder(R"(\{\{([A-Z_0-9]+)\}\})");
+  std::set<std::string> used;
+  std::string out;
+  auto begin = std::sregex_iterator(text.begin(), text.end(), placeholder);
+  std::size_t last = 0;
+  for (auto it = begin; it != std::sregex_iterator(); ++it) {
+    const std::string key = (*it)[1];
+    auto found = values.find(key);
+    if (found == values.end()) throw DeckError(source + ": no value for {{" + key + "}}");
+    used.insert(key);
+    out.append(text, last, it->position() - last);
+    out += found->second;
+    last = it->position() + it->length();
+  }
+  out.append(text, last, std::string::npos);
+  for (const auto& [key, value] : values) {
+    (void)value;
+    if (!used.count(key)) throw DeckError(source + ": the template has no {{" + key + "}}");
+  }
+  return out;
+}
+
+EdgeTimes edgeTimes(const BenchPoint& point, const KitHeader& thresholds) {
+  if (!(point.slewNs > 0) || !(point.loadPf > 0) || !(point.loadMaxPf >= point.loadPf))
+    throw DeckError("bench point " + point.label + ": slew and load must be positive and within the grid");
+  double lower = point.inputRises ? thresholds.slewLowerRise : thresholds.slewLowerFall;
+  double upper = point.inputRises ? thresholds.slewUpperRise : thresholds.slewUpperFall;
+  double share = (upper - lower) / thresholds.slewDerate;
+  if (!(share > 0)) throw DeckError("the slew thresholds leave no span");
+
+  EdgeTimes times{};
+  double settle = (settleBaseNs + settleAtMaxLoadNs * point.loadPf / point.loadMaxPf) * 1e-9;
+  times.preStart = preStartNs * 1e-9;
+  times.preFull = preSlewNs / share * 1e-9;
+  times.edgeFull = point.slewNs / share * 1e-9;
+  times.edgeStart = times.preStart + times.preFull + settle;
+  times.stop = times.edgeStart + times.edgeFull + settle;
+  times.maxStep = (times.stop - times.edgeStart) / stepsPerWindow;
+  return times;
+}
+
+std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
+                      const std::vector<BenchPoint>& points, const std::string& source) {
+  if (!setup.subckt) throw DeckError(source + ": no subcircuit");
+  const std::string beginMark = "* FOR EACH POINT\n";
+  const std::string endMark = "* END EACH POINT\n";
+  auto begin = templateText.find(beginMark);
+  auto end = templateText.find(endMark);
+  if (begin == std::string::npos || end == std::string::npos || end < begin)
+    throw DeckError(source + ": the template has no run block between '* FOR EACH POINT' and '* END EACH POINT'");
+  const std::string runTemplate = templateText.substr(begin + beginMark.size(), end - begin - beginMark.size());
+  const std::string deckTemplate =
+      templateText.substr(0, begin) + "{{RUNS}}" + templateText.substr(end + endMark.size());
+  const double vdd = setup.vdd;
+  const auto& th = setup.thresholds;
+
+  // DEVICE UNDER TEST AND FIXTURE
+  std::ostringstream instance;
+  instance << "xdut";
+  for (const auto& port : setup.subckt->ports) instance << " " << lower(port);
+  instance << " " << setup.subckt->name;
+
+  std::ostringstream sources;
+  for (const auto& pin : setup.inputs)
+    sources << sourceName(pin) << " " << lower(pin) << " 0 pwl(" << constantPwl(0) << ")\n";
+  std::ostringstream loads;
+  for (const auto& pin : setup.outputs) loads << loadName(pin) << " " << lower(pin) << " 0 1f\n";
+
+  // RUN BLOCKS
+  std::ostringstream runs;
+  int k = 0;
+  for (const auto& point : points) {
+    EdgeTimes t = edgeTimes(point, th);
+    double from = point.inputRises ? 0 : vdd;
+    double to = point.inputRises ? vdd : 0;
+
+    std::ostringstream alters;
+    alters << "alter @" << sourceName(point.input) << "[pwl] = [ 0 " << number(to) << " " << number(t.preStart)
+           << " " << number(to) << " " << number(t.preStart + t.preFull) << " " << number(from) << " "
+           << number(t.edgeStart) << " " << number(from) << " " << number(t.edgeStart + t.edgeFull) << " "
+           << number(to) << " ]";
+    for (const auto& [pin, high] : point.held)
+      alters << "\nalter @" << sourceName(pin) << "[pwl] = [ " << constantPwl(high ? vdd : 0) << " ]";
+    for (const auto& pin : setup.outputs)
+      if (pin != point.output) alters << "\nalter " << loadName(pin) << " = " << number(point.loadPf * 1e-12);
+
+    std::string inEdge = point.inputRises ? "rise" : "fall";
+    std::string outEdge = point.outputRises ? "rise" : "fall";
+    double inThreshold = (point.inputRises ? th.inputRise : th.inputFall) * vdd;
+    double outThreshold = (point.outputRises ? th.outputRise : th.outputFall) * vdd;
+    double slewFirst = point.outputRises ? th.slewLowerRise * vdd : th.slewUpperFall * vdd;
+    double slewSecond = point.outputRises ? th.slewUpperRise * vdd : th.slewLowerFall * vdd;
+
+    std::map<std::string, std::string> values{
+        {"K", std::to_string(k)},
+        {"LABEL", point.label},
+        {"ALTERS", alters.str()},
+        {"LOAD_NAME", loadName(point.output)},
+        {"LOAD", number(point.loadPf * 1e-12)},
+        {"TSTEP", number(t.maxStep / 10)},
+        {"TSTOP", number(t.stop)},
+        {"TMAX", number(t.maxStep)},
+        {"TEDGE", number(t.edgeStart)},
+        {"INPUT", lower(point.input)},
+        {"OUTPUT", lower(point.output)},
+        {"IN_SOURCE", sourceName(point.input)},
+        {"IN_EDGE", inEdge},
+        {"OUT_EDGE", outEdge},
+        {"IN_THRESHOLD", number(inThreshold)},
+        {"OUT_THRESHOLD", number(outThreshold)},
+        {"SLEW_FIRST", number(slewFirst)},
+        {"SLEW_SECOND", number(slewSecond)},
+    };
+    // A template may leave keys unused, so only those it names are given
+    std::map<std::string, std::string> named;
+    for (const auto& [key, value] : values)
+      if (runTemplate.find("{{" + key + "}}") != std::string::npos) named[key] = value;
+    runs << fillTemplate(runTemplate, named, source + " run block");
+    if (runs.str().back() != '\n') runs << "\n";
+    ++k;
+  }
+
+  std::map<std::string, std::string> values{
+      {"TITLE", setup.title},
+      {"MODELS", setup.modelsPath},
+      {"PROCESS", setup.process},
+      {"NETLIST", setup.netlistPath},
+      {"TEMP", number(setup.tempC)},
+      {"VDD", number(vdd)},
+      {"OPTIONS", setup.options},
+      {"INSTANCE", instance.str()},
+      {"SOURCES", sources.str()},
+      {"LOADS", loads.str()},
+      {"RUNS", runs.str()},
+  };
+  return fillTemplate(deckTemplate, values, source);
+}
+
+std::string readSpiceOptions(const std::string& tomlPath) {
+  toml::table root;
+  try {
+    root = toml::parse_file(tomlPath);
+  } catch (const toml::parse_error& error) {
+    throw DeckError(tomlPath + ": " + std::string(error.description()));
+  }
+  auto options = root["spice"]["options"].value<std::string>();
+  if (!options || options->empty()) throw DeckError(tomlPath + ": [spice] options is missing");
+  return *options;
+}
+
+}  // namespace dc

@@ -1,0 +1,78 @@
+#pragma once
+
+#include "kit/kit.h"
+
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace dc {
+
+struct DeckError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// The kit subcircuit with a DC source in series with every pfet gate, its
+// positive node on the device side, carrying the shift that shiftOf gives.
+std::string agedSubckt(const KitSubckt& subckt, const std::function<double(const KitDevice&)>& shiftOf,
+                       const std::vector<std::string>& commentLines);
+
+// Replaces every {{KEY}}. A key the text lacks, or a placeholder left
+// without a value, throws DeckError.
+std::string fillTemplate(const std::string& text, const std::map<std::string, std::string>& values,
+                         const std::string& source);
+
+std::string readText(const std::string& path);   // throws DeckError when unreadable
+
+// What every bench of one cell shares.
+struct BenchSetup {
+  std::string title;
+  std::string modelsPath;           // combined/sky130.lib.spice
+  std::string process;              // its section
+  double tempC = 25;
+  double vdd = 1.8;
+  std::string options;              // simulator options, shared with signoff
+  std::string netlistPath;          // the aged subcircuit
+  const KitSubckt* subckt = nullptr;
+  std::vector<std::string> inputs;
+  std::vector<std::string> outputs;
+  KitHeader thresholds;
+};
+
+// One transient: an input edge with the other inputs held, at one slew and load.
+struct BenchPoint {
+  std::string input;
+  std::string output;                                // the loaded output that is measured
+  std::vector<std::pair<std::string, bool>> held;    // the other inputs
+  bool inputRises = true;
+  bool outputRises = false;
+  double slewNs = 0;                                 // index value, thresholds to thresholds
+  double loadPf = 0;
+  double loadMaxPf = 0;                              // the last load of the grid, for the settle time
+  std::string label;
+};
+
+// Stimulus times of one point, in seconds.
+struct EdgeTimes {
+  double preStart;      // a fast edge to the starting level, so internal nodes hold a real history
+  double preFull;
+  double edgeStart;     // the measured edge
+  double edgeFull;      // 0 to 100 % of the ramp
+  double stop;
+  double maxStep;
+};
+EdgeTimes edgeTimes(const BenchPoint& point, const KitHeader& thresholds);
+
+// Fills a bench template, repeating the lines between "* FOR EACH POINT" and
+// "* END EACH POINT" once per point. The arc bench prints v_K (output level at
+// the edge), d_K and s_K; the capacitance bench prints q_K, the charge drawn
+// from the input source.
+std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
+                      const std::vector<BenchPoint>& points, const std::string& source);
+
+// Simulator options from a [spice] table (decks/spice.toml), the one place they are set.
+std::string readSpiceOptions(const std::string& tomlPath);
+
+}  // namespace dc

@@ -1,0 +1,111 @@
+#pragma once
+
+#include "kit/liberty_parse.h"
+
+#include <cstddef>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace dc {
+
+// Where the kit's views of one standard-cell library lie.
+struct KitPaths {
+  std::string library;   // sky130_fd_sc_hd
+  std::string spice;     // .../spice/sky130_fd_sc_hd.spice
+  std::string lef;       // .../lef/sky130_fd_sc_hd.lef
+  std::string libertyDir;
+  std::string models;    // .../libs.tech/combined/sky130.lib.spice
+
+  std::string liberty(const std::string& cornerName) const;  // libertyDir/LIB__CORNER.lib
+};
+
+// Resolves from the values of $PDK_ROOT and $PDK; no default root is assumed.
+// Throws KitError when either is empty or when the library folder or one of
+// its views does not exist, naming the missing path.
+KitPaths findKit(const std::string& library, const std::string& pdkRoot, const std::string& pdk);
+
+struct KitDevice {
+  std::string name;                 // X5
+  std::string drain, gate, source, bulk;
+  std::string model;                // sky130_fd_pr__pfet_01v8_hvt
+  std::string parameters;           // w=1e+06u l=150000u, as written
+  bool isPfet() const;
+  bool isNfet() const;
+};
+
+struct KitSubckt {
+  std::string name;
+  std::vector<std::string> ports;
+  std::vector<KitDevice> devices;   // in file order
+};
+
+// Finds .subckt NAME in a kit SPICE file. Continuation lines are joined.
+// Throws KitError on a missing file, a missing subcircuit or a line it cannot read.
+KitSubckt readSubckt(const std::string& spicePath, const std::string& cell);
+KitSubckt parseSubckt(const std::string& text, const std::string& cell, const std::string& source);
+
+struct KitTiming {
+  std::string relatedPin;
+  std::string timingSense;          // negative_unate, positive_unate, non_unate, empty when absent
+  std::string timingType;           // combinational when absent
+  bool hasWhen = false;
+  std::string tableTemplate;        // the template of cell_rise
+  std::vector<double> index1;       // input_net_transition, ns
+  std::vector<double> index2;       // total_output_net_capacitance, pF
+};
+
+struct KitPin {
+  std::string name;
+  std::string direction;            // input, output, inout
+  std::string function;             // outputs only
+  std::string threeState;
+  std::vector<KitTiming> timing;    // outputs only, in file order
+};
+
+struct KitCell {
+  std::string name;                 // full name
+  std::vector<KitPin> pins;         // signal pins in file order, no pg_pin
+  const KitPin* pin(const std::string& name) const;
+};
+
+// The header of a shipped Liberty, for the writer: every top-level attribute
+// and every top-level group except the cells.
+struct KitHeader {
+  LibertyGroup library;             // cells removed
+  double vdd = 0;
+  double slewLowerRise = 0;         // fractions of vdd
+  double slewUpperRise = 0;
+  double slewLowerFall = 0;
+  double slewUpperFall = 0;
+  double inputRise = 0;
+  double inputFall = 0;
+  double outputRise = 0;
+  double outputFall = 0;
+  double slewDerate = 1;
+  double timeUnit = 1e-9;           // seconds
+  double capUnit = 1e-12;           // farads
+};
+
+// Throws KitError when a number is missing or out of range: a threshold must
+// lie strictly between 0 and 100 %, each slew lower threshold below its upper
+// one, and nom_voltage and slew_derate_from_library above zero.
+KitHeader readHeader(const LibertyGroup& library, const std::string& source);
+
+// Reads a shipped Liberty once and answers for any of its cells.
+class KitLiberty {
+ public:
+  explicit KitLiberty(const std::string& path);
+  const KitHeader& header() const { return header_; }
+  KitCell cell(const std::string& name) const;   // throws KitError when absent
+ private:
+  std::string path_;
+  KitHeader header_;
+  LibertyGroup library_;
+  std::map<std::string, std::size_t> cells_;   // cell name to its index in library_.groups
+};
+
+// Cell area from the LEF SIZE statement, in um^2. Throws KitError when absent.
+double lefArea(const std::string& lefPath, const std::string& cell);
+
+}  // namespace dc

@@ -1,0 +1,284 @@
+#include "liberty/liberty.h"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <set>
+#include <sstream>
+
+namespace dc {
+
+namespace {
+
+std::string number(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.10g", value);
+  return text;
+}
+
+bool isNumber(const std::string& text) {
+  static const std::regex pattern(R"(^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$)");
+  return std::regex_match(text, pattern);
+}
+
+std::string quoted(const std::string& text) { return isNumber(text) ? text : "\"" + text + "\""; }
+
+std::string list(const std::vector<double>& values) {
+  std::string out;
+  for (std::size_t k = 0; k < values.size(); ++k) out += (k ? ", " : "") + number(values[k]);
+  return out;
+}
+
+void writeTable(std::ostream& out, const std::string& pad, const std::string& group, const std::string& templ,
+                const Table& table) {
+  if (table.values.size() != table.index1.size() * table.index2.size() || table.values.empty())
+    throw LibertyError(group + ": the table does not fill its index");
+  out << pad << group << " (\"" << templ << "\") {\n";
+  out << pad << "    index_1(\"" << list(table.index1) << "\");\n";
+  out << pad << "    index_2(\"" << list(table.index2) << "\");\n";
+  out << pad << "    values(";
+  for (std::size_t i = 0; i < table.index1.size(); ++i) {
+    std::vector<double> row(table.values.begin() + i * table.index2.size(),
+                            table.values.begin() + (i + 1) * table.index2.size());
+    out << (i ? ", \\\n" + pad + "        " : "") << "\"" << list(row) << "\"";
+  }
+  out << ");\n" << pad << "}\n";
+}
+
+struct Supply {
+  const char* pgType;
+  const char* relatedBias;
+};
+const std::map<std::string, Supply>& supplyKinds() {
+  static const std::map<std::string, Supply> kinds{
+      {"VGND", {"primary_ground", "VNB"}},
+      {"VNB", {"pwell", nullptr}},
+      {"VPB", {"nwell", nullptr}},
+      {"VPWR", {"primary_power", "VPB"}},
+  };
+  return kinds;
+}
+
+void writeGroup(std::ostream& out, const LibertyGroup& group, const std::string& pad) {
+  out << pad << group.type << " (";
+  for (std::size_t k = 0; k < group.names.size(); ++k) out << (k ? ", " : "") << "\"" << group.names[k] << "\"";
+  out << ") {\n";
+  for (const auto& [key, value] : group.simple) out << pad << "    " << key << " : " << quoted(value) << ";\n";
+  for (const auto& [key, values] : group.complex) {
+    out << pad << "    " << key << "(";
+    for (std::size_t k = 0; k < values.size(); ++k) out << (k ? ", " : "") << quoted(values[k]);
+    out << ");\n";
+  }
+  for (const auto& child : group.groups) writeGroup(out, child, pad + "    ");
+  out << pad << "}\n";
+}
+
+// A refined grid's template, in the kit's form: del_1_ROWS_COLUMNS
+bool refinedTemplate(const std::string& name, LibertyGroup& group) {
+  static const std::regex pattern(R"(^del_1_(\d+)_(\d+)$)");
+  std::smatch match;
+  if (!std::regex_match(name, match, pattern)) return false;
+  auto ordinals = [](int count) {
+    std::string out;
+    for (int k = 1; k <= count; ++k) out += (k > 1 ? ", " : "") + std::to_string(k);
+    return out;
+  };
+  group.type = "lu_table_template";
+  group.names = {name};
+  group.simple = {{"variable_1", "input_net_transition"}, {"variable_2", "total_output_net_capacitance"}};
+  group.complex = {{"index_1", {ordinals(std::stoi(match[1]))}}, {"index_2", {ordinals(std::stoi(match[2]))}}};
+  return true;
+}
+
+}  // namespace
+
+std::string writeFragment(const CellModel& cell) {
+  std::ostringstream out;
+  const std::string pad = "    ";
+  for (const auto& note : cell.notes) out << pad << "/* " << note << " */\n";
+  out << pad << "cell (\"" << cell.name << "\") {\n";
+  if (!(cell.areaUm2 > 0)) throw LibertyError(cell.name + ": no area");
+  out << pad << "    area : " << number(cell.areaUm2) << ";\n";
+  out << pad << "    cell_footprint : \"" << cell.name.substr(0, cell.name.rfind('_')) << "\";\n";
+
+  // SUPPLY PINS
+  for (const auto& supply : cell.supplies) {
+    auto kind = supplyKinds().find(supply);
+    if (kind == supplyKinds().end()) throw LibertyError(cell.name + ": unknown supply port " + supply);
+    out << pad << "    pg_pin (\"" << supply << "\") {\n";
+    out << pad << "        pg_type : \"" << kind->second.pgType << "\";\n";
+    if (kind->second.relatedBias)
+      out << pad << "        related_bias_pin : \"" << kind->second.relatedBias << "\";\n";
+    else
+      out << pad << "        physical_connection : \"device_layer\";\n";
+    out << pad << "        voltage_name : \"" << supply << "\";\n";
+    out << pad << "    }\n";
+  }
+
+  // SIGNAL PINS
+  for (const auto& pin : cell.pins) {
+    out << pad << "    pin (\"" << pin.name << "\") {\n";
+    out << pad << "        direction : \"" << pin.direction << "\";\n";
+    if (pin.direction == "input") {
+      if (!(pin.riseCapacitancePf > 0 && pin.fallCapacitancePf > 0))
+        throw LibertyError(cell.name + "/" + pin.name + ": no capacitance");
+      out << pad << "        capacitance : " << number((pin.riseCapacitancePf + pin.fallCapacitancePf) / 2) << ";\n";
+      out << pad << "        rise_capacitance : " << number(pin.riseCapacitancePf) << ";\n";
+      out << pad << "        fall_capacitance : " << number(pin.fallCapacitancePf) << ";\n";
+      out << pad << "        max_transition : " << number(pin.maxTransitionNs) << ";\n";
+    } else {
+      out << pad << "        function : \"" << pin.function << "\";\n";
+      out << pad << "        max_capacitance : " << number(pin.maxCapacitancePf) << ";\n";
+    }
+    out << pad << "        related_ground_pin : \"VGND\";\n";
+    out << pad << "        related_power_pin : \"VPWR\";\n";
+    for (const auto& timing : pin.timing) {
+      const std::string inner = pad + "        ";
+      out << inner << "timing () {\n";
+      out << inner << "    related_pin : \"" << timing.related << "\";\n";
+      out << inner << "    timing_sense : \"" << timing.timingSense << "\";\n";
+      out << inner << "    timing_type : \"" << timing.timingType << "\";\n";
+      writeTable(out, inner + "    ", "cell_rise", timing.templateName, timing.rise.delay);
+      writeTable(out, inner + "    ", "rise_transition", timing.templateName, timing.rise.slew);
+      writeTable(out, inner + "    ", "cell_fall", timing.templateName, timing.fall.delay);
+      writeTable(out, inner + "    ", "fall_transition", timing.templateName, timing.fall.slew);
+      out << inner << "}\n";
+    }
+    out << pad << "    }\n";
+  }
+  out << pad << "}\n";
+  return out.str();
+}
+
+std::vector<std::string> fragmentTemplates(const std::string& fragmentText) {
+  static const std::regex pattern(R"((cell_rise|cell_fall|rise_transition|fall_transition)\s*\(\s*"([^"]+)\")");
+  std::vector<std::string> names;
+  for (auto it = std::sregex_iterator(fragmentText.begin(), fragmentText.end(), pattern);
+       it != std::sregex_iterator(); ++it) {
+    std::string name = (*it)[2];
+    bool seen = false;
+    for (const auto& known : names) seen = seen || known == name;
+    if (!seen) names.push_back(name);
+  }
+  return names;
+}
+
+std::string writeHeader(const KitHeader& kit, const HeaderSpec& spec) {
+  static const std::set<std::string> replaced{"default_operating_conditions", "default_wire_load",
+                                              "default_wire_load_mode", "nom_voltage", "nom_temperature",
+                                              "nom_process"};
+  static const std::set<std::string> droppedGroups{"wire_load", "wire_load_selection", "power_lut_template",
+                                                   "lu_table_template", "operating_conditions", "cell"};
+  const LibertyGroup& library = kit.library;
+  std::ostringstream out;
+  for (const auto& comment : spec.comments) out << "/* " << comment << " */\n";
+  out << "library (\"" << spec.libraryName << "\") {\n";
+
+  // ATTRIBUTES
+  for (const auto& [key, values] : library.complex) {
+    if (key != "define") continue;
+    out << "    define(" << values.at(0);
+    for (std::size_t k = 1; k < values.size(); ++k) out << "," << values[k];
+    out << ");\n";
+  }
+  for (const auto& [key, value] : library.simple)
+    if (!replaced.count(key)) out << "    " << key << " : " << quoted(value) << ";\n";
+  out << "    default_operating_conditions : \"" << spec.corner << "\";\n";
+  out << "    nom_process : 1.0;\n";
+  out << "    nom_temperature : " << number(spec.tempC) << ";\n";
+  out << "    nom_voltage : " << number(spec.vdd) << ";\n";
+  for (const auto& [key, values] : library.complex) {
+    if (key == "define") continue;
+    std::vector<std::string> written = values;
+    // Supplies follow the mission's voltage; grounds stay at zero
+    if (key == "voltage_map" && written.size() == 2 && std::stod(written[1]) != 0) written[1] = number(spec.vdd);
+    out << "    " << key << "(";
+    for (std::size_t k = 0; k < written.size(); ++k) out << (k ? ", " : "") << quoted(written[k]);
+    out << ");\n";
+  }
+  out << "    operating_conditions (\"" << spec.corner << "\") {\n";
+  out << "        voltage : " << number(spec.vdd) << ";\n";
+  out << "        process : 1.0;\n";
+  out << "        temperature : " << number(spec.tempC) << ";\n";
+  out << "        tree_type : \"balanced_tree\";\n";
+  out << "    }\n";
+
+  // TEMPLATES
+  std::vector<std::string> templates = spec.templates;
+  for (const auto* group : library.children("normalized_driver_waveform")) {
+    if (group->names.empty()) continue;
+    bool listed = false;
+    for (const auto& name : templates) listed = listed || name == group->names[0];
+    if (!listed) templates.push_back(group->names[0]);
+  }
+  for (const auto& name : templates) {
+    if (const LibertyGroup* shipped = library.child("lu_table_template", name)) {
+      writeGroup(out, *shipped, "    ");
+      continue;
+    }
+    LibertyGroup made;
+    if (!refinedTemplate(name, made))
+      throw LibertyError("table template " + name + " is neither in the kit header nor a del_1_ROWS_COLUMNS grid");
+    writeGroup(out, made, "    ");
+  }
+  for (const auto& group : library.groups)
+    if (!droppedGroups.count(group.type)) writeGroup(out, group, "    ");
+  return out.str();
+}
+
+bool pendingHasRow(const std::string& pendingText, const std::string& key) {
+  std::istringstream lines(pendingText);
+  std::string line;
+  while (std::getline(lines, line)) {
+    auto start = line.find_first_not_of(" \t");
+    if (start == std::string::npos || line[start] == '#') continue;
+    auto end = line.find_first_of(" \t", start);
+    std::string first = line.substr(start, end == std::string::npos ? std::string::npos : end - start);
+    if (first != key) continue;
+    // The row must say why: a bare key is no reason
+    auto reason = end == std::string::npos ? std::string::npos : line.find_first_not_of(" \t", end);
+    if (reason != std::string::npos) return true;
+  }
+  return false;
+}
+
+MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput& input) {
+  MergeResult result;
+  std::vector<std::string> fragments;
+  for (const auto& cell : input.cells) {
+    std::ifstream in(input.fragmentDir + "/" + cell + ".lib");
+    if (!in) {
+      std::string key = input.pendingName + ":liberty:" + cell + "/" + spec.corner + "/present";
+      if (!pendingHasRow(input.pendingText, key))
+        throw LibertyError(cell + " has no fragment at corner " + spec.corner + " and signoff/pending has no row " +
+                           key);
+      result.missing.push_back(cell);
+      continue;
+    }
+    std::stringstream text;
+    text << in.rdbuf();
+    if (text.str().find("cell (\"" + cell + "\")") == std::string::npos)
+      throw LibertyError(input.fragmentDir + "/" + cell + ".lib does not hold cell " + cell);
+    fragments.push_back(text.str());
+    result.written.push_back(cell);
+    for (const auto& name : fragmentTemplates(text.str())) {
+      bool listed = false;
+      for (const auto& known : spec.templates) listed = listed || known == name;
+      if (!listed) spec.templates.push_back(name);
+    }
+  }
+  if (!result.missing.empty()) {
+    std::string names;
+    for (const auto& cell : result.missing) names += " " + cell;
+    spec.comments.push_back("left out, each with a pending row:" + names);
+  }
+  std::string text = writeHeader(kit, spec);
+  for (const auto& fragment : fragments) text += fragment;
+  text += "}\n";
+  result.text = text;
+  return result;
+}
+
+}  // namespace dc

@@ -1,0 +1,85 @@
+#pragma once
+
+#include "kit/kit.h"
+#include "measure/measure.h"
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace dc {
+
+struct LibertyError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct TimingModel {
+  std::string related;
+  std::string timingSense;
+  std::string timingType = "combinational";
+  std::string templateName;
+  EdgeTables rise;            // cell_rise and rise_transition
+  EdgeTables fall;            // cell_fall and fall_transition
+};
+
+struct PinModel {
+  std::string name;
+  std::string direction;
+  std::string function;       // outputs
+  double riseCapacitancePf = 0;     // inputs
+  double fallCapacitancePf = 0;
+  double maxTransitionNs = 0;       // inputs: the last slew characterised
+  double maxCapacitancePf = 0;      // outputs: the last load characterised
+  std::vector<TimingModel> timing;
+};
+
+struct CellModel {
+  std::string name;
+  double areaUm2 = 0;
+  std::vector<std::string> supplies;   // VGND VNB VPB VPWR, as the subcircuit has them
+  std::vector<PinModel> pins;
+  std::vector<std::string> notes;      // written as a comment above the cell
+};
+
+// One cell group, indented for the library body.
+std::string writeFragment(const CellModel& cell);
+
+// Table templates that a fragment names, in first-use order.
+std::vector<std::string> fragmentTemplates(const std::string& fragmentText);
+
+// What the header needs beyond the shipped one.
+struct HeaderSpec {
+  std::string libraryName;          // sky130_fd_sc_hd__CORNER
+  std::string corner;               // operating_conditions name
+  std::string process;
+  double vdd = 0;
+  double tempC = 0;
+  std::vector<std::string> templates;
+  std::vector<std::string> comments;
+};
+
+// The shipped header attributes with our name, operating conditions and nominal
+// values, every named template and no wire_load groups. The caller closes the
+// library with "}".
+std::string writeHeader(const KitHeader& kit, const HeaderSpec& spec);
+
+// The merge: header, then the fragments of the cells that have one, in list
+// order. A cell without a fragment needs the pending row
+// duty_corner:liberty:CELL/CORNER/present, else LibertyError names it.
+struct MergeInput {
+  std::vector<std::string> cells;          // full names, in library order
+  std::string fragmentDir;                 // CELL.lib inside
+  std::string pendingText;                 // signoff/pending
+  std::string pendingName = "duty_corner";
+};
+struct MergeResult {
+  std::string text;
+  std::vector<std::string> written;
+  std::vector<std::string> missing;
+};
+MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput& input);
+
+// True when the pending text holds the row that excuses a missing cell.
+bool pendingHasRow(const std::string& pendingText, const std::string& key);
+
+}  // namespace dc

@@ -1,0 +1,139 @@
+#include "mission/mission.h"
+
+#include <toml++/toml.hpp>
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace dc {
+
+namespace {
+
+constexpr double lowestTempC = -40.0;
+constexpr double highestTempC = 125.0;
+
+std::string stem(const std::string& path) {
+  auto slash = path.find_last_of('/');
+  std::string name = slash == std::string::npos ? path : path.substr(slash + 1);
+  auto dot = name.rfind('.');
+  return dot == std::string::npos ? name : name.substr(0, dot);
+}
+
+void rejectUnknownKeys(const toml::table& table, const std::set<std::string>& known,
+                       const std::string& where, const std::string& path) {
+  for (const auto& [key, value] : table) {
+    (void)value;
+    if (!known.count(std::string(key.str())))
+      throw MissionError(path + ": unknown key '" + std::string(key.str()) + "' in " + where);
+  }
+}
+
+double requireNumber(const toml::table& table, const std::string& key, const std::string& where,
+                     const std::string& path) {
+  auto node = table.get(key);
+  if (!node) throw MissionError(path + ": " + where + "." + key + " is missing");
+  if (auto value = node->value<double>()) return *value;
+  throw MissionError(path + ": " + where + "." + key + " is not a number");
+}
+
+const toml::table& requireTable(const toml::table& root, const std::string& key, const std::string& path) {
+  auto table = root.get_as<toml::table>(key);
+  if (!table) throw MissionError(path + ": the [" + key + "] table is missing");
+  return *table;
+}
+
+}  // namespace
+
+bool isExtrapolated(double tempC) { return tempC < lowestTempC || tempC > highestTempC; }
+
+std::string kitCornerName(const OperatingPoint& point) {
+  // The kit writes 025C and 100C, but n40C for -40 C
+  long temp = std::lround(point.tempC);
+  char degrees[32];
+  if (temp < 0) std::snprintf(degrees, sizeof degrees, "n%ld", -temp);
+  else std::snprintf(degrees, sizeof degrees, "%03ld", temp);
+  long centivolts = std::lround(point.vdd * 100);
+  char text[64];
+  std::snprintf(text, sizeof text, "%s_%sC_%ldv%02ld", point.process.c_str(), degrees, centivolts / 100,
+                centivolts % 100);
+  return text;
+}
+
+Mission parseMission(const std::string& text, const std::string& path) {
+  toml::table root;
+  try {
+    root = toml::parse(text, path);
+  } catch (const toml::parse_error& error) {
+    std::ostringstream message;
+    message << path << ": " << error.description() << " at line " << error.source().begin.line;
+    throw MissionError(message.str());
+  }
+  rejectUnknownKeys(root, {"stress", "temperature", "operating", "probability", "shift"}, "the file", path);
+
+  Mission mission;
+  mission.path = path;
+  mission.name = stem(path);
+
+  // OPERATING POINT
+  const auto& operating = requireTable(root, "operating", path);
+  rejectUnknownKeys(operating, {"process", "vdd", "temp_c"}, "[operating]", path);
+  auto process = operating["process"].value<std::string>();
+  if (!process) throw MissionError(path + ": operating.process is missing");
+  if (*process != "tt" && *process != "ss" && *process != "ff")
+    throw MissionError(path + ": operating.process '" + *process + "' is not tt, ss or ff");
+  mission.operating.process = *process;
+  mission.operating.vdd = requireNumber(operating, "vdd", "operating", path);
+  mission.operating.tempC = requireNumber(operating, "temp_c", "operating", path);
+  if (!(mission.operating.vdd > 0.5 && mission.operating.vdd < 2.5))
+    throw MissionError(path + ": operating.vdd is outside 0.5 to 2.5 V");
+  if (isExtrapolated(mission.operating.tempC))
+    mission.flags.push_back("operating temperature " + std::to_string(mission.operating.tempC) +
+                            " C lies outside -40 to 125 C: model extrapolation");
+
+  // STRESS
+  auto shift = root.get_as<toml::table>("shift");
+  auto stress = root.get_as<toml::table>("stress");
+  if (shift && stress) throw MissionError(path + ": [shift] and [stress] exclude each other");
+  if (shift) {
+    rejectUnknownKeys(*shift, {"pfet_mv"}, "[shift]", path);
+    double millivolts = requireNumber(*shift, "pfet_mv", "shift", path);
+    if (!(millivolts >= 0 && millivolts < 1000))
+      throw MissionError(path + ": shift.pfet_mv is outside 0 to 1000 mV");
+    mission.kind = MissionKind::WhatIf;
+    mission.pfetShiftV = millivolts * 1e-3;
+    if (root.get("temperature")) throw MissionError(path + ": a what-if mission takes no [temperature]");
+    return mission;
+  }
+  if (!stress) throw MissionError(path + ": the mission has neither [stress] nor [shift]");
+  rejectUnknownKeys(*stress, {"lifetime_years", "vdd"}, "[stress]", path);
+  mission.lifetimeYears = requireNumber(*stress, "lifetime_years", "stress", path);
+  if (!(mission.lifetimeYears >= 0)) throw MissionError(path + ": stress.lifetime_years is negative");
+  if (mission.lifetimeYears == 0) {
+    mission.kind = MissionKind::Fresh;
+    return mission;
+  }
+  mission.kind = MissionKind::Nbti;
+  throw MissionError(path + ": an NBTI mission (lifetime above 0) needs the NBTI engine, which is not built yet");
+}
+
+Mission readMission(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw MissionError(path + ": cannot read the mission file");
+  std::stringstream text;
+  text << in.rdbuf();
+  return parseMission(text.str(), path);
+}
+
+double pfetShift(const Mission& mission, const std::string& device) {
+  switch (mission.kind) {
+    case MissionKind::Fresh: return 0.0;
+    case MissionKind::WhatIf: return mission.pfetShiftV;
+    case MissionKind::Nbti: break;
+  }
+  throw MissionError(mission.path + ": no shift for " + device + " without the NBTI engine");
+}
+
+}  // namespace dc

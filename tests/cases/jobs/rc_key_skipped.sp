@@ -1,0 +1,13 @@
+rc delay whose cache key echo never runs
+V1 in 0 PWL(0 0 1n 1)
+R1 in out 1k
+C1 out 0 1p
+.control
+if 0
+* CACHE_KEY
+end
+tran 1p 10n
+meas tran t50 when v(out)=0.5 rise=1
+print t50
+.endc
+.end

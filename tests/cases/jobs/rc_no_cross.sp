@@ -1,0 +1,13 @@
+rc output that never reaches the measured level
+V1 in 0 PWL(0 0 1n 1)
+R1 in out 1k
+C1 out 0 1p
+.control
+* CACHE_KEY
+tran 1p 10n
+meas tran t50 when v(out)=0.5 rise=1
+meas tran t200 when v(out)=2 rise=1
+print t50
+print t200
+.endc
+.end

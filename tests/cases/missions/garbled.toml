@@ -1,0 +1,2 @@
+[operating
+process = "tt"

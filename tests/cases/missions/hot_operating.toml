@@ -1,0 +1,7 @@
+[shift]
+pfet_mv = 10
+
+[operating]
+process = "tt"
+vdd = 1.8
+temp_c = 125.01

@@ -1,0 +1,8 @@
+[shift]
+pfet_mv = 10
+nfet_mv = 10
+
+[operating]
+process = "tt"
+vdd = 1.8
+temp_c = 25

@@ -1,0 +1,126 @@
+#include "deck/deck.h"
+
+#include <gtest/gtest.h>
+
+#include <sstream>
+
+namespace {
+
+dc::KitSubckt twoDevices() {
+  dc::KitSubckt subckt;
+  subckt.name = "sky130_fd_sc_hd__inv_1";
+  subckt.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+  subckt.devices.push_back({"X0", "VGND", "A", "Y", "VNB", "sky130_fd_pr__nfet_01v8", "w=650000u l=150000u"});
+  subckt.devices.push_back({"X1", "VPWR", "A", "Y", "VPB", "sky130_fd_pr__pfet_01v8_hvt", "w=1e+06u l=150000u"});
+  return subckt;
+}
+
+dc::KitHeader thresholds() {
+  dc::KitHeader header;
+  header.vdd = 1.8;
+  header.slewLowerRise = header.slewLowerFall = 0.2;
+  header.slewUpperRise = header.slewUpperFall = 0.8;
+  header.inputRise = header.inputFall = header.outputRise = header.outputFall = 0.5;
+  header.slewDerate = 1.0;
+  return header;
+}
+
+std::string source(const std::string& name) { return std::string(DC_SOURCE_DIR) + "/" + name; }
+
+}  // namespace
+
+TEST(AgedNetlist, SourceInSeriesWithEveryPfetGateDeviceSidePositive) {
+  std::string text = dc::agedSubckt(twoDevices(), [](const dc::KitDevice&) { return 0.05; }, {"note"});
+  EXPECT_NE(text.find("* note\n"), std::string::npos);
+  EXPECT_NE(text.find(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"), std::string::npos);
+  EXPECT_NE(text.find("Vnbti_X1 X1_nbti A DC 0.05\n"), std::string::npos);
+  EXPECT_NE(text.find("X1 VPWR X1_nbti Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"), std::string::npos);
+  EXPECT_NE(text.find("X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"), std::string::npos);
+  EXPECT_EQ(text.find("Vnbti_X0"), std::string::npos);
+  EXPECT_NE(text.find(".ends\n"), std::string::npos);
+}
+
+TEST(AgedNetlist, FreshCornerGetsZeroVoltSources) {
+  std::string text = dc::agedSubckt(twoDevices(), [](const dc::KitDevice&) { return 0.0; }, {});
+  EXPECT_NE(text.find("Vnbti_X1 X1_nbti A DC 0\n"), std::string::npos);
+}
+
+TEST(DeckTemplate, FillsEveryPlaceholder) {
+  EXPECT_EQ(dc::fillTemplate("a {{X}} b {{Y_1}} {{X}}", {{"X", "1"}, {"Y_1", "2"}}, "t"), "a 1 b 2 1");
+}
+
+TEST(DeckTemplate, MissingOrUnusedKeyFails) {
+  EXPECT_THROW(dc::fillTemplate("a {{X}} {{Z}}", {{"X", "1"}}, "t"), dc::DeckError);
+  EXPECT_THROW(dc::fillTemplate("a {{X}}", {{"X", "1"}, {"Y", "2"}}, "t"), dc::DeckError);
+}
+
+TEST(EdgeTimes, RampSpansTheThresholdsAndStopGrowsWithLoadAndSlew) {
+  dc::BenchPoint point;
+  point.label = "p";
+  point.slewNs = 0.6;
+  point.loadPf = 0.01;
+  point.loadMaxPf = 0.05;
+  auto times = dc::edgeTimes(point, thresholds());
+  EXPECT_NEAR(times.edgeFull, 1.0e-9, 1e-18);     // 20 to 80 % in 0.6 ns is 0 to 100 % in 1 ns
+  EXPECT_GT(times.edgeStart, times.preStart + times.preFull);
+  EXPECT_NEAR(times.maxStep, (times.stop - times.edgeStart) / 100, 1e-18);
+
+  dc::BenchPoint heavier = point;
+  heavier.loadPf = 0.05;
+  EXPECT_GT(dc::edgeTimes(heavier, thresholds()).stop, times.stop);
+  dc::BenchPoint slower = point;
+  slower.slewNs = 1.5;
+  EXPECT_GT(dc::edgeTimes(slower, thresholds()).stop, times.stop);
+}
+
+TEST(EdgeTimes, PointOutsideItsGridFails) {
+  dc::BenchPoint point;
+  point.label = "p";
+  point.slewNs = 0.1;
+  point.loadPf = 0.06;
+  point.loadMaxPf = 0.05;
+  EXPECT_THROW(dc::edgeTimes(point, thresholds()), dc::DeckError);
+  point.loadPf = 0.01;
+  point.slewNs = 0;
+  EXPECT_THROW(dc::edgeTimes(point, thresholds()), dc::DeckError);
+}
+
+TEST(BenchDeck, ArcTemplateGivesOneRunBlockPerPoint) {
+  auto subckt = twoDevices();
+  dc::BenchSetup setup;
+  setup.title = "test bench";
+  setup.modelsPath = "models.lib";
+  setup.process = "tt";
+  setup.options = "klu";
+  setup.netlistPath = "cell.sp";
+  setup.subckt = &subckt;
+  setup.inputs = {"A"};
+  setup.outputs = {"Y"};
+  setup.thresholds = thresholds();
+  dc::BenchPoint point;
+  point.input = "A";
+  point.output = "Y";
+  point.inputRises = true;
+  point.outputRises = false;
+  point.slewNs = 0.1;
+  point.loadPf = 0.001;
+  point.loadMaxPf = 0.05;
+  point.label = "A rise";
+  std::string deck = dc::benchDeck(dc::readText(source("decks/arc.sp")), setup, {point, point}, "arc.sp");
+  EXPECT_NE(deck.find("* CACHE_KEY\n"), std::string::npos);
+  EXPECT_NE(deck.find("xdut a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1"), std::string::npos);
+  EXPECT_NE(deck.find("print d_0\n"), std::string::npos);
+  EXPECT_NE(deck.find("print s_1\n"), std::string::npos);
+  EXPECT_EQ(deck.find("print d_2\n"), std::string::npos);
+  EXPECT_NE(deck.find("val=0.9 td="), std::string::npos);
+  EXPECT_NE(deck.find(" rise=1 targ v(y) val=0.9 "), std::string::npos);
+  EXPECT_NE(deck.find("trig v(y) val=1.44 "), std::string::npos);   // falling output: 80 % first
+  EXPECT_EQ(deck.find("{{"), std::string::npos);
+  EXPECT_THROW(dc::benchDeck("* no run block\n", setup, {point}, "bad.sp"), dc::DeckError);
+}
+
+TEST(SpiceOptions, ReadFromTheSharedTable) {
+  EXPECT_NE(dc::readSpiceOptions(source("decks/spice.toml")).find("method=gear"), std::string::npos);
+  EXPECT_THROW(dc::readSpiceOptions(source("tests/cases/missions/garbled.toml")), dc::DeckError);
+  EXPECT_THROW(dc::readSpiceOptions(source("decks/absent.toml")), dc::DeckError);
+}

@@ -1,0 +1,170 @@
+#include "kit/kit.h"
+#include "liberty/liberty.h"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+
+namespace {
+
+namespace fs = std::filesystem;
+
+std::string caseFile(const std::string& name) { return std::string(DC_SOURCE_DIR) + "/tests/cases/merge/" + name; }
+
+dc::Table grid(std::size_t rows, std::size_t columns, double base) {
+  dc::Table table;
+  for (std::size_t i = 0; i < rows; ++i) table.index1.push_back(0.01 * (i + 1));
+  for (std::size_t j = 0; j < columns; ++j) table.index2.push_back(0.001 * (j + 1));
+  for (std::size_t k = 0; k < rows * columns; ++k) table.values.push_back(base + 0.001 * k);
+  return table;
+}
+
+dc::CellModel inverter(const std::string& name, const std::string& templ, std::size_t rows, std::size_t columns) {
+  dc::CellModel cell;
+  cell.name = name;
+  cell.areaUm2 = 3.75;
+  cell.supplies = {"VGND", "VNB", "VPB", "VPWR"};
+  dc::PinModel input;
+  input.name = "A";
+  input.direction = "input";
+  input.riseCapacitancePf = 0.0021;
+  input.fallCapacitancePf = 0.0019;
+  input.maxTransitionNs = 1.5;
+  dc::PinModel output;
+  output.name = "Y";
+  output.direction = "output";
+  output.function = "!A";
+  output.maxCapacitancePf = 0.05;
+  dc::TimingModel timing;
+  timing.related = "A";
+  timing.timingSense = "negative_unate";
+  timing.templateName = templ;
+  timing.rise.delay = grid(rows, columns, 0.1);
+  timing.rise.slew = grid(rows, columns, 0.2);
+  timing.fall.delay = grid(rows, columns, 0.3);
+  timing.fall.slew = grid(rows, columns, 0.4);
+  output.timing.push_back(timing);
+  cell.pins = {input, output};
+  return cell;
+}
+
+struct MergeFolder {
+  fs::path root;
+  explicit MergeFolder(const std::string& name) : root(fs::path(DC_BINARY_DIR) / "test-liberty" / name) {
+    fs::remove_all(root);
+    fs::create_directories(root);
+  }
+  void fragment(const dc::CellModel& cell) const {
+    std::ofstream(root / (cell.name + ".lib")) << dc::writeFragment(cell);
+  }
+};
+
+dc::HeaderSpec spec() {
+  dc::HeaderSpec spec;
+  spec.libraryName = "sky130_fd_sc_hd__whatif";
+  spec.corner = "whatif";
+  spec.process = "tt";
+  spec.vdd = 1.8;
+  spec.tempC = 25;
+  return spec;
+}
+
+}  // namespace
+
+TEST(LibertyWriter, FragmentParsesBackWithItsNumbers) {
+  std::string text = "library (\"x\") {\n" + dc::writeFragment(inverter("cell_a", "del_1_7_7", 2, 3)) + "}\n";
+  dc::LibertyGroup library = dc::parseLiberty(text, "fragment");
+  const dc::LibertyGroup* cell = library.child("cell", "cell_a");
+  ASSERT_NE(cell, nullptr);
+  const dc::LibertyGroup* input = cell->child("pin", "A");
+  ASSERT_NE(input, nullptr);
+  EXPECT_DOUBLE_EQ(std::stod(*input->find("rise_capacitance")), 0.0021);
+  EXPECT_DOUBLE_EQ(std::stod(*input->find("fall_capacitance")), 0.0019);
+  EXPECT_DOUBLE_EQ(std::stod(*input->find("capacitance")), 0.002);
+  const dc::LibertyGroup* timing = cell->child("pin", "Y")->children("timing").front();
+  const dc::LibertyGroup* fall = timing->children("cell_fall").front();
+  const auto* values = fall->findComplex("values");
+  ASSERT_EQ(values->size(), 2u);
+  EXPECT_EQ((*values)[1], "0.303, 0.304, 0.305");  // second row, not swapped with rise
+  EXPECT_EQ(dc::fragmentTemplates(text), std::vector<std::string>{"del_1_7_7"});
+}
+
+TEST(LibertyWriter, TableThatDoesNotFillItsIndexFails) {
+  auto cell = inverter("cell_a", "del_1_7_7", 2, 3);
+  cell.pins[1].timing[0].fall.slew.values.pop_back();
+  EXPECT_THROW(dc::writeFragment(cell), dc::LibertyError);
+}
+
+TEST(LibertyWriter, InputWithoutCapacitanceFails) {
+  auto cell = inverter("cell_a", "del_1_7_7", 2, 3);
+  cell.pins[0].fallCapacitancePf = 0;
+  EXPECT_THROW(dc::writeFragment(cell), dc::LibertyError);
+}
+
+TEST(LibertyMerge, WritesPresentCellsAndRefinedTemplates) {
+  dc::KitLiberty kit(caseFile("header.lib"));
+  MergeFolder folder("refined");
+  folder.fragment(inverter("cell_a", "del_1_7_7", 7, 7));
+  folder.fragment(inverter("cell_b", "del_1_9_8", 9, 8));
+  dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(), "", "duty_corner"};
+  auto result = dc::mergeLibrary(kit.header(), spec(), input);
+  EXPECT_EQ(result.written.size(), 2u);
+
+  dc::LibertyGroup library = dc::parseLiberty(result.text, "merged");
+  EXPECT_EQ(library.names.front(), "sky130_fd_sc_hd__whatif");
+  EXPECT_NE(library.child("lu_table_template", "del_1_7_7"), nullptr);
+  const dc::LibertyGroup* refined = library.child("lu_table_template", "del_1_9_8");
+  ASSERT_NE(refined, nullptr);
+  EXPECT_EQ(refined->findComplex("index_1")->front(), "1, 2, 3, 4, 5, 6, 7, 8, 9");
+  EXPECT_EQ(refined->findComplex("index_2")->front(), "1, 2, 3, 4, 5, 6, 7, 8");
+  EXPECT_NE(library.child("lu_table_template", "driver_waveform_template"), nullptr);
+  EXPECT_EQ(library.child("lu_table_template", "vio_3_3_1"), nullptr);
+  EXPECT_TRUE(library.children("wire_load").empty());
+  EXPECT_TRUE(library.children("power_lut_template").empty());
+  EXPECT_EQ(library.find("default_wire_load"), nullptr);
+  EXPECT_EQ(*library.find("default_operating_conditions"), "whatif");
+  EXPECT_NE(library.child("operating_conditions", "whatif"), nullptr);
+  EXPECT_EQ(library.children("cell").size(), 2u);
+}
+
+TEST(LibertyMerge, MissingCellWithoutPendingRowFails) {
+  dc::KitLiberty kit(caseFile("header.lib"));
+  MergeFolder folder("without_row");
+  folder.fragment(inverter("cell_a", "del_1_7_7", 7, 7));
+  dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(), "duty_corner:liberty:cell_a/whatif/present  other cell\n",
+                       "duty_corner"};
+  EXPECT_THROW(dc::mergeLibrary(kit.header(), spec(), input), dc::LibertyError);
+  // A bare key without its reason is no row either
+  input.pendingText = "duty_corner:liberty:cell_b/whatif/present\n";
+  EXPECT_THROW(dc::mergeLibrary(kit.header(), spec(), input), dc::LibertyError);
+}
+
+TEST(LibertyMerge, MissingCellWithPendingRowIsLeftOut) {
+  dc::KitLiberty kit(caseFile("header.lib"));
+  MergeFolder folder("with_row");
+  folder.fragment(inverter("cell_a", "del_1_7_7", 7, 7));
+  dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(),
+                       "# comment\nduty_corner:liberty:cell_b/whatif/present  delay d_3 did not cross\n", "duty_corner"};
+  auto result = dc::mergeLibrary(kit.header(), spec(), input);
+  EXPECT_EQ(result.written, std::vector<std::string>{"cell_a"});
+  EXPECT_EQ(result.missing, std::vector<std::string>{"cell_b"});
+  dc::LibertyGroup library = dc::parseLiberty(result.text, "merged");
+  EXPECT_EQ(library.children("cell").size(), 1u);
+}
+
+TEST(LibertyMerge, FragmentOfAnotherCellFails) {
+  dc::KitLiberty kit(caseFile("header.lib"));
+  MergeFolder folder("wrong_cell");
+  std::ofstream(folder.root / "cell_a.lib") << dc::writeFragment(inverter("cell_b", "del_1_7_7", 7, 7));
+  dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner"};
+  EXPECT_THROW(dc::mergeLibrary(kit.header(), spec(), input), dc::LibertyError);
+}
+
+TEST(LibertyMerge, UnknownTemplateFails) {
+  dc::KitLiberty kit(caseFile("header.lib"));
+  MergeFolder folder("unknown_template");
+  folder.fragment(inverter("cell_a", "tmg_ntin_oload_7x7", 7, 7));
+  dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner"};
+  EXPECT_THROW(dc::mergeLibrary(kit.header(), spec(), input), dc::LibertyError);
+}
