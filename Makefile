@@ -45,14 +45,14 @@ cell_lib = $(BUILD)/lib/$(1)/$(LIBRARY)__$(1).lib
 libs: $(foreach m,$(MISSIONS),$(call cell_lib,$(m)))
 
 $(BUILD)/%.sp: $(BIN)
-	@mission=$$(dirname $*); cell=$$(basename $*); \
+	@mkdir -p $(dir $@); mission=$$(dirname $*); cell=$$(basename $*); \
 	$(BIN) age --mission missions/$$mission.toml --cell $$cell --out $@ > $@.shifts
 
 # A cell whose run fails leaves no fragment and a .failed note; the merge then
 # needs its pending row, so one failed cell does not cost the corner.
 .SECONDEXPANSION:
 $(BUILD)/%.lib: $(BUILD)/$$(subst /cells/,/,$$*).sp $(DECKS) $(BIN)
-	@mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); rm -f $(BUILD)/$*.failed; \
+	@mkdir -p $(dir $@); mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); rm -f $(BUILD)/$*.failed; \
 	$(SUBMIT) $(BIN) characterise --mission missions/$$mission.toml --cell $$cell --jobs $(JOBS) \
 	  --netlist $< --out $@ > $(BUILD)/$*.characterise.log 2>&1 \
 	  || { tail -n 3 $(BUILD)/$*.characterise.log | tee $(BUILD)/$*.failed; echo "$$cell at $$mission failed"; }

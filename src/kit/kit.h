@@ -20,7 +20,7 @@ struct KitPaths {
   std::string liberty(const std::string& cornerName) const;  // libertyDir/LIB__CORNER.lib
 };
 
-// Resolves from the values of $PDK_ROOT and $PDK; no default root is assumed.
+// Resolves from the values of $PDK_ROOT and $PDK. No default root is assumed.
 // Throws KitError when either is empty or when the library folder or one of
 // its views does not exist, naming the missing path.
 KitPaths findKit(const std::string& library, const std::string& pdkRoot, const std::string& pdk);
