@@ -21,12 +21,12 @@ PARALLEL ?= $(shell n=$$(nproc); p=$$((n / $(JOBS))); [ $$p -gt 0 ] || p=1; echo
 SUBMIT   ?=
 
 BUILD := build
-BIN   := $(BUILD)/cmake/duty-corner
+BIN   := build/cmake/duty-corner
 DECKS := decks/arc.sp decks/capacitance.sp decks/spice.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all deps bin libs unit flow checks test signoff clean
+.PHONY: all deps bin libs unit flow checks test signoff samples clean
 .DELETE_ON_ERROR:
 
 all: deps
@@ -37,8 +37,8 @@ deps:
 	tools/install-deps
 
 bin:
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(BUILD)/cmake -j$(shell nproc)
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build build/cmake -j$(shell nproc)
 
 # PER CELL AND CORNER
 cell_lib = $(BUILD)/lib/$(1)/$(LIBRARY)__$(1).lib
@@ -54,7 +54,7 @@ $(BUILD)/%.sp: $(BIN)
 $(BUILD)/%.lib: $(BUILD)/$$(subst /cells/,/,$$*).sp $(DECKS) $(BIN)
 	@mkdir -p $(dir $@); mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); rm -f $(BUILD)/$*.failed; \
 	$(SUBMIT) $(BIN) characterise --mission missions/$$mission.toml --cell $$cell --jobs $(JOBS) \
-	  --netlist $< --out $@ > $(BUILD)/$*.characterise.log 2>&1 \
+	  --runs $(BUILD)/runs --cache $(BUILD)/cache --netlist $< --out $@ > $(BUILD)/$*.characterise.log 2>&1 \
 	  || { tail -n 3 $(BUILD)/$*.characterise.log | tee $(BUILD)/$*.failed; echo "$$cell at $$mission failed"; }
 
 $(BUILD)/lib/%.lib: $$(foreach c,$$(CELLS),$(BUILD)/$$(firstword $$(subst /, ,$$*))/cells/$(LIBRARY)__$$(c).lib) \
@@ -68,7 +68,7 @@ $(BIN): $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 
 # TESTS AND CHECKS
 unit: bin
-	cd $(BUILD)/cmake && ctest --output-on-failure -j$(shell nproc)
+	cd build/cmake && ctest --output-on-failure -j$(shell nproc)
 
 flow: bin
 	$(MAKE) -j$(PARALLEL) libs CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
@@ -83,6 +83,12 @@ test: deps
 
 signoff:
 	signoff run signoff/duty_corner.toml
+
+# The committed sample: clkinv_8 at the CI corners, built afresh in its own folder
+SAMPLE_CELLS := clkinv_8
+samples: bin
+	$(MAKE) -j$(PARALLEL) libs CELLS="$(SAMPLE_CELLS)" MISSIONS="$(CI_MISSIONS)" BUILD=build/samples
+	for m in $(CI_MISSIONS); do cp build/samples/lib/$$m/$(LIBRARY)__$$m.lib libs/; done
 
 clean:
 	rm -rf $(BUILD)

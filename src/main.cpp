@@ -82,7 +82,39 @@ int main(int argc, char** argv) {
   merge->add_option("--pending", pendingPath);
   merge->add_option("--out", outPath)->required();
 
+  // LOOKUP
+  auto* lookup = app.add_subcommand("lookup", "print one value of a written library, for checks against other runs");
+  std::string libPath, pin, related, table, attribute;
+  std::size_t row = 0, column = 0;
+  lookup->add_option("--lib", libPath)->required();
+  lookup->add_option("--cell", cell)->required();
+  lookup->add_option("--pin", pin)->required();
+  lookup->add_option("--related", related, "related_pin of the timing group, for a table");
+  lookup->add_option("--table", table, "cell_rise, cell_fall, rise_transition or fall_transition");
+  lookup->add_option("--row", row, "index_1 position, from 0");
+  lookup->add_option("--column", column, "index_2 position, from 0");
+  lookup->add_option("--attribute", attribute, "a pin attribute such as rise_capacitance, in place of a table");
+
   CLI11_PARSE(app, argc, argv);
+
+  if (*lookup) {
+    try {
+      dc::LibertyGroup written = dc::readLibertyFile(libPath);
+      const std::string name = fullName(library, cell);
+      std::cout.precision(10);
+      if (!attribute.empty()) {
+        std::cout << attribute << " = " << dc::libraryValue(written, name, pin, attribute) << "\n";
+      } else {
+        dc::TablePoint point = dc::libraryTablePoint(written, name, pin, related, table, row, column);
+        std::cout << "index_1 = " << point.index1 << "\nindex_2 = " << point.index2 << "\n"
+                  << table << " = " << point.value << "\n";
+      }
+      return 0;
+    } catch (const std::exception& error) {
+      std::cerr << "duty-corner: " << error.what() << "\n";
+      return 1;
+    }
+  }
 
   try {
     const dc::KitPaths kit = dc::findKit(library, environment("PDK_ROOT"), environment("PDK"));

@@ -79,6 +79,19 @@ struct MergeResult {
 };
 MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput& input);
 
+// Reading one figure back from a written library. Throws LibertyError when the
+// cell, pin, group or position is absent or a number does not parse.
+struct TablePoint {
+  double index1 = 0;
+  double index2 = 0;
+  double value = 0;
+};
+TablePoint libraryTablePoint(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                             const std::string& related, const std::string& table, std::size_t row,
+                             std::size_t column);
+double libraryValue(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                    const std::string& attribute);
+
 // True when the pending text holds the row that excuses a missing cell.
 bool pendingHasRow(const std::string& pendingText, const std::string& key);
 

@@ -1,0 +1,102 @@
+Design review
+=============
+
+Findings F1 to F12 come from the review of the plan in "duty-corner design review". Findings S1 to S5
+come from a second reading of the plan and the specification. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Where that part of the
+flow does not exist yet, the row says "not built yet" and the part stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ABC cannot map a design onto the six central cells alone and Yosys stops with "ABC failed".
+     - high
+     - Every library also carries buf_1 and nand2_1, characterised and signed off like the others.
+     - Not built yet: buf_1, nand2_1 and the mapping check are on signoff/pending.
+   * - F2
+     - A refined table names a template (del_1_9_8) that a header copied from the kit lacks, so OpenSTA drops the table.
+     - high
+     - The merge writes every template that a fragment names, made from the name where the kit has none.
+     - Unit test LibertyMerge.WritesPresentCellsAndRefinedTemplates. Refinement itself is not built yet.
+   * - F3
+     - A timed path through a221oi_1 differs by 21.6 % between the first sensitising side state and the slowest one.
+     - high
+     - Timed-path designs expose every side input, and every combination is simulated.
+     - Not built yet: the timed-path check is on signoff/pending. The library side holds the slowest state (unit tests SlowestState and PickSlowest).
+   * - F4
+     - Series-parallel stress arithmetic is wrong for transmission-gate devices of xor3_1 and walks through the output of mux2i_2.
+     - medium
+     - Transmission-gate devices take the exact enumerated figure; the upper terminal comes from a walk from VPWR that never passes a stage output.
+     - Not built yet: the stress part is on signoff/pending.
+   * - F5
+     - An ECSM playback that compares only the 50 % crossing and the 20 to 80 % time misses swapped 0.05 and 0.95 points.
+     - medium
+     - Playback compares every stored level, on a rising and a falling arc of every cell, and drives a clkinv_8 input.
+     - Not built yet: ECSM and its checks are on signoff/pending.
+   * - F6
+     - Two pools started by make -j share a run folder and one cell takes another's numbers.
+     - high
+     - Run folders are build/runs/CORNER/CELL/worker-N, made fresh by each pool, and every deck echoes its cache key.
+     - Unit tests JobsPool.TwoPoolsAtOnceKeepTheirOwnResults and JobsPool.OutputWithoutEchoedKeyIsRejected.
+   * - F7
+     - A cache key with only the first line of ngspice --version and no .spiceinit reuses entries after an upgrade.
+     - medium
+     - The key hashes the deck, every model file it reaches, the whole version output and the .spiceinit text.
+     - Unit tests in suite JobsCacheKey.
+   * - F8
+     - With field factor 0.5 a device just past t3 gets 11 % less shift than one just before it.
+     - medium
+     - Stage boundaries move with the field factor and a stage whose boundaries cross is dropped.
+     - Not built yet: the NBTI engine is on signoff/pending.
+   * - F9
+     - One cell whose measurement does not cross costs the whole corner.
+     - medium
+     - The merge writes the cells that have fragments and fails only for a missing cell without its pending row.
+     - Unit tests LibertyMerge.MissingCellWithoutPendingRowFails and LibertyMerge.MissingCellWithPendingRowIsLeftOut; PickSlowest.MeasurementThatDidNotCrossFailsTheCell.
+   * - F10
+     - A 1 ps step costs 49 minutes a corner on two workers before refinement.
+     - high
+     - Benches use signoff's options with a step ceiling of a hundredth of the window after the edge and one deck per worker.
+     - reports/throughput.md.
+   * - F11
+     - The ten-year shift ranges from 19 mV to 874 mV with the free stage boundaries and oxide figures.
+     - high
+     - t3 defaults to 1 s, the field factor is 1 until cited figures exist, and a mission past max_shift_mv is rejected.
+     - Not built yet: the NBTI engine and the switching-limit study are on signoff/pending.
+   * - F12
+     - Gauss-Kronrod over a ten-year sinusoidal span aliases and is 10.7 % off Simpson's figure.
+     - medium
+     - The cross-check integrates one period and the part period separately.
+     - Not built yet: the NBTI engine is on signoff/pending.
+   * - S1
+     - A library for a mission outside the CI sample keeps a grid cell whose centre error is over the bound after two refinement passes, and nothing rejects it.
+     - high
+     - After the last pass the centres of the final grid cells are simulated at every mission, and a cell past the bound is withheld with its measured error.
+     - Not built yet: the rule stands in the grid-refinement row of signoff/pending.
+   * - S2
+     - An ageing step that writes twice the shift passes every check, because signoff simulates the same netlist and the shift check sets only a minimum.
+     - high
+     - A test ages one cell from a mission with unequal pin probabilities and compares one Vnbti value and its reported shift with a hand calculation to 1 %.
+     - Not built yet: needs the NBTI engine; listed on signoff/pending.
+   * - S3
+     - The ECSM playback bound of 5 % of the 5 to 95 % time allows about 21 % of a heavily loaded delay (44 ps on 208 ps).
+     - medium
+     - Each played-back crossing, timed from the input's 50 % crossing, is held to 5 % of its own direct time or 2 ps.
+     - Not built yet: the rule stands in the ECSM playback row of signoff/pending.
+   * - S4
+     - No check catches a pin capacitance wrong by a factor of 2, since signoff compares capacitance only within a factor of 1.35.
+     - high
+     - A separate ngspice deck measures the charge of a221oi_1 A1 through a 0 V ammeter, and both rise and fall capacitance must agree to 1 %. The charge is taken over the whole swing, so rise and fall differ by under 0.5 % and a swap of the two moves no figure by more than that.
+     - tests/second_simulation.sh in make test.
+   * - S5
+     - The shift check's no-faster limit at every point rejects correct aged buf_1 tables, whose first stage switches earlier at slow input slews.
+     - medium
+     - The no-faster limit applies at every point only where the input drives the output's pfets directly, and at the fastest slew elsewhere; the median test stays on every arc.
+     - Measured in reports/review_s5_buf_1.md (63.0 ps fresh, 51.5 ps at 166 mV). The check is not built yet; the rule stands in the shift-check row of signoff/pending.

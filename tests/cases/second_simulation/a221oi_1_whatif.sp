@@ -1,0 +1,72 @@
+* Second simulation of a221oi_1 at the what-if corner (every pfet 50 mV weaker), written out in full
+* Rise delay of Y from A1 falling at slew 0.122474 ns and load 0.00524126 pF, over the three side
+* states that let A1 through (A2=1, C1=0, B1 B2 not both 1); and the charge that A1 draws at slew
+* 0.01 ns and load 0.0005 pF with A2=1 B1=0 B2=0 C1=0. Fixed 1 ps step ceiling.
+.lib "PDK_MODELS" tt
+.temp 25
+.option noinit klu method=gear reltol=1e-4
+
+* A221OI_1 WITH 50 MV IN SERIES WITH EACH PFET GATE
+.subckt a221oi_1_aged A1 A2 B1 B2 C1 VGND VNB VPB VPWR Y
+X0 VGND B2 a_204_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_465_47# A2 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+VshiftX2 gX2 A1 DC 0.05
+X2 VPWR gX2 a_193_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X3 a_204_47# B1 Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X4 Y A1 a_465_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+VshiftX5 gX5 B1 DC 0.05
+X5 a_193_297# gX5 a_109_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X6 Y C1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+VshiftX7 gX7 C1 DC 0.05
+X7 Y gX7 a_109_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+VshiftX8 gX8 A2 DC 0.05
+X8 a_193_297# gX8 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+VshiftX9 gX9 B2 DC 0.05
+X9 a_109_297# gX9 a_193_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+vgnd gnd_rail 0 0
+vdd vdd_rail 0 1.8
+vhigh high 0 1.8
+vlow low 0 0
+
+* A1 rises fast at 0.1 ns so the stack nodes hold a real history, then falls over 0.2041233 ns
+* (20 to 80 % in 0.122474 ns) from 2 ns
+va1 a1 0 pwl(0 0 0.1n 0 0.18333n 1.8 2n 1.8 2.2041233n 0)
+xs00 a1 high low low low gnd_rail gnd_rail vdd_rail vdd_rail y00 a221oi_1_aged
+xs01 a1 high low high low gnd_rail gnd_rail vdd_rail vdd_rail y01 a221oi_1_aged
+xs10 a1 high high low low gnd_rail gnd_rail vdd_rail vdd_rail y10 a221oi_1_aged
+cy00 y00 0 5.24126f
+cy01 y01 0 5.24126f
+cy10 y10 0 5.24126f
+
+* Capacitance of A1: a fast edge to the starting level, then the measured edge at 2 ns over
+* 16.667 ps (20 to 80 % in 0.01 ns), through a 0 V ammeter
+vcr cr_src 0 pwl(0 1.8 0.1n 1.8 0.18333n 0 2n 0 2.016667n 1.8)
+vamr cr_src cr 0
+xcr cr high low low low gnd_rail gnd_rail vdd_rail vdd_rail ycr a221oi_1_aged
+ccr ycr 0 0.5f
+vcf cf_src 0 pwl(0 0 0.1n 0 0.18333n 1.8 2n 1.8 2.016667n 0)
+vamf cf_src cf 0
+xcf cf high low low low gnd_rail gnd_rail vdd_rail vdd_rail ycf a221oi_1_aged
+ccf ycf 0 0.5f
+
+.control
+tran 0.1p 8n 0 1p
+meas tran d00 trig v(a1) val=0.9 td=1.5n fall=1 targ v(y00) val=0.9 td=1.5n rise=1
+meas tran d01 trig v(a1) val=0.9 td=1.5n fall=1 targ v(y01) val=0.9 td=1.5n rise=1
+meas tran d10 trig v(a1) val=0.9 td=1.5n fall=1 targ v(y10) val=0.9 td=1.5n rise=1
+let rise_delay = max(max(d00, d01), d10)
+meas tran qr integ i(vamr) from=2n to=8n
+meas tran qf integ i(vamf) from=2n to=8n
+let rise_capacitance = qr / 1.8
+let fall_capacitance = -qf / 1.8
+print d00
+print d01
+print d10
+print rise_delay
+print rise_capacitance
+print fall_capacitance
+quit
+.endc
+.end

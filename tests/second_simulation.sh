@@ -1,0 +1,95 @@
+#!/usr/bin/env bash
+# Compares the what-if library with a separate, fully written ngspice deck
+# (tests/cases/second_simulation/a221oi_1_whatif.sp): the rise delay of
+# a221oi_1 A1 at one grid point, and the rise and fall capacitance of A1.
+#   tests/second_simulation.sh BIN        run the comparison
+#   tests/second_simulation.sh --self-test   test the comparison itself
+set -euo pipefail
+
+tolerance_pct=1
+
+# within NAME LIBRARY_VALUE DECK_VALUE: fails unless both are numbers and agree to tolerance_pct
+within() {
+  awk -v name="$1" -v ours="$2" -v theirs="$3" -v pct="$tolerance_pct" 'BEGIN {
+    number = "^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$"
+    if (ours !~ number || theirs !~ number) { printf "%s: not a number (library %s, deck %s)\n", name, ours, theirs; exit 1 }
+    if (theirs + 0 == 0) { printf "%s: the deck gives zero\n", name; exit 1 }
+    error = (ours - theirs) / theirs * 100
+    verdict = (error <= pct && error >= -pct) ? "agrees" : "differs"
+    printf "| %s | %.6g | %.6g | %+.3f %% | %s |\n", name, ours, theirs, error, verdict
+    exit verdict == "agrees" ? 0 : 1
+  }'
+}
+
+if [ "${1:-}" = "--self-test" ]; then
+  status=0
+  expect() {  # expect pass|fail NAME OURS THEIRS
+    if within "$2" "$3" "$4" > /dev/null; then got=pass; else got=fail; fi
+    if [ "$got" != "$1" ]; then echo "self-test: $2 ($3 against $4) should $1"; status=1; fi
+  }
+  expect pass equal 1.0 1.0
+  expect pass just_inside_above 1.0099 1.0
+  expect fail just_past_above 1.0101 1.0
+  expect pass just_inside_below 0.9901 1.0
+  expect fail just_past_below 0.9899 1.0
+  expect fail twice 2.0 1.0
+  expect fail half 0.5 1.0
+  expect fail missing "" 1.0
+  expect fail garbled 1.0 "1.0e-9x"
+  expect fail zero_reference 1.0 0
+  [ $status -eq 0 ] && echo "second simulation comparison: self-test passed"
+  exit $status
+fi
+
+bin=${1:?usage: tests/second_simulation.sh BIN}
+: "${PDK_ROOT:?PDK_ROOT must point at the process kits}"
+pdk=${PDK:-sky130A}
+models="$PDK_ROOT/$pdk/libs.tech/combined/sky130.lib.spice"
+library=build/lib/whatif_pfet_50mv/sky130_fd_sc_hd__whatif_pfet_50mv.lib
+work=build/checks/second_simulation
+[ -f "$library" ] || { echo "second simulation: $library is missing"; exit 1; }
+[ -f "$models" ] || { echo "second simulation: $models is missing"; exit 1; }
+
+rm -rf "$work"
+mkdir -p "$work"
+sed "s|PDK_MODELS|$models|" tests/cases/second_simulation/a221oi_1_whatif.sp > "$work/deck.sp"
+printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > "$work/.spiceinit"
+(cd "$work" && ngspice -b deck.sp > deck.log 2>&1) || { echo "second simulation: ngspice failed, see $work/deck.log"; exit 1; }
+
+deck_value() {
+  awk -v name="$1" '$1 == name && $2 == "=" && NF == 3 { print $3; found = 1 } END { if (!found) print "missing" }' "$work/deck.log"
+}
+lookup() {
+  "$bin" lookup --lib "$library" --cell a221oi_1 "$@" | awk -F' = ' 'NF == 2 { value[$1] = $2 } END { print value[key] }' key="$LOOKUP_KEY"
+}
+
+# The deck's point must be the library's grid point (3, 3)
+index_1=$(LOOKUP_KEY=index_1 lookup --pin Y --related A1 --table cell_rise --row 3 --column 3)
+index_2=$(LOOKUP_KEY=index_2 lookup --pin Y --related A1 --table cell_rise --row 3 --column 3)
+[ "$index_1" = 0.122474 ] && [ "$index_2" = 0.00524126 ] \
+  || { echo "second simulation: grid point (3, 3) is now $index_1 ns, $index_2 pF; the deck is written for 0.122474 ns, 0.00524126 pF"; exit 1; }
+delay_ns=$(LOOKUP_KEY=cell_rise lookup --pin Y --related A1 --table cell_rise --row 3 --column 3)
+rise_pf=$(LOOKUP_KEY=rise_capacitance lookup --pin A1 --attribute rise_capacitance)
+fall_pf=$(LOOKUP_KEY=fall_capacitance lookup --pin A1 --attribute fall_capacitance)
+
+deck_delay=$(deck_value rise_delay)
+deck_rise=$(deck_value rise_capacitance)
+deck_fall=$(deck_value fall_capacitance)
+to_ns() { awk -v v="$1" 'BEGIN { if (v ~ /^[-+0-9.eE]+$/) printf "%.9g", v * 1e9; else print v }'; }
+to_pf() { awk -v v="$1" 'BEGIN { if (v ~ /^[-+0-9.eE]+$/) printf "%.9g", v * 1e12; else print v }'; }
+
+{
+  echo "# Second simulation of a221oi_1 at whatif_pfet_50mv"
+  echo
+  echo "Library $library against tests/cases/second_simulation/a221oi_1_whatif.sp, each figure to $tolerance_pct %."
+  echo
+  echo "| figure | library | deck | error | verdict |"
+  echo "|---|---|---|---|---|"
+} > "$work/report.md"
+status=0
+within "cell_rise A1 (ns) at 0.122474 ns, 0.00524126 pF" "$delay_ns" "$(to_ns "$deck_delay")" >> "$work/report.md" || status=1
+within "rise_capacitance A1 (pF)" "$rise_pf" "$(to_pf "$deck_rise")" >> "$work/report.md" || status=1
+within "fall_capacitance A1 (pF)" "$fall_pf" "$(to_pf "$deck_fall")" >> "$work/report.md" || status=1
+cat "$work/report.md"
+[ $status -eq 0 ] || echo "second simulation: a figure differs from the deck"
+exit $status

@@ -1,0 +1,53 @@
+# duty-corner
+
+duty-corner re-characterises sky130_fd_sc_hd cells at aged corners. The kit ships only fresh corners and no ageing model, so each PMOS threshold shift is put into the kit's own transistor netlist as a DC source in series with the pfet gate, and the cell is simulated again with ngspice into Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's netlists with the kit's combined device models; no table is taken from a shipped library.
+
+Each corner is named for the mission file that makes it (missions/NAME.toml gives library sky130_fd_sc_hd__NAME). What is built so far:
+
+| Part | State |
+|---|---|
+| Cells | clkinv_8, a221oi_1 |
+| Missions | tt_025C_1v80 (fresh, 0 V sources), whatif_pfet_50mv (50 mV on every pfet, set directly) |
+| Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, pin capacitance |
+| Not yet | the NBTI engine, stress from signal probability, ECSM, grid refinement, the remaining cells and the project's checks, each listed in signoff/pending |
+
+## Two commands
+
+On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `signoff` on the PATH:
+
+    make              # installs packages, builds, writes every mission's library for all cells built so far
+    make test         # installs packages, builds, runs the unit tests, the CI sample flow and the project's checks
+
+`make signoff` then signs off what `make test` built. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib.
+
+## Tools the project needs
+
+- ngspice 45, run in batch mode, one thread per run.
+- `signoff`, the project's sign-off. `signoff run signoff/duty_corner.toml` re-simulates what CI has just built: Liberty reading in OpenSTA and Yosys, logic, every delay and slew table on and between grid points, pin capacitance, and the fresh corner's median error against the kit. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet, and no release is cut while it holds a row.
+- The sky130A kit: libs.ref/sky130_fd_sc_hd for the SPICE netlists, the shipped Liberty header and pin data and the LEF sizes, and libs.tech/combined for the device models.
+- tools/install-deps installs the compiler and libraries (CMake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL, Boost) with apt-get.
+
+## How a corner is made
+
+| Step | Command | Writes |
+|---|---|---|
+| age | `duty-corner age --mission M --cell C --out F` | build/NAME/CELL.sp, the kit subcircuit with a `Vnbti_Xn` source in series with each pfet gate |
+| characterise | `duty-corner characterise --mission M --cell C --netlist F --out G` | build/NAME/cells/CELL.lib, one cell group |
+| merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
+
+Arcs come from the function strings and are matched one to one with the shipped timing groups. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. The benches are the templates decks/arc.sp and decks/capacitance.sp. Their simulator options live in decks/spice.toml, which the signoff configuration includes, so that both sides simulate alike. Runs go through a two-worker pool with one folder per worker (build/runs/NAME/CELL/worker-N) and a cache keyed by the deck, every model file it reaches, the ngspice version text and the .spiceinit.
+
+A cell whose run fails gets no fragment. The merge then writes the other cells and fails unless signoff/pending holds the row `duty_corner:liberty:CELL/NAME/present` with the reason.
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| src/ | kit, logic, mission, deck, jobs, measure and liberty parts, and the command line |
+| decks/ | SPICE deck templates and the simulator options |
+| missions/ | mission files |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| tests/ | unit tests, test inputs (tests/cases) and the second simulation |
+| libs/ | a small committed sample library |
+| reports/ | short reports behind the figures in the documentation |
+| doc/ | the design review |
