@@ -6,6 +6,7 @@
 
 #include <CLI/CLI.hpp>
 
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -95,7 +96,32 @@ int main(int argc, char** argv) {
   lookup->add_option("--column", column, "index_2 position, from 0");
   lookup->add_option("--attribute", attribute, "a pin attribute such as rise_capacitance, in place of a table");
 
+  // COMPARE
+  auto* compare = app.add_subcommand("compare", "every delay and slew table of one library against a reference");
+  std::string referencePath, candidatePath;
+  compare->add_option("--reference", referencePath)->required();
+  compare->add_option("--candidate", candidatePath)->required();
+
   CLI11_PARSE(app, argc, argv);
+
+  if (*compare) {
+    try {
+      auto differences = dc::compareTables(dc::readLibertyFile(referencePath), dc::readLibertyFile(candidatePath));
+      std::cout << "| cell | arc | table | points | median abs. error | worst error | at slew (ns), load (pF) |\n"
+                << "|---|---|---|---|---|---|---|\n";
+      char line[512];
+      for (const auto& d : differences) {
+        std::snprintf(line, sizeof line, "| %s | %s to %s | %s | %zu | %.3f %% | %+.3f %% | %g, %g |\n", d.cell.c_str(),
+                      d.related.c_str(), d.pin.c_str(), d.table.c_str(), d.points, d.medianAbsPct, d.worstPct,
+                      d.worstIndex1, d.worstIndex2);
+        std::cout << line;
+      }
+      return 0;
+    } catch (const std::exception& error) {
+      std::cerr << "duty-corner: " << error.what() << "\n";
+      return 1;
+    }
+  }
 
   if (*lookup) {
     try {

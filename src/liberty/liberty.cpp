@@ -1,5 +1,6 @@
 #include "liberty/liberty.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -274,6 +275,85 @@ double libraryValue(const LibertyGroup& library, const std::string& cell, const 
   auto numbers = parseNumberList(*text, cell + "/" + pin + " " + attribute);
   if (numbers.size() != 1) throw LibertyError(cell + "/" + pin + " " + attribute + " is not one number");
   return numbers.front();
+}
+
+namespace {
+
+struct TableText {
+  std::vector<double> index1, index2, values;
+};
+
+TableText readTable(const LibertyGroup& group, const std::string& where) {
+  const auto* index1 = group.findComplex("index_1");
+  const auto* index2 = group.findComplex("index_2");
+  const auto* values = group.findComplex("values");
+  if (!index1 || !index2 || !values || index1->size() != 1 || index2->size() != 1)
+    throw LibertyError(where + ": index or values missing");
+  TableText table{parseNumberList(index1->front(), where), parseNumberList(index2->front(), where), {}};
+  if (values->size() != table.index1.size()) throw LibertyError(where + ": rows do not fill index_1");
+  for (const auto& row : *values) {
+    auto numbers = parseNumberList(row, where);
+    if (numbers.size() != table.index2.size()) throw LibertyError(where + ": a row does not fill index_2");
+    table.values.insert(table.values.end(), numbers.begin(), numbers.end());
+  }
+  return table;
+}
+
+const LibertyGroup* matchingTiming(const LibertyGroup& pin, const std::string& related) {
+  const LibertyGroup* found = nullptr;
+  for (const auto* timing : pin.children("timing")) {
+    const std::string* relatedPin = timing->find("related_pin");
+    if (!relatedPin || *relatedPin != related) continue;
+    if (found) throw LibertyError("more than one timing group of pin " + pin.names.front() + " from " + related);
+    found = timing;
+  }
+  return found;
+}
+
+}  // namespace
+
+std::vector<TableDifference> compareTables(const LibertyGroup& reference, const LibertyGroup& candidate) {
+  std::vector<TableDifference> differences;
+  for (const auto* cell : reference.children("cell")) {
+    const std::string cellName = cell->names.front();
+    const LibertyGroup* otherCell = candidate.child("cell", cellName);
+    if (!otherCell) throw LibertyError("the candidate has no cell " + cellName);
+    for (const auto* pin : cell->children("pin")) {
+      const LibertyGroup* otherPin = otherCell->child("pin", pin->names.front());
+      for (const auto* timing : pin->children("timing")) {
+        const std::string* related = timing->find("related_pin");
+        if (!related) throw LibertyError(cellName + ": a timing group without related_pin");
+        const LibertyGroup* otherTiming = otherPin ? matchingTiming(*otherPin, *related) : nullptr;
+        for (const char* kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+          const std::string where = cellName + " " + *related + " to " + pin->names.front() + " " + kind;
+          auto mine = timing->children(kind);
+          auto theirs = otherTiming ? otherTiming->children(kind) : std::vector<const LibertyGroup*>{};
+          if (mine.size() != 1 || theirs.size() != 1) throw LibertyError(where + ": not one table on each side");
+          TableText a = readTable(*mine.front(), where);
+          TableText b = readTable(*theirs.front(), where);
+          if (a.index1 != b.index1 || a.index2 != b.index2) throw LibertyError(where + ": the grids differ");
+          TableDifference difference{cellName, pin->names.front(), *related, kind, a.values.size(), 0, 0, 0, 0};
+          std::vector<double> magnitudes;
+          for (std::size_t k = 0; k < a.values.size(); ++k) {
+            if (a.values[k] == 0) throw LibertyError(where + ": a reference value of zero");
+            double pct = (b.values[k] - a.values[k]) / a.values[k] * 100;
+            magnitudes.push_back(std::fabs(pct));
+            if (std::fabs(pct) > std::fabs(difference.worstPct) || k == 0) {
+              difference.worstPct = pct;
+              difference.worstIndex1 = a.index1[k / a.index2.size()];
+              difference.worstIndex2 = a.index2[k % a.index2.size()];
+            }
+          }
+          std::sort(magnitudes.begin(), magnitudes.end());
+          std::size_t n = magnitudes.size();
+          difference.medianAbsPct = n % 2 ? magnitudes[n / 2] : (magnitudes[n / 2 - 1] + magnitudes[n / 2]) / 2;
+          differences.push_back(difference);
+        }
+      }
+    }
+  }
+  if (differences.empty()) throw LibertyError("the reference holds no timing table");
+  return differences;
 }
 
 bool pendingHasRow(const std::string& pendingText, const std::string& key) {

@@ -92,6 +92,19 @@ TablePoint libraryTablePoint(const LibertyGroup& library, const std::string& cel
 double libraryValue(const LibertyGroup& library, const std::string& cell, const std::string& pin,
                     const std::string& attribute);
 
+// Every delay and slew table of a reference library against the same table of
+// another, point by point. Throws LibertyError when a table is missing on
+// either side, when the grids differ, or when a reference value is zero.
+struct TableDifference {
+  std::string cell, pin, related, table;
+  std::size_t points = 0;
+  double worstPct = 0;            // signed error of the point furthest off, relative to the reference
+  double worstIndex1 = 0;
+  double worstIndex2 = 0;
+  double medianAbsPct = 0;
+};
+std::vector<TableDifference> compareTables(const LibertyGroup& reference, const LibertyGroup& candidate);
+
 // True when the pending text holds the row that excuses a missing cell.
 bool pendingHasRow(const std::string& pendingText, const std::string& key);
 

@@ -168,3 +168,69 @@ TEST(LibertyMerge, UnknownTemplateFails) {
   dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner"};
   EXPECT_THROW(dc::mergeLibrary(kit.header(), spec(), input), dc::LibertyError);
 }
+
+namespace {
+
+dc::LibertyGroup libraryOf(const dc::CellModel& cell) {
+  return dc::parseLiberty("library (\"x\") {\n" + dc::writeFragment(cell) + "}\n", "in memory");
+}
+
+}  // namespace
+
+TEST(CompareTables, EqualLibrariesDifferByNothing) {
+  auto cell = inverter("cell_a", "del_1_7_7", 2, 3);
+  auto differences = dc::compareTables(libraryOf(cell), libraryOf(cell));
+  ASSERT_EQ(differences.size(), 4u);
+  for (const auto& d : differences) {
+    EXPECT_EQ(d.points, 6u);
+    EXPECT_EQ(d.worstPct, 0.0);
+    EXPECT_EQ(d.medianAbsPct, 0.0);
+  }
+}
+
+TEST(CompareTables, WorstIsTheLargestMagnitudeInBothOrders) {
+  auto reference = inverter("cell_a", "del_1_7_7", 2, 3);
+  auto candidate = reference;
+  auto& values = candidate.pins[1].timing[0].fall.delay.values;   // cell_fall, 0.300 to 0.305
+  values[1] *= 1.02;   // +2 % at (0.01, 0.002)
+  values[4] *= 0.97;   // -3 % at (0.02, 0.002)
+  auto differences = dc::compareTables(libraryOf(reference), libraryOf(candidate));
+  const auto& fall = differences[2];
+  EXPECT_EQ(fall.table, "cell_fall");
+  EXPECT_NEAR(fall.worstPct, -3.0, 1e-6);
+  EXPECT_DOUBLE_EQ(fall.worstIndex1, 0.02);
+  EXPECT_DOUBLE_EQ(fall.worstIndex2, 0.002);
+
+  // The larger error now comes first and is positive
+  candidate = reference;
+  auto& swapped = candidate.pins[1].timing[0].fall.delay.values;
+  swapped[1] *= 1.03;
+  swapped[4] *= 0.98;
+  differences = dc::compareTables(libraryOf(reference), libraryOf(candidate));
+  EXPECT_NEAR(differences[2].worstPct, 3.0, 1e-6);
+  EXPECT_DOUBLE_EQ(differences[2].worstIndex1, 0.01);
+  EXPECT_NEAR(differences[2].medianAbsPct, 0.0, 1e-12);
+  EXPECT_EQ(differences[0].worstPct, 0.0);   // cell_rise untouched, so rise and fall are not mixed up
+}
+
+TEST(CompareTables, MissingTableDifferentGridOrZeroFails) {
+  auto reference = inverter("cell_a", "del_1_7_7", 2, 3);
+  EXPECT_THROW(dc::compareTables(libraryOf(reference), libraryOf(inverter("cell_b", "del_1_7_7", 2, 3))),
+               dc::LibertyError);
+  EXPECT_THROW(dc::compareTables(libraryOf(reference), libraryOf(inverter("cell_a", "del_1_7_7", 3, 3))),
+               dc::LibertyError);
+  auto zero = reference;
+  zero.pins[1].timing[0].rise.delay.values[0] = 0;
+  EXPECT_THROW(dc::compareTables(libraryOf(zero), libraryOf(reference)), dc::LibertyError);
+  auto noTiming = reference;
+  noTiming.pins[1].timing.clear();
+  EXPECT_THROW(dc::compareTables(libraryOf(reference), libraryOf(noTiming)), dc::LibertyError);
+  EXPECT_THROW(dc::compareTables(libraryOf(noTiming), libraryOf(noTiming)), dc::LibertyError);
+}
+
+TEST(CompareTables, GarbledRowFails) {
+  std::string text = "library (\"x\") {\n" + dc::writeFragment(inverter("cell_a", "del_1_7_7", 2, 3)) + "}\n";
+  std::string garbled = text;
+  garbled.replace(garbled.find("0.303"), 5, "0.3x3");
+  EXPECT_THROW(dc::compareTables(dc::parseLiberty(text, "a"), dc::parseLiberty(garbled, "b")), std::exception);
+}
