@@ -1,0 +1,47 @@
+# Throughput of the benches
+
+All figures come from runs on 2026-12-19 on the development machine (8 CPUs; `nproc` 8 unless stated), with ngspice 45 and one thread per run.
+
+## Bench settings
+
+Every arc and capacitance run uses the simulator options of decks/spice.toml, which signoff also reads:
+
+    .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09
+
+The input is a straight ramp whose 20 to 80 % time is the index slew. A fast edge (50 ps) first takes the input to its starting level, so that stack nodes carry a real history, and the measured edge follows once the output has settled. The settle time is 0.5 ns plus 8 ns times the load's share of the grid's largest load. The stop time is the measured edge plus its ramp plus the settle time, so it grows with slew and load. The step ceiling is a hundredth of the window from the measured edge to the stop time.
+
+## Transients per CPU-second
+
+`duty-corner characterise --mission missions/whatif_pfet_50mv.toml --cell a221oi_1 --jobs 1 --cache ""` ran 2,058 arc transients (21 side states, 49 points, two edges) and 10 capacitance transients in two decks, one after the other on one worker.
+
+| Figure | Value |
+|---|---|
+| CPU time (user plus system) | 110.5 s |
+| Wall time | 110.5 s |
+| Transients per CPU-second, model loading included | 18.7 |
+| Transients per CPU-second, less two loads of the tt section (about 7 s each) | 21.5 |
+
+The 7 s load was measured with a deck that only loads the tt section of combined/sky130.lib.spice.
+
+## Accuracy of the step ceiling
+
+The same a221oi_1 corner was run again with a 1 ps step ceiling (a copy of decks/arc.sp whose tran line reads `tran 0.1p STOP 0 1p`, six workers, 1,345 CPU-s, about twelve times the cost), merged, and compared with the library of the CI flow by `duty-corner compare --reference REF --candidate build/lib/whatif_pfet_50mv/sky130_fd_sc_hd__whatif_pfet_50mv.lib`.
+
+| Table | Median absolute error, worst of the five arcs | Worst point of the five arcs |
+|---|---|---|
+| cell_rise | 0.017 % | +0.115 % |
+| rise_transition | 0.097 % | +0.421 % |
+| cell_fall | 0.100 % | -0.506 % |
+| fall_transition | 0.248 % | +0.670 % |
+
+Every delay and slew of a221oi_1 lies within 0.67 % of the 1 ps run. The worst points sit at the slowest slew, where the ceiling is coarsest.
+
+## Wall times
+
+| Run | Wall time |
+|---|---|
+| One corner (whatif_pfet_50mv) of clkinv_8 and a221oi_1, two workers, cells one after the other, empty cache: `make libs CELLS="clkinv_8 a221oi_1" MISSIONS=whatif_pfet_50mv PARALLEL=1 BUILD=build/bench/corner` | 86.1 s |
+| The whole .ci/run on a clean clone, `nproc` 8 | 2 min 25 s |
+| The whole .ci/run on a clean clone under `taskset -c 0,1`, `nproc` 2 | 5 min 30 s |
+
+CI runs both corners of both cells, the unit tests, the second simulation and a full signoff run. On two CPUs it stays well inside the 45 minutes that the budget allows.
