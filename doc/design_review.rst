@@ -34,7 +34,7 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - Series-parallel stress arithmetic is wrong for transmission-gate devices of xor3_1 and walks through the output of mux2i_2.
      - medium
      - Transmission-gate devices take the exact enumerated figure; the upper terminal comes from a walk from VPWR that never passes a stage output.
-     - Not built yet: the stress part is on signoff/pending.
+     - Unit tests StressKitCells.Mux2i2A0BelowMostlyOffSelect (0.05) and StressKitCells.Xor3TransmissionGatesTakeTheExactFigure (X0 0.25, X16 0.010); reports/stress_xor3_1_review.md.
    * - F5
      - An ECSM playback that compares only the 50 % crossing and the 20 to 80 % time misses swapped 0.05 and 0.95 points.
      - medium
@@ -53,8 +53,8 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
    * - F8
      - With field factor 0.5 a device just past t3 gets 11 % less shift than one just before it.
      - medium
-     - Stage boundaries move with the field factor and a stage whose boundaries cross is dropped.
-     - Not built yet: the NBTI engine is on signoff/pending.
+     - Stage boundaries move with the field factor and a stage whose boundaries cross is dropped. The curve is the lowest of the four stage laws at every time, which gives both.
+     - Unit tests RdCurve.ContinuousAndRisingAcrossEveryBoundary (R = 1, 0.5 and 2) and RdCurve.RisesEverywhereAndDropsACrossedStage (R = 0.1).
    * - F9
      - One cell whose measurement does not cross costs the whole corner.
      - medium
@@ -69,12 +69,12 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - The ten-year shift ranges from 19 mV to 874 mV with the free stage boundaries and oxide figures.
      - high
      - t3 defaults to 1 s, the field factor is 1 until cited figures exist, and a mission past max_shift_mv is rejected.
-     - Not built yet: the NBTI engine and the switching-limit study are on signoff/pending.
+     - Calibration lands both points in the t^1/6 stage with Ea 0.3033 eV (reports/calibration.md, test Calibration.FitsBothShiftsWithEaNear0303). The switching-limit study and the rejection are not built yet and stand on signoff/pending.
    * - F12
      - Gauss-Kronrod over a ten-year sinusoidal span aliases and is 10.7 % off Simpson's figure.
      - medium
      - The cross-check integrates one period and the part period separately.
-     - Not built yet: the NBTI engine is on signoff/pending.
+     - Unit tests EquivalentTime.OnePeriodAgainstGaussKronrod, EquivalentTime.PartPeriodAgainstGaussKronrod and EquivalentTime.WholePeriodsPlusPartPeriod (1000 periods and 370 s).
    * - S1
      - A library for a mission outside the CI sample keeps a grid cell whose centre error is over the bound after two refinement passes, and nothing rejects it.
      - high

@@ -3,6 +3,8 @@
 #include "liberty/liberty.h"
 #include "measure/characterise.h"
 #include "mission/mission.h"
+#include "nbti/nbti.h"
+#include "stress/stress.h"
 
 #include <CLI/CLI.hpp>
 
@@ -74,6 +76,13 @@ int main(int argc, char** argv) {
   characterise->add_option("--runs", runRoot, "run folders go in RUNS/CORNER/CELL/worker-N");
   characterise->add_option("--cache", cacheRoot, "result cache; empty for none");
 
+  // STRESS
+  auto* stress = app.add_subcommand("stress", "report every pfet's probability of degradation for a mission");
+  std::string stressOut;
+  stress->add_option("--mission", missionPath)->required();
+  stress->add_option("--cell", cell)->required();
+  stress->add_option("--out", stressOut, "default: build/NAME/CELL.stress.md");
+
   // MERGE
   auto* merge = app.add_subcommand("merge", "write a corner's library from the header and the cell fragments");
   std::string cells, fragmentDir, pendingPath = "signoff/pending";
@@ -96,6 +105,12 @@ int main(int argc, char** argv) {
   lookup->add_option("--column", column, "index_2 position, from 0");
   lookup->add_option("--attribute", attribute, "a pin attribute such as rise_capacitance, in place of a table");
 
+  // CALIBRATE
+  auto* calibrate = app.add_subcommand("calibrate", "fit the NBTI curve's scale and Ea to the model file's targets");
+  std::string modelPath = "models/nbti_rd.toml", calibratedPath = "models/nbti_calibrated.toml";
+  calibrate->add_option("--model", modelPath);
+  calibrate->add_option("--out", calibratedPath);
+
   // COMPARE
   auto* compare = app.add_subcommand("compare", "every delay and slew table of one library against a reference");
   std::string referencePath, candidatePath;
@@ -103,6 +118,20 @@ int main(int argc, char** argv) {
   compare->add_option("--candidate", candidatePath)->required();
 
   CLI11_PARSE(app, argc, argv);
+
+  if (*calibrate) {
+    try {
+      dc::RdModel model = dc::readRdModel(modelPath);
+      dc::CalibrationReport report = dc::calibrate(model);
+      std::string command = "duty-corner calibrate --model " + modelPath + " --out " + calibratedPath;
+      writeFile(calibratedPath, dc::writeCalibration(report.result, command));
+      std::cout << dc::calibrationTable(model, report, command);
+      return 0;
+    } catch (const std::exception& error) {
+      std::cerr << "duty-corner: " << error.what() << "\n";
+      return 1;
+    }
+  }
 
   if (*compare) {
     try {
@@ -161,6 +190,22 @@ int main(int argc, char** argv) {
         if (device.isPfet())
           std::cout << name << " " << device.name << " gate " << device.gate << " shift "
                     << dc::pfetShift(mission, device.name) * 1e3 << " mV\n";
+      return 0;
+    }
+
+    if (*stress) {
+      const std::string name = fullName(library, cell);
+      dc::KitSubckt subckt = dc::readSubckt(kit.spice, name);
+      dc::KitLiberty shipped(kit.liberty(dc::kitCornerName(mission.operating)));
+      std::vector<std::string> inputs;
+      for (const auto& pin : shipped.cell(name).pins)
+        if (pin.direction == "input") inputs.push_back(pin.name);
+      auto probabilities = dc::pinProbabilities(mission, name, inputs);
+      dc::CellStress result = dc::cellStress(subckt, inputs, probabilities);
+      if (stressOut.empty()) stressOut = "build/" + mission.name + "/" + name + ".stress.md";
+      std::string command = "duty-corner stress --mission " + missionPath + " --cell " + cell;
+      writeFile(stressOut, dc::stressReport(result, probabilities, mission.name, command));
+      std::cout << stressOut << ": " << result.devices.size() << " pfets, total PD " << result.totalPaperPd << "\n";
       return 0;
     }
 

@@ -1,5 +1,7 @@
 #include "mission/mission.h"
 
+#include "nbti/nbti.h"
+
 #include <toml++/toml.hpp>
 
 #include <cmath>
@@ -11,9 +13,6 @@
 namespace dc {
 
 namespace {
-
-constexpr double lowestTempC = -40.0;
-constexpr double highestTempC = 125.0;
 
 std::string stem(const std::string& path) {
   auto slash = path.find_last_of('/');
@@ -46,8 +45,6 @@ const toml::table& requireTable(const toml::table& root, const std::string& key,
 }
 
 }  // namespace
-
-bool isExtrapolated(double tempC) { return tempC < lowestTempC || tempC > highestTempC; }
 
 std::string kitCornerName(const OperatingPoint& point) {
   // The kit writes 025C and 100C, but n40C for -40 C
@@ -93,6 +90,28 @@ Mission parseMission(const std::string& text, const std::string& path) {
     mission.flags.push_back("operating temperature " + std::to_string(mission.operating.tempC) +
                             " C lies outside -40 to 125 C: model extrapolation");
 
+  // PROBABILITIES
+  if (auto probability = root.get_as<toml::table>("probability")) {
+    auto checked = [&](const toml::node& node, const std::string& where) {
+      auto value = node.value<double>();
+      if (!value) throw MissionError(path + ": " + where + " is not a number");
+      if (!(*value >= 0 && *value <= 1)) throw MissionError(path + ": " + where + " lies outside 0 to 1");
+      return *value;
+    };
+    for (const auto& [key, node] : *probability) {
+      const std::string name(key.str());
+      if (name == "default") {
+        mission.defaultProbability = checked(node, "probability.default");
+        continue;
+      }
+      auto pins = node.as_table();
+      if (!pins) throw MissionError(path + ": probability." + name + " must be a table of pins");
+      for (const auto& [pin, value] : *pins)
+        mission.cellProbabilities[name][std::string(pin.str())] =
+            checked(value, "probability." + name + "." + std::string(pin.str()));
+    }
+  }
+
   // STRESS
   auto shift = root.get_as<toml::table>("shift");
   auto stress = root.get_as<toml::table>("stress");
@@ -116,7 +135,31 @@ Mission parseMission(const std::string& text, const std::string& path) {
     return mission;
   }
   mission.kind = MissionKind::Nbti;
-  throw MissionError(path + ": an NBTI mission (lifetime above 0) needs the NBTI engine, which is not built yet");
+  mission.stressVdd = requireNumber(*stress, "vdd", "stress", path);
+  if (!(mission.stressVdd > 0)) throw MissionError(path + ": stress.vdd must be positive");
+
+  // TEMPERATURE PROFILE
+  const auto& temperature = requireTable(root, "temperature", path);
+  auto profile = temperature["profile"].value<std::string>();
+  if (!profile) throw MissionError(path + ": temperature.profile is missing");
+  if (*profile == "constant") {
+    rejectUnknownKeys(temperature, {"profile", "temp_c"}, "[temperature]", path);
+    mission.profile.kind = TemperatureProfile::Kind::Constant;
+    mission.profile.tempC = requireNumber(temperature, "temp_c", "temperature", path);
+  } else if (*profile == "sinusoid") {
+    rejectUnknownKeys(temperature, {"profile", "tref_c", "tmax_c", "frequency_hz"}, "[temperature]", path);
+    mission.profile.kind = TemperatureProfile::Kind::Sinusoid;
+    mission.profile.trefC = requireNumber(temperature, "tref_c", "temperature", path);
+    mission.profile.tmaxC = requireNumber(temperature, "tmax_c", "temperature", path);
+    mission.profile.frequencyHz = requireNumber(temperature, "frequency_hz", "temperature", path);
+    if (!(mission.profile.frequencyHz > 0)) throw MissionError(path + ": temperature.frequency_hz must be positive");
+    if (!(mission.profile.tmaxC >= mission.profile.trefC))
+      throw MissionError(path + ": temperature.tmax_c lies below tref_c");
+  } else {
+    throw MissionError(path + ": temperature.profile '" + *profile + "' is not constant or sinusoid");
+  }
+  for (const auto& flag : mission.profile.extrapolationFlags()) mission.flags.push_back(flag);
+  return mission;
 }
 
 Mission readMission(const std::string& path) {
@@ -127,13 +170,27 @@ Mission readMission(const std::string& path) {
   return parseMission(text.str(), path);
 }
 
+std::map<std::string, double> pinProbabilities(const Mission& mission, const std::string& cell,
+                                               const std::vector<std::string>& inputs) {
+  std::map<std::string, double> probabilities;
+  for (const auto& input : inputs) probabilities[input] = mission.defaultProbability;
+  auto listed = mission.cellProbabilities.find(cell);
+  if (listed == mission.cellProbabilities.end()) return probabilities;
+  for (const auto& [pin, value] : listed->second) {
+    if (!probabilities.count(pin)) throw MissionError(mission.path + ": " + cell + " has no input " + pin);
+    probabilities[pin] = value;
+  }
+  return probabilities;
+}
+
 double pfetShift(const Mission& mission, const std::string& device) {
   switch (mission.kind) {
     case MissionKind::Fresh: return 0.0;
     case MissionKind::WhatIf: return mission.pfetShiftV;
     case MissionKind::Nbti: break;
   }
-  throw MissionError(mission.path + ": no shift for " + device + " without the NBTI engine");
+  throw MissionError(mission.path + ": no shift for " + device +
+                     " yet: an NBTI mission needs per-transistor stress, which is not built yet");
 }
 
 }  // namespace dc

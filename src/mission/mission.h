@@ -1,5 +1,8 @@
 #pragma once
 
+#include "nbti/nbti.h"
+
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -25,20 +28,26 @@ struct Mission {
   MissionKind kind = MissionKind::Fresh;
   OperatingPoint operating;
   double lifetimeYears = 0;
+  double stressVdd = 0;             // NBTI missions
+  TemperatureProfile profile;       // NBTI missions
   double pfetShiftV = 0;            // what-if missions: the same shift on every pfet
   std::vector<std::string> flags;   // model extrapolation and other warnings, for reports and headers
+  double defaultProbability = 0.5;  // static probability P(pin = 1) of any pin not listed
+  std::map<std::string, std::map<std::string, double>> cellProbabilities;   // full cell name, pin
 };
 
+// P(pin = 1) of every input of a cell. Throws MissionError when the mission
+// names a pin that is not an input.
+std::map<std::string, double> pinProbabilities(const Mission& mission, const std::string& cell,
+                                               const std::vector<std::string>& inputs);
+
 // Reads a mission file. Throws MissionError on a missing or garbled file, an
-// unknown key, a value out of range, or a mission that needs a part not built yet.
+// unknown key or a value out of range.
 Mission readMission(const std::string& path);
 Mission parseMission(const std::string& text, const std::string& path);
 
 // The kit's name for an operating point, for example tt_025C_1v80 or ss_n40C_1v60.
 std::string kitCornerName(const OperatingPoint& point);
-
-// Temperatures outside the model's calibrated range of -40 to 125 C.
-bool isExtrapolated(double tempC);
 
 // Shift put on a pfet, in volts, for a mission of kind Fresh or WhatIf.
 double pfetShift(const Mission& mission, const std::string& device);

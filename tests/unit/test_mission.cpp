@@ -1,4 +1,5 @@
 #include "mission/mission.h"
+#include "nbti/nbti.h"
 
 #include <gtest/gtest.h>
 
@@ -57,8 +58,44 @@ TEST(Mission, ValuesOutOfRangeFail) {
                dc::MissionError);
 }
 
-TEST(Mission, NbtiMissionWaitsForTheEngine) {
-  const std::string text =
-      "[stress]\nlifetime_years = 10\nvdd = 1.8\n[operating]\nprocess = \"tt\"\nvdd = 1.8\ntemp_c = 25\n";
-  EXPECT_THROW(dc::parseMission(text, "hot_10y.toml"), dc::MissionError);
+TEST(Mission, NbtiMissionReadsItsProfileButAgesNothingYet) {
+  const std::string operating = "[operating]\nprocess = \"tt\"\nvdd = 1.8\ntemp_c = 25\n";
+  const std::string stress = "[stress]\nlifetime_years = 10\nvdd = 1.8\n";
+  auto mission = dc::parseMission(stress + "[temperature]\nprofile = \"sinusoid\"\ntref_c = 25\ntmax_c = 125\n"
+                                  "frequency_hz = 0.001\n" + operating, "hot_10y.toml");
+  EXPECT_EQ(mission.kind, dc::MissionKind::Nbti);
+  EXPECT_EQ(mission.profile.kind, dc::TemperatureProfile::Kind::Sinusoid);
+  EXPECT_TRUE(mission.flags.empty());
+  EXPECT_THROW(dc::pfetShift(mission, "X2"), dc::MissionError);
+
+  auto hot = dc::parseMission(stress + "[temperature]\nprofile = \"sinusoid\"\ntref_c = 25\ntmax_c = 125.01\n"
+                              "frequency_hz = 0.001\n" + operating, "hot.toml");
+  EXPECT_EQ(hot.flags.size(), 1u);
+  auto cold = dc::parseMission(stress + "[temperature]\nprofile = \"constant\"\ntemp_c = -40.01\n" + operating,
+                               "cold.toml");
+  EXPECT_EQ(cold.flags.size(), 1u);
+  auto edge = dc::parseMission(stress + "[temperature]\nprofile = \"constant\"\ntemp_c = -40\n" + operating,
+                               "edge.toml");
+  EXPECT_TRUE(edge.flags.empty());
+  EXPECT_THROW(dc::parseMission(stress + "[temperature]\nprofile = \"square\"\n" + operating, "square.toml"),
+               dc::MissionError);
+  EXPECT_THROW(dc::parseMission(stress + operating, "no_profile.toml"), dc::MissionError);
+}
+
+TEST(Mission, PinProbabilitiesFromDefaultAndCellTable) {
+  auto mission = dc::readMission(cases("stress_review.toml"));
+  auto mux = dc::pinProbabilities(mission, "sky130_fd_sc_hd__mux2i_2", {"A0", "A1", "S"});
+  EXPECT_DOUBLE_EQ(mux.at("S"), 0.9);
+  EXPECT_DOUBLE_EQ(mux.at("A0"), 0.5);
+  auto other = dc::pinProbabilities(mission, "sky130_fd_sc_hd__a221oi_1", {"A1"});
+  EXPECT_DOUBLE_EQ(other.at("A1"), 0.5);
+  EXPECT_THROW(dc::pinProbabilities(mission, "sky130_fd_sc_hd__mux2i_2", {"A0", "A1"}), dc::MissionError);
+}
+
+TEST(Mission, ProbabilityOutsideZeroToOneFails) {
+  const std::string head = "[shift]\npfet_mv = 5\n[operating]\nprocess = \"tt\"\nvdd = 1.8\ntemp_c = 25\n[probability]\n";
+  EXPECT_NO_THROW(dc::parseMission(head + "default = 1\n", "one.toml"));
+  EXPECT_THROW(dc::parseMission(head + "default = 1.01\n", "over.toml"), dc::MissionError);
+  EXPECT_THROW(dc::parseMission(head + "cell = { A = -0.01 }\n", "under.toml"), dc::MissionError);
+  EXPECT_THROW(dc::parseMission(head + "cell = 0.5\n", "flat.toml"), dc::MissionError);
 }

@@ -1,0 +1,10 @@
+* AOI21, Y = !(a | (b & c)), with the pull-up order of structure (b) in "Mitigating the Impact of
+* NBTI and PBTI Degradation", Results and Analysis: a at VPWR, b and c in parallel below it.
+.subckt aoi_structure_b a b c VGND VNB VPB VPWR Y
+Xpa n1 a VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+Xpb Y b n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+Xpc Y c n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+Xna Y a VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+Xnb Y b n2 VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+Xnc n2 c VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends

@@ -1,0 +1,2 @@
+[stages
+t1_s = 1e-6

@@ -9,7 +9,9 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Cells | clkinv_8, a221oi_1 |
 | Missions | tt_025C_1v80 (fresh, 0 V sources), whatif_pfet_50mv (50 mV on every pfet, set directly) |
 | Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, pin capacitance |
-| Not yet | the NBTI engine, stress from signal probability, ECSM, grid refinement, the remaining cells and the project's checks, each listed in signoff/pending |
+| NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
+| Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`, reports/stress_*.md) |
+| Not yet | corners from NBTI missions, ECSM, grid refinement, the remaining cells and most of the project's checks, each listed in signoff/pending |
 
 ## Two commands
 
@@ -31,11 +33,15 @@ On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `s
 
 | Step | Command | Writes |
 |---|---|---|
+| calibrate | `duty-corner calibrate` | models/nbti_calibrated.toml, the scale and Ea fitted to the two shifts in models/nbti_rd.toml |
+| stress | `duty-corner stress --mission M --cell C` | build/NAME/CELL.stress.md, every pfet's class, PD by the paper's rule and the exact figure |
 | age | `duty-corner age --mission M --cell C --out F` | build/NAME/CELL.sp, the kit subcircuit with a `Vnbti_Xn` source in series with each pfet gate |
 | characterise | `duty-corner characterise --mission M --cell C --netlist F --out G` | build/NAME/cells/CELL.lib, one cell group |
 | merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
 
 Arcs come from the function strings and are matched one to one with the shipped timing groups. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. The benches are the templates decks/arc.sp and decks/capacitance.sp. Their simulator options live in decks/spice.toml, which the signoff configuration includes, so that both sides simulate alike. Runs go through a two-worker pool with one folder per worker (build/runs/NAME/CELL/worker-N) and a cache keyed by the deck, every model file it reaches, the ngspice version text and the .spiceinit.
+
+Stack pfets age by the rule of "Mitigating the Impact of NBTI and PBTI Degradation": the chance that the gate is low times the highest such product over the branches above, walking from VPWR and never through a stage output. A pfet that shares both channel nodes with an nfet is a transmission-gate device and takes the exact enumerated chance that its gate is low while a channel node is high. Missions give static probabilities P(pin = 1), as SAIF does.
 
 A cell whose run fails gets no fragment. The merge then writes the other cells and fails unless signoff/pending holds the row `duty_corner:liberty:CELL/NAME/present` with the reason.
 
@@ -43,11 +49,12 @@ A cell whose run fails gets no fragment. The merge then writes the other cells a
 
 | Folder | Holds |
 |---|---|
-| src/ | kit, logic, mission, deck, jobs, measure and liberty parts, and the command line |
+| src/ | kit, logic, mission, nbti, deck, jobs, measure and liberty parts, and the command line |
+| models/ | the NBTI model file and its calibration |
 | decks/ | SPICE deck templates and the simulator options |
 | missions/ | mission files |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| tests/ | unit tests, test inputs (tests/cases) and the second simulation |
+| tests/ | unit tests, test inputs (tests/cases), the second simulation and the planted faults (tests/faults) |
 | libs/ | a small committed sample library |
 | reports/ | short reports behind the figures in the documentation |
 | doc/ | the design review |
