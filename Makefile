@@ -1,5 +1,5 @@
 # duty-corner: aged corners of sky130_fd_sc_hd, characterised with ngspice.
-#   make                       every mission's library for all cells built so far
+#   make                       calibrates, then every mission's library for all cells built so far
 #   make test                  unit tests, the CI sample flow and the project's own checks
 #   make signoff               signoff run on what the CI sample built
 #   make CELLS=... MISSIONS=... a subset
@@ -26,12 +26,18 @@ DECKS := decks/arc.sp decks/capacitance.sp decks/spice.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all deps bin libs unit flow checks test signoff samples clean
+.PHONY: all deps bin calibrate libs unit flow checks test signoff samples clean
 .DELETE_ON_ERROR:
 
 all: deps
 	$(MAKE) bin
+	$(MAKE) calibrate
 	$(MAKE) -j$(PARALLEL) libs
+
+# The committed calibration is generated; this rewrites it from the model file
+calibrate: bin
+	@mkdir -p $(BUILD)
+	$(BIN) calibrate --model models/nbti_rd.toml --out models/nbti_calibrated.toml > $(BUILD)/calibration.md
 
 deps:
 	tools/install-deps

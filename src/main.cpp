@@ -119,22 +119,17 @@ int main(int argc, char** argv) {
 
   CLI11_PARSE(app, argc, argv);
 
-  if (*calibrate) {
-    try {
+  try {
+    if (*calibrate) {
       dc::RdModel model = dc::readRdModel(modelPath);
       dc::CalibrationReport report = dc::calibrate(model);
       std::string command = "duty-corner calibrate --model " + modelPath + " --out " + calibratedPath;
       writeFile(calibratedPath, dc::writeCalibration(report.result, command));
       std::cout << dc::calibrationTable(model, report, command);
       return 0;
-    } catch (const std::exception& error) {
-      std::cerr << "duty-corner: " << error.what() << "\n";
-      return 1;
     }
-  }
 
-  if (*compare) {
-    try {
+    if (*compare) {
       auto differences = dc::compareTables(dc::readLibertyFile(referencePath), dc::readLibertyFile(candidatePath));
       std::cout << "| cell | arc | table | points | median abs. error | worst error | at slew (ns), load (pF) |\n"
                 << "|---|---|---|---|---|---|---|\n";
@@ -146,14 +141,9 @@ int main(int argc, char** argv) {
         std::cout << line;
       }
       return 0;
-    } catch (const std::exception& error) {
-      std::cerr << "duty-corner: " << error.what() << "\n";
-      return 1;
     }
-  }
 
-  if (*lookup) {
-    try {
+    if (*lookup) {
       dc::LibertyGroup written = dc::readLibertyFile(libPath);
       const std::string name = fullName(library, cell);
       std::cout.precision(10);
@@ -165,13 +155,8 @@ int main(int argc, char** argv) {
                   << table << " = " << point.value << "\n";
       }
       return 0;
-    } catch (const std::exception& error) {
-      std::cerr << "duty-corner: " << error.what() << "\n";
-      return 1;
     }
-  }
 
-  try {
     const dc::KitPaths kit = dc::findKit(library, environment("PDK_ROOT"), environment("PDK"));
     const dc::Mission mission = dc::readMission(missionPath);
     for (const auto& flag : mission.flags) std::cerr << "warning: " << mission.name << ": " << flag << "\n";

@@ -369,7 +369,7 @@ void Cache::store(const std::string& key, const std::string& log,
   if (std::rename(temp.c_str(), entry.c_str()) != 0) {
     int error = errno;
     fs::remove_all(temp, ignored);
-    if (error == EEXIST || error == ENOTEMPTY) return;  // stored by someone else
+    if (error == EEXIST || error == ENOTEMPTY) return;  // another worker stored it first
     throw JobError("cache: cannot rename " + temp.string() + " to " + entry.string() + ": " +
                    std::strerror(error));
   }
