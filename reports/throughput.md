@@ -41,7 +41,7 @@ Every delay and slew of a221oi_1 lies within 0.67 % of the 1 ps run. The worst p
 | Run | Wall time |
 |---|---|
 | One corner (whatif_pfet_50mv) of clkinv_8 and a221oi_1, two workers, cells one after the other, empty cache: `make libs CELLS="clkinv_8 a221oi_1" MISSIONS=whatif_pfet_50mv PARALLEL=1 BUILD=build/bench/corner` | 86.1 s |
-| The whole .ci/run on a clean clone, `nproc` 8 | 2 min 25 s |
-| The whole .ci/run on a clean clone under `taskset -c 0,1`, `nproc` 2 | 5 min 30 s |
+| The whole .ci/run on a clean clone of commit dbf517c, `nproc` 8 | 6 min 6 s |
+| The same under `taskset -c 0,1`, `nproc` 2 | 8 min 53 s |
 
-CI runs both corners of both cells, the unit tests, the second simulation and a full signoff run. On two CPUs it stays well inside the 45 minutes that the budget allows.
+CI runs both corners of both cells, the unit tests, the second simulation and a full signoff run. The two planted faults take 204 to 222 s of that, because each builds the project afresh in a copy. On two CPUs CI stays well inside the 45 minutes that the budget allows.
