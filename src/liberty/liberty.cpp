@@ -239,46 +239,6 @@ const LibertyGroup& findPin(const LibertyGroup& library, const std::string& cell
   return *pinGroup;
 }
 
-}  // namespace
-
-TablePoint libraryTablePoint(const LibertyGroup& library, const std::string& cell, const std::string& pin,
-                             const std::string& related, const std::string& table, std::size_t row,
-                             std::size_t column) {
-  const std::string where = cell + " " + related + " to " + pin + " " + table;
-  const LibertyGroup* found = nullptr;
-  for (const auto* timing : findPin(library, cell, pin).children("timing")) {
-    const std::string* relatedPin = timing->find("related_pin");
-    if (!relatedPin || *relatedPin != related) continue;
-    auto tables = timing->children(table);
-    if (found || tables.size() != 1) throw LibertyError(where + ": not exactly one such table");
-    found = tables.front();
-  }
-  if (!found) throw LibertyError(where + ": no such table");
-  const auto* index1 = found->findComplex("index_1");
-  const auto* index2 = found->findComplex("index_2");
-  const auto* values = found->findComplex("values");
-  if (!index1 || !index2 || !values || index1->size() != 1 || index2->size() != 1)
-    throw LibertyError(where + ": index or values missing");
-  auto first = parseNumberList(index1->front(), where + " index_1");
-  auto second = parseNumberList(index2->front(), where + " index_2");
-  if (row >= first.size() || column >= second.size() || values->size() != first.size())
-    throw LibertyError(where + ": position outside the table");
-  auto rowValues = parseNumberList((*values)[row], where + " values");
-  if (rowValues.size() != second.size()) throw LibertyError(where + ": a row does not fill index_2");
-  return {first[row], second[column], rowValues[column]};
-}
-
-double libraryValue(const LibertyGroup& library, const std::string& cell, const std::string& pin,
-                    const std::string& attribute) {
-  const std::string* text = findPin(library, cell, pin).find(attribute);
-  if (!text) throw LibertyError(cell + "/" + pin + " has no " + attribute);
-  auto numbers = parseNumberList(*text, cell + "/" + pin + " " + attribute);
-  if (numbers.size() != 1) throw LibertyError(cell + "/" + pin + " " + attribute + " is not one number");
-  return numbers.front();
-}
-
-namespace {
-
 struct TableText {
   std::vector<double> index1, index2, values;
 };
@@ -311,6 +271,29 @@ const LibertyGroup* matchingTiming(const LibertyGroup& pin, const std::string& r
 }
 
 }  // namespace
+
+TablePoint libraryTablePoint(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                             const std::string& related, const std::string& table, std::size_t row,
+                             std::size_t column) {
+  const std::string where = cell + " " + related + " to " + pin + " " + table;
+  const LibertyGroup* timing = matchingTiming(findPin(library, cell, pin), related);
+  if (!timing) throw LibertyError(where + ": no such table");
+  auto tables = timing->children(table);
+  if (tables.size() != 1) throw LibertyError(where + ": not exactly one such table");
+  TableText text = readTable(*tables.front(), where);
+  if (row >= text.index1.size() || column >= text.index2.size())
+    throw LibertyError(where + ": position outside the table");
+  return {text.index1[row], text.index2[column], text.values[row * text.index2.size() + column]};
+}
+
+double libraryValue(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                    const std::string& attribute) {
+  const std::string* text = findPin(library, cell, pin).find(attribute);
+  if (!text) throw LibertyError(cell + "/" + pin + " has no " + attribute);
+  auto numbers = parseNumberList(*text, cell + "/" + pin + " " + attribute);
+  if (numbers.size() != 1) throw LibertyError(cell + "/" + pin + " " + attribute + " is not one number");
+  return numbers.front();
+}
 
 std::vector<TableDifference> compareTables(const LibertyGroup& reference, const LibertyGroup& candidate) {
   std::vector<TableDifference> differences;

@@ -190,7 +190,7 @@ double pfetShift(const Mission& mission, const std::string& device) {
     case MissionKind::Nbti: break;
   }
   throw MissionError(mission.path + ": no shift for " + device +
-                     " yet: an NBTI mission needs per-transistor stress, which is not built yet");
+                     " yet: ageing from an NBTI mission's curve, profile and stress is not built yet");
 }
 
 }  // namespace dc

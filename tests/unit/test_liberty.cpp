@@ -234,3 +234,22 @@ TEST(CompareTables, GarbledRowFails) {
   garbled.replace(garbled.find("0.303"), 5, "0.3x3");
   EXPECT_THROW(dc::compareTables(dc::parseLiberty(text, "a"), dc::parseLiberty(garbled, "b")), std::exception);
 }
+
+TEST(LibraryLookup, ReadsOnePointAndOneAttribute) {
+  auto library = libraryOf(inverter("cell_a", "del_1_7_7", 2, 3));
+  auto point = dc::libraryTablePoint(library, "cell_a", "Y", "A", "cell_fall", 1, 2);
+  EXPECT_DOUBLE_EQ(point.index1, 0.02);
+  EXPECT_DOUBLE_EQ(point.index2, 0.003);
+  EXPECT_DOUBLE_EQ(point.value, 0.305);   // row 1, column 2 of cell_fall, not of cell_rise
+  EXPECT_DOUBLE_EQ(dc::libraryValue(library, "cell_a", "A", "rise_capacitance"), 0.0021);
+}
+
+TEST(LibraryLookup, MissingOrOutsideFails) {
+  auto library = libraryOf(inverter("cell_a", "del_1_7_7", 2, 3));
+  EXPECT_THROW(dc::libraryTablePoint(library, "cell_a", "Y", "A", "cell_fall", 2, 0), dc::LibertyError);
+  EXPECT_THROW(dc::libraryTablePoint(library, "cell_a", "Y", "A", "cell_fall", 0, 3), dc::LibertyError);
+  EXPECT_THROW(dc::libraryTablePoint(library, "cell_a", "Y", "B", "cell_fall", 0, 0), dc::LibertyError);
+  EXPECT_THROW(dc::libraryTablePoint(library, "cell_b", "Y", "A", "cell_fall", 0, 0), dc::LibertyError);
+  EXPECT_THROW(dc::libraryValue(library, "cell_a", "A", "max_capacitance"), dc::LibertyError);
+  EXPECT_THROW(dc::libraryValue(library, "cell_a", "Z", "capacitance"), dc::LibertyError);
+}
