@@ -64,6 +64,12 @@ std::string text(double value) {
   return out;
 }
 
+std::string shortText(double value) {
+  char out[40];
+  std::snprintf(out, sizeof out, "%g", value);
+  return out;
+}
+
 }  // namespace
 
 bool isExtrapolated(double tempC) { return tempC < calibratedLowC || tempC > calibratedHighC; }
@@ -221,7 +227,7 @@ std::vector<std::string> TemperatureProfile::extrapolationFlags() const {
   std::vector<std::string> flags;
   auto check = [&](double value, const std::string& what) {
     if (isExtrapolated(value))
-      flags.push_back(what + " " + text(value) + " C lies outside -40 to 125 C: model extrapolation");
+      flags.push_back(what + " " + shortText(value) + " C lies outside -40 to 125 C: model extrapolation");
   };
   if (kind == Kind::Constant) {
     check(tempC, "profile temperature");
