@@ -417,6 +417,24 @@ TEST(KitSpice, GarbledSubcktThrows) {
   EXPECT_NE(tailNoEnds.find("no .ends"), std::string::npos) << tailNoEnds;
 }
 
+// A dot-directive other than .ends inside a subcircuit is refused, and the
+// message names the directive itself, not its argument.
+TEST(KitSpice, StrayDirectiveNamesDirectiveAndCell) {
+  std::string message = kitErrorOf([] { readSubckt(casePath("stray_directive.sp"), "stray_param"); });
+  EXPECT_NE(message.find("stray_directive.sp:4:"), std::string::npos) << message;
+  EXPECT_NE(message.find("unexpected .param "), std::string::npos) << message;
+  EXPECT_NE(message.find("stray_param"), std::string::npos) << message;
+  EXPECT_EQ(message.find("wn="), std::string::npos) << message;
+}
+
+// A directive word alone on its line has no argument to read.
+TEST(KitSpice, BareDirectiveNamesDirectiveAndCell) {
+  std::string message = kitErrorOf([] { readSubckt(casePath("bare_directive.sp"), "bare_option"); });
+  EXPECT_NE(message.find("bare_directive.sp:4:"), std::string::npos) << message;
+  EXPECT_NE(message.find("unexpected .option "), std::string::npos) << message;
+  EXPECT_NE(message.find("bare_option"), std::string::npos) << message;
+}
+
 TEST(KitSpice, RefusesOtherThanFourTerminalDevices) {
   EXPECT_THROW(readSubckt(shippedKit().spice, "sky130_fd_sc_hd__conb_1"), KitError);
   EXPECT_THROW(readSubckt(shippedKit().spice, "sky130_fd_sc_hd__macro_sparecell"), KitError);

@@ -137,6 +137,24 @@ TEST(StressInputs, BadProbabilityOrNetlistFails) {
   EXPECT_THROW(dc::readSubckt(source("tests/cases/absent.sp"), "aoi_structure_a"), dc::KitError);
 }
 
+TEST(StressInputs, VectorPastTheLastFails) {
+  auto subckt = dc::readSubckt(source("tests/cases/aoi_structure_a.sp"), "aoi_structure_a");
+  dc::SwitchLevel evaluator(subckt, {"a", "b", "c"});
+  ASSERT_EQ(evaluator.vectorCount(), 8u);
+  try {
+    evaluator.evaluate(evaluator.vectorCount());
+    ADD_FAILURE() << "vector " << evaluator.vectorCount() << " was evaluated";
+  } catch (const dc::StressError& error) {
+    std::string message = error.what();
+    EXPECT_NE(message.find("no such input vector"), std::string::npos) << message;
+    EXPECT_NE(message.find("aoi_structure_a"), std::string::npos) << message;
+  }
+  // The last vector, a = b = c = 1, pulls Y low
+  std::map<std::string, dc::Level> last;
+  ASSERT_NO_THROW(last = evaluator.evaluate(evaluator.vectorCount() - 1));
+  EXPECT_EQ(last.at("Y"), dc::Level::Low);
+}
+
 TEST(StressInputs, ShortedNodeOrFloatingGateFails) {
   // An nfet held on by VPWR fights the pfet whenever A is low
   dc::KitSubckt shorted;
