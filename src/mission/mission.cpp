@@ -86,9 +86,12 @@ Mission parseMission(const std::string& text, const std::string& path) {
   mission.operating.tempC = requireNumber(operating, "temp_c", "operating", path);
   if (!(mission.operating.vdd > 0.5 && mission.operating.vdd < 2.5))
     throw MissionError(path + ": operating.vdd is outside 0.5 to 2.5 V");
-  if (isExtrapolated(mission.operating.tempC))
-    mission.flags.push_back("operating temperature " + std::to_string(mission.operating.tempC) +
+  if (isExtrapolated(mission.operating.tempC)) {
+    char degrees[32];
+    std::snprintf(degrees, sizeof degrees, "%g", mission.operating.tempC);
+    mission.flags.push_back("operating temperature " + std::string(degrees) +
                             " C lies outside -40 to 125 C: model extrapolation");
+  }
 
   // PROBABILITIES
   if (auto probability = root.get_as<toml::table>("probability")) {
@@ -189,8 +192,8 @@ double pfetShift(const Mission& mission, const std::string& device) {
     case MissionKind::WhatIf: return mission.pfetShiftV;
     case MissionKind::Nbti: break;
   }
-  throw MissionError(mission.path + ": no shift for " + device +
-                     " yet: ageing from an NBTI mission's curve, profile and stress is not built yet");
+  throw MissionError(mission.path + ": no fixed shift for " + device +
+                     ": an NBTI mission's shifts come from the ageing step, which needs the model and the stress");
 }
 
 }  // namespace dc
