@@ -59,9 +59,9 @@ struct ShiftResult {
 };
 
 // Throws ShiftCheckError when the libraries are not twins, a unit is unknown, a
-// cell, arc, table or shipped grid point is missing without a pending row, a
-// table is garbled or a fresh value is not above zero. Misses, stale pending
-// rows and a run that compares no arc go to failures.
+// cell is missing without its pending row, an arc, table or shipped grid point
+// is missing, a table is garbled or a fresh value is not above zero. Misses,
+// stale pending rows and a run that compares no arc go to failures.
 ShiftResult checkShift(const LibertyGroup& aged, const LibertyGroup& fresh, const std::vector<ShiftCell>& cells,
                        const ShiftOptions& options);
 
