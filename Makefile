@@ -1,5 +1,6 @@
 # duty-corner: aged corners of sky130_fd_sc_hd, characterised with ngspice.
-#   make                       calibrates, then every mission's library for all cells built so far
+#   make                       calibrates, then every mission's library for all cells built so far,
+#                              and the shift check of every NBTI mission against its fresh twin
 #   make test                  unit tests, the CI sample flow and the project's own checks
 #   make signoff               signoff run on what the CI sample built
 #   make CELLS=... MISSIONS=... a subset
@@ -9,10 +10,11 @@ ALL_CELLS := clkinv_8 a221oi_1
 CELLS     ?= $(ALL_CELLS)
 MISSIONS  ?= $(basename $(notdir $(wildcard missions/*.toml)))
 
-# The CI sample: every cell at the fresh corner and one aged mission. The
-# signoff configuration names exactly these corners.
+# The CI sample: every cell at the fresh corner, one NBTI mission and the what-if
+# corner that the second simulation reads. The signoff configuration names
+# exactly these corners.
 CI_CELLS    := clkinv_8 a221oi_1
-CI_MISSIONS := tt_025C_1v80 whatif_pfet_50mv
+CI_MISSIONS := tt_025C_1v80 nbti_10y_sine25C125C_p50 whatif_pfet_50mv
 
 # Workers per cell, and cells side by side, so that both together fill the machine
 JOBS     ?= 2
@@ -23,16 +25,19 @@ SUBMIT   ?=
 BUILD := build
 BIN   := build/cmake/duty-corner
 DECKS := decks/arc.sp decks/capacitance.sp decks/spice.toml
+NBTI  := models/nbti_rd.toml models/nbti_calibrated.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all deps bin calibrate libs unit flow checks test signoff samples clean
+.PHONY: all deps bin calibrate libs shifts unit flow checks test signoff samples clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: deps
 	$(MAKE) bin
 	$(MAKE) calibrate
 	$(MAKE) -j$(PARALLEL) libs
+	$(MAKE) shifts
 
 # The committed calibration is generated; this rewrites it from the model file
 calibrate: bin
@@ -50,13 +55,13 @@ bin:
 cell_lib = $(BUILD)/lib/$(1)/$(LIBRARY)__$(1).lib
 libs: $(foreach m,$(MISSIONS),$(call cell_lib,$(m)))
 
-$(BUILD)/%.sp: $(BIN)
+# The aged netlist and its shift report, build/NAME/CELL.sp and CELL.shifts.md
+$(BUILD)/%.sp: missions/$$(firstword $$(subst /, ,$$*)).toml $(NBTI) $(BIN)
 	@mkdir -p $(dir $@); mission=$$(dirname $*); cell=$$(basename $*); \
-	$(BIN) age --mission missions/$$mission.toml --cell $$cell --out $@ > $@.shifts
+	$(BIN) age --mission missions/$$mission.toml --cell $$cell --out $@
 
 # A cell whose run fails leaves no fragment and a .failed note; the merge then
 # needs its pending row, so one failed cell does not cost the corner.
-.SECONDEXPANSION:
 $(BUILD)/%.lib: $(BUILD)/$$(subst /cells/,/,$$*).sp $(DECKS) $(BIN)
 	@mkdir -p $(dir $@); mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); rm -f $(BUILD)/$*.failed; \
 	$(SUBMIT) $(BIN) characterise --mission missions/$$mission.toml --cell $$cell --jobs $(JOBS) \
@@ -64,10 +69,22 @@ $(BUILD)/%.lib: $(BUILD)/$$(subst /cells/,/,$$*).sp $(DECKS) $(BIN)
 	  || { tail -n 3 $(BUILD)/$*.characterise.log | tee $(BUILD)/$*.failed; echo "$$cell at $$mission failed"; }
 
 $(BUILD)/lib/%.lib: $$(foreach c,$$(CELLS),$(BUILD)/$$(firstword $$(subst /, ,$$*))/cells/$(LIBRARY)__$$(c).lib) \
-		signoff/pending $(BIN)
+		signoff/pending $(NBTI) $(BIN)
 	@mission=$(firstword $(subst /, ,$*)); \
 	$(BIN) merge --mission missions/$$mission.toml --cells "$(CELLS)" \
 	  --fragments $(BUILD)/$$mission/cells --pending signoff/pending --out $@
+
+# SHIFT CHECK: each NBTI mission's library against its fresh twin, which must be
+# among MISSIONS too. Fresh and what-if corners have nothing to compare.
+shifts: libs
+	@set -e; for m in $(MISSIONS); do \
+	  twin=$$($(BIN) twin --mission missions/$$m.toml); \
+	  if [ -z "$$twin" ]; then echo "shift check: $$m is not an NBTI mission, nothing to compare"; continue; fi; \
+	  case " $(MISSIONS) " in *" $$twin "*) ;; \
+	    *) echo "shift check: $$m needs its fresh twin $$twin among MISSIONS" >&2; exit 1;; esac; \
+	  $(BIN) shift-check --mission missions/$$m.toml --cells "$(CELLS)" --pending signoff/pending \
+	    --aged $(call cell_lib,$$m) --fresh $(call cell_lib,$$twin) --out $(BUILD)/reports/shift_$$m.md; \
+	done
 
 $(BIN): $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 	$(MAKE) bin
@@ -80,6 +97,7 @@ flow: bin
 	$(MAKE) -j$(PARALLEL) libs CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 
 checks: flow
+	$(MAKE) shifts CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 	tests/second_simulation.sh $(BIN)
 
 test: deps

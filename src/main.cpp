@@ -1,4 +1,5 @@
 #include "age/age.h"
+#include "checks/shift.h"
 #include "deck/deck.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
@@ -128,6 +129,16 @@ int main(int argc, char** argv) {
   lookup->add_option("--column", column, "index_2 position, from 0");
   lookup->add_option("--attribute", attribute, "a pin attribute such as rise_capacitance, in place of a table");
 
+  // SHIFT CHECK
+  auto* shiftCheck = app.add_subcommand("shift-check", "every cell_rise table of an NBTI corner against its fresh twin");
+  std::string agedPath, freshPath;
+  shiftCheck->add_option("--mission", missionPath, "the NBTI mission of the aged library")->required();
+  shiftCheck->add_option("--cells", cells, "the cells to compare")->required();
+  shiftCheck->add_option("--aged", agedPath)->required();
+  shiftCheck->add_option("--fresh", freshPath, "the library of the fresh twin")->required();
+  shiftCheck->add_option("--pending", pendingPath);
+  shiftCheck->add_option("--out", outPath, "the Markdown report")->required();
+
   // TWIN
   auto* twin = app.add_subcommand("twin", "print the fresh twin of an NBTI mission, and nothing for other missions");
   twin->add_option("--mission", missionPath)->required();
@@ -250,6 +261,42 @@ int main(int argc, char** argv) {
       options.cacheRoot = cacheRoot;
       dc::CellModel model = dc::characterise(options, std::cout);
       writeFile(outPath, dc::writeFragment(model));
+      return 0;
+    }
+
+    if (*shiftCheck) {
+      if (mission.kind != dc::MissionKind::Nbti)
+        throw dc::ShiftCheckError(missionPath + " is not an NBTI mission, so it has no shift to check");
+      const dc::Mission twinMission = dc::readMission(std::filesystem::path(missionPath).parent_path().string() + "/" +
+                                                      dc::kitCornerName(mission.operating) + ".toml");
+      if (twinMission.kind != dc::MissionKind::Fresh)
+        throw dc::ShiftCheckError(twinMission.path + " is not a fresh mission, so it cannot be the fresh twin");
+      dc::KitLiberty shipped(kit.liberty(dc::kitCornerName(mission.operating)));
+      std::vector<dc::ShiftCell> shiftCells;
+      for (const auto& name : words(cells)) {
+        const std::string full = fullName(library, name);
+        shiftCells.push_back({shipped.cell(full), dc::readSubckt(kit.spice, full)});
+      }
+      dc::ShiftOptions options;
+      options.agedCorner = mission.name;
+      options.freshCorner = twinMission.name;
+      options.agedSource = agedPath;
+      options.freshSource = freshPath;
+      options.pendingText = dc::readText(pendingPath);
+      const dc::ShiftResult result =
+          dc::checkShift(dc::readLibertyFile(agedPath), dc::readLibertyFile(freshPath), shiftCells, options);
+      const std::string command = "duty-corner shift-check --mission " + missionPath + " --cells \"" + cells +
+                                  "\" --aged " + agedPath + " --fresh " + freshPath;
+      writeFile(outPath, dc::shiftReport(result, options, command));
+      std::size_t listed = 0;
+      for (const auto& arc : result.arcs) listed += arc.listed;
+      std::cout << outPath << ": " << result.arcs.size() << " arcs compared, " << listed << " listed misses, "
+                << result.failures.size() << " failures\n";
+      if (!result.passed()) {
+        for (const auto& failure : result.failures) std::cerr << "  " << failure << "\n";
+        std::cerr << "duty-corner: shift check failed at " << mission.name << "\n";
+        return 1;
+      }
       return 0;
     }
 

@@ -359,15 +359,15 @@ MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput
   MergeResult result;
   std::vector<std::string> fragments;
   for (const auto& cell : input.cells) {
+    // A cell whose model missed is withheld by its row even when its fragment exists
+    const std::string key = input.pendingName + ":liberty:" + cell + "/" + spec.corner + "/present";
     std::ifstream in(input.fragmentDir + "/" + cell + ".lib");
-    if (!in) {
-      std::string key = input.pendingName + ":liberty:" + cell + "/" + spec.corner + "/present";
-      if (!pendingHasRow(input.pendingText, key))
-        throw LibertyError(cell + " has no fragment at corner " + spec.corner + " and signoff/pending has no row " +
-                           key);
+    if (pendingHasRow(input.pendingText, key)) {
       result.missing.push_back(cell);
       continue;
     }
+    if (!in)
+      throw LibertyError(cell + " has no fragment at corner " + spec.corner + " and signoff/pending has no row " + key);
     std::stringstream text;
     text << in.rdbuf();
     if (text.str().find("cell (\"" + cell + "\")") == std::string::npos)

@@ -153,6 +153,25 @@ TEST(LibertyMerge, MissingCellWithPendingRowIsLeftOut) {
   EXPECT_EQ(library.children("cell").size(), 1u);
 }
 
+TEST(LibertyMerge, PendingRowWithholdsAFragmentThatExists) {
+  dc::KitLiberty kit(caseFile("header.lib"));
+  MergeFolder folder("withheld");
+  folder.fragment(inverter("cell_a", "del_1_7_7", 7, 7));
+  folder.fragment(inverter("cell_b", "del_1_7_7", 7, 7));
+  dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(),
+                       "duty_corner:liberty:cell_a/whatif/present  delay between points -10.8 %\n", "duty_corner"};
+  auto result = dc::mergeLibrary(kit.header(), spec(), input);
+  EXPECT_EQ(result.written, std::vector<std::string>{"cell_b"});
+  EXPECT_EQ(result.missing, std::vector<std::string>{"cell_a"});
+  dc::LibertyGroup library = dc::parseLiberty(result.text, "merged");
+  ASSERT_EQ(library.children("cell").size(), 1u);
+  EXPECT_EQ(library.children("cell").front()->names.front(), "cell_b");
+
+  // The row of another corner withholds nothing here
+  input.pendingText = "duty_corner:liberty:cell_a/othercorner/present  delay between points -10.8 %\n";
+  EXPECT_EQ(dc::mergeLibrary(kit.header(), spec(), input).written.size(), 2u);
+}
+
 TEST(LibertyMerge, FragmentOfAnotherCellFails) {
   dc::KitLiberty kit(caseFile("header.lib"));
   MergeFolder folder("wrong_cell");

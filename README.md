@@ -7,20 +7,23 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Part | State |
 |---|---|
 | Cells | clkinv_8, a221oi_1 |
-| Missions | tt_025C_1v80 (fresh, 0 V sources), whatif_pfet_50mv (50 mV on every pfet, set directly) |
+| Missions | tt_025C_1v80 (fresh, 0 V sources); three ten-year NBTI missions at tt, 1.8 V, 25 C: nbti_10y_const25C_p50, nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew; whatif_pfet_50mv (50 mV on every pfet, set directly) |
 | Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, pin capacitance |
 | NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`, reports/stress_*.md) |
-| Not yet | corners from NBTI missions, ECSM, grid refinement, the remaining cells and most of the project's checks, each listed in signoff/pending |
+| Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`, reports/mission_corners.md) |
+| Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`) |
+| Not yet | ECSM, grid refinement, the remaining cells and the other checks, each listed in signoff/pending |
 
 ## Two commands
 
 On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `signoff` on the PATH:
 
     make              # installs packages, builds, writes every mission's library for all cells built so far
+                      # and runs the shift check of each NBTI mission
     make test         # installs packages, builds, runs the unit tests, the CI sample flow and the project's checks
 
-`make signoff` then signs off what `make test` built. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib.
+`make signoff` then signs off what `make test` built. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
 
 ## Tools the project needs
 
@@ -35,13 +38,18 @@ On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `s
 |---|---|---|
 | calibrate | `duty-corner calibrate` | models/nbti_calibrated.toml, the scale and Ea fitted to the two shifts in models/nbti_rd.toml |
 | stress | `duty-corner stress --mission M --cell C` | build/NAME/CELL.stress.md, every pfet's class, PD by the paper's rule and the exact figure |
-| age | `duty-corner age --mission M --cell C --out F` | build/NAME/CELL.sp, the kit subcircuit with a `Vnbti_Xn` source in series with each pfet gate |
+| age | `duty-corner age --mission M --cell C --out F` | build/NAME/CELL.sp, the kit subcircuit with a `Vnbti_Xn` source in series with each pfet gate, and build/NAME/CELL.shifts.md, every pfet's PD, equivalent time and shift |
 | characterise | `duty-corner characterise --mission M --cell C --netlist F --out G` | build/NAME/cells/CELL.lib, one cell group |
 | merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
+| shift check | `duty-corner shift-check --mission M --cells "..." --aged L --fresh L2 --out R` | build/reports/shift_NAME.md, each cell_rise table of an NBTI corner against its fresh twin |
 
 Arcs come from the function strings and are matched one to one with the shipped timing groups. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. The benches are the templates decks/arc.sp and decks/capacitance.sp. Their simulator options live in decks/spice.toml, which the signoff configuration includes, so that both sides simulate alike. Runs go through a two-worker pool with one folder per worker (build/runs/NAME/CELL/worker-N) and a cache keyed by the deck, every model file it reaches, the ngspice version text and the .spiceinit.
 
 Stack pfets age by the rule of "Mitigating the Impact of NBTI and PBTI Degradation": the chance that the gate is low times the highest such product over the branches above, walking from VPWR and never through a stage output. A pfet that shares both channel nodes with an nfet is a transmission-gate device and takes the exact enumerated chance that its gate is low while a channel node is high. Missions give static probabilities P(pin = 1), as SAIF does.
+
+An NBTI mission gives its lifetime, stress voltage, temperature profile (constant, or the sinusoid of "NBTI Modeling in the Framework of Temperature Variation", Section III.A, between a low and a high temperature) and the pins' probabilities. The ageing step integrates the Arrhenius ratio over the profile into an equivalent time at 25 C, multiplies it by each pfet's PD, and reads the shift off the curve calibrated in models/nbti_calibrated.toml. The field factor is 1, so the curve calibrated at 1.2 V is applied unchanged at the mission's stress voltage, and no recovery credit is given. Both choices are written into every netlist, shift report and Liberty header, together with any temperature outside -40 to 125 C, which is flagged as model extrapolation and never stops the run. The fresh twin of a mission is the fresh corner at its operating point (tt_025C_1v80 for all three missions here).
+
+The shift check reads an NBTI corner's library and its fresh twin. At each shipped grid point of every cell_rise table it takes (aged - fresh) / max(5 % of fresh, 2 ps), and the median of an arc must exceed 2. No point may be faster than fresh by more than one tolerance where the input drives a pfet of the output's own stage; elsewhere that limit holds at the fastest slew only, because an aged first stage can trip earlier on a slow input. An arc that misses stays in the library and must stand on signoff/pending as `build:check:shift:CORNER/CELL/RELATED/PIN/SENSE` with its median, or the check fails.
 
 A cell whose run fails gets no fragment. The merge then writes the other cells and fails unless signoff/pending holds the row `duty_corner:liberty:CELL/NAME/present` with the reason.
 
