@@ -84,7 +84,7 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - An ageing step that writes twice the shift passes every check, because signoff simulates the same netlist and the shift check sets only a minimum.
      - high
      - A test ages one cell from a mission with unequal pin probabilities and compares one Vnbti value and its reported shift with a hand calculation to 1 %.
-     - Not built yet: needs the NBTI engine; listed on signoff/pending.
+     - Unit tests AgeHandCalculation.ConstantProfileUnequalProbabilities (a221oi_1 X5 and X7 at 85 C, PD 0.28 and 0.378) and AgeHandCalculation.SinusoidFromAnIndependentIntegration (equivalent time from a trapezoid over one period), both through the command line.
    * - S3
      - The ECSM playback bound of 5 % of the 5 to 95 % time allows about 21 % of a heavily loaded delay (44 ps on 208 ps).
      - medium
@@ -99,4 +99,4 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - The shift check's no-faster limit at every point rejects correct aged buf_1 tables, whose first stage switches earlier at slow input slews.
      - medium
      - The no-faster limit applies at every point only where the input drives the output's pfets directly, and at the fastest slew elsewhere; the median test stays on every arc.
-     - Measured in reports/review_s5_buf_1.md (63.0 ps fresh, 51.5 ps at 166 mV). The check is not built yet; the rule stands in the shift-check row of signoff/pending.
+     - Measured in reports/review_s5_buf_1.md (63.0 ps fresh, 51.5 ps at 166 mV). Unit tests ShiftNoFaster.SlowSlewOnTwoStageArcPasses, ShiftNoFaster.FastestSlewOnTwoStageArcFails and ShiftStage.RealKitCells (every input of a221oi_1 and clkinv_8 drives the output's stage, buf_1's A does not). The shift check runs on every NBTI mission that make builds.

@@ -357,7 +357,7 @@ std::string shiftReport(const ShiftResult& result, const ShiftOptions& options, 
          "An arc passes when the median ratio exceeds 2 and no ratio falls below -1 where the no-faster limit "
          "applies. That is every point when the related input drives a pfet of the output's own stage, and "
          "otherwise only the fastest shipped slew. "
-         "The check shows that the ageing is real and slows the cells. The field factor and the other model "
+         "It tests that the ageing is real and slows the cells. The field factor and the other model "
          "choices are not judged here.\n\n";
 
   std::size_t passed = 0, listed = 0;
