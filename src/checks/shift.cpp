@@ -156,8 +156,10 @@ PendingRows pendingRows(const std::string& text, const std::string& prefix) {
   return rows;
 }
 
+// The signoff row, or the project's own for a corner that no signoff configuration names
 bool hasPresenceRow(const std::string& pendingText, const std::string& cell, const std::string& corner) {
-  return pendingHasRow(pendingText, "duty_corner:liberty:" + cell + "/" + corner + "/present");
+  const std::string item = ":liberty:" + cell + "/" + corner + "/present";
+  return pendingHasRow(pendingText, "duty_corner" + item) || pendingHasRow(pendingText, "build" + item);
 }
 
 double median(std::vector<double> values) {

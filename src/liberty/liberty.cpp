@@ -359,10 +359,12 @@ MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput
   MergeResult result;
   std::vector<std::string> fragments;
   for (const auto& cell : input.cells) {
-    // A cell whose model missed is withheld by its row even when its fragment exists
-    const std::string key = input.pendingName + ":liberty:" + cell + "/" + spec.corner + "/present";
+    // A cell whose model missed is withheld by its row even when its fragment exists. A corner
+    // that no signoff configuration names takes the project's own build: row.
+    const std::string item = ":liberty:" + cell + "/" + spec.corner + "/present";
+    const std::string key = input.pendingName + item;
     std::ifstream in(input.fragmentDir + "/" + cell + ".lib");
-    if (pendingHasRow(input.pendingText, key)) {
+    if (pendingHasRow(input.pendingText, key) || pendingHasRow(input.pendingText, "build" + item)) {
       result.missing.push_back(cell);
       continue;
     }

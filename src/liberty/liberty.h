@@ -66,7 +66,9 @@ std::string writeHeader(const KitHeader& kit, const HeaderSpec& spec);
 // The merge: header, then the fragments of the cells that have one, in list
 // order. A cell without a fragment needs the pending row
 // duty_corner:liberty:CELL/CORNER/present, else LibertyError names it. A cell
-// with that row is left out even when its fragment exists.
+// with that row is left out even when its fragment exists. For a corner that
+// no signoff configuration names, the row build:liberty:CELL/CORNER/present
+// serves the same way.
 struct MergeInput {
   std::vector<std::string> cells;          // full names, in library order
   std::string fragmentDir;                 // CELL.lib inside

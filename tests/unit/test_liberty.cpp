@@ -167,6 +167,10 @@ TEST(LibertyMerge, PendingRowWithholdsAFragmentThatExists) {
   ASSERT_EQ(library.children("cell").size(), 1u);
   EXPECT_EQ(library.children("cell").front()->names.front(), "cell_b");
 
+  // The project's own row serves a corner outside the signoff configuration
+  input.pendingText = "build:liberty:cell_a/whatif/present  delay between points -6.7 %\n";
+  EXPECT_EQ(dc::mergeLibrary(kit.header(), spec(), input).written, std::vector<std::string>{"cell_b"});
+
   // The row of another corner withholds nothing here
   input.pendingText = "duty_corner:liberty:cell_a/othercorner/present  delay between points -10.8 %\n";
   EXPECT_EQ(dc::mergeLibrary(kit.header(), spec(), input).written.size(), 2u);

@@ -369,6 +369,12 @@ TEST(ShiftInputs, MissingCellWithItsRowIsLeftOut) {
   EXPECT_EQ(result.arcs[0].cell, "cell_buf");
   EXPECT_TRUE(result.passed());
 
+  // The project's own row serves as well
+  result = checkShift(agedLibrary, freshLibrary, {absent, present},
+                      options("build:liberty:cell_inv/whatif/present  delay between points -6.7 %\n"));
+  EXPECT_EQ(result.leftOut, std::vector<std::string>{"cell_inv"});
+  EXPECT_TRUE(result.passed());
+
   // Nothing compared is no pass
   result = checkShift(library(""), freshLibrary, {absent},
                       options("duty_corner:liberty:cell_inv/whatif/present  delay d_3 did not cross\n"));
