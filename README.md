@@ -47,11 +47,11 @@ Arcs come from the function strings and are matched one to one with the shipped 
 
 Stack pfets age by the rule of "Mitigating the Impact of NBTI and PBTI Degradation": the chance that the gate is low times the highest such product over the branches above, walking from VPWR and never through a stage output. A pfet that shares both channel nodes with an nfet is a transmission-gate device and takes the exact enumerated chance that its gate is low while a channel node is high. Missions give static probabilities P(pin = 1), as SAIF does.
 
-An NBTI mission gives its lifetime, stress voltage, temperature profile (constant, or the sinusoid of "NBTI Modeling in the Framework of Temperature Variation", Section III.A, between a low and a high temperature) and the pins' probabilities. The ageing step integrates the Arrhenius ratio over the profile into an equivalent time at 25 C, multiplies it by each pfet's PD, and reads the shift off the curve calibrated in models/nbti_calibrated.toml. The field factor is 1, so the curve calibrated at 1.2 V is applied unchanged at the mission's stress voltage, and no recovery credit is given. Both choices are written into every netlist, shift report and Liberty header, together with any temperature outside -40 to 125 C, which is flagged as model extrapolation and never stops the run. The fresh twin of a mission is the fresh corner at its operating point (tt_025C_1v80 for all three missions here).
+An NBTI mission gives its lifetime, stress voltage, temperature profile (constant, or the sinusoid of "NBTI Modeling in the Framework of Temperature Variation", Section III.A, between a low and a high temperature) and the pins' probabilities. The ageing step integrates the Arrhenius ratio over the profile into an equivalent time at 25 C, multiplies it by each pfet's PD, and reads the shift off the curve calibrated in models/nbti_calibrated.toml. The field factor is 1, so the curve calibrated at 1.2 V is applied unchanged at the mission's stress voltage, and no recovery credit is given. Both choices are written into every netlist, shift report and Liberty header, together with any temperature outside -40 to 125 C, which is flagged as model extrapolation and never stops the ageing step. The kit ships no Liberty for an operating point outside that range, so such a mission can be aged but not characterised. The fresh twin of a mission is the fresh corner at its operating point (tt_025C_1v80 for all three missions here).
 
-The shift check reads an NBTI corner's library and its fresh twin. At each shipped grid point of every cell_rise table it takes (aged - fresh) / max(5 % of fresh, 2 ps), and the median of an arc must exceed 2. No point may be faster than fresh by more than one tolerance where the input drives a pfet of the output's own stage; elsewhere that limit holds at the fastest slew only, because an aged first stage can trip earlier on a slow input. An arc that misses stays in the library and must stand on signoff/pending as `build:check:shift:CORNER/CELL/RELATED/PIN/SENSE` with its median, or the check fails.
+The shift check reads an NBTI corner's library and its fresh twin. At each shipped grid point of every cell_rise table it takes (aged - fresh) / max(5 % of fresh, 2 ps), and the median of an arc must exceed 2. No point may be faster than fresh by more than one tolerance where the input drives a pfet of the output's own stage. Elsewhere that limit holds at the fastest slew only, because an aged first stage can trip earlier on a slow input. An arc that misses stays in the library and must stand on signoff/pending as `build:check:shift:CORNER/CELL/RELATED/PIN/SENSE` with its median, or the check fails.
 
-A cell whose run fails gets no fragment. The merge then writes the other cells and fails unless signoff/pending holds the row `duty_corner:liberty:CELL/NAME/present` with the reason.
+A cell whose run fails gets no fragment, and the merge writes the other cells but fails unless signoff/pending holds the cell's row with the failed measurement as its reason. The row is `duty_corner:liberty:CELL/NAME/present` for a corner that the signoff configuration names and `build:liberty:CELL/NAME/present` for one that it does not. The same row withholds a cell whose tables miss a bound, even where its fragment exists, so that no written library holds a model known to miss.
 
 ## Layout
 

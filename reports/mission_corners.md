@@ -27,7 +27,7 @@ The median over the 49 shipped grid points of (aged - fresh) / max(5 % of fresh,
 | a221oi_1 | B2 to Y | 5.77 (least 5.05) | 9.11 (least 7.63) | 10.74 (least 8.51) |
 | a221oi_1 | C1 to Y | 5.84 (least 4.12) | 9.22 (least 6.33) | 11.36 (least 7.96) |
 
-The least ratio of clkinv_8 always sits at the smallest slew and load, where the fresh delay is about 11 ps and the 2 ps floor sets the tolerance. Worked by hand from `duty-corner lookup` at that point for the sinusoid at P = 0.5: (14.21 ps - 11.07 ps) / 2 ps = 1.57, the figure in the table.
+The least ratio of clkinv_8 always sits at the smallest slew and load, where the fresh delay is about 11 ps and the 2 ps floor sets the tolerance. Worked out from the two values that `duty-corner lookup` prints at that point for the sinusoid at P = 0.5: (14.21 ps - 11.07 ps) / 2 ps = 1.57, the figure in the table.
 
 Two of these cells are withheld from their written library, because signoff found their tables off by more than the 5 % bound between grid points (see below). Their medians in the table were measured by the same command on a library merged from every fragment of that corner with no pending rows (`duty-corner merge ... --pending /dev/null` into build/trial), which is not a written product.
 
