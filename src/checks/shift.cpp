@@ -129,30 +129,13 @@ TableText arcTable(const LibertyGroup& cell, const std::string& pin, const KitTi
 
 // PENDING ROWS
 
-struct PendingRows {
-  std::map<std::string, std::string> reasons;   // key to reason
-  std::vector<std::string> bare;                // keys written without a reason
-};
-
+// The rows under one prefix
 PendingRows pendingRows(const std::string& text, const std::string& prefix) {
-  PendingRows rows;
-  std::istringstream lines(text);
-  std::string line;
-  while (std::getline(lines, line)) {
-    auto start = line.find_first_not_of(" \t\r");
-    if (start == std::string::npos || line[start] == '#') continue;
-    auto end = line.find_first_of(" \t\r", start);
-    std::string key = line.substr(start, end == std::string::npos ? std::string::npos : end - start);
-    if (key.compare(0, prefix.size(), prefix) != 0) continue;
-    auto reasonAt = end == std::string::npos ? std::string::npos : line.find_first_not_of(" \t\r", end);
-    if (reasonAt == std::string::npos) {
-      rows.bare.push_back(key);
-      continue;
-    }
-    std::string reason = line.substr(reasonAt);
-    reason.erase(reason.find_last_not_of(" \t\r") + 1);
-    rows.reasons.emplace(key, reason);
-  }
+  PendingRows all = readPendingRows(text), rows;
+  for (const auto& [key, reason] : all.reasons)
+    if (key.compare(0, prefix.size(), prefix) == 0) rows.reasons.emplace(key, reason);
+  for (const auto& key : all.bare)
+    if (key.compare(0, prefix.size(), prefix) == 0) rows.bare.push_back(key);
   return rows;
 }
 

@@ -339,20 +339,29 @@ std::vector<TableDifference> compareTables(const LibertyGroup& reference, const 
   return differences;
 }
 
-bool pendingHasRow(const std::string& pendingText, const std::string& key) {
+PendingRows readPendingRows(const std::string& pendingText) {
+  PendingRows rows;
   std::istringstream lines(pendingText);
   std::string line;
   while (std::getline(lines, line)) {
-    auto start = line.find_first_not_of(" \t");
+    auto start = line.find_first_not_of(" \t\r");
     if (start == std::string::npos || line[start] == '#') continue;
-    auto end = line.find_first_of(" \t", start);
-    std::string first = line.substr(start, end == std::string::npos ? std::string::npos : end - start);
-    if (first != key) continue;
-    // The row must say why: a bare key is no reason
-    auto reason = end == std::string::npos ? std::string::npos : line.find_first_not_of(" \t", end);
-    if (reason != std::string::npos) return true;
+    auto end = line.find_first_of(" \t\r", start);
+    std::string key = line.substr(start, end == std::string::npos ? std::string::npos : end - start);
+    auto reasonAt = end == std::string::npos ? std::string::npos : line.find_first_not_of(" \t\r", end);
+    if (reasonAt == std::string::npos) {
+      rows.bare.push_back(key);
+      continue;
+    }
+    std::string reason = line.substr(reasonAt);
+    reason.erase(reason.find_last_not_of(" \t\r") + 1);
+    rows.reasons.emplace(key, reason);
   }
-  return false;
+  return rows;
+}
+
+bool pendingHasRow(const std::string& pendingText, const std::string& key) {
+  return readPendingRows(pendingText).reasons.count(key) > 0;
 }
 
 MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput& input) {

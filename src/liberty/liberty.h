@@ -3,6 +3,7 @@
 #include "kit/kit.h"
 #include "measure/measure.h"
 
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -107,6 +108,14 @@ struct TableDifference {
   double medianAbsPct = 0;
 };
 std::vector<TableDifference> compareTables(const LibertyGroup& reference, const LibertyGroup& candidate);
+
+// The rows of signoff/pending, one KEY  REASON a line; # starts a comment. A key
+// written without a reason is no row and is kept apart.
+struct PendingRows {
+  std::map<std::string, std::string> reasons;   // key to reason
+  std::vector<std::string> bare;
+};
+PendingRows readPendingRows(const std::string& pendingText);
 
 // True when the pending text holds the row that excuses a missing cell.
 bool pendingHasRow(const std::string& pendingText, const std::string& key);
