@@ -43,5 +43,6 @@ Every delay and slew of a221oi_1 lies within 0.67 % of the 1 ps run. The worst p
 | One corner (whatif_pfet_50mv) of clkinv_8 and a221oi_1, two workers, cells one after the other, empty cache: `make libs CELLS="clkinv_8 a221oi_1" MISSIONS=whatif_pfet_50mv PARALLEL=1 BUILD=build/bench/corner` | 86.1 s |
 | The whole .ci/run on a clean clone of commit dbf517c, `nproc` 8 | 6 min 6 s |
 | The same under `taskset -c 0,1`, `nproc` 2 | 8 min 53 s |
+| The whole .ci/run on a clean clone of commit db092fa (2026-12-20), under `taskset -c 0,1`, `nproc` 2 | 16 min 13 s |
 
-CI runs both corners of both cells, the unit tests, the second simulation and a full signoff run. The two planted faults take 204 to 222 s of that, because each builds the project afresh in a copy. On two CPUs CI stays well inside the 45 minutes that the budget allows.
+Up to commit dbf517c CI ran two corners of both cells, the unit tests, the second simulation and a full signoff run, and the two planted faults took 204 to 222 s of that, because each builds the project afresh in a copy. From the ageing step on, CI adds the NBTI corner nbti_10y_sine25C125C_p50, the shift check and the third planted fault (gate_sign), which builds duty-corner in its copy and ages and characterises clkinv_8 again. On commit db092fa with two CPUs the three faults took 524 s of the 16 min 13 s, which is still well inside the 45 minutes that the budget allows.
