@@ -109,12 +109,13 @@ int main(int argc, char** argv) {
 
   // LOOKUP
   auto* lookup = app.add_subcommand("lookup", "print one value of a written library, for checks against other runs");
-  std::string libPath, pin, related, table, attribute;
+  std::string libPath, pin, related, table, attribute, sense;
   std::size_t row = 0, column = 0;
   lookup->add_option("--lib", libPath)->required();
   lookup->add_option("--cell", cell)->required();
   lookup->add_option("--pin", pin)->required();
   lookup->add_option("--related", related, "related_pin of the timing group, for a table");
+  lookup->add_option("--sense", sense, "timing_sense, where the related pin has groups of both senses");
   lookup->add_option("--table", table, "cell_rise, cell_fall, rise_transition or fall_transition");
   lookup->add_option("--row", row, "index_1 position, from 0");
   lookup->add_option("--column", column, "index_2 position, from 0");
@@ -163,8 +164,9 @@ int main(int argc, char** argv) {
                 << "|---|---|---|---|---|---|---|\n";
       char line[512];
       for (const auto& d : differences) {
-        std::snprintf(line, sizeof line, "| %s | %s to %s | %s | %zu | %.3f %% | %+.3f %% | %g, %g |\n", d.cell.c_str(),
-                      d.related.c_str(), d.pin.c_str(), d.table.c_str(), d.points, d.medianAbsPct, d.worstPct,
+        const std::string arc = d.related + " to " + d.pin + (d.sense.empty() ? "" : " (" + d.sense + ")");
+        std::snprintf(line, sizeof line, "| %s | %s | %s | %zu | %.3f %% | %+.3f %% | %g, %g |\n", d.cell.c_str(),
+                      arc.c_str(), d.table.c_str(), d.points, d.medianAbsPct, d.worstPct,
                       d.worstIndex1, d.worstIndex2);
         std::cout << line;
       }
@@ -178,7 +180,7 @@ int main(int argc, char** argv) {
       if (!attribute.empty()) {
         std::cout << attribute << " = " << dc::libraryValue(written, name, pin, attribute) << "\n";
       } else {
-        dc::TablePoint point = dc::libraryTablePoint(written, name, pin, related, table, row, column);
+        dc::TablePoint point = dc::libraryTablePoint(written, name, pin, related, table, row, column, sense);
         std::cout << "index_1 = " << point.index1 << "\nindex_2 = " << point.index2 << "\n"
                   << table << " = " << point.value << "\n";
       }
@@ -249,8 +251,10 @@ int main(int argc, char** argv) {
       options.workers = workers;
       options.runRoot = runRoot + "/" + mission.name + "/" + options.cell;
       options.cacheRoot = cacheRoot;
-      dc::CellModel model = dc::characterise(options, std::cout);
-      writeFile(outPath, dc::writeFragment(model));
+      dc::Characterised result = dc::characterise(options, std::cout);
+      writeFile(outPath, dc::writeFragment(result.model));
+      writeFile(withoutSuffix(outPath, ".lib") + ".capacitance.md",
+                dc::capacitanceReport(result.capacitance, options.cell + " at " + mission.name));
       return 0;
     }
 

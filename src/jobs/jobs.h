@@ -1,5 +1,7 @@
 #pragma once
 
+#include <cstddef>
+#include <functional>
 #include <map>
 #include <mutex>
 #include <optional>
@@ -75,6 +77,8 @@ struct PoolOptions {
   int workers = 2;
   std::string cacheRoot;                  // empty: no cache
   std::string ngspice = "ngspice";
+  // Called from a worker thread as each job ends, with its index; the caller locks
+  std::function<void(std::size_t, const JobResult&)> onFinished;
 };
 
 // The .spiceinit each worker folder gets.

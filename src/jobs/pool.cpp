@@ -284,13 +284,15 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
   std::atomic<size_t> next{0};
   auto work = [&](const std::string& folder) {
     for (size_t i = next++; i < jobs.size(); i = next++) {
-      if (!runnable[i]) continue;
-      try {
-        runJob(jobs[i], folder, results[i]);
-      } catch (const std::exception& error) {
-        results[i].ok = false;
-        results[i].error = error.what();
+      if (runnable[i]) {
+        try {
+          runJob(jobs[i], folder, results[i]);
+        } catch (const std::exception& error) {
+          results[i].ok = false;
+          results[i].error = error.what();
+        }
       }
+      if (options_.onFinished) options_.onFinished(i, results[i]);
     }
   };
 

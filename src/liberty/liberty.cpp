@@ -259,12 +259,18 @@ TableText readTable(const LibertyGroup& group, const std::string& where) {
   return table;
 }
 
-const LibertyGroup* matchingTiming(const LibertyGroup& pin, const std::string& related) {
+// The timing group of a pin from one related pin. Where a related pin has
+// groups of both senses, the sense tells them apart; an empty sense matches any.
+const LibertyGroup* matchingTiming(const LibertyGroup& pin, const std::string& related, const std::string& sense) {
   const LibertyGroup* found = nullptr;
   for (const auto* timing : pin.children("timing")) {
     const std::string* relatedPin = timing->find("related_pin");
     if (!relatedPin || *relatedPin != related) continue;
-    if (found) throw LibertyError("more than one timing group of pin " + pin.names.front() + " from " + related);
+    const std::string* timingSense = timing->find("timing_sense");
+    if (!sense.empty() && (!timingSense || *timingSense != sense)) continue;
+    if (found)
+      throw LibertyError("more than one timing group of pin " + pin.names.front() + " from " + related +
+                         (sense.empty() ? ", and no sense given to choose" : " with sense " + sense));
     found = timing;
   }
   return found;
@@ -274,9 +280,9 @@ const LibertyGroup* matchingTiming(const LibertyGroup& pin, const std::string& r
 
 TablePoint libraryTablePoint(const LibertyGroup& library, const std::string& cell, const std::string& pin,
                              const std::string& related, const std::string& table, std::size_t row,
-                             std::size_t column) {
-  const std::string where = cell + " " + related + " to " + pin + " " + table;
-  const LibertyGroup* timing = matchingTiming(findPin(library, cell, pin), related);
+                             std::size_t column, const std::string& sense) {
+  const std::string where = cell + " " + related + " to " + pin + " " + table + (sense.empty() ? "" : " " + sense);
+  const LibertyGroup* timing = matchingTiming(findPin(library, cell, pin), related, sense);
   if (!timing) throw LibertyError(where + ": no such table");
   auto tables = timing->children(table);
   if (tables.size() != 1) throw LibertyError(where + ": not exactly one such table");
@@ -306,16 +312,19 @@ std::vector<TableDifference> compareTables(const LibertyGroup& reference, const 
       for (const auto* timing : pin->children("timing")) {
         const std::string* related = timing->find("related_pin");
         if (!related) throw LibertyError(cellName + ": a timing group without related_pin");
-        const LibertyGroup* otherTiming = otherPin ? matchingTiming(*otherPin, *related) : nullptr;
+        const std::string* senseText = timing->find("timing_sense");
+        const std::string sense = senseText ? *senseText : "";
+        const LibertyGroup* otherTiming = otherPin ? matchingTiming(*otherPin, *related, sense) : nullptr;
         for (const char* kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
-          const std::string where = cellName + " " + *related + " to " + pin->names.front() + " " + kind;
+          const std::string where =
+              cellName + " " + *related + " to " + pin->names.front() + (sense.empty() ? "" : " " + sense) + " " + kind;
           auto mine = timing->children(kind);
           auto theirs = otherTiming ? otherTiming->children(kind) : std::vector<const LibertyGroup*>{};
           if (mine.size() != 1 || theirs.size() != 1) throw LibertyError(where + ": not one table on each side");
           TableText a = readTable(*mine.front(), where);
           TableText b = readTable(*theirs.front(), where);
           if (a.index1 != b.index1 || a.index2 != b.index2) throw LibertyError(where + ": the grids differ");
-          TableDifference difference{cellName, pin->names.front(), *related, kind, a.values.size(), 0, 0, 0, 0};
+          TableDifference difference{cellName, pin->names.front(), *related, sense, kind, a.values.size(), 0, 0, 0, 0};
           std::vector<double> magnitudes;
           for (std::size_t k = 0; k < a.values.size(); ++k) {
             if (a.values[k] == 0) throw LibertyError(where + ": a reference value of zero");

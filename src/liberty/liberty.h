@@ -84,7 +84,8 @@ struct MergeResult {
 MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput& input);
 
 // Reading one figure back from a written library. Throws LibertyError when the
-// cell, pin, group or position is absent or a number does not parse.
+// cell, pin, group or position is absent or a number does not parse, and when
+// the related pin has groups of both senses and no sense is given.
 struct TablePoint {
   double index1 = 0;
   double index2 = 0;
@@ -92,7 +93,7 @@ struct TablePoint {
 };
 TablePoint libraryTablePoint(const LibertyGroup& library, const std::string& cell, const std::string& pin,
                              const std::string& related, const std::string& table, std::size_t row,
-                             std::size_t column);
+                             std::size_t column, const std::string& sense = "");
 double libraryValue(const LibertyGroup& library, const std::string& cell, const std::string& pin,
                     const std::string& attribute);
 
@@ -100,7 +101,7 @@ double libraryValue(const LibertyGroup& library, const std::string& cell, const 
 // another, point by point. Throws LibertyError when a table is missing on
 // either side, when the grids differ, or when a reference value is zero.
 struct TableDifference {
-  std::string cell, pin, related, table;
+  std::string cell, pin, related, sense, table;   // sense empty where the group has none
   std::size_t points = 0;
   double worstPct = 0;            // signed error of the point furthest off, relative to the reference
   double worstIndex1 = 0;

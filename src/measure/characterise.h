@@ -2,6 +2,7 @@
 
 #include "kit/kit.h"
 #include "liberty/liberty.h"
+#include "measure/tables.h"
 #include "mission/mission.h"
 
 #include <ostream>
@@ -23,11 +24,13 @@ struct CharacteriseOptions {
 };
 
 // Simulates every side state of every shipped timing group at every index
-// point and the input capacitances, and returns the cell's model. Throws on
-// any failed run or missing measurement; the cell then has no model.
-CellModel characterise(const CharacteriseOptions& options, std::ostream& log);
-
-// Largest distance of the output from its starting rail at the measured edge, as a share of vdd.
-constexpr double settledShare = 0.01;
+// point and each input's capacitance in every state of its groups, and returns
+// the cell's model. Throws on any failed run or missing measurement; the cell
+// then has no model.
+struct Characterised {
+  CellModel model;
+  std::vector<CapacitanceSpread> capacitance;
+};
+Characterised characterise(const CharacteriseOptions& options, std::ostream& log);
 
 }  // namespace dc

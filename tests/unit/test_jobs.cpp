@@ -614,3 +614,22 @@ TEST(JobsPool, TwoPoolsAtOnceKeepTheirOwnResults) {
     EXPECT_EQ(slow[i].values.at("t50"), slowSolo);
   }
 }
+
+TEST(JobsPool, EveryJobIsReportedOnceAsItEnds) {
+  dc::PoolOptions poolOptions = options(freshDir("pool-progress"), 2);
+  std::vector<int> seen(4, 0);
+  std::vector<bool> okSeen(4, false);
+  poolOptions.onFinished = [&](std::size_t n, const dc::JobResult& result) {
+    seen.at(n) += 1;
+    okSeen.at(n) = result.ok;
+  };
+  dc::Pool pool(poolOptions);
+  std::string deck = readText(casePath("rc.sp"));
+  auto results = pool.run({rcJob("one", deck), rcJob("quits", readText(casePath("rc_exit_status.sp"))),
+                           rcJob("two", deck), rcJob("two", deck)});
+  EXPECT_EQ(seen, std::vector<int>({1, 1, 1, 1}));
+  for (std::size_t n = 0; n < results.size(); ++n) EXPECT_EQ(okSeen[n], results[n].ok) << n;
+  EXPECT_TRUE(results[0].ok);
+  EXPECT_FALSE(results[1].ok);
+  EXPECT_FALSE(results[3].ok);   // the name is used twice
+}

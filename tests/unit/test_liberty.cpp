@@ -276,3 +276,55 @@ TEST(LibraryLookup, MissingOrOutsideFails) {
   EXPECT_THROW(dc::libraryValue(library, "cell_a", "A", "max_capacitance"), dc::LibertyError);
   EXPECT_THROW(dc::libraryValue(library, "cell_a", "Z", "capacitance"), dc::LibertyError);
 }
+
+namespace {
+
+// An xor-like cell: A reaches Y through one group of each sense
+dc::CellModel bothSenses() {
+  auto cell = inverter("cell_x", "del_1_7_7", 2, 3);
+  auto positive = cell.pins[1].timing[0];
+  positive.timingSense = "positive_unate";
+  positive.rise.delay = grid(2, 3, 0.5);
+  positive.fall.delay = grid(2, 3, 0.7);
+  cell.pins[1].timing.push_back(positive);
+  cell.pins[1].function = "A^B";
+  return cell;
+}
+
+}  // namespace
+
+TEST(LibraryLookup, GroupsOfBothSensesAreToldApartBySense) {
+  auto library = libraryOf(bothSenses());
+  EXPECT_DOUBLE_EQ(dc::libraryTablePoint(library, "cell_x", "Y", "A", "cell_fall", 1, 2, "negative_unate").value,
+                   0.305);
+  EXPECT_DOUBLE_EQ(dc::libraryTablePoint(library, "cell_x", "Y", "A", "cell_fall", 1, 2, "positive_unate").value,
+                   0.705);
+  EXPECT_THROW(dc::libraryTablePoint(library, "cell_x", "Y", "A", "cell_fall", 1, 2), dc::LibertyError);
+  EXPECT_THROW(dc::libraryTablePoint(library, "cell_x", "Y", "A", "cell_fall", 1, 2, "non_unate"), dc::LibertyError);
+}
+
+TEST(CompareTables, GroupsOfBothSensesAreComparedWithTheirOwnSense) {
+  auto reference = bothSenses();
+  auto candidate = reference;
+  candidate.pins[1].timing[1].rise.delay.values[2] *= 1.04;   // positive group only
+  auto differences = dc::compareTables(libraryOf(reference), libraryOf(candidate));
+  ASSERT_EQ(differences.size(), 8u);
+  for (const auto& d : differences) {
+    bool changed = d.sense == "positive_unate" && d.table == "cell_rise";
+    EXPECT_NEAR(d.worstPct, changed ? 4.0 : 0.0, 1e-6) << d.sense << " " << d.table;
+  }
+
+  // The same groups written in the other order still pair by sense
+  auto swapped = candidate;
+  std::swap(swapped.pins[1].timing[0], swapped.pins[1].timing[1]);
+  differences = dc::compareTables(libraryOf(reference), libraryOf(swapped));
+  for (const auto& d : differences) {
+    bool changed = d.sense == "positive_unate" && d.table == "cell_rise";
+    EXPECT_NEAR(d.worstPct, changed ? 4.0 : 0.0, 1e-6) << d.sense << " " << d.table;
+  }
+
+  // A candidate missing the positive group fails
+  auto missing = reference;
+  missing.pins[1].timing.pop_back();
+  EXPECT_THROW(dc::compareTables(libraryOf(reference), libraryOf(missing)), dc::LibertyError);
+}

@@ -1,0 +1,87 @@
+#include "measure/plan.h"
+
+#include <algorithm>
+#include <sstream>
+
+namespace dc {
+
+namespace {
+
+std::string edgeWord(bool rises) { return rises ? "rise" : "fall"; }
+
+}  // namespace
+
+BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::string>& inputs, int workers,
+                    const std::string& cell) {
+  workers = std::max(1, workers);
+  BenchPlan plan;
+  plan.arcDecks.resize(workers);
+  plan.capacitanceDecks.resize(workers);
+
+  // ARC POINTS
+  for (std::size_t g = 0; g < groups.size(); ++g) {
+    const auto& group = groups[g];
+    const auto& index1 = group.timing.index1;
+    const auto& index2 = group.timing.index2;
+    for (std::size_t s = 0; s < group.states.size(); ++s) {
+      const auto& state = group.states[s];
+      for (bool outputRises : {true, false}) {
+        for (std::size_t i = 0; i < index1.size(); ++i) {
+          for (std::size_t j = 0; j < index2.size(); ++j) {
+            BenchPoint point;
+            point.input = group.related;
+            point.output = group.output;
+            point.held = state.inputs;
+            point.outputRises = outputRises;
+            point.inputRises = state.positive ? outputRises : !outputRises;
+            point.slewNs = index1[i];
+            point.loadPf = index2[j];
+            point.loadMaxPf = index2.back();
+            std::ostringstream label;
+            label << group.related << " " << edgeWord(point.inputRises) << " to " << group.output << " "
+                  << edgeWord(outputRises) << " [" << state.label() << "] slew " << index1[i] << " ns load "
+                  << index2[j] << " pF";
+            point.label = label.str();
+            std::size_t deck = plan.arcSlots.size() % workers;
+            plan.arcSlots.push_back({g, s, outputRises, i * index2.size() + j, deck, plan.arcDecks[deck].size()});
+            plan.arcDecks[deck].push_back(point);
+          }
+        }
+      }
+    }
+  }
+
+  // CAPACITANCE POINTS
+  // A pin that reaches several stages loads its driver differently from state to state.
+  for (const auto& input : inputs) {
+    bool related = false;
+    for (std::size_t g = 0; g < groups.size(); ++g) {
+      const auto& group = groups[g];
+      if (group.related != input) continue;
+      related = true;
+      for (std::size_t s = 0; s < group.states.size(); ++s) {
+        const auto& state = group.states[s];
+        for (bool inputRises : {true, false}) {
+          BenchPoint point;
+          point.input = input;
+          point.output = group.output;
+          point.held = state.inputs;
+          point.inputRises = inputRises;
+          point.outputRises = state.positive ? inputRises : !inputRises;
+          point.slewNs = group.timing.index1.front();
+          point.loadPf = group.timing.index2.front();
+          point.loadMaxPf = group.timing.index2.back();
+          point.label = "capacitance of " + input + " " + edgeWord(inputRises) + " to " + group.output + " [" +
+                        state.label() + "]";
+          std::size_t deck = plan.capacitanceSlots.size() % workers;
+          plan.capacitanceSlots.push_back({input, g, s, inputRises, deck, plan.capacitanceDecks[deck].size()});
+          plan.capacitanceDecks[deck].push_back(point);
+        }
+      }
+    }
+    if (!related) throw DeckError(cell + ": input " + input + " drives no timing group");
+  }
+  return plan;
+}
+
+}  // namespace dc

@@ -1,0 +1,49 @@
+#pragma once
+
+#include "deck/deck.h"
+#include "logic/function.h"
+
+#include <cstddef>
+#include <string>
+#include <vector>
+
+namespace dc {
+
+// Where one arc transient's numbers go
+struct ArcSlot {
+  std::size_t group;
+  std::size_t state;
+  bool outputRises;
+  std::size_t point;        // i * loads + j
+  std::size_t deck;
+  std::size_t k;            // its index inside the deck
+};
+
+// Where one capacitance transient's charge goes
+struct CapacitanceSlot {
+  std::string pin;
+  std::size_t group;
+  std::size_t state;
+  bool inputRises;
+  std::size_t deck;
+  std::size_t k;
+};
+
+// Every transient of one cell, spread over the decks of a fixed number of
+// workers. Arc points go round the decks in order, as do capacitance points.
+struct BenchPlan {
+  std::vector<std::vector<BenchPoint>> arcDecks;
+  std::vector<ArcSlot> arcSlots;
+  std::vector<std::vector<BenchPoint>> capacitanceDecks;
+  std::vector<CapacitanceSlot> capacitanceSlots;
+  std::size_t transients() const { return arcSlots.size() + capacitanceSlots.size(); }
+};
+
+// Arc points: every side state of every group, both output edges, every index
+// point. Capacitance points: each input in every side state of every group it
+// is related to, both input edges, at the group's first slew and load. Throws
+// DeckError for an input that no group is related to.
+BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::string>& inputs, int workers,
+                    const std::string& cell);
+
+}  // namespace dc

@@ -1,0 +1,91 @@
+#include "measure/run.h"
+
+#include "measure/measure.h"
+
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+#include <iomanip>
+#include <mutex>
+#include <sstream>
+
+namespace dc {
+
+BenchValues runBench(const BenchPlan& plan, BenchSetup setup, const BenchRun& run, std::ostream& log) {
+  const auto started = std::chrono::steady_clock::now();
+  const std::string baseDir = std::filesystem::absolute(".").string();
+
+  // DECKS
+  struct Place {
+    bool arc;
+    std::size_t deck;
+  };
+  std::vector<Job> jobs;
+  std::vector<Place> places;
+  std::vector<std::size_t> pointsOf;
+  for (std::size_t w = 0; w < plan.arcDecks.size(); ++w) {
+    const auto& points = plan.arcDecks[w];
+    if (points.empty()) continue;
+    setup.title = "duty-corner arc bench, " + run.what + ", part " + std::to_string(w + 1);
+    Job job;
+    job.name = "arc-" + std::to_string(w + 1);
+    job.deckText = benchDeck(run.arcTemplate, setup, points, run.arcSource);
+    job.baseDir = baseDir;
+    for (std::size_t k = 0; k < points.size(); ++k)
+      for (const char* prefix : {"v_", "d_", "s_"}) job.expected.push_back(prefix + std::to_string(k));
+    jobs.push_back(job);
+    places.push_back({true, w});
+    pointsOf.push_back(points.size());
+  }
+  for (std::size_t w = 0; w < plan.capacitanceDecks.size(); ++w) {
+    const auto& points = plan.capacitanceDecks[w];
+    if (points.empty()) continue;
+    setup.title = "duty-corner capacitance bench, " + run.what + ", part " + std::to_string(w + 1);
+    Job job;
+    job.name = "capacitance-" + std::to_string(w + 1);
+    job.deckText = benchDeck(run.capacitanceTemplate, setup, points, run.capacitanceSource);
+    job.baseDir = baseDir;
+    for (std::size_t k = 0; k < points.size(); ++k) job.expected.push_back("q_" + std::to_string(k));
+    jobs.push_back(job);
+    places.push_back({false, w});
+    pointsOf.push_back(points.size());
+  }
+  log << run.what << ": " << plan.arcSlots.size() << " arc transients and " << plan.capacitanceSlots.size()
+      << " capacitance transients in " << jobs.size() << " decks on " << run.pool.workers << " workers"
+      << std::endl;
+
+  // PROGRESS
+  // Lines come from the pool's threads, so they share one lock; endl flushes each.
+  std::mutex logMutex;
+  std::size_t finished = 0;
+  PoolOptions poolOptions = run.pool;
+  poolOptions.onFinished = [&](std::size_t n, const JobResult& result) {
+    std::lock_guard<std::mutex> lock(logMutex);
+    ++finished;
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    log << "  " << run.what << ": deck " << jobs[n].name << " (" << pointsOf[n] << " transients) "
+        << (result.fromCache ? "from cache" : result.ok ? "run" : "failed") << ", " << finished << " of "
+        << jobs.size() << " decks done at " << std::fixed << std::setprecision(1) << seconds << " s"
+        << std::defaultfloat << std::endl;
+  };
+
+  Pool pool(poolOptions);
+  std::vector<JobResult> results = pool.run(jobs);
+  for (std::size_t n = 0; n < results.size(); ++n)
+    if (!results[n].ok)
+      throw MeasureError(run.what + ": deck " + jobs[n].name + " failed: " + results[n].error + " (deck " +
+                         results[n].deckPath + ", log " + results[n].logPath + ")");
+
+  BenchValues values;
+  values.arcDecks.resize(plan.arcDecks.size());
+  values.capacitanceDecks.resize(plan.capacitanceDecks.size());
+  for (std::size_t n = 0; n < results.size(); ++n)
+    (places[n].arc ? values.arcDecks : values.capacitanceDecks)[places[n].deck] = std::move(results[n].values);
+
+  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  log << run.what << ": " << plan.transients() << " transients in " << std::fixed << std::setprecision(1) << seconds
+      << " s wall" << std::defaultfloat << std::endl;
+  return values;
+}
+
+}  // namespace dc

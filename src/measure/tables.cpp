@@ -1,0 +1,147 @@
+#include "measure/tables.h"
+
+#include "measure/measure.h"
+
+#include <algorithm>
+#include <cmath>
+#include <iomanip>
+#include <sstream>
+
+namespace dc {
+
+// ARC RESULTS
+ArcResults arcResults(const std::vector<ArcGroup>& groups, const BenchPlan& plan, const BenchValues& values,
+                      double vdd) {
+  ArcResults results;
+  results.rise.resize(groups.size());
+  results.fall.resize(groups.size());
+  for (std::size_t g = 0; g < groups.size(); ++g) {
+    std::size_t points = groups[g].timing.index1.size() * groups[g].timing.index2.size();
+    results.rise[g].assign(groups[g].states.size(), std::vector<StateResult>(points));
+    results.fall[g].assign(groups[g].states.size(), std::vector<StateResult>(points));
+  }
+  for (const auto& slot : plan.arcSlots) {
+    const auto& deckValues = values.arcDecks.at(slot.deck);
+    const std::string k = std::to_string(slot.k);
+    StateResult result;
+    auto level = deckValues.find("v_" + k);
+    auto delay = deckValues.find("d_" + k);
+    auto slew = deckValues.find("s_" + k);
+    double start = slot.outputRises ? 0.0 : vdd;
+    if (level == deckValues.end() || delay == deckValues.end() || slew == deckValues.end()) {
+      result.why = "a measurement did not cross";
+    } else if (std::fabs(level->second - start) > settledShare * vdd) {
+      std::ostringstream why;
+      why << "the output stood at " << level->second << " V, not at its rail, when the edge began";
+      result.why = why.str();
+    } else {
+      result.present = true;
+      result.delay = delay->second;
+      result.slew = slew->second;
+    }
+    (slot.outputRises ? results.rise : results.fall).at(slot.group).at(slot.state).at(slot.point) = result;
+  }
+  return results;
+}
+
+// CAPACITANCE
+std::vector<CapacitanceSpread> capacitanceSpreads(const std::vector<ArcGroup>& groups, const BenchPlan& plan,
+                                                  const BenchValues& values, double vdd, const std::string& cell) {
+  std::vector<CapacitanceSpread> spreads;
+  for (const auto& slot : plan.capacitanceSlots) {
+    const auto& point = plan.capacitanceDecks.at(slot.deck).at(slot.k);
+    const auto& deckValues = values.capacitanceDecks.at(slot.deck);
+    auto charge = deckValues.find("q_" + std::to_string(slot.k));
+    if (charge == deckValues.end()) throw MeasureError(cell + ": " + point.label + ": the charge was not measured");
+    // ngspice counts source current as flowing in at the positive node, so a rising input gives negative charge
+    double picofarads = (slot.inputRises ? -charge->second : charge->second) / vdd * 1e12;
+    if (!(picofarads > 0))
+      throw MeasureError(cell + ": " + point.label + ": the charge has the wrong sign or is zero");
+    const auto& group = groups.at(slot.group);
+    const std::string state = "to " + group.output + " [" + group.states.at(slot.state).label() + "]";
+
+    auto spread = std::find_if(spreads.begin(), spreads.end(), [&](const CapacitanceSpread& s) {
+      return s.pin == slot.pin && s.inputRises == slot.inputRises;
+    });
+    if (spread == spreads.end()) {
+      spreads.push_back({slot.pin, slot.inputRises, 1, picofarads, picofarads, state, state});
+      continue;
+    }
+    ++spread->states;
+    if (picofarads < spread->leastPf) {
+      spread->leastPf = picofarads;
+      spread->leastState = state;
+    }
+    if (picofarads > spread->greatestPf) {
+      spread->greatestPf = picofarads;
+      spread->greatestState = state;
+    }
+  }
+  return spreads;
+}
+
+std::string capacitanceReport(const std::vector<CapacitanceSpread>& spreads, const std::string& what) {
+  std::ostringstream out;
+  out << "Input capacitance of " << what << ", charge over swing in every side state of every group a pin is "
+         "related to. Liberty takes the greatest.\n\n";
+  out << "| Pin | Edge | States | Least (fF) | Greatest (fF) | Spread (%) | Least in | Greatest in |\n";
+  out << "|---|---|---|---|---|---|---|---|\n";
+  out << std::fixed;
+  for (const auto& s : spreads) {
+    double spreadPct = (s.greatestPf - s.leastPf) / s.greatestPf * 100;
+    out << "| " << s.pin << " | " << (s.inputRises ? "rise" : "fall") << " | " << s.states << " | "
+        << std::setprecision(3) << s.leastPf * 1e3 << " | " << s.greatestPf * 1e3 << " | " << std::setprecision(1)
+        << spreadPct << " | " << s.leastState << " | " << s.greatestState << " |\n";
+  }
+  return out.str();
+}
+
+// MODEL
+CellModel buildModel(const ModelInputs& inputs, const std::vector<ArcGroup>& groups, const ArcResults& arcs,
+                     const std::vector<CapacitanceSpread>& capacitance) {
+  CellModel model;
+  model.name = inputs.cell;
+  model.areaUm2 = inputs.areaUm2;
+  model.supplies = inputs.supplies;
+  for (const auto& pin : inputs.pins) {
+    PinModel pinModel;
+    pinModel.name = pin.name;
+    pinModel.direction = pin.direction;
+    if (pin.direction == "output") {
+      pinModel.function = pin.function;
+      for (std::size_t g = 0; g < groups.size(); ++g) {
+        const auto& group = groups[g];
+        if (group.output != pin.name) continue;
+        std::vector<std::string> labels;
+        for (const auto& state : group.states) labels.push_back(state.label());
+        const std::string what = inputs.cell + " " + group.related + " to " + group.output;
+        TimingModel timing;
+        timing.related = group.related;
+        timing.timingSense = group.timingSense;
+        timing.templateName = group.timing.tableTemplate;
+        timing.rise = pickSlowest(arcs.rise.at(g), labels, group.timing.index1, group.timing.index2,
+                                  inputs.slewDerate, what + " rise");
+        timing.fall = pickSlowest(arcs.fall.at(g), labels, group.timing.index1, group.timing.index2,
+                                  inputs.slewDerate, what + " fall");
+        pinModel.maxCapacitancePf = std::max(pinModel.maxCapacitancePf, group.timing.index2.back());
+        pinModel.timing.push_back(timing);
+      }
+    } else {
+      bool rise = false, fall = false;
+      for (const auto& spread : capacitance) {
+        if (spread.pin != pin.name) continue;
+        (spread.inputRises ? pinModel.riseCapacitancePf : pinModel.fallCapacitancePf) = spread.greatestPf;
+        (spread.inputRises ? rise : fall) = true;
+      }
+      if (!rise || !fall)
+        throw MeasureError(inputs.cell + ": input " + pin.name + " has no measured capacitance on both edges");
+      for (const auto& group : groups)
+        if (group.related == pin.name)
+          pinModel.maxTransitionNs = std::max(pinModel.maxTransitionNs, group.timing.index1.back());
+    }
+    model.pins.push_back(pinModel);
+  }
+  return model;
+}
+
+}  // namespace dc

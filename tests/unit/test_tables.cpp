@@ -1,0 +1,165 @@
+#include "measure/measure.h"
+#include "measure/plan.h"
+#include "measure/tables.h"
+
+#include <gtest/gtest.h>
+
+namespace {
+
+// Y = A ^ B on a 2 by 2 grid: A and B each reach Y through one group of each sense
+std::vector<dc::ArcGroup> xorGroups() {
+  std::vector<dc::ArcGroup> groups;
+  for (const char* related : {"A", "B"}) {
+    const std::string other = related == std::string("A") ? "B" : "A";
+    for (bool positive : {true, false}) {
+      dc::ArcGroup group;
+      group.output = "Y";
+      group.related = related;
+      group.timingSense = positive ? "positive_unate" : "negative_unate";
+      dc::SideState state;
+      state.inputs = {{other, !positive}};
+      state.positive = positive;
+      group.states = {state};
+      group.timing.relatedPin = related;
+      group.timing.timingSense = group.timingSense;
+      group.timing.index1 = {0.01, 0.5};
+      group.timing.index2 = {0.001, 0.1};
+      groups.push_back(group);
+    }
+  }
+  return groups;
+}
+
+// Charge of each capacitance slot, in coulombs as ngspice prints it: rising inputs negative
+dc::BenchValues charges(const dc::BenchPlan& plan, const std::vector<double>& femtofarads, double vdd) {
+  dc::BenchValues values;
+  values.arcDecks.resize(plan.arcDecks.size());
+  values.capacitanceDecks.resize(plan.capacitanceDecks.size());
+  for (std::size_t n = 0; n < plan.capacitanceSlots.size(); ++n) {
+    const auto& slot = plan.capacitanceSlots[n];
+    double charge = femtofarads.at(n) * 1e-15 * vdd;
+    values.capacitanceDecks[slot.deck]["q_" + std::to_string(slot.k)] = slot.inputRises ? -charge : charge;
+  }
+  return values;
+}
+
+}  // namespace
+
+TEST(PlanBench, EveryInputIsMeasuredInEveryStateOfEveryGroupOnBothEdges) {
+  auto plan = dc::planBench(xorGroups(), {"A", "B"}, 3, "cell_x");
+  ASSERT_EQ(plan.capacitanceSlots.size(), 8u);   // 2 pins x 2 groups x 1 state x 2 edges
+  std::size_t aRise = 0, aFall = 0;
+  for (const auto& slot : plan.capacitanceSlots) {
+    const auto& point = plan.capacitanceDecks.at(slot.deck).at(slot.k);
+    EXPECT_EQ(point.input, slot.pin);
+    EXPECT_EQ(point.inputRises, slot.inputRises);
+    EXPECT_DOUBLE_EQ(point.slewNs, 0.01);
+    EXPECT_DOUBLE_EQ(point.loadPf, 0.001);
+    if (slot.pin == "A") (slot.inputRises ? aRise : aFall) += 1;
+    // the output moves with the input in the positive group only
+    EXPECT_EQ(point.outputRises, slot.group % 2 == 0 ? point.inputRises : !point.inputRises);
+  }
+  EXPECT_EQ(aRise, 2u);
+  EXPECT_EQ(aFall, 2u);
+  EXPECT_EQ(plan.arcSlots.size(), 32u);   // 4 groups x 1 state x 2 edges x 4 points
+  EXPECT_EQ(plan.transients(), 40u);
+  std::size_t inDecks = 0;
+  for (const auto& deck : plan.arcDecks) inDecks += deck.size();
+  EXPECT_EQ(inDecks, 32u);
+}
+
+TEST(PlanBench, InputWithNoGroupFails) {
+  EXPECT_THROW(dc::planBench(xorGroups(), {"A", "B", "C"}, 2, "cell_x"), dc::DeckError);
+}
+
+TEST(CapacitanceSpreads, GreatestStateIsKeptInBothOrders) {
+  auto groups = xorGroups();
+  auto plan = dc::planBench(groups, {"A", "B"}, 2, "cell_x");
+  // slots in order: A pos rise, A pos fall, A neg rise, A neg fall, then B alike
+  auto spreads = dc::capacitanceSpreads(groups, plan, charges(plan, {2.0, 1.5, 3.0, 1.0, 4.0, 4.5, 3.5, 5.0}, 1.8),
+                                        1.8, "cell_x");
+  ASSERT_EQ(spreads.size(), 4u);
+  EXPECT_EQ(spreads[0].pin, "A");
+  EXPECT_TRUE(spreads[0].inputRises);
+  EXPECT_EQ(spreads[0].states, 2u);
+  EXPECT_NEAR(spreads[0].greatestPf, 0.003, 1e-12);   // the later state is larger
+  EXPECT_NEAR(spreads[0].leastPf, 0.002, 1e-12);
+  EXPECT_EQ(spreads[0].greatestState, "to Y [B=1]");
+  EXPECT_NEAR(spreads[1].greatestPf, 0.0015, 1e-12);  // the earlier state is larger
+  EXPECT_NEAR(spreads[1].leastPf, 0.001, 1e-12);
+  EXPECT_EQ(spreads[1].greatestState, "to Y [B=0]");
+  EXPECT_NEAR(spreads[2].greatestPf, 0.004, 1e-12);
+  EXPECT_NEAR(spreads[3].greatestPf, 0.005, 1e-12);
+
+  // The model takes the greatest, rise and fall apart
+  dc::ModelInputs inputs;
+  inputs.cell = "cell_x";
+  dc::KitPin a{"A", "input", "", "", {}}, b{"B", "input", "", "", {}};
+  inputs.pins = {a, b};
+  auto model = dc::buildModel(inputs, groups, dc::ArcResults{}, spreads);
+  EXPECT_NEAR(model.pins[0].riseCapacitancePf, 0.003, 1e-12);
+  EXPECT_NEAR(model.pins[0].fallCapacitancePf, 0.0015, 1e-12);
+  EXPECT_NEAR(model.pins[1].riseCapacitancePf, 0.004, 1e-12);
+  EXPECT_NEAR(model.pins[1].fallCapacitancePf, 0.005, 1e-12);
+  EXPECT_DOUBLE_EQ(model.pins[0].maxTransitionNs, 0.5);
+
+  // An input with one edge unmeasured fails
+  spreads.erase(spreads.begin());
+  EXPECT_THROW(dc::buildModel(inputs, groups, dc::ArcResults{}, spreads), dc::MeasureError);
+}
+
+TEST(CapacitanceSpreads, HandCalculationOfChargeOverSwing) {
+  auto groups = xorGroups();
+  auto plan = dc::planBench(groups, {"A", "B"}, 1, "cell_x");
+  dc::BenchValues values = charges(plan, std::vector<double>(8, 1.0), 1.8);
+  values.capacitanceDecks[0]["q_0"] = -4.5e-15;   // 4.5 fC drawn on a rising 1.8 V edge is 2.5 fF
+  auto spreads = dc::capacitanceSpreads(groups, plan, values, 1.8, "cell_x");
+  EXPECT_NEAR(spreads[0].greatestPf, 0.0025, 1e-12);
+}
+
+TEST(CapacitanceSpreads, MissingOrWrongSignChargeFails) {
+  auto groups = xorGroups();
+  auto plan = dc::planBench(groups, {"A", "B"}, 2, "cell_x");
+  auto values = charges(plan, std::vector<double>(8, 1.0), 1.8);
+  auto missing = values;
+  missing.capacitanceDecks[plan.capacitanceSlots[5].deck].erase("q_" + std::to_string(plan.capacitanceSlots[5].k));
+  EXPECT_THROW(dc::capacitanceSpreads(groups, plan, missing, 1.8, "cell_x"), dc::MeasureError);
+  auto wrongSign = values;
+  auto& charge = wrongSign.capacitanceDecks[plan.capacitanceSlots[0].deck]["q_" + std::to_string(plan.capacitanceSlots[0].k)];
+  charge = -charge;
+  EXPECT_THROW(dc::capacitanceSpreads(groups, plan, wrongSign, 1.8, "cell_x"), dc::MeasureError);
+  auto zero = values;
+  zero.capacitanceDecks[plan.capacitanceSlots[1].deck]["q_" + std::to_string(plan.capacitanceSlots[1].k)] = 0;
+  EXPECT_THROW(dc::capacitanceSpreads(groups, plan, zero, 1.8, "cell_x"), dc::MeasureError);
+}
+
+TEST(ArcResults, OutputOffItsRailOrMissingCarriesTheReason) {
+  auto groups = xorGroups();
+  auto plan = dc::planBench(groups, {"A", "B"}, 1, "cell_x");
+  dc::BenchValues values;
+  values.arcDecks.resize(1);
+  values.capacitanceDecks.resize(1);
+  for (const auto& slot : plan.arcSlots) {
+    const std::string k = std::to_string(slot.k);
+    values.arcDecks[0]["v_" + k] = slot.outputRises ? 0.0 : 1.8;
+    values.arcDecks[0]["d_" + k] = 1e-10;
+    values.arcDecks[0]["s_" + k] = 2e-10;
+  }
+  // slot 0 rises: 0.019 V is just past 1 % of 1.8 V, 0.017 V just under
+  const auto& first = plan.arcSlots[0];
+  const auto& second = plan.arcSlots[1];
+  ASSERT_TRUE(first.outputRises);
+  values.arcDecks[0]["v_" + std::to_string(first.k)] = 0.019;
+  values.arcDecks[0]["v_" + std::to_string(second.k)] = 0.017;
+  values.arcDecks[0].erase("d_" + std::to_string(plan.arcSlots[2].k));
+  auto results = dc::arcResults(groups, plan, values, 1.8);
+  const auto& a = results.rise[first.group][first.state][first.point];
+  EXPECT_FALSE(a.present);
+  EXPECT_NE(a.why.find("not at its rail"), std::string::npos);
+  EXPECT_TRUE(results.rise[second.group][second.state][second.point].present);
+  const auto& c = plan.arcSlots[2];
+  EXPECT_FALSE(results.rise[c.group][c.state][c.point].present);
+  EXPECT_EQ(results.rise[c.group][c.state][c.point].why, "a measurement did not cross");
+  const auto& d = plan.arcSlots[3];
+  EXPECT_DOUBLE_EQ(results.rise[d.group][d.state][d.point].delay, 1e-10);
+}
