@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Compares the what-if library with a separate, fully written ngspice deck
 # (tests/cases/second_simulation/a221oi_1_whatif.sp): the rise delay of
-# a221oi_1 A1 at one grid point, and the rise and fall capacitance of A1.
+# a221oi_1 A1 at one grid point, and the rise and fall capacitance of A1, each the greatest
+# over its three side states.
 #   tests/second_simulation.sh BIN        run the comparison
 #   tests/second_simulation.sh --self-test   test the comparison itself
 set -euo pipefail

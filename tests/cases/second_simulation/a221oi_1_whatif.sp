@@ -1,7 +1,7 @@
 * Second simulation of a221oi_1 at the what-if corner (every pfet 50 mV weaker), written out in full
 * Rise delay of Y from A1 falling at slew 0.122474 ns and load 0.00524126 pF, over the three side
-* states that let A1 through (A2=1, C1=0, B1 B2 not both 1); and the charge that A1 draws at slew
-* 0.01 ns and load 0.0005 pF with A2=1 B1=0 B2=0 C1=0. Fixed 1 ps step ceiling.
+* states that let A1 through (A2=1, C1=0, B1 B2 not both 1); and the greatest charge that A1 draws
+* over the same three states at slew 0.01 ns and load 0.0005 pF. Fixed 1 ps step ceiling.
 .lib "PDK_MODELS" tt
 .temp 25
 .option noinit klu method=gear reltol=1e-4
@@ -40,16 +40,28 @@ cy00 y00 0 5.24126f
 cy01 y01 0 5.24126f
 cy10 y10 0 5.24126f
 
-* Capacitance of A1: a fast edge to the starting level, then the measured edge at 2 ns over
-* 16.667 ps (20 to 80 % in 0.01 ns), through a 0 V ammeter
+* Capacitance of A1 in each of the three side states: a fast edge to the starting level, then the
+* measured edge at 2 ns over 16.667 ps (20 to 80 % in 0.01 ns), through a 0 V ammeter per copy
 vcr cr_src 0 pwl(0 1.8 0.1n 1.8 0.18333n 0 2n 0 2.016667n 1.8)
-vamr cr_src cr 0
-xcr cr high low low low gnd_rail gnd_rail vdd_rail vdd_rail ycr a221oi_1_aged
-ccr ycr 0 0.5f
+vamr00 cr_src cr00 0
+vamr01 cr_src cr01 0
+vamr10 cr_src cr10 0
+xcr00 cr00 high low low low gnd_rail gnd_rail vdd_rail vdd_rail ycr00 a221oi_1_aged
+xcr01 cr01 high low high low gnd_rail gnd_rail vdd_rail vdd_rail ycr01 a221oi_1_aged
+xcr10 cr10 high high low low gnd_rail gnd_rail vdd_rail vdd_rail ycr10 a221oi_1_aged
+ccr00 ycr00 0 0.5f
+ccr01 ycr01 0 0.5f
+ccr10 ycr10 0 0.5f
 vcf cf_src 0 pwl(0 0 0.1n 0 0.18333n 1.8 2n 1.8 2.016667n 0)
-vamf cf_src cf 0
-xcf cf high low low low gnd_rail gnd_rail vdd_rail vdd_rail ycf a221oi_1_aged
-ccf ycf 0 0.5f
+vamf00 cf_src cf00 0
+vamf01 cf_src cf01 0
+vamf10 cf_src cf10 0
+xcf00 cf00 high low low low gnd_rail gnd_rail vdd_rail vdd_rail ycf00 a221oi_1_aged
+xcf01 cf01 high low high low gnd_rail gnd_rail vdd_rail vdd_rail ycf01 a221oi_1_aged
+xcf10 cf10 high high low low gnd_rail gnd_rail vdd_rail vdd_rail ycf10 a221oi_1_aged
+ccf00 ycf00 0 0.5f
+ccf01 ycf01 0 0.5f
+ccf10 ycf10 0 0.5f
 
 .control
 tran 0.1p 8n 0 1p
@@ -57,14 +69,24 @@ meas tran d00 trig v(a1) val=0.9 td=1.5n fall=1 targ v(y00) val=0.9 td=1.5n rise
 meas tran d01 trig v(a1) val=0.9 td=1.5n fall=1 targ v(y01) val=0.9 td=1.5n rise=1
 meas tran d10 trig v(a1) val=0.9 td=1.5n fall=1 targ v(y10) val=0.9 td=1.5n rise=1
 let rise_delay = max(max(d00, d01), d10)
-meas tran qr integ i(vamr) from=2n to=8n
-meas tran qf integ i(vamf) from=2n to=8n
-let rise_capacitance = qr / 1.8
-let fall_capacitance = -qf / 1.8
+meas tran qr00 integ i(vamr00) from=2n to=8n
+meas tran qr01 integ i(vamr01) from=2n to=8n
+meas tran qr10 integ i(vamr10) from=2n to=8n
+meas tran qf00 integ i(vamf00) from=2n to=8n
+meas tran qf01 integ i(vamf01) from=2n to=8n
+meas tran qf10 integ i(vamf10) from=2n to=8n
+let rise_capacitance = max(max(qr00, qr01), qr10) / 1.8
+let fall_capacitance = max(max(-qf00, -qf01), -qf10) / 1.8
 print d00
 print d01
 print d10
 print rise_delay
+print qr00
+print qr01
+print qr10
+print qf00
+print qf01
+print qf10
 print rise_capacitance
 print fall_capacitance
 quit
