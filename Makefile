@@ -6,15 +6,15 @@
 #   make CELLS=... MISSIONS=... a subset
 
 LIBRARY   := sky130_fd_sc_hd
-ALL_CELLS := clkinv_8 a221oi_1
+ALL_CELLS := clkinv_8 a221oi_1 nand4b_4 mux2i_2 fa_1 xor3_1 buf_1 nand2_1
 CELLS     ?= $(ALL_CELLS)
 MISSIONS  ?= $(basename $(notdir $(wildcard missions/*.toml)))
 
-# The CI sample: every cell at the fresh corner, one NBTI mission and the what-if
-# corner that the second simulation reads. The signoff configuration names
-# exactly these corners.
-CI_CELLS    := clkinv_8 a221oi_1
-CI_MISSIONS := tt_025C_1v80 nbti_10y_sine25C125C_p50 whatif_pfet_50mv
+# The CI sample: every cell at the fresh corner and at one NBTI mission, the
+# corners that the signoff configuration names. The second simulation also
+# needs a221oi_1 at the what-if corner.
+CI_CELLS    := $(ALL_CELLS)
+CI_MISSIONS := tt_025C_1v80 nbti_10y_sine25C125C_p50
 
 # Workers per cell, and cells side by side, so that both together fill the machine
 JOBS     ?= 2
@@ -98,6 +98,7 @@ flow: bin
 
 checks: flow
 	$(MAKE) shifts CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
+	$(MAKE) libs CELLS="a221oi_1" MISSIONS="whatif_pfet_50mv" JOBS=$(shell nproc)
 	tests/second_simulation.sh $(BIN)
 
 test: deps

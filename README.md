@@ -6,14 +6,14 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 
 | Part | State |
 |---|---|
-| Cells | clkinv_8, a221oi_1 |
+| Cells | clkinv_8, a221oi_1, nand4b_4, mux2i_2, fa_1, xor3_1, and the support cells buf_1 and nand2_1 |
 | Missions | tt_025C_1v80 (fresh, 0 V sources); three ten-year NBTI missions at tt, 1.8 V, 25 C: nbti_10y_const25C_p50, nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew; whatif_pfet_50mv (50 mV on every pfet, set directly) |
-| Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, pin capacitance |
+| Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, rise and fall pin capacitance |
 | NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`, reports/stress_*.md) |
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`, reports/mission_corners.md) |
 | Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`) |
-| Not yet | ECSM, grid refinement, the remaining cells and the other checks, each listed in signoff/pending |
+| Not yet | ECSM, grid refinement and the other checks, each listed in signoff/pending |
 
 ## Two commands
 
@@ -23,7 +23,7 @@ On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `s
                       # and runs the shift check of each NBTI mission
     make test         # installs packages, builds, runs the unit tests, the CI sample flow and the project's checks
 
-`make signoff` then signs off what `make test` built. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
+The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the two corners that signoff/duty_corner.toml names, and a221oi_1 at whatif_pfet_50mv for the second simulation. `make signoff` then signs off what `make test` built. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
 
 ## Tools the project needs
 
@@ -43,7 +43,9 @@ On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `s
 | merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
 | shift check | `duty-corner shift-check --mission M --cells "..." --aged L --fresh L2 --out R` | build/reports/shift_NAME.md, each cell_rise table of an NBTI corner against its fresh twin |
 
-Arcs come from the function strings and are matched one to one with the shipped timing groups. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. The benches are the templates decks/arc.sp and decks/capacitance.sp. Their simulator options live in decks/spice.toml, which the signoff configuration includes, so that both sides simulate alike. Runs go through a two-worker pool with one folder per worker (build/runs/NAME/CELL/worker-N) and a cache keyed by the deck, every model file it reaches, the ngspice version text and the .spiceinit.
+Arcs come from the function strings and are matched one to one with the shipped timing groups, by related pin and sense, so that xor3_1, fa_1 and mux2i_2 get a group of each sense where the kit has one. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. Each input's capacitance is the charge drawn from its driver over the swing, measured in every side state of every group the pin is related to, on both edges, and rise_capacitance and fall_capacitance take the greatest. The spread over the states is written beside each fragment as CELL.capacitance.md.
+
+characterise plans every transient of a cell, runs the decks and builds the tables in three separate steps (src/measure/plan, run and tables). It prints a line as each deck finishes and a closing line with the cell's transient count and wall time, so a long run shows its progress through make and in its log. The benches are the templates decks/arc.sp and decks/capacitance.sp. Their simulator options live in decks/spice.toml, which the signoff configuration includes, so that both sides simulate alike. Runs go through a two-worker pool with one folder per worker (build/runs/NAME/CELL/worker-N) and a cache keyed by the deck, every model file it reaches, the ngspice version text and the .spiceinit.
 
 Stack pfets age by the rule of "Mitigating the Impact of NBTI and PBTI Degradation": the chance that the gate is low times the highest such product over the branches above, walking from VPWR and never through a stage output. A pfet that shares both channel nodes with an nfet is a transmission-gate device and takes the exact enumerated chance that its gate is low while a channel node is high. Missions give static probabilities P(pin = 1), as SAIF does.
 
