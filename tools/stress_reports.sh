@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# Writes reports/stress/CELL.md for each cell: the stress report of every NBTI mission.
-#   tools/stress_reports.sh [CELL ...]    default: the six cells added after clkinv_8 and a221oi_1
+# Usage: tools/stress_reports.sh [CELL ...], by default the six cells added after clkinv_8 and a221oi_1
 set -euo pipefail
 
 cd "$(dirname "$0")/.."
