@@ -10,7 +10,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Missions | tt_025C_1v80 (fresh, 0 V sources); three ten-year NBTI missions at tt, 1.8 V, 25 C: nbti_10y_const25C_p50, nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew; whatif_pfet_50mv (50 mV on every pfet, set directly) |
 | Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, rise and fall pin capacitance |
 | NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
-| Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`, reports/stress_*.md) |
+| Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`, reports/mission_corners.md) |
 | Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`) |
 | Not yet | ECSM, grid refinement and the other checks, each listed in signoff/pending |
@@ -30,7 +30,7 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the
 - ngspice 45, run in batch mode, one thread per run.
 - `signoff`, the project's sign-off. `signoff run signoff/duty_corner.toml` re-simulates what CI has just built: Liberty reading in OpenSTA and Yosys, logic, every delay and slew table on and between grid points, pin capacitance, and the fresh corner's median error against the kit. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet, and no release is cut while it holds a row.
 - The sky130A kit: libs.ref/sky130_fd_sc_hd for the SPICE netlists, the shipped Liberty header and pin data and the LEF sizes, and libs.tech/combined for the device models.
-- tools/install-deps installs the compiler and libraries (CMake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL, Boost) with apt-get.
+- tools/install-deps installs the compiler and libraries (CMake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL, Boost) and Debian's python3-matplotlib, which tools/reference_histograms.py runs under /usr/bin/python3, with apt-get.
 
 ## How a corner is made
 
