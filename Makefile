@@ -29,7 +29,7 @@ NBTI  := models/nbti_rd.toml models/nbti_calibrated.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all deps bin calibrate libs shifts unit flow checks test signoff samples clean
+.PHONY: all deps bin calibrate libs shifts unit flow checks test signoff samples print-cells clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -115,6 +115,10 @@ SAMPLE_CELLS := clkinv_8 a221oi_1
 samples: bin
 	$(MAKE) -j$(PARALLEL) libs CELLS="$(SAMPLE_CELLS)" MISSIONS="$(CI_MISSIONS)" BUILD=build/samples
 	for m in $(CI_MISSIONS); do cp build/samples/lib/$$m/$(LIBRARY)__$$m.lib libs/; done
+
+# The cell list, for scripts
+print-cells:
+	@echo $(ALL_CELLS)
 
 clean:
 	rm -rf $(BUILD)
