@@ -14,9 +14,8 @@ namespace dc {
 
 namespace {
 
-// The fast edge that sets the starting level, thresholds to thresholds
-constexpr double preSlewNs = 0.05;
-constexpr double preStartNs = 0.1;
+// Time at the starting level before the measured edge; the run starts at the DC operating point
+constexpr double leadNs = 0.1;
 
 // Time for the output to settle after an edge, grown with the load's share of the grid
 constexpr double settleBaseNs = 0.5;
@@ -108,10 +107,8 @@ EdgeTimes edgeTimes(const BenchPoint& point, const KitHeader& thresholds) {
 
   EdgeTimes times{};
   double settle = (settleBaseNs + settleAtMaxLoadNs * point.loadPf / point.loadMaxPf) * 1e-9;
-  times.preStart = preStartNs * 1e-9;
-  times.preFull = preSlewNs / share * 1e-9;
   times.edgeFull = point.slewNs / share * 1e-9;
-  times.edgeStart = times.preStart + times.preFull + settle;
+  times.edgeStart = leadNs * 1e-9;
   times.stop = times.edgeStart + times.edgeFull + settle;
   times.maxStep = (times.stop - times.edgeStart) / stepsPerWindow;
   return times;
@@ -152,11 +149,11 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
     double from = point.inputRises ? 0 : vdd;
     double to = point.inputRises ? vdd : 0;
 
+    // The input holds its starting level from the DC point, with no earlier edge. A fast earlier edge
+    // leaves stack nodes short of their held level by an amount that follows the settle time.
     std::ostringstream alters;
-    alters << "alter @" << sourceName(point.input) << "[pwl] = [ 0 " << number(to) << " " << number(t.preStart)
-           << " " << number(to) << " " << number(t.preStart + t.preFull) << " " << number(from) << " "
-           << number(t.edgeStart) << " " << number(from) << " " << number(t.edgeStart + t.edgeFull) << " "
-           << number(to) << " ]";
+    alters << "alter @" << sourceName(point.input) << "[pwl] = [ 0 " << number(from) << " " << number(t.edgeStart)
+           << " " << number(from) << " " << number(t.edgeStart + t.edgeFull) << " " << number(to) << " ]";
     for (const auto& [pin, high] : point.held)
       alters << "\nalter @" << sourceName(pin) << "[pwl] = [ " << constantPwl(high ? vdd : 0) << " ]";
     for (const auto& pin : setup.outputs)

@@ -54,10 +54,9 @@ struct BenchPoint {
   std::string label;
 };
 
-// Stimulus times of one point, in seconds.
+// Stimulus times of one point, in seconds. The input holds its starting level from the DC
+// operating point up to the measured edge.
 struct EdgeTimes {
-  double preStart;      // a fast edge to the starting level, so internal nodes hold a real history
-  double preFull;
   double edgeStart;     // the measured edge
   double edgeFull;      // 0 to 100 % of the ramp
   double stop;

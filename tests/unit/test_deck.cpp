@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 
 #include <sstream>
+#include <vector>
 
 namespace {
 
@@ -26,6 +27,38 @@ dc::KitHeader thresholds() {
 }
 
 std::string source(const std::string& name) { return std::string(DC_SOURCE_DIR) + "/" + name; }
+
+// Levels of the first "alter @SOURCE[pwl] = [ t v t v ... ]" line, in order
+std::vector<double> pwlLevels(const std::string& deck, const std::string& sourceName) {
+  const std::string head = "alter @" + sourceName + "[pwl] = [ ";
+  auto at = deck.find(head);
+  if (at == std::string::npos) return {};
+  std::istringstream pairs(deck.substr(at + head.size(), deck.find(" ]", at) - at - head.size()));
+  std::vector<double> levels;
+  double time = 0, level = 0;
+  while (pairs >> time >> level) levels.push_back(level);
+  return levels;
+}
+
+int levelChanges(const std::vector<double>& levels) {
+  int changes = 0;
+  for (std::size_t k = 1; k < levels.size(); ++k) changes += levels[k] != levels[k - 1];
+  return changes;
+}
+
+dc::BenchSetup inverterSetup(const dc::KitSubckt& subckt) {
+  dc::BenchSetup setup;
+  setup.title = "test bench";
+  setup.modelsPath = "models.lib";
+  setup.process = "tt";
+  setup.options = "klu";
+  setup.netlistPath = "cell.sp";
+  setup.subckt = &subckt;
+  setup.inputs = {"A"};
+  setup.outputs = {"Y"};
+  setup.thresholds = thresholds();
+  return setup;
+}
 
 }  // namespace
 
@@ -62,7 +95,7 @@ TEST(EdgeTimes, RampSpansTheThresholdsAndStopGrowsWithLoadAndSlew) {
   point.loadMaxPf = 0.05;
   auto times = dc::edgeTimes(point, thresholds());
   EXPECT_NEAR(times.edgeFull, 1.0e-9, 1e-18);     // 20 to 80 % in 0.6 ns is 0 to 100 % in 1 ns
-  EXPECT_GT(times.edgeStart, times.preStart + times.preFull);
+  EXPECT_GT(times.edgeStart, 0);
   EXPECT_NEAR(times.maxStep, (times.stop - times.edgeStart) / 100, 1e-18);
 
   dc::BenchPoint heavier = point;
@@ -87,16 +120,7 @@ TEST(EdgeTimes, PointOutsideItsGridFails) {
 
 TEST(BenchDeck, ArcTemplateGivesOneRunBlockPerPoint) {
   auto subckt = twoDevices();
-  dc::BenchSetup setup;
-  setup.title = "test bench";
-  setup.modelsPath = "models.lib";
-  setup.process = "tt";
-  setup.options = "klu";
-  setup.netlistPath = "cell.sp";
-  setup.subckt = &subckt;
-  setup.inputs = {"A"};
-  setup.outputs = {"Y"};
-  setup.thresholds = thresholds();
+  dc::BenchSetup setup = inverterSetup(subckt);
   dc::BenchPoint point;
   point.input = "A";
   point.output = "Y";
@@ -117,6 +141,36 @@ TEST(BenchDeck, ArcTemplateGivesOneRunBlockPerPoint) {
   EXPECT_NE(deck.find("trig v(y) val=1.44 "), std::string::npos);   // falling output: 80 % first
   EXPECT_EQ(deck.find("{{"), std::string::npos);
   EXPECT_THROW(dc::benchDeck("* no run block\n", setup, {point}, "bad.sp"), dc::DeckError);
+}
+
+// An earlier edge would leave stack nodes with a history that follows the settle time
+TEST(BenchDeck, InputStartsAtItsStartingLevelWithOneEdge) {
+  auto subckt = twoDevices();
+  dc::BenchSetup setup = inverterSetup(subckt);
+  dc::BenchPoint point;
+  point.input = "A";
+  point.output = "Y";
+  point.slewNs = 0.1;
+  point.loadPf = 0.001;
+  point.loadMaxPf = 0.05;
+  point.label = "A edge";
+  for (bool rises : {true, false}) {
+    point.inputRises = rises;
+    point.outputRises = !rises;
+    std::string deck = dc::benchDeck(dc::readText(source("decks/arc.sp")), setup, {point}, "arc.sp");
+    auto levels = pwlLevels(deck, "v_a");
+    ASSERT_GE(levels.size(), 2u) << deck;
+    EXPECT_EQ(levels.front(), rises ? 0.0 : 1.8);
+    EXPECT_EQ(levels.back(), rises ? 1.8 : 0.0);
+    EXPECT_EQ(levelChanges(levels), 1) << "the input must make exactly one edge";
+  }
+}
+
+TEST(BenchDeck, LevelReaderSeesAnEarlierEdge) {
+  std::string withEarlierEdge = "alter @v_a[pwl] = [ 0 1.8 1e-10 1.8 1.8e-10 0 1e-09 0 1.1e-09 1.8 ]\n";
+  EXPECT_EQ(levelChanges(pwlLevels(withEarlierEdge, "v_a")), 2);
+  EXPECT_EQ(pwlLevels(withEarlierEdge, "v_b").size(), 0u);
+  EXPECT_EQ(pwlLevels("alter @v_a[pwl] = [ 0 ]\n", "v_a").size(), 0u);
 }
 
 TEST(SpiceOptions, ReadFromTheSharedTable) {
