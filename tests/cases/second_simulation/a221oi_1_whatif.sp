@@ -30,9 +30,9 @@ vdd vdd_rail 0 1.8
 vhigh high 0 1.8
 vlow low 0 0
 
-* A1 rises fast at 0.1 ns so the stack nodes hold a real history, then falls over 0.2041233 ns
-* (20 to 80 % in 0.122474 ns) from 2 ns
-va1 a1 0 pwl(0 0 0.1n 0 0.18333n 1.8 2n 1.8 2.2041233n 0)
+* A1 holds high from the DC operating point, then falls over 0.2041233 ns (20 to 80 % in
+* 0.122474 ns) from 2 ns
+va1 a1 0 pwl(0 1.8 2n 1.8 2.2041233n 0)
 xs00 a1 high low low low gnd_rail gnd_rail vdd_rail vdd_rail y00 a221oi_1_aged
 xs01 a1 high low high low gnd_rail gnd_rail vdd_rail vdd_rail y01 a221oi_1_aged
 xs10 a1 high high low low gnd_rail gnd_rail vdd_rail vdd_rail y10 a221oi_1_aged
@@ -40,9 +40,10 @@ cy00 y00 0 5.24126f
 cy01 y01 0 5.24126f
 cy10 y10 0 5.24126f
 
-* Capacitance of A1 in each of the three side states: a fast edge to the starting level, then the
-* measured edge at 2 ns over 16.667 ps (20 to 80 % in 0.01 ns), through a 0 V ammeter per copy
-vcr cr_src 0 pwl(0 1.8 0.1n 1.8 0.18333n 0 2n 0 2.016667n 1.8)
+* Capacitance of A1 in each of the three side states: the starting level from the DC operating
+* point, then the measured edge at 2 ns over 16.667 ps (20 to 80 % in 0.01 ns), through a 0 V
+* ammeter per copy
+vcr cr_src 0 pwl(0 0 2n 0 2.016667n 1.8)
 vamr00 cr_src cr00 0
 vamr01 cr_src cr01 0
 vamr10 cr_src cr10 0
@@ -52,7 +53,7 @@ xcr10 cr10 high high low low gnd_rail gnd_rail vdd_rail vdd_rail ycr10 a221oi_1_
 ccr00 ycr00 0 0.5f
 ccr01 ycr01 0 0.5f
 ccr10 ycr10 0 0.5f
-vcf cf_src 0 pwl(0 0 0.1n 0 0.18333n 1.8 2n 1.8 2.016667n 0)
+vcf cf_src 0 pwl(0 1.8 2n 1.8 2.016667n 0)
 vamf00 cf_src cf00 0
 vamf01 cf_src cf01 0
 vamf10 cf_src cf10 0
