@@ -9,8 +9,9 @@ run=${1:?usage: tools/reference_report.sh "RUN"}
 corner=tt_025C_1v80
 bin=build/cmake/duty-corner
 fragments=${FRAGMENTS:-build/$corner/cells}   # the fresh fragments of the same run
-json=build/signoff/duty_corner/report.json
-csv=build/signoff/duty_corner/models/reference.$corner.csv
+signoff_dir=${SIGNOFF_DIR:-build/signoff/duty_corner}   # the signoff run on the CI sample
+json=$signoff_dir/report.json
+csv=$signoff_dir/models/reference.$corner.csv
 kit="$PDK_ROOT/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib"
 cells=$(make -s -f Makefile print-cells)
 for file in "$json" "$csv" "$kit"; do [ -f "$file" ] || { echo "reference report: $file is missing" >&2; exit 1; }; done
@@ -45,7 +46,7 @@ $(sed '1{/^# /d}' build/reports/reference_histograms.$corner.md)
 
 ## Pin capacitance
 
-Each input is measured in every side state of every group it is related to, on both edges, and Liberty's rise_capacitance and fall_capacitance take the greatest. The spread is the largest difference between states on one edge, as a share of the greatest. The kit's figure is its pin's capacitance attribute.
+Each input is measured in every side state of every group it is related to, on both edges, and Liberty's rise_capacitance and fall_capacitance take the greatest. The spread is the largest difference between states on one edge, as a share of the greatest. The kit's figure is its pin's capacitance attribute. Where a pin's spread is small beside its gap to the kit, the side states do not explain that gap, and the kit's figure carries wiring of the layout that the plain netlist lacks.
 
 $capacitance
 TEXT

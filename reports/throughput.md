@@ -8,7 +8,7 @@ Every arc and capacitance run uses the simulator options of decks/spice.toml, wh
 
     .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09
 
-The input is a straight ramp whose 20 to 80 % time is the index slew. A fast edge (50 ps) first takes the input to its starting level, so that stack nodes carry a real history, and the measured edge follows once the output has settled. The settle time is 0.5 ns plus 8 ns times the load's share of the grid's largest load. The stop time is the measured edge plus its ramp plus the settle time, so it grows with slew and load. The step ceiling is a hundredth of the window from the measured edge to the stop time.
+The input is a straight ramp whose 20 to 80 % time is the index slew. Since commit c738bfc each transient starts at the DC operating point with the input at its starting level, and the measured edge begins at 0.1 ns, with no earlier edge (the bench agreement report gives the reason). The settle time is 0.5 ns plus 8 ns times the load's share of the grid's largest load. The stop time is the measured edge plus its ramp plus the settle time, so it grows with slew and load. The step ceiling is a hundredth of the window from the measured edge to the stop time. The figures of the next two sections were measured before c738bfc, with a fast edge to the starting level and a settle time ahead of the measured edge, so each transient then ran one settle time longer than it does now.
 
 ## Transients per CPU-second
 
