@@ -100,13 +100,14 @@ std::string fillTemplate(const std::string& text, const std::map<std::string, st
 EdgeTimes edgeTimes(const BenchPoint& point, const KitHeader& thresholds) {
   if (!(point.slewNs > 0) || !(point.loadPf > 0) || !(point.loadMaxPf >= point.loadPf))
     throw DeckError("bench point " + point.label + ": slew and load must be positive and within the grid");
+  if (!(point.windowScale >= 1)) throw DeckError("bench point " + point.label + ": the window scale is below 1");
   double lower = point.inputRises ? thresholds.slewLowerRise : thresholds.slewLowerFall;
   double upper = point.inputRises ? thresholds.slewUpperRise : thresholds.slewUpperFall;
   double share = (upper - lower) / thresholds.slewDerate;
   if (!(share > 0)) throw DeckError("the slew thresholds leave no span");
 
   EdgeTimes times{};
-  double settle = (settleBaseNs + settleAtMaxLoadNs * point.loadPf / point.loadMaxPf) * 1e-9;
+  double settle = (settleBaseNs + settleAtMaxLoadNs * point.loadPf / point.loadMaxPf) * point.windowScale * 1e-9;
   times.edgeFull = point.slewNs / share * 1e-9;
   times.edgeStart = leadNs * 1e-9;
   times.stop = times.edgeStart + times.edgeFull + settle;

@@ -51,6 +51,7 @@ struct BenchPoint {
   double slewNs = 0;                                 // index value, thresholds to thresholds
   double loadPf = 0;
   double loadMaxPf = 0;                              // the last load of the grid, for the settle time
+  double windowScale = 1;                            // multiple of the settle time, raised on a retry
   std::string label;
 };
 

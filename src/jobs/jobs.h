@@ -62,6 +62,7 @@ struct Job {
   std::string deckText;                   // with the placeholder line "* CACHE_KEY" in .control
   std::string baseDir;                    // where relative .include paths start
   std::vector<std::string> expected;      // measurement names that must be present
+  bool allowMissing = false;              // a missing expected name is listed, not a failure
 };
 
 struct JobResult {
@@ -70,6 +71,7 @@ struct JobResult {
   std::string error;                      // why it failed
   std::string deckPath, logPath;          // kept for reading when it failed
   std::map<std::string, double> values;
+  std::vector<std::string> missing;       // expected names absent, where the job allows it
 };
 
 struct PoolOptions {

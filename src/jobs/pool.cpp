@@ -251,11 +251,13 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
 
     if (cache) {
       auto cached = cache->lookup(key);
-      if (cached && missingNames(job.expected, *cached).empty()) {
+      if (cached && (job.allowMissing || missingNames(job.expected, *cached).empty())) {
         result.ok = true;
         result.fromCache = true;
         result.logPath = (fs::path(cache->entryPath(key)) / "log").string();
         result.values = std::move(*cached);
+        for (const std::string& name : job.expected)
+          if (!result.values.count(name)) result.missing.push_back(name);
         return;
       }
     }
@@ -271,12 +273,14 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
       throw JobError("ngspice output lacks the line \"cache_key " + key + "\" (log " + result.logPath + ")");
     std::map<std::string, double> values = parseMeasurements(log);
     std::string missing = missingNames(job.expected, values);
-    if (!missing.empty())
+    if (!missing.empty() && !job.allowMissing)
       throw JobError("measurements missing from ngspice output: " + missing + " (log " + result.logPath + ")");
 
     if (cache) cache->store(key, log, values);
     result.values = std::move(values);
     result.ok = true;
+    for (const std::string& name : job.expected)
+      if (!result.values.count(name)) result.missing.push_back(name);
   };
 
   // Workers take jobs in order from a shared counter; worker k always runs in

@@ -50,6 +50,23 @@ Characterised characterise(const CharacteriseOptions& options, std::ostream& log
   run.pool.workers = std::max(1, options.workers);
   run.pool.cacheRoot = options.cacheRoot;
   const BenchValues values = runBench(plan, setup, run, log);
+  ArcResults arcs = arcResults(groups, plan, values, setup.vdd);
+
+  // WIDER WINDOWS
+  // A slow edge can outrun a window sized for the typical cell, so points that
+  // missed a crossing run again with a longer one, a fixed number of times.
+  BenchPlan last = plan;
+  BenchValues lastValues = values;
+  for (int retry = 1; retry <= windowRetries; ++retry) {
+    std::vector<std::size_t> missed = missedArcSlots(last, lastValues);
+    if (missed.empty()) break;
+    last = widenedPlan(last, missed, windowFactor, options.workers);
+    log << what << ": " << missed.size() << " points missed a crossing; run again with the settle time widened "
+        << windowFactor << " times more" << std::endl;
+    run.jobPrefix = "wider-" + std::to_string(retry) + "-";
+    lastValues = runBench(last, setup, run, log);
+    fillArcResults(arcs, last, lastValues, setup.vdd);
+  }
 
   // TABLES
   Characterised result;
@@ -64,7 +81,7 @@ Characterised characterise(const CharacteriseOptions& options, std::ostream& log
   }
   inputs.pins = kitCell.pins;
   inputs.slewDerate = liberty.header().slewDerate;
-  result.model = buildModel(inputs, groups, arcResults(groups, plan, values, setup.vdd), result.capacitance);
+  result.model = buildModel(inputs, groups, arcs, result.capacitance);
   result.model.notes.push_back("characterised by duty-corner at " + mission.name + " from " + mission.path);
   return result;
 }

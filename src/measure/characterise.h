@@ -33,4 +33,8 @@ struct Characterised {
 };
 Characterised characterise(const CharacteriseOptions& options, std::ostream& log);
 
+// Runs of the points that missed a crossing, each with the settle time widened windowFactor times more
+constexpr int windowRetries = 2;
+constexpr double windowFactor = 4;
+
 }  // namespace dc

@@ -84,4 +84,21 @@ BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::
   return plan;
 }
 
+BenchPlan widenedPlan(const BenchPlan& plan, const std::vector<std::size_t>& arcSlots, double factor, int workers) {
+  workers = std::max(1, workers);
+  if (!(factor > 1)) throw DeckError("a widened window needs a factor above 1");
+  BenchPlan wider;
+  wider.arcDecks.resize(workers);
+  wider.capacitanceDecks.resize(workers);
+  for (std::size_t n : arcSlots) {
+    const ArcSlot& slot = plan.arcSlots.at(n);
+    BenchPoint point = plan.arcDecks.at(slot.deck).at(slot.k);
+    point.windowScale *= factor;
+    std::size_t deck = wider.arcSlots.size() % workers;
+    wider.arcSlots.push_back({slot.group, slot.state, slot.outputRises, slot.point, deck, wider.arcDecks[deck].size()});
+    wider.arcDecks[deck].push_back(point);
+  }
+  return wider;
+}
+
 }  // namespace dc

@@ -46,4 +46,9 @@ struct BenchPlan {
 BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::string>& inputs, int workers,
                     const std::string& cell);
 
+// The arc points of the given slots again, each window widened by factor, spread
+// over the decks in the same way. The slots keep their group, state, edge and
+// point. Capacitance points are not repeated.
+BenchPlan widenedPlan(const BenchPlan& plan, const std::vector<std::size_t>& arcSlots, double factor, int workers);
+
 }  // namespace dc

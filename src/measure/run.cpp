@@ -28,11 +28,12 @@ BenchValues runBench(const BenchPlan& plan, BenchSetup setup, const BenchRun& ru
     if (points.empty()) continue;
     setup.title = "duty-corner arc bench, " + run.what + ", part " + std::to_string(w + 1);
     Job job;
-    job.name = "arc-" + std::to_string(w + 1);
+    job.name = run.jobPrefix + "arc-" + std::to_string(w + 1);
     job.deckText = benchDeck(run.arcTemplate, setup, points, run.arcSource);
     job.baseDir = baseDir;
     for (std::size_t k = 0; k < points.size(); ++k)
       for (const char* prefix : {"v_", "d_", "s_"}) job.expected.push_back(prefix + std::to_string(k));
+    job.allowMissing = true;
     jobs.push_back(job);
     places.push_back({true, w});
     pointsOf.push_back(points.size());
@@ -42,7 +43,7 @@ BenchValues runBench(const BenchPlan& plan, BenchSetup setup, const BenchRun& ru
     if (points.empty()) continue;
     setup.title = "duty-corner capacitance bench, " + run.what + ", part " + std::to_string(w + 1);
     Job job;
-    job.name = "capacitance-" + std::to_string(w + 1);
+    job.name = run.jobPrefix + "capacitance-" + std::to_string(w + 1);
     job.deckText = benchDeck(run.capacitanceTemplate, setup, points, run.capacitanceSource);
     job.baseDir = baseDir;
     for (std::size_t k = 0; k < points.size(); ++k) job.expected.push_back("q_" + std::to_string(k));
@@ -63,8 +64,9 @@ BenchValues runBench(const BenchPlan& plan, BenchSetup setup, const BenchRun& ru
     std::lock_guard<std::mutex> lock(logMutex);
     ++finished;
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    log << "  " << run.what << ": deck " << jobs[n].name << " (" << pointsOf[n] << " transients) "
-        << (result.fromCache ? "from cache" : result.ok ? "run" : "failed") << ", " << finished << " of "
+    log << "  " << run.what << ": deck " << jobs[n].name << " (" << pointsOf[n] << " transients";
+    if (!result.missing.empty()) log << ", " << result.missing.size() << " measurements missed";
+    log << ") " << (result.fromCache ? "from cache" : result.ok ? "run" : "failed") << ", " << finished << " of "
         << jobs.size() << " decks done at " << std::fixed << std::setprecision(1) << seconds << " s"
         << std::defaultfloat << std::endl;
   };

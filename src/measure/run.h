@@ -24,12 +24,14 @@ struct BenchRun {
   std::string capacitanceTemplate;
   std::string capacitanceSource;
   std::string what;                   // "CELL at MISSION", for titles and progress lines
+  std::string jobPrefix;              // before each deck's name, to tell a retry's decks apart
   PoolOptions pool;
 };
 
 // Writes the plan's decks and runs them on the pool. Prints a line as each deck
 // finishes, flushed, and a closing line with the transient count and wall time.
-// Throws MeasureError naming the first deck that failed.
+// Throws MeasureError naming the first deck that failed. An arc deck may miss
+// measurements, which arcResults then reports per point; a capacitance deck may not.
 BenchValues runBench(const BenchPlan& plan, BenchSetup setup, const BenchRun& run, std::ostream& log);
 
 }  // namespace dc

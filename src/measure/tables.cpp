@@ -20,8 +20,14 @@ ArcResults arcResults(const std::vector<ArcGroup>& groups, const BenchPlan& plan
     results.rise[g].assign(groups[g].states.size(), std::vector<StateResult>(points));
     results.fall[g].assign(groups[g].states.size(), std::vector<StateResult>(points));
   }
+  fillArcResults(results, plan, values, vdd);
+  return results;
+}
+
+void fillArcResults(ArcResults& results, const BenchPlan& plan, const BenchValues& values, double vdd) {
   for (const auto& slot : plan.arcSlots) {
     const auto& deckValues = values.arcDecks.at(slot.deck);
+    const auto& point = plan.arcDecks.at(slot.deck).at(slot.k);
     const std::string k = std::to_string(slot.k);
     StateResult result;
     auto level = deckValues.find("v_" + k);
@@ -29,7 +35,10 @@ ArcResults arcResults(const std::vector<ArcGroup>& groups, const BenchPlan& plan
     auto slew = deckValues.find("s_" + k);
     double start = slot.outputRises ? 0.0 : vdd;
     if (level == deckValues.end() || delay == deckValues.end() || slew == deckValues.end()) {
-      result.why = "a measurement did not cross";
+      std::ostringstream why;
+      why << "a measurement did not cross";
+      if (point.windowScale > 1) why << ", also with the settle time widened " << point.windowScale << " times";
+      result.why = why.str();
     } else if (std::fabs(level->second - start) > settledShare * vdd) {
       std::ostringstream why;
       why << "the output stood at " << level->second << " V, not at its rail, when the edge began";
@@ -41,7 +50,21 @@ ArcResults arcResults(const std::vector<ArcGroup>& groups, const BenchPlan& plan
     }
     (slot.outputRises ? results.rise : results.fall).at(slot.group).at(slot.state).at(slot.point) = result;
   }
-  return results;
+}
+
+std::vector<std::size_t> missedArcSlots(const BenchPlan& plan, const BenchValues& values) {
+  std::vector<std::size_t> missed;
+  for (std::size_t n = 0; n < plan.arcSlots.size(); ++n) {
+    const auto& slot = plan.arcSlots[n];
+    const auto& deckValues = values.arcDecks.at(slot.deck);
+    const std::string k = std::to_string(slot.k);
+    for (const char* prefix : {"v_", "d_", "s_"})
+      if (!deckValues.count(prefix + k)) {
+        missed.push_back(n);
+        break;
+      }
+  }
+  return missed;
 }
 
 // CAPACITANCE

@@ -23,6 +23,12 @@ struct ArcResults {
 ArcResults arcResults(const std::vector<ArcGroup>& groups, const BenchPlan& plan, const BenchValues& values,
                       double vdd);
 
+// Writes the slots of a later plan (a widened one) over the results they share.
+void fillArcResults(ArcResults& results, const BenchPlan& plan, const BenchValues& values, double vdd);
+
+// Indices of the arc slots that lack one of their measurements.
+std::vector<std::size_t> missedArcSlots(const BenchPlan& plan, const BenchValues& values);
+
 // One input's capacitance on one input edge over every state it was measured in.
 struct CapacitanceSpread {
   std::string pin;

@@ -106,6 +106,24 @@ TEST(EdgeTimes, RampSpansTheThresholdsAndStopGrowsWithLoadAndSlew) {
   EXPECT_GT(dc::edgeTimes(slower, thresholds()).stop, times.stop);
 }
 
+TEST(EdgeTimes, WiderWindowScalesTheSettleTimeOnly) {
+  dc::BenchPoint point;
+  point.label = "p";
+  point.slewNs = 0.6;
+  point.loadPf = 0.01;
+  point.loadMaxPf = 0.05;
+  auto usual = dc::edgeTimes(point, thresholds());
+  point.windowScale = 4;
+  auto wider = dc::edgeTimes(point, thresholds());
+  // settle is 0.5 ns + 8 ns x 0.01 / 0.05 = 2.1 ns, so four times that is 8.4 ns
+  EXPECT_NEAR(usual.stop - usual.edgeStart - usual.edgeFull, 2.1e-9, 1e-18);
+  EXPECT_NEAR(wider.stop - wider.edgeStart - wider.edgeFull, 8.4e-9, 1e-18);
+  EXPECT_DOUBLE_EQ(wider.edgeStart, usual.edgeStart);
+  EXPECT_DOUBLE_EQ(wider.edgeFull, usual.edgeFull);
+  point.windowScale = 0.5;
+  EXPECT_THROW(dc::edgeTimes(point, thresholds()), dc::DeckError);
+}
+
 TEST(EdgeTimes, PointOutsideItsGridFails) {
   dc::BenchPoint point;
   point.label = "p";

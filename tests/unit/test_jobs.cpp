@@ -633,3 +633,23 @@ TEST(JobsPool, EveryJobIsReportedOnceAsItEnds) {
   EXPECT_FALSE(results[1].ok);
   EXPECT_FALSE(results[3].ok);   // the name is used twice
 }
+
+TEST(JobsPool, AllowedMissingMeasurementIsListedAndCachedAsItIs) {
+  fs::path root = freshDir("pool-allow-missing");
+  dc::Pool pool(options(root / "runs", 1, (root / "cache").string()));
+  dc::Job job = rcJob("nocross", readText(casePath("rc_no_cross.sp")));
+  job.expected = {"t50", "t200"};
+  job.allowMissing = true;
+  auto results = pool.run({job});
+  ASSERT_TRUE(results[0].ok) << results[0].error;
+  EXPECT_EQ(results[0].missing, std::vector<std::string>({"t200"}));
+  EXPECT_TRUE(results[0].values.count("t50"));
+  auto again = pool.run({job});
+  ASSERT_TRUE(again[0].ok);
+  EXPECT_TRUE(again[0].fromCache);
+  EXPECT_EQ(again[0].missing, std::vector<std::string>({"t200"}));
+
+  // The same deck without leave to miss still fails, cache or not
+  job.allowMissing = false;
+  EXPECT_FALSE(pool.run({job})[0].ok);
+}

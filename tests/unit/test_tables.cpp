@@ -163,3 +163,61 @@ TEST(ArcResults, OutputOffItsRailOrMissingCarriesTheReason) {
   const auto& d = plan.arcSlots[3];
   EXPECT_DOUBLE_EQ(results.rise[d.group][d.state][d.point].delay, 1e-10);
 }
+
+TEST(WidenedPlan, MissedPointsRunAgainWithTheirSlotsAndAWiderWindow) {
+  auto groups = xorGroups();
+  auto plan = dc::planBench(groups, {"A", "B"}, 2, "cell_x");
+  dc::BenchValues values;
+  values.arcDecks.resize(2);
+  values.capacitanceDecks.resize(2);
+  for (const auto& slot : plan.arcSlots) {
+    const std::string k = std::to_string(slot.k);
+    values.arcDecks[slot.deck]["v_" + k] = slot.outputRises ? 0.0 : 1.8;
+    values.arcDecks[slot.deck]["d_" + k] = 1e-10;
+    values.arcDecks[slot.deck]["s_" + k] = 2e-10;
+  }
+  // slot 5 lacks its slew, slot 9 its delay
+  values.arcDecks[plan.arcSlots[5].deck].erase("s_" + std::to_string(plan.arcSlots[5].k));
+  values.arcDecks[plan.arcSlots[9].deck].erase("d_" + std::to_string(plan.arcSlots[9].k));
+  auto missed = dc::missedArcSlots(plan, values);
+  ASSERT_EQ(missed, std::vector<std::size_t>({5, 9}));
+
+  auto wider = dc::widenedPlan(plan, missed, 4, 2);
+  ASSERT_EQ(wider.arcSlots.size(), 2u);
+  EXPECT_TRUE(wider.capacitanceSlots.empty());
+  for (std::size_t n = 0; n < 2; ++n) {
+    const auto& was = plan.arcSlots[missed[n]];
+    const auto& now = wider.arcSlots[n];
+    EXPECT_EQ(now.group, was.group);
+    EXPECT_EQ(now.state, was.state);
+    EXPECT_EQ(now.point, was.point);
+    EXPECT_EQ(now.outputRises, was.outputRises);
+    const auto& point = wider.arcDecks.at(now.deck).at(now.k);
+    EXPECT_EQ(point.label, plan.arcDecks.at(was.deck).at(was.k).label);
+    EXPECT_DOUBLE_EQ(point.windowScale, 4);
+  }
+  EXPECT_DOUBLE_EQ(dc::widenedPlan(wider, {0}, 4, 2).arcDecks[0][0].windowScale, 16);
+  EXPECT_THROW(dc::widenedPlan(plan, missed, 1, 2), dc::DeckError);
+
+  // The wider run fills one point and misses the other again, with the reason
+  auto results = dc::arcResults(groups, plan, values, 1.8);
+  const auto& first = plan.arcSlots[5];
+  auto& firstEdge = first.outputRises ? results.rise : results.fall;
+  EXPECT_FALSE(firstEdge[first.group][first.state][first.point].present);
+  dc::BenchValues widerValues;
+  widerValues.arcDecks.resize(2);
+  widerValues.capacitanceDecks.resize(2);
+  const auto& a = wider.arcSlots[0];
+  widerValues.arcDecks[a.deck]["v_" + std::to_string(a.k)] = a.outputRises ? 0.0 : 1.8;
+  widerValues.arcDecks[a.deck]["d_" + std::to_string(a.k)] = 3e-10;
+  widerValues.arcDecks[a.deck]["s_" + std::to_string(a.k)] = 4e-10;
+  dc::fillArcResults(results, wider, widerValues, 1.8);
+  const auto& filled = firstEdge[first.group][first.state][first.point];
+  ASSERT_TRUE(filled.present);
+  EXPECT_DOUBLE_EQ(filled.delay, 3e-10);
+  const auto& second = plan.arcSlots[9];
+  const auto& still = (second.outputRises ? results.rise : results.fall)[second.group][second.state][second.point];
+  EXPECT_FALSE(still.present);
+  EXPECT_NE(still.why.find("widened 4 times"), std::string::npos) << still.why;
+  EXPECT_EQ(dc::missedArcSlots(wider, widerValues), std::vector<std::size_t>({1}));
+}
