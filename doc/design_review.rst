@@ -93,7 +93,7 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
    * - S4
      - No check catches a pin capacitance wrong by a factor of 2, since signoff compares capacitance only within a factor of 1.35.
      - high
-     - A separate ngspice deck measures the charge of a221oi_1 A1 through a 0 V ammeter, and both rise and fall capacitance must agree to 1 %. The charge is taken over the whole swing, so rise and fall differ by under 0.5 % and a swap of the two moves no figure by more than that.
+     - A separate ngspice deck measures the charge of a221oi_1 A1 through a 0 V ammeter in each of its three side states and takes the greatest, as the library does, and both rise and fall capacitance must agree to 1 %. The charge is taken over the whole swing, so rise and fall differ by under 0.5 % and a swap of the two moves no figure by more than that.
      - tests/second_simulation.sh in make test; reports/second_simulation.md.
    * - S5
      - The shift check's no-faster limit at every point rejects correct aged buf_1 tables, whose first stage switches earlier at slow input slews.
