@@ -13,6 +13,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`, reports/mission_corners.md) |
 | Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`) |
+| Figures | reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md |
 | Not yet | ECSM, grid refinement and the other checks, each listed in signoff/pending |
 
 ## Two commands
