@@ -59,11 +59,24 @@ std::vector<std::string> subcktInputs(const KitSubckt& subckt);
 CellAgeing ageCell(const Mission& mission, const KitSubckt& subckt, const std::vector<std::string>& inputs,
                    const AgeingModel* ageing);
 
+// The largest pfet shift that the ageing step accepts, from [limits] max_shift_mv of the
+// model file. Every mission kind needs it; a model file without the key throws AgeingError.
+struct ShiftLimit {
+  double mv = 0;
+  std::string source;               // the model file that sets it
+};
+ShiftLimit shiftLimit(const RdModel& model, const std::string& modelPath);
+
+// Throws AgeingError, naming the cell, the pfet with the largest shift, that shift and the
+// limit, when a pfet shifts past the limit. A shift exactly at the limit passes.
+void checkShiftLimit(const CellAgeing& ageing, const ShiftLimit& limit);
+
 // Shift of one pfet in volts. Throws AgeingError for a device the ageing does not hold.
 double deviceShiftV(const CellAgeing& ageing, const std::string& device);
 
 // The Markdown report written beside the aged netlist.
-std::string shiftsReport(const CellAgeing& ageing, const AgeingModel* model, const std::string& command);
+std::string shiftsReport(const CellAgeing& ageing, const AgeingModel* model, const ShiftLimit& limit,
+                         const std::string& command);
 
 // Lines for the netlist and Liberty comments: the mission, the model files and every flag.
 std::vector<std::string> ageingNotes(const Mission& mission, const AgeingModel* model);

@@ -137,6 +137,7 @@ RdModel parseRdModel(const std::string& content, const std::string& source) {
   if (auto limits = root.get_as<toml::table>("limits")) {
     onlyKeys(*limits, {"max_shift_mv"}, source + " [limits]");
     model.maxShiftMv = number(*limits, "max_shift_mv", source + " [limits]");
+    if (!(*model.maxShiftMv > 0)) throw NbtiError(source + ": [limits] max_shift_mv must be positive");
   }
   return model;
 }

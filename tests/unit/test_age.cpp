@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -49,7 +50,8 @@ struct AgeRun {
   int status = -1;
   std::string netlist, shifts, terminal;
 };
-AgeRun runAge(const std::string& mission, const std::string& cell, const std::string& folder) {
+AgeRun runAge(const std::string& mission, const std::string& cell, const std::string& folder,
+              const std::string& options = "") {
   const fs::path work = fs::path(DC_BINARY_DIR) / "age_runs" / folder;
   fs::remove_all(work);
   fs::create_directories(work);
@@ -57,7 +59,7 @@ AgeRun runAge(const std::string& mission, const std::string& cell, const std::st
   const std::string terminal = (work / "terminal.txt").string();
   std::string command = "cd " + std::string(DC_SOURCE_DIR) + " && " + std::string(DC_BINARY_DIR) +
                         "/duty-corner age --mission " + source(mission) + " --cell " + cell + " --out " + netlist +
-                        " > " + terminal + " 2>&1";
+                        options + " > " + terminal + " 2>&1";
   AgeRun run;
   run.status = std::system(command.c_str());
   run.terminal = readAll(terminal);
@@ -250,5 +252,120 @@ TEST(AgeCell, InputsFromTheSubcircuitMatchTheShippedLiberty) {
     std::sort(shipped.begin(), shipped.end());
     std::sort(ours.begin(), ours.end());
     EXPECT_EQ(ours, shipped) << cell;
+  }
+}
+
+// SHIFT LIMIT
+
+namespace {
+
+// The what-if cases tests/cases/age/whatif_*_limit.toml are written around this value
+constexpr double committedLimitMv = 800;
+
+CellAgeing twoPfets(double firstMv, double secondMv) {
+  CellAgeing ageing;
+  ageing.cell = "sky130_fd_sc_hd__nand2_1";
+  ageing.mission.name = "test";
+  DeviceShift first, second;
+  first.device = "X1";
+  first.shiftMv = firstMv;
+  second.device = "X2";
+  second.shiftMv = secondMv;
+  ageing.devices = {first, second};
+  return ageing;
+}
+
+std::string limitError(const CellAgeing& ageing, double limitMv) {
+  try {
+    checkShiftLimit(ageing, {limitMv, "limits.toml"});
+  } catch (const AgeingError& error) {
+    return error.what();
+  }
+  return "";
+}
+
+}  // namespace
+
+TEST(AgeLimit, CommittedLimitIsTheOneTheCasesAreWrittenFor) {
+  RdModel model = readRdModel(source("models/nbti_rd.toml"));
+  ASSERT_TRUE(model.maxShiftMv.has_value());
+  EXPECT_EQ(*model.maxShiftMv, committedLimitMv)
+      << "write tests/cases/age/whatif_*_limit.toml and committedLimitMv afresh for the new limit";
+}
+
+TEST(AgeLimit, WhatIfJustUnderAndAtTheLimitPass) {
+  for (const char* name : {"whatif_under_limit", "whatif_at_limit"}) {
+    AgeRun run = runAge(std::string("tests/cases/age/") + name + ".toml", "a221oi_1", name);
+    ASSERT_EQ(run.status, 0) << run.terminal;
+    Mission mission = readMission(source(std::string("tests/cases/age/") + name + ".toml"));
+    EXPECT_DOUBLE_EQ(vnbti(run.netlist, "X7"), mission.pfetShiftV) << name;
+  }
+}
+
+TEST(AgeLimit, WhatIfJustPastTheLimitFailsNamingTheDevice) {
+  AgeRun run = runAge("tests/cases/age/whatif_past_limit.toml", "a221oi_1", "past_limit");
+  EXPECT_NE(run.status, 0);
+  EXPECT_FALSE(fs::exists(fs::path(DC_BINARY_DIR) / "age_runs" / "past_limit" / "a221oi_1.sp"));
+  char expected[200];
+  std::snprintf(expected, sizeof expected, "pfet X2 shifts by %.4f mV, past max_shift_mv = %g mV in models/nbti_rd.toml",
+                committedLimitMv + 0.1, committedLimitMv);
+  EXPECT_NE(run.terminal.find("sky130_fd_sc_hd__a221oi_1 at whatif_past_limit"), std::string::npos) << run.terminal;
+  EXPECT_NE(run.terminal.find(expected), std::string::npos) << run.terminal;
+  EXPECT_NE(run.terminal.find("(5 of 5 pfets past it)"), std::string::npos) << run.terminal;
+}
+
+TEST(AgeLimit, NbtiMissionPastTheLimitNamesItsLargestShift) {
+  const std::string model = " --model " + source("tests/cases/age/limit_240mv_rd.toml");
+  AgeRun unequal = runAge("tests/cases/age/constant_85C_unequal.toml", "a221oi_1", "limit_unequal", model);
+  AgeRun swapped = runAge("tests/cases/age/constant_85C_swapped.toml", "a221oi_1", "limit_swapped", model);
+  EXPECT_NE(unequal.status, 0);
+  EXPECT_NE(swapped.status, 0);
+  EXPECT_NE(unequal.terminal.find("pfet X2 shifts by 243.89"), std::string::npos) << unequal.terminal;
+  EXPECT_NE(swapped.terminal.find("pfet X8 shifts by 243.89"), std::string::npos) << swapped.terminal;
+  for (const auto* run : {&unequal, &swapped})
+    EXPECT_NE(run->terminal.find("past max_shift_mv = 240 mV in " + source("tests/cases/age/limit_240mv_rd.toml") +
+                                 " (1 of 5 pfets past it)"),
+              std::string::npos)
+        << run->terminal;
+}
+
+TEST(AgeLimit, ModelWithoutTheKeyFails) {
+  const std::string model = " --model " + source("tests/cases/age/no_limit_rd.toml");
+  for (const char* mission : {"missions/whatif_pfet_50mv.toml", "missions/tt_025C_1v80.toml",
+                              "tests/cases/age/sine_unequal.toml"}) {
+    AgeRun run = runAge(mission, "clkinv_8", "no_limit", model);
+    EXPECT_NE(run.status, 0) << mission;
+    EXPECT_NE(run.terminal.find("[limits] max_shift_mv is missing"), std::string::npos) << run.terminal;
+    EXPECT_FALSE(fs::exists(fs::path(DC_BINARY_DIR) / "age_runs" / "no_limit" / "clkinv_8.sp")) << mission;
+  }
+  EXPECT_THROW(shiftLimit(readRdModel(source("tests/cases/age/no_limit_rd.toml")), "no_limit_rd.toml"), AgeingError);
+}
+
+TEST(AgeLimit, GarbledLimitFails) {
+  AgeRun run = runAge("missions/whatif_pfet_50mv.toml", "clkinv_8", "garbled_limit",
+                      " --model " + source("tests/cases/age/garbled_limit_rd.toml"));
+  EXPECT_NE(run.status, 0);
+  EXPECT_NE(run.terminal.find("max_shift_mv is not a number"), std::string::npos) << run.terminal;
+}
+
+TEST(AgeLimit, LargestShiftIsNamedInEitherOrder) {
+  EXPECT_NE(limitError(twoPfets(30, 10), 20).find("pfet X1 shifts by 30.0000 mV"), std::string::npos);
+  EXPECT_NE(limitError(twoPfets(10, 30), 20).find("pfet X2 shifts by 30.0000 mV"), std::string::npos);
+  EXPECT_NE(limitError(twoPfets(25, 30), 20).find("pfet X2 shifts by 30.0000 mV"), std::string::npos);
+  EXPECT_NE(limitError(twoPfets(25, 30), 20).find("(2 of 2 pfets past it)"), std::string::npos);
+  EXPECT_NE(limitError(twoPfets(10, 30), 20).find("sky130_fd_sc_hd__nand2_1 at test"), std::string::npos);
+  EXPECT_NE(limitError(twoPfets(10, 30), 20).find("max_shift_mv = 20 mV in limits.toml"), std::string::npos);
+}
+
+TEST(AgeLimit, ExactlyAtTheLimitPassesAndJustPastFails) {
+  EXPECT_EQ(limitError(twoPfets(20, 10), 20), "");
+  EXPECT_EQ(limitError(twoPfets(19.999, 20), 20), "");
+  EXPECT_NE(limitError(twoPfets(20.001, 10), 20), "");
+  EXPECT_NE(limitError(twoPfets(10, 20.001), 20), "");
+  EXPECT_NE(limitError(twoPfets(std::nan(""), 10), 20), "");
+  // Every half millivolt up to the mission reader's ceiling, through volts and back as a what-if shift goes
+  for (int halves = 1; halves <= 2000; ++halves) {
+    const double millivolts = halves * 0.5;
+    EXPECT_EQ(limitError(twoPfets(millivolts * 1e-3 * 1e3, 0), millivolts), "") << millivolts;
   }
 }

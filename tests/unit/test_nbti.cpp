@@ -164,8 +164,23 @@ TEST(NbtiModelFile, BoundariesOutOfOrderFail) {
   EXPECT_NEAR(dc::parseCalibration(text, "written").eaEv, 0.303, 1e-15);
   auto model = dc::readRdModel(source("models/nbti_rd.toml"));
   EXPECT_FALSE(model.field.has_value());
-  EXPECT_FALSE(model.maxShiftMv.has_value());
+  EXPECT_TRUE(model.maxShiftMv.has_value());
   EXPECT_THROW(dc::parseRdModel("[stages]\nt1_s = 1e-3\nt2_s = 1e-6\nt3_s = 1.0\nreason = \"x\"\n", "swapped"),
+               dc::NbtiError);
+}
+
+TEST(NbtiModelFile, ShiftLimitMustBeAPositiveNumber) {
+  const std::string head =
+      "[stages]\nt1_s = 1e-6\nt2_s = 1e-3\nt3_s = 1.0\nreason = \"x\"\n[reference]\ntref_c = 25\ntime_s = 1000\n"
+      "[stress]\nvdd = 1.2\n[[target]]\ntemp_c = 25\ntime_s = 1000\nshift_mv = 22.56\n"
+      "[[target]]\ntemp_c = 125\ntime_s = 1000\nshift_mv = 36.98\n";
+  EXPECT_FALSE(dc::parseRdModel(head, "none").maxShiftMv.has_value());
+  EXPECT_DOUBLE_EQ(*dc::parseRdModel(head + "[limits]\nmax_shift_mv = 0.001\n", "small").maxShiftMv, 0.001);
+  EXPECT_DOUBLE_EQ(*dc::parseRdModel(head + "[limits]\nmax_shift_mv = 200\n", "whole").maxShiftMv, 200);
+  for (const char* value : {"0", "-50", "\"200\"", "nan", "inf", "[200]"})
+    EXPECT_THROW(dc::parseRdModel(head + "[limits]\nmax_shift_mv = " + value + "\n", value), dc::NbtiError) << value;
+  EXPECT_THROW(dc::parseRdModel(head + "[limits]\n", "empty table"), dc::NbtiError);
+  EXPECT_THROW(dc::parseRdModel(head + "[limits]\nmax_shift_mv = 200\nmin_shift_mv = 0\n", "unknown"),
                dc::NbtiError);
 }
 
