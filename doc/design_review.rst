@@ -69,7 +69,7 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - The ten-year shift ranges from 19 mV to 874 mV with the free stage boundaries and oxide figures.
      - high
      - t3 defaults to 1 s, the field factor is 1 until cited figures exist, and a mission past max_shift_mv is rejected.
-     - Calibration lands both points in the t^1/6 stage with Ea 0.3033 eV (reports/calibration.md, test Calibration.FitsBothShiftsWithEaNear0303). The switching-limit study and the rejection are not built yet and stand on signoff/pending.
+     - Calibration lands both points in the t^1/6 stage with Ea 0.3033 eV (reports/calibration.md, test Calibration.FitsBothShiftsWithEaNear0303). The switching-limit study (tools/max_shift_study.sh, its self-test MaxShiftStudy.SelfTest and its report Switching limit of the pfet threshold shift) sets max_shift_mv. Unit tests AgeLimit.WhatIfJustPastTheLimitFailsNamingTheDevice, AgeLimit.WhatIfJustUnderAndAtTheLimitPass and AgeLimit.NbtiMissionPastTheLimitNamesItsLargestShift.
    * - F12
      - Gauss-Kronrod over a ten-year sinusoidal span aliases and is 10.7 % off Simpson's figure.
      - medium

@@ -39,7 +39,7 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the
 |---|---|---|
 | calibrate | `duty-corner calibrate` | models/nbti_calibrated.toml, the scale and Ea fitted to the two shifts in models/nbti_rd.toml |
 | stress | `duty-corner stress --mission M --cell C` | build/NAME/CELL.stress.md, every pfet's class, PD by the paper's rule and the exact figure |
-| age | `duty-corner age --mission M --cell C --out F` | build/NAME/CELL.sp, the kit subcircuit with a `Vnbti_Xn` source in series with each pfet gate, and build/NAME/CELL.shifts.md, every pfet's PD, equivalent time and shift |
+| age | `duty-corner age --mission M --cell C --out F` | build/NAME/CELL.sp, the kit subcircuit with a `Vnbti_Xn` source in series with each pfet gate, and build/NAME/CELL.shifts.md, every pfet's PD, equivalent time and shift; nothing for a mission past max_shift_mv |
 | characterise | `duty-corner characterise --mission M --cell C --netlist F --out G` | build/NAME/cells/CELL.lib, one cell group |
 | merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
 | shift check | `duty-corner shift-check --mission M --cells "..." --aged L --fresh L2 --out R` | build/reports/shift_NAME.md, each cell_rise table of an NBTI corner against its fresh twin |
@@ -51,6 +51,8 @@ characterise plans every transient of a cell, runs the decks and builds the tabl
 Stack pfets age by the rule of "Mitigating the Impact of NBTI and PBTI Degradation": the chance that the gate is low times the highest such product over the branches above, walking from VPWR and never through a stage output. A pfet that shares both channel nodes with an nfet is a transmission-gate device and takes the exact enumerated chance that its gate is low while a channel node is high. Missions give static probabilities P(pin = 1), as SAIF does.
 
 An NBTI mission gives its lifetime, stress voltage, temperature profile (constant, or the sinusoid of "NBTI Modeling in the Framework of Temperature Variation", Section III.A, between a low and a high temperature) and the pins' probabilities. The ageing step integrates the Arrhenius ratio over the profile into an equivalent time at 25 C, multiplies it by each pfet's PD, and reads the shift off the curve calibrated in models/nbti_calibrated.toml. The field factor is 1, so the curve calibrated at 1.2 V is applied unchanged at the mission's stress voltage, and no recovery credit is given. Both choices are written into every netlist, shift report and Liberty header, together with any temperature outside -40 to 125 C, which is flagged as model extrapolation and never stops the ageing step. The kit ships no Liberty for an operating point outside that range, so such a mission can be aged but not characterised. The fresh twin of a mission is the fresh corner at its operating point (tt_025C_1v80 for all three missions here).
+
+Every mission, what-if corners included, is checked against max_shift_mv in models/nbti_rd.toml. The ageing step fails for a mission in which any pfet shifts past it, and its message names the cell, the pfet with the largest shift, that shift and the limit. A shift exactly at the limit passes, and a model file without the key fails every mission. The limit comes from the switching-limit study, whose report (Switching limit of the pfet threshold shift) tools/max_shift_study.sh writes. It is the largest uniform shift at which every cell still completes its whole grid, less one 50 mV step.
 
 The shift check reads an NBTI corner's library and its fresh twin. At each shipped grid point of every cell_rise table it takes (aged - fresh) / max(5 % of fresh, 2 ps), and the median of an arc must exceed 2. No point may be faster than fresh by more than one tolerance where the input drives a pfet of the output's own stage. Elsewhere that limit holds at the fastest slew only, because an aged first stage can trip earlier on a slow input. An arc that misses stays in the library and must stand on signoff/pending as `build:check:shift:CORNER/CELL/RELATED/PIN/SENSE` with its median, or the check fails.
 
