@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Runs the two bench agreement points three ways and prints each side state's delay and slew:
-# our arc bench as make wrote it, the same bench with a 1 ps step ceiling, and the hand-written
+# our arc bench as make wrote it, the same bench with a 1 ps step ceiling, and the written-out
 # decks in tests/cases/bench_agreement, which start at the DC operating point.
 #   make libs CELLS=a221oi_1 MISSIONS=whatif_pfet_50mv
 #   make libs CELLS=nand4b_4 MISSIONS=tt_025C_1v80
@@ -29,8 +29,8 @@ simulate() {  # simulate NAME: runs $work/NAME.sp into $work/NAME.log
   fi
 }
 
-# HAND-WRITTEN DECKS
-hand_deck() {  # hand_deck NAME NETLIST
+# WRITTEN-OUT DECKS
+full_deck() {  # full_deck NAME NETLIST
   local netlist=$2
   [ -f "$netlist" ] || { echo "bench agreement: $netlist is missing; run make libs first"; exit 1; }
   sed -e "s|PDK_MODELS|$models|" -e "s|NETLIST|$PWD/$netlist|" -e "s|SPICE_OPTIONS|$options|" \
@@ -87,10 +87,10 @@ nand4b_point='D rise to Y fall .* slew 0.0230506 ns load 0.0404918 pF'
 
 our_bench a221oi_1_own_step "$a221oi_runs" "$a221oi_point" own
 our_bench a221oi_1_1ps "$a221oi_runs" "$a221oi_point" 1e-12
-hand_deck a221oi_1_c1_rise build/whatif_pfet_50mv/sky130_fd_sc_hd__a221oi_1.sp
+full_deck a221oi_1_c1_rise build/whatif_pfet_50mv/sky130_fd_sc_hd__a221oi_1.sp
 our_bench nand4b_4_own_step "$nand4b_runs" "$nand4b_point" own
 our_bench nand4b_4_1ps "$nand4b_runs" "$nand4b_point" 1e-12
-hand_deck nand4b_4_d_fall build/tt_025C_1v80/sky130_fd_sc_hd__nand4b_4.sp
+full_deck nand4b_4_d_fall build/tt_025C_1v80/sky130_fd_sc_hd__nand4b_4.sp
 
 for part in a221oi_1_own_step a221oi_1_1ps a221oi_1_c1_rise nand4b_4_own_step nand4b_4_1ps nand4b_4_d_fall; do
   echo "## $part"

@@ -32,9 +32,9 @@ tests/bench_agreement.sh runs each point three ways, one ngspice at a time:
 
 - our bench as make wrote it, cut down to the blocks of the point, at its own step ceiling (a hundredth of the window after the edge, 41.7 ps for the a221oi_1 point and 14.3 ps for the nand4b_4 point)
 - the same blocks with the step ceiling set to 1 ps
-- a hand-written deck in tests/cases/bench_agreement that places one copy of the cell for each side state, starts at the DC operating point with the input at its pre-edge level, and applies the same straight ramp with a 1 ps step ceiling
+- a deck written out in full in tests/cases/bench_agreement that places one copy of the cell for each side state, starts at the DC operating point with the input at its pre-edge level, and applies the same straight ramp with a 1 ps step ceiling
 
-The hand-written decks take the simulator options from decks/spice.toml, as both benches do, and measure from the input's 50 % crossing to the output's 50 % crossing, with slew from 20 % to 80 %, which are the kit header's thresholds. Both benches drive a straight ramp, which is also signoff's default input waveform.
+The written-out decks take the simulator options from decks/spice.toml, as both benches do, and measure from the input's 50 % crossing to the output's 50 % crossing, with slew from 20 % to 80 %, which are the kit header's thresholds. Both benches drive a straight ramp, which is also signoff's default input waveform.
 
 ## a221oi_1, C1 to Y rising, at the what-if corner
 
@@ -72,7 +72,7 @@ The first three rows are from R2, the last two from R5.
 
 D drives the bottom of the nfet stack. While D is low, the three stack nodes above it are tied to Y through conducting nfets, charge quickly to about a threshold below VDD and then keep rising slowly by subthreshold conduction. Our bench took D low with a fast edge 1.39 ns before the measured edge at this load, so the stack held less charge when D rose, and Y fell 3.9 ps (2.5 %) sooner than from the DC point. The step accounts for 0.07 ps.
 
-The hand-written deck also has copies of the cell that see the fast earlier edge at several hold times before the measured edge (R2).
+The written-out deck also has copies of the cell that see the fast earlier edge at several hold times before the measured edge (R2).
 
 | hold after the earlier edge | delay (ps) | node a_991_47# at the edge (V) |
 |---|---|---|
