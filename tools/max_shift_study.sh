@@ -135,7 +135,7 @@ study() {
   tree=$(git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && echo ", with uncommitted changes" || true)
   day=$(date -u +%Y-%m-%d)
 
-  # The study's own model file: the project's, with the mission reader's ceiling as its limit
+  # The study's own model file, the project's with a limit above every step
   rm -rf "$work"
   mkdir -p "$work/missions" "$work/runs" "$work/results" "$work/confirm"
   awk '/^\[/ { skip = ($0 ~ /^\[limits\][ \t]*(#.*)?$/) } !skip' "$model" > "$work/model.toml"
