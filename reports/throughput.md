@@ -48,7 +48,8 @@ Every delay and slew of a221oi_1 lies within 0.67 % of the 1 ps run. The worst p
 | The same at commit 7ba0351 with the full count, `nproc` 8: `make -j4 libs MISSIONS=tt_025C_1v80 BUILD=build/tp8`, beside a study that kept three ngspice runs going | 2 min 11 s |
 | The whole .ci/run on a clean clone of commit f6ea6f7 (2026-12-20), eight cells at two corners, under `taskset -c 0,1`, `nproc` 2 | 27 min 13 s |
 | The whole .ci/run on a clean clone of commit 7ba0351 (2026-12-20), `nproc` 8, beside the same study | 15 min 51 s |
+| The whole .ci/run on a clean clone of commit c4a66be (2026-12-20), `nproc` 8, with nothing else running | 11 min 11 s |
 
 Up to commit dbf517c CI ran two corners of both cells, the unit tests, the second simulation and a full signoff run, and the two planted faults took 204 to 222 s of that, because each builds the project afresh in a copy. From the ageing step on, CI adds the NBTI corner nbti_10y_sine25C125C_p50, the shift check and the third planted fault (gate_sign), which builds duty-corner in its copy and ages and characterises clkinv_8 again. On commit db092fa with two CPUs the three faults took 524 s of the 16 min 13 s, which is still well inside the 45 minutes that the budget allows.
 
-From commit f6ea6f7 on, CI builds all eight cells at the fresh corner and at nbti_10y_sine25C125C_p50, and a221oi_1 alone at whatif_pfet_50mv for the second simulation; the what-if corner left the signoff configuration. Each input's capacitance is measured in every side state, and every bench starts at the DC operating point, which shortens each transient by one settle time. The one-corner run of the eight cells took 10.4 CPU-minutes. On two CPUs the three planted faults took 597 s of the 27 min 13 s, and the whole run stays inside the 45 minutes at which cost per transient must come down first and the 60 minutes that CI may take. Commits f6ea6f7 and 7ba0351 run the same benches; 7ba0351 adds the switching limit to the ageing step.
+From commit f6ea6f7 on, CI builds all eight cells at the fresh corner and at nbti_10y_sine25C125C_p50, and a221oi_1 alone at whatif_pfet_50mv for the second simulation; the what-if corner left the signoff configuration. Each input's capacitance is measured in every side state, and every bench starts at the DC operating point, which shortens each transient by one settle time. The one-corner run of the eight cells took 10.4 CPU-minutes. On two CPUs the three planted faults took 597 s of the 27 min 13 s, and the whole run stays inside the 45 minutes at which cost per transient must come down first and the 60 minutes that CI may take. Commits f6ea6f7, 7ba0351 and c4a66be run the same benches; 7ba0351 adds the switching limit to the ageing step.
