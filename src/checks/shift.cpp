@@ -113,13 +113,12 @@ TableText arcTable(const LibertyGroup& cell, const std::string& pin, const KitTi
                             timing.timingSense;
   const LibertyGroup* pinGroup = cell.child("pin", pin);
   if (!pinGroup) throw ShiftCheckError(where + ": no pin " + pin);
+  if (timing.timingSense.empty()) throw ShiftCheckError(where + ": the shipped group has no timing_sense");
   const LibertyGroup* found = nullptr;
-  for (const auto* group : pinGroup->children("timing")) {
-    const std::string* related = group->find("related_pin");
-    const std::string* sense = group->find("timing_sense");
-    if (!related || *related != timing.relatedPin || (sense ? *sense : "") != timing.timingSense) continue;
-    if (found) throw ShiftCheckError(where + ": more than one timing group matches");
-    found = group;
+  try {
+    found = matchingTiming(*pinGroup, timing.relatedPin, timing.timingSense);
+  } catch (const LibertyError& error) {
+    throw ShiftCheckError(where + ": " + error.what());
   }
   if (!found) throw ShiftCheckError(where + ": no timing group");
   auto tables = found->children("cell_rise");

@@ -145,12 +145,18 @@ bool hasLine(const std::string& output, const std::string& wanted) {
   return false;
 }
 
-std::string missingNames(const std::vector<std::string>& expected,
-                         const std::map<std::string, double>& values) {
-  std::string missing;
+std::vector<std::string> absentNames(const std::vector<std::string>& expected,
+                                     const std::map<std::string, double>& values) {
+  std::vector<std::string> absent;
   for (const std::string& name : expected)
-    if (values.count(name) == 0) missing += (missing.empty() ? "" : ", ") + name;
-  return missing;
+    if (values.count(name) == 0) absent.push_back(name);
+  return absent;
+}
+
+std::string joined(const std::vector<std::string>& names) {
+  std::string text;
+  for (const std::string& name : names) text += (text.empty() ? "" : ", ") + name;
+  return text;
 }
 
 bool isPlainName(const std::string& name) {
@@ -251,13 +257,13 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
 
     if (cache) {
       auto cached = cache->lookup(key);
-      if (cached && (job.allowMissing || missingNames(job.expected, *cached).empty())) {
+      std::vector<std::string> absent = cached ? absentNames(job.expected, *cached) : std::vector<std::string>{};
+      if (cached && (job.allowMissing || absent.empty())) {
         result.ok = true;
         result.fromCache = true;
         result.logPath = (fs::path(cache->entryPath(key)) / "log").string();
         result.values = std::move(*cached);
-        for (const std::string& name : job.expected)
-          if (!result.values.count(name)) result.missing.push_back(name);
+        result.missing = std::move(absent);
         return;
       }
     }
@@ -272,15 +278,14 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
     if (!hasLine(log, "cache_key " + key))
       throw JobError("ngspice output lacks the line \"cache_key " + key + "\" (log " + result.logPath + ")");
     std::map<std::string, double> values = parseMeasurements(log);
-    std::string missing = missingNames(job.expected, values);
-    if (!missing.empty() && !job.allowMissing)
-      throw JobError("measurements missing from ngspice output: " + missing + " (log " + result.logPath + ")");
+    std::vector<std::string> absent = absentNames(job.expected, values);
+    if (!absent.empty() && !job.allowMissing)
+      throw JobError("measurements missing from ngspice output: " + joined(absent) + " (log " + result.logPath + ")");
 
     if (cache) cache->store(key, log, values);
     result.values = std::move(values);
     result.ok = true;
-    for (const std::string& name : job.expected)
-      if (!result.values.count(name)) result.missing.push_back(name);
+    result.missing = std::move(absent);
   };
 
   // Workers take jobs in order from a shared counter; worker k always runs in

@@ -259,8 +259,8 @@ TableText readTable(const LibertyGroup& group, const std::string& where) {
   return table;
 }
 
-// The timing group of a pin from one related pin. Where a related pin has
-// groups of both senses, the sense tells them apart; an empty sense matches any.
+}  // namespace
+
 const LibertyGroup* matchingTiming(const LibertyGroup& pin, const std::string& related, const std::string& sense) {
   const LibertyGroup* found = nullptr;
   for (const auto* timing : pin.children("timing")) {
@@ -275,8 +275,6 @@ const LibertyGroup* matchingTiming(const LibertyGroup& pin, const std::string& r
   }
   return found;
 }
-
-}  // namespace
 
 TablePoint libraryTablePoint(const LibertyGroup& library, const std::string& cell, const std::string& pin,
                              const std::string& related, const std::string& table, std::size_t row,

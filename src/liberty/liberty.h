@@ -83,6 +83,11 @@ struct MergeResult {
 };
 MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput& input);
 
+// The timing group of a pin group from one related pin, or null. Where a related
+// pin has groups of both senses the sense tells them apart; an empty sense
+// matches any. Throws LibertyError when more than one group matches.
+const LibertyGroup* matchingTiming(const LibertyGroup& pin, const std::string& related, const std::string& sense);
+
 // Reading one figure back from a written library. Throws LibertyError when the
 // cell, pin, group or position is absent or a number does not parse, and when
 // the related pin has groups of both senses and no sense is given.

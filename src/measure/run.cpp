@@ -23,34 +23,28 @@ BenchValues runBench(const BenchPlan& plan, BenchSetup setup, const BenchRun& ru
   std::vector<Job> jobs;
   std::vector<Place> places;
   std::vector<std::size_t> pointsOf;
-  for (std::size_t w = 0; w < plan.arcDecks.size(); ++w) {
-    const auto& points = plan.arcDecks[w];
-    if (points.empty()) continue;
-    setup.title = "duty-corner arc bench, " + run.what + ", part " + std::to_string(w + 1);
-    Job job;
-    job.name = run.jobPrefix + "arc-" + std::to_string(w + 1);
-    job.deckText = benchDeck(run.arcTemplate, setup, points, run.arcSource);
-    job.baseDir = baseDir;
-    for (std::size_t k = 0; k < points.size(); ++k)
-      for (const char* prefix : {"v_", "d_", "s_"}) job.expected.push_back(prefix + std::to_string(k));
-    job.allowMissing = true;
-    jobs.push_back(job);
-    places.push_back({true, w});
-    pointsOf.push_back(points.size());
-  }
-  for (std::size_t w = 0; w < plan.capacitanceDecks.size(); ++w) {
-    const auto& points = plan.capacitanceDecks[w];
-    if (points.empty()) continue;
-    setup.title = "duty-corner capacitance bench, " + run.what + ", part " + std::to_string(w + 1);
-    Job job;
-    job.name = run.jobPrefix + "capacitance-" + std::to_string(w + 1);
-    job.deckText = benchDeck(run.capacitanceTemplate, setup, points, run.capacitanceSource);
-    job.baseDir = baseDir;
-    for (std::size_t k = 0; k < points.size(); ++k) job.expected.push_back("q_" + std::to_string(k));
-    jobs.push_back(job);
-    places.push_back({false, w});
-    pointsOf.push_back(points.size());
-  }
+  auto addDecks = [&](const std::vector<std::vector<BenchPoint>>& decks, bool arc) {
+    for (std::size_t w = 0; w < decks.size(); ++w) {
+      const auto& points = decks[w];
+      if (points.empty()) continue;
+      const std::string kind = arc ? "arc" : "capacitance";
+      setup.title = "duty-corner " + kind + " bench, " + run.what + ", part " + std::to_string(w + 1);
+      Job job;
+      job.name = run.jobPrefix + kind + "-" + std::to_string(w + 1);
+      job.deckText = benchDeck(arc ? run.arcTemplate : run.capacitanceTemplate, setup, points,
+                               arc ? run.arcSource : run.capacitanceSource);
+      job.baseDir = baseDir;
+      for (std::size_t k = 0; k < points.size(); ++k)
+        for (const char* prefix : arc ? std::vector<const char*>{"v_", "d_", "s_"} : std::vector<const char*>{"q_"})
+          job.expected.push_back(prefix + std::to_string(k));
+      job.allowMissing = arc;
+      jobs.push_back(job);
+      places.push_back({arc, w});
+      pointsOf.push_back(points.size());
+    }
+  };
+  addDecks(plan.arcDecks, true);
+  addDecks(plan.capacitanceDecks, false);
   log << run.what << ": " << plan.arcSlots.size() << " arc transients and " << plan.capacitanceSlots.size()
       << " capacitance transients in " << jobs.size() << " decks on " << run.pool.workers << " workers"
       << std::endl;

@@ -1,4 +1,5 @@
 #include "age/age.h"
+#include "kit_inputs.h"
 #include "kit/kit.h"
 #include "mission/mission.h"
 #include "nbti/nbti.h"
@@ -17,19 +18,8 @@ namespace {
 
 // SHARED INPUTS
 
-std::string source(const std::string& relative) { return std::string(DC_SOURCE_DIR) + "/" + relative; }
-
-std::string requiredEnv(const char* name) {
-  const char* value = std::getenv(name);
-  if (!value || !*value)
-    throw std::runtime_error(std::string(name) + " is not set: the ageing tests read the kit from $PDK_ROOT/$PDK");
-  return value;
-}
-
-const KitPaths& shippedKit() {
-  static const KitPaths paths = findKit("sky130_fd_sc_hd", requiredEnv("PDK_ROOT"), requiredEnv("PDK"));
-  return paths;
-}
+using kit_inputs::shippedKit;
+using kit_inputs::source;
 
 const AgeingModel& committedModel() {
   static const AgeingModel model =
