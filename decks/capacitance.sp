@@ -1,5 +1,6 @@
 * {{TITLE}}
-.lib "{{MODELS}}" {{PROCESS}}
+* DEVICE MODELS: the {{PROCESS}} section of {{MODEL_LIBRARY}}, written out
+{{MODELS}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
 .option noinit {{OPTIONS}}

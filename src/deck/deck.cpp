@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cstdio>
+#include <filesystem>
 #include <fstream>
 #include <regex>
 #include <set>
@@ -198,8 +199,9 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
 
   std::map<std::string, std::string> values{
       {"TITLE", setup.title},
-      {"MODELS", setup.modelsPath},
+      {"MODEL_LIBRARY", setup.modelsPath},
       {"PROCESS", setup.process},
+      {"MODELS", modelSection(setup.modelsPath, setup.process)},
       {"NETLIST", setup.netlistPath},
       {"TEMP", number(setup.tempC)},
       {"VDD", number(vdd)},
@@ -210,6 +212,55 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
       {"RUNS", runs.str()},
   };
   return fillTemplate(deckTemplate, values, source);
+}
+
+std::string modelSection(const std::string& libPath, const std::string& section) {
+  const std::string text = readText(libPath);
+  const std::filesystem::path folder = std::filesystem::absolute(libPath).parent_path();
+  auto words = [](const std::string& line) {
+    std::istringstream in(line);
+    std::vector<std::string> out;
+    for (std::string word; in >> word;) out.push_back(word);
+    return out;
+  };
+  auto unquoted = [](std::string path) {
+    if (path.size() >= 2 && (path.front() == '"' || path.front() == '\'') && path.back() == path.front())
+      path = path.substr(1, path.size() - 2);
+    return path;
+  };
+  auto absolute = [&](const std::string& path) {
+    std::filesystem::path p(unquoted(path));
+    return "\"" + (p.is_absolute() ? p : folder / p).lexically_normal().string() + "\"";
+  };
+
+  std::istringstream lines(text);
+  std::ostringstream out;
+  bool inside = false, found = false;
+  for (std::string line; std::getline(lines, line);) {
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    const auto w = words(line);
+    const std::string keyword = w.empty() ? "" : lower(w[0]);
+    if (!inside) {
+      if (keyword == ".lib" && w.size() == 2 && lower(w[1]) == lower(section)) inside = found = true;
+      continue;
+    }
+    if (keyword == ".endl") {
+      inside = false;
+      break;
+    }
+    if (keyword == ".include" || keyword == ".inc") {
+      if (w.size() != 2) throw DeckError(libPath + ": section " + section + ": cannot read the line '" + line + "'");
+      out << ".include " << absolute(w[1]) << "\n";
+    } else if (keyword == ".lib") {
+      if (w.size() != 3) throw DeckError(libPath + ": section " + section + ": cannot read the line '" + line + "'");
+      out << ".lib " << absolute(w[1]) << " " << w[2] << "\n";
+    } else {
+      out << line << "\n";
+    }
+  }
+  if (!found) throw DeckError(libPath + ": no section " + section);
+  if (inside) throw DeckError(libPath + ": section " + section + " is not closed by .endl");
+  return out.str();
 }
 
 std::string readSpiceOptions(const std::string& tomlPath) {

@@ -30,7 +30,7 @@ std::string readText(const std::string& path);   // throws DeckError when unread
 struct BenchSetup {
   std::string title;
   std::string modelsPath;           // combined/sky130.lib.spice
-  std::string process;              // its section
+  std::string process;              // its section, which the deck writes out (modelSection)
   double tempC = 25;
   double vdd = 1.8;
   std::string options;              // simulator options, shared with signoff
@@ -71,6 +71,14 @@ EdgeTimes edgeTimes(const BenchPoint& point, const KitHeader& thresholds);
 // from the input source.
 std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
                       const std::vector<BenchPoint>& points, const std::string& source);
+
+// One section of a model library written out, as ".lib FILE SECTION" would give it:
+// the section's lines with the paths of its .include and .lib lines made absolute
+// from the library's folder. ngspice reads every section of a .lib file, which takes
+// about 6.6 s a deck with the kit's combined library, while the tt section's own
+// files load in about 0.3 s (reports/throughput.md). Throws DeckError when the file
+// can't be read or the section is missing or not closed.
+std::string modelSection(const std::string& libPath, const std::string& section);
 
 // Simulator options from a [spice] table (decks/spice.toml), the one place they are set.
 std::string readSpiceOptions(const std::string& tomlPath);

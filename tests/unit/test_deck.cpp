@@ -49,7 +49,7 @@ int levelChanges(const std::vector<double>& levels) {
 dc::BenchSetup inverterSetup(const dc::KitSubckt& subckt) {
   dc::BenchSetup setup;
   setup.title = "test bench";
-  setup.modelsPath = "models.lib";
+  setup.modelsPath = source("tests/cases/decks/models/two_sections.lib.spice");
   setup.process = "tt";
   setup.options = "klu";
   setup.netlistPath = "cell.sp";
@@ -189,6 +189,24 @@ TEST(BenchDeck, LevelReaderSeesAnEarlierEdge) {
   EXPECT_EQ(levelChanges(pwlLevels(withEarlierEdge, "v_a")), 2);
   EXPECT_EQ(pwlLevels(withEarlierEdge, "v_b").size(), 0u);
   EXPECT_EQ(pwlLevels("alter @v_a[pwl] = [ 0 ]\n", "v_a").size(), 0u);
+}
+
+TEST(ModelSection, WritesOneSectionWithAbsolutePaths) {
+  const std::string lib = source("tests/cases/decks/models/two_sections.lib.spice");
+  const std::string folder = source("tests/cases/decks/models");
+  const std::string text = dc::modelSection(lib, "tt");
+  EXPECT_EQ(text, ".param corner_factor=1\n"
+                  ".include \"" + folder + "/continuous/parameters_fet_tt.spice\"\n"
+                  ".include \"" + folder + "/continuous/models_fet.spice\"\n"
+                  ".lib \"" + source("tests/cases/decks") + "/shared.lib.spice\" common\n");
+  EXPECT_EQ(dc::modelSection(lib, "SS"), ".include \"" + folder + "/continuous/parameters_fet_ss.spice\"\n");
+}
+
+TEST(ModelSection, MissingSectionUnclosedSectionOrFileFails) {
+  const std::string lib = source("tests/cases/decks/models/two_sections.lib.spice");
+  EXPECT_THROW(dc::modelSection(lib, "ff"), dc::DeckError);
+  EXPECT_THROW(dc::modelSection(lib, "open"), dc::DeckError);
+  EXPECT_THROW(dc::modelSection(source("tests/cases/decks/models/absent.lib.spice"), "tt"), dc::DeckError);
 }
 
 TEST(SpiceOptions, ReadFromTheSharedTable) {
