@@ -63,7 +63,7 @@ $(BUILD)/%.sp: missions/$$(firstword $$(subst /, ,$$*)).toml $(NBTI) $(BIN)
 # A cell whose run fails leaves no fragment and a .failed note; the merge then
 # needs its pending row, so one failed cell does not cost the corner.
 $(BUILD)/%.lib: $(BUILD)/$$(subst /cells/,/,$$*).sp $(DECKS) $(BIN)
-	@mkdir -p $(dir $@); mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); rm -f $(BUILD)/$*.failed; \
+	@mkdir -p $(dir $@); mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); rm -f $@ $(BUILD)/$*.failed; \
 	$(SUBMIT) $(BIN) characterise --mission missions/$$mission.toml --cell $$cell --jobs $(JOBS) \
 	  --runs $(BUILD)/runs --cache $(BUILD)/cache --netlist $< --out $@ > $(BUILD)/$*.characterise.log 2>&1 \
 	  || { tail -n 3 $(BUILD)/$*.characterise.log | tee $(BUILD)/$*.failed; echo "$$cell at $$mission failed"; }

@@ -255,9 +255,18 @@ int main(int argc, char** argv) {
       options.runRoot = runRoot + "/" + mission.name + "/" + options.cell;
       options.cacheRoot = cacheRoot;
       dc::Characterised result = dc::characterise(options, std::cout);
-      writeFile(outPath, dc::writeFragment(result.model));
-      writeFile(withoutSuffix(outPath, ".lib") + ".capacitance.md",
+      const std::string stem = withoutSuffix(outPath, ".lib");
+      writeFile(stem + ".capacitance.md",
                 dc::capacitanceReport(result.capacitance, options.cell + " at " + mission.name));
+      writeFile(stem + ".unseen.tsv", dc::unseenTable(result.refinement));
+      writeFile(stem + ".centres.tsv", dc::centresTable(result.refinement));
+      // A table past the bound at a final centre withholds the cell from this corner
+      dc::WorstCentre worst = dc::worstCentre(result.refinement, true);
+      if (!worst.edge || worst.centre->worstShare() > 1) {
+        std::cerr << "withheld: " << dc::centreMiss(worst, options.cell + " at " + mission.name) << "\n";
+        return 1;
+      }
+      writeFile(outPath, dc::writeFragment(result.model));
       return 0;
     }
 

@@ -141,10 +141,10 @@ std::string writeFragment(const CellModel& cell) {
       out << inner << "    related_pin : \"" << timing.related << "\";\n";
       out << inner << "    timing_sense : \"" << timing.timingSense << "\";\n";
       out << inner << "    timing_type : \"" << timing.timingType << "\";\n";
-      writeTable(out, inner + "    ", "cell_rise", timing.templateName, timing.rise.delay);
-      writeTable(out, inner + "    ", "rise_transition", timing.templateName, timing.rise.slew);
-      writeTable(out, inner + "    ", "cell_fall", timing.templateName, timing.fall.delay);
-      writeTable(out, inner + "    ", "fall_transition", timing.templateName, timing.fall.slew);
+      writeTable(out, inner + "    ", "cell_rise", timing.riseTemplate, timing.rise.delay);
+      writeTable(out, inner + "    ", "rise_transition", timing.riseTemplate, timing.rise.slew);
+      writeTable(out, inner + "    ", "cell_fall", timing.fallTemplate, timing.fall.delay);
+      writeTable(out, inner + "    ", "fall_transition", timing.fallTemplate, timing.fall.slew);
       out << inner << "}\n";
     }
     out << pad << "    }\n";

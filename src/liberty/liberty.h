@@ -18,7 +18,9 @@ struct TimingModel {
   std::string related;
   std::string timingSense;
   std::string timingType = "combinational";
-  std::string templateName;
+  // The shipped template, or del_1_ROWS_COLUMNS where grid refinement grew that edge's grid
+  std::string riseTemplate;
+  std::string fallTemplate;
   EdgeTables rise;            // cell_rise and rise_transition
   EdgeTables fall;            // cell_fall and fall_transition
 };

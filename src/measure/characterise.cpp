@@ -3,6 +3,7 @@
 #include "deck/deck.h"
 #include "logic/function.h"
 #include "measure/plan.h"
+#include "measure/refine.h"
 #include "measure/run.h"
 #include "measure/tables.h"
 
@@ -50,26 +51,28 @@ Characterised characterise(const CharacteriseOptions& options, std::ostream& log
   run.pool.workers = std::max(1, options.workers);
   run.pool.cacheRoot = options.cacheRoot;
   const BenchValues values = runBench(plan, setup, run, log);
-  ArcResults arcs = arcResults(groups, plan, values, setup.vdd);
-
-  // WIDER WINDOWS
   // A slow edge can outrun a window sized for the typical cell, so points that
   // missed a crossing run again with a longer one, a fixed number of times.
-  BenchPlan last = plan;
-  BenchValues lastValues = values;
-  for (int retry = 1; retry <= windowRetries; ++retry) {
-    std::vector<std::size_t> missed = missedArcSlots(last, lastValues);
-    if (missed.empty()) break;
-    last = widenedPlan(last, missed, windowFactor, options.workers);
-    log << what << ": " << missed.size() << " points missed a crossing; run again with the settle time widened "
-        << windowFactor << " times more" << std::endl;
-    run.jobPrefix = "wider-" + std::to_string(retry) + "-";
-    lastValues = runBench(last, setup, run, log);
-    fillArcResults(arcs, last, lastValues, setup.vdd);
-  }
+  ArcResults arcs =
+      arcResults(groups, plan, arcSlotResults(plan, values, setup, run, windowRetries, windowFactor, log));
+
+  // GRID REFINEMENT: each round of centres or added points is one run of decks
+  const double slewDerate = liberty.header().slewDerate;
+  ArcRunner runner = [&](const std::vector<ArcRequest>& requests, const std::string& round) {
+    BenchPlan extra = planArcs(groups, requests, options.workers);
+    BenchRun roundRun = run;
+    roundRun.jobPrefix = round + "-";
+    BenchValues extraValues = runBench(extra, setup, roundRun, log);
+    std::vector<StateResult> slots =
+        arcSlotResults(extra, extraValues, setup, roundRun, windowRetries, windowFactor, log);
+    std::vector<StateResult> results(requests.size());
+    for (std::size_t n = 0; n < slots.size(); ++n) results.at(extra.arcSlots[n].point) = slots[n];
+    return results;
+  };
+  Characterised result;
+  result.refinement = refineGrids(groups, arcs, slewDerate, runner, log, what);
 
   // TABLES
-  Characterised result;
   result.capacitance = capacitanceSpreads(groups, plan, values, setup.vdd, options.cell);
   ModelInputs inputs;
   inputs.cell = options.cell;
@@ -80,7 +83,7 @@ Characterised characterise(const CharacteriseOptions& options, std::ostream& log
     if (!signal) inputs.supplies.push_back(port);
   }
   inputs.pins = kitCell.pins;
-  inputs.slewDerate = liberty.header().slewDerate;
+  inputs.slewDerate = slewDerate;
   result.model = buildModel(inputs, groups, arcs, result.capacitance);
   result.model.notes.push_back("characterised by duty-corner at " + mission.name + " from " + mission.path);
   return result;

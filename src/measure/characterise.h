@@ -2,6 +2,7 @@
 
 #include "kit/kit.h"
 #include "liberty/liberty.h"
+#include "measure/refine.h"
 #include "measure/tables.h"
 #include "mission/mission.h"
 
@@ -24,12 +25,15 @@ struct CharacteriseOptions {
 };
 
 // Simulates every side state of every shipped timing group at every index
-// point and each input's capacitance in every state of its groups, and returns
-// the cell's model. Throws on any failed run or missing measurement; the cell
-// then has no model.
+// point and each input's capacitance in every state of its groups, refines
+// each edge's grid (refineGrids), and returns the cell's model with the
+// centre checks. Throws on any failed run or missing measurement; the cell
+// then has no model. The caller withholds a model whose final centres miss
+// the bound.
 struct Characterised {
   CellModel model;
   std::vector<CapacitanceSpread> capacitance;
+  std::vector<EdgeRefinement> refinement;
 };
 Characterised characterise(const CharacteriseOptions& options, std::ostream& log);
 

@@ -28,9 +28,11 @@ EdgeTables pickSlowest(const std::vector<std::vector<StateResult>>& results,
   tables.delay.index2 = tables.slew.index2 = index2;
   for (std::size_t p = 0; p < points; ++p) {
     std::vector<double> delays;
+    std::vector<std::size_t> states;
     for (std::size_t s = 0; s < results.size(); ++s) {
       if (results[s].size() != points) throw MeasureError(what + ": state " + stateLabels[s] + " lacks points");
       const auto& result = results[s][p];
+      if (result.skipped) continue;
       if (!result.present) {
         std::ostringstream message;
         message << what << ": state '" << stateLabels[s] << "' at slew " << index1[p / index2.size()]
@@ -38,8 +40,15 @@ EdgeTables pickSlowest(const std::vector<std::vector<StateResult>>& results,
         throw MeasureError(message.str());
       }
       delays.push_back(result.delay);
+      states.push_back(s);
     }
-    std::size_t best = slowestState(delays);
+    if (states.empty()) {
+      std::ostringstream message;
+      message << what << ": no state was simulated at slew " << index1[p / index2.size()] << " ns, load "
+              << index2[p % index2.size()] << " pF";
+      throw MeasureError(message.str());
+    }
+    std::size_t best = states[slowestState(delays)];
     const auto& chosen = results[best][p];
     if (!(chosen.slew > 0)) throw MeasureError(what + ": a slew of zero or less");
     tables.delay.values.push_back(chosen.delay * 1e9);

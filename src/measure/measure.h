@@ -28,12 +28,15 @@ struct StateResult {
   double delay = 0;
   double slew = 0;
   std::string why;            // what was missing
+  bool skipped = false;       // not simulated at this point: grid refinement runs added points
+                              // only for the states that were slowest somewhere on the grid
 };
 
 // Tables of one output edge from the results of every side state:
 // results[state][i * loads + j]. At each point the slowest state supplies both
 // delay and slew. A missing result throws MeasureError naming state and point,
-// so the cell fails rather than take a default.
+// so the cell fails rather than take a default. A skipped result is passed
+// over; a point where every state was skipped throws.
 struct EdgeTables {
   Table delay;                // ns
   Table slew;                 // ns, divided by slew_derate_from_library

@@ -9,6 +9,24 @@ namespace {
 
 std::string edgeWord(bool rises) { return rises ? "rise" : "fall"; }
 
+BenchPoint arcPoint(const ArcGroup& group, std::size_t s, bool outputRises, double slewNs, double loadPf) {
+  const auto& state = group.states.at(s);
+  BenchPoint point;
+  point.input = group.related;
+  point.output = group.output;
+  point.held = state.inputs;
+  point.outputRises = outputRises;
+  point.inputRises = state.positive ? outputRises : !outputRises;
+  point.slewNs = slewNs;
+  point.loadPf = loadPf;
+  point.loadMaxPf = group.timing.index2.back();
+  std::ostringstream label;
+  label << group.related << " " << edgeWord(point.inputRises) << " to " << group.output << " "
+        << edgeWord(outputRises) << " [" << state.label() << "] slew " << slewNs << " ns load " << loadPf << " pF";
+  point.label = label.str();
+  return point;
+}
+
 }  // namespace
 
 BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::string>& inputs, int workers,
@@ -24,24 +42,10 @@ BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::
     const auto& index1 = group.timing.index1;
     const auto& index2 = group.timing.index2;
     for (std::size_t s = 0; s < group.states.size(); ++s) {
-      const auto& state = group.states[s];
       for (bool outputRises : {true, false}) {
         for (std::size_t i = 0; i < index1.size(); ++i) {
           for (std::size_t j = 0; j < index2.size(); ++j) {
-            BenchPoint point;
-            point.input = group.related;
-            point.output = group.output;
-            point.held = state.inputs;
-            point.outputRises = outputRises;
-            point.inputRises = state.positive ? outputRises : !outputRises;
-            point.slewNs = index1[i];
-            point.loadPf = index2[j];
-            point.loadMaxPf = index2.back();
-            std::ostringstream label;
-            label << group.related << " " << edgeWord(point.inputRises) << " to " << group.output << " "
-                  << edgeWord(outputRises) << " [" << state.label() << "] slew " << index1[i] << " ns load "
-                  << index2[j] << " pF";
-            point.label = label.str();
+            BenchPoint point = arcPoint(group, s, outputRises, index1[i], index2[j]);
             std::size_t deck = plan.arcSlots.size() % workers;
             plan.arcSlots.push_back({g, s, outputRises, i * index2.size() + j, deck, plan.arcDecks[deck].size()});
             plan.arcDecks[deck].push_back(point);
@@ -80,6 +84,22 @@ BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::
       }
     }
     if (!related) throw DeckError(cell + ": input " + input + " drives no timing group");
+  }
+  return plan;
+}
+
+BenchPlan planArcs(const std::vector<ArcGroup>& groups, const std::vector<ArcRequest>& requests, int workers) {
+  workers = std::max(1, workers);
+  BenchPlan plan;
+  plan.arcDecks.resize(workers);
+  plan.capacitanceDecks.resize(workers);
+  for (std::size_t n = 0; n < requests.size(); ++n) {
+    const ArcRequest& request = requests[n];
+    BenchPoint point = arcPoint(groups.at(request.group), request.state, request.outputRises, request.slewNs,
+                                request.loadPf);
+    std::size_t deck = n % workers;
+    plan.arcSlots.push_back({request.group, request.state, request.outputRises, n, deck, plan.arcDecks[deck].size()});
+    plan.arcDecks[deck].push_back(point);
   }
   return plan;
 }

@@ -46,6 +46,19 @@ struct BenchPlan {
 BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::string>& inputs, int workers,
                     const std::string& cell);
 
+// One arc transient off the shipped grid: a side state of a group's output edge at a slew and load.
+struct ArcRequest {
+  std::size_t group;
+  std::size_t state;
+  bool outputRises;
+  double slewNs;
+  double loadPf;
+};
+
+// The requested points spread over the decks in order; each slot's point is its request's place
+// in the list. Capacitance points are none. The settle time follows the group's shipped last load.
+BenchPlan planArcs(const std::vector<ArcGroup>& groups, const std::vector<ArcRequest>& requests, int workers);
+
 // The arc points of the given slots again, each window widened by factor, spread
 // over the decks in the same way. The slots keep their group, state, edge and
 // point. Capacitance points are not repeated.

@@ -1,6 +1,7 @@
 #include "measure/run.h"
 
 #include "measure/measure.h"
+#include "measure/tables.h"
 
 #include <chrono>
 #include <cstdio>
@@ -82,6 +83,30 @@ BenchValues runBench(const BenchPlan& plan, BenchSetup setup, const BenchRun& ru
   log << run.what << ": " << plan.transients() << " transients in " << std::fixed << std::setprecision(1) << seconds
       << " s wall" << std::defaultfloat << std::endl;
   return values;
+}
+
+std::vector<StateResult> arcSlotResults(const BenchPlan& plan, const BenchValues& values, const BenchSetup& setup,
+                                        BenchRun run, int retries, double factor, std::ostream& log) {
+  std::vector<StateResult> results = slotResults(plan, values, setup.vdd);
+  const std::string prefix = run.jobPrefix;
+  BenchPlan last = plan;
+  std::vector<std::size_t> origin(plan.arcSlots.size());   // slot of the first plan, per slot of the last
+  for (std::size_t n = 0; n < origin.size(); ++n) origin[n] = n;
+  std::vector<StateResult> lastResults = results;
+  for (int retry = 1; retry <= retries; ++retry) {
+    std::vector<std::size_t> missed = missedSlots(lastResults);
+    if (missed.empty()) break;
+    log << run.what << ": " << missed.size() << " points missed a crossing; run again with the settle time widened "
+        << factor << " times more" << std::endl;
+    std::vector<std::size_t> nextOrigin;
+    for (std::size_t n : missed) nextOrigin.push_back(origin[n]);
+    last = widenedPlan(last, missed, factor, static_cast<int>(last.arcDecks.size()));
+    origin = nextOrigin;
+    run.jobPrefix = prefix + "wider-" + std::to_string(retry) + "-";
+    lastResults = slotResults(last, runBench(last, setup, run, log), setup.vdd);
+    for (std::size_t n = 0; n < lastResults.size(); ++n) results[origin[n]] = lastResults[n];
+  }
+  return results;
 }
 
 }  // namespace dc

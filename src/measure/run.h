@@ -2,6 +2,7 @@
 
 #include "deck/deck.h"
 #include "jobs/jobs.h"
+#include "measure/measure.h"
 #include "measure/plan.h"
 
 #include <map>
@@ -33,5 +34,12 @@ struct BenchRun {
 // Throws MeasureError naming the first deck that failed. An arc deck may miss
 // measurements, which arcResults then reports per point; a capacitance deck may not.
 BenchValues runBench(const BenchPlan& plan, BenchSetup setup, const BenchRun& run, std::ostream& log);
+
+// Each arc slot's result, from a first run of the plan's arc decks whose values are
+// given, then runs of the slots that missed a crossing with the settle time widened
+// factor times more each, at most retries times. A retry's decks carry
+// "wider-N-" after the run's job prefix.
+std::vector<StateResult> arcSlotResults(const BenchPlan& plan, const BenchValues& values, const BenchSetup& setup,
+                                        BenchRun run, int retries, double factor, std::ostream& log);
 
 }  // namespace dc

@@ -10,21 +10,8 @@
 namespace dc {
 
 // ARC RESULTS
-ArcResults arcResults(const std::vector<ArcGroup>& groups, const BenchPlan& plan, const BenchValues& values,
-                      double vdd) {
-  ArcResults results;
-  results.rise.resize(groups.size());
-  results.fall.resize(groups.size());
-  for (std::size_t g = 0; g < groups.size(); ++g) {
-    std::size_t points = groups[g].timing.index1.size() * groups[g].timing.index2.size();
-    results.rise[g].assign(groups[g].states.size(), std::vector<StateResult>(points));
-    results.fall[g].assign(groups[g].states.size(), std::vector<StateResult>(points));
-  }
-  fillArcResults(results, plan, values, vdd);
-  return results;
-}
-
-void fillArcResults(ArcResults& results, const BenchPlan& plan, const BenchValues& values, double vdd) {
+std::vector<StateResult> slotResults(const BenchPlan& plan, const BenchValues& values, double vdd) {
+  std::vector<StateResult> results;
   for (const auto& slot : plan.arcSlots) {
     const auto& deckValues = values.arcDecks.at(slot.deck);
     const auto& point = plan.arcDecks.at(slot.deck).at(slot.k);
@@ -48,23 +35,36 @@ void fillArcResults(ArcResults& results, const BenchPlan& plan, const BenchValue
       result.delay = delay->second;
       result.slew = slew->second;
     }
-    (slot.outputRises ? results.rise : results.fall).at(slot.group).at(slot.state).at(slot.point) = result;
+    results.push_back(result);
   }
+  return results;
 }
 
-std::vector<std::size_t> missedArcSlots(const BenchPlan& plan, const BenchValues& values) {
+std::vector<std::size_t> missedSlots(const std::vector<StateResult>& results) {
   std::vector<std::size_t> missed;
-  for (std::size_t n = 0; n < plan.arcSlots.size(); ++n) {
-    const auto& slot = plan.arcSlots[n];
-    const auto& deckValues = values.arcDecks.at(slot.deck);
-    const std::string k = std::to_string(slot.k);
-    for (const char* prefix : {"v_", "d_", "s_"})
-      if (!deckValues.count(prefix + k)) {
-        missed.push_back(n);
-        break;
-      }
-  }
+  for (std::size_t n = 0; n < results.size(); ++n)
+    if (!results[n].present && !results[n].skipped && results[n].why.rfind("a measurement did not cross", 0) == 0)
+      missed.push_back(n);
   return missed;
+}
+
+ArcResults arcResults(const std::vector<ArcGroup>& groups, const BenchPlan& plan,
+                      const std::vector<StateResult>& results) {
+  if (results.size() != plan.arcSlots.size()) throw MeasureError("arc results do not match the plan's slots");
+  ArcResults arcs;
+  for (const auto& group : groups) {
+    EdgeGrid grid;
+    grid.index1 = group.timing.index1;
+    grid.index2 = group.timing.index2;
+    grid.states.assign(group.states.size(), std::vector<StateResult>(grid.index1.size() * grid.index2.size()));
+    arcs.rise.push_back(grid);
+    arcs.fall.push_back(grid);
+  }
+  for (std::size_t n = 0; n < results.size(); ++n) {
+    const auto& slot = plan.arcSlots[n];
+    (slot.outputRises ? arcs.rise : arcs.fall).at(slot.group).states.at(slot.state).at(slot.point) = results[n];
+  }
+  return arcs;
 }
 
 // CAPACITANCE
@@ -120,6 +120,15 @@ std::string capacitanceReport(const std::vector<CapacitanceSpread>& spreads, con
 }
 
 // MODEL
+namespace {
+
+std::string edgeTemplate(const ArcGroup& group, const EdgeGrid& grid) {
+  if (grid.index1 == group.timing.index1 && grid.index2 == group.timing.index2) return group.timing.tableTemplate;
+  return "del_1_" + std::to_string(grid.index1.size()) + "_" + std::to_string(grid.index2.size());
+}
+
+}  // namespace
+
 CellModel buildModel(const ModelInputs& inputs, const std::vector<ArcGroup>& groups, const ArcResults& arcs,
                      const std::vector<CapacitanceSpread>& capacitance) {
   CellModel model;
@@ -141,11 +150,12 @@ CellModel buildModel(const ModelInputs& inputs, const std::vector<ArcGroup>& gro
         TimingModel timing;
         timing.related = group.related;
         timing.timingSense = group.timingSense;
-        timing.templateName = group.timing.tableTemplate;
-        timing.rise = pickSlowest(arcs.rise.at(g), labels, group.timing.index1, group.timing.index2,
-                                  inputs.slewDerate, what + " rise");
-        timing.fall = pickSlowest(arcs.fall.at(g), labels, group.timing.index1, group.timing.index2,
-                                  inputs.slewDerate, what + " fall");
+        const EdgeGrid& rise = arcs.rise.at(g);
+        const EdgeGrid& fall = arcs.fall.at(g);
+        timing.riseTemplate = edgeTemplate(group, rise);
+        timing.fallTemplate = edgeTemplate(group, fall);
+        timing.rise = pickSlowest(rise.states, labels, rise.index1, rise.index2, inputs.slewDerate, what + " rise");
+        timing.fall = pickSlowest(fall.states, labels, fall.index1, fall.index2, inputs.slewDerate, what + " fall");
         pinModel.maxCapacitancePf = std::max(pinModel.maxCapacitancePf, group.timing.index2.back());
         pinModel.timing.push_back(timing);
       }

@@ -12,22 +12,31 @@ namespace dc {
 // Largest distance of the output from its starting rail at the measured edge, as a share of vdd.
 constexpr double settledShare = 0.01;
 
-// Delay and slew of every arc slot, by group, state and point, for each output
-// edge. A slot whose measurement is missing, or whose output stood more than
-// settledShare of vdd off its starting rail when the edge began, carries the
-// reason instead of numbers.
-struct ArcResults {
-  std::vector<std::vector<std::vector<StateResult>>> rise;   // [group][state][point]
-  std::vector<std::vector<std::vector<StateResult>>> fall;
+// One output edge of one timing group: its grid, the shipped one or one that
+// grid refinement grew, and every side state's results on it.
+struct EdgeGrid {
+  std::vector<double> index1;                     // slew, ns
+  std::vector<double> index2;                     // load, pF
+  std::vector<std::vector<StateResult>> states;   // [state][i * index2.size() + j]
 };
-ArcResults arcResults(const std::vector<ArcGroup>& groups, const BenchPlan& plan, const BenchValues& values,
-                      double vdd);
 
-// Writes the slots of a later plan (a widened one) over the results they share.
-void fillArcResults(ArcResults& results, const BenchPlan& plan, const BenchValues& values, double vdd);
+// Delay and slew of every side state, per group and output edge. A slot whose
+// measurement is missing, or whose output stood more than settledShare of vdd
+// off its starting rail when the edge began, carries the reason instead of numbers.
+struct ArcResults {
+  std::vector<EdgeGrid> rise;   // per group
+  std::vector<EdgeGrid> fall;
+};
 
-// Indices of the arc slots that lack one of their measurements.
-std::vector<std::size_t> missedArcSlots(const BenchPlan& plan, const BenchValues& values);
+// The result of each arc slot of a plan, in slot order.
+std::vector<StateResult> slotResults(const BenchPlan& plan, const BenchValues& values, double vdd);
+
+// Indices of the slots whose result is a missed measurement, for a run with a wider window.
+std::vector<std::size_t> missedSlots(const std::vector<StateResult>& results);
+
+// Results on the shipped grids, from slot results of a plan made by planBench.
+ArcResults arcResults(const std::vector<ArcGroup>& groups, const BenchPlan& plan,
+                      const std::vector<StateResult>& results);
 
 // One input's capacitance on one input edge over every state it was measured in.
 struct CapacitanceSpread {
@@ -49,9 +58,11 @@ std::vector<CapacitanceSpread> capacitanceSpreads(const std::vector<ArcGroup>& g
 // Markdown table of the spreads, least and greatest with their states.
 std::string capacitanceReport(const std::vector<CapacitanceSpread>& spreads, const std::string& what);
 
-// The cell's model: per output pin one timing group per arc group, the slowest
-// state at each point (pickSlowest), and per input the greatest capacitance
-// over its states on each edge.
+// The cell's model: per output pin one timing group per arc group, each edge
+// on its own grid with the slowest state at each point (pickSlowest), and per
+// input the greatest capacitance over its states on each edge. An edge on its
+// shipped grid keeps the shipped template; a grown one is named
+// del_1_ROWS_COLUMNS.
 struct ModelInputs {
   std::string cell;
   double areaUm2 = 0;

@@ -39,7 +39,7 @@ dc::CellModel inverter(const std::string& name, const std::string& templ, std::s
   dc::TimingModel timing;
   timing.related = "A";
   timing.timingSense = "negative_unate";
-  timing.templateName = templ;
+  timing.riseTemplate = timing.fallTemplate = templ;
   timing.rise.delay = grid(rows, columns, 0.1);
   timing.rise.slew = grid(rows, columns, 0.2);
   timing.fall.delay = grid(rows, columns, 0.3);

@@ -75,3 +75,18 @@ TEST(PickSlowest, SlewOfZeroFails) {
   std::vector<std::vector<dc::StateResult>> results{{result(100, 0)}};
   EXPECT_THROW(dc::pickSlowest(results, {"A=1"}, {0.01}, {0.001}, 1.0, "arc"), dc::MeasureError);
 }
+
+TEST(PickSlowest, SkippedStatesArePassedOverAndAPointWithNoneFails) {
+  dc::StateResult skipped;
+  skipped.skipped = true;
+  // The skipped state would be slowest if it counted; in both orders
+  std::vector<std::vector<dc::StateResult>> results{{result(100, 10)}, {skipped}};
+  auto tables = dc::pickSlowest(results, {"B1=0", "B1=1"}, {0.01}, {0.001}, 1.0, "arc");
+  EXPECT_NEAR(tables.delay.values[0], 0.100, 1e-12);
+  EXPECT_EQ(tables.slowest, (std::vector<std::size_t>{0}));
+  std::swap(results[0], results[1]);
+  tables = dc::pickSlowest(results, {"B1=1", "B1=0"}, {0.01}, {0.001}, 1.0, "arc");
+  EXPECT_EQ(tables.slowest, (std::vector<std::size_t>{1}));
+  results[1][0] = skipped;
+  EXPECT_THROW(dc::pickSlowest(results, {"B1=1", "B1=0"}, {0.01}, {0.001}, 1.0, "arc"), dc::MeasureError);
+}

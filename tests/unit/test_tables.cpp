@@ -152,16 +152,21 @@ TEST(ArcResults, OutputOffItsRailOrMissingCarriesTheReason) {
   values.arcDecks[0]["v_" + std::to_string(first.k)] = 0.019;
   values.arcDecks[0]["v_" + std::to_string(second.k)] = 0.017;
   values.arcDecks[0].erase("d_" + std::to_string(plan.arcSlots[2].k));
-  auto results = dc::arcResults(groups, plan, values, 1.8);
-  const auto& a = results.rise[first.group][first.state][first.point];
+  auto slots = dc::slotResults(plan, values, 1.8);
+  auto results = dc::arcResults(groups, plan, slots);
+  const auto& a = results.rise[first.group].states[first.state][first.point];
   EXPECT_FALSE(a.present);
   EXPECT_NE(a.why.find("not at its rail"), std::string::npos);
-  EXPECT_TRUE(results.rise[second.group][second.state][second.point].present);
+  EXPECT_TRUE(results.rise[second.group].states[second.state][second.point].present);
   const auto& c = plan.arcSlots[2];
-  EXPECT_FALSE(results.rise[c.group][c.state][c.point].present);
-  EXPECT_EQ(results.rise[c.group][c.state][c.point].why, "a measurement did not cross");
+  EXPECT_FALSE(results.rise[c.group].states[c.state][c.point].present);
+  EXPECT_EQ(results.rise[c.group].states[c.state][c.point].why, "a measurement did not cross");
   const auto& d = plan.arcSlots[3];
-  EXPECT_DOUBLE_EQ(results.rise[d.group][d.state][d.point].delay, 1e-10);
+  EXPECT_DOUBLE_EQ(results.rise[d.group].states[d.state][d.point].delay, 1e-10);
+  // Only the missed crossing runs again with a wider window, not the output off its rail
+  EXPECT_EQ(dc::missedSlots(slots), std::vector<std::size_t>({2}));
+  EXPECT_EQ(results.rise[0].index1, groups[0].timing.index1);
+  EXPECT_THROW(dc::arcResults(groups, plan, {slots[0]}), dc::MeasureError);
 }
 
 TEST(WidenedPlan, MissedPointsRunAgainWithTheirSlotsAndAWiderWindow) {
@@ -179,7 +184,8 @@ TEST(WidenedPlan, MissedPointsRunAgainWithTheirSlotsAndAWiderWindow) {
   // slot 5 lacks its slew, slot 9 its delay
   values.arcDecks[plan.arcSlots[5].deck].erase("s_" + std::to_string(plan.arcSlots[5].k));
   values.arcDecks[plan.arcSlots[9].deck].erase("d_" + std::to_string(plan.arcSlots[9].k));
-  auto missed = dc::missedArcSlots(plan, values);
+  auto slots = dc::slotResults(plan, values, 1.8);
+  auto missed = dc::missedSlots(slots);
   ASSERT_EQ(missed, std::vector<std::size_t>({5, 9}));
 
   auto wider = dc::widenedPlan(plan, missed, 4, 2);
@@ -200,10 +206,6 @@ TEST(WidenedPlan, MissedPointsRunAgainWithTheirSlotsAndAWiderWindow) {
   EXPECT_THROW(dc::widenedPlan(plan, missed, 1, 2), dc::DeckError);
 
   // The wider run fills one point and misses the other again, with the reason
-  auto results = dc::arcResults(groups, plan, values, 1.8);
-  const auto& first = plan.arcSlots[5];
-  auto& firstEdge = first.outputRises ? results.rise : results.fall;
-  EXPECT_FALSE(firstEdge[first.group][first.state][first.point].present);
   dc::BenchValues widerValues;
   widerValues.arcDecks.resize(2);
   widerValues.capacitanceDecks.resize(2);
@@ -211,13 +213,10 @@ TEST(WidenedPlan, MissedPointsRunAgainWithTheirSlotsAndAWiderWindow) {
   widerValues.arcDecks[a.deck]["v_" + std::to_string(a.k)] = a.outputRises ? 0.0 : 1.8;
   widerValues.arcDecks[a.deck]["d_" + std::to_string(a.k)] = 3e-10;
   widerValues.arcDecks[a.deck]["s_" + std::to_string(a.k)] = 4e-10;
-  dc::fillArcResults(results, wider, widerValues, 1.8);
-  const auto& filled = firstEdge[first.group][first.state][first.point];
-  ASSERT_TRUE(filled.present);
-  EXPECT_DOUBLE_EQ(filled.delay, 3e-10);
-  const auto& second = plan.arcSlots[9];
-  const auto& still = (second.outputRises ? results.rise : results.fall)[second.group][second.state][second.point];
-  EXPECT_FALSE(still.present);
-  EXPECT_NE(still.why.find("widened 4 times"), std::string::npos) << still.why;
-  EXPECT_EQ(dc::missedArcSlots(wider, widerValues), std::vector<std::size_t>({1}));
+  auto widerSlots = dc::slotResults(wider, widerValues, 1.8);
+  ASSERT_TRUE(widerSlots[0].present);
+  EXPECT_DOUBLE_EQ(widerSlots[0].delay, 3e-10);
+  EXPECT_FALSE(widerSlots[1].present);
+  EXPECT_NE(widerSlots[1].why.find("widened 4 times"), std::string::npos) << widerSlots[1].why;
+  EXPECT_EQ(dc::missedSlots(widerSlots), std::vector<std::size_t>({1}));
 }

@@ -1,0 +1,313 @@
+#include "measure/refine.h"
+
+#include "measure/interpolate.h"
+
+#include <array>
+#include <cmath>
+#include <iomanip>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace dc {
+
+double centreBound(double spiceNs) { return std::max(0.05 * std::fabs(spiceNs), 0.002); }
+
+std::string EdgeRefinement::what() const {
+  return related + " to " + output + " (" + sense + ") " + (outputRises ? "rise" : "fall");
+}
+
+namespace {
+
+using CellKey = std::array<double, 4>;   // slew from, slew to, load from, load to
+
+// One edge while it is refined
+struct Work {
+  std::size_t g;
+  bool rises;
+  EdgeGrid* grid;
+  EdgeRefinement* out;
+  std::vector<std::string> labels;
+  std::map<CellKey, CentreCheck> known;
+  bool done = false;
+};
+
+// A centre being simulated: its grid cell and the requests that serve it
+struct Pending {
+  Work* work;
+  CellKey key;
+  double slewNs, loadPf;
+  std::vector<std::size_t> states;
+  std::size_t first;          // its first request
+};
+
+CellKey cellKey(const EdgeGrid& grid, std::size_t i, std::size_t j) {
+  return {grid.index1[i], grid.index1[i + 1], grid.index2[j], grid.index2[j + 1]};
+}
+
+std::string pointText(double slewNs, double loadPf) {
+  std::ostringstream out;
+  out << "slew " << slewNs << " ns, load " << loadPf << " pF";
+  return out.str();
+}
+
+EdgeTables tablesOf(const Work& work, double slewDerate, const std::string& what) {
+  return pickSlowest(work.grid->states, work.labels, work.grid->index1, work.grid->index2, slewDerate,
+                     what + " " + work.out->what());
+}
+
+std::vector<double> withMidpoints(const std::vector<double>& index, const std::set<double>& added) {
+  std::set<double> all(index.begin(), index.end());
+  all.insert(added.begin(), added.end());
+  return {all.begin(), all.end()};
+}
+
+}  // namespace
+
+std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, ArcResults& arcs, double slewDerate,
+                                        const ArcRunner& run, std::ostream& log, const std::string& what) {
+  if (arcs.rise.size() != groups.size() || arcs.fall.size() != groups.size())
+    throw MeasureError(what + ": arc results do not match the groups");
+  std::vector<EdgeRefinement> edges;
+  edges.reserve(groups.size() * 2);
+  std::vector<Work> works;
+  works.reserve(groups.size() * 2);
+  for (std::size_t g = 0; g < groups.size(); ++g) {
+    for (bool rises : {true, false}) {
+      EdgeGrid& grid = (rises ? arcs.rise : arcs.fall)[g];
+      if (grid.index1.size() < 2 || grid.index2.size() < 2)
+        throw MeasureError(what + ": a grid needs two values on each axis to have centres");
+      EdgeRefinement edge;
+      edge.group = g;
+      edge.related = groups[g].related;
+      edge.output = groups[g].output;
+      edge.sense = groups[g].timingSense;
+      edge.outputRises = rises;
+      edge.shippedRows = edge.rows = grid.index1.size();
+      edge.shippedColumns = edge.columns = grid.index2.size();
+      edge.gridTransients = grid.states.size() * grid.index1.size() * grid.index2.size();
+      edges.push_back(edge);
+      Work work{g, rises, &grid, &edges.back(), {}, {}, false};
+      for (const auto& state : groups[g].states) work.labels.push_back(state.label());
+      works.push_back(work);
+    }
+  }
+
+  for (int pass = 0;; ++pass) {
+    // CENTRES of grid cells not yet checked
+    std::vector<ArcRequest> requests;
+    std::vector<Pending> pending;
+    std::map<Work*, EdgeTables> tables;
+    for (auto& work : works) {
+      const EdgeGrid& grid = *work.grid;
+      tables[&work] = tablesOf(work, slewDerate, what);
+      const auto& slowest = tables[&work].slowest;
+      const std::size_t columns = grid.index2.size();
+      for (std::size_t i = 0; i + 1 < grid.index1.size(); ++i) {
+        for (std::size_t j = 0; j + 1 < columns; ++j) {
+          CellKey key = cellKey(grid, i, j);
+          if (work.known.count(key)) continue;
+          std::set<std::size_t> states{slowest[i * columns + j], slowest[i * columns + j + 1],
+                                       slowest[(i + 1) * columns + j], slowest[(i + 1) * columns + j + 1]};
+          Pending p{&work, key, 0.5 * (key[0] + key[1]), 0.5 * (key[2] + key[3]), {states.begin(), states.end()},
+                    requests.size()};
+          for (std::size_t s : p.states) requests.push_back({work.g, s, work.rises, p.slewNs, p.loadPf});
+          pending.push_back(p);
+        }
+      }
+    }
+    if (!requests.empty()) {
+      log << what << ": " << pending.size() << " grid-cell centres, " << requests.size() << " transients, pass "
+          << pass << std::endl;
+      std::vector<StateResult> results = run(requests, "centres-" + std::to_string(pass));
+      if (results.size() != requests.size()) throw MeasureError(what + ": the centre run lost results");
+      for (const auto& p : pending) {
+        std::size_t best = p.states.size();
+        for (std::size_t k = 0; k < p.states.size(); ++k) {
+          const StateResult& r = results[p.first + k];
+          if (!r.present)
+            throw MeasureError(what + " " + p.work->out->what() + ": centre at " + pointText(p.slewNs, p.loadPf) +
+                               " [" + p.work->labels[p.states[k]] + "]: " + r.why);
+          if (best == p.states.size() || r.delay > results[p.first + best].delay) best = k;
+        }
+        const StateResult& chosen = results[p.first + best];
+        if (!(chosen.slew > 0)) throw MeasureError(what + " " + p.work->out->what() + ": a slew of zero or less");
+        const EdgeTables& t = tables[p.work];
+        CentreCheck check;
+        check.slewNs = p.slewNs;
+        check.loadPf = p.loadPf;
+        check.state = p.work->labels[p.states[best]];
+        check.delaySpiceNs = chosen.delay * 1e9;
+        check.slewSpiceNs = chosen.slew / slewDerate * 1e9;
+        check.delayTableNs = interpolate(t.delay, p.slewNs, p.loadPf);
+        check.slewTableNs = interpolate(t.slew, p.slewNs, p.loadPf);
+        check.delayShare = std::fabs(check.delayTableNs - check.delaySpiceNs) / centreBound(check.delaySpiceNs);
+        check.slewShare = std::fabs(check.slewTableNs - check.slewSpiceNs) / centreBound(check.slewSpiceNs);
+        p.work->known[p.key] = check;
+        p.work->out->centreTransients += p.states.size();
+        if (pass == 0) p.work->out->before.push_back(check);
+      }
+    }
+    if (pass == refinePasses) break;
+
+    // ADDED ROWS AND COLUMNS where a centre missed refineShare of the bound
+    requests.clear();
+    struct Added {
+      Work* work;
+      std::size_t point, state, request;
+    };
+    std::vector<Added> added;
+    for (auto& work : works) {
+      if (work.done) continue;
+      EdgeGrid& grid = *work.grid;
+      std::set<double> slews, loads;
+      for (std::size_t i = 0; i + 1 < grid.index1.size(); ++i)
+        for (std::size_t j = 0; j + 1 < grid.index2.size(); ++j) {
+          const CentreCheck& check = work.known.at(cellKey(grid, i, j));
+          if (check.worstShare() > refineShare) {
+            slews.insert(check.slewNs);
+            loads.insert(check.loadPf);
+          }
+        }
+      if (slews.empty()) {
+        work.done = true;
+        continue;
+      }
+      const auto& slowest = tables[&work].slowest;
+      std::set<std::size_t> slowSomewhere(slowest.begin(), slowest.end());
+      std::vector<double> index1 = withMidpoints(grid.index1, slews);
+      std::vector<double> index2 = withMidpoints(grid.index2, loads);
+      std::vector<std::vector<StateResult>> states(grid.states.size(),
+                                                   std::vector<StateResult>(index1.size() * index2.size()));
+      for (std::size_t i = 0; i < index1.size(); ++i) {
+        auto oldI = std::find(grid.index1.begin(), grid.index1.end(), index1[i]);
+        for (std::size_t j = 0; j < index2.size(); ++j) {
+          auto oldJ = std::find(grid.index2.begin(), grid.index2.end(), index2[j]);
+          const std::size_t point = i * index2.size() + j;
+          for (std::size_t s = 0; s < states.size(); ++s) {
+            if (oldI != grid.index1.end() && oldJ != grid.index2.end()) {
+              std::size_t oldPoint = (oldI - grid.index1.begin()) * grid.index2.size() + (oldJ - grid.index2.begin());
+              states[s][point] = grid.states[s][oldPoint];
+            } else if (slowSomewhere.count(s)) {
+              added.push_back({&work, point, s, requests.size()});
+              requests.push_back({work.g, s, work.rises, index1[i], index2[j]});
+            } else {
+              states[s][point].skipped = true;
+            }
+          }
+        }
+      }
+      log << what << " " << work.out->what() << ": pass " << pass + 1 << " grows the grid from "
+          << grid.index1.size() << "x" << grid.index2.size() << " to " << index1.size() << "x" << index2.size()
+          << std::endl;
+      grid.index1 = index1;
+      grid.index2 = index2;
+      grid.states = states;
+      work.out->rows = index1.size();
+      work.out->columns = index2.size();
+      work.out->passes = pass + 1;
+    }
+    if (requests.empty()) continue;
+    log << what << ": " << requests.size() << " transients in added rows and columns, pass " << pass + 1
+        << std::endl;
+    std::vector<StateResult> results = run(requests, "points-" + std::to_string(pass + 1));
+    if (results.size() != requests.size()) throw MeasureError(what + ": the added-point run lost results");
+    for (const auto& a : added) {
+      a.work->grid->states[a.state][a.point] = results[a.request];
+      ++a.work->out->addedTransients;
+    }
+  }
+
+  // FINAL GRID: every grid cell's centre is known
+  for (auto& work : works) {
+    const EdgeGrid& grid = *work.grid;
+    for (std::size_t i = 0; i + 1 < grid.index1.size(); ++i)
+      for (std::size_t j = 0; j + 1 < grid.index2.size(); ++j) work.out->after.push_back(work.known.at(cellKey(grid, i, j)));
+  }
+  return edges;
+}
+
+WorstCentre worstCentre(const std::vector<EdgeRefinement>& edges, bool after) {
+  WorstCentre worst;
+  double share = -1;
+  for (const auto& edge : edges)
+    for (const auto& check : after ? edge.after : edge.before)
+      for (bool slew : {false, true}) {
+        double s = slew ? check.slewShare : check.delayShare;
+        if (s > share) {
+          share = s;
+          worst = {&edge, &check, slew};
+        }
+      }
+  return worst;
+}
+
+namespace {
+
+// The worst share of one kind over some centres, with its point
+struct Worst {
+  double share = 0;
+  const CentreCheck* at = nullptr;
+};
+Worst worstOf(const std::vector<CentreCheck>& checks, bool slew) {
+  Worst worst;
+  for (const auto& check : checks) {
+    double s = slew ? check.slewShare : check.delayShare;
+    if (!worst.at || s > worst.share) worst = {s, &check};
+  }
+  return worst;
+}
+
+}  // namespace
+
+std::string unseenTable(const std::vector<EdgeRefinement>& edges) {
+  std::ostringstream out;
+  out << "related\toutput\tsense\tedge\tshipped_rows\tshipped_columns\trows\tcolumns\tpasses\tgrid_transients"
+         "\tadded_transients\tcentre_transients\tdelay_share_before\tslew_share_before\tdelay_share_after"
+         "\tslew_share_after\tworst_after_slew_ns\tworst_after_load_pf\n";
+  for (const auto& e : edges) {
+    Worst db = worstOf(e.before, false), sb = worstOf(e.before, true);
+    Worst da = worstOf(e.after, false), sa = worstOf(e.after, true);
+    const CentreCheck* worst = da.share >= sa.share ? da.at : sa.at;
+    out << e.related << "\t" << e.output << "\t" << e.sense << "\t" << (e.outputRises ? "rise" : "fall") << "\t"
+        << e.shippedRows << "\t" << e.shippedColumns << "\t" << e.rows << "\t" << e.columns << "\t" << e.passes
+        << "\t" << e.gridTransients << "\t" << e.addedTransients << "\t" << e.centreTransients << "\t"
+        << std::setprecision(4) << db.share << "\t" << sb.share << "\t" << da.share << "\t" << sa.share << "\t"
+        << std::setprecision(6) << (worst ? worst->slewNs : 0) << "\t" << (worst ? worst->loadPf : 0) << "\n";
+  }
+  return out.str();
+}
+
+std::string centresTable(const std::vector<EdgeRefinement>& edges) {
+  std::ostringstream out;
+  out << "related\toutput\tsense\tedge\tgrid\tslew_ns\tload_pf\tstate\tdelay_spice_ns\tdelay_table_ns\tdelay_share"
+         "\tslew_spice_ns\tslew_table_ns\tslew_share\n";
+  out << std::setprecision(7);
+  for (const auto& e : edges)
+    for (bool after : {false, true})
+      for (const auto& c : after ? e.after : e.before)
+        out << e.related << "\t" << e.output << "\t" << e.sense << "\t" << (e.outputRises ? "rise" : "fall") << "\t"
+            << (after ? "final" : "shipped") << "\t" << c.slewNs << "\t" << c.loadPf << "\t" << c.state << "\t"
+            << c.delaySpiceNs << "\t" << c.delayTableNs << "\t" << c.delayShare << "\t" << c.slewSpiceNs << "\t"
+            << c.slewTableNs << "\t" << c.slewShare << "\n";
+  return out.str();
+}
+
+std::string centreMiss(const WorstCentre& worst, const std::string& what) {
+  if (!worst.edge) return what + ": no centre was checked";
+  const CentreCheck& c = *worst.centre;
+  double table = worst.slew ? c.slewTableNs : c.delayTableNs;
+  double spice = worst.slew ? c.slewSpiceNs : c.delaySpiceNs;
+  std::ostringstream out;
+  out << what << ": " << worst.edge->related << " to " << worst.edge->output << " (" << worst.edge->sense << ") "
+      << (worst.slew ? (worst.edge->outputRises ? "rise_transition" : "fall_transition")
+                     : (worst.edge->outputRises ? "cell_rise" : "cell_fall"))
+      << " at the grid-cell centre slew " << std::setprecision(4) << c.slewNs << " ns, load " << c.loadPf * 1e3
+      << " fF [" << c.state << "] gives " << table * 1e3 << " ps from the table against " << spice * 1e3
+      << " ps from ngspice, " << std::showpos << std::fixed << std::setprecision(1) << (table - spice) / spice * 100
+      << std::noshowpos << " %, " << std::setprecision(2) << (worst.slew ? c.slewShare : c.delayShare)
+      << " of the bound (5 % or 2 ps)";
+  return out.str();
+}
+
+}  // namespace dc

@@ -1,0 +1,95 @@
+#pragma once
+
+#include "logic/function.h"
+#include "measure/plan.h"
+#include "measure/tables.h"
+
+#include <algorithm>
+#include <cstddef>
+#include <functional>
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace dc {
+
+// GRID REFINEMENT (R14)
+// After the shipped grid of each group's output edge is simulated, the centre of
+// every grid cell is simulated for the side states that were slowest at one of
+// its four corners and compared with the table's bilinear value there (OpenSTA's
+// own lookup, interpolate()). Where delay or slew misses refineShare of the bound,
+// the cell's slew and load midpoints join the index, and the new rows and columns
+// are simulated for every side state that was slowest somewhere on the grid; the
+// others are marked skipped there. At most refinePasses passes add points. Then
+// the centres of the final grid are known: a grid cell that no pass split keeps
+// the centre it had. Rise and fall tables of a group have a grid each.
+
+// The bound at a point the tables never saw: 5 % of the ngspice value or 2 ps,
+// whichever is larger, in ns.
+double centreBound(double spiceNs);
+
+// A centre whose delay or slew misses this share of the bound splits its grid cell
+constexpr double refineShare = 0.5;
+// Passes that add points; the final grid's centres are checked after the last
+constexpr int refinePasses = 2;
+
+// Runs each request as one transient and gives the results in request order.
+// round names the run, for deck names and progress lines.
+using ArcRunner =
+    std::function<std::vector<StateResult>(const std::vector<ArcRequest>& requests, const std::string& round)>;
+
+// One grid cell's centre, simulated and looked up in the table
+struct CentreCheck {
+  double slewNs = 0;                 // the centre, in index units
+  double loadPf = 0;
+  std::string state;                 // the slowest of the states simulated there
+  double delaySpiceNs = 0;
+  double delayTableNs = 0;
+  double slewSpiceNs = 0;            // divided by slew_derate, as the table holds it
+  double slewTableNs = 0;
+  double delayShare = 0;             // |table - ngspice| over centreBound(ngspice)
+  double slewShare = 0;
+  double worstShare() const { return std::max(delayShare, slewShare); }
+};
+
+// One output edge of one timing group, before and after refinement
+struct EdgeRefinement {
+  std::size_t group = 0;
+  std::string related, output, sense;
+  bool outputRises = true;
+  std::size_t shippedRows = 0, shippedColumns = 0;
+  std::size_t rows = 0, columns = 0;
+  int passes = 0;                        // passes that added points
+  std::size_t gridTransients = 0;        // the shipped grid, every side state
+  std::size_t addedTransients = 0;       // points of added rows and columns
+  std::size_t centreTransients = 0;      // centre checks of every pass
+  std::vector<CentreCheck> before;       // every centre of the shipped grid
+  std::vector<CentreCheck> after;        // every centre of the final grid
+  std::string what() const;              // "A1 to Y (negative_unate) fall"
+};
+
+// Refines every edge of every group in arcs, whose grids hold the shipped
+// results; the rounds of all edges run together. Throws MeasureError when a
+// centre or added point has no result (a missed crossing or an output off its
+// rail), so the cell fails rather than take a default.
+std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, ArcResults& arcs, double slewDerate,
+                                        const ArcRunner& run, std::ostream& log, const std::string& what);
+
+// The final centre furthest past its bound, over delay and slew, with its edge;
+// null when there is none. Ties go to the first.
+struct WorstCentre {
+  const EdgeRefinement* edge = nullptr;
+  const CentreCheck* centre = nullptr;
+  bool slew = false;                     // the slew, not the delay, is the worse
+};
+WorstCentre worstCentre(const std::vector<EdgeRefinement>& edges, bool after);
+
+// CELL.unseen.tsv: a row per edge with grid sizes, transient counts and the worst
+// shares before and after. CELL.centres.tsv: every centre before and after.
+std::string unseenTable(const std::vector<EdgeRefinement>& edges);
+std::string centresTable(const std::vector<EdgeRefinement>& edges);
+
+// The message that withholds a cell: its worst final centre, the point and the error
+std::string centreMiss(const WorstCentre& worst, const std::string& what);
+
+}  // namespace dc

@@ -1,0 +1,248 @@
+#include "measure/refine.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <functional>
+#include <sstream>
+
+namespace {
+
+// A fake bench: each side state's delay and slew in ns as functions of slew (ns) and load (pF)
+using Surface = std::function<double(double, double)>;
+struct FakeState {
+  Surface delay;
+  Surface slew;
+};
+
+// One group, A to Y, with one side state per entry, on the given shipped grid
+dc::ArcGroup group(std::size_t states, const std::vector<double>& index1, const std::vector<double>& index2) {
+  dc::ArcGroup g;
+  g.output = "Y";
+  g.related = "A";
+  g.timingSense = "negative_unate";
+  for (std::size_t s = 0; s < states; ++s) {
+    dc::SideState state;
+    state.inputs = {{"B", s == 1}};
+    g.states.push_back(state);
+  }
+  g.timing.index1 = index1;
+  g.timing.index2 = index2;
+  g.timing.tableTemplate = "del_1_test";
+  return g;
+}
+
+dc::StateResult simulate(const FakeState& state, double slewNs, double loadPf) {
+  dc::StateResult r;
+  r.present = true;
+  r.delay = state.delay(slewNs, loadPf) * 1e-9;
+  r.slew = state.slew(slewNs, loadPf) * 1e-9;
+  return r;
+}
+
+// Results on the shipped grid of both edges, the same surfaces for rise and fall
+dc::ArcResults shipped(const dc::ArcGroup& g, const std::vector<FakeState>& states) {
+  dc::ArcResults arcs;
+  dc::EdgeGrid grid;
+  grid.index1 = g.timing.index1;
+  grid.index2 = g.timing.index2;
+  grid.states.resize(states.size());
+  for (std::size_t s = 0; s < states.size(); ++s)
+    for (double x1 : grid.index1)
+      for (double x2 : grid.index2) grid.states[s].push_back(simulate(states[s], x1, x2));
+  arcs.rise.push_back(grid);
+  arcs.fall.push_back(grid);
+  return arcs;
+}
+
+struct FakeBench {
+  explicit FakeBench(std::vector<FakeState> s) : states(std::move(s)) {}
+  std::vector<FakeState> states;
+  std::size_t transients = 0;
+  std::vector<std::string> rounds;
+  std::vector<dc::ArcRequest> all;
+  dc::ArcRunner runner() {
+    return [this](const std::vector<dc::ArcRequest>& requests, const std::string& round) {
+      rounds.push_back(round);
+      std::vector<dc::StateResult> out;
+      for (const auto& r : requests) {
+        all.push_back(r);
+        ++transients;
+        out.push_back(simulate(states.at(r.state), r.slewNs, r.loadPf));
+      }
+      return out;
+    };
+  }
+};
+
+Surface constant(double v) {
+  return [v](double, double) { return v; };
+}
+
+}  // namespace
+
+TEST(CentreBound, FivePercentOrTwoPicosecondsWhicheverIsLarger) {
+  EXPECT_DOUBLE_EQ(dc::centreBound(0.1), 0.005);
+  EXPECT_DOUBLE_EQ(dc::centreBound(0.04), 0.002);    // where the two meet
+  EXPECT_DOUBLE_EQ(dc::centreBound(0.039), 0.002);
+  EXPECT_DOUBLE_EQ(dc::centreBound(0.041), 0.05 * 0.041);
+  EXPECT_DOUBLE_EQ(dc::centreBound(-0.1), 0.005);    // a negative delay has the same bound
+}
+
+// f = 1 + slew^2 ns on a 2 by 2 grid over 0..1: the table gives 1.5 ns at the centre,
+// ngspice 1.25 ns, so the error is 0.25 ns against a bound of 5 % of 1.25 = 0.0625 ns: share 4
+TEST(RefineGrids, CentreShareMatchesAHandCalculation) {
+  auto g = group(1, {0, 1}, {0, 1});
+  FakeBench bench({{[](double x, double) { return 1 + x * x; }, constant(0.2)}});
+  auto arcs = shipped(g, bench.states);
+  std::ostringstream log;
+  auto edges = dc::refineGrids({g}, arcs, 1.0, bench.runner(), log, "cell_x");
+  ASSERT_EQ(edges.size(), 2u);
+  ASSERT_EQ(edges[0].before.size(), 1u);
+  const auto& c = edges[0].before[0];
+  EXPECT_DOUBLE_EQ(c.slewNs, 0.5);
+  EXPECT_DOUBLE_EQ(c.loadPf, 0.5);
+  EXPECT_NEAR(c.delayTableNs, 1.5, 1e-12);
+  EXPECT_NEAR(c.delaySpiceNs, 1.25, 1e-12);
+  EXPECT_NEAR(c.delayShare, 4.0, 1e-9);
+  EXPECT_NEAR(c.slewShare, 0.0, 1e-9);
+  // The slew derate divides the ngspice slew as it divides the table's
+  auto arcs2 = shipped(g, bench.states);
+  auto halved = dc::refineGrids({g}, arcs2, 0.5, bench.runner(), log, "cell_x");
+  EXPECT_NEAR(halved[0].before[0].slewSpiceNs, 0.4, 1e-12);
+  EXPECT_NEAR(halved[0].before[0].slewTableNs, 0.4, 1e-12);
+}
+
+TEST(RefineGrids, BilinearSurfaceAddsNoPoints) {
+  auto g = group(1, {0.01, 0.1, 0.5}, {0.001, 0.01, 0.1});
+  FakeBench bench({{[](double x, double y) { return 0.05 + x + 3 * y + 2 * x * y; }, constant(0.2)}});
+  auto arcs = shipped(g, bench.states);
+  std::ostringstream log;
+  auto edges = dc::refineGrids({g}, arcs, 1.0, bench.runner(), log, "cell_x");
+  for (const auto& e : edges) {
+    EXPECT_EQ(e.rows, 3u);
+    EXPECT_EQ(e.columns, 3u);
+    EXPECT_EQ(e.passes, 0);
+    EXPECT_EQ(e.addedTransients, 0u);
+    EXPECT_EQ(e.centreTransients, 4u);
+    EXPECT_EQ(e.before.size(), 4u);
+    EXPECT_EQ(e.after.size(), 4u);
+    for (const auto& c : e.after) EXPECT_LT(c.worstShare(), 1e-9);
+  }
+  EXPECT_EQ(arcs.rise[0].index1, g.timing.index1);
+  EXPECT_EQ(bench.rounds, std::vector<std::string>({"centres-0"}));
+}
+
+// Curved in slew only near the slow end: one pass splits the last slew interval, and the
+// shipped index stays a subset of the grown one
+TEST(RefineGrids, MissedCentreAddsBothMidpointsAndKeepsTheShippedIndex) {
+  auto g = group(1, {0.0, 1.0, 2.0}, {0.0, 1.0});
+  FakeBench bench({{[](double x, double y) { return 1 + y + (x > 1 ? 0.4 * (x - 1) * (x - 1) : 0.0); },
+                    constant(0.2)}});
+  auto arcs = shipped(g, bench.states);
+  std::ostringstream log;
+  auto edges = dc::refineGrids({g}, arcs, 1.0, bench.runner(), log, "cell_x");
+  const auto& rise = edges[0];
+  EXPECT_GE(rise.passes, 1);
+  const auto& index1 = arcs.rise[0].index1;
+  const auto& index2 = arcs.rise[0].index2;
+  for (double x : g.timing.index1) EXPECT_NE(std::find(index1.begin(), index1.end(), x), index1.end());
+  for (double y : g.timing.index2) EXPECT_NE(std::find(index2.begin(), index2.end(), y), index2.end());
+  EXPECT_NE(std::find(index1.begin(), index1.end(), 1.5), index1.end());
+  EXPECT_NE(std::find(index2.begin(), index2.end(), 0.5), index2.end());
+  // The first slew interval was straight and is not split
+  EXPECT_EQ(std::find(index1.begin(), index1.end(), 0.5), index1.end());
+  EXPECT_EQ(rise.rows, index1.size());
+  EXPECT_EQ(rise.columns, index2.size());
+  // Every final centre is within the bound, the worst before was past it
+  EXPECT_GT(dc::worstCentre(edges, false).centre->worstShare(), 1.0);
+  EXPECT_LE(dc::worstCentre(edges, true).centre->worstShare(), 1.0);
+  EXPECT_EQ(rise.after.size(), (index1.size() - 1) * (index2.size() - 1));
+}
+
+// Two states; state 1 is slower everywhere, so added points run for it alone and state 0
+// is skipped there; centres run only the corner-slowest state
+TEST(RefineGrids, AddedPointsRunOnlyTheStatesThatWereSlowestSomewhere) {
+  auto g = group(2, {0.0, 1.0}, {0.0, 1.0});
+  Surface curved = [](double x, double y) { return 1 + y + 2 * x * x; };
+  FakeBench bench({{[](double x, double y) { return 0.5 + y + x; }, constant(0.1)}, {curved, constant(0.2)}});
+  auto arcs = shipped(g, bench.states);
+  std::ostringstream log;
+  auto edges = dc::refineGrids({g}, arcs, 1.0, bench.runner(), log, "cell_x");
+  for (const auto& r : bench.all) EXPECT_EQ(r.state, 1u);
+  const auto& grid = arcs.rise[0];
+  std::size_t skipped = 0;
+  for (const auto& r : grid.states[0]) skipped += r.skipped;
+  EXPECT_EQ(skipped, grid.index1.size() * grid.index2.size() - 4);
+  for (const auto& r : grid.states[1]) EXPECT_TRUE(r.present);
+  EXPECT_EQ(edges[0].before[0].state, "B=1");
+  // The same with the states in the other order
+  FakeBench swapped({bench.states[1], bench.states[0]});
+  auto arcs2 = shipped(g, swapped.states);
+  dc::refineGrids({g}, arcs2, 1.0, swapped.runner(), log, "cell_x");
+  for (const auto& r : swapped.all) EXPECT_EQ(r.state, 0u);
+}
+
+// A surface too curved for two passes: the grid grows twice, the final check still misses,
+// and a grid cell that no pass split keeps its centre, so it is simulated once
+TEST(RefineGrids, AtMostTwoPassesThenTheFinalCheckReportsTheMiss) {
+  auto g = group(1, {0.0, 1.0, 2.0}, {0.0, 1.0});
+  FakeBench bench({{[](double x, double) { return x < 1 ? 1.0 : 1.0 + 10 * std::pow(x - 1, 6); }, constant(0.2)}});
+  auto arcs = shipped(g, bench.states);
+  std::ostringstream log;
+  auto edges = dc::refineGrids({g}, arcs, 1.0, bench.runner(), log, "cell_x");
+  EXPECT_EQ(edges[0].passes, 2);
+  auto worst = dc::worstCentre(edges, true);
+  ASSERT_NE(worst.centre, nullptr);
+  EXPECT_GT(worst.centre->worstShare(), 1.0);
+  EXPECT_FALSE(worst.slew);
+  EXPECT_EQ(bench.rounds, std::vector<std::string>({"centres-0", "points-1", "centres-1", "points-2", "centres-2"}));
+  // The centre of the first slew interval, at load 0..0.5, is checked once and kept
+  std::size_t flatChecks = 0;
+  for (const auto& r : bench.all)
+    if (r.outputRises && r.slewNs == 0.5 && r.loadPf == 0.25) ++flatChecks;
+  EXPECT_EQ(flatChecks, 1u);
+  std::string message = dc::centreMiss(worst, "cell_x at corner");
+  EXPECT_NE(message.find("cell_rise"), std::string::npos) << message;
+  EXPECT_NE(message.find("of the bound"), std::string::npos) << message;
+}
+
+TEST(RefineGrids, MissedCentreFailsTheCell) {
+  auto g = group(1, {0.0, 1.0}, {0.0, 1.0});
+  FakeBench bench({{constant(1.0), constant(0.2)}});
+  auto arcs = shipped(g, bench.states);
+  dc::ArcRunner failing = [](const std::vector<dc::ArcRequest>& requests, const std::string&) {
+    std::vector<dc::StateResult> out(requests.size());
+    for (auto& r : out) r.why = "a measurement did not cross";
+    return out;
+  };
+  std::ostringstream log;
+  EXPECT_THROW(dc::refineGrids({g}, arcs, 1.0, failing, log, "cell_x"), dc::MeasureError);
+  dc::ArcRunner short_ = [](const std::vector<dc::ArcRequest>&, const std::string&) {
+    return std::vector<dc::StateResult>{};
+  };
+  EXPECT_THROW(dc::refineGrids({g}, arcs, 1.0, short_, log, "cell_x"), dc::MeasureError);
+  dc::ArcResults garbled;
+  EXPECT_THROW(dc::refineGrids({g}, garbled, 1.0, bench.runner(), log, "cell_x"), dc::MeasureError);
+}
+
+TEST(WorstCentre, PicksTheLargestShareInEitherOrder) {
+  dc::EdgeRefinement a, b;
+  dc::CentreCheck small, large;
+  small.delayShare = 0.3;
+  large.slewShare = 0.9;
+  a.after = {small};
+  b.after = {large};
+  auto worst = dc::worstCentre({a, b}, true);
+  EXPECT_DOUBLE_EQ(worst.centre->slewShare, 0.9);
+  EXPECT_TRUE(worst.slew);
+  worst = dc::worstCentre({b, a}, true);
+  EXPECT_DOUBLE_EQ(worst.centre->slewShare, 0.9);
+  a.after = {large, small};
+  worst = dc::worstCentre({a}, true);
+  EXPECT_DOUBLE_EQ(worst.centre->slewShare, 0.9);
+  a.after = {small, large};
+  worst = dc::worstCentre({a}, true);
+  EXPECT_DOUBLE_EQ(worst.centre->slewShare, 0.9);
+  EXPECT_EQ(dc::worstCentre({}, true).centre, nullptr);
+}
