@@ -100,6 +100,7 @@ checks: flow
 	$(MAKE) shifts CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 	$(MAKE) libs CELLS="a221oi_1" MISSIONS="whatif_pfet_50mv" JOBS=$(shell nproc)
 	tests/second_simulation.sh $(BIN)
+	tests/centre_points.sh $(BUILD) $(CI_MISSIONS)
 
 test: deps
 	$(MAKE) unit

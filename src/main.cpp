@@ -119,6 +119,9 @@ int main(int argc, char** argv) {
   lookup->add_option("--table", table, "cell_rise, cell_fall, rise_transition or fall_transition");
   lookup->add_option("--row", row, "index_1 position, from 0");
   lookup->add_option("--column", column, "index_2 position, from 0");
+  double atSlew = -1, atLoad = -1;
+  lookup->add_option("--slew", atSlew, "index_1 value, ns, in place of --row; the table must hold it");
+  lookup->add_option("--load", atLoad, "index_2 value, pF, in place of --column; the table must hold it");
   lookup->add_option("--attribute", attribute, "a pin attribute such as rise_capacitance, in place of a table");
 
   // SHIFT CHECK
@@ -180,7 +183,10 @@ int main(int argc, char** argv) {
       if (!attribute.empty()) {
         std::cout << attribute << " = " << dc::libraryValue(written, name, pin, attribute) << "\n";
       } else {
-        dc::TablePoint point = dc::libraryTablePoint(written, name, pin, related, table, row, column, sense);
+        if ((atSlew >= 0) != (atLoad >= 0)) throw std::runtime_error("lookup: give both --slew and --load, or neither");
+        dc::TablePoint point = atSlew >= 0
+                                   ? dc::libraryTableAt(written, name, pin, related, table, atSlew, atLoad, sense)
+                                   : dc::libraryTablePoint(written, name, pin, related, table, row, column, sense);
         std::cout << "index_1 = " << point.index1 << "\nindex_2 = " << point.index2 << "\n"
                   << table << " = " << point.value << "\n";
       }

@@ -9,37 +9,11 @@ set -euo pipefail
 
 tolerance_pct=1
 
-# within NAME LIBRARY_VALUE DECK_VALUE: fails unless both are numbers and agree to tolerance_pct
-within() {
-  awk -v name="$1" -v ours="$2" -v theirs="$3" -v pct="$tolerance_pct" 'BEGIN {
-    number = "^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$"
-    if (ours !~ number || theirs !~ number) { printf "%s: not a number (library %s, deck %s)\n", name, ours, theirs; exit 1 }
-    if (theirs + 0 == 0) { printf "%s: the deck gives zero\n", name; exit 1 }
-    error = (ours - theirs) / theirs * 100
-    verdict = (error <= pct && error >= -pct) ? "agrees" : "differs"
-    printf "| %s | %.6g | %.6g | %+.3f %% | %s |\n", name, ours, theirs, error, verdict
-    exit verdict == "agrees" ? 0 : 1
-  }'
-}
+. "$(dirname "$0")/within.sh"
 
 if [ "${1:-}" = "--self-test" ]; then
-  status=0
-  expect() {  # expect pass|fail NAME OURS THEIRS
-    if within "$2" "$3" "$4" > /dev/null; then got=pass; else got=fail; fi
-    if [ "$got" != "$1" ]; then echo "self-test: $2 ($3 against $4) should $1"; status=1; fi
-  }
-  expect pass equal 1.0 1.0
-  expect pass just_inside_above 1.0099 1.0
-  expect fail just_past_above 1.0101 1.0
-  expect pass just_inside_below 0.9901 1.0
-  expect fail just_past_below 0.9899 1.0
-  expect fail twice 2.0 1.0
-  expect fail half 0.5 1.0
-  expect fail missing "" 1.0
-  expect fail garbled 1.0 "1.0e-9x"
-  expect fail zero_reference 1.0 0
-  [ $status -eq 0 ] && echo "second simulation comparison: self-test passed"
-  exit $status
+  within_self_test && echo "second simulation comparison: self-test passed"
+  exit
 fi
 
 bin=${1:?usage: tests/second_simulation.sh BIN}
@@ -64,12 +38,8 @@ lookup() {
   "$bin" lookup --lib "$library" --cell a221oi_1 "$@" | awk -F' = ' 'NF == 2 { value[$1] = $2 } END { print value[key] }' key="$LOOKUP_KEY"
 }
 
-# The deck's point must be the library's grid point (3, 3)
-index_1=$(LOOKUP_KEY=index_1 lookup --pin Y --related A1 --table cell_rise --row 3 --column 3)
-index_2=$(LOOKUP_KEY=index_2 lookup --pin Y --related A1 --table cell_rise --row 3 --column 3)
-[ "$index_1" = 0.122474 ] && [ "$index_2" = 0.00524126 ] \
-  || { echo "second simulation: grid point (3, 3) is now $index_1 ns, $index_2 pF; the deck is written for 0.122474 ns, 0.00524126 pF"; exit 1; }
-delay_ns=$(LOOKUP_KEY=cell_rise lookup --pin Y --related A1 --table cell_rise --row 3 --column 3)
+# The deck's point is the kit's grid point (3, 3), which a refined grid still holds
+delay_ns=$(LOOKUP_KEY=cell_rise lookup --pin Y --related A1 --table cell_rise --slew 0.122474 --load 0.00524126)
 rise_pf=$(LOOKUP_KEY=rise_capacitance lookup --pin A1 --attribute rise_capacitance)
 fall_pf=$(LOOKUP_KEY=fall_capacitance lookup --pin A1 --attribute fall_capacitance)
 

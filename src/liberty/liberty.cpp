@@ -290,6 +290,25 @@ TablePoint libraryTablePoint(const LibertyGroup& library, const std::string& cel
   return {text.index1[row], text.index2[column], text.values[row * text.index2.size() + column]};
 }
 
+TablePoint libraryTableAt(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                          const std::string& related, const std::string& table, double index1, double index2,
+                          const std::string& sense) {
+  const std::string where = cell + " " + related + " to " + pin + " " + table + (sense.empty() ? "" : " " + sense);
+  const LibertyGroup* timing = matchingTiming(findPin(library, cell, pin), related, sense);
+  if (!timing) throw LibertyError(where + ": no such table");
+  auto tables = timing->children(table);
+  if (tables.size() != 1) throw LibertyError(where + ": not exactly one such table");
+  TableText text = readTable(*tables.front(), where);
+  auto position = [&](const std::vector<double>& index, double wanted, const char* axis) {
+    for (std::size_t k = 0; k < index.size(); ++k)
+      if (std::fabs(index[k] - wanted) <= 1e-6 * std::max(std::fabs(index[k]), std::fabs(wanted))) return k;
+    throw LibertyError(where + ": " + axis + " lacks " + number(wanted));
+  };
+  std::size_t row = position(text.index1, index1, "index_1");
+  std::size_t column = position(text.index2, index2, "index_2");
+  return {text.index1[row], text.index2[column], text.values[row * text.index2.size() + column]};
+}
+
 double libraryValue(const LibertyGroup& library, const std::string& cell, const std::string& pin,
                     const std::string& attribute) {
   const std::string* text = findPin(library, cell, pin).find(attribute);
@@ -321,12 +340,21 @@ std::vector<TableDifference> compareTables(const LibertyGroup& reference, const 
           if (mine.size() != 1 || theirs.size() != 1) throw LibertyError(where + ": not one table on each side");
           TableText a = readTable(*mine.front(), where);
           TableText b = readTable(*theirs.front(), where);
-          if (a.index1 != b.index1 || a.index2 != b.index2) throw LibertyError(where + ": the grids differ");
+          // A refined candidate holds every reference index value among its own
+          auto position = [&](const std::vector<double>& index, double wanted, const char* axis) {
+            for (std::size_t k = 0; k < index.size(); ++k)
+              if (std::fabs(index[k] - wanted) <= 1e-9 * std::max(std::fabs(index[k]), std::fabs(wanted))) return k;
+            throw LibertyError(where + ": the candidate's " + axis + " lacks the reference value " + number(wanted));
+          };
+          std::vector<std::size_t> rows, columns;
+          for (double x : a.index1) rows.push_back(position(b.index1, x, "index_1"));
+          for (double x : a.index2) columns.push_back(position(b.index2, x, "index_2"));
           TableDifference difference{cellName, pin->names.front(), *related, sense, kind, a.values.size(), 0, 0, 0, 0};
           std::vector<double> magnitudes;
           for (std::size_t k = 0; k < a.values.size(); ++k) {
             if (a.values[k] == 0) throw LibertyError(where + ": a reference value of zero");
-            double pct = (b.values[k] - a.values[k]) / a.values[k] * 100;
+            double candidateValue = b.values[rows[k / a.index2.size()] * b.index2.size() + columns[k % a.index2.size()]];
+            double pct = (candidateValue - a.values[k]) / a.values[k] * 100;
             magnitudes.push_back(std::fabs(pct));
             if (std::fabs(pct) > std::fabs(difference.worstPct) || k == 0) {
               difference.worstPct = pct;

@@ -101,12 +101,19 @@ struct TablePoint {
 TablePoint libraryTablePoint(const LibertyGroup& library, const std::string& cell, const std::string& pin,
                              const std::string& related, const std::string& table, std::size_t row,
                              std::size_t column, const std::string& sense = "");
+// The grid point with the given index values, which a refined table holds
+// wherever it lies; throws LibertyError when the table lacks either value.
+TablePoint libraryTableAt(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                          const std::string& related, const std::string& table, double index1, double index2,
+                          const std::string& sense = "");
 double libraryValue(const LibertyGroup& library, const std::string& cell, const std::string& pin,
                     const std::string& attribute);
 
 // Every delay and slew table of a reference library against the same table of
-// another, point by point. Throws LibertyError when a table is missing on
-// either side, when the grids differ, or when a reference value is zero.
+// another, at the reference's grid points, which a refined candidate holds
+// among its own. Throws LibertyError when a table is missing on either side,
+// when the candidate lacks a reference index value, or when a reference value
+// is zero.
 struct TableDifference {
   std::string cell, pin, related, sense, table;   // sense empty where the group has none
   std::size_t points = 0;

@@ -13,6 +13,13 @@ namespace dc {
 
 double centreBound(double spiceNs) { return std::max(0.05 * std::fabs(spiceNs), 0.002); }
 
+double slewShare(double tableNs, double leastNs, double greatestNs) {
+  if (!(leastNs <= greatestNs)) throw MeasureError("slew range: the least slew lies above the greatest");
+  if (tableNs < leastNs) return (leastNs - tableNs) / centreBound(leastNs);
+  if (tableNs > greatestNs) return (tableNs - greatestNs) / centreBound(greatestNs);
+  return 0;
+}
+
 std::string EdgeRefinement::what() const {
   return related + " to " + output + " (" + sense + ") " + (outputRises ? "rise" : "fall");
 }
@@ -123,15 +130,18 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
       if (results.size() != requests.size()) throw MeasureError(what + ": the centre run lost results");
       for (const auto& p : pending) {
         std::size_t best = p.states.size();
+        double least = 0, greatest = 0;
         for (std::size_t k = 0; k < p.states.size(); ++k) {
           const StateResult& r = results[p.first + k];
           if (!r.present)
             throw MeasureError(what + " " + p.work->out->what() + ": centre at " + pointText(p.slewNs, p.loadPf) +
                                " [" + p.work->labels[p.states[k]] + "]: " + r.why);
+          if (!(r.slew > 0)) throw MeasureError(what + " " + p.work->out->what() + ": a slew of zero or less");
           if (best == p.states.size() || r.delay > results[p.first + best].delay) best = k;
+          least = k ? std::min(least, r.slew) : r.slew;
+          greatest = k ? std::max(greatest, r.slew) : r.slew;
         }
         const StateResult& chosen = results[p.first + best];
-        if (!(chosen.slew > 0)) throw MeasureError(what + " " + p.work->out->what() + ": a slew of zero or less");
         const EdgeTables& t = tables[p.work];
         CentreCheck check;
         check.slewNs = p.slewNs;
@@ -142,7 +152,9 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
         check.delayTableNs = interpolate(t.delay, p.slewNs, p.loadPf);
         check.slewTableNs = interpolate(t.slew, p.slewNs, p.loadPf);
         check.delayShare = std::fabs(check.delayTableNs - check.delaySpiceNs) / centreBound(check.delaySpiceNs);
-        check.slewShare = std::fabs(check.slewTableNs - check.slewSpiceNs) / centreBound(check.slewSpiceNs);
+        check.slewLeastNs = least / slewDerate * 1e9;
+        check.slewGreatestNs = greatest / slewDerate * 1e9;
+        check.slewShare = slewShare(check.slewTableNs, check.slewLeastNs, check.slewGreatestNs);
         p.work->known[p.key] = check;
         p.work->out->centreTransients += p.states.size();
         if (pass == 0) p.work->out->before.push_back(check);
@@ -281,7 +293,7 @@ std::string unseenTable(const std::vector<EdgeRefinement>& edges) {
 std::string centresTable(const std::vector<EdgeRefinement>& edges) {
   std::ostringstream out;
   out << "related\toutput\tsense\tedge\tgrid\tslew_ns\tload_pf\tstate\tdelay_spice_ns\tdelay_table_ns\tdelay_share"
-         "\tslew_spice_ns\tslew_table_ns\tslew_share\n";
+         "\tslew_spice_ns\tslew_table_ns\tslew_share\tslew_least_ns\tslew_greatest_ns\n";
   out << std::setprecision(7);
   for (const auto& e : edges)
     for (bool after : {false, true})
@@ -289,7 +301,7 @@ std::string centresTable(const std::vector<EdgeRefinement>& edges) {
         out << e.related << "\t" << e.output << "\t" << e.sense << "\t" << (e.outputRises ? "rise" : "fall") << "\t"
             << (after ? "final" : "shipped") << "\t" << c.slewNs << "\t" << c.loadPf << "\t" << c.state << "\t"
             << c.delaySpiceNs << "\t" << c.delayTableNs << "\t" << c.delayShare << "\t" << c.slewSpiceNs << "\t"
-            << c.slewTableNs << "\t" << c.slewShare << "\n";
+            << c.slewTableNs << "\t" << c.slewShare << "\t" << c.slewLeastNs << "\t" << c.slewGreatestNs << "\n";
   return out.str();
 }
 
@@ -297,14 +309,15 @@ std::string centreMiss(const WorstCentre& worst, const std::string& what) {
   if (!worst.edge) return what + ": no centre was checked";
   const CentreCheck& c = *worst.centre;
   double table = worst.slew ? c.slewTableNs : c.delayTableNs;
-  double spice = worst.slew ? c.slewSpiceNs : c.delaySpiceNs;
+  double spice = worst.slew ? (table < c.slewLeastNs ? c.slewLeastNs : c.slewGreatestNs) : c.delaySpiceNs;
   std::ostringstream out;
   out << what << ": " << worst.edge->related << " to " << worst.edge->output << " (" << worst.edge->sense << ") "
       << (worst.slew ? (worst.edge->outputRises ? "rise_transition" : "fall_transition")
                      : (worst.edge->outputRises ? "cell_rise" : "cell_fall"))
       << " at the grid-cell centre slew " << std::setprecision(4) << c.slewNs << " ns, load " << c.loadPf * 1e3
       << " fF [" << c.state << "] gives " << table * 1e3 << " ps from the table against " << spice * 1e3
-      << " ps from ngspice, " << std::showpos << std::fixed << std::setprecision(1) << (table - spice) / spice * 100
+      << " ps from ngspice" << (worst.slew && c.slewLeastNs < c.slewGreatestNs ? " (the nearer end of the states' range)" : "")
+      << ", " << std::showpos << std::fixed << std::setprecision(1) << (table - spice) / spice * 100
       << std::noshowpos << " %, " << std::setprecision(2) << (worst.slew ? c.slewShare : c.delayShare)
       << " of the bound (5 % or 2 ps)";
   return out.str();

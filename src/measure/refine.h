@@ -23,10 +23,22 @@ namespace dc {
 // others are marked skipped there. At most refinePasses passes add points. Then
 // the centres of the final grid are known: a grid cell that no pass split keeps
 // the centre it had. Rise and fall tables of a group have a grid each.
+//
+// The delay at a centre is that of the slowest state simulated there. A slew
+// table holds the slew of the state that is slowest at each point, which jumps
+// where two states' delays cross, so no grid can interpolate it there. The slew
+// at a centre is therefore met when the table lies within the bound of the
+// range of slews that the simulated states give, as signoff judges a slew by
+// any one side state.
 
 // The bound at a point the tables never saw: 5 % of the ngspice value or 2 ps,
 // whichever is larger, in ns.
 double centreBound(double spiceNs);
+
+// The slew error at a centre as a share of the bound: zero when the table lies
+// within the states' range, else its distance from the nearer end over that end's
+// bound. Throws MeasureError when least lies above greatest.
+double slewShare(double tableNs, double leastNs, double greatestNs);
 
 // A centre whose delay or slew misses this share of the bound splits its grid cell
 constexpr double refineShare = 0.5;
@@ -45,10 +57,12 @@ struct CentreCheck {
   std::string state;                 // the slowest of the states simulated there
   double delaySpiceNs = 0;
   double delayTableNs = 0;
-  double slewSpiceNs = 0;            // divided by slew_derate, as the table holds it
+  double slewSpiceNs = 0;            // of the slowest state, divided by slew_derate as the table holds it
   double slewTableNs = 0;
+  double slewLeastNs = 0;            // range over the states simulated there
+  double slewGreatestNs = 0;
   double delayShare = 0;             // |table - ngspice| over centreBound(ngspice)
-  double slewShare = 0;
+  double slewShare = 0;              // distance of the table from the range over the bound at its nearer end
   double worstShare() const { return std::max(delayShare, slewShare); }
 };
 

@@ -240,8 +240,12 @@ TEST(CompareTables, MissingTableDifferentGridOrZeroFails) {
   auto reference = inverter("cell_a", "del_1_7_7", 2, 3);
   EXPECT_THROW(dc::compareTables(libraryOf(reference), libraryOf(inverter("cell_b", "del_1_7_7", 2, 3))),
                dc::LibertyError);
-  EXPECT_THROW(dc::compareTables(libraryOf(reference), libraryOf(inverter("cell_a", "del_1_7_7", 3, 3))),
+  // A candidate whose grid lacks a reference row fails; one that holds the reference grid among its own compares
+  EXPECT_THROW(dc::compareTables(libraryOf(inverter("cell_a", "del_1_7_7", 3, 3)), libraryOf(reference)),
                dc::LibertyError);
+  auto grown = dc::compareTables(libraryOf(reference), libraryOf(inverter("cell_a", "del_1_7_7", 3, 3)));
+  EXPECT_EQ(grown[0].points, 6u);
+  EXPECT_EQ(grown[0].worstPct, 0.0);
   auto zero = reference;
   zero.pins[1].timing[0].rise.delay.values[0] = 0;
   EXPECT_THROW(dc::compareTables(libraryOf(zero), libraryOf(reference)), dc::LibertyError);
@@ -265,6 +269,17 @@ TEST(LibraryLookup, ReadsOnePointAndOneAttribute) {
   EXPECT_DOUBLE_EQ(point.index2, 0.003);
   EXPECT_DOUBLE_EQ(point.value, 0.305);   // row 1, column 2 of cell_fall, not of cell_rise
   EXPECT_DOUBLE_EQ(dc::libraryValue(library, "cell_a", "A", "rise_capacitance"), 0.0021);
+}
+
+TEST(LibraryLookup, ByIndexValuesFindsTheGridPoint) {
+  auto library = libraryOf(inverter("cell_a", "del_1_7_7", 3, 3));
+  auto point = dc::libraryTableAt(library, "cell_a", "Y", "A", "cell_fall", 0.02, 0.003);
+  EXPECT_DOUBLE_EQ(point.value, 0.305);
+  // Axes the other way round find another point
+  EXPECT_DOUBLE_EQ(dc::libraryTableAt(library, "cell_a", "Y", "A", "cell_fall", 0.03, 0.002).value, 0.307);
+  EXPECT_THROW(dc::libraryTableAt(library, "cell_a", "Y", "A", "cell_fall", 0.015, 0.003), dc::LibertyError);
+  EXPECT_THROW(dc::libraryTableAt(library, "cell_a", "Y", "A", "cell_fall", 0.02, 0.0025), dc::LibertyError);
+  EXPECT_THROW(dc::libraryTableAt(library, "cell_a", "Y", "A", "cell_more", 0.02, 0.003), dc::LibertyError);
 }
 
 TEST(LibraryLookup, MissingOrOutsideFails) {

@@ -246,3 +246,39 @@ TEST(WorstCentre, PicksTheLargestShareInEitherOrder) {
   EXPECT_DOUBLE_EQ(worst.centre->slewShare, 0.9);
   EXPECT_EQ(dc::worstCentre({}, true).centre, nullptr);
 }
+
+TEST(SlewShare, DistanceFromTheStatesRangeOverTheBoundAtItsNearerEnd) {
+  EXPECT_DOUBLE_EQ(dc::slewShare(0.25, 0.2, 0.3), 0.0);
+  EXPECT_DOUBLE_EQ(dc::slewShare(0.2, 0.2, 0.3), 0.0);
+  // Below the range: 5 % of 0.1 ns is 5 ps
+  EXPECT_NEAR(dc::slewShare(0.0949, 0.1, 0.3), 1.02, 1e-9);
+  EXPECT_NEAR(dc::slewShare(0.0951, 0.1, 0.3), 0.98, 1e-9);
+  // Above the range: 5 % of 0.3 ns is 15 ps
+  EXPECT_NEAR(dc::slewShare(0.3153, 0.1, 0.3), 1.02, 1e-9);
+  EXPECT_NEAR(dc::slewShare(0.3147, 0.1, 0.3), 0.98, 1e-9);
+  // The 2 ps floor below 40 ps
+  EXPECT_NEAR(dc::slewShare(0.0221, 0.01, 0.02), 1.05, 1e-9);
+  // One state: the plain comparison
+  EXPECT_NEAR(dc::slewShare(0.105, 0.1, 0.1), 1.0, 1e-9);
+  EXPECT_THROW(dc::slewShare(0.2, 0.3, 0.2), dc::MeasureError);
+}
+
+// Two states whose delays cross inside the grid cell, with different slews: the table's
+// slew jumps from one state's to the other's across the cell, and its centre lies inside
+// the two states' range, so the slew is met and nothing is added
+TEST(RefineGrids, SlewAtAStateSwitchIsJudgedAgainstTheStatesRange) {
+  auto g = group(2, {0.0, 1.0}, {0.0, 1.0});
+  FakeBench bench({{[](double x, double) { return 1 + 0.01 * x; }, constant(0.2)},
+                   {[](double x, double) { return 1.01 - 0.01 * x; }, constant(0.3)}});
+  auto arcs = shipped(g, bench.states);
+  std::ostringstream log;
+  auto edges = dc::refineGrids({g}, arcs, 1.0, bench.runner(), log, "cell_x");
+  const auto& c = edges[0].before.at(0);
+  EXPECT_NEAR(c.slewTableNs, 0.25, 1e-12);
+  EXPECT_NEAR(c.slewLeastNs, 0.2, 1e-12);
+  EXPECT_NEAR(c.slewGreatestNs, 0.3, 1e-12);
+  EXPECT_DOUBLE_EQ(c.slewShare, 0.0);
+  EXPECT_EQ(edges[0].passes, 0);
+  // The delay still answers to the slowest state: 1.01 from the table, 1.005 from both states
+  EXPECT_NEAR(c.delayShare, 0.005 / (0.05 * 1.005), 1e-9);
+}
