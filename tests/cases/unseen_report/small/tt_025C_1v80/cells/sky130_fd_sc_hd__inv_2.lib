@@ -1,0 +1,2 @@
+cell ("sky130_fd_sc_hd__inv_2") {
+}

@@ -1,0 +1,257 @@
+#!/usr/bin/python3
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+SCRIPT = os.path.join(ROOT, "tools", "unseen_report.py")
+BUILD = os.path.join(ROOT, "tests", "cases", "unseen_report", "small")
+CORNER = "tt_025C_1v80"
+CELLS = "inv_1 inv_2 nand2_1 buf_1 nor2_1 nor2_2 fa_1"
+RUN = "Fixture tests/cases/unseen_report/small, unit test."
+PREFIX = "sky130_fd_sc_hd__"
+
+
+def run(folder, build=BUILD, corners=CORNER, cells=CELLS):
+    out = os.path.join(folder, "report.md")
+    result = subprocess.run([sys.executable, SCRIPT, "--build", build, "--corners", corners, "--cells", cells,
+                             "--run", RUN, "--out", out], capture_output=True, text=True, timeout=60)
+    text = None
+    if os.path.exists(out):
+        with open(out) as stream:
+            text = stream.read()
+    return result, text
+
+
+def table_rows(text):
+    """Markdown table rows keyed by their first column."""
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("| ") and not line.startswith("|---"):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            rows[cells[0]] = cells[1:]
+    return rows
+
+
+def copy_build(folder):
+    """A copy of the fixture build that a test may change."""
+    build = os.path.join(folder, "build")
+    shutil.copytree(BUILD, build)
+    return build
+
+
+def cell_file(build, cell, suffix):
+    return os.path.join(build, CORNER, "cells", PREFIX + cell + suffix)
+
+
+def rewrite(path, change):
+    with open(path) as stream:
+        lines = stream.read().split("\n")
+    with open(path, "w") as stream:
+        stream.write("\n".join(change(lines)))
+
+
+# WORKED-OUT FIXTURE
+#
+# tests/cases/unseen_report/small/tt_025C_1v80/cells, columns of the table after the cell name:
+#   inv_1    rows rise then fall. Delay before 1.074 first, slew before 0.547 second, delay after 0.4496 first,
+#            slew after 0.2832 second, grid 9x10 first. Grid 49 + 49 = 98, added 41 + 15 = 56 (57.1 %),
+#            centres 96 + 60 = 156 (159.2 %).
+#   inv_2    the same rows in the other order, so the same figures.
+#   nand2_1  grid 147 + 147 + 49 = 343, added 0 + 266 + 83 = 349 (101.7 %), centres 36 + 217 + 144 = 397 (115.7 %),
+#            largest grid 13x14 = 182 against 11x12 = 132.
+#   buf_1    grid 200, added 1 (0.5 %, so 1 half up), centres 5 (2.5 %, so 3 half up), delay shares 0.345 (0.35).
+#   nor2_1   final shares of exactly 1 and 1.0, written.
+#   nor2_2   final delay share 1.001 on its second edge, withheld with a .failed note and no fragment.
+#   fa_1     a .failed note and no table.
+# Totals over the six cells with figures: grid 98 + 98 + 343 + 200 + 98 + 98 = 935, added 657 (70.3 %),
+# centres 1134 (121.3 %), worst final share 1.001 at nor2_2.
+
+class Figures(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        with tempfile.TemporaryDirectory() as folder:
+            result, cls.text = run(folder)
+        if result.returncode != 0:
+            raise AssertionError(result.stderr)
+        cls.rows = table_rows(cls.text)
+
+    def test_worst_share_in_both_orders_of_rows(self):
+        expected = ["2", "9x10", "1.07", "0.55", "0.45", "0.28", "57", "159", "written"]
+        self.assertEqual(self.rows["inv_1"], expected)
+        self.assertEqual(self.rows["inv_2"], expected)
+
+    def test_percentages_and_largest_grid(self):
+        self.assertEqual(self.rows["nand2_1"], ["3", "13x14", "0.91", "0.82", "0.35", "0.85", "102", "116", "written"])
+
+    def test_halves_round_up(self):
+        self.assertEqual(self.rows["buf_1"], ["2", "7x8", "0.35", "0.20", "0.35", "0.20", "1", "3", "written"])
+
+    def test_share_of_exactly_one_is_written(self):
+        self.assertEqual(self.rows["nor2_1"], ["2", "9x9", "0.90", "0.50", "1.00", "1.00", "61", "163", "written"])
+
+    def test_share_just_above_one_is_withheld(self):
+        row = self.rows["nor2_2"]
+        self.assertEqual(row[:8], ["2", "13x13", "2.10", "0.90", "1.00", "0.70", "138", "265"])
+        self.assertEqual(row[8], "withheld: B to Y (negative_unate) fall, delay share 1.001 at slew 0.0116313 ns "
+                                 "and load 0.000574284 pF")
+
+    def test_failed_cell_with_note(self):
+        self.assertEqual(self.rows["fa_1"], ["none"] * 8 +
+                         ["failed: ngspice found no crossing of COUT in deck fa_1_A_COUT_rise_3"])
+
+    def test_totals(self):
+        self.assertIn("Totals at tt_025C_1v80 over 6 cells with figures: 935 grid transients, 657 added (70 %) and "
+                      "1134 at the centres (121 %). The worst final share is 1.001, the delay of nor2_2 B to Y "
+                      "(negative_unate) fall.", self.text)
+
+    def test_title_run_and_corner(self):
+        lines = self.text.splitlines()
+        self.assertTrue(lines[0].startswith("# "))
+        self.assertIn(RUN, lines)
+        self.assertIn("## tt_025C_1v80", lines)
+        self.assertIn("5 % of the ngspice value or 2 ps", self.text)
+
+    def test_rows_follow_the_cell_list(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result, text = run(folder, cells="fa_1 nor2_2 inv_1")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(list(table_rows(text))[1:], ["fa_1", "nor2_2", "inv_1"])
+
+    def test_worst_cell_in_both_orders(self):
+        for cells in ("nand2_1 buf_1", "buf_1 nand2_1"):
+            with tempfile.TemporaryDirectory() as folder:
+                result, text = run(folder, cells=cells)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("The worst final share is 0.8515, the slew of nand2_1 A to Y (negative_unate) fall.", text)
+
+    def test_corner_where_every_cell_failed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result, text = run(folder, cells="fa_1")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("No cell at tt_025C_1v80 has figures", text)
+
+
+# INPUTS THAT MUST FAIL
+
+class Failures(unittest.TestCase):
+    def expect_failure(self, change, message, cells=CELLS, corners=CORNER):
+        with tempfile.TemporaryDirectory() as folder:
+            build = copy_build(folder)
+            change(build)
+            result, text = run(folder, build=build, corners=corners, cells=cells)
+        self.assertEqual(result.returncode, 1, result.stderr)
+        self.assertIn(message, result.stderr)
+        self.assertIsNone(text)
+
+    def test_missing_files(self):
+        self.expect_failure(lambda build: None, "nand4_1 at tt_025C_1v80: neither", cells="inv_1 nand4_1")
+
+    def test_failed_cell_loses_its_note(self):
+        self.expect_failure(lambda build: os.remove(cell_file(build, "fa_1", ".failed")),
+                            "fa_1 at tt_025C_1v80: neither")
+
+    def test_row_short_of_a_column(self):
+        path = lambda build: cell_file(build, "inv_1", ".unseen.tsv")
+        self.expect_failure(lambda build: rewrite(path(build), lambda lines: [lines[0], lines[1].rsplit("\t", 1)[0]]
+                                                  + lines[2:]),
+                            "inv_1.unseen.tsv:2: the row has 17 fields, the header 18")
+
+    def test_row_with_an_extra_column(self):
+        path = lambda build: cell_file(build, "nand2_1", ".unseen.tsv")
+        self.expect_failure(lambda build: rewrite(path(build), lambda lines: lines[:3] + [lines[3] + "\t0.1"]
+                                                  + lines[4:]),
+                            "nand2_1.unseen.tsv:4: the row has 19 fields, the header 18")
+
+    def test_not_a_number(self):
+        path = lambda build: cell_file(build, "nand2_1", ".unseen.tsv")
+        self.expect_failure(lambda build: rewrite(path(build), lambda lines: lines[:2] +
+                                                  [lines[2].replace("0.8515", "0.85x")] + lines[3:]),
+                            "nand2_1.unseen.tsv:3: slew_share_after is '0.85x', not a number")
+
+    def test_not_a_finite_number(self):
+        path = lambda build: cell_file(build, "nand2_1", ".unseen.tsv")
+        self.expect_failure(lambda build: rewrite(path(build), lambda lines: lines[:2] +
+                                                  [lines[2].replace("0.8515", "nan")] + lines[3:]),
+                            "slew_share_after is 'nan', not a number")
+
+    def test_count_not_a_whole_number(self):
+        path = lambda build: cell_file(build, "buf_1", ".unseen.tsv")
+        self.expect_failure(lambda build: rewrite(path(build), lambda lines: [lines[0],
+                                                  lines[1].replace("\t100\t1\t4\t", "\t100\t1.5\t4\t")] + lines[2:]),
+                            "buf_1.unseen.tsv:2: added_transients is '1.5', not a whole number")
+
+    def test_renamed_column_in_header(self):
+        path = lambda build: cell_file(build, "inv_1", ".unseen.tsv")
+        self.expect_failure(lambda build: rewrite(path(build), lambda lines: [lines[0].replace("passes", "rounds")]
+                                                  + lines[1:]),
+                            "inv_1.unseen.tsv:1: the header differs from the one duty-corner characterise writes "
+                            "(no column passes; unknown column rounds)")
+
+    def test_header_out_of_order(self):
+        path = lambda build: cell_file(build, "inv_1", ".unseen.tsv")
+        self.expect_failure(lambda build: rewrite(path(build), lambda lines: [lines[0].replace(
+            "rows\tcolumns", "columns\trows")] + lines[1:]), "the columns are out of order")
+
+    def test_header_without_rows(self):
+        path = lambda build: cell_file(build, "inv_1", ".unseen.tsv")
+        self.expect_failure(lambda build: rewrite(path(build), lambda lines: [lines[0], ""]),
+                            "inv_1.unseen.tsv: the header has no data rows under it")
+
+    def test_empty_table(self):
+        path = lambda build: cell_file(build, "inv_1", ".unseen.tsv")
+        self.expect_failure(lambda build: rewrite(path(build), lambda lines: []), "inv_1.unseen.tsv: the file is empty")
+
+    def test_unknown_edge_word(self):
+        path = lambda build: cell_file(build, "inv_1", ".unseen.tsv")
+        self.expect_failure(lambda build: rewrite(path(build), lambda lines: [lines[0],
+                                                  lines[1].replace("\trise\t", "\trising\t")] + lines[2:]),
+                            "inv_1.unseen.tsv:2: edge is 'rising', neither rise nor fall")
+
+    def test_missing_corner_folder(self):
+        self.expect_failure(lambda build: None, "nbti_10y_sine25C125C_p50/cells: no such folder",
+                            corners="tt_025C_1v80 nbti_10y_sine25C125C_p50")
+
+    def test_missing_build_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result, text = run(folder, build=os.path.join(folder, "absent"))
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("absent: no such folder", result.stderr)
+        self.assertIsNone(text)
+
+    def test_table_without_fragment_or_note(self):
+        self.expect_failure(lambda build: os.remove(cell_file(build, "inv_1", ".lib")),
+                            "so the run may not have finished")
+
+    def test_note_beside_a_table_within_the_bound(self):
+        def change(build):
+            shutil.copy(cell_file(build, "fa_1", ".failed"), cell_file(build, "inv_1", ".failed"))
+        self.expect_failure(change, "the table may be left from an earlier run")
+
+    def test_withheld_cell_with_a_fragment(self):
+        def change(build):
+            shutil.copy(cell_file(build, "inv_1", ".lib"), cell_file(build, "nor2_2", ".lib"))
+        self.expect_failure(change, "is past the bound, yet")
+
+    def test_withheld_cell_without_its_note(self):
+        self.expect_failure(lambda build: os.remove(cell_file(build, "nor2_2", ".failed")),
+                            "nor2_2.failed is missing")
+
+    def test_every_problem_is_listed(self):
+        def change(build):
+            os.remove(cell_file(build, "fa_1", ".failed"))
+            os.remove(cell_file(build, "inv_1", ".lib"))
+        with tempfile.TemporaryDirectory() as folder:
+            build = copy_build(folder)
+            change(build)
+            result, text = run(folder, build=build)
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(len(result.stderr.splitlines()), 2, result.stderr)
+        self.assertIsNone(text)
+
+
+if __name__ == "__main__":
+    unittest.main()
