@@ -1,6 +1,7 @@
 # duty-corner: aged corners of sky130_fd_sc_hd, characterised with ngspice.
 #   make                       calibrates, then every mission's library for all cells built so far,
-#                              and the shift check of every NBTI mission against its fresh twin
+#                              the shift check of every NBTI mission against its fresh twin and
+#                              the report of every grid cell's centre
 #   make test                  unit tests, the CI sample flow and the project's own checks
 #   make signoff               signoff run on what the CI sample built
 #   make CELLS=... MISSIONS=... a subset
@@ -29,7 +30,7 @@ NBTI  := models/nbti_rd.toml models/nbti_calibrated.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all deps bin calibrate libs shifts unit flow checks test signoff samples print-cells clean
+.PHONY: all deps bin calibrate libs shifts unseen unit flow checks test signoff samples print-cells clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -38,6 +39,7 @@ all: deps
 	$(MAKE) calibrate
 	$(MAKE) -j$(PARALLEL) libs
 	$(MAKE) shifts
+	$(MAKE) unseen
 
 # The committed calibration is generated; this rewrites it from the model file
 calibrate: bin
@@ -63,7 +65,7 @@ $(BUILD)/%.sp: missions/$$(firstword $$(subst /, ,$$*)).toml $(NBTI) $(BIN)
 # A cell whose run fails leaves no fragment and a .failed note; the merge then
 # needs its pending row, so one failed cell does not cost the corner.
 $(BUILD)/%.lib: $(BUILD)/$$(subst /cells/,/,$$*).sp $(DECKS) $(BIN)
-	@mkdir -p $(dir $@); mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); rm -f $@ $(BUILD)/$*.failed; \
+	@mkdir -p $(dir $@); mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); rm -f $@ $(BUILD)/$*.failed $(BUILD)/$*.unseen.tsv $(BUILD)/$*.centres.tsv; \
 	$(SUBMIT) $(BIN) characterise --mission missions/$$mission.toml --cell $$cell --jobs $(JOBS) \
 	  --runs $(BUILD)/runs --cache $(BUILD)/cache --netlist $< --out $@ > $(BUILD)/$*.characterise.log 2>&1 \
 	  || { tail -n 3 $(BUILD)/$*.characterise.log | tee $(BUILD)/$*.failed; echo "$$cell at $$mission failed"; }
@@ -86,6 +88,13 @@ shifts: libs
 	    --aged $(call cell_lib,$$m) --fresh $(call cell_lib,$$twin) --out $(BUILD)/reports/shift_$$m.md; \
 	done
 
+# CENTRES: every grid cell's centre before and after refinement, per corner and cell
+unseen: libs
+	@mkdir -p $(BUILD)/reports
+	tools/unseen_report.py --build $(BUILD) --corners "$(MISSIONS)" --cells "$(CELLS)" \
+	  --run "Made by make unseen from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions 2>/dev/null || echo ' with local changes')." \
+	  --out $(BUILD)/reports/unseen_points.md
+
 $(BIN): $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 	$(MAKE) bin
 
@@ -101,6 +110,7 @@ checks: flow
 	$(MAKE) libs CELLS="a221oi_1" MISSIONS="whatif_pfet_50mv" JOBS=$(shell nproc)
 	tests/second_simulation.sh $(BIN)
 	tests/centre_points.sh $(BUILD) $(CI_MISSIONS)
+	$(MAKE) unseen CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 
 test: deps
 	$(MAKE) unit

@@ -2,7 +2,7 @@ Design review
 =============
 
 Findings F1 to F12 come from the review of the plan in "duty-corner design review". Findings S1 to S5
-come from a second reading of the plan and the specification. Each row gives the failing case, its
+come from a second reading of the plan and the specification, and S6 from the first runs of grid refinement. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. Where that part of the
 flow does not exist yet, the row says "not built yet" and the part stands on signoff/pending.
 
@@ -79,7 +79,7 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - A library for a mission outside the CI sample keeps a grid cell whose centre error is over the bound after two refinement passes, and nothing rejects it.
      - high
      - After the last pass the centres of the final grid cells are simulated at every mission, and a cell past the bound is withheld with its measured error.
-     - Not built yet: the rule stands in the grid-refinement row of signoff/pending.
+     - src/measure/refine at every mission that make builds; unit tests RefineGrids.AtMostTwoPassesThenTheFinalCheckReportsTheMiss, RefineGrids.MissedCentreAddsBothMidpointsAndKeepsTheShippedIndex and RefineGrids.CentreShareMatchesAHandCalculation; tests/centre_points.sh runs one centre per CI corner again in a deck written out in full; reports/unseen_points.md.
    * - S2
      - An ageing step that writes twice the shift passes every check, because signoff simulates the same netlist and the shift check sets only a minimum.
      - high
@@ -100,3 +100,8 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - medium
      - The no-faster limit applies at every point only where the input drives the output's pfets directly, and at the fastest slew elsewhere; the median test stays on every arc.
      - Measured in reports/review_s5_buf_1.md (63.0 ps fresh, 51.5 ps at 166 mV). Unit tests ShiftNoFaster.SlowSlewOnTwoStageArcPasses, ShiftNoFaster.FastestSlewOnTwoStageArcFails and ShiftStage.RealKitCells (every input of a221oi_1 and clkinv_8 drives the output's stage, buf_1's A does not). The shift check runs on every NBTI mission that make builds.
+   * - S6
+     - The slowest state at each point supplies the slew, and that slew jumps where two states' delays cross. a221oi_1 A1 to Y fall at nbti_10y_sine25C125C_p50, slew 34.3 ps and load 0.574 fF, kept 1.89 of the bound after two passes (27.0 ps from the table against 23.2 ps for the slowest state there) in a run of the two CI corners at commit 16a1ffc, since no grid interpolates a jump. At the neighbouring centre (slew 26.8 ps, load 0.723 fF) the slowest state is B1=1 instead, with a slew of 31.3 ps.
+     - medium
+     - The delay at a centre is still that of the slowest state simulated there. The slew at a centre is met when the table lies within the bound of the range of slews of the simulated states, which is how signoff judges a slew (by any one side state).
+     - Unit tests SlewShare.DistanceFromTheStatesRangeOverTheBoundAtItsNearerEnd and RefineGrids.SlewAtAStateSwitchIsJudgedAgainstTheStatesRange.

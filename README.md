@@ -8,13 +8,13 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 |---|---|
 | Cells | clkinv_8, a221oi_1, nand4b_4, mux2i_2, fa_1, xor3_1, and the support cells buf_1 and nand2_1 |
 | Missions | tt_025C_1v80 (fresh, 0 V sources); three ten-year NBTI missions at tt, 1.8 V, 25 C: nbti_10y_const25C_p50, nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew; whatif_pfet_50mv (50 mV on every pfet, set directly) |
-| Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, rise and fall pin capacitance |
+| Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, grown where a grid cell's centre misses, and rise and fall pin capacitance |
 | NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`, reports/mission_corners.md) |
-| Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`) |
-| Figures | reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md |
-| Not yet | ECSM, grid refinement and the other checks, each listed in signoff/pending |
+| Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement) |
+| Figures | reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md |
+| Not yet | ECSM and the other checks, each listed in signoff/pending |
 
 ## Two commands
 
@@ -40,13 +40,23 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the
 | calibrate | `duty-corner calibrate` | models/nbti_calibrated.toml, the scale and Ea fitted to the two shifts in models/nbti_rd.toml |
 | stress | `duty-corner stress --mission M --cell C` | build/NAME/CELL.stress.md, every pfet's class, PD by the paper's rule and the exact figure |
 | age | `duty-corner age --mission M --cell C --out F` | build/NAME/CELL.sp, the kit subcircuit with a `Vnbti_Xn` source in series with each pfet gate, and build/NAME/CELL.shifts.md, every pfet's PD, equivalent time and shift; nothing for a mission past max_shift_mv |
-| characterise | `duty-corner characterise --mission M --cell C --netlist F --out G` | build/NAME/cells/CELL.lib, one cell group |
+| characterise | `duty-corner characterise --mission M --cell C --netlist F --out G` | build/NAME/cells/CELL.lib, one cell group; CELL.unseen.tsv and CELL.centres.tsv, the centre checks of grid refinement; no .lib for a cell whose final centre misses |
 | merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
 | shift check | `duty-corner shift-check --mission M --cells "..." --aged L --fresh L2 --out R` | build/reports/shift_NAME.md, each cell_rise table of an NBTI corner against its fresh twin |
 
 Arcs come from the function strings and are matched one to one with the shipped timing groups, by related pin and sense, so that xor3_1, fa_1 and mux2i_2 get a group of each sense where the kit has one. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. Each input's capacitance is the charge drawn from its driver over the swing, measured in every side state of every group the pin is related to, on both edges, and rise_capacitance and fall_capacitance take the greatest. The spread over the states is written beside each fragment as CELL.capacitance.md.
 
-characterise plans every transient of a cell, runs the decks and builds the tables in three separate steps (src/measure/plan, run and tables). It prints a line as each deck finishes and a closing line with the cell's transient count and wall time, so a long run shows its progress through make and in its log. The benches are the templates decks/arc.sp and decks/capacitance.sp. Their simulator options live in decks/spice.toml, which the signoff configuration includes, so that both sides simulate alike. Runs go through a two-worker pool with one folder per worker (build/runs/NAME/CELL/worker-N) and a cache keyed by the deck, every model file it reaches, the ngspice version text and the .spiceinit.
+## Grid refinement
+
+The kit's 7 by 7 grids are too coarse in places for 5 % or 2 ps between grid points, so every edge of every timing group is refined after its shipped grid is simulated (src/measure/refine). The centre of each grid cell is simulated for the side states that were slowest at one of its four corners and compared with the table's bilinear value there, the lookup that OpenSTA makes (src/measure/interpolate). Where the delay or the slew misses half of the bound, the grid cell's slew and load midpoints join the index, and the new rows and columns are simulated for every side state that was slowest somewhere on the grid. Other states are not simulated at those points. At most two passes add points, and every shipped index value stays. The centres of the final grid are then all known. A grid cell that no pass split keeps the centre it had, so no centre is simulated twice. Rise and fall tables of a group grow apart. A grown table names a template del_1_ROWS_COLUMNS, which the merge writes into the header.
+
+The delay at a centre is that of the slowest state simulated there. A slew table holds the slew of the state that is slowest at each point, and that slew jumps where two states' delays cross, so no grid can interpolate it there. A slew at a centre is therefore met when the table lies within the bound of the range of slews that the simulated states give, as signoff judges a slew by any one side state.
+
+A cell with any final centre past the bound gets no fragment, and its message names the table, the point and the error. It needs its pending row like any failed cell. CELL.unseen.tsv holds each edge's grid sizes, transient counts and worst shares before and after, and CELL.centres.tsv every centre. tools/unseen_report.py gathers them into reports/unseen_points.md, and tests/centre_points.sh runs one centre of each CI corner again in a deck written out in full.
+
+## Benches
+
+characterise plans every transient of a cell, runs the decks and builds the tables in three separate steps (src/measure/plan, run and tables). It prints a line as each deck finishes and a closing line with the cell's transient count and wall time, so a long run shows its progress through make and in its log. The benches are the templates decks/arc.sp and decks/capacitance.sp. Each deck writes out the process section of libs.tech/combined/sky130.lib.spice, the same files in the same order, because ngspice reads every section of a .lib file and that costs 6.6 s a deck against 0.3 s. Their simulator options live in decks/spice.toml, which the signoff configuration includes, so that both sides simulate alike. Runs go through a two-worker pool with one folder per worker (build/runs/NAME/CELL/worker-N) and a cache keyed by the deck, every model file it reaches, the ngspice version text and the .spiceinit.
 
 Stack pfets age by the rule of "Mitigating the Impact of NBTI and PBTI Degradation": the chance that the gate is low times the highest such product over the branches above, walking from VPWR and never through a stage output. A pfet that shares both channel nodes with an nfet is a transmission-gate device and takes the exact enumerated chance that its gate is low while a channel node is high. Missions give static probabilities P(pin = 1), as SAIF does.
 
