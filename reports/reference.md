@@ -8,6 +8,8 @@ Our tables come from the kit's plain SPICE netlists, which carry no layout paras
 
 The median error over every delay and slew entry of the eight cells at tt_025C_1v80 is 18.89 %, as signoff's reference check gives it (figure kit_median_error_tt_025C_1v80_plain_pct).
 
+The figures of this report were made on the shipped 7 by 7 grids. From commit 0d9135c the grids are refined, and signoff's median runs over every entry of our tables, 12,084 instead of 6,272, so it covers the added rows and columns as well. The CI run on a clean clone of 0d9135c gives 17.45 %, with xor3_1 still furthest (26.3 %).
+
 The histograms (reports/reference_histograms.tt_025C_1v80.png) and the tables below are drawn by tools/reference_histograms.py from signoff's models/reference.tt_025C_1v80.csv of the same run. The error is 100 (ours - kit) / kit, so a negative error means our table is faster than the kit's.
 
 ![Signed error against the kit per arc class](reference_histograms.tt_025C_1v80.png)

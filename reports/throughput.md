@@ -10,6 +10,10 @@ Every arc and capacitance run uses the simulator options of decks/spice.toml, wh
 
 The input is a straight ramp whose 20 to 80 % time is the index slew. Since commit c738bfc each transient starts at the DC operating point with the input at its starting level, and the measured edge begins at 0.1 ns, with no earlier edge (the bench agreement report gives the reason). The settle time is 0.5 ns plus 8 ns times the load's share of the grid's largest load. The stop time is the measured edge plus its ramp plus the settle time, so it grows with slew and load. The step ceiling is a hundredth of the window from the measured edge to the stop time. The figures of the next two sections were measured before c738bfc, with a fast edge to the starting level and a settle time ahead of the measured edge, so each transient then ran one settle time longer than it does now.
 
+## Loading the device models
+
+ngspice reads every section of a .lib file before it keeps the one named, so `.lib "combined/sky130.lib.spice" tt` cost 6.6 s a deck, however few transients followed. A deck that only loads the models and runs one operating point took 6.61 s with that line and 0.31 s with the tt section written out, its .include lines unchanged in order and made absolute. Since commit 5fd50a8 every bench writes out its process section in this way (modelSection in src/deck). One arc deck of a221oi_1 at tt_025C_1v80, with 1,029 transients, was run both ways. It took 23.2 s with the .lib line and 18.5 s with the section written out, and all 6,174 printed values (output level, delay and slew of each transient) were identical. The saving is one 6.3 s load per deck, which matters most for the short decks of each round of grid refinement. The decks written out in full for the second simulations still name the library with .lib, as signoff does.
+
 ## Transients per CPU-second
 
 `duty-corner characterise --mission missions/whatif_pfet_50mv.toml --cell a221oi_1 --jobs 1 --cache ""` ran 2,058 arc transients (21 side states, 49 points, two edges) and 10 capacitance transients in two decks, one after the other on one worker.
@@ -49,7 +53,11 @@ Every delay and slew of a221oi_1 lies within 0.67 % of the 1 ps run. The worst p
 | The whole .ci/run on a clean clone of commit f6ea6f7 (2026-12-20), eight cells at two corners, under `taskset -c 0,1`, `nproc` 2 | 27 min 13 s |
 | The whole .ci/run on a clean clone of commit 7ba0351 (2026-12-20), `nproc` 8, beside the same study | 15 min 51 s |
 | The whole .ci/run on a clean clone of commit c4a66be (2026-12-20), `nproc` 8, with nothing else running | 11 min 11 s |
+| The whole .ci/run on a clean clone of commit 0d9135c (2026-12-20), grids refined, under `taskset -c 0,1`, `nproc` 2, beside a flow pinned to the other six CPUs | 19 min 34 s |
+| All eight cells at all five missions, grids refined, clean clone of commit 0d9135c: `make -j3 libs JOBS=2` under `taskset -c 2-7` | 9 min 6 s (47.1 CPU-minutes) |
 
 Up to commit dbf517c CI ran two corners of both cells, the unit tests, the second simulation and a full signoff run, and the two planted faults took 204 to 222 s of that, because each builds the project afresh in a copy. From the ageing step on, CI adds the NBTI corner nbti_10y_sine25C125C_p50, the shift check and the third planted fault (gate_sign), which builds duty-corner in its copy and ages and characterises clkinv_8 again. On commit db092fa with two CPUs the three faults took 524 s of the 16 min 13 s, which is still well inside the 45 minutes that the budget allows.
 
 From commit f6ea6f7 on, CI builds all eight cells at the fresh corner and at nbti_10y_sine25C125C_p50, and a221oi_1 alone at whatif_pfet_50mv for the second simulation; the what-if corner left the signoff configuration. Each input's capacitance is measured in every side state, and every bench starts at the DC operating point, which shortens each transient by one settle time. The one-corner run of the eight cells took 10.4 CPU-minutes. On two CPUs the three planted faults took 597 s of the 27 min 13 s, and the whole run stays inside the 45 minutes at which cost per transient must come down first and the 60 minutes that CI may take. Commits f6ea6f7, 7ba0351 and c4a66be run the same benches; 7ba0351 adds the switching limit to the ageing step.
+
+From commit 0d9135c every edge's grid is refined (reports/unseen_points.md). Refinement adds 50 to 63 % of a corner's grid transients in new rows and columns and 100 to 121 % in centre checks, and each cell runs up to six rounds of decks instead of one. Writing out the model section (commit 5fd50a8) more than paid for that. The five corners took 47.1 CPU-minutes, 9.4 a corner against the 10.4 that one corner took on the shipped grids at f6ea6f7. On two CPUs the whole CI ran in 19 min 34 s against 27 min 13 s at f6ea6f7, of which the three planted faults took 380 s.
