@@ -268,7 +268,7 @@ int main(int argc, char** argv) {
       writeFile(stem + ".centres.tsv", dc::centresTable(result.refinement));
       // A table past the bound at a final centre withholds the cell from this corner
       dc::WorstCentre worst = dc::worstCentre(result.refinement, true);
-      if (!worst.edge || worst.centre->worstShare() > 1) {
+      if (!worst.edge || !worst.centre->met()) {
         std::cerr << "withheld: " << dc::centreMiss(worst, options.cell + " at " + mission.name) << "\n";
         return 1;
       }

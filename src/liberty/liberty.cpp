@@ -276,15 +276,34 @@ const LibertyGroup* matchingTiming(const LibertyGroup& pin, const std::string& r
   return found;
 }
 
-TablePoint libraryTablePoint(const LibertyGroup& library, const std::string& cell, const std::string& pin,
-                             const std::string& related, const std::string& table, std::size_t row,
-                             std::size_t column, const std::string& sense) {
-  const std::string where = cell + " " + related + " to " + pin + " " + table + (sense.empty() ? "" : " " + sense);
+namespace {
+
+// One table of a timing group in a written library, read whole
+TableText timingTable(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                      const std::string& related, const std::string& table, const std::string& sense,
+                      const std::string& where) {
   const LibertyGroup* timing = matchingTiming(findPin(library, cell, pin), related, sense);
   if (!timing) throw LibertyError(where + ": no such table");
   auto tables = timing->children(table);
   if (tables.size() != 1) throw LibertyError(where + ": not exactly one such table");
-  TableText text = readTable(*tables.front(), where);
+  return readTable(*tables.front(), where);
+}
+
+// Index values are written to ten digits, so one part in a million tells them apart
+std::size_t indexPosition(const std::vector<double>& index, double wanted, const std::string& where,
+                          const std::string& axis) {
+  for (std::size_t k = 0; k < index.size(); ++k)
+    if (std::fabs(index[k] - wanted) <= 1e-6 * std::max(std::fabs(index[k]), std::fabs(wanted))) return k;
+  throw LibertyError(where + ": " + axis + " lacks " + number(wanted));
+}
+
+}  // namespace
+
+TablePoint libraryTablePoint(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                             const std::string& related, const std::string& table, std::size_t row,
+                             std::size_t column, const std::string& sense) {
+  const std::string where = cell + " " + related + " to " + pin + " " + table + (sense.empty() ? "" : " " + sense);
+  TableText text = timingTable(library, cell, pin, related, table, sense, where);
   if (row >= text.index1.size() || column >= text.index2.size())
     throw LibertyError(where + ": position outside the table");
   return {text.index1[row], text.index2[column], text.values[row * text.index2.size() + column]};
@@ -294,18 +313,9 @@ TablePoint libraryTableAt(const LibertyGroup& library, const std::string& cell, 
                           const std::string& related, const std::string& table, double index1, double index2,
                           const std::string& sense) {
   const std::string where = cell + " " + related + " to " + pin + " " + table + (sense.empty() ? "" : " " + sense);
-  const LibertyGroup* timing = matchingTiming(findPin(library, cell, pin), related, sense);
-  if (!timing) throw LibertyError(where + ": no such table");
-  auto tables = timing->children(table);
-  if (tables.size() != 1) throw LibertyError(where + ": not exactly one such table");
-  TableText text = readTable(*tables.front(), where);
-  auto position = [&](const std::vector<double>& index, double wanted, const char* axis) {
-    for (std::size_t k = 0; k < index.size(); ++k)
-      if (std::fabs(index[k] - wanted) <= 1e-6 * std::max(std::fabs(index[k]), std::fabs(wanted))) return k;
-    throw LibertyError(where + ": " + axis + " lacks " + number(wanted));
-  };
-  std::size_t row = position(text.index1, index1, "index_1");
-  std::size_t column = position(text.index2, index2, "index_2");
+  TableText text = timingTable(library, cell, pin, related, table, sense, where);
+  std::size_t row = indexPosition(text.index1, index1, where, "index_1");
+  std::size_t column = indexPosition(text.index2, index2, where, "index_2");
   return {text.index1[row], text.index2[column], text.values[row * text.index2.size() + column]};
 }
 
@@ -341,14 +351,9 @@ std::vector<TableDifference> compareTables(const LibertyGroup& reference, const 
           TableText a = readTable(*mine.front(), where);
           TableText b = readTable(*theirs.front(), where);
           // A refined candidate holds every reference index value among its own
-          auto position = [&](const std::vector<double>& index, double wanted, const char* axis) {
-            for (std::size_t k = 0; k < index.size(); ++k)
-              if (std::fabs(index[k] - wanted) <= 1e-9 * std::max(std::fabs(index[k]), std::fabs(wanted))) return k;
-            throw LibertyError(where + ": the candidate's " + axis + " lacks the reference value " + number(wanted));
-          };
           std::vector<std::size_t> rows, columns;
-          for (double x : a.index1) rows.push_back(position(b.index1, x, "index_1"));
-          for (double x : a.index2) columns.push_back(position(b.index2, x, "index_2"));
+          for (double x : a.index1) rows.push_back(indexPosition(b.index1, x, where, "the candidate's index_1"));
+          for (double x : a.index2) columns.push_back(indexPosition(b.index2, x, where, "the candidate's index_2"));
           TableDifference difference{cellName, pin->names.front(), *related, sense, kind, a.values.size(), 0, 0, 0, 0};
           std::vector<double> magnitudes;
           for (std::size_t k = 0; k < a.values.size(); ++k) {

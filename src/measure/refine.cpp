@@ -176,7 +176,7 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
       for (std::size_t i = 0; i + 1 < grid.index1.size(); ++i)
         for (std::size_t j = 0; j + 1 < grid.index2.size(); ++j) {
           const CentreCheck& check = work.known.at(cellKey(grid, i, j));
-          if (check.worstShare() > refineShare) {
+          if (check.splits()) {
             slews.insert(check.slewNs);
             loads.insert(check.loadPf);
           }

@@ -64,6 +64,8 @@ struct CentreCheck {
   double delayShare = 0;             // |table - ngspice| over centreBound(ngspice)
   double slewShare = 0;              // distance of the table from the range over the bound at its nearer end
   double worstShare() const { return std::max(delayShare, slewShare); }
+  bool splits() const { return worstShare() > refineShare; }   // its grid cell gains midpoints
+  bool met() const { return worstShare() <= 1; }                // within the bound
 };
 
 // One output edge of one timing group, before and after refinement

@@ -282,3 +282,21 @@ TEST(RefineGrids, SlewAtAStateSwitchIsJudgedAgainstTheStatesRange) {
   // The delay still answers to the slowest state: 1.01 from the table, 1.005 from both states
   EXPECT_NEAR(c.delayShare, 0.005 / (0.05 * 1.005), 1e-9);
 }
+
+TEST(CentreCheck, SplitsPastHalfTheBoundAndMeetsUpToTheBound) {
+  dc::CentreCheck check;
+  check.delayShare = 0.5;
+  EXPECT_FALSE(check.splits());
+  check.delayShare = 0.5001;
+  EXPECT_TRUE(check.splits());
+  check.delayShare = 0;
+  check.slewShare = 0.5001;
+  EXPECT_TRUE(check.splits());
+  check.slewShare = 1.0;
+  EXPECT_TRUE(check.met());
+  check.slewShare = 1.0001;
+  EXPECT_FALSE(check.met());
+  check.slewShare = 0;
+  check.delayShare = 1.0001;
+  EXPECT_FALSE(check.met());
+}

@@ -20,8 +20,8 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 
 On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `signoff` on the PATH:
 
-    make              # installs packages, builds, writes every mission's library for all cells built so far
-                      # and runs the shift check of each NBTI mission
+    make              # installs packages, builds, writes every mission's library for all cells built so far,
+                      # runs the shift check of each NBTI mission and writes build/reports/unseen_points.md
     make test         # installs packages, builds, runs the unit tests, the CI sample flow and the project's checks
 
 The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the two corners that signoff/duty_corner.toml names, and a221oi_1 at whatif_pfet_50mv for the second simulation. `make signoff` then signs off what `make test` built. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
