@@ -1,7 +1,7 @@
 # duty-corner: aged corners of sky130_fd_sc_hd, characterised with ngspice.
 #   make                       calibrates, then every mission's library for all cells built so far,
-#                              the shift check of every NBTI mission against its fresh twin and
-#                              the report of every grid cell's centre
+#                              the shift check of every NBTI mission against its fresh twin, the
+#                              report of every grid cell's centre and the ECSM playback of every corner
 #   make test                  unit tests, the CI sample flow and the project's own checks
 #   make signoff               signoff run on what the CI sample built
 #   make CELLS=... MISSIONS=... a subset
@@ -30,7 +30,7 @@ NBTI  := models/nbti_rd.toml models/nbti_calibrated.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all deps bin calibrate libs shifts unseen unit flow checks test signoff samples print-cells clean
+.PHONY: all deps bin calibrate libs shifts unseen ecsm unit flow checks test signoff samples print-cells clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -40,6 +40,7 @@ all: deps
 	$(MAKE) -j$(PARALLEL) libs
 	$(MAKE) shifts
 	$(MAKE) unseen
+	$(MAKE) ecsm
 
 # The committed calibration is generated; this rewrites it from the model file
 calibrate: bin
@@ -95,6 +96,21 @@ unseen: libs
 	  --run "Made by make unseen from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions 2>/dev/null || echo ' with local changes')." \
 	  --out $(BUILD)/reports/unseen_points.md
 
+# ECSM PLAYBACK: every corner's waveforms played back against direct runs, into
+# build/reports/ecsm_NAME.md and .tsv, gathered in build/reports/ecsm.md
+ecsm: libs
+	@mkdir -p $(BUILD)/reports
+	@case " $(CELLS) " in *" clkinv_8 "*) ;; \
+	  *) echo "ECSM playback: not run, because its receiver clkinv_8 is not among CELLS"; exit 0;; esac; \
+	set -e; for m in $(MISSIONS); do \
+	  $(BIN) ecsm-check --mission missions/$$m.toml --lib $(call cell_lib,$$m) --cells "$(CELLS)" \
+	    --netlists $(BUILD)/$$m --jobs $(shell nproc) --runs $(BUILD)/runs --cache $(BUILD)/cache \
+	    --out $(BUILD)/reports/ecsm_$$m.md --table $(BUILD)/reports/ecsm_$$m.tsv; \
+	done; \
+	tools/ecsm_report.py $(foreach m,$(MISSIONS),--tsv $(BUILD)/reports/ecsm_$(m).tsv) \
+	  --run "Made by make ecsm from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions 2>/dev/null || echo ' with local changes')." \
+	  --out $(BUILD)/reports/ecsm.md
+
 $(BIN): $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 	$(MAKE) bin
 
@@ -111,6 +127,7 @@ checks: flow
 	tests/second_simulation.sh $(BIN)
 	tests/centre_points.sh $(BUILD) $(CI_MISSIONS)
 	$(MAKE) unseen CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
+	$(MAKE) ecsm CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 
 test: deps
 	$(MAKE) unit

@@ -28,6 +28,7 @@ meas tran s_{{K}} trig v({{OUTPUT}}) val={{SLEW_FIRST}} td={{TEDGE}} {{OUT_EDGE}
 print v_{{K}}
 print d_{{K}}
 print s_{{K}}
+{{WAVEFORM}}
 destroy all
 * END EACH POINT
 quit

@@ -1,4 +1,5 @@
 #include "age/age.h"
+#include "checks/ecsm_check.h"
 #include "checks/shift.h"
 #include "deck/deck.h"
 #include "kit/kit.h"
@@ -88,6 +89,24 @@ int main(int argc, char** argv) {
   characterise->add_option("--spice", spiceToml, "the [spice] table that holds the simulator options");
   characterise->add_option("--runs", runRoot, "run folders go in RUNS/CORNER/CELL/worker-N");
   characterise->add_option("--cache", cacheRoot, "result cache; empty for none");
+
+  // ECSM PLAYBACK
+  auto* ecsm = app.add_subcommand("ecsm-check", "play the ECSM waveforms of a corner's library back in ngspice");
+  std::string ecsmLib, ecsmNetlists, ecsmTemplate = "decks/ecsm.sp", ecsmTsv;
+  std::string ecsmCells;
+  ecsm->add_option("--mission", missionPath)->required();
+  ecsm->add_option("--lib", ecsmLib, "the corner's written library")->required();
+  ecsm->add_option("--cells", ecsmCells, "the cells to play back")->required();
+  ecsm->add_option("--netlists", ecsmNetlists, "the folder of the characterised subcircuits, CELL.sp")->required();
+  ecsm->add_option("--out", outPath, "the Markdown report")->required();
+  ecsm->add_option("--table", ecsmTsv, "the same figures, tab-separated")->required();
+  ecsm->add_option("--template", ecsmTemplate);
+  ecsm->add_option("--spice", spiceToml, "the [spice] table that holds the simulator options");
+  ecsm->add_option("--jobs", workers, "workers in the pool");
+  ecsm->add_option("--runs", runRoot, "run folders go in RUNS/CORNER/ecsm/worker-N");
+  ecsm->add_option("--cache", cacheRoot, "result cache; empty for none");
+  std::string ecsmPending = "signoff/pending";
+  ecsm->add_option("--pending", ecsmPending, "the rows that excuse tables without waveforms");
 
   // STRESS
   auto* stress = app.add_subcommand("stress", "report every pfet's probability of degradation for a mission");
@@ -248,6 +267,35 @@ int main(int argc, char** argv) {
       return 0;
     }
 
+    if (*ecsm) {
+      dc::EcsmCheckOptions options;
+      options.mission = mission;
+      options.kit = kit;
+      options.libraryPath = ecsmLib;
+      for (const auto& name : words(ecsmCells)) options.cells.push_back(fullName(library, name));
+      options.netlistDir = ecsmNetlists;
+      options.deckTemplate = ecsmTemplate;
+      options.spiceOptions = dc::readSpiceOptions(spiceToml);
+      options.workers = workers;
+      options.runRoot = runRoot + "/" + mission.name + "/ecsm";
+      options.cacheRoot = cacheRoot;
+      options.pendingText = dc::readText(ecsmPending);
+      const dc::EcsmCheckResult result = dc::runEcsmCheck(options, std::cout);
+      const std::string command = "duty-corner ecsm-check --mission " + missionPath + " --lib " + ecsmLib +
+                                  " --cells \"" + ecsmCells + "\" --netlists " + ecsmNetlists;
+      writeFile(outPath, dc::ecsmReport(result, mission.name, command));
+      writeFile(ecsmTsv, dc::ecsmTable(result, mission.name));
+      std::cout << outPath << ": " << result.rows.size() << " figures, " << result.misses() << " past the bound, "
+                << result.mismatches.size() << " waveforms that disagree with their tables, " << result.leftOut.size()
+                << " tables left out with their rows, " << result.failures.size() << " failures\n";
+      for (const auto& line : result.failures) std::cerr << "  " << line << "\n";
+      if (!result.passed()) {
+        std::cerr << "duty-corner: ECSM playback failed at " << mission.name << "\n";
+        return 1;
+      }
+      return 0;
+    }
+
     if (*characterise) {
       dc::CharacteriseOptions options;
       options.mission = mission;
@@ -267,7 +315,7 @@ int main(int argc, char** argv) {
       writeFile(stem + ".unseen.tsv", dc::unseenTable(result.refinement));
       writeFile(stem + ".centres.tsv", dc::centresTable(result.refinement));
       // A table past the bound at a final centre withholds the cell from this corner
-      dc::WorstCentre worst = dc::worstCentre(result.refinement, true);
+      dc::WorstCentre worst = dc::worstCentre(result.refinement, true, false);
       if (!worst.edge || !worst.centre->met()) {
         std::cerr << "withheld: " << dc::centreMiss(worst, options.cell + " at " + mission.name) << "\n";
         return 1;

@@ -19,9 +19,9 @@ tolerance_pct=1
 # 40 ps; fails on a header or row it cannot read, or when no centre qualifies
 pick_centre() {
   awk -F'\t' 'NR == 1 {
-      if ($1 != "related" || $5 != "grid" || $6 != "slew_ns" || $9 != "delay_spice_ns" || $14 != "slew_share" || $16 != "slew_greatest_ns" || NF != 16) exit 1
+      if ($1 != "related" || $5 != "grid" || $6 != "slew_ns" || $9 != "delay_spice_ns" || $14 != "slew_share" || $16 != "slew_greatest_ns" || $18 != "waveform_level" || NF != 18) exit 1
       next }
-    NF != 16 { bad = 1; exit }
+    NF != 18 { bad = 1; exit }
     $1 == "A" && $2 == "Y" && $4 == "fall" && $5 == "final" && $9 > 0.04 && $12 > 0.04 {
       share = ($11 > $14) ? $11 : $14
       if (!found || share > best) { best = share; line = $6 " " $7 " " $9 " " $10 " " $12 " " $13; found = 1 } }

@@ -15,8 +15,9 @@ EDGES = ("rise", "fall")
 PLACES = ("first", "middle", "last")
 LEVELS = ("0.05", "0.1", "0.2", "0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "0.95")
 RECEIVER = "receiver"
-METS = ("yes", "no", "not-run")
+METS = ("yes", "no", "not-run", "left-out")
 NOT_RUN = "not-run"
+LEFT_OUT = "left-out"
 BOUND = Decimal(1)
 NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 
@@ -70,6 +71,17 @@ def read_row(fields, where, problems):
             problems.append(f"{where}: {column} is empty")
     if row["edge"] not in EDGES:
         problems.append(f"{where}: edge is '{row['edge']}', neither rise nor fall")
+    # A table whose waveforms were left out has one row, with no point, level or figures
+    left_out = row["met"] == LEFT_OUT
+    if left_out:
+        for column in ("place", "slew_ns", "load_pf", "level") + TIMES + ("share",):
+            if row[column] != ("-" if column != "level" else LEFT_OUT):
+                problems.append(f"{where}: met is left-out, yet {column} is '{row[column]}'")
+        if len(problems) > count:
+            return None
+        for column in POINT + TIMES + ("share",):
+            row[column] = None
+        return row
     if row["place"] not in PLACES:
         problems.append(f"{where}: place is '{row['place']}', not first, middle or last")
     level = level_word(row["level"])
@@ -78,7 +90,7 @@ def read_row(fields, where, problems):
                         "nor receiver")
     row["level"] = level
     if row["met"] not in METS:
-        problems.append(f"{where}: met is '{row['met']}', not yes, no or not-run")
+        problems.append(f"{where}: met is '{row['met']}', not yes, no, not-run or left-out")
 
     # The point
     for column in POINT:
@@ -132,6 +144,15 @@ def coverage_problems(path, rows):
     edges = {}
     for row in rows:
         arc = (row["cell"], row["related"], row["output"], row["sense"], row["edge"])
+        if row["met"] == LEFT_OUT:
+            if arc in arcs or arc + (LEFT_OUT,) in seen:
+                problems.append(f"{path}:{row['line']}: {row['cell']} {arc_name(row)} is both left out and "
+                                "played back, or left out twice")
+            seen[arc + (LEFT_OUT,)] = row["line"]
+            edges.setdefault(row["cell"], set()).add(row["edge"])
+            continue
+        if arc + (LEFT_OUT,) in seen:
+            problems.append(f"{path}:{row['line']}: {row['cell']} {arc_name(row)} is both left out and played back")
         point = arc + (row["place"], row["state"])
         key = point + (row["level"],)
         if key in seen:
@@ -233,30 +254,37 @@ def cell_figures(cell, rows):
                "misses": sum(1 for row in rows if row["met"] == "no")}
     figures["levels"] = [worst_row(row for row in rows if row["level"] == level) for level in LEVELS]
     figures["receiver"] = worst_row(row for row in rows if row["level"] == RECEIVER)
+    figures["left_out"] = [f"{cell} {arc_name(row)}" for row in rows if row["met"] == LEFT_OUT]
     return figures
 
 
 def cell_row(figures):
     receiver = figures["receiver"]
     worst = figures["worst"]
-    return [figures["cell"]] + [share_text(row["share"]) for row in figures["levels"]] + \
+    return [figures["cell"]] + [share_text(row["share"]) if row else "left out" for row in figures["levels"]] + \
         [share_text(receiver["share"]) if receiver else "not run",
-         f"{share_text(worst['share'])} at {place_name(worst)}", str(figures["misses"])]
+         f"{share_text(worst['share'])} at {place_name(worst)}" if worst else "left out", str(figures["misses"])]
 
 
 def corner_line(corner, cells):
     rows = [row for figures in cells for row in figures["rows"]]
     not_run = sum(1 for row in rows if row["met"] == NOT_RUN)
-    compared = len(rows) - not_run
+    left_out = [name for figures in cells for name in figures["left_out"]]
+    compared = len(rows) - not_run - len(left_out)
     misses = sum(figures["misses"] for figures in cells)
     worst = None
     for figures in cells:
-        if worst is None or figures["worst"]["share"] > worst["share"]:
+        if figures["worst"] and (worst is None or figures["worst"]["share"] > worst["share"]):
             worst = figures["worst"]
     line = f"At {corner}, {counted(compared, 'row was', 'rows were')} compared and {misses} missed the bound"
     if not_run:
         line += f", with {counted(not_run, 'receiver row', 'receiver rows')} not run"
-    return line + f". The worst share is {worst['share']}, at {worst['cell']} {place_name(worst)}."
+    line += f". The worst share is {worst['share']}, at {worst['cell']} {place_name(worst)}." if worst else \
+        ". No waveform was played back."
+    if left_out:
+        line += (f" The waveforms of {counted(len(left_out), 'table were', 'tables were')} left out, each with its "
+                 f"row on signoff/pending: {', '.join(left_out)}.")
+    return line
 
 
 # MARKDOWN

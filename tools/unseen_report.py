@@ -9,18 +9,21 @@ from decimal import Decimal
 PREFIX = "sky130_fd_sc_hd__"
 COLUMNS = ("related", "output", "sense", "edge", "shipped_rows", "shipped_columns", "rows", "columns", "passes",
            "grid_transients", "added_transients", "centre_transients", "delay_share_before", "slew_share_before",
-           "delay_share_after", "slew_share_after", "worst_after_slew_ns", "worst_after_load_pf")
+           "delay_share_after", "slew_share_after", "worst_after_slew_ns", "worst_after_load_pf",
+           "waveform_share_before", "waveform_share_after")
 WORDS = ("related", "output", "sense")
 COUNTS = ("shipped_rows", "shipped_columns", "rows", "columns", "passes", "grid_transients", "added_transients",
           "centre_transients")
-SHARES = ("delay_share_before", "slew_share_before", "delay_share_after", "slew_share_after")
+SHARES = ("delay_share_before", "slew_share_before", "waveform_share_before", "delay_share_after",
+          "slew_share_after", "waveform_share_after")
 POINT = ("worst_after_slew_ns", "worst_after_load_pf")
 EDGES = ("rise", "fall")
 BOUND = Decimal(1)
 NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 
 HEADINGS = ("Cell", "Edges", "Largest final grid", "Worst delay share before", "Worst slew share before",
-            "Worst delay share after", "Worst slew share after", "Added transients (% of grid)",
+            "Worst waveform share before", "Worst delay share after", "Worst slew share after",
+            "Worst waveform share after", "Added transients (% of grid)",
             "Centre transients (% of grid)", "Library")
 
 
@@ -103,11 +106,11 @@ def edge_name(row):
     return f"{row['related']} to {row['output']} ({row['sense']}) {row['edge']}"
 
 
-def worst_after(edges):
-    """The edge and share furthest past the bound over final delay and slew; ties go to the first."""
+def worst_after(edges, kinds=("delay", "slew", "waveform")):
+    """The edge and share furthest past the bound over the given final figures; ties go to the first."""
     worst = None
     for row in edges:
-        for kind in ("delay", "slew"):
+        for kind in kinds:
             share = row[f"{kind}_share_after"]
             if worst is None or share > worst[2]:
                 worst = (row, kind, share)
@@ -129,7 +132,9 @@ def cell_state(build, corner, cell):
 
     edges = read_edges(table)
     worst = worst_after(edges)
-    row, kind, share = worst
+    row, kind, share = worst_after(edges, ("delay", "slew"))
+    # A waveform past the bound leaves that edge's ECSM out and keeps the cell
+    left_out = [edge_name(edge) for edge in edges if edge["waveform_share_after"] > BOUND]
     if share > BOUND:
         # A withheld cell has its note from the flow and never a fragment
         if has_fragment:
@@ -149,6 +154,8 @@ def cell_state(build, corner, cell):
             raise InputError(f"{cell} at {corner}: {table} has no fragment {fragment} and no note {note} beside "
                              "it, so the run may not have finished")
         library = "written"
+        if left_out:
+            library += "; ECSM waveforms left out of " + ", ".join(left_out)
     return {"cell": cell, "edges": edges, "worst": worst, "library": library}
 
 
@@ -174,7 +181,7 @@ def cell_row(state):
     library = state["library"].replace("|", "\\|")
     edges = state["edges"]
     if edges is None:
-        return [state["cell"]] + ["none"] * 8 + [library]
+        return [state["cell"]] + ["none"] * (len(HEADINGS) - 2) + [library]
     grid = sum(row["grid_transients"] for row in edges)
     return [state["cell"], str(len(edges)), largest_grid(edges)] + \
         [share_text(max(row[column] for row in edges)) for column in SHARES] + \

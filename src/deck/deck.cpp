@@ -1,5 +1,7 @@
 #include "deck/deck.h"
 
+#include "measure/measure.h"
+
 #include <toml++/toml.hpp>
 
 #include <algorithm>
@@ -168,8 +170,20 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
     double slewFirst = point.outputRises ? th.slewLowerRise * vdd : th.slewUpperFall * vdd;
     double slewSecond = point.outputRises ? th.slewUpperRise * vdd : th.slewLowerFall * vdd;
 
+    // ECSM: the time from the input's threshold to each output level, in crossing order
+    std::ostringstream waveform;
+    const std::vector<double> levels = crossingOrder(point.outputRises);
+    for (std::size_t j = 0; j < levels.size(); ++j) {
+      const std::string name = "w" + std::to_string(j) + "_" + std::to_string(k);
+      waveform << "meas tran " << name << " trig v(" << lower(point.input) << ") val=" << number(inThreshold)
+               << " td=" << number(t.edgeStart) << " " << inEdge << "=1 targ v(" << lower(point.output)
+               << ") val=" << number(levels[j] * vdd) << " td=" << number(t.edgeStart) << " " << outEdge << "=1\n"
+               << "print " << name << (j + 1 < levels.size() ? "\n" : "");
+    }
+
     std::map<std::string, std::string> values{
         {"K", std::to_string(k)},
+        {"WAVEFORM", waveform.str()},
         {"LABEL", point.label},
         {"ALTERS", alters.str()},
         {"LOAD_NAME", loadName(point.output)},
@@ -261,6 +275,14 @@ std::string modelSection(const std::string& libPath, const std::string& section)
   if (!found) throw DeckError(libPath + ": no section " + section);
   if (inside) throw DeckError(libPath + ": section " + section + " is not closed by .endl");
   return out.str();
+}
+
+std::vector<std::string> benchMeasurements(bool arc, std::size_t k) {
+  const std::string n = std::to_string(k);
+  if (!arc) return {"q_" + n};
+  std::vector<std::string> names{"v_" + n, "d_" + n, "s_" + n};
+  for (std::size_t j = 0; j < ecsmLevels().size(); ++j) names.push_back("w" + std::to_string(j) + "_" + n);
+  return names;
 }
 
 std::string readSpiceOptions(const std::string& tomlPath) {

@@ -67,8 +67,9 @@ EdgeTimes edgeTimes(const BenchPoint& point, const KitHeader& thresholds);
 
 // Fills a bench template, repeating the lines between "* FOR EACH POINT" and
 // "* END EACH POINT" once per point. The arc bench prints v_K (output level at
-// the edge), d_K and s_K; the capacitance bench prints q_K, the charge drawn
-// from the input source.
+// the edge), d_K, s_K and wJ_K, the time from the input's threshold to the
+// output's crossing of ECSM level J; the capacitance bench prints q_K, the
+// charge drawn from the input source.
 std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
                       const std::vector<BenchPoint>& points, const std::string& source);
 
@@ -79,6 +80,10 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
 // files load in about 0.3 s (reports/throughput.md). Throws DeckError when the file
 // can't be read or the section is missing or not closed.
 std::string modelSection(const std::string& libPath, const std::string& section);
+
+// The names that point k of an arc bench (v_, d_, s_ and the waveform's wJ_)
+// or of a capacitance bench (q_) prints.
+std::vector<std::string> benchMeasurements(bool arc, std::size_t k);
 
 // Simulator options from a [spice] table (decks/spice.toml), the one place they are set.
 std::string readSpiceOptions(const std::string& tomlPath);

@@ -32,10 +32,17 @@ std::string list(const std::vector<double>& values) {
   return out;
 }
 
+// A transition table carries one ecsm_waveform group per index point, in row-major
+// order: the output levels in the order the edge crosses them, and the times in ns
+// from the input's threshold crossing to each.
 void writeTable(std::ostream& out, const std::string& pad, const std::string& group, const std::string& templ,
-                const Table& table) {
+                const Table& table, const std::vector<std::vector<double>>* waveforms = nullptr,
+                bool outputRises = true) {
   if (table.values.size() != table.index1.size() * table.index2.size() || table.values.empty())
     throw LibertyError(group + ": the table does not fill its index");
+  if (waveforms && waveforms->empty()) waveforms = nullptr;   // left out where they missed their bound
+  if (waveforms && waveforms->size() != table.values.size())
+    throw LibertyError(group + ": the waveforms do not fill its index");
   out << pad << group << " (\"" << templ << "\") {\n";
   out << pad << "    index_1(\"" << list(table.index1) << "\");\n";
   out << pad << "    index_2(\"" << list(table.index2) << "\");\n";
@@ -45,7 +52,19 @@ void writeTable(std::ostream& out, const std::string& pad, const std::string& gr
                             table.values.begin() + (i + 1) * table.index2.size());
     out << (i ? ", \\\n" + pad + "        " : "") << "\"" << list(row) << "\"";
   }
-  out << ");\n" << pad << "}\n";
+  out << ");\n";
+  if (waveforms) {
+    const std::string levels = list(crossingOrder(outputRises));
+    for (std::size_t n = 0; n < waveforms->size(); ++n) {
+      if ((*waveforms)[n].size() != ecsmLevels().size())
+        throw LibertyError(group + ": waveform " + std::to_string(n) + " does not have one time per level");
+      out << pad << "    ecsm_waveform (" << n << ") {\n"
+          << pad << "        index_1(\"" << levels << "\");\n"
+          << pad << "        values(\"" << list((*waveforms)[n]) << "\");\n"
+          << pad << "    }\n";
+    }
+  }
+  out << pad << "}\n";
 }
 
 struct Supply {
@@ -142,9 +161,11 @@ std::string writeFragment(const CellModel& cell) {
       out << inner << "    timing_sense : \"" << timing.timingSense << "\";\n";
       out << inner << "    timing_type : \"" << timing.timingType << "\";\n";
       writeTable(out, inner + "    ", "cell_rise", timing.riseTemplate, timing.rise.delay);
-      writeTable(out, inner + "    ", "rise_transition", timing.riseTemplate, timing.rise.slew);
+      writeTable(out, inner + "    ", "rise_transition", timing.riseTemplate, timing.rise.slew,
+                 &timing.rise.waveforms, true);
       writeTable(out, inner + "    ", "cell_fall", timing.fallTemplate, timing.fall.delay);
-      writeTable(out, inner + "    ", "fall_transition", timing.fallTemplate, timing.fall.slew);
+      writeTable(out, inner + "    ", "fall_transition", timing.fallTemplate, timing.fall.slew,
+                 &timing.fall.waveforms, false);
       out << inner << "}\n";
     }
     out << pad << "    }\n";

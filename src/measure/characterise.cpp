@@ -86,6 +86,21 @@ Characterised characterise(const CharacteriseOptions& options, std::ostream& log
   inputs.slewDerate = slewDerate;
   result.model = buildModel(inputs, groups, arcs, result.capacitance);
   result.model.notes.push_back("characterised by duty-corner at " + mission.name + " from " + mission.path);
+
+  // ECSM LEFT OUT where a final centre's waveform misses; the edge's tables stay
+  for (const auto& edge : result.refinement) {
+    bool met = true;
+    for (const auto& check : edge.after) met = met && check.waveformMet();
+    if (met) continue;
+    for (auto& pin : result.model.pins)
+      for (auto& timing : pin.timing)
+        if (pin.name == edge.output && timing.related == edge.related && timing.timingSense == edge.sense)
+          (edge.outputRises ? timing.rise : timing.fall).waveforms.clear();
+  }
+  for (const auto& line : ecsmLeftOut(result.refinement, what)) {
+    log << "ECSM left out: " << line << std::endl;
+    result.model.notes.push_back("ECSM waveforms left out: " + line.substr(what.size() + 2));
+  }
   return result;
 }
 

@@ -29,7 +29,8 @@ struct CharacteriseOptions {
 // each edge's grid (refineGrids), and returns the cell's model with the
 // centre checks. Throws on any failed run or missing measurement; the cell
 // then has no model. The caller withholds a model whose final centres miss
-// the bound.
+// the bound in delay or slew. An edge whose final centres miss in an ECSM
+// level keeps its tables and loses its waveforms, with a note in the model.
 struct Characterised {
   CellModel model;
   std::vector<CapacitanceSpread> capacitance;

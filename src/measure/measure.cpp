@@ -1,9 +1,21 @@
 #include "measure/measure.h"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 
 namespace dc {
+
+const std::vector<double>& ecsmLevels() {
+  static const std::vector<double> levels{0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95};
+  return levels;
+}
+
+std::vector<double> crossingOrder(bool outputRises) {
+  std::vector<double> levels = ecsmLevels();
+  if (!outputRises) std::reverse(levels.begin(), levels.end());
+  return levels;
+}
 
 std::size_t slowestState(const std::vector<double>& delays) {
   if (delays.empty()) throw MeasureError("no side state to pick from");
@@ -51,6 +63,11 @@ EdgeTables pickSlowest(const std::vector<std::vector<StateResult>>& results,
     std::size_t best = states[slowestState(delays)];
     const auto& chosen = results[best][p];
     if (!(chosen.slew > 0)) throw MeasureError(what + ": a slew of zero or less");
+    if (chosen.crossings.size() != ecsmLevels().size())
+      throw MeasureError(what + ": the waveform lacks some of its " + std::to_string(ecsmLevels().size()) + " levels");
+    std::vector<double> waveform;
+    for (double t : chosen.crossings) waveform.push_back(t * 1e9);
+    tables.waveforms.push_back(waveform);
     tables.delay.values.push_back(chosen.delay * 1e9);
     tables.slew.values.push_back(chosen.slew / slewDerate * 1e9);
     tables.slowest.push_back(best);

@@ -155,6 +155,25 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
         check.slewLeastNs = least / slewDerate * 1e9;
         check.slewGreatestNs = greatest / slewDerate * 1e9;
         check.slewShare = slewShare(check.slewTableNs, check.slewLeastNs, check.slewGreatestNs);
+        // Each ECSM level against the slowest state's crossing, which the playback check compares with too
+        for (std::size_t j = 0; j < ecsmLevels().size(); ++j) {
+          Table level;
+          level.index1 = t.delay.index1;
+          level.index2 = t.delay.index2;
+          for (const auto& waveform : t.waveforms) level.values.push_back(waveform.at(j));
+          double table = interpolate(level, p.slewNs, p.loadPf);
+          if (chosen.crossings.size() != ecsmLevels().size())
+            throw MeasureError(what + " " + p.work->out->what() + ": a centre's waveform lacks levels");
+          const double lo = chosen.crossings[j] * 1e9, hi = lo;
+          double share = std::fabs(table - lo) / centreBound(lo);
+          if (j == 0 || share > check.waveformShare) {
+            check.waveformShare = share;
+            check.waveformLevel = crossingOrder(p.work->rises)[j];
+            check.waveformTableNs = table;
+            check.waveformLeastNs = lo;
+            check.waveformGreatestNs = hi;
+          }
+        }
         p.work->known[p.key] = check;
         p.work->out->centreTransients += p.states.size();
         if (pass == 0) p.work->out->before.push_back(check);
@@ -239,34 +258,39 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
   return edges;
 }
 
-WorstCentre worstCentre(const std::vector<EdgeRefinement>& edges, bool after) {
+double shareOf(const CentreCheck& check, Figure figure) {
+  switch (figure) {
+    case Figure::Delay: return check.delayShare;
+    case Figure::Slew: return check.slewShare;
+    case Figure::Waveform: return check.waveformShare;
+  }
+  return 0;
+}
+
+WorstCentre worstCentre(const std::vector<EdgeRefinement>& edges, bool after, bool withWaveform) {
   WorstCentre worst;
   double share = -1;
   for (const auto& edge : edges)
     for (const auto& check : after ? edge.after : edge.before)
-      for (bool slew : {false, true}) {
-        double s = slew ? check.slewShare : check.delayShare;
-        if (s > share) {
-          share = s;
-          worst = {&edge, &check, slew};
+      for (Figure figure : {Figure::Delay, Figure::Slew, Figure::Waveform})
+        if ((withWaveform || figure != Figure::Waveform) && shareOf(check, figure) > share) {
+          share = shareOf(check, figure);
+          worst = {&edge, &check, figure};
         }
-      }
   return worst;
 }
 
 namespace {
 
-// The worst share of one kind over some centres, with its point
+// The worst share of one figure over some centres, with its point
 struct Worst {
   double share = 0;
   const CentreCheck* at = nullptr;
 };
-Worst worstOf(const std::vector<CentreCheck>& checks, bool slew) {
+Worst worstOf(const std::vector<CentreCheck>& checks, Figure figure) {
   Worst worst;
-  for (const auto& check : checks) {
-    double s = slew ? check.slewShare : check.delayShare;
-    if (!worst.at || s > worst.share) worst = {s, &check};
-  }
+  for (const auto& check : checks)
+    if (!worst.at || shareOf(check, figure) > worst.share) worst = {shareOf(check, figure), &check};
   return worst;
 }
 
@@ -276,16 +300,25 @@ std::string unseenTable(const std::vector<EdgeRefinement>& edges) {
   std::ostringstream out;
   out << "related\toutput\tsense\tedge\tshipped_rows\tshipped_columns\trows\tcolumns\tpasses\tgrid_transients"
          "\tadded_transients\tcentre_transients\tdelay_share_before\tslew_share_before\tdelay_share_after"
-         "\tslew_share_after\tworst_after_slew_ns\tworst_after_load_pf\n";
+         "\tslew_share_after\tworst_after_slew_ns\tworst_after_load_pf\twaveform_share_before\twaveform_share_after\n";
   for (const auto& e : edges) {
-    Worst db = worstOf(e.before, false), sb = worstOf(e.before, true);
-    Worst da = worstOf(e.after, false), sa = worstOf(e.after, true);
-    const CentreCheck* worst = da.share >= sa.share ? da.at : sa.at;
+    Worst db = worstOf(e.before, Figure::Delay), sb = worstOf(e.before, Figure::Slew);
+    Worst wb = worstOf(e.before, Figure::Waveform);
+    Worst da = worstOf(e.after, Figure::Delay), sa = worstOf(e.after, Figure::Slew);
+    Worst wa = worstOf(e.after, Figure::Waveform);
+    const CentreCheck* worst = da.at;
+    double worstShare = da.share;
+    for (const Worst& w : {sa, wa})
+      if (w.share > worstShare) {
+        worstShare = w.share;
+        worst = w.at;
+      }
     out << e.related << "\t" << e.output << "\t" << e.sense << "\t" << (e.outputRises ? "rise" : "fall") << "\t"
         << e.shippedRows << "\t" << e.shippedColumns << "\t" << e.rows << "\t" << e.columns << "\t" << e.passes
         << "\t" << e.gridTransients << "\t" << e.addedTransients << "\t" << e.centreTransients << "\t"
         << std::setprecision(4) << db.share << "\t" << sb.share << "\t" << da.share << "\t" << sa.share << "\t"
-        << std::setprecision(6) << (worst ? worst->slewNs : 0) << "\t" << (worst ? worst->loadPf : 0) << "\n";
+        << std::setprecision(6) << (worst ? worst->slewNs : 0) << "\t" << (worst ? worst->loadPf : 0) << "\t"
+        << std::setprecision(4) << wb.share << "\t" << wa.share << "\n";
   }
   return out.str();
 }
@@ -293,7 +326,7 @@ std::string unseenTable(const std::vector<EdgeRefinement>& edges) {
 std::string centresTable(const std::vector<EdgeRefinement>& edges) {
   std::ostringstream out;
   out << "related\toutput\tsense\tedge\tgrid\tslew_ns\tload_pf\tstate\tdelay_spice_ns\tdelay_table_ns\tdelay_share"
-         "\tslew_spice_ns\tslew_table_ns\tslew_share\tslew_least_ns\tslew_greatest_ns\n";
+         "\tslew_spice_ns\tslew_table_ns\tslew_share\tslew_least_ns\tslew_greatest_ns\twaveform_share\twaveform_level\n";
   out << std::setprecision(7);
   for (const auto& e : edges)
     for (bool after : {false, true})
@@ -301,25 +334,49 @@ std::string centresTable(const std::vector<EdgeRefinement>& edges) {
         out << e.related << "\t" << e.output << "\t" << e.sense << "\t" << (e.outputRises ? "rise" : "fall") << "\t"
             << (after ? "final" : "shipped") << "\t" << c.slewNs << "\t" << c.loadPf << "\t" << c.state << "\t"
             << c.delaySpiceNs << "\t" << c.delayTableNs << "\t" << c.delayShare << "\t" << c.slewSpiceNs << "\t"
-            << c.slewTableNs << "\t" << c.slewShare << "\t" << c.slewLeastNs << "\t" << c.slewGreatestNs << "\n";
+            << c.slewTableNs << "\t" << c.slewShare << "\t" << c.slewLeastNs << "\t" << c.slewGreatestNs << "\t"
+            << c.waveformShare << "\t" << c.waveformLevel << "\n";
   return out.str();
+}
+
+std::vector<std::string> ecsmLeftOut(const std::vector<EdgeRefinement>& edges, const std::string& what) {
+  std::vector<std::string> out;
+  for (const auto& edge : edges) {
+    const CentreCheck* worst = nullptr;
+    for (const auto& check : edge.after)
+      if (!check.waveformMet() && (!worst || check.waveformShare > worst->waveformShare)) worst = &check;
+    if (!worst) continue;
+    std::vector<EdgeRefinement> one{edge};
+    one.front().after = {*worst};
+    WorstCentre w{&one.front(), &one.front().after.front(), Figure::Waveform};
+    out.push_back(centreMiss(w, what));
+  }
+  return out;
 }
 
 std::string centreMiss(const WorstCentre& worst, const std::string& what) {
   if (!worst.edge) return what + ": no centre was checked";
   const CentreCheck& c = *worst.centre;
-  double table = worst.slew ? c.slewTableNs : c.delayTableNs;
-  double spice = worst.slew ? (table < c.slewLeastNs ? c.slewLeastNs : c.slewGreatestNs) : c.delaySpiceNs;
+  const bool rises = worst.edge->outputRises;
+  double table = c.delayTableNs, least = c.delaySpiceNs, greatest = c.delaySpiceNs;
+  std::ostringstream figure;
+  if (worst.figure == Figure::Delay) {
+    figure << (rises ? "cell_rise" : "cell_fall");
+  } else if (worst.figure == Figure::Slew) {
+    figure << (rises ? "rise_transition" : "fall_transition");
+    table = c.slewTableNs, least = c.slewLeastNs, greatest = c.slewGreatestNs;
+  } else {
+    figure << "ECSM waveform at " << c.waveformLevel << " of vdd";
+    table = c.waveformTableNs, least = c.waveformLeastNs, greatest = c.waveformGreatestNs;
+  }
+  const double spice = table < least ? least : greatest;
   std::ostringstream out;
   out << what << ": " << worst.edge->related << " to " << worst.edge->output << " (" << worst.edge->sense << ") "
-      << (worst.slew ? (worst.edge->outputRises ? "rise_transition" : "fall_transition")
-                     : (worst.edge->outputRises ? "cell_rise" : "cell_fall"))
-      << " at the grid-cell centre slew " << std::setprecision(4) << c.slewNs << " ns, load " << c.loadPf * 1e3
-      << " fF [" << c.state << "] gives " << table * 1e3 << " ps from the table against " << spice * 1e3
-      << " ps from ngspice" << (worst.slew && c.slewLeastNs < c.slewGreatestNs ? " (the nearer end of the states' range)" : "")
-      << ", " << std::showpos << std::fixed << std::setprecision(1) << (table - spice) / spice * 100
-      << std::noshowpos << " %, " << std::setprecision(2) << (worst.slew ? c.slewShare : c.delayShare)
-      << " of the bound (5 % or 2 ps)";
+      << figure.str() << " at the grid-cell centre slew " << std::setprecision(4) << c.slewNs << " ns, load "
+      << c.loadPf * 1e3 << " fF [" << c.state << "] gives " << table * 1e3 << " ps from the table against "
+      << spice * 1e3 << " ps from ngspice" << (least < greatest ? " (the nearer end of the states' range)" : "")
+      << ", " << std::showpos << std::fixed << std::setprecision(1) << (table - spice) / std::fabs(spice) * 100
+      << std::noshowpos << " %, " << std::setprecision(2) << shareOf(c, worst.figure) << " of the bound (5 % or 2 ps)";
   return out.str();
 }
 

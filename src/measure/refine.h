@@ -29,7 +29,8 @@ namespace dc {
 // where two states' delays cross, so no grid can interpolate it there. The slew
 // at a centre is therefore met when the table lies within the bound of the
 // range of slews that the simulated states give, as signoff judges a slew by
-// any one side state.
+// any one side state. Each level of the ECSM waveform is held to the slowest
+// state's crossing, as the playback check holds it.
 
 // The bound at a point the tables never saw: 5 % of the ngspice value or 2 ps,
 // whichever is larger, in ns.
@@ -63,9 +64,15 @@ struct CentreCheck {
   double slewGreatestNs = 0;
   double delayShare = 0;             // |table - ngspice| over centreBound(ngspice)
   double slewShare = 0;              // distance of the table from the range over the bound at its nearer end
-  double worstShare() const { return std::max(delayShare, slewShare); }
+  double waveformShare = 0;          // the same for the ECSM level furthest off
+  double waveformLevel = 0;          // that level, as a share of vdd
+  double waveformTableNs = 0;        // its time from the table, and the slowest state's (both ends alike)
+  double waveformLeastNs = 0;
+  double waveformGreatestNs = 0;
+  double worstShare() const { return std::max({delayShare, slewShare, waveformShare}); }
   bool splits() const { return worstShare() > refineShare; }   // its grid cell gains midpoints
-  bool met() const { return worstShare() <= 1; }                // within the bound
+  bool met() const { return std::max(delayShare, slewShare) <= 1; }   // the tables within the bound
+  bool waveformMet() const { return waveformShare <= 1; }
 };
 
 // One output edge of one timing group, before and after refinement
@@ -91,19 +98,25 @@ struct EdgeRefinement {
 std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, ArcResults& arcs, double slewDerate,
                                         const ArcRunner& run, std::ostream& log, const std::string& what);
 
-// The final centre furthest past its bound, over delay and slew, with its edge;
+// The final centre furthest past its bound, over delay, slew and waveform, with its edge;
 // null when there is none. Ties go to the first.
+enum class Figure { Delay, Slew, Waveform };
+double shareOf(const CentreCheck& check, Figure figure);
 struct WorstCentre {
   const EdgeRefinement* edge = nullptr;
   const CentreCheck* centre = nullptr;
-  bool slew = false;                     // the slew, not the delay, is the worse
+  Figure figure = Figure::Delay;
 };
-WorstCentre worstCentre(const std::vector<EdgeRefinement>& edges, bool after);
+WorstCentre worstCentre(const std::vector<EdgeRefinement>& edges, bool after, bool withWaveform = true);
 
 // CELL.unseen.tsv: a row per edge with grid sizes, transient counts and the worst
 // shares before and after. CELL.centres.tsv: every centre before and after.
 std::string unseenTable(const std::vector<EdgeRefinement>& edges);
 std::string centresTable(const std::vector<EdgeRefinement>& edges);
+
+// A final waveform past the bound leaves that edge's ECSM waveforms out of the
+// library, while its tables stay; one message per such edge.
+std::vector<std::string> ecsmLeftOut(const std::vector<EdgeRefinement>& edges, const std::string& what);
 
 // The message that withholds a cell: its worst final centre, the point and the error
 std::string centreMiss(const WorstCentre& worst, const std::string& what);

@@ -36,8 +36,7 @@ BenchValues runBench(const BenchPlan& plan, BenchSetup setup, const BenchRun& ru
                                arc ? run.arcSource : run.capacitanceSource);
       job.baseDir = baseDir;
       for (std::size_t k = 0; k < points.size(); ++k)
-        for (const char* prefix : arc ? std::vector<const char*>{"v_", "d_", "s_"} : std::vector<const char*>{"q_"})
-          job.expected.push_back(prefix + std::to_string(k));
+        for (const std::string& name : benchMeasurements(arc, k)) job.expected.push_back(name);
       job.allowMissing = arc;
       jobs.push_back(job);
       places.push_back({arc, w});

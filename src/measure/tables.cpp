@@ -21,7 +21,14 @@ std::vector<StateResult> slotResults(const BenchPlan& plan, const BenchValues& v
     auto delay = deckValues.find("d_" + k);
     auto slew = deckValues.find("s_" + k);
     double start = slot.outputRises ? 0.0 : vdd;
-    if (level == deckValues.end() || delay == deckValues.end() || slew == deckValues.end()) {
+    bool waveformMissing = false;
+    for (std::size_t j = 0; j < ecsmLevels().size(); ++j) {
+      auto crossing = deckValues.find("w" + std::to_string(j) + "_" + k);
+      if (crossing == deckValues.end()) waveformMissing = true;
+      else result.crossings.push_back(crossing->second);
+    }
+    if (level == deckValues.end() || delay == deckValues.end() || slew == deckValues.end() || waveformMissing) {
+      result.crossings.clear();
       std::ostringstream why;
       why << "a measurement did not cross";
       if (point.windowScale > 1) why << ", also with the settle time widened " << point.windowScale << " times";

@@ -157,6 +157,21 @@ class Figures(unittest.TestCase):
 
 # INPUTS THAT MUST FAIL
 
+class LeftOut(unittest.TestCase):
+    """A table whose waveforms were left out has one row in place of its points, and counts as its edge."""
+
+    def test_left_out_edge_stands_for_its_arc(self):
+        lines = fixture()
+        fall = [fields for fields in lines if fields[1] == "nand2_1" and fields[5] == "fall"][0]
+        lines = [fields for fields in lines if not (fields[1] == "nand2_1" and fields[5] == "fall")]
+        lines.append(fall[:6] + ["-", "-", "-", "", "left-out", "-", "-", "-", "left-out"])
+        with tempfile.TemporaryDirectory() as folder:
+            result, text = run(folder, [write(folder, lines)])
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("The waveforms of 1 table were left out, each with its row on signoff/pending: "
+                      f"nand2_1 {fall[2]} to {fall[3]} fall.", text)
+
+
 class Failures(unittest.TestCase):
     def expect_failure(self, edit, message, name=TT):
         """Run on a changed copy of one fixture; edit may return text to find in the message, such as a line."""
@@ -260,7 +275,7 @@ class Failures(unittest.TestCase):
 
     def test_unknown_met_word(self):
         self.expect_failure(lambda lines: change(lines, {"cell": "inv_1", "level": "0.2"}, met="maybe"),
-                            "{path}:{line}: met is 'maybe', not yes, no or not-run")
+                            "{path}:{line}: met is 'maybe', not yes, no, not-run or left-out")
 
     def test_met_yes_above_one(self):
         self.expect_failure(lambda lines: change(lines, {"cell": "nor2_1", "share": "1.001"}, met="yes"),
@@ -327,6 +342,21 @@ class Failures(unittest.TestCase):
         def edit(lines):
             lines[:] = [fields for fields in lines if not (fields[1] == "nand2_1" and fields[5] == "fall")]
         self.expect_failure(edit, "{path}: nand2_1 has no fall arc")
+
+    def test_left_out_row_with_a_figure(self):
+        def edit(lines):
+            fall = [fields for fields in lines if fields[1] == "nand2_1" and fields[5] == "fall"][0]
+            lines[:] = [fields for fields in lines if not (fields[1] == "nand2_1" and fields[5] == "fall")]
+            lines.append(fall[:6] + ["-", "-", "-", "", "left-out", "-", "0.1", "-", "left-out"])
+            return len(lines)
+        self.expect_failure(edit, "{path}:{line}: met is left-out, yet direct_ns is '0.1'")
+
+    def test_arc_both_left_out_and_played(self):
+        def edit(lines):
+            fall = [fields for fields in lines if fields[1] == "nand2_1" and fields[5] == "fall"][0]
+            lines.append(fall[:6] + ["-", "-", "-", "", "left-out", "-", "-", "-", "left-out"])
+            return len(lines)
+        self.expect_failure(edit, "{path}:{line}: nand2_1 B to Y fall is both left out and played back")
 
     def test_two_files_for_one_corner(self):
         with tempfile.TemporaryDirectory() as folder:

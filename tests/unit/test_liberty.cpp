@@ -44,6 +44,12 @@ dc::CellModel inverter(const std::string& name, const std::string& templ, std::s
   timing.rise.slew = grid(rows, columns, 0.2);
   timing.fall.delay = grid(rows, columns, 0.3);
   timing.fall.slew = grid(rows, columns, 0.4);
+  for (auto* edge : {&timing.rise, &timing.fall})
+    for (std::size_t k = 0; k < rows * columns; ++k) {
+      std::vector<double> times;
+      for (double level : dc::ecsmLevels()) times.push_back(edge->delay.values[k] + (level - 0.5) * 0.1);
+      edge->waveforms.push_back(times);
+    }
   output.timing.push_back(timing);
   cell.pins = {input, output};
   return cell;

@@ -12,6 +12,7 @@ dc::StateResult result(double delayPs, double slewPs) {
   r.present = true;
   r.delay = delayPs * 1e-12;
   r.slew = slewPs * 1e-12;
+  for (double level : dc::ecsmLevels()) r.crossings.push_back((delayPs + (level - 0.5) * slewPs / 0.6) * 1e-12);
   return r;
 }
 

@@ -37,6 +37,7 @@ dc::StateResult simulate(const FakeState& state, double slewNs, double loadPf) {
   r.present = true;
   r.delay = state.delay(slewNs, loadPf) * 1e-9;
   r.slew = state.slew(slewNs, loadPf) * 1e-9;
+  for (double level : dc::ecsmLevels()) r.crossings.push_back(r.delay + (level - 0.5) * r.slew / 0.6);
   return r;
 }
 
@@ -195,15 +196,20 @@ TEST(RefineGrids, AtMostTwoPassesThenTheFinalCheckReportsTheMiss) {
   auto worst = dc::worstCentre(edges, true);
   ASSERT_NE(worst.centre, nullptr);
   EXPECT_GT(worst.centre->worstShare(), 1.0);
-  EXPECT_FALSE(worst.slew);
+  // The fake's waveform follows its delay, so the 0.05 level, timed earlier, has the smaller bound
+  EXPECT_EQ(worst.figure, dc::Figure::Waveform);
+  EXPECT_GT(worst.centre->delayShare, 1.0);
   EXPECT_EQ(bench.rounds, std::vector<std::string>({"centres-0", "points-1", "centres-1", "points-2", "centres-2"}));
   // The centre of the first slew interval, at load 0..0.5, is checked once and kept
   std::size_t flatChecks = 0;
   for (const auto& r : bench.all)
     if (r.outputRises && r.slewNs == 0.5 && r.loadPf == 0.25) ++flatChecks;
   EXPECT_EQ(flatChecks, 1u);
+  auto leftOut = dc::ecsmLeftOut(edges, "cell_x at corner");
+  ASSERT_FALSE(leftOut.empty());
+  EXPECT_NE(leftOut[0].find("A to Y (negative_unate) ECSM waveform at"), std::string::npos) << leftOut[0];
   std::string message = dc::centreMiss(worst, "cell_x at corner");
-  EXPECT_NE(message.find("cell_rise"), std::string::npos) << message;
+  EXPECT_NE(message.find("ECSM waveform at 0.05 of vdd"), std::string::npos) << message;
   EXPECT_NE(message.find("of the bound"), std::string::npos) << message;
 }
 
@@ -235,7 +241,7 @@ TEST(WorstCentre, PicksTheLargestShareInEitherOrder) {
   b.after = {large};
   auto worst = dc::worstCentre({a, b}, true);
   EXPECT_DOUBLE_EQ(worst.centre->slewShare, 0.9);
-  EXPECT_TRUE(worst.slew);
+  EXPECT_EQ(worst.figure, dc::Figure::Slew);
   worst = dc::worstCentre({b, a}, true);
   EXPECT_DOUBLE_EQ(worst.centre->slewShare, 0.9);
   a.after = {large, small};
@@ -265,7 +271,7 @@ TEST(SlewShare, DistanceFromTheStatesRangeOverTheBoundAtItsNearerEnd) {
 
 // Two states whose delays cross inside the grid cell, with different slews: the table's
 // slew jumps from one state's to the other's across the cell, and its centre lies inside
-// the two states' range, so the slew is met and nothing is added
+// the two states' range, so the slew is met
 TEST(RefineGrids, SlewAtAStateSwitchIsJudgedAgainstTheStatesRange) {
   auto g = group(2, {0.0, 1.0}, {0.0, 1.0});
   FakeBench bench({{[](double x, double) { return 1 + 0.01 * x; }, constant(0.2)},
@@ -278,7 +284,13 @@ TEST(RefineGrids, SlewAtAStateSwitchIsJudgedAgainstTheStatesRange) {
   EXPECT_NEAR(c.slewLeastNs, 0.2, 1e-12);
   EXPECT_NEAR(c.slewGreatestNs, 0.3, 1e-12);
   EXPECT_DOUBLE_EQ(c.slewShare, 0.0);
-  EXPECT_EQ(edges[0].passes, 0);
+  // The waveform follows the slowest state's slew, so its early and late levels jump with it and, held to the
+  // slowest state, miss at the centre. The switch lies on the slew midpoint, so the added row ends the miss.
+  EXPECT_GT(c.waveformShare, 1.0);
+  EXPECT_GE(edges[0].passes, 1);
+  for (const auto& check : edges[0].after) EXPECT_TRUE(check.waveformMet());
+  EXPECT_TRUE(dc::ecsmLeftOut(edges, "cell_x").empty());
+  for (const auto& check : edges[0].after) EXPECT_TRUE(check.met());
   // The delay still answers to the slowest state: 1.01 from the table, 1.005 from both states
   EXPECT_NEAR(c.delayShare, 0.005 / (0.05 * 1.005), 1e-9);
 }
@@ -299,4 +311,12 @@ TEST(CentreCheck, SplitsPastHalfTheBoundAndMeetsUpToTheBound) {
   check.slewShare = 0;
   check.delayShare = 1.0001;
   EXPECT_FALSE(check.met());
+  // A waveform past the bound leaves the tables met and the waveform not
+  check.delayShare = 0;
+  check.waveformShare = 1.0;
+  EXPECT_TRUE(check.waveformMet());
+  check.waveformShare = 1.0001;
+  EXPECT_FALSE(check.waveformMet());
+  EXPECT_TRUE(check.met());
+  EXPECT_TRUE(check.splits());
 }

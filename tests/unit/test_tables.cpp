@@ -144,6 +144,7 @@ TEST(ArcResults, OutputOffItsRailOrMissingCarriesTheReason) {
     values.arcDecks[0]["v_" + k] = slot.outputRises ? 0.0 : 1.8;
     values.arcDecks[0]["d_" + k] = 1e-10;
     values.arcDecks[0]["s_" + k] = 2e-10;
+    for (std::size_t j = 0; j < dc::ecsmLevels().size(); ++j) values.arcDecks[0]["w" + std::to_string(j) + "_" + k] = 1e-10;
   }
   // slot 0 rises: 0.019 V is just past 1 % of 1.8 V, 0.017 V just under
   const auto& first = plan.arcSlots[0];
@@ -180,6 +181,8 @@ TEST(WidenedPlan, MissedPointsRunAgainWithTheirSlotsAndAWiderWindow) {
     values.arcDecks[slot.deck]["v_" + k] = slot.outputRises ? 0.0 : 1.8;
     values.arcDecks[slot.deck]["d_" + k] = 1e-10;
     values.arcDecks[slot.deck]["s_" + k] = 2e-10;
+    for (std::size_t j = 0; j < dc::ecsmLevels().size(); ++j)
+      values.arcDecks[slot.deck]["w" + std::to_string(j) + "_" + k] = 1e-10;
   }
   // slot 5 lacks its slew, slot 9 its delay
   values.arcDecks[plan.arcSlots[5].deck].erase("s_" + std::to_string(plan.arcSlots[5].k));
@@ -213,6 +216,8 @@ TEST(WidenedPlan, MissedPointsRunAgainWithTheirSlotsAndAWiderWindow) {
   widerValues.arcDecks[a.deck]["v_" + std::to_string(a.k)] = a.outputRises ? 0.0 : 1.8;
   widerValues.arcDecks[a.deck]["d_" + std::to_string(a.k)] = 3e-10;
   widerValues.arcDecks[a.deck]["s_" + std::to_string(a.k)] = 4e-10;
+  for (std::size_t j = 0; j < dc::ecsmLevels().size(); ++j)
+    widerValues.arcDecks[a.deck]["w" + std::to_string(j) + "_" + std::to_string(a.k)] = 3e-10;
   auto widerSlots = dc::slotResults(wider, widerValues, 1.8);
   ASSERT_TRUE(widerSlots[0].present);
   EXPECT_DOUBLE_EQ(widerSlots[0].delay, 3e-10);

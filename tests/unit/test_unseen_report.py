@@ -57,13 +57,14 @@ def rewrite(path, change):
 # WORKED-OUT FIXTURE
 #
 # tests/cases/unseen_report/small/tt_025C_1v80/cells, columns of the table after the cell name:
-#   inv_1    rows rise then fall. Delay before 1.074 first, slew before 0.547 second, delay after 0.4496 first,
-#            slew after 0.2832 second, grid 9x10 first. Grid 49 + 49 = 98, added 41 + 15 = 56 (57.1 %),
+#   inv_1    rows rise then fall. Delay before 1.074 first, slew before 0.547 second, waveform before 0.6
+#            second, delay after 0.4496 first, slew after 0.2832 second, waveform after 0.4 first, grid 9x10 first. Grid 49 + 49 = 98, added 41 + 15 = 56 (57.1 %),
 #            centres 96 + 60 = 156 (159.2 %).
 #   inv_2    the same rows in the other order, so the same figures.
 #   nand2_1  grid 147 + 147 + 49 = 343, added 0 + 266 + 83 = 349 (101.7 %), centres 36 + 217 + 144 = 397 (115.7 %),
 #            largest grid 13x14 = 182 against 11x12 = 132.
 #   buf_1    grid 200, added 1 (0.5 %, so 1 half up), centres 5 (2.5 %, so 3 half up), delay shares 0.345 (0.35).
+#   Every other cell has waveform shares of 0.1 before and after.
 #   nor2_1   final shares of exactly 1 and 1.0, written.
 #   nor2_2   final delay share 1.001 on its second edge, withheld with a .failed note and no fragment.
 #   fa_1     a .failed note and no table.
@@ -80,27 +81,27 @@ class Figures(unittest.TestCase):
         cls.rows = table_rows(cls.text)
 
     def test_worst_share_in_both_orders_of_rows(self):
-        expected = ["2", "9x10", "1.07", "0.55", "0.45", "0.28", "57", "159", "written"]
+        expected = ["2", "9x10", "1.07", "0.55", "0.60", "0.45", "0.28", "0.40", "57", "159", "written"]
         self.assertEqual(self.rows["inv_1"], expected)
         self.assertEqual(self.rows["inv_2"], expected)
 
     def test_percentages_and_largest_grid(self):
-        self.assertEqual(self.rows["nand2_1"], ["3", "13x14", "0.91", "0.82", "0.35", "0.85", "102", "116", "written"])
+        self.assertEqual(self.rows["nand2_1"], ["3", "13x14", "0.91", "0.82", "0.10", "0.35", "0.85", "0.10", "102", "116", "written"])
 
     def test_halves_round_up(self):
-        self.assertEqual(self.rows["buf_1"], ["2", "7x8", "0.35", "0.20", "0.35", "0.20", "1", "3", "written"])
+        self.assertEqual(self.rows["buf_1"], ["2", "7x8", "0.35", "0.20", "0.10", "0.35", "0.20", "0.10", "1", "3", "written"])
 
     def test_share_of_exactly_one_is_written(self):
-        self.assertEqual(self.rows["nor2_1"], ["2", "9x9", "0.90", "0.50", "1.00", "1.00", "61", "163", "written"])
+        self.assertEqual(self.rows["nor2_1"], ["2", "9x9", "0.90", "0.50", "0.10", "1.00", "1.00", "0.10", "61", "163", "written"])
 
     def test_share_just_above_one_is_withheld(self):
         row = self.rows["nor2_2"]
-        self.assertEqual(row[:8], ["2", "13x13", "2.10", "0.90", "1.00", "0.70", "138", "265"])
-        self.assertEqual(row[8], "withheld: B to Y (negative_unate) fall, delay share 1.001 at slew 0.0116313 ns "
+        self.assertEqual(row[:10], ["2", "13x13", "2.10", "0.90", "0.10", "1.00", "0.70", "0.10", "138", "265"])
+        self.assertEqual(row[10], "withheld: B to Y (negative_unate) fall, delay share 1.001 at slew 0.0116313 ns "
                                  "and load 0.000574284 pF")
 
     def test_failed_cell_with_note(self):
-        self.assertEqual(self.rows["fa_1"], ["none"] * 8 +
+        self.assertEqual(self.rows["fa_1"], ["none"] * 10 +
                          ["failed: ngspice found no crossing of COUT in deck fa_1_A_COUT_rise_3"])
 
     def test_totals(self):
@@ -158,13 +159,13 @@ class Failures(unittest.TestCase):
         path = lambda build: cell_file(build, "inv_1", ".unseen.tsv")
         self.expect_failure(lambda build: rewrite(path(build), lambda lines: [lines[0], lines[1].rsplit("\t", 1)[0]]
                                                   + lines[2:]),
-                            "inv_1.unseen.tsv:2: the row has 17 fields, the header 18")
+                            "inv_1.unseen.tsv:2: the row has 19 fields, the header 20")
 
     def test_row_with_an_extra_column(self):
         path = lambda build: cell_file(build, "nand2_1", ".unseen.tsv")
         self.expect_failure(lambda build: rewrite(path(build), lambda lines: lines[:3] + [lines[3] + "\t0.1"]
                                                   + lines[4:]),
-                            "nand2_1.unseen.tsv:4: the row has 19 fields, the header 18")
+                            "nand2_1.unseen.tsv:4: the row has 21 fields, the header 20")
 
     def test_not_a_number(self):
         path = lambda build: cell_file(build, "nand2_1", ".unseen.tsv")
@@ -230,6 +231,19 @@ class Failures(unittest.TestCase):
         def change(build):
             shutil.copy(cell_file(build, "fa_1", ".failed"), cell_file(build, "inv_1", ".failed"))
         self.expect_failure(change, "the table may be left from an earlier run")
+
+    def test_waveform_past_the_bound_leaves_ecsm_out_and_keeps_the_cell(self):
+        def set_waveform_after(build, value):
+            rewrite(cell_file(build, "buf_1", ".unseen.tsv"),
+                    lambda lines: [lines[0], lines[1][:lines[1].rfind("\t") + 1] + value] + lines[2:])
+        for value, expected in (("1.001", "written; ECSM waveforms left out of A to X (positive_unate) rise"),
+                                ("1.0", "written")):
+            with tempfile.TemporaryDirectory() as folder:
+                build = copy_build(folder)
+                set_waveform_after(build, value)
+                result, text = run(folder, build=build)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertEqual(table_rows(text)["buf_1"][-1], expected)
 
     def test_withheld_cell_with_a_fragment(self):
         def change(build):

@@ -1,0 +1,78 @@
+#pragma once
+
+#include "checks/ecsm.h"
+#include "kit/kit.h"
+#include "mission/mission.h"
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace dc {
+
+// ECSM PLAYBACK (P3, review cases F5 and S3)
+// For each output edge of each cell, on the first timing group that has waveforms there,
+// at the centre of the first, a middle and the last grid cell of the written
+// table, the library's waveform is interpolated, played back as a PWL source and
+// measured at every stored level in ngspice. A direct run of the cell in every
+// side state of the group gives the crossings to compare with, from its slowest
+// state. Where the point's load is at least the receiver's input capacitance, the
+// same waveform drives a clkinv_8 and so does the cell itself, loaded up to the
+// point's load, and the receiver's delays are compared.
+
+struct EcsmCheckOptions {
+  Mission mission;
+  KitPaths kit;
+  std::string libraryPath;            // the written library of the corner
+  std::vector<std::string> cells;     // full names
+  std::string netlistDir;             // CELL.sp, the subcircuits that were characterised
+  std::string deckTemplate;           // decks/ecsm.sp
+  std::string spiceOptions;
+  int workers = 2;
+  std::string runRoot;
+  std::string cacheRoot;
+  std::string receiver = "sky130_fd_sc_hd__clkinv_8";
+  double receiverLoadPf = 0.01;
+  std::string pendingText;            // signoff/pending
+};
+
+// The pending row of a transition table whose waveforms were left out:
+// build:ecsm:CORNER/CELL/RELATED/OUTPUT/SENSE/EDGE
+std::string ecsmPendingKey(const std::string& corner, const std::string& cell, const std::string& related,
+                           const std::string& output, const std::string& sense, bool outputRises);
+
+// One compared figure: a level of the waveform, or the receiver's delay
+struct EcsmRow {
+  std::string cell, related, output, sense;
+  bool outputRises = true;
+  std::string place;                  // first, middle or last
+  double slewNs = 0, loadPf = 0;
+  std::string state;                  // the direct run's slowest state
+  bool receiver = false;
+  bool ran = true;                    // false for a receiver whose load is too small
+  bool leftOut = false;               // a table whose waveforms were left out, with its pending row
+  LevelError error;
+};
+
+struct EcsmCheckResult {
+  std::vector<EcsmRow> rows;
+  std::vector<std::string> mismatches;   // waveforms against their delay and slew tables
+  std::vector<std::string> absent;       // cells that the library leaves out, each on signoff/pending
+  std::vector<std::string> leftOut;      // tables without waveforms, with their pending rows
+  std::vector<std::string> failures;     // tables without waveforms and without a row, and stale rows
+  std::size_t misses() const;
+  bool passed() const { return mismatches.empty() && failures.empty() && misses() == 0; }
+};
+
+// Throws EcsmError or another error when a run fails or a figure is missing, or
+// when the receiver is not in the library. A cell the library leaves out is
+// listed as absent; the merge has already asked for its pending row.
+EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log);
+
+// build/reports/ecsm_CORNER.tsv, for tools/ecsm_report.py
+std::string ecsmTable(const EcsmCheckResult& result, const std::string& corner);
+
+// build/reports/ecsm_CORNER.md
+std::string ecsmReport(const EcsmCheckResult& result, const std::string& corner, const std::string& command);
+
+}  // namespace dc

@@ -1,0 +1,209 @@
+#include "checks/ecsm.h"
+#include "deck/deck.h"
+#include "measure/measure.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <string>
+
+namespace {
+
+std::string caseFile(const std::string& name) { return std::string(DC_SOURCE_DIR) + "/tests/cases/ecsm/" + name; }
+
+const dc::LibertyGroup& transition(const dc::LibertyGroup& library, const char* name) {
+  return *library.child("cell", "case_inv")->child("pin", "Y")->children("timing").front()->children(name).front();
+}
+
+dc::KitHeader thresholds() {
+  dc::KitHeader header;
+  header.slewLowerRise = header.slewLowerFall = 0.2;
+  header.slewUpperRise = header.slewUpperFall = 0.8;
+  header.inputRise = header.inputFall = header.outputRise = header.outputFall = 0.5;
+  header.slewDerate = 1.0;
+  return header;
+}
+
+std::string caseText() { return dc::readText(caseFile("two_by_two.lib")); }
+
+dc::LibertyGroup edited(const std::string& from, const std::string& to) {
+  std::string text = caseText();
+  auto at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  text.replace(at, from.size(), to);
+  return dc::parseLiberty(text, "edited case");
+}
+
+std::vector<double> levels() { return dc::ecsmLevels(); }
+
+std::vector<double> times(double base) {
+  std::vector<double> out;
+  for (std::size_t j = 0; j < dc::ecsmLevels().size(); ++j) out.push_back(base + 0.01 * j);
+  return out;
+}
+
+}  // namespace
+
+// PLAYBACK COMPARISON
+TEST(CompareCrossings, FivePercentOfTheDirectTimeJustUnderAndJustPast) {
+  std::vector<double> direct = times(1.0), ours = direct;
+  ours[3] = direct[3] * 1.0499;
+  auto errors = dc::compareCrossings(levels(), ours, levels(), direct, "case");
+  EXPECT_TRUE(errors[3].met());
+  EXPECT_NEAR(errors[3].share, 0.998, 1e-9);
+  ours[3] = direct[3] * 1.0501;
+  errors = dc::compareCrossings(levels(), ours, levels(), direct, "case");
+  EXPECT_FALSE(errors[3].met());
+  EXPECT_NEAR(errors[3].share, 1.002, 1e-9);
+  // Early as well as late
+  ours[3] = direct[3] * 0.9499;
+  EXPECT_FALSE(dc::compareCrossings(levels(), ours, levels(), direct, "case")[3].met());
+}
+
+TEST(CompareCrossings, TwoPicosecondFloorJustPast) {
+  std::vector<double> direct = times(0.01), ours = direct;   // 10 ps: 5 % is 0.5 ps, so 2 ps holds
+  ours[0] = direct[0] + 0.00199;
+  EXPECT_TRUE(dc::compareCrossings(levels(), ours, levels(), direct, "case")[0].met());
+  ours[0] = direct[0] + 0.00201;
+  auto errors = dc::compareCrossings(levels(), ours, levels(), direct, "case");
+  EXPECT_FALSE(errors[0].met());
+  EXPECT_NEAR(errors[0].share, 1.005, 1e-9);
+  EXPECT_DOUBLE_EQ(dc::crossingBound(-0.1), 0.005);
+}
+
+TEST(CompareCrossings, SwappedMissingOrGarbledLevelsFail) {
+  std::vector<double> direct = times(1.0), ours = direct;
+  std::vector<double> swapped = levels();
+  std::swap(swapped.front(), swapped.back());   // 0.95 where 0.05 belongs
+  EXPECT_THROW(dc::compareCrossings(swapped, ours, levels(), direct, "case"), dc::EcsmError);
+  EXPECT_THROW(dc::compareCrossings(levels(), ours, swapped, direct, "case"), dc::EcsmError);
+  std::vector<double> fewer = levels();
+  fewer.pop_back();
+  EXPECT_THROW(dc::compareCrossings(fewer, {ours.begin(), ours.end() - 1}, levels(), direct, "case"), dc::EcsmError);
+  EXPECT_THROW(dc::compareCrossings(levels(), {ours.begin(), ours.end() - 1}, levels(), direct, "case"),
+               dc::EcsmError);
+  ours[5] = std::nan("");
+  EXPECT_THROW(dc::compareCrossings(levels(), ours, levels(), direct, "case"), dc::EcsmError);
+}
+
+// WAVEFORM INTERPOLATION
+// Two levels on a 3 by 3 grid whose values all differ; the second level is the first plus 100
+TEST(InterpolateWaveform, OffTheGridInBothAxesAndInTheLastInterval) {
+  dc::WaveformTable table;
+  table.index1 = {1, 2, 4};
+  table.index2 = {10, 20, 50};
+  table.levels = {0.05, 0.95};
+  const double first[] = {1, 2, 5, 3, 7, 11, 13, 17, 31};
+  for (double v : first) table.times.push_back({v, v + 100});
+  // (1.5, 15): d1 = d2 = 1/2 of the first intervals, (1 + 3 + 2 + 7) / 4
+  auto at = dc::interpolateWaveform(table, 1.5, 15);
+  EXPECT_DOUBLE_EQ(at[0], 3.25);
+  EXPECT_DOUBLE_EQ(at[1], 103.25);
+  // (3, 40): the last interval of both, d1 = 1/2, d2 = 2/3: (7 + 17) / 6 + (11 + 31) / 3
+  at = dc::interpolateWaveform(table, 3, 40);
+  EXPECT_NEAR(at[0], 18, 1e-12);
+  EXPECT_NEAR(at[1], 118, 1e-12);
+  EXPECT_THROW(dc::interpolateWaveform(table, 40, 3), dc::EcsmError);
+}
+
+// On a square grid a swapped axis does not leave the grid, so the values must tell it
+TEST(InterpolateWaveform, SwappedAxesGiveAnotherValue) {
+  dc::WaveformTable table;
+  table.index1 = {0, 1, 2};
+  table.index2 = {0, 1, 2};
+  table.levels = {0.5};
+  for (double v : {1, 2, 4, 3, 5, 9, 6, 10, 20}) table.times.push_back({v});
+  // (1.5, 0.5): corners 3, 6, 5, 10, so 6; (0.5, 1.5): corners 2, 5, 4, 9, so 5
+  EXPECT_DOUBLE_EQ(dc::interpolateWaveform(table, 1.5, 0.5)[0], 6);
+  EXPECT_DOUBLE_EQ(dc::interpolateWaveform(table, 0.5, 1.5)[0], 5);
+}
+
+// The case library's rise at slew 0.2 ns, load 0.03 pF, from its four stored neighbours:
+// d1 = (0.2 - 0.01) / 0.49, d2 = (0.03 - 0.001) / 0.099, and at the 0.5 level the corners are the
+// delays 0.02, 0.03 (second load), 0.25 (second slew) and 0.4, so
+// (1-d1)(1-d2) 0.02 + d1 (1-d2) 0.25 + (1-d1) d2 0.03 + d1 d2 0.4 = 0.12801484 ns. At the 0.05 level
+// each corner is its delay less 0.75 of its slew: 0.011, -0.015, 0.025 and 0.025, so 0.01176562 ns.
+// With the axes swapped the 0.5 level would give 0.10715316 ns.
+TEST(InterpolateWaveform, UnseenPointAgainstItsFourNeighbours) {
+  auto library = dc::readLibertyFile(caseFile("two_by_two.lib"));
+  auto table = dc::readWaveforms(transition(library, "rise_transition"), true, "case rise");
+  auto at = dc::interpolateWaveform(table, 0.2, 0.03);
+  EXPECT_NEAR(at[5], 0.1280148423, 1e-9);
+  EXPECT_NEAR(at[0], 0.0117656153, 1e-9);
+  EXPECT_GT(std::fabs(at[5] - 0.1071531643), 0.01);
+}
+
+// READING
+TEST(ReadWaveforms, ReadsEveryPointInCrossingOrder) {
+  auto library = dc::readLibertyFile(caseFile("two_by_two.lib"));
+  auto rise = dc::readWaveforms(transition(library, "rise_transition"), true, "case rise");
+  ASSERT_EQ(rise.times.size(), 4u);
+  EXPECT_EQ(rise.levels.front(), 0.05);
+  auto fall = dc::readWaveforms(transition(library, "fall_transition"), false, "case fall");
+  EXPECT_EQ(fall.levels.front(), 0.95);
+  EXPECT_LT(fall.times[0].front(), fall.times[0].back());
+  // The fall's levels read as a rise are in the wrong order
+  EXPECT_THROW(dc::readWaveforms(transition(library, "fall_transition"), true, "case"), dc::EcsmError);
+}
+
+TEST(ReadWaveforms, MissingTwiceGarbledOrFallingTimesFail) {
+  auto check = [](const dc::LibertyGroup& library) {
+    EXPECT_THROW(dc::readWaveforms(transition(library, "rise_transition"), true, "case"), dc::EcsmError);
+  };
+  check(edited("ecsm_waveform (3)", "ecsm_waveform (2)"));   // point 3 missing, point 2 twice
+  check(edited("ecsm_waveform (3)", "ecsm_waveform (4)"));   // outside the grid
+  check(edited("ecsm_waveform (3)", "ecsm_waveform (x3)"));  // not named by its point
+  check(edited("0.025, 0.05, 0.1, 0.15", "0.025, 0.05, 0.1x, 0.15"));   // garbled number
+  check(edited("0.025, 0.05, 0.1, 0.15", "0.025, 0.05, 0.15, 0.1"));    // times that fall
+  check(edited("0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.475",
+               "0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45"));   // a level without its time
+}
+
+// The 0.5 time is the delay, and the 20 to 80 % span the slew, at every stored point
+TEST(WaveformMismatches, AgreeingTablesGiveNoneAndEachDisagreementOne) {
+  EXPECT_TRUE(dc::waveformMismatches(dc::readLibertyFile(caseFile("two_by_two.lib")), "case_inv", thresholds())
+                  .empty());
+  // Rise point 2: delay 0.25 and slew 0.3; move its 0.5 level by 1 ps, then its 0.8 level by 1 ps
+  auto moved = edited("0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3", "0.025, 0.05, 0.1, 0.15, 0.2, 0.251, 0.3");
+  auto lines = dc::waveformMismatches(moved, "case_inv", thresholds());
+  ASSERT_EQ(lines.size(), 1u);
+  EXPECT_NE(lines[0].find("rise point 2"), std::string::npos) << lines[0];
+  EXPECT_NE(lines[0].find("output threshold"), std::string::npos) << lines[0];
+  moved = edited("0.35, 0.4, 0.45, 0.475", "0.35, 0.401, 0.45, 0.475");
+  lines = dc::waveformMismatches(moved, "case_inv", thresholds());
+  ASSERT_EQ(lines.size(), 1u);
+  EXPECT_NE(lines[0].find("slew thresholds"), std::string::npos) << lines[0];
+  // A threshold that is not a stored level can't be checked
+  auto header = thresholds();
+  header.slewLowerRise = 0.25;
+  EXPECT_THROW(dc::waveformMismatches(dc::readLibertyFile(caseFile("two_by_two.lib")), "case_inv", header),
+               dc::EcsmError);
+  EXPECT_THROW(dc::waveformMismatches(dc::readLibertyFile(caseFile("two_by_two.lib")), "no_cell", thresholds()),
+               dc::EcsmError);
+}
+
+// PWL
+TEST(WaveformPwl, EndsFollowTheirLastSegmentsAndHoldTheRails) {
+  std::vector<double> rise = levels();
+  std::vector<double> t;
+  for (double level : rise) t.push_back(level);   // 1 ns per vdd
+  auto pwl = dc::waveformPwl(rise, t, 2e-9, 1.8, true);
+  ASSERT_EQ(pwl.size(), rise.size() + 3);
+  EXPECT_DOUBLE_EQ(pwl[0].second, 0);
+  EXPECT_NEAR(pwl[1].first, 2e-9, 1e-18);             // the 0 V end, 0.05 ns before the 0.05 level
+  EXPECT_NEAR(pwl[2].first, 2.05e-9, 1e-18);
+  EXPECT_NEAR(pwl[2].second, 0.09, 1e-12);
+  EXPECT_NEAR(pwl.back().first, 3e-9, 1e-18);
+  EXPECT_DOUBLE_EQ(pwl.back().second, 1.8);
+  // A fall starts at vdd and ends at 0
+  std::vector<double> fall = dc::crossingOrder(false);
+  auto down = dc::waveformPwl(fall, t, 2e-9, 1.8, false);
+  EXPECT_DOUBLE_EQ(down[0].second, 1.8);
+  EXPECT_NEAR(down[2].second, 0.95 * 1.8, 1e-12);
+  EXPECT_DOUBLE_EQ(down.back().second, 0);
+  // Times that do not rise, or a start before zero, fail
+  std::swap(t[3], t[4]);
+  EXPECT_THROW(dc::waveformPwl(rise, t, 2e-9, 1.8, true), dc::EcsmError);
+  std::swap(t[3], t[4]);
+  EXPECT_THROW(dc::waveformPwl(rise, t, 0, 1.8, true), dc::EcsmError);
+}
