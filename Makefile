@@ -137,9 +137,9 @@ test: deps
 signoff:
 	signoff run signoff/duty_corner.toml
 
-# The committed samples: clkinv_8 and a221oi_1 at the CI corners, built afresh in
+# The committed samples: buf_1 at the CI corners, built afresh in
 # their own folder. A cell withheld at a corner by its pending row is absent there.
-SAMPLE_CELLS := clkinv_8 a221oi_1
+SAMPLE_CELLS := buf_1
 samples: bin
 	$(MAKE) -j$(PARALLEL) libs CELLS="$(SAMPLE_CELLS)" MISSIONS="$(CI_MISSIONS)" BUILD=build/samples
 	for m in $(CI_MISSIONS); do cp build/samples/lib/$$m/$(LIBRARY)__$$m.lib libs/; done

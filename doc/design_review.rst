@@ -39,7 +39,7 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - An ECSM playback that compares only the 50 % crossing and the 20 to 80 % time misses swapped 0.05 and 0.95 points.
      - medium
      - Playback compares every stored level, on a rising and a falling arc of every cell, and drives a clkinv_8 input.
-     - Not built yet: ECSM and its checks are on signoff/pending.
+     - duty-corner ecsm-check in make checks at both CI corners; unit tests CompareCrossings.SwappedMissingOrGarbledLevelsFail, ReadWaveforms.ReadsEveryPointInCrossingOrder (a fall read as a rise fails) and ReadWaveforms.MissingTwiceGarbledOrFallingTimesFail.
    * - F6
      - Two pools started by make -j share a run folder and one cell takes another's numbers.
      - high
@@ -89,7 +89,7 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - The ECSM playback bound of 5 % of the 5 to 95 % time allows about 21 % of a heavily loaded delay (44 ps on 208 ps).
      - medium
      - Each played-back crossing, timed from the input's 50 % crossing, is held to 5 % of its own direct time or 2 ps.
-     - Not built yet: the rule stands in the ECSM playback row of signoff/pending.
+     - compareCrossings in src/checks/ecsm; unit tests CompareCrossings.FivePercentOfTheDirectTimeJustUnderAndJustPast and CompareCrossings.TwoPicosecondFloorJustPast; reports/ecsm.md.
    * - S4
      - No check catches a pin capacitance wrong by a factor of 2, since signoff compares capacitance only within a factor of 1.35.
      - high

@@ -183,6 +183,45 @@ std::string ecsmPendingKey(const std::string& corner, const std::string& cell, c
          edgeWord(outputRises);
 }
 
+LeftOutCheck checkLeftOut(const LibertyGroup& library, const std::vector<std::string>& cells,
+                          const std::string& corner, const std::string& pendingText) {
+  LeftOutCheck check;
+  std::vector<std::string> seen;
+  for (const auto& cell : cells) {
+    const LibertyGroup* cellGroup = library.child("cell", cell);
+    if (!cellGroup) continue;
+    for (const auto* pin : cellGroup->children("pin"))
+      for (const auto* timing : pin->children("timing")) {
+        const std::string* related = timing->find("related_pin");
+        const std::string* sense = timing->find("timing_sense");
+        if (!related || !sense) throw EcsmError(cell + ": a timing group without related_pin or timing_sense");
+        for (bool rises : {true, false}) {
+          auto transitions = timing->children(rises ? "rise_transition" : "fall_transition");
+          if (transitions.size() != 1) throw EcsmError(cell + ": not one transition table of each edge");
+          const std::string key = ecsmPendingKey(corner, cell, *related, pin->names.front(), *sense, rises);
+          seen.push_back(key);
+          const bool hasWaveforms = !transitions.front()->children("ecsm_waveform").empty();
+          const bool listed = pendingHasRow(pendingText, key);
+          if (!hasWaveforms && listed)
+            check.listed.push_back({key, cell, *related, pin->names.front(), *sense, rises});
+          if (!hasWaveforms && !listed)
+            check.failures.push_back(key + ": the table has no waveforms and signoff/pending has no row for it");
+          if (hasWaveforms && listed)
+            check.failures.push_back(key + ": signoff/pending holds the row, but the table has its waveforms");
+        }
+      }
+  }
+  const std::string prefix = "build:ecsm:" + corner + "/";
+  for (const auto& [key, reason] : readPendingRows(pendingText).reasons) {
+    if (key.rfind(prefix, 0) != 0) continue;
+    const std::string cell = key.substr(prefix.size(), key.find('/', prefix.size()) - prefix.size());
+    if (std::find(cells.begin(), cells.end(), cell) == cells.end()) continue;
+    if (std::find(seen.begin(), seen.end(), key) == seen.end())
+      check.failures.push_back(key + ": signoff/pending holds the row, but it names no table of the library");
+  }
+  return check;
+}
+
 EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log) {
   const Mission& mission = options.mission;
   KitLiberty kitLiberty(options.kit.liberty(kitCornerName(mission.operating)));
@@ -202,6 +241,20 @@ EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log)
   std::vector<Planned> planned;
   if (!library.child("cell", options.receiver))
     throw EcsmError(options.libraryPath + " lacks the receiver " + options.receiver);
+  const LeftOutCheck leftOut = checkLeftOut(library, options.cells, mission.name, options.pendingText);
+  result.failures = leftOut.failures;
+  for (const auto& table : leftOut.listed) {
+    result.leftOut.push_back(table.key);
+    EcsmRow row;
+    row.cell = table.cell;
+    row.related = table.related;
+    row.output = table.output;
+    row.sense = table.sense;
+    row.outputRises = table.outputRises;
+    row.ran = false;
+    row.leftOut = true;
+    result.rows.push_back(row);
+  }
   for (const auto& cell : options.cells) {
     if (!library.child("cell", cell)) {
       result.absent.push_back(cell);
@@ -222,26 +275,7 @@ EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log)
       for (bool rises : {true, false}) {
         auto transitions = timing->children(rises ? "rise_transition" : "fall_transition");
         if (transitions.size() != 1) throw EcsmError(cell + ": not one transition table of each edge");
-        const std::string key =
-            ecsmPendingKey(mission.name, cell, group.related, group.output, group.timingSense, rises);
         const bool hasWaveforms = !transitions.front()->children("ecsm_waveform").empty();
-        const bool listed = pendingHasRow(options.pendingText, key);
-        if (!hasWaveforms && listed) {
-          result.leftOut.push_back(key);
-          EcsmRow row;
-          row.cell = cell;
-          row.related = group.related;
-          row.output = group.output;
-          row.sense = group.timingSense;
-          row.outputRises = rises;
-          row.ran = false;
-          row.leftOut = true;
-          result.rows.push_back(row);
-        }
-        if (!hasWaveforms && !listed)
-          result.failures.push_back(key + ": the table has no waveforms and signoff/pending has no row for it");
-        if (hasWaveforms && listed)
-          result.failures.push_back(key + ": signoff/pending holds the row, but the table has its waveforms");
         if (hasWaveforms && !chosen[rises]) {
           chosen[rises] = &group;
           chosenTiming[rises] = timing;
@@ -279,17 +313,6 @@ EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log)
         planned.push_back(std::move(item));
       }
     }
-  }
-
-  // Rows of this corner's cells that name no table left out
-  const std::string prefix = "build:ecsm:" + mission.name + "/";
-  for (const auto& [key, reason] : readPendingRows(options.pendingText).reasons) {
-    if (key.rfind(prefix, 0) != 0) continue;
-    const std::string cell = key.substr(prefix.size(), key.find('/', prefix.size()) - prefix.size());
-    if (std::find(options.cells.begin(), options.cells.end(), cell) == options.cells.end()) continue;
-    bool known = std::find(result.leftOut.begin(), result.leftOut.end(), key) != result.leftOut.end();
-    for (const auto& failure : result.failures) known = known || failure.rfind(key + ":", 0) == 0;
-    if (!known) result.failures.push_back(key + ": signoff/pending holds the row, but it names no table of the library");
   }
 
   // RUN

@@ -64,6 +64,21 @@ struct EcsmCheckResult {
   bool passed() const { return mismatches.empty() && failures.empty() && misses() == 0; }
 };
 
+// Every transition table of the cells that the library holds, without waveforms,
+// against the rows of signoff/pending at one corner. A table without waveforms
+// needs its row; a row of one of these cells that names no such table is stale.
+struct LeftOutTable {
+  std::string key;
+  std::string cell, related, output, sense;
+  bool outputRises = true;
+};
+struct LeftOutCheck {
+  std::vector<LeftOutTable> listed;
+  std::vector<std::string> failures;
+};
+LeftOutCheck checkLeftOut(const LibertyGroup& library, const std::vector<std::string>& cells,
+                          const std::string& corner, const std::string& pendingText);
+
 // Throws EcsmError or another error when a run fails or a figure is missing, or
 // when the receiver is not in the library. A cell the library leaves out is
 // listed as absent; the merge has already asked for its pending row.

@@ -27,6 +27,9 @@ constexpr double settleAtMaxLoadNs = 8.0;
 // Steps per window from the measured edge to the stop time
 constexpr double stepsPerWindow = 100.0;
 
+// Pieces of the input ramp, each a breakpoint
+constexpr int rampSegments = 50;
+
 std::string number(double value) {
   char text[40];
   std::snprintf(text, sizeof text, "%.9g", value);
@@ -155,9 +158,15 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
 
     // The input holds its starting level from the DC point, with no earlier edge. A fast earlier edge
     // leaves stack nodes short of their held level by an amount that follows the settle time.
+    // The straight ramp is written in rampSegments pieces, whose breakpoints hold the step short while the
+    // input moves: the early levels of a slow edge's waveform are crossed then, and the step ceiling of the
+    // whole window put the 0.95 level of a221oi_1 A1 (1.39 ns, 51 fF) 2.2 ps early.
     std::ostringstream alters;
-    alters << "alter @" << sourceName(point.input) << "[pwl] = [ 0 " << number(from) << " " << number(t.edgeStart)
-           << " " << number(from) << " " << number(t.edgeStart + t.edgeFull) << " " << number(to) << " ]";
+    alters << "alter @" << sourceName(point.input) << "[pwl] = [ 0 " << number(from);
+    for (int n = 0; n <= rampSegments; ++n)
+      alters << " " << number(t.edgeStart + t.edgeFull * n / rampSegments) << " "
+             << number(from + (to - from) * n / rampSegments);
+    alters << " ]";
     for (const auto& [pin, high] : point.held)
       alters << "\nalter @" << sourceName(pin) << "[pwl] = [ " << constantPwl(high ? vdd : 0) << " ]";
     for (const auto& pin : setup.outputs)

@@ -366,7 +366,7 @@ std::string centreMiss(const WorstCentre& worst, const std::string& what) {
     figure << (rises ? "rise_transition" : "fall_transition");
     table = c.slewTableNs, least = c.slewLeastNs, greatest = c.slewGreatestNs;
   } else {
-    figure << "ECSM waveform at " << c.waveformLevel << " of vdd";
+    figure << (rises ? "rise_transition" : "fall_transition") << " ECSM waveform at " << c.waveformLevel << " of vdd";
     table = c.waveformTableNs, least = c.waveformLeastNs, greatest = c.waveformGreatestNs;
   }
   const double spice = table < least ? least : greatest;

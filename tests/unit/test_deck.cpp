@@ -40,10 +40,15 @@ std::vector<double> pwlLevels(const std::string& deck, const std::string& source
   return levels;
 }
 
+// Edges of a PWL: runs of moves in one direction, however many breakpoints each has
 int levelChanges(const std::vector<double>& levels) {
-  int changes = 0;
-  for (std::size_t k = 1; k < levels.size(); ++k) changes += levels[k] != levels[k - 1];
-  return changes;
+  int edges = 0, direction = 0;
+  for (std::size_t k = 1; k < levels.size(); ++k) {
+    int now = levels[k] > levels[k - 1] ? 1 : levels[k] < levels[k - 1] ? -1 : 0;
+    if (now != 0 && now != direction) ++edges;
+    if (now != 0) direction = now;
+  }
+  return edges;
 }
 
 dc::BenchSetup inverterSetup(const dc::KitSubckt& subckt) {
@@ -187,6 +192,9 @@ TEST(BenchDeck, InputStartsAtItsStartingLevelWithOneEdge) {
 TEST(BenchDeck, LevelReaderSeesAnEarlierEdge) {
   std::string withEarlierEdge = "alter @v_a[pwl] = [ 0 1.8 1e-10 1.8 1.8e-10 0 1e-09 0 1.1e-09 1.8 ]\n";
   EXPECT_EQ(levelChanges(pwlLevels(withEarlierEdge, "v_a")), 2);
+  // One ramp in several pieces is one edge
+  EXPECT_EQ(levelChanges({0, 0, 0.6, 1.2, 1.8}), 1);
+  EXPECT_EQ(levelChanges({1.8, 1.2, 1.2, 0.6, 0}), 1);
   EXPECT_EQ(pwlLevels(withEarlierEdge, "v_b").size(), 0u);
   EXPECT_EQ(pwlLevels("alter @v_a[pwl] = [ 0 ]\n", "v_a").size(), 0u);
 }

@@ -1,4 +1,5 @@
 #include "checks/ecsm.h"
+#include "checks/ecsm_check.h"
 #include "deck/deck.h"
 #include "measure/measure.h"
 
@@ -206,4 +207,52 @@ TEST(WaveformPwl, EndsFollowTheirLastSegmentsAndHoldTheRails) {
   EXPECT_THROW(dc::waveformPwl(rise, t, 2e-9, 1.8, true), dc::EcsmError);
   std::swap(t[3], t[4]);
   EXPECT_THROW(dc::waveformPwl(rise, t, 0, 1.8, true), dc::EcsmError);
+}
+
+// LEFT-OUT TABLES AND THEIR ROWS
+namespace {
+
+// The case library with the fall_transition's waveforms taken out
+dc::LibertyGroup fallLeftOut() {
+  std::string text = caseText();
+  auto table = text.find("fall_transition");
+  auto first = text.find("ecsm_waveform", table);
+  // Drop the four groups: from the first ecsm_waveform of the table to the closing brace of the last one
+  auto last = first;
+  for (int n = 0; n < 4; ++n) last = text.find("}", text.find("ecsm_waveform", last)) + 1;
+  text.erase(first, last - first);
+  return dc::parseLiberty(text, "fall left out");
+}
+
+const std::string fallKey = "build:ecsm:corner_x/case_inv/A/Y/negative_unate/fall";
+
+}  // namespace
+
+TEST(CheckLeftOut, TableWithoutWaveformsNeedsItsRowAndARowNeedsItsTable) {
+  auto library = fallLeftOut();
+  EXPECT_EQ(dc::ecsmPendingKey("corner_x", "case_inv", "A", "Y", "negative_unate", false), fallKey);
+  // Listed: no failure
+  auto check = dc::checkLeftOut(library, {"case_inv"}, "corner_x", fallKey + "  left out in a test\n");
+  ASSERT_EQ(check.listed.size(), 1u);
+  EXPECT_EQ(check.listed[0].key, fallKey);
+  EXPECT_FALSE(check.listed[0].outputRises);
+  EXPECT_TRUE(check.failures.empty());
+  // Not listed: a failure naming the key
+  check = dc::checkLeftOut(library, {"case_inv"}, "corner_x", "");
+  ASSERT_EQ(check.failures.size(), 1u);
+  EXPECT_NE(check.failures[0].find("has no row"), std::string::npos);
+  // A row where the waveforms are there, and a row that names no table, are stale
+  auto whole = dc::readLibertyFile(caseFile("two_by_two.lib"));
+  check = dc::checkLeftOut(whole, {"case_inv"}, "corner_x", fallKey + "  stale\n");
+  ASSERT_EQ(check.failures.size(), 1u);
+  EXPECT_NE(check.failures[0].find("has its waveforms"), std::string::npos);
+  check = dc::checkLeftOut(whole, {"case_inv"}, "corner_x",
+                           "build:ecsm:corner_x/case_inv/B/Y/negative_unate/fall  no such arc\n");
+  ASSERT_EQ(check.failures.size(), 1u);
+  EXPECT_NE(check.failures[0].find("names no table"), std::string::npos);
+  // Rows of another corner or of a cell not checked are not this check's
+  check = dc::checkLeftOut(whole, {"case_inv"}, "corner_x",
+                           "build:ecsm:corner_y/case_inv/A/Y/negative_unate/fall  other corner\n"
+                           "build:ecsm:corner_x/other_cell/A/Y/negative_unate/fall  other cell\n");
+  EXPECT_TRUE(check.failures.empty());
 }

@@ -207,9 +207,9 @@ TEST(RefineGrids, AtMostTwoPassesThenTheFinalCheckReportsTheMiss) {
   EXPECT_EQ(flatChecks, 1u);
   auto leftOut = dc::ecsmLeftOut(edges, "cell_x at corner");
   ASSERT_FALSE(leftOut.empty());
-  EXPECT_NE(leftOut[0].find("A to Y (negative_unate) ECSM waveform at"), std::string::npos) << leftOut[0];
+  EXPECT_NE(leftOut[0].find("A to Y (negative_unate) rise_transition ECSM waveform at"), std::string::npos) << leftOut[0];
   std::string message = dc::centreMiss(worst, "cell_x at corner");
-  EXPECT_NE(message.find("ECSM waveform at 0.05 of vdd"), std::string::npos) << message;
+  EXPECT_NE(message.find("rise_transition ECSM waveform at 0.05 of vdd"), std::string::npos) << message;
   EXPECT_NE(message.find("of the bound"), std::string::npos) << message;
 }
 

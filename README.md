@@ -8,13 +8,13 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 |---|---|
 | Cells | clkinv_8, a221oi_1, nand4b_4, mux2i_2, fa_1, xor3_1, and the support cells buf_1 and nand2_1 |
 | Missions | tt_025C_1v80 (fresh, 0 V sources); three ten-year NBTI missions at tt, 1.8 V, 25 C: nbti_10y_const25C_p50, nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew; whatif_pfet_50mv (50 mV on every pfet, set directly) |
-| Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, grown where a grid cell's centre misses, and rise and fall pin capacitance |
+| Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, grown where a grid cell's centre misses, ECSM output waveforms in every transition table, and rise and fall pin capacitance |
 | NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`, reports/mission_corners.md) |
-| Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement) |
-| Figures | reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md |
-| Not yet | ECSM and the other checks, each listed in signoff/pending |
+| Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`) |
+| Figures | reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md |
+| Not yet | the timed-path, mapping and SDF checks and the second ring, each listed in signoff/pending |
 
 ## Two commands
 
@@ -42,6 +42,7 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the
 | age | `duty-corner age --mission M --cell C --out F` | build/NAME/CELL.sp, the kit subcircuit with a `Vnbti_Xn` source in series with each pfet gate, and build/NAME/CELL.shifts.md, every pfet's PD, equivalent time and shift; nothing for a mission past max_shift_mv |
 | characterise | `duty-corner characterise --mission M --cell C --netlist F --out G` | build/NAME/cells/CELL.lib, one cell group; CELL.unseen.tsv and CELL.centres.tsv, the centre checks of grid refinement; no .lib for a cell whose final centre misses |
 | merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
+| ECSM playback | `duty-corner ecsm-check --mission M --lib L --cells "..." --netlists D --out R --table T` | build/reports/ecsm_NAME.md and .tsv, each corner's waveforms played back against direct runs; tools/ecsm_report.py gathers them into build/reports/ecsm.md |
 | shift check | `duty-corner shift-check --mission M --cells "..." --aged L --fresh L2 --out R` | build/reports/shift_NAME.md, each cell_rise table of an NBTI corner against its fresh twin |
 
 Arcs come from the function strings and are matched one to one with the shipped timing groups, by related pin and sense, so that xor3_1, fa_1 and mux2i_2 get a group of each sense where the kit has one. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. Each input's capacitance is the charge drawn from its driver over the swing, measured in every side state of every group the pin is related to, on both edges, and rise_capacitance and fall_capacitance take the greatest. The spread over the states is written beside each fragment as CELL.capacitance.md.
@@ -53,6 +54,14 @@ The kit's 7 by 7 grids are too coarse in places for 5 % or 2 ps between grid poi
 The delay at a centre is that of the slowest state simulated there. A slew table holds the slew of the state that is slowest at each point, and that slew jumps where two states' delays cross, so no grid can interpolate it there. A slew at a centre is therefore met when the table lies within the bound of the range of slews that the simulated states give, as signoff judges a slew by any one side state.
 
 A cell with any final centre past the bound gets no fragment, and its message names the table, the point and the error. It needs its pending row like any failed cell. CELL.unseen.tsv holds each edge's grid sizes, transient counts and worst shares before and after, and CELL.centres.tsv every centre. tools/unseen_report.py gathers them into reports/unseen_points.md, and tests/centre_points.sh runs one centre of each CI corner again in a deck written out in full.
+
+## ECSM waveforms
+
+Every arc transient also measures the time from the input's 50 % crossing to the output's crossing of 0.05, 0.1, 0.2 ... 0.9 and 0.95 of the supply. At each index point the slowest side state's times make that point's waveform. Each rise_transition and fall_transition group carries one `ecsm_waveform (N)` group per index point, in row-major order. Its index_1 holds the levels in the order that the edge crosses them (0.95 first on a fall), and its values hold the times in ns. OpenSTA and Yosys read the groups without a message. The 0.5 time is the delay table's value and the 0.2 to 0.8 span is the slew table's, to the six digits that ngspice prints.
+
+Grid refinement holds every level at each centre to the slowest state's crossing there, with the same bound as the delay. An edge whose final centres still miss keeps its delay and slew tables but loses its waveforms, with a note in the fragment. That table then needs the row `build:ecsm:CORNER/CELL/RELATED/OUTPUT/SENSE/EDGE` on signoff/pending.
+
+`duty-corner ecsm-check` plays the waveforms of a written library back. For each output edge of each cell it takes the first timing group that has waveforms, and the centres of the first, a middle and the last grid cell. There it interpolates the waveform bilinearly in slew and load and writes it as a PWL source. Each stored level's crossing is measured in ngspice and compared with a direct run of the cell, in every side state of the group, whose slowest state gives the crossings (decks/ecsm.sp). The bound is 5 % of the direct time or 2 ps, whichever is larger. Where the point's load is at least the input capacitance of clkinv_8, the same waveform drives a clkinv_8, and so does the cell itself with the rest of the load beside it. The receiver's output delays must agree to the same bound. Below that load the receiver row is written as not run. The command also checks every stored waveform against its delay and slew tables and every left-out table against its row, and fails on any miss.
 
 ## Benches
 
