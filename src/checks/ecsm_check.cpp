@@ -25,16 +25,8 @@ std::size_t EcsmCheckResult::misses() const {
 
 namespace {
 
-std::string number(double value) {
-  char text[40];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
+std::string number(double value) { return spiceNumber(value); }
+std::string lower(const std::string& text) { return nodeName(text); }
 
 std::string pwlText(const std::vector<std::pair<double, double>>& points) {
   std::ostringstream out;
@@ -55,6 +47,17 @@ struct EcsmPoint {
 };
 
 const char* edgeWord(bool rises) { return rises ? "rise" : "fall"; }
+
+EcsmRow arcRow(const std::string& cell, const std::string& related, const std::string& output,
+               const std::string& sense, bool outputRises) {
+  EcsmRow row;
+  row.cell = cell;
+  row.related = related;
+  row.output = output;
+  row.sense = sense;
+  row.outputRises = outputRises;
+  return row;
+}
 
 // The deck of one point: a direct copy of the cell per state, the played-back
 // waveform, and receivers behind both where the load allows one
@@ -226,6 +229,11 @@ EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log)
   const Mission& mission = options.mission;
   KitLiberty kitLiberty(options.kit.liberty(kitCornerName(mission.operating)));
   const KitHeader& th = kitLiberty.header();
+  // One ramp and one set of thresholds serve both edges of every deck
+  if (th.inputRise != th.inputFall || th.outputRise != th.outputFall || th.slewLowerRise != th.slewLowerFall ||
+      th.slewUpperRise != th.slewUpperFall)
+    throw EcsmError(options.kit.liberty(kitCornerName(mission.operating)) +
+                    ": thresholds that differ between rising and falling edges are not handled");
   const LibertyGroup library = readLibertyFile(options.libraryPath);
   const std::string templateText = readText(options.deckTemplate);
   const std::string receiverNetlist =
@@ -245,12 +253,7 @@ EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log)
   result.failures = leftOut.failures;
   for (const auto& table : leftOut.listed) {
     result.leftOut.push_back(table.key);
-    EcsmRow row;
-    row.cell = table.cell;
-    row.related = table.related;
-    row.output = table.output;
-    row.sense = table.sense;
-    row.outputRises = table.outputRises;
+    EcsmRow row = arcRow(table.cell, table.related, table.output, table.sense, table.outputRises);
     row.ran = false;
     row.leftOut = true;
     result.rows.push_back(row);
@@ -363,12 +366,7 @@ EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log)
       direct.push_back(value("d" + std::to_string(slowest) + "_" + std::to_string(j)) * 1e9);
       played.push_back(value("p_" + std::to_string(j)) * 1e9);
     }
-    EcsmRow base;
-    base.cell = p.cell;
-    base.related = group.related;
-    base.output = group.output;
-    base.sense = group.timingSense;
-    base.outputRises = p.outputRises;
+    EcsmRow base = arcRow(p.cell, group.related, group.output, group.timingSense, p.outputRises);
     base.place = p.place;
     base.slewNs = p.slewNs;
     base.loadPf = p.loadPf;

@@ -30,16 +30,8 @@ constexpr double stepsPerWindow = 100.0;
 // Pieces of the input ramp, each a breakpoint
 constexpr int rampSegments = 50;
 
-std::string number(double value) {
-  char text[40];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
+std::string number(double value) { return spiceNumber(value); }
+std::string lower(std::string text) { return nodeName(std::move(text)); }
 
 std::string sourceName(const std::string& pin) { return "v_" + lower(pin); }
 std::string loadName(const std::string& pin) { return "cload_" + lower(pin); }
@@ -284,6 +276,17 @@ std::string modelSection(const std::string& libPath, const std::string& section)
   if (!found) throw DeckError(libPath + ": no section " + section);
   if (inside) throw DeckError(libPath + ": section " + section + " is not closed by .endl");
   return out.str();
+}
+
+std::string spiceNumber(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
+std::string nodeName(std::string name) {
+  std::transform(name.begin(), name.end(), name.begin(), [](unsigned char c) { return std::tolower(c); });
+  return name;
 }
 
 std::vector<std::string> benchMeasurements(bool arc, std::size_t k) {

@@ -85,6 +85,10 @@ std::string modelSection(const std::string& libPath, const std::string& section)
 // or of a capacitance bench (q_) prints.
 std::vector<std::string> benchMeasurements(bool arc, std::size_t k);
 
+// A number as decks write it (%.9g), and a pin or port name as a node
+std::string spiceNumber(double value);
+std::string nodeName(std::string name);
+
 // Simulator options from a [spice] table (decks/spice.toml), the one place they are set.
 std::string readSpiceOptions(const std::string& tomlPath);
 
