@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -27,8 +28,8 @@ constexpr double settleAtMaxLoadNs = 8.0;
 // Steps per window from the measured edge to the stop time
 constexpr double stepsPerWindow = 100.0;
 
-// Pieces of the input ramp, each a breakpoint
-constexpr int rampSegments = 50;
+// Most pieces of the input ramp, each a breakpoint
+constexpr int rampPiecesMost = 50;
 
 std::string number(double value) { return spiceNumber(value); }
 std::string lower(std::string text) { return nodeName(std::move(text)); }
@@ -113,6 +114,10 @@ EdgeTimes edgeTimes(const BenchPoint& point, const KitHeader& thresholds) {
   return times;
 }
 
+int rampPieces(const EdgeTimes& times) {
+  return std::clamp(static_cast<int>(std::ceil(times.edgeFull / times.maxStep - 1e-9)), 1, rampPiecesMost);
+}
+
 std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
                       const std::vector<BenchPoint>& points, const std::string& source) {
   if (!setup.subckt) throw DeckError(source + ": no subcircuit");
@@ -150,14 +155,15 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
 
     // The input holds its starting level from the DC point, with no earlier edge. A fast earlier edge
     // leaves stack nodes short of their held level by an amount that follows the settle time.
-    // The straight ramp is written in rampSegments pieces, whose breakpoints hold the step short while the
-    // input moves: the early levels of a slow edge's waveform are crossed then, and the step ceiling of the
-    // whole window put the 0.95 level of a221oi_1 A1 (1.39 ns, 51 fF) 2.2 ps early.
+    // A ramp longer than the step ceiling is written in pieces no longer than it, whose breakpoints make
+    // ngspice sample densely while the input moves: the early levels of a slow edge's waveform are crossed
+    // then, and one straight piece put the 0.95 level of a221oi_1 A1 (1.39 ns, 51 fF) 2.2 ps early.
+    const int pieces = rampPieces(t);
     std::ostringstream alters;
     alters << "alter @" << sourceName(point.input) << "[pwl] = [ 0 " << number(from);
-    for (int n = 0; n <= rampSegments; ++n)
-      alters << " " << number(t.edgeStart + t.edgeFull * n / rampSegments) << " "
-             << number(from + (to - from) * n / rampSegments);
+    for (int n = 0; n <= pieces; ++n)
+      alters << " " << number(t.edgeStart + t.edgeFull * n / pieces) << " "
+             << number(n == pieces ? to : from + (to - from) * n / pieces);
     alters << " ]";
     for (const auto& [pin, high] : point.held)
       alters << "\nalter @" << sourceName(pin) << "[pwl] = [ " << constantPwl(high ? vdd : 0) << " ]";

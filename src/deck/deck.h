@@ -65,6 +65,10 @@ struct EdgeTimes {
 };
 EdgeTimes edgeTimes(const BenchPoint& point, const KitHeader& thresholds);
 
+// Pieces of the input's ramp in the bench: each no longer than the step ceiling,
+// from one for a ramp shorter than it up to 50.
+int rampPieces(const EdgeTimes& times);
+
 // Fills a bench template, repeating the lines between "* FOR EACH POINT" and
 // "* END EACH POINT" once per point. The arc bench prints v_K (output level at
 // the edge), d_K, s_K and wJ_K, the time from the input's threshold to the

@@ -222,3 +222,18 @@ TEST(SpiceOptions, ReadFromTheSharedTable) {
   EXPECT_THROW(dc::readSpiceOptions(source("tests/cases/missions/garbled.toml")), dc::DeckError);
   EXPECT_THROW(dc::readSpiceOptions(source("decks/absent.toml")), dc::DeckError);
 }
+
+TEST(RampPieces, NoPieceLongerThanTheStepCeilingUpToFifty) {
+  dc::EdgeTimes t{};
+  t.maxStep = 0.1e-9;
+  t.edgeFull = 0.01e-9;
+  EXPECT_EQ(dc::rampPieces(t), 1);
+  t.edgeFull = 0.1e-9;
+  EXPECT_EQ(dc::rampPieces(t), 1);
+  t.edgeFull = 0.10001e-9;
+  EXPECT_EQ(dc::rampPieces(t), 2);
+  t.edgeFull = 1e-9;
+  EXPECT_EQ(dc::rampPieces(t), 10);
+  t.edgeFull = 10e-9;
+  EXPECT_EQ(dc::rampPieces(t), 50);
+}
