@@ -1,0 +1,285 @@
+#!/usr/bin/python3
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+SCRIPT = os.path.join(ROOT, "tools", "corners_report.py")
+CASES = os.path.join(ROOT, "tests", "cases", "corners_report")
+TT = os.path.join(CASES, "reference.tt_025C_1v80.csv")
+SS = os.path.join(CASES, "reference.ss_100C_1v60.csv")
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps"
+PREFIX = "sky130_fd_sc_hd__"
+RUN_TT = "signoff run on the fixture tests/cases/corners_report, unit test"
+RUN_SS = "second fixture of the unit test"
+
+
+def run(folder, arguments):
+    out = os.path.join(folder, "report", "corners.md")
+    result = subprocess.run([sys.executable, SCRIPT] + arguments + ["--out", out], capture_output=True, text=True,
+                            timeout=60)
+    text = None
+    if os.path.exists(out):
+        with open(out) as stream:
+            text = stream.read()
+    return result, text
+
+
+def both(first="tt", second="ss"):
+    files = {"tt": ("tt_025C_1v80", TT, RUN_TT), "ss": ("ss_100C_1v60", SS, RUN_SS)}
+    arguments = []
+    for key in (first, second):
+        corner, path, sentence = files[key]
+        arguments += ["--csv", f"{corner}={path}", "--run", f"{corner}={sentence}"]
+    return arguments
+
+
+def table_rows(text):
+    """Markdown table rows keyed by their first column; escaped pipes stay inside a cell."""
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("| "):
+            cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+            rows[cells[0]] = cells[1:]
+    return rows
+
+
+def write(folder, name, lines):
+    path = os.path.join(folder, name)
+    with open(path, "w") as stream:
+        stream.write("".join(line + "\n" for line in lines))
+    return path
+
+
+def entry(cell, own, kit, table="cell_rise", index="0 0"):
+    return f"{PREFIX}{cell},A-Y,combinational,{table},{index},{own},{kit}"
+
+
+# WORKED-OUT FIXTURE
+#
+# tests/cases/corners_report, error (own - kit) / kit in percent per row:
+#   reference.tt_025C_1v80.csv, ten rows, cells first seen in the order inv_1, a221oi_1, buf_1
+#     inv_1     -10, +4, -20, 0          |error| 0 4 10 20, median 7.0. Signed -20 -10 0 4, median -5.0.
+#     a221oi_1  -5, -3, +25 (kit 40), -0.25
+#                                        |error| 0.25 3 5 25, median 4.0. Signed -5 -3 -0.25 25, median
+#                                        -1.625, so -1.6.
+#     buf_1     +1.5, -1.4 (rows apart)  |error| median 1.45, so 1.5 half up. Signed median 0.05, so 0.1.
+#     all       |error| 0 0.25 1.4 1.5 3 4 5 10 20 25, median (3 + 4) / 2 = 3.5.
+#               Signed -20 -10 -5 -3 -1.4 -0.25 0 1.5 4 25, median (-1.4 - 0.25) / 2 = -0.825, so -0.8.
+#   reference.ss_100C_1v60.csv, five rows, cells nand2_1 then inv_1
+#     nand2_1   +10, +20, +3             |error| and signed median 10.0.
+#     inv_1     -6, -2                   |error| median 4.0, signed median -4.0.
+#     all       |error| 2 3 6 10 20, median 6.0. Signed -6 -2 3 10 20, median 3.0.
+
+class Figures(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        with tempfile.TemporaryDirectory() as folder:
+            cls.result, cls.text = run(folder, both())
+        if cls.result.returncode != 0:
+            raise AssertionError(cls.result.stderr)
+        cls.rows = table_rows(cls.text)
+
+    def test_headings_in_corner_order(self):
+        self.assertEqual(self.rows["Cell"], ["tt_025C_1v80 median \\|error\\| (%)", "tt_025C_1v80 signed median (%)",
+                                             "ss_100C_1v60 median \\|error\\| (%)", "ss_100C_1v60 signed median (%)"])
+
+    def test_overall_medians_of_even_and_odd_counts(self):
+        self.assertEqual(self.rows["all cells"], ["3.5", "-0.8", "6.0", "3.0"])
+
+    def test_cell_medians(self):
+        self.assertEqual(self.rows["inv_1"], ["7.0", "-5.0", "4.0", "-4.0"])
+        self.assertEqual(self.rows["a221oi_1"][:2], ["4.0", "-1.6"])
+
+    def test_signed_median_of_a_slower_cell_is_positive(self):
+        self.assertEqual(self.rows["nand2_1"][2:], ["10.0", "10.0"])
+
+    def test_halves_round_up(self):
+        self.assertEqual(self.rows["buf_1"][:2], ["1.5", "0.1"])
+
+    def test_cell_absent_at_a_corner_is_not_built(self):
+        self.assertEqual(self.rows["a221oi_1"][2:], ["not built", "not built"])
+        self.assertEqual(self.rows["buf_1"][2:], ["not built", "not built"])
+        self.assertEqual(self.rows["nand2_1"][:2], ["not built", "not built"])
+
+    def test_cells_in_first_seen_order(self):
+        self.assertEqual(list(self.rows), ["Cell", "inv_1", "a221oi_1", "buf_1", "nand2_1", "all cells"])
+
+    def test_title_sentence_and_runs(self):
+        lines = self.text.splitlines()
+        self.assertEqual(lines[0], "# Fresh corners against the kit")
+        self.assertIn("This file is generated by tools/corners_report.py", self.text)
+        self.assertIn(f"- tt_025C_1v80 (10 entries, read from {TT}): {RUN_TT}", lines)
+        self.assertIn(f"- ss_100C_1v60 (5 entries, read from {SS}): {RUN_SS}", lines)
+        self.assertLess(lines.index("## Runs"), lines.index(f"- tt_025C_1v80 (10 entries, read from {TT}): {RUN_TT}"))
+
+    def test_corners_in_the_order_given(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result, text = run(folder, both("ss", "tt"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        rows = table_rows(text)
+        self.assertEqual(rows["Cell"][0], "ss_100C_1v60 median \\|error\\| (%)")
+        self.assertEqual(list(rows), ["Cell", "nand2_1", "inv_1", "a221oi_1", "buf_1", "all cells"])
+        self.assertEqual(rows["all cells"], ["6.0", "3.0", "3.5", "-0.8"])
+        self.assertEqual(rows["inv_1"], ["4.0", "-4.0", "7.0", "-5.0"])
+        runs = [line for line in text.splitlines() if line.startswith("- ")]
+        self.assertEqual([line.split()[1] for line in runs], ["ss_100C_1v60", "tt_025C_1v80"])
+
+    def test_rows_in_the_other_order_give_the_same_medians(self):
+        with open(TT) as stream:
+            lines = stream.read().splitlines()
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, "reversed.csv", [lines[0]] + lines[:0:-1])
+            result, text = run(folder, ["--csv", f"tt_025C_1v80={path}", "--run", f"tt_025C_1v80={RUN_TT}"])
+        self.assertEqual(result.returncode, 0, result.stderr)
+        rows = table_rows(text)
+        self.assertEqual(list(rows), ["Cell", "buf_1", "a221oi_1", "inv_1", "all cells"])
+        self.assertEqual(rows["all cells"], ["3.5", "-0.8"])
+        self.assertEqual(rows["inv_1"], ["7.0", "-5.0"])
+        self.assertEqual(rows["a221oi_1"], ["4.0", "-1.6"])
+
+    def test_rounding_either_side_of_a_half(self):
+        cases = (("100.05", "0.1", "0.1"), ("100.0499", "0.0", "0.0"), ("99.95", "0.1", "-0.1"),
+                 ("99.96", "0.0", "0.0"))
+        for own, magnitude, signed in cases:
+            with tempfile.TemporaryDirectory() as folder:
+                path = write(folder, "one.csv", [HEADER, entry("inv_1", own, "100")])
+                result, text = run(folder, ["--csv", f"tt_025C_1v80={path}", "--run", f"tt_025C_1v80={RUN_TT}"])
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(table_rows(text)["all cells"], [magnitude, signed], own)
+
+    def test_negative_kit_value_and_small_kit_value(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, "odd.csv", [HEADER, entry("inv_1", "-12", "-10"), entry("inv_1", "0.0011", "0.001"),
+                                             entry("inv_1", "1", "1")])
+            result, text = run(folder, ["--csv", f"tt_025C_1v80={path}", "--run", f"tt_025C_1v80={RUN_TT}"])
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(table_rows(text)["inv_1"], ["10.0", "0.0"])
+
+
+# INPUTS THAT MUST FAIL
+
+class Failures(unittest.TestCase):
+    def expect_failure(self, arguments, *messages, count=None):
+        with tempfile.TemporaryDirectory() as folder:
+            result, text = run(folder, arguments(folder) if callable(arguments) else arguments)
+        self.assertEqual(result.returncode, 1, result.stderr)
+        for message in messages:
+            self.assertIn(message, result.stderr)
+        if count is not None:
+            self.assertEqual(len(result.stderr.splitlines()), count, result.stderr)
+        self.assertIsNone(text)
+
+    def expect_bad_file(self, lines, *messages):
+        def arguments(folder):
+            path = write(folder, "bad.csv", lines)
+            return ["--csv", f"tt_025C_1v80={path}", "--run", f"tt_025C_1v80={RUN_TT}"]
+        self.expect_failure(arguments, *messages)
+
+    def test_missing_file(self):
+        self.expect_failure(["--csv", "tt_025C_1v80=/nonexistent/reference.csv", "--run", "tt_025C_1v80=x"],
+                            "/nonexistent/reference.csv: no such file")
+
+    def test_renamed_column(self):
+        self.expect_bad_file([HEADER.replace("kit_ps", "ref_ps"), entry("inv_1", "1", "1")],
+                             "bad.csv:1: the header reads 'cell,arc,timing_type,table,index,own_ps,ref_ps'")
+
+    def test_columns_out_of_order(self):
+        self.expect_bad_file(["cell,arc,timing_type,table,index,kit_ps,own_ps", entry("inv_1", "1", "1")],
+                             "bad.csv:1: the header reads")
+
+    def test_row_short_of_a_field(self):
+        self.expect_bad_file([HEADER, entry("inv_1", "1", "1"), entry("inv_1", "1", "1").rsplit(",", 1)[0]],
+                             "bad.csv:3: the row has 6 fields, the header 7")
+
+    def test_row_with_an_extra_field(self):
+        self.expect_bad_file([HEADER, entry("inv_1", "1", "1") + ",2"], "bad.csv:2: the row has 8 fields, the header 7")
+
+    def test_blank_line_among_the_rows(self):
+        self.expect_bad_file([HEADER, entry("inv_1", "1", "1"), "", entry("inv_1", "1", "1")],
+                             "bad.csv:3: the row has 0 fields, the header 7")
+
+    def test_garbled_numbers(self):
+        self.expect_bad_file([HEADER, entry("inv_1", "1.2.3", "1")], "bad.csv:2: own_ps is '1.2.3', not a number")
+        self.expect_bad_file([HEADER, entry("inv_1", "1", "ten")], "bad.csv:2: kit_ps is 'ten', not a number")
+        self.expect_bad_file([HEADER, entry("inv_1", "", "1")], "bad.csv:2: own_ps is '', not a number")
+
+    def test_numbers_that_are_not_finite(self):
+        self.expect_bad_file([HEADER, entry("inv_1", "nan", "1")], "bad.csv:2: own_ps is 'nan', not a finite number")
+        self.expect_bad_file([HEADER, entry("inv_1", "1", "inf")], "bad.csv:2: kit_ps is 'inf', not a finite number")
+        self.expect_bad_file([HEADER, entry("inv_1", "-Infinity", "1")], "own_ps is '-Infinity', not a finite number")
+
+    def test_numbers_outside_decimal_range(self):
+        self.expect_bad_file([HEADER, entry("inv_1", "1e999999999", "1e-999999999")],
+                             "bad.csv:2: own_ps 1e999999999 and kit_ps 1e-999999999 lie outside the range")
+
+    def test_kit_value_of_zero(self):
+        for zero in ("0", "0.000", "-0", "0e3"):
+            self.expect_bad_file([HEADER, entry("inv_1", "1", zero)],
+                                 f"bad.csv:2: kit_ps is {zero}, so the error in percent is undefined")
+
+    def test_unknown_table_word(self):
+        self.expect_bad_file([HEADER, entry("inv_1", "1", "1", table="rise_power")],
+                             "bad.csv:2: table is 'rise_power', none of cell_rise, cell_fall, rise_transition, "
+                             "fall_transition")
+
+    def test_cell_outside_the_library(self):
+        self.expect_bad_file([HEADER, "inv_1,A-Y,combinational,cell_rise,0 0,1,1"],
+                             "bad.csv:2: cell is 'inv_1', not a sky130_fd_sc_hd__ cell name")
+
+    def test_garbled_index(self):
+        self.expect_bad_file([HEADER, entry("inv_1", "1", "1", index="0-1")],
+                             "bad.csv:2: index is '0-1', not a row and a column number")
+
+    def test_header_without_rows(self):
+        self.expect_bad_file([HEADER], "bad.csv: the header has no rows under it")
+
+    def test_empty_file(self):
+        self.expect_bad_file([], "bad.csv: the file is empty, with no header")
+
+    def test_every_bad_row_of_a_file_is_listed(self):
+        self.expect_bad_file([HEADER, entry("inv_1", "x", "1"), entry("inv_1", "1", "1"), entry("inv_1", "1", "0")],
+                             "bad.csv:2: own_ps", "bad.csv:4: kit_ps")
+
+    def test_corner_given_twice(self):
+        self.expect_failure(["--csv", f"tt_025C_1v80={TT}", "--csv", f"tt_025C_1v80={SS}",
+                             "--run", f"tt_025C_1v80={RUN_TT}"], "--csv names corner tt_025C_1v80 more than once")
+        self.expect_failure(["--csv", f"tt_025C_1v80={TT}", "--run", f"tt_025C_1v80={RUN_TT}",
+                             "--run", f"tt_025C_1v80={RUN_SS}"], "--run names corner tt_025C_1v80 more than once")
+
+    def test_csv_without_run(self):
+        self.expect_failure(["--csv", f"tt_025C_1v80={TT}", "--csv", f"ss_100C_1v60={SS}",
+                             "--run", f"tt_025C_1v80={RUN_TT}"],
+                            "--csv names corner ss_100C_1v60, but no --run names the run that made it", count=1)
+
+    def test_run_without_csv(self):
+        self.expect_failure(["--csv", f"tt_025C_1v80={TT}", "--run", f"tt_025C_1v80={RUN_TT}",
+                             "--run", f"ss_100C_1v60={RUN_SS}"],
+                            "--run names corner ss_100C_1v60, but no --csv gives its file", count=1)
+
+    def test_no_csv_at_all(self):
+        self.expect_failure([], "no --csv given", count=1)
+
+    def test_malformed_pairs(self):
+        for value in (TT, f"={TT}", "tt_025C_1v80=", "tt_025C_1v80=   "):
+            self.expect_failure(["--csv", value, "--run", f"tt_025C_1v80={RUN_TT}"],
+                                f"--csv '{value}' is not CORNER=VALUE with both parts filled in")
+        self.expect_failure(["--csv", f"tt_025C_1v80={TT}", "--run", "tt_025C_1v80"],
+                            "--run 'tt_025C_1v80' is not CORNER=VALUE")
+        self.expect_failure(["--csv", f"tt|025C={TT}", "--run", f"tt|025C={RUN_TT}"],
+                            "the corner 'tt|025C' holds characters other than letters")
+
+    def test_every_problem_is_listed(self):
+        def arguments(folder):
+            bad = write(folder, "bad.csv", [HEADER, entry("inv_1", "1", "0")])
+            return ["--csv", f"tt_025C_1v80={bad}", "--csv", "ss_100C_1v60=/nonexistent/reference.csv",
+                    "--csv", f"ff_n40C_1v95={SS}", "--run", f"tt_025C_1v80={RUN_TT}", "--run", f"ss_100C_1v60={RUN_SS}"]
+        self.expect_failure(arguments, "bad.csv:2: kit_ps", "/nonexistent/reference.csv: no such file",
+                            "--csv names corner ff_n40C_1v95", count=3)
+
+
+if __name__ == "__main__":
+    unittest.main()
