@@ -12,10 +12,13 @@ CELLS     ?= $(ALL_CELLS)
 MISSIONS  ?= $(basename $(notdir $(wildcard missions/*.toml)))
 
 # The CI sample: every cell at the fresh corner and at one NBTI mission, the
-# corners that the signoff configuration names. The second simulation also
-# needs a221oi_1 at the what-if corner.
+# corners that the signoff configuration names, and three cells at the kit's
+# slow corner. The second simulation also needs a221oi_1 at the what-if corner.
 CI_CELLS    := $(ALL_CELLS)
 CI_MISSIONS := tt_025C_1v80 nbti_10y_sine25C125C_p50
+# The slow corner of the second signoff configuration, signoff/duty_corner_ss.toml
+CI_SLOW_CELLS    := clkinv_8 a221oi_1 fa_1
+CI_SLOW_MISSIONS := ss_100C_1v60
 
 # Workers per cell, and cells side by side, so that both together fill the machine
 JOBS     ?= 2
@@ -90,11 +93,12 @@ shifts: libs
 	done
 
 # CENTRES: every grid cell's centre before and after refinement, per corner and cell
+REPORT ?=
 unseen: libs
 	@mkdir -p $(BUILD)/reports
 	tools/unseen_report.py --build $(BUILD) --corners "$(MISSIONS)" --cells "$(CELLS)" \
 	  --run "Made by make unseen from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions 2>/dev/null || echo ' with local changes')." \
-	  --out $(BUILD)/reports/unseen_points.md
+	  --out $(BUILD)/reports/unseen_points$(REPORT).md
 
 # ECSM PLAYBACK: every corner's waveforms played back against direct runs, into
 # build/reports/ecsm_NAME.md and .tsv, gathered in build/reports/ecsm.md
@@ -109,7 +113,7 @@ ecsm: libs
 	done; \
 	tools/ecsm_report.py $(foreach m,$(MISSIONS),--tsv $(BUILD)/reports/ecsm_$(m).tsv) \
 	  --run "Made by make ecsm from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions 2>/dev/null || echo ' with local changes')." \
-	  --out $(BUILD)/reports/ecsm.md
+	  --out $(BUILD)/reports/ecsm$(REPORT).md
 
 $(BIN): $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 	$(MAKE) bin
@@ -120,14 +124,18 @@ unit: bin
 
 flow: bin
 	$(MAKE) -j$(PARALLEL) libs CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
+	$(MAKE) -j$(PARALLEL) libs CELLS="$(CI_SLOW_CELLS)" MISSIONS="$(CI_SLOW_MISSIONS)"
 
 checks: flow
 	$(MAKE) shifts CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 	$(MAKE) libs CELLS="a221oi_1" MISSIONS="whatif_pfet_50mv" JOBS=$(shell nproc)
 	tests/second_simulation.sh $(BIN)
 	tests/centre_points.sh $(BUILD) $(CI_MISSIONS)
+	tests/slow_corner_points.sh $(BIN)
 	$(MAKE) unseen CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 	$(MAKE) ecsm CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
+	$(MAKE) unseen CELLS="$(CI_SLOW_CELLS)" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
+	$(MAKE) ecsm CELLS="$(CI_SLOW_CELLS)" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
 
 test: deps
 	$(MAKE) unit
@@ -136,6 +144,7 @@ test: deps
 
 signoff:
 	signoff run signoff/duty_corner.toml
+	signoff run signoff/duty_corner_ss.toml
 
 # The committed samples: buf_1 at the CI corners, built afresh in
 # their own folder. A cell withheld at a corner by its pending row is absent there.

@@ -22,9 +22,11 @@ vvpwr vpwr 0 {{VDD}}
 {{ALTERS}}
 alter {{LOAD_NAME}} = {{LOAD}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
+meas tran u_{{K}} find v({{OUTPUT}}) at={{TSETTLED}}
 meas tran v_{{K}} find v({{OUTPUT}}) at={{TEDGE}}
 meas tran d_{{K}} trig v({{INPUT}}) val={{IN_THRESHOLD}} td={{TEDGE}} {{IN_EDGE}}=1 targ v({{OUTPUT}}) val={{OUT_THRESHOLD}} td={{TEDGE}} {{OUT_EDGE}}=1
 meas tran s_{{K}} trig v({{OUTPUT}}) val={{SLEW_FIRST}} td={{TEDGE}} {{OUT_EDGE}}=1 targ v({{OUTPUT}}) val={{SLEW_SECOND}} td={{TEDGE}} {{OUT_EDGE}}=1
+print u_{{K}}
 print v_{{K}}
 print d_{{K}}
 print s_{{K}}

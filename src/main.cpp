@@ -90,6 +90,21 @@ int main(int argc, char** argv) {
   characterise->add_option("--runs", runRoot, "run folders go in RUNS/CORNER/CELL/worker-N");
   characterise->add_option("--cache", cacheRoot, "result cache; empty for none");
 
+  // ONE POINT
+  auto* point = app.add_subcommand("point", "run one arc transient of a cell's bench, with its windows and retries");
+  dc::PointRequest pointRequest;
+  std::string pointEdge;
+  point->add_option("--mission", missionPath)->required();
+  point->add_option("--cell", cell)->required();
+  point->add_option("--netlist", netlistPath)->required();
+  point->add_option("--related", pointRequest.related)->required();
+  point->add_option("--output", pointRequest.output)->required();
+  point->add_option("--state", pointRequest.state, "the side state, as \"A2=1 B1=1 B2=0 C1=0\"; empty for none");
+  point->add_option("--edge", pointEdge, "the output's edge, rise or fall")->required();
+  point->add_option("--slew", pointRequest.slewNs, "ns")->required();
+  point->add_option("--load", pointRequest.loadPf, "pF")->required();
+  point->add_option("--runs", runRoot, "run folders go in RUNS/CORNER/CELL/worker-N");
+
   // ECSM PLAYBACK
   auto* ecsm = app.add_subcommand("ecsm-check", "play the ECSM waveforms of a corner's library back in ngspice");
   std::string ecsmLib, ecsmNetlists, ecsmTemplate = "decks/ecsm.sp", ecsmTsv;
@@ -264,6 +279,29 @@ int main(int argc, char** argv) {
       std::string command = "duty-corner stress --mission " + missionPath + " --cell " + cell;
       writeFile(stressOut, dc::stressReport(result, probabilities, mission.name, command));
       std::cout << stressOut << ": " << result.devices.size() << " pfets, total PD " << result.totalPaperPd << "\n";
+      return 0;
+    }
+
+    if (*point) {
+      if (pointEdge != "rise" && pointEdge != "fall") throw std::runtime_error("point: --edge is rise or fall");
+      pointRequest.outputRises = pointEdge == "rise";
+      dc::CharacteriseOptions options;
+      options.mission = mission;
+      options.cell = fullName(library, cell);
+      options.kit = kit;
+      options.netlistPath = netlistPath;
+      options.arcTemplate = arcTemplate;
+      options.capacitanceTemplate = capacitanceTemplate;
+      options.spiceOptions = dc::readSpiceOptions(spiceToml);
+      options.runRoot = runRoot + "/" + mission.name + "/" + options.cell + "/point";
+      options.cacheRoot = "";
+      const dc::StateResult result = dc::characterisePoint(options, pointRequest, std::cerr);
+      if (!result.present) {
+        std::cout << "failed: " << result.why << "\n";
+        return 1;
+      }
+      std::cout.precision(6);
+      std::cout << "delay_ns = " << result.delay * 1e9 << "\nslew_ns = " << result.slew * 1e9 << "\n";
       return 0;
     }
 

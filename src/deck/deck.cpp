@@ -21,9 +21,6 @@ namespace {
 // Time at the starting level before the measured edge; the run starts at the DC operating point
 constexpr double leadNs = 0.1;
 
-// Time for the output to settle after an edge, grown with the load's share of the grid
-constexpr double settleBaseNs = 0.5;
-constexpr double settleAtMaxLoadNs = 8.0;
 
 // Steps per window from the measured edge to the stop time
 constexpr double stepsPerWindow = 100.0;
@@ -97,8 +94,8 @@ std::string fillTemplate(const std::string& text, const std::map<std::string, st
 }
 
 EdgeTimes edgeTimes(const BenchPoint& point, const KitHeader& thresholds) {
-  if (!(point.slewNs > 0) || !(point.loadPf > 0) || !(point.loadMaxPf >= point.loadPf))
-    throw DeckError("bench point " + point.label + ": slew and load must be positive and within the grid");
+  if (!(point.slewNs > 0) || !(point.loadPf > 0) || !(point.settleNs > 0))
+    throw DeckError("bench point " + point.label + ": slew, load and settle time must be positive");
   if (!(point.windowScale >= 1)) throw DeckError("bench point " + point.label + ": the window scale is below 1");
   double lower = point.inputRises ? thresholds.slewLowerRise : thresholds.slewLowerFall;
   double upper = point.inputRises ? thresholds.slewUpperRise : thresholds.slewUpperFall;
@@ -106,7 +103,7 @@ EdgeTimes edgeTimes(const BenchPoint& point, const KitHeader& thresholds) {
   if (!(share > 0)) throw DeckError("the slew thresholds leave no span");
 
   EdgeTimes times{};
-  double settle = (settleBaseNs + settleAtMaxLoadNs * point.loadPf / point.loadMaxPf) * point.windowScale * 1e-9;
+  double settle = point.settleNs * point.windowScale * 1e-9;
   times.edgeFull = point.slewNs / share * 1e-9;
   times.edgeStart = leadNs * 1e-9;
   times.stop = times.edgeStart + times.edgeFull + settle;
@@ -199,6 +196,7 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
         {"TSTOP", number(t.stop)},
         {"TMAX", number(t.maxStep)},
         {"TEDGE", number(t.edgeStart)},
+        {"TSETTLED", number(t.edgeStart / 2)},
         {"INPUT", lower(point.input)},
         {"OUTPUT", lower(point.output)},
         {"IN_SOURCE", sourceName(point.input)},
@@ -298,7 +296,7 @@ std::string nodeName(std::string name) {
 std::vector<std::string> benchMeasurements(bool arc, std::size_t k) {
   const std::string n = std::to_string(k);
   if (!arc) return {"q_" + n};
-  std::vector<std::string> names{"v_" + n, "d_" + n, "s_" + n};
+  std::vector<std::string> names{"u_" + n, "v_" + n, "d_" + n, "s_" + n};
   for (std::size_t j = 0; j < ecsmLevels().size(); ++j) names.push_back("w" + std::to_string(j) + "_" + n);
   return names;
 }

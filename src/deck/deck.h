@@ -50,7 +50,7 @@ struct BenchPoint {
   bool outputRises = false;
   double slewNs = 0;                                 // index value, thresholds to thresholds
   double loadPf = 0;
-  double loadMaxPf = 0;                              // the last load of the grid, for the settle time
+  double settleNs = 0;                               // time for the output after the ramp (benchSettleNs)
   double windowScale = 1;                            // multiple of the settle time, raised on a retry
   std::string label;
 };
@@ -70,8 +70,8 @@ EdgeTimes edgeTimes(const BenchPoint& point, const KitHeader& thresholds);
 int rampPieces(const EdgeTimes& times);
 
 // Fills a bench template, repeating the lines between "* FOR EACH POINT" and
-// "* END EACH POINT" once per point. The arc bench prints v_K (output level at
-// the edge), d_K, s_K and wJ_K, the time from the input's threshold to the
+// "* END EACH POINT" once per point. The arc bench prints u_K and v_K (output
+// level halfway to the edge and at it), d_K, s_K and wJ_K, the time from the input's threshold to the
 // output's crossing of ECSM level J; the capacitance bench prints q_K, the
 // charge drawn from the input source.
 std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
@@ -85,7 +85,7 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
 // can't be read or the section is missing or not closed.
 std::string modelSection(const std::string& libPath, const std::string& section);
 
-// The names that point k of an arc bench (v_, d_, s_ and the waveform's wJ_)
+// The names that point k of an arc bench (u_, v_, d_, s_ and the waveform's wJ_)
 // or of a capacitance bench (q_) prints.
 std::vector<std::string> benchMeasurements(bool arc, std::size_t k);
 

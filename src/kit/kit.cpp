@@ -331,6 +331,35 @@ KitTiming readTiming(const LibertyGroup& group, const std::string& where, const 
   };
   timing.index1 = index("index_1");
   timing.index2 = index("index_2");
+
+  // Each table on the cell_rise grid, its values row by row; empty where the group has none
+  auto values = [&](const char* name) {
+    std::vector<const LibertyGroup*> tables = group.children(name);
+    if (tables.empty()) return std::vector<double>{};
+    if (tables.size() > 1) throw KitError(at + ": timing group has more than one " + name);
+    const LibertyGroup& t = *tables.front();
+    std::string tAt = where + ":" + std::to_string(t.line) + ": " + owner + " " + name;
+    for (const char* key : {"index_1", "index_2"}) {
+      const std::vector<std::string>* arguments = t.findComplex(key);
+      if (!arguments) continue;
+      std::string joined;
+      for (const std::string& argument : *arguments) joined += (joined.empty() ? "" : ", ") + argument;
+      if (parseNumberList(joined, tAt) != (std::string(key) == "index_1" ? timing.index1 : timing.index2))
+        throw KitError(tAt + ": " + key + " differs from cell_rise's");
+    }
+    const std::vector<std::string>* rows = t.findComplex("values");
+    if (!rows) throw KitError(tAt + ": no values");
+    std::vector<double> out;
+    for (const std::string& row : *rows)
+      for (double v : parseNumberList(row, tAt)) out.push_back(v);
+    if (out.size() != timing.index1.size() * timing.index2.size())
+      throw KitError(tAt + ": the values do not fill the grid");
+    return out;
+  };
+  timing.riseDelay = values("cell_rise");
+  timing.fallDelay = values("cell_fall");
+  timing.riseSlew = values("rise_transition");
+  timing.fallSlew = values("fall_transition");
   return timing;
 }
 

@@ -53,6 +53,9 @@ struct KitTiming {
   std::string tableTemplate;        // the template of cell_rise
   std::vector<double> index1;       // input_net_transition, ns
   std::vector<double> index2;       // total_output_net_capacitance, pF
+  // The kit's own figures on that grid, row-major in ns, which size the bench windows; empty
+  // where the group has no such table
+  std::vector<double> riseDelay, fallDelay, riseSlew, fallSlew;
 };
 
 struct KitPin {

@@ -429,12 +429,17 @@ MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput
   MergeResult result;
   std::vector<std::string> fragments;
   for (const auto& cell : input.cells) {
-    // A cell whose model missed is withheld by its row even when its fragment exists. A corner
-    // that no signoff configuration names takes the project's own build: row.
+    // A cell whose model missed is withheld by its row even when its fragment exists. The row is
+    // NAME:liberty:CELL/CORNER/present, NAME the signoff configuration that names the corner, or
+    // build for a corner that none names.
     const std::string item = ":liberty:" + cell + "/" + spec.corner + "/present";
     const std::string key = input.pendingName + item;
     std::ifstream in(input.fragmentDir + "/" + cell + ".lib");
-    if (pendingHasRow(input.pendingText, key) || pendingHasRow(input.pendingText, "build" + item)) {
+    bool withheld = false;
+    for (const auto& [row, reason] : readPendingRows(input.pendingText).reasons)
+      withheld = withheld || (row.size() > item.size() && row.compare(row.size() - item.size(), item.size(), item) == 0 &&
+                              row.find(':') == row.size() - item.size());
+    if (withheld) {
       result.missing.push_back(cell);
       continue;
     }

@@ -11,45 +11,72 @@
 
 namespace dc {
 
-Characterised characterise(const CharacteriseOptions& options, std::ostream& log) {
-  const Mission& mission = options.mission;
-  const std::string what = options.cell + " at " + mission.name;
-  KitLiberty liberty(options.kit.liberty(kitCornerName(mission.operating)));
-  const KitCell kitCell = liberty.cell(options.cell);
-  const KitSubckt subckt = readSubckt(options.kit.spice, options.cell);
-  const std::vector<ArcGroup> groups = matchArcs(kitCell);
+namespace {
 
-  // BENCH SETUP
+// What every deck of one cell shares, and the run settings
+struct CellBench {
+  KitLiberty liberty;
+  KitCell kitCell;
+  KitSubckt subckt;
+  std::vector<ArcGroup> groups;
   BenchSetup setup;
+  BenchRun run;
+};
+
+CellBench cellBench(const CharacteriseOptions& options) {
+  const Mission& mission = options.mission;
+  CellBench bench{KitLiberty(options.kit.liberty(kitCornerName(mission.operating))), {}, {}, {}, {}, {}};
+  bench.kitCell = bench.liberty.cell(options.cell);
+  bench.subckt = readSubckt(options.kit.spice, options.cell);
+  bench.groups = matchArcs(bench.kitCell);
+
+  BenchSetup& setup = bench.setup;
   setup.modelsPath = options.kit.models;
   setup.process = mission.operating.process;
   setup.tempC = mission.operating.tempC;
   setup.vdd = mission.operating.vdd;
   setup.options = options.spiceOptions;
   setup.netlistPath = std::filesystem::absolute(options.netlistPath).string();
-  setup.subckt = &subckt;
-  setup.thresholds = liberty.header();
-  for (const auto& pin : kitCell.pins) {
+  setup.subckt = &bench.subckt;
+  setup.thresholds = bench.liberty.header();
+  for (const auto& pin : bench.kitCell.pins) {
     bool isPort = false;
-    for (const auto& port : subckt.ports) isPort = isPort || port == pin.name;
+    for (const auto& port : bench.subckt.ports) isPort = isPort || port == pin.name;
     if (!isPort) throw DeckError(options.cell + ": pin " + pin.name + " is not a port of the subcircuit");
     if (pin.direction == "input") setup.inputs.push_back(pin.name);
     else if (pin.direction == "output") setup.outputs.push_back(pin.name);
     else throw DeckError(options.cell + ": pin " + pin.name + " is " + pin.direction + ", which no bench drives yet");
   }
 
-  // PLAN AND RUN
-  const BenchPlan plan = planBench(groups, setup.inputs, options.workers, options.cell);
-  log << what << ": " << groups.size() << " timing groups" << std::endl;
-  BenchRun run;
+  BenchRun& run = bench.run;
   run.arcTemplate = readText(options.arcTemplate);
   run.arcSource = options.arcTemplate;
   run.capacitanceTemplate = readText(options.capacitanceTemplate);
   run.capacitanceSource = options.capacitanceTemplate;
-  run.what = what;
+  run.what = options.cell + " at " + mission.name;
   run.pool.runRoot = options.runRoot;
   run.pool.workers = std::max(1, options.workers);
   run.pool.cacheRoot = options.cacheRoot;
+  return bench;
+}
+
+}  // namespace
+
+Characterised characterise(const CharacteriseOptions& options, std::ostream& log) {
+  const Mission& mission = options.mission;
+  const std::string what = options.cell + " at " + mission.name;
+  CellBench bench = cellBench(options);
+  bench.setup.subckt = &bench.subckt;
+  const KitLiberty& liberty = bench.liberty;
+  const KitCell& kitCell = bench.kitCell;
+  const KitSubckt& subckt = bench.subckt;
+  const std::vector<ArcGroup>& groups = bench.groups;
+  BenchSetup& setup = bench.setup;
+
+  // PLAN AND RUN
+  const BenchPlan plan = planBench(groups, setup.inputs, options.workers, options.cell);
+  log << what << ": " << groups.size() << " timing groups" << std::endl;
+  BenchRun& run = bench.run;
   const BenchValues values = runBench(plan, setup, run, log);
   // A slow edge can outrun a window sized for the typical cell, so points that
   // missed a crossing run again with a longer one, a fixed number of times.
@@ -102,6 +129,26 @@ Characterised characterise(const CharacteriseOptions& options, std::ostream& log
     result.model.notes.push_back("ECSM waveforms left out: " + line.substr(what.size() + 2));
   }
   return result;
+}
+
+StateResult characterisePoint(const CharacteriseOptions& options, const PointRequest& point, std::ostream& log) {
+  CellBench bench = cellBench(options);
+  bench.setup.subckt = &bench.subckt;
+  for (std::size_t g = 0; g < bench.groups.size(); ++g) {
+    const ArcGroup& group = bench.groups[g];
+    if (group.related != point.related || group.output != point.output) continue;
+    for (std::size_t s = 0; s < group.states.size(); ++s) {
+      if (group.states[s].label() != point.state) continue;
+      const std::vector<ArcRequest> requests{{g, s, point.outputRises, point.slewNs, point.loadPf}};
+      BenchPlan plan = planArcs(bench.groups, requests, 1);
+      bench.run.pool.workers = 1;
+      bench.run.jobPrefix = "point-";
+      BenchValues values = runBench(plan, bench.setup, bench.run, log);
+      return arcSlotResults(plan, values, bench.setup, bench.run, windowRetries, windowFactor, log).front();
+    }
+  }
+  throw MeasureError(options.cell + ": no group from " + point.related + " to " + point.output + " has the state [" +
+                     point.state + "]");
 }
 
 }  // namespace dc

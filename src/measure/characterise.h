@@ -38,6 +38,15 @@ struct Characterised {
 };
 Characterised characterise(const CharacteriseOptions& options, std::ostream& log);
 
+// One arc transient, with the same bench, windows and retries as characterise
+struct PointRequest {
+  std::string related, output;
+  std::string state;              // the side state's label, "A2=1 B1=1 B2=0 C1=0"; empty for none
+  bool outputRises = true;
+  double slewNs = 0, loadPf = 0;
+};
+StateResult characterisePoint(const CharacteriseOptions& options, const PointRequest& point, std::ostream& log);
+
 // Runs of the points that missed a crossing, each with the settle time widened windowFactor times more
 constexpr int windowRetries = 2;
 constexpr double windowFactor = 4;

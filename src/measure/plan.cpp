@@ -1,5 +1,8 @@
 #include "measure/plan.h"
 
+#include "measure/interpolate.h"
+#include "measure/measure.h"
+
 #include <algorithm>
 #include <sstream>
 
@@ -19,7 +22,7 @@ BenchPoint arcPoint(const ArcGroup& group, std::size_t s, bool outputRises, doub
   point.inputRises = state.positive ? outputRises : !outputRises;
   point.slewNs = slewNs;
   point.loadPf = loadPf;
-  point.loadMaxPf = group.timing.index2.back();
+  point.settleNs = benchSettleNs(group.timing, outputRises, slewNs, loadPf);
   std::ostringstream label;
   label << group.related << " " << edgeWord(point.inputRises) << " to " << group.output << " "
         << edgeWord(outputRises) << " [" << state.label() << "] slew " << slewNs << " ns load " << loadPf << " pF";
@@ -28,6 +31,15 @@ BenchPoint arcPoint(const ArcGroup& group, std::size_t s, bool outputRises, doub
 }
 
 }  // namespace
+
+double benchSettleNs(const KitTiming& timing, bool outputRises, double slewNs, double loadPf) {
+  Table delay{timing.index1, timing.index2, outputRises ? timing.riseDelay : timing.fallDelay};
+  Table slew{timing.index1, timing.index2, outputRises ? timing.riseSlew : timing.fallSlew};
+  if (delay.values.empty() || slew.values.empty())
+    throw MeasureError("the kit's group from " + timing.relatedPin + " has no " + (outputRises ? "rise" : "fall") +
+                       " tables to size the bench window");
+  return std::max(0.5, 3 * (interpolate(delay, slewNs, loadPf) + interpolate(slew, slewNs, loadPf)));
+}
 
 BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::string>& inputs, int workers,
                     const std::string& cell) {
@@ -74,7 +86,7 @@ BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::
           point.outputRises = state.positive ? inputRises : !inputRises;
           point.slewNs = group.timing.index1.front();
           point.loadPf = group.timing.index2.front();
-          point.loadMaxPf = group.timing.index2.back();
+          point.settleNs = benchSettleNs(group.timing, point.outputRises, point.slewNs, point.loadPf);
           point.label = "capacitance of " + input + " " + edgeWord(inputRises) + " to " + group.output + " [" +
                         state.label() + "]";
           std::size_t deck = plan.capacitanceSlots.size() % workers;

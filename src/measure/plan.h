@@ -29,6 +29,13 @@ struct CapacitanceSlot {
   std::size_t k;
 };
 
+// The time an output needs after the input's ramp, from the kit's own tables of
+// this corner: three times its delay plus slew at the point, and never under
+// 0.5 ns. A slow corner's tables are slower, so its windows grow with them.
+// Throws MeasureError where the group lacks that edge's tables or the point lies
+// outside them.
+double benchSettleNs(const KitTiming& timing, bool outputRises, double slewNs, double loadPf);
+
 // Every transient of one cell, spread over the decks of a fixed number of
 // workers. Arc points go round the decks in order, as do capacitance points.
 struct BenchPlan {

@@ -17,6 +17,7 @@ std::vector<StateResult> slotResults(const BenchPlan& plan, const BenchValues& v
     const auto& point = plan.arcDecks.at(slot.deck).at(slot.k);
     const std::string k = std::to_string(slot.k);
     StateResult result;
+    auto early = deckValues.find("u_" + k);
     auto level = deckValues.find("v_" + k);
     auto delay = deckValues.find("d_" + k);
     auto slew = deckValues.find("s_" + k);
@@ -27,13 +28,21 @@ std::vector<StateResult> slotResults(const BenchPlan& plan, const BenchValues& v
       if (crossing == deckValues.end()) waveformMissing = true;
       else result.crossings.push_back(crossing->second);
     }
-    if (level == deckValues.end() || delay == deckValues.end() || slew == deckValues.end() || waveformMissing) {
+    if (early == deckValues.end() || level == deckValues.end() || delay == deckValues.end() ||
+        slew == deckValues.end() || waveformMissing) {
       result.crossings.clear();
       std::ostringstream why;
       why << "a measurement did not cross";
       if (point.windowScale > 1) why << ", also with the settle time widened " << point.windowScale << " times";
       result.why = why.str();
-    } else if (std::fabs(level->second - start) > settledShare * vdd) {
+    } else if (std::fabs(level->second - early->second) > steadyShare * vdd) {
+      result.crossings.clear();
+      std::ostringstream why;
+      why << "the output moved from " << early->second << " V to " << level->second
+          << " V before the edge, so it had not settled";
+      result.why = why.str();
+    } else if (std::fabs(level->second - start) > railShare * vdd) {
+      result.crossings.clear();
       std::ostringstream why;
       why << "the output stood at " << level->second << " V, not at its rail, when the edge began";
       result.why = why.str();

@@ -9,8 +9,11 @@
 
 namespace dc {
 
-// Largest distance of the output from its starting rail at the measured edge, as a share of vdd.
-constexpr double settledShare = 0.01;
+// The output's level when the edge begins: it must be steady, moving less than steadyShare of vdd
+// over the second half of the lead, and within railShare of vdd of its starting rail, signoff's
+// bound. A hot slow corner holds a high output tens of mV under its rail through leakage.
+constexpr double steadyShare = 0.001;
+constexpr double railShare = 0.1;
 
 // One output edge of one timing group: its grid, the shipped one or one that
 // grid refinement grew, and every side state's results on it.
@@ -21,8 +24,8 @@ struct EdgeGrid {
 };
 
 // Delay and slew of every side state, per group and output edge. A slot whose
-// measurement is missing, or whose output stood more than settledShare of vdd
-// off its starting rail when the edge began, carries the reason instead of numbers.
+// measurement is missing, or whose output was not steady or stood more than railShare
+// of vdd off its starting rail when the edge began, carries the reason instead of numbers.
 struct ArcResults {
   std::vector<EdgeGrid> rise;   // per group
   std::vector<EdgeGrid> fall;

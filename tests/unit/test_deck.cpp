@@ -97,15 +97,15 @@ TEST(EdgeTimes, RampSpansTheThresholdsAndStopGrowsWithLoadAndSlew) {
   point.label = "p";
   point.slewNs = 0.6;
   point.loadPf = 0.01;
-  point.loadMaxPf = 0.05;
+  point.settleNs = 2.1;
   auto times = dc::edgeTimes(point, thresholds());
   EXPECT_NEAR(times.edgeFull, 1.0e-9, 1e-18);     // 20 to 80 % in 0.6 ns is 0 to 100 % in 1 ns
   EXPECT_GT(times.edgeStart, 0);
   EXPECT_NEAR(times.maxStep, (times.stop - times.edgeStart) / 100, 1e-18);
 
-  dc::BenchPoint heavier = point;
-  heavier.loadPf = 0.05;
-  EXPECT_GT(dc::edgeTimes(heavier, thresholds()).stop, times.stop);
+  dc::BenchPoint longer = point;
+  longer.settleNs = 3;
+  EXPECT_GT(dc::edgeTimes(longer, thresholds()).stop, times.stop);
   dc::BenchPoint slower = point;
   slower.slewNs = 1.5;
   EXPECT_GT(dc::edgeTimes(slower, thresholds()).stop, times.stop);
@@ -116,11 +116,11 @@ TEST(EdgeTimes, WiderWindowScalesTheSettleTimeOnly) {
   point.label = "p";
   point.slewNs = 0.6;
   point.loadPf = 0.01;
-  point.loadMaxPf = 0.05;
+  point.settleNs = 2.1;
   auto usual = dc::edgeTimes(point, thresholds());
   point.windowScale = 4;
   auto wider = dc::edgeTimes(point, thresholds());
-  // settle is 0.5 ns + 8 ns x 0.01 / 0.05 = 2.1 ns, so four times that is 8.4 ns
+  // settle is 2.1 ns, so four times that is 8.4 ns
   EXPECT_NEAR(usual.stop - usual.edgeStart - usual.edgeFull, 2.1e-9, 1e-18);
   EXPECT_NEAR(wider.stop - wider.edgeStart - wider.edgeFull, 8.4e-9, 1e-18);
   EXPECT_DOUBLE_EQ(wider.edgeStart, usual.edgeStart);
@@ -129,15 +129,18 @@ TEST(EdgeTimes, WiderWindowScalesTheSettleTimeOnly) {
   EXPECT_THROW(dc::edgeTimes(point, thresholds()), dc::DeckError);
 }
 
-TEST(EdgeTimes, PointOutsideItsGridFails) {
+TEST(EdgeTimes, ZeroSlewLoadOrSettleFails) {
   dc::BenchPoint point;
   point.label = "p";
   point.slewNs = 0.1;
-  point.loadPf = 0.06;
-  point.loadMaxPf = 0.05;
-  EXPECT_THROW(dc::edgeTimes(point, thresholds()), dc::DeckError);
   point.loadPf = 0.01;
+  point.settleNs = 0;
+  EXPECT_THROW(dc::edgeTimes(point, thresholds()), dc::DeckError);
+  point.settleNs = 1;
   point.slewNs = 0;
+  EXPECT_THROW(dc::edgeTimes(point, thresholds()), dc::DeckError);
+  point.slewNs = 0.1;
+  point.loadPf = 0;
   EXPECT_THROW(dc::edgeTimes(point, thresholds()), dc::DeckError);
 }
 
@@ -151,7 +154,7 @@ TEST(BenchDeck, ArcTemplateGivesOneRunBlockPerPoint) {
   point.outputRises = false;
   point.slewNs = 0.1;
   point.loadPf = 0.001;
-  point.loadMaxPf = 0.05;
+  point.settleNs = 2.1;
   point.label = "A rise";
   std::string deck = dc::benchDeck(dc::readText(source("decks/arc.sp")), setup, {point, point}, "arc.sp");
   EXPECT_NE(deck.find("* CACHE_KEY\n"), std::string::npos);
@@ -175,7 +178,7 @@ TEST(BenchDeck, InputStartsAtItsStartingLevelWithOneEdge) {
   point.output = "Y";
   point.slewNs = 0.1;
   point.loadPf = 0.001;
-  point.loadMaxPf = 0.05;
+  point.settleNs = 2.1;
   point.label = "A edge";
   for (bool rises : {true, false}) {
     point.inputRises = rises;

@@ -342,6 +342,10 @@ TEST(KitLiberty, ReadsTimingDetails) {
   EXPECT_EQ(timing[1].timingSense, "");
   EXPECT_FALSE(timing[1].hasWhen);
   EXPECT_EQ(timing[1].index1, (std::vector<double>{0.02, 0.2}));
+  // The kit's values, row by row; tables the group lacks stay empty
+  EXPECT_EQ(timing[0].riseDelay, (std::vector<double>{0.1, 0.2, 0.3, 0.4}));
+  EXPECT_TRUE(timing[0].fallDelay.empty());
+  EXPECT_TRUE(timing[0].riseSlew.empty());
 }
 
 TEST(KitLiberty, IncompleteCellsThrow) {

@@ -176,6 +176,12 @@ TEST(LibertyMerge, PendingRowWithholdsAFragmentThatExists) {
   // The project's own row serves a corner outside the signoff configuration
   input.pendingText = "build:liberty:cell_a/whatif/present  delay between points -6.7 %\n";
   EXPECT_EQ(dc::mergeLibrary(kit.header(), spec(), input).written, std::vector<std::string>{"cell_b"});
+  // So does the row of a second signoff configuration; a row of another corner or cell does not
+  input.pendingText = "duty_corner_ss:liberty:cell_a/whatif/present  a miss at the slow corner\n";
+  EXPECT_EQ(dc::mergeLibrary(kit.header(), spec(), input).written, std::vector<std::string>{"cell_b"});
+  input.pendingText = "duty_corner_ss:liberty:cell_a/other/present  another corner\n"
+                      "duty_corner:liberty:cell_ab/whatif/present  another cell\n";
+  EXPECT_EQ(dc::mergeLibrary(kit.header(), spec(), input).written, (std::vector<std::string>{"cell_a", "cell_b"}));
 
   // The row of another corner withholds nothing here
   input.pendingText = "duty_corner:liberty:cell_a/othercorner/present  delay between points -10.8 %\n";

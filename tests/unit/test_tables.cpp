@@ -24,6 +24,8 @@ std::vector<dc::ArcGroup> xorGroups() {
       group.timing.timingSense = group.timingSense;
       group.timing.index1 = {0.01, 0.5};
       group.timing.index2 = {0.001, 0.1};
+      group.timing.riseDelay = group.timing.fallDelay = {0.02, 0.3, 0.2, 0.5};
+      group.timing.riseSlew = group.timing.fallSlew = {0.01, 0.4, 0.3, 0.8};
       groups.push_back(group);
     }
   }
@@ -44,6 +46,21 @@ dc::BenchValues charges(const dc::BenchPlan& plan, const std::vector<double>& fe
 }
 
 }  // namespace
+
+// Three times the kit's delay plus slew, bilinear between its grid points, and never under 0.5 ns
+TEST(BenchSettle, ThreeTimesTheKitsDelayAndSlewWithAFloor) {
+  const auto timing = xorGroups().front().timing;
+  // At the last grid point: 3 x (0.5 + 0.8) = 3.9 ns
+  EXPECT_NEAR(dc::benchSettleNs(timing, true, 0.5, 0.1), 3.9, 1e-12);
+  // Halfway in both axes: delay (0.02 + 0.3 + 0.2 + 0.5) / 4 = 0.255, slew 0.3775, so 1.8975 ns
+  EXPECT_NEAR(dc::benchSettleNs(timing, false, 0.255, 0.0505), 1.8975, 1e-12);
+  // At the first point 3 x 0.03 = 0.09 ns, so the floor
+  EXPECT_DOUBLE_EQ(dc::benchSettleNs(timing, true, 0.01, 0.001), 0.5);
+  auto bare = timing;
+  bare.fallSlew.clear();
+  EXPECT_THROW(dc::benchSettleNs(bare, false, 0.01, 0.001), dc::MeasureError);
+  EXPECT_THROW(dc::benchSettleNs(timing, true, 0.6, 0.001), dc::MeasureError);
+}
 
 TEST(PlanBench, EveryInputIsMeasuredInEveryStateOfEveryGroupOnBothEdges) {
   auto plan = dc::planBench(xorGroups(), {"A", "B"}, 3, "cell_x");
@@ -141,17 +158,17 @@ TEST(ArcResults, OutputOffItsRailOrMissingCarriesTheReason) {
   values.capacitanceDecks.resize(1);
   for (const auto& slot : plan.arcSlots) {
     const std::string k = std::to_string(slot.k);
-    values.arcDecks[0]["v_" + k] = slot.outputRises ? 0.0 : 1.8;
+    values.arcDecks[0]["v_" + k] = values.arcDecks[0]["u_" + k] = slot.outputRises ? 0.0 : 1.8;
     values.arcDecks[0]["d_" + k] = 1e-10;
     values.arcDecks[0]["s_" + k] = 2e-10;
     for (std::size_t j = 0; j < dc::ecsmLevels().size(); ++j) values.arcDecks[0]["w" + std::to_string(j) + "_" + k] = 1e-10;
   }
-  // slot 0 rises: 0.019 V is just past 1 % of 1.8 V, 0.017 V just under
+  // slot 0 rises: 0.181 V is just past 10 % of 1.8 V, 0.179 V just under, both steady
   const auto& first = plan.arcSlots[0];
   const auto& second = plan.arcSlots[1];
   ASSERT_TRUE(first.outputRises);
-  values.arcDecks[0]["v_" + std::to_string(first.k)] = 0.019;
-  values.arcDecks[0]["v_" + std::to_string(second.k)] = 0.017;
+  values.arcDecks[0]["v_" + std::to_string(first.k)] = values.arcDecks[0]["u_" + std::to_string(first.k)] = 0.181;
+  values.arcDecks[0]["v_" + std::to_string(second.k)] = values.arcDecks[0]["u_" + std::to_string(second.k)] = 0.179;
   values.arcDecks[0].erase("d_" + std::to_string(plan.arcSlots[2].k));
   auto slots = dc::slotResults(plan, values, 1.8);
   auto results = dc::arcResults(groups, plan, slots);
@@ -170,6 +187,39 @@ TEST(ArcResults, OutputOffItsRailOrMissingCarriesTheReason) {
   EXPECT_THROW(dc::arcResults(groups, plan, {slots[0]}), dc::MeasureError);
 }
 
+// A falling output's level when the edge begins, at 1.6 V: the leakage case of a221oi_1 at ss_100C_1v60
+// (1.5763 V, 24 mV under its rail and steady) now passes; a level just past 10 % of the rail, or one
+// still moving by more than 0.1 % of vdd, fails
+TEST(ArcResults, SteadyLevelWithinTenPercentOfItsRailPasses) {
+  auto groups = xorGroups();
+  auto plan = dc::planBench(groups, {"A", "B"}, 1, "cell_x");
+  std::size_t fall = 0;
+  while (plan.arcSlots[fall].outputRises) ++fall;
+  const std::string k = std::to_string(plan.arcSlots[fall].k);
+  auto run = [&](double early, double level) {
+    dc::BenchValues values;
+    values.arcDecks.resize(1);
+    values.capacitanceDecks.resize(1);
+    auto& v = values.arcDecks[0];
+    v["u_" + k] = early;
+    v["v_" + k] = level;
+    v["d_" + k] = 1e-10;
+    v["s_" + k] = 2e-10;
+    for (std::size_t j = 0; j < dc::ecsmLevels().size(); ++j) v["w" + std::to_string(j) + "_" + k] = 1e-10 * (j + 1);
+    return dc::slotResults(plan, values, 1.6)[fall];
+  };
+  EXPECT_TRUE(run(1.5763, 1.5763).present);
+  EXPECT_TRUE(run(1.4401, 1.4401).present);          // 159.9 mV under the rail
+  auto far = run(1.4399, 1.4399);                     // 160.1 mV under
+  EXPECT_FALSE(far.present);
+  EXPECT_NE(far.why.find("not at its rail"), std::string::npos) << far.why;
+  EXPECT_TRUE(run(1.5763, 1.5778).present);          // moved 1.5 mV, under 1.6 mV
+  auto moving = run(1.5763, 1.5780);                  // moved 1.7 mV
+  EXPECT_FALSE(moving.present);
+  EXPECT_NE(moving.why.find("had not settled"), std::string::npos) << moving.why;
+  EXPECT_TRUE(dc::missedSlots({moving}).empty());     // a wider window does not help a level
+}
+
 TEST(WidenedPlan, MissedPointsRunAgainWithTheirSlotsAndAWiderWindow) {
   auto groups = xorGroups();
   auto plan = dc::planBench(groups, {"A", "B"}, 2, "cell_x");
@@ -178,7 +228,7 @@ TEST(WidenedPlan, MissedPointsRunAgainWithTheirSlotsAndAWiderWindow) {
   values.capacitanceDecks.resize(2);
   for (const auto& slot : plan.arcSlots) {
     const std::string k = std::to_string(slot.k);
-    values.arcDecks[slot.deck]["v_" + k] = slot.outputRises ? 0.0 : 1.8;
+    values.arcDecks[slot.deck]["v_" + k] = values.arcDecks[slot.deck]["u_" + k] = slot.outputRises ? 0.0 : 1.8;
     values.arcDecks[slot.deck]["d_" + k] = 1e-10;
     values.arcDecks[slot.deck]["s_" + k] = 2e-10;
     for (std::size_t j = 0; j < dc::ecsmLevels().size(); ++j)
@@ -213,7 +263,8 @@ TEST(WidenedPlan, MissedPointsRunAgainWithTheirSlotsAndAWiderWindow) {
   widerValues.arcDecks.resize(2);
   widerValues.capacitanceDecks.resize(2);
   const auto& a = wider.arcSlots[0];
-  widerValues.arcDecks[a.deck]["v_" + std::to_string(a.k)] = a.outputRises ? 0.0 : 1.8;
+  widerValues.arcDecks[a.deck]["v_" + std::to_string(a.k)] = widerValues.arcDecks[a.deck]["u_" + std::to_string(a.k)] =
+      a.outputRises ? 0.0 : 1.8;
   widerValues.arcDecks[a.deck]["d_" + std::to_string(a.k)] = 3e-10;
   widerValues.arcDecks[a.deck]["s_" + std::to_string(a.k)] = 4e-10;
   for (std::size_t j = 0; j < dc::ecsmLevels().size(); ++j)

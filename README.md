@@ -7,7 +7,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Part | State |
 |---|---|
 | Cells | clkinv_8, a221oi_1, nand4b_4, mux2i_2, fa_1, xor3_1, and the support cells buf_1 and nand2_1 |
-| Missions | tt_025C_1v80 (fresh, 0 V sources); three ten-year NBTI missions at tt, 1.8 V, 25 C: nbti_10y_const25C_p50, nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew; whatif_pfet_50mv (50 mV on every pfet, set directly) |
+| Missions | tt_025C_1v80, tt_100C_1v80 and ss_100C_1v60 (fresh, 0 V sources, the kit's typical, hot and slow corners); three ten-year NBTI missions at tt, 1.8 V, 25 C: nbti_10y_const25C_p50, nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew; whatif_pfet_50mv (50 mV on every pfet, set directly) |
 | Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, grown where a grid cell's centre misses, ECSM output waveforms in every transition table, and rise and fall pin capacitance |
 | NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
@@ -24,12 +24,12 @@ On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `s
                       # runs the shift check of each NBTI mission and writes build/reports/unseen_points.md
     make test         # installs packages, builds, runs the unit tests, the CI sample flow and the project's checks
 
-The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the two corners that signoff/duty_corner.toml names, and a221oi_1 at whatif_pfet_50mv for the second simulation. `make signoff` then signs off what `make test` built. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
+The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the two corners that signoff/duty_corner.toml names, clkinv_8, a221oi_1 and fa_1 at ss_100C_1v60, which signoff/duty_corner_ss.toml names, and a221oi_1 at whatif_pfet_50mv for the second simulation. `make signoff` then signs off what `make test` built, one configuration after the other. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
 
 ## Tools the project needs
 
 - ngspice 45, run in batch mode, one thread per run.
-- `signoff`, the project's sign-off. `signoff run signoff/duty_corner.toml` re-simulates what CI has just built: Liberty reading in OpenSTA and Yosys, logic, every delay and slew table on and between grid points, pin capacitance, and the fresh corner's median error against the kit. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet, and no release is cut while it holds a row.
+- `signoff`, the project's sign-off. `signoff run signoff/duty_corner.toml` (and signoff/duty_corner_ss.toml for the slow corner) re-simulates what CI has just built: Liberty reading in OpenSTA and Yosys, logic, every delay and slew table on and between grid points, pin capacitance, and the fresh corner's median error against the kit. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet, and no release is cut while it holds a row.
 - The sky130A kit: libs.ref/sky130_fd_sc_hd for the SPICE netlists, the shipped Liberty header and pin data and the LEF sizes, and libs.tech/combined for the device models.
 - tools/install-deps installs the compiler and libraries (CMake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL, Boost) and Debian's python3-matplotlib, which tools/reference_histograms.py runs under /usr/bin/python3, with apt-get.
 
@@ -64,6 +64,10 @@ Grid refinement holds every level at each centre to the slowest state's crossing
 `duty-corner ecsm-check` plays the waveforms of a written library back. For each output edge of each cell it takes the first timing group that has waveforms, and the centres of the first, a middle and the last grid cell. There it interpolates the waveform bilinearly in slew and load and writes it as a PWL source. Each stored level's crossing is measured in ngspice and compared with a direct run of the cell, in every side state of the group, whose slowest state gives the crossings (decks/ecsm.sp). The bound is 5 % of the direct time or 2 ps, whichever is larger. Where the point's load is at least the input capacitance of clkinv_8, the same waveform drives a clkinv_8, and so does the cell itself with the rest of the load beside it. The receiver's output delays must agree to the same bound. Below that load the receiver row is written as not run. The command also checks every stored waveform against its delay and slew tables and every left-out table against its row, and fails on any miss.
 
 ## Benches
+
+Each transient starts at the DC operating point with the input at its starting level, and the measured edge begins 0.1 ns later. The input is a straight ramp whose thresholds-to-thresholds time is the index slew. Where the ramp is longer than the step ceiling it is written in pieces no longer than it, so that ngspice samples densely while the input moves. The window after the ramp is three times the kit's own delay plus slew at that point and corner, interpolated in the kit's tables, and never under 0.5 ns, so the kit's slow corners get longer windows than its typical one. The step ceiling is a hundredth of the window. A point that misses a crossing runs again with the window four times longer, at most twice, and then fails its cell with the point's message.
+
+When the edge begins the output must be steady, moving by less than 0.1 % of vdd over the second half of the lead, and within 10 % of vdd of its starting rail, which is signoff's own bound. At 100 C leakage holds some high outputs tens of mV under the rail in steady state (a221oi_1 at ss_100C_1v60 stands at 1.5763 V of 1.6 V), which is a settled level, not a failed one. `duty-corner point` runs one transient of a cell's bench with the same windows and retries, and tests/slow_corner_points.sh runs the three points at which every cell once failed at ss_100C_1v60.
 
 characterise plans every transient of a cell, runs the decks and builds the tables in three separate steps (src/measure/plan, run and tables). It prints a line as each deck finishes and a closing line with the cell's transient count and wall time, so a long run shows its progress through make and in its log. The benches are the templates decks/arc.sp and decks/capacitance.sp. Each deck writes out the process section of libs.tech/combined/sky130.lib.spice, the same files in the same order, because ngspice reads every section of a .lib file and that costs 6.6 s a deck against 0.3 s. Their simulator options live in decks/spice.toml, which the signoff configuration includes, so that both sides simulate alike. Runs go through a two-worker pool with one folder per worker (build/runs/NAME/CELL/worker-N) and a cache keyed by the deck, every model file it reaches, the ngspice version text and the .spiceinit.
 
