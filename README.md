@@ -13,7 +13,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`, reports/mission_corners.md) |
 | Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`) |
-| Figures | reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md |
+| Figures | reports/corners.md (the three fresh corners against the kit, per cell), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md |
 | Not yet | the timed-path, mapping and SDF checks and the second ring, each listed in signoff/pending |
 
 ## Two commands
@@ -62,6 +62,10 @@ Every arc transient also measures the time from the input's 50 % crossing to the
 Grid refinement holds every level at each centre to the slowest state's crossing there, with the same bound as the delay. An edge whose final centres still miss keeps its delay and slew tables but loses its waveforms, with a note in the fragment. That table then needs the row `build:ecsm:CORNER/CELL/RELATED/OUTPUT/SENSE/EDGE` on signoff/pending.
 
 `duty-corner ecsm-check` plays the waveforms of a written library back. For each output edge of each cell it takes the first timing group that has waveforms, and the centres of the first, a middle and the last grid cell. There it interpolates the waveform bilinearly in slew and load and writes it as a PWL source. Each stored level's crossing is measured in ngspice and compared with a direct run of the cell, in every side state of the group, whose slowest state gives the crossings (decks/ecsm.sp). The bound is 5 % of the direct time or 2 ps, whichever is larger. Where the point's load is at least the input capacitance of clkinv_8, the same waveform drives a clkinv_8, and so does the cell itself with the rest of the load beside it. The receiver's output delays must agree to the same bound. Below that load the receiver row is written as not run. The command also checks every stored waveform against its delay and slew tables and every left-out table against its row, and fails on any miss.
+
+## Hot and slow corners
+
+tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1 and fa_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit. tt_100C_1v80 stands at 16.2 %, like tt_025C_1v80. At ss_100C_1v60 our plain netlists run 26.2 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (28.2 to 33.1 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (19.3 to 25.0 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level, where leakage starts the output only 1.5 % under its rail, and are left out with their rows.
 
 ## Benches
 
