@@ -65,7 +65,7 @@ Grid refinement holds every level at each centre to the slowest state's crossing
 
 ## Hot and slow corners
 
-tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1 and fa_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit. tt_100C_1v80 stands at 16.2 %, like tt_025C_1v80. At ss_100C_1v60 our plain netlists run 26.2 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (28.2 to 33.1 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (19.3 to 25.0 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level, where leakage starts the output only 1.5 % under its rail, and are left out with their rows.
+tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1 and fa_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit. tt_100C_1v80 stands at 16.2 %, like tt_025C_1v80. At ss_100C_1v60 our plain netlists run 26.2 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (28.2 to 33.1 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (19.3 to 25.0 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level at slow input slews, and are left out with their rows.
 
 ## Benches
 
