@@ -98,7 +98,7 @@ unseen: libs
 	@mkdir -p $(BUILD)/reports
 	tools/unseen_report.py --build $(BUILD) --corners "$(MISSIONS)" --cells "$(CELLS)" \
 	  --run "Made by make unseen from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions 2>/dev/null || echo ' with local changes')." \
-	  --out $(BUILD)/reports/unseen_points$(REPORT).md
+	  --pending signoff/pending --out $(BUILD)/reports/unseen_points$(REPORT).md
 
 # ECSM PLAYBACK: every corner's waveforms played back against direct runs, into
 # build/reports/ecsm_NAME.md and .tsv, gathered in build/reports/ecsm.md

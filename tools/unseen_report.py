@@ -117,7 +117,17 @@ def worst_after(edges, kinds=("delay", "slew", "waveform")):
     return worst
 
 
-def cell_state(build, corner, cell):
+def withholding_row(pending, corner, cell):
+    """The key of a row NAME:liberty:CELL/CORNER/present in the pending text, or None."""
+    item = f":liberty:{PREFIX}{cell}/{corner}/present"
+    for line in pending.splitlines():
+        key = line.split()[0] if line.split() else ""
+        if not key.startswith("#") and key.endswith(item) and ":" not in key[:-len(item)]:
+            return key
+    return None
+
+
+def cell_state(build, corner, cell, pending=""):
     """Figures and library state of one cell, or InputError when its files do not agree."""
     stem = os.path.join(build, corner, "cells", PREFIX + cell)
     table, note, fragment = stem + ".unseen.tsv", stem + ".failed", stem + ".lib"
@@ -154,6 +164,9 @@ def cell_state(build, corner, cell):
             raise InputError(f"{cell} at {corner}: {table} has no fragment {fragment} and no note {note} beside "
                              "it, so the run may not have finished")
         library = "written"
+        row_key = withholding_row(pending, corner, cell)
+        if row_key:
+            library = f"withheld by its row {row_key} on signoff/pending"
         if left_out:
             library += "; ECSM waveforms left out of " + ", ".join(left_out)
     return {"cell": cell, "edges": edges, "worst": worst, "library": library}
@@ -253,6 +266,7 @@ def main(arguments):
     parser.add_argument("--cells", required=True, help='short cell names, such as "clkinv_8 a221oi_1"')
     parser.add_argument("--run", required=True, help="a sentence naming the run that made the figures")
     parser.add_argument("--out", required=True, help="the Markdown file to write")
+    parser.add_argument("--pending", help="signoff/pending, whose rows withhold cells that have a fragment")
     options = parser.parse_args(arguments)
 
     corners = options.corners.split()
@@ -269,6 +283,13 @@ def main(arguments):
         problems.append(f"--cells names {name} more than once")
     if not os.path.isdir(options.build):
         problems.append(f"{options.build}: no such folder")
+    pending = ""
+    if options.pending:
+        try:
+            with open(options.pending) as stream:
+                pending = stream.read()
+        except OSError as error:
+            problems.append(f"{options.pending}: {error}")
 
     # Every cell is read and checked before the report is written
     states = {}
@@ -281,7 +302,7 @@ def main(arguments):
             states[corner] = []
             for cell in cells:
                 try:
-                    states[corner].append(cell_state(options.build, corner, cell))
+                    states[corner].append(cell_state(options.build, corner, cell, pending))
                 except (InputError, OSError) as error:
                     problems.append(str(error))
 

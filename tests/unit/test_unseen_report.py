@@ -245,6 +245,33 @@ class Failures(unittest.TestCase):
                 self.assertEqual(result.returncode, 0, result.stderr)
                 self.assertEqual(table_rows(text)["buf_1"][-1], expected)
 
+    def test_row_on_the_pending_list_withholds_a_written_cell(self):
+        with tempfile.TemporaryDirectory() as folder:
+            pending = os.path.join(folder, "pending")
+            with open(pending, "w") as stream:
+                stream.write("# a comment naming duty_corner:liberty:sky130_fd_sc_hd__buf_1/tt_025C_1v80/present\n"
+                             "duty_corner_ss:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  median misses\n"
+                             "duty_corner:liberty:sky130_fd_sc_hd__inv_2/other_corner/present  another corner\n")
+            out = os.path.join(folder, "report.md")
+            result = subprocess.run([sys.executable, SCRIPT, "--build", BUILD, "--corners", CORNER, "--cells", CELLS,
+                                     "--run", RUN, "--out", out, "--pending", pending],
+                                    capture_output=True, text=True, timeout=60)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            with open(out) as stream:
+                rows = table_rows(stream.read())
+        self.assertEqual(rows["inv_1"][-1], "withheld by its row duty_corner_ss:liberty:sky130_fd_sc_hd__inv_1/"
+                                            "tt_025C_1v80/present on signoff/pending")
+        self.assertEqual(rows["inv_2"][-1], "written")
+        self.assertEqual(rows["buf_1"][-1], "written")
+
+    def test_missing_pending_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = subprocess.run([sys.executable, SCRIPT, "--build", BUILD, "--corners", CORNER, "--cells", CELLS,
+                                     "--run", RUN, "--out", os.path.join(folder, "r.md"), "--pending",
+                                     os.path.join(folder, "absent")], capture_output=True, text=True, timeout=60)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("absent", result.stderr)
+
     def test_withheld_cell_with_a_fragment(self):
         def change(build):
             shutil.copy(cell_file(build, "inv_1", ".lib"), cell_file(build, "nor2_2", ".lib"))
