@@ -282,9 +282,8 @@ int main(int argc, char** argv) {
       return 0;
     }
 
-    if (*point) {
-      if (pointEdge != "rise" && pointEdge != "fall") throw std::runtime_error("point: --edge is rise or fall");
-      pointRequest.outputRises = pointEdge == "rise";
+    // What characterise and point share
+    auto characteriseOptions = [&]() {
       dc::CharacteriseOptions options;
       options.mission = mission;
       options.cell = fullName(library, cell);
@@ -293,6 +292,13 @@ int main(int argc, char** argv) {
       options.arcTemplate = arcTemplate;
       options.capacitanceTemplate = capacitanceTemplate;
       options.spiceOptions = dc::readSpiceOptions(spiceToml);
+      return options;
+    };
+
+    if (*point) {
+      if (pointEdge != "rise" && pointEdge != "fall") throw std::runtime_error("point: --edge is rise or fall");
+      pointRequest.outputRises = pointEdge == "rise";
+      dc::CharacteriseOptions options = characteriseOptions();
       options.runRoot = runRoot + "/" + mission.name + "/" + options.cell + "/point";
       options.cacheRoot = "";
       const dc::StateResult result = dc::characterisePoint(options, pointRequest, std::cerr);
@@ -335,14 +341,7 @@ int main(int argc, char** argv) {
     }
 
     if (*characterise) {
-      dc::CharacteriseOptions options;
-      options.mission = mission;
-      options.cell = fullName(library, cell);
-      options.kit = kit;
-      options.netlistPath = netlistPath;
-      options.arcTemplate = arcTemplate;
-      options.capacitanceTemplate = capacitanceTemplate;
-      options.spiceOptions = dc::readSpiceOptions(spiceToml);
+      dc::CharacteriseOptions options = characteriseOptions();
       options.workers = workers;
       options.runRoot = runRoot + "/" + mission.name + "/" + options.cell;
       options.cacheRoot = cacheRoot;
