@@ -83,7 +83,7 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
    * - S2
      - An ageing step that writes twice the shift passes every check, because signoff simulates the same netlist and the shift check sets only a minimum.
      - high
-     - A test ages one cell from a mission with unequal pin probabilities and compares one Vnbti value and its reported shift with a hand calculation to 1 %.
+     - A test ages one cell from a mission with unequal pin probabilities and compares one Vnbti value and its reported shift, to 1 %, with a figure worked out apart from the ageing code.
      - Unit tests AgeHandCalculation.ConstantProfileUnequalProbabilities (a221oi_1 X5 and X7 at 85 C, PD 0.28 and 0.378) and AgeHandCalculation.SinusoidFromAnIndependentIntegration (equivalent time from a trapezoid over one period), both through the command line.
    * - S3
      - The ECSM playback bound of 5 % of the 5 to 95 % time allows about 21 % of a heavily loaded delay (44 ps on 208 ps).
