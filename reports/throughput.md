@@ -57,6 +57,8 @@ Every delay and slew of a221oi_1 lies within 0.67 % of the 1 ps run. The worst p
 | All eight cells at all five missions, grids refined, clean clone of commit 0d9135c: `make -j3 libs JOBS=2` under `taskset -c 2-7` | 9 min 6 s (47.1 CPU-minutes) |
 | The whole .ci/run on a clean clone of commit d192f61 (2026-12-20), grids refined with ECSM waveforms, under `taskset -c 0,1`, `nproc` 2, beside flows pinned to the other six CPUs | 33 min 3 s |
 | All eight cells at all five missions, clean clone of commit d192f61: `make -j2 libs JOBS=2` under `taskset -c 2-5` | 26 min 27 s (93.4 CPU-minutes) |
+| The whole .ci/run on a clean clone of commit c52f718 (2026-12-20), with clkinv_8, a221oi_1 and fa_1 at ss_100C_1v60 and the second signoff configuration, under `taskset -c 0,1`, `nproc` 2 | 37 min 3 s |
+| All eight cells at tt_100C_1v80 and ss_100C_1v60, sources of commit b1ff81e: `make -j1 libs JOBS=2` under `taskset -c 6,7` | 23 min 12 s (41.0 CPU-minutes) |
 
 Up to commit dbf517c CI ran two corners of both cells, the unit tests, the second simulation and a full signoff run, and the two planted faults took 204 to 222 s of that, because each builds the project afresh in a copy. From the ageing step on, CI adds the NBTI corner nbti_10y_sine25C125C_p50, the shift check and the third planted fault (gate_sign), which builds duty-corner in its copy and ages and characterises clkinv_8 again. On commit db092fa with two CPUs the three faults took 524 s of the 16 min 13 s, which is still well inside the 45 minutes that the budget allows.
 
@@ -65,3 +67,5 @@ From commit f6ea6f7 on, CI builds all eight cells at the fresh corner and at nbt
 From commit 0d9135c every edge's grid is refined (reports/unseen_points.md). Refinement adds 50 to 63 % of a corner's grid transients in new rows and columns and 100 to 121 % in centre checks, and each cell runs up to six rounds of decks instead of one. Writing out the model section (commit 5fd50a8) more than paid for that. The five corners took 47.1 CPU-minutes, 9.4 a corner against the 10.4 that one corner took on the shipped grids at f6ea6f7. On two CPUs the whole CI ran in 19 min 34 s against 27 min 13 s at f6ea6f7, of which the three planted faults took 380 s.
 
 From commit fbf65ff every arc transient also measures eleven ECSM crossings, and grid refinement holds each of them at the centres, so the grids grow further. Both CI corners took 28.3 CPU-minutes on eight CPUs (make -j4 libs JOBS=2). Breaking every input ramp into fifty pieces raised that to 41.5, because each breakpoint makes ngspice restart with small steps. Since commit c0c04b6 a ramp is cut only into pieces as long as the step ceiling (one piece for any ramp shorter than it), which gave 33.5 CPU-minutes and the same accuracy at the slow edges that needed it. The 0.95 level of a221oi_1 A1 falling (1.39 ns, 51 fF) came within 0.4 ps of a 5 ps step run, where one straight piece had left it 2.2 ps early. On two CPUs the whole CI then ran in 33 min 3 s at d192f61, of which the three planted faults took 458 s. That is inside the 45 minutes at which the cost per transient must come down first.
+
+From commit b1ff81e the window after the ramp is three times the kit's own delay plus slew at each point, and CI also builds clkinv_8, a221oi_1 and fa_1 at ss_100C_1v60 and signs them off in a second configuration. The whole CI then took 37 min 3 s on two CPUs at c52f718. That is still inside the 45 minutes at which the cost per transient must come down first.
