@@ -7,6 +7,8 @@ import re
 import sys
 from decimal import Decimal
 
+from report_common import finish
+
 PREFIX = "sky130_fd_sc_hd__"
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -214,21 +216,8 @@ def main(arguments):
         for corner, path in paths.items():
             entries[corner] = read_corner(path, problems)
 
-        if not problems:
-            try:
-                text = markdown(list(paths), entries, paths, runs)
-                os.makedirs(os.path.dirname(options.out) or ".", exist_ok=True)
-                with open(options.out, "w") as stream:
-                    stream.write(text)
-            except OSError as error:
-                problems.append(str(error))
-
-    if problems:
-        for problem in problems:
-            print(f"corners_report: {problem}", file=sys.stderr)
-        return 1
-    print(options.out)
-    return 0
+        # The report is rendered inside the same decimal context
+        return finish("corners_report", options.out, problems, lambda: markdown(list(paths), entries, paths, runs))
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ import re
 import sys
 from decimal import Decimal
 
+from report_common import finish, header_problem
+
 COLUMNS = ("corner", "cell", "related", "output", "sense", "edge", "place", "slew_ns", "load_pf", "state", "level",
            "ours_ns", "direct_ns", "share", "met")
 WORDS = ("corner", "cell", "related", "output", "sense")
@@ -25,19 +27,6 @@ HEADINGS = ("Cell",) + LEVELS + ("Receiver", "Worst", "Misses")
 
 
 # READING
-
-def header_problem(path, header):
-    missing = [column for column in COLUMNS if column not in header]
-    extra = [column for column in header if column not in COLUMNS]
-    detail = []
-    if missing:
-        detail.append("no column " + ", ".join(missing))
-    if extra:
-        detail.append("unknown column " + ", ".join(extra))
-    if not detail:
-        detail.append("the columns are out of order")
-    return f"{path}:1: the header differs from the one duty-corner ecsm-check writes ({'; '.join(detail)})"
-
 
 def level_word(text):
     """The level as spelled in LEVELS, receiver, or None for any other word."""
@@ -198,7 +187,7 @@ def read_corner(path, problems):
         return None
     header = lines[0].split("\t")
     if tuple(header) != COLUMNS:
-        problems.append(header_problem(path, header))
+        problems.append(header_problem(path, header, COLUMNS, "duty-corner ecsm-check"))
         return None
 
     count = len(problems)
@@ -358,21 +347,7 @@ def main(arguments):
             cells.setdefault(row["cell"], []).append(row)
         corners.append((corner, path, [cell_figures(cell, cell_rows) for cell, cell_rows in cells.items()]))
 
-    if not problems:
-        try:
-            text = markdown(corners, run)
-            os.makedirs(os.path.dirname(options.out) or ".", exist_ok=True)
-            with open(options.out, "w") as stream:
-                stream.write(text)
-        except OSError as error:
-            problems.append(str(error))
-
-    if problems:
-        for problem in problems:
-            print(f"ecsm_report: {problem}", file=sys.stderr)
-        return 1
-    print(options.out)
-    return 0
+    return finish("ecsm_report", options.out, problems, lambda: markdown(corners, run))
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ import re
 import sys
 from decimal import Decimal
 
+from report_common import finish, header_problem
+
 PREFIX = "sky130_fd_sc_hd__"
 COLUMNS = ("related", "output", "sense", "edge", "shipped_rows", "shipped_columns", "rows", "columns", "passes",
            "grid_transients", "added_transients", "centre_transients", "delay_share_before", "slew_share_before",
@@ -56,17 +58,7 @@ def read_edges(path):
         raise InputError(f"{path}: the file is empty, with no header")
     header = lines[0].split("\t")
     if tuple(header) != COLUMNS:
-        missing = [column for column in COLUMNS if column not in header]
-        extra = [column for column in header if column not in COLUMNS]
-        detail = []
-        if missing:
-            detail.append("no column " + ", ".join(missing))
-        if extra:
-            detail.append("unknown column " + ", ".join(extra))
-        if not detail:
-            detail.append("the columns are out of order")
-        raise InputError(f"{path}:1: the header differs from the one duty-corner characterise writes "
-                         f"({'; '.join(detail)})")
+        raise InputError(header_problem(path, header, COLUMNS, "duty-corner characterise"))
 
     edges = []
     for number, line in enumerate(lines[1:], start=2):
@@ -306,21 +298,7 @@ def main(arguments):
                 except (InputError, OSError) as error:
                     problems.append(str(error))
 
-    if not problems:
-        try:
-            text = markdown(options.build, corners, states, run)
-            os.makedirs(os.path.dirname(options.out) or ".", exist_ok=True)
-            with open(options.out, "w") as stream:
-                stream.write(text)
-        except OSError as error:
-            problems.append(str(error))
-
-    if problems:
-        for problem in problems:
-            print(f"unseen_report: {problem}", file=sys.stderr)
-        return 1
-    print(options.out)
-    return 0
+    return finish("unseen_report", options.out, problems, lambda: markdown(options.build, corners, states, run))
 
 
 if __name__ == "__main__":

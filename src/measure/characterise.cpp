@@ -13,7 +13,8 @@ namespace dc {
 
 namespace {
 
-// What every deck of one cell shares, and the run settings
+// What every deck of one cell shares, and the run settings. setup.subckt is left for the
+// caller to point at subckt once the bench stands where it stays.
 struct CellBench {
   KitLiberty liberty;
   KitCell kitCell;
@@ -37,7 +38,6 @@ CellBench cellBench(const CharacteriseOptions& options) {
   setup.vdd = mission.operating.vdd;
   setup.options = options.spiceOptions;
   setup.netlistPath = std::filesystem::absolute(options.netlistPath).string();
-  setup.subckt = &bench.subckt;
   setup.thresholds = bench.liberty.header();
   for (const auto& pin : bench.kitCell.pins) {
     bool isPort = false;

@@ -30,6 +30,13 @@ BenchPoint arcPoint(const ArcGroup& group, std::size_t s, bool outputRises, doub
   return point;
 }
 
+BenchPlan emptyPlan(int workers) {
+  BenchPlan plan;
+  plan.arcDecks.resize(workers);
+  plan.capacitanceDecks.resize(workers);
+  return plan;
+}
+
 }  // namespace
 
 double benchSettleNs(const KitTiming& timing, bool outputRises, double slewNs, double loadPf) {
@@ -44,9 +51,7 @@ double benchSettleNs(const KitTiming& timing, bool outputRises, double slewNs, d
 BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::string>& inputs, int workers,
                     const std::string& cell) {
   workers = std::max(1, workers);
-  BenchPlan plan;
-  plan.arcDecks.resize(workers);
-  plan.capacitanceDecks.resize(workers);
+  BenchPlan plan = emptyPlan(workers);
 
   // ARC POINTS
   for (std::size_t g = 0; g < groups.size(); ++g) {
@@ -102,9 +107,7 @@ BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::
 
 BenchPlan planArcs(const std::vector<ArcGroup>& groups, const std::vector<ArcRequest>& requests, int workers) {
   workers = std::max(1, workers);
-  BenchPlan plan;
-  plan.arcDecks.resize(workers);
-  plan.capacitanceDecks.resize(workers);
+  BenchPlan plan = emptyPlan(workers);
   for (std::size_t n = 0; n < requests.size(); ++n) {
     const ArcRequest& request = requests[n];
     BenchPoint point = arcPoint(groups.at(request.group), request.state, request.outputRises, request.slewNs,
@@ -119,9 +122,7 @@ BenchPlan planArcs(const std::vector<ArcGroup>& groups, const std::vector<ArcReq
 BenchPlan widenedPlan(const BenchPlan& plan, const std::vector<std::size_t>& arcSlots, double factor, int workers) {
   workers = std::max(1, workers);
   if (!(factor > 1)) throw DeckError("a widened window needs a factor above 1");
-  BenchPlan wider;
-  wider.arcDecks.resize(workers);
-  wider.capacitanceDecks.resize(workers);
+  BenchPlan wider = emptyPlan(workers);
   for (std::size_t n : arcSlots) {
     const ArcSlot& slot = plan.arcSlots.at(n);
     BenchPoint point = plan.arcDecks.at(slot.deck).at(slot.k);

@@ -346,10 +346,7 @@ std::vector<std::string> ecsmLeftOut(const std::vector<EdgeRefinement>& edges, c
     for (const auto& check : edge.after)
       if (!check.waveformMet() && (!worst || check.waveformShare > worst->waveformShare)) worst = &check;
     if (!worst) continue;
-    std::vector<EdgeRefinement> one{edge};
-    one.front().after = {*worst};
-    WorstCentre w{&one.front(), &one.front().after.front(), Figure::Waveform};
-    out.push_back(centreMiss(w, what));
+    out.push_back(centreMiss({&edge, worst, Figure::Waveform}, what));
   }
   return out;
 }

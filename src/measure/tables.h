@@ -10,8 +10,9 @@
 namespace dc {
 
 // The output's level when the edge begins: it must be steady, moving less than steadyShare of vdd
-// over the second half of the lead, and within railShare of vdd of its starting rail, signoff's
-// bound. A hot slow corner holds a high output tens of mV under its rail through leakage.
+// over the second half of the lead, and within railShare of vdd of its starting rail, the share
+// within which the specification asks outputs to settle. A hot slow corner holds a high output
+// tens of mV under its rail through leakage.
 constexpr double steadyShare = 0.001;
 constexpr double railShare = 0.1;
 

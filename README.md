@@ -71,7 +71,7 @@ tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot
 
 Each transient starts at the DC operating point with the input at its starting level, and the measured edge begins 0.1 ns later. The input is a straight ramp whose thresholds-to-thresholds time is the index slew. Where the ramp is longer than the step ceiling it is written in pieces no longer than it, so that ngspice samples densely while the input moves. The window after the ramp is three times the kit's own delay plus slew at that point and corner, interpolated in the kit's tables, and never under 0.5 ns, so the kit's slow corners get longer windows than its typical one. The step ceiling is a hundredth of the window. A point that misses a crossing runs again with the window four times longer, at most twice, and then fails its cell with the point's message.
 
-When the edge begins the output must be steady, moving by less than 0.1 % of vdd over the second half of the lead, and within 10 % of vdd of its starting rail, which is signoff's own bound. At 100 C leakage holds some high outputs tens of mV under the rail in steady state (a221oi_1 at ss_100C_1v60 stands at 1.5763 V of 1.6 V), which is a settled level, not a failed one. `duty-corner point` runs one transient of a cell's bench with the same windows and retries, and tests/slow_corner_points.sh runs the three points at which every cell once failed at ss_100C_1v60.
+When the edge begins the output must be steady, moving by less than 0.1 % of vdd over the second half of the lead, and within 10 % of vdd of its starting rail, the share within which the specification asks outputs to settle. At 100 C leakage holds some high outputs tens of mV under the rail in steady state (a221oi_1 at ss_100C_1v60 stands at 1.5763 V of 1.6 V), which is a settled level, not a failed one. `duty-corner point` runs one transient of a cell's bench with the same windows and retries, and tests/slow_corner_points.sh runs the three points at which every cell once failed at ss_100C_1v60.
 
 characterise plans every transient of a cell, runs the decks and builds the tables in three separate steps (src/measure/plan, run and tables). It prints a line as each deck finishes and a closing line with the cell's transient count and wall time, so a long run shows its progress through make and in its log. The benches are the templates decks/arc.sp and decks/capacitance.sp. Each deck writes out the process section of libs.tech/combined/sky130.lib.spice, the same files in the same order, because ngspice reads every section of a .lib file and that costs 6.6 s a deck against 0.3 s. Their simulator options live in decks/spice.toml, which the signoff configuration includes, so that both sides simulate alike. Runs go through a two-worker pool with one folder per worker (build/runs/NAME/CELL/worker-N) and a cache keyed by the deck, every model file it reaches, the ngspice version text and the .spiceinit.
 
