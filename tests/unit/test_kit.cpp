@@ -152,6 +152,23 @@ TEST(LibertyParse, RefusesBrokenSyntax) {
   }
 }
 
+// A slash opens a comment only when a star follows it
+TEST(LibertyParse, LoneSlashStaysInAWord) {
+  LibertyGroup library = parseLiberty("library (x) {\n  unit : 1/ns;\n  path : a/b ;\n  tail : c/;\n}\n", "x");
+  EXPECT_EQ(*library.find("unit"), "1/ns");
+  EXPECT_EQ(*library.find("path"), "a/b");
+  EXPECT_EQ(*library.find("tail"), "c/");
+}
+
+TEST(LibertyParse, CommentAtTheVeryEnd) {
+  LibertyGroup library = parseLiberty("library (x) {\n  a : 1;\n}\n/* end */", "x");
+  EXPECT_EQ(*library.find("a"), "1");
+  std::string message = kitErrorOf([] { parseLiberty("library (x) {\n  a : 1;\n}\n/*", "x"); });
+  EXPECT_NE(message.find("x:4: comment is not closed"), std::string::npos) << message;
+  message = kitErrorOf([] { parseLiberty("library (x) {\n  a : 1;\n}\n/", "x"); });
+  EXPECT_NE(message.find("x:4: text after"), std::string::npos) << message;
+}
+
 TEST(LibertyParse, MissingFileThrows) {
   EXPECT_THROW(readLibertyFile(casePath("absent.lib")), KitError);
 }

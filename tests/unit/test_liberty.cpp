@@ -3,6 +3,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 
@@ -292,6 +293,25 @@ TEST(LibraryLookup, ByIndexValuesFindsTheGridPoint) {
   EXPECT_THROW(dc::libraryTableAt(library, "cell_a", "Y", "A", "cell_fall", 0.015, 0.003), dc::LibertyError);
   EXPECT_THROW(dc::libraryTableAt(library, "cell_a", "Y", "A", "cell_fall", 0.02, 0.0025), dc::LibertyError);
   EXPECT_THROW(dc::libraryTableAt(library, "cell_a", "Y", "A", "cell_more", 0.02, 0.003), dc::LibertyError);
+}
+
+// An index value matches within one part in a million of the larger value. 999999 lies exactly
+// that far from 1e6 in doubles, and the next double below it lies past.
+TEST(LibraryLookup, IndexMatchesUpToOnePartInAMillion) {
+  auto cell = inverter("cell_a", "del_1_7_7", 2, 3);
+  for (auto* edge : {&cell.pins[1].timing[0].rise, &cell.pins[1].timing[0].fall})
+    edge->delay.index1 = edge->slew.index1 = {1.0, 1e6};
+  auto library = libraryOf(cell);
+  EXPECT_DOUBLE_EQ(dc::libraryTableAt(library, "cell_a", "Y", "A", "cell_fall", 999999.0, 0.002).value, 0.304);
+  EXPECT_DOUBLE_EQ(dc::libraryTableAt(library, "cell_a", "Y", "A", "cell_fall", 1e6, 0.002 * (1 + 1e-6)).value,
+                   0.304);
+  try {
+    dc::libraryTableAt(library, "cell_a", "Y", "A", "cell_fall", std::nextafter(999999.0, 0.0), 0.002);
+    ADD_FAILURE() << "a value just past one part in a million matched";
+  } catch (const dc::LibertyError& error) {
+    EXPECT_NE(std::string(error.what()).find("cell_a A to Y cell_fall: index_1 lacks"), std::string::npos)
+        << error.what();
+  }
 }
 
 TEST(LibraryLookup, MissingOrOutsideFails) {

@@ -232,6 +232,25 @@ TEST(RefineGrids, MissedCentreFailsTheCell) {
   EXPECT_THROW(dc::refineGrids({g}, garbled, 1.0, bench.runner(), log, "cell_x"), dc::MeasureError);
 }
 
+// A grid with one value on either axis has no grid cell and so no centre
+TEST(RefineGrids, GridWithOneValueOnAnAxisFails) {
+  FakeBench bench({{constant(1.0), constant(0.2)}});
+  std::ostringstream log;
+  for (const auto& [index1, index2] : std::vector<std::pair<std::vector<double>, std::vector<double>>>{
+           {{0.5}, {0.0, 0.5, 1.0}}, {{0.0, 0.5, 1.0}, {0.5}}}) {
+    auto g = group(1, index1, index2);
+    auto arcs = shipped(g, bench.states);
+    try {
+      dc::refineGrids({g}, arcs, 1.0, bench.runner(), log, "cell_x");
+      ADD_FAILURE() << index1.size() << " by " << index2.size() << " grid was refined";
+    } catch (const dc::MeasureError& error) {
+      EXPECT_NE(std::string(error.what()).find("cell_x: a grid needs two values on each axis"), std::string::npos)
+          << error.what();
+    }
+  }
+  EXPECT_EQ(bench.transients, 0u);
+}
+
 TEST(WorstCentre, PicksTheLargestShareInEitherOrder) {
   dc::EdgeRefinement a, b;
   dc::CentreCheck small, large;
