@@ -108,7 +108,7 @@ ecsm: libs
 	  *) echo "ECSM playback: not run, because its receiver clkinv_8 is not among CELLS"; exit 0;; esac; \
 	set -e; for m in $(MISSIONS); do \
 	  $(BIN) ecsm-check --mission missions/$$m.toml --lib $(call cell_lib,$$m) --cells "$(CELLS)" \
-	    --netlists $(BUILD)/$$m --jobs $(shell nproc) --runs $(BUILD)/runs --cache $(BUILD)/cache \
+	    --netlists $(BUILD)/$$m --fragments $(BUILD)/$$m/cells --jobs $(shell nproc) --runs $(BUILD)/runs --cache $(BUILD)/cache \
 	    --out $(BUILD)/reports/ecsm_$$m.md --table $(BUILD)/reports/ecsm_$$m.tsv; \
 	done; \
 	tools/ecsm_report.py $(foreach m,$(MISSIONS),--tsv $(BUILD)/reports/ecsm_$(m).tsv) \

@@ -122,6 +122,9 @@ int main(int argc, char** argv) {
   ecsm->add_option("--cache", cacheRoot, "result cache; empty for none");
   std::string ecsmPending = "signoff/pending";
   ecsm->add_option("--pending", ecsmPending, "the rows that excuse tables without waveforms");
+  std::string ecsmFragments;
+  ecsm->add_option("--fragments", ecsmFragments, "the folder of the cell fragments, CELL.lib, that were merged")
+      ->required();
 
   // STRESS
   auto* stress = app.add_subcommand("stress", "report every pfet's probability of degradation for a mission");
@@ -318,6 +321,7 @@ int main(int argc, char** argv) {
       options.libraryPath = ecsmLib;
       for (const auto& name : words(ecsmCells)) options.cells.push_back(fullName(library, name));
       options.netlistDir = ecsmNetlists;
+      options.fragmentDir = ecsmFragments;
       options.deckTemplate = ecsmTemplate;
       options.spiceOptions = dc::readSpiceOptions(spiceToml);
       options.workers = workers;
@@ -326,12 +330,14 @@ int main(int argc, char** argv) {
       options.pendingText = dc::readText(ecsmPending);
       const dc::EcsmCheckResult result = dc::runEcsmCheck(options, std::cout);
       const std::string command = "duty-corner ecsm-check --mission " + missionPath + " --lib " + ecsmLib +
-                                  " --cells \"" + ecsmCells + "\" --netlists " + ecsmNetlists;
+                                  " --cells \"" + ecsmCells + "\" --netlists " + ecsmNetlists +
+                                  " --fragments " + ecsmFragments;
       writeFile(outPath, dc::ecsmReport(result, mission.name, command));
       writeFile(ecsmTsv, dc::ecsmTable(result, mission.name));
       std::cout << outPath << ": " << result.rows.size() << " figures, " << result.misses() << " past the bound, "
                 << result.mismatches.size() << " waveforms that disagree with their tables, " << result.leftOut.size()
-                << " tables left out with their rows, " << result.failures.size() << " failures\n";
+                << " tables left out with their rows (" << result.withheld.size() << " withheld at the merge), "
+                << result.failures.size() << " failures\n";
       for (const auto& line : result.failures) std::cerr << "  " << line << "\n";
       if (!result.passed()) {
         std::cerr << "duty-corner: ECSM playback failed at " << mission.name << "\n";
@@ -418,6 +424,7 @@ int main(int argc, char** argv) {
       std::cout << outPath << ": " << result.written.size() << " cells written";
       for (const auto& name : result.missing) std::cout << ", " << name << " left out (pending row present)";
       std::cout << "\n";
+      for (const auto& key : result.withheldWaveforms) std::cout << "  ECSM waveforms withheld by " << key << "\n";
       return 0;
     }
   } catch (const std::exception& error) {

@@ -19,7 +19,7 @@ namespace dc {
 
 std::size_t EcsmCheckResult::misses() const {
   std::size_t count = 0;
-  for (const auto& row : rows) count += row.ran && !row.error.met();
+  for (const auto& row : rows) count += !row.withheld && row.ran && !row.error.met();
   return count;
 }
 
@@ -180,12 +180,6 @@ std::string pointDeck(const EcsmPoint& p, const EcsmCheckOptions& options, const
 
 }  // namespace
 
-std::string ecsmPendingKey(const std::string& corner, const std::string& cell, const std::string& related,
-                           const std::string& output, const std::string& sense, bool outputRises) {
-  return "build:ecsm:" + corner + "/" + cell + "/" + related + "/" + output + "/" + sense + "/" +
-         edgeWord(outputRises);
-}
-
 LeftOutCheck checkLeftOut(const LibertyGroup& library, const std::vector<std::string>& cells,
                           const std::string& corner, const std::string& pendingText) {
   LeftOutCheck check;
@@ -245,19 +239,82 @@ EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log)
     EcsmPoint point;
     std::vector<ArcGroup> groups;   // keeps the group alive
     KitSubckt subckt;
+    bool withheld = false;
   };
   std::vector<Planned> planned;
   if (!library.child("cell", options.receiver))
     throw EcsmError(options.libraryPath + " lacks the receiver " + options.receiver);
+  if (options.fragmentDir.empty()) throw EcsmError("no folder of fragments to play withheld waveforms back from");
+
+  // The three centres of one transition table with waveforms
+  auto planTable = [&](const std::string& cell, const ArcGroup& group, const LibertyGroup& timing, bool rises,
+                       bool withheld) {
+    const char* table = rises ? "rise_transition" : "fall_transition";
+    auto transitions = timing.children(table);
+    const std::string where = cell + " " + group.related + " to " + group.output + " " + table;
+    const WaveformTable waves = readWaveforms(*transitions.front(), rises, where);
+    const std::size_t rows = waves.index1.size(), columns = waves.index2.size();
+    if (rows < 2 || columns < 2) throw EcsmError(where + ": the grid has no grid cell");
+    const std::vector<std::pair<std::string, std::pair<std::size_t, std::size_t>>> places{
+        {"first", {0, 0}}, {"middle", {(rows - 2) / 2, (columns - 2) / 2}}, {"last", {rows - 2, columns - 2}}};
+    const double receiverPf =
+        libraryValue(library, options.receiver, "A", rises ? "rise_capacitance" : "fall_capacitance");
+    for (const auto& [place, at] : places) {
+      Planned item;
+      item.groups = {group};
+      item.subckt = readSubckt(options.kit.spice, cell);
+      item.withheld = withheld;
+      EcsmPoint& p = item.point;
+      p.cell = cell;
+      p.outputRises = rises;
+      p.place = place;
+      p.slewNs = 0.5 * (waves.index1[at.first] + waves.index1[at.first + 1]);
+      p.loadPf = 0.5 * (waves.index2[at.second] + waves.index2[at.second + 1]);
+      p.levels = waves.levels;
+      p.played = interpolateWaveform(waves, p.slewNs, p.loadPf);
+      p.receiverCapacitancePf = receiverPf;
+      p.receiver = p.loadPf >= receiverPf;
+      planned.push_back(std::move(item));
+    }
+  };
+  auto timingOf = [&](const LibertyGroup& cellGroup, const ArcGroup& group, const std::string& source) {
+    const LibertyGroup* pinGroup = cellGroup.child("pin", group.output);
+    const LibertyGroup* timing = pinGroup ? matchingTiming(*pinGroup, group.related, group.timingSense) : nullptr;
+    if (!timing) throw EcsmError(source + " lacks " + cellGroup.names.front() + " " + group.related + " to " + group.output);
+    for (bool rises : {true, false})
+      if (timing->children(rises ? "rise_transition" : "fall_transition").size() != 1)
+        throw EcsmError(cellGroup.names.front() + ": not one transition table of each edge");
+    return timing;
+  };
+
+  // Tables without waveforms in the library: left out by refinement, or withheld by their row at the merge
   const LeftOutCheck leftOut = checkLeftOut(library, options.cells, mission.name, options.pendingText);
   result.failures = leftOut.failures;
+  std::map<std::string, LibertyGroup> fragments;
   for (const auto& table : leftOut.listed) {
     result.leftOut.push_back(table.key);
     EcsmRow row = arcRow(table.cell, table.related, table.output, table.sense, table.outputRises);
     row.ran = false;
     row.leftOut = true;
     result.rows.push_back(row);
+
+    const std::string source = options.fragmentDir + "/" + table.cell + ".lib";
+    if (!fragments.count(table.cell)) fragments.emplace(table.cell, readFragment(readText(source), table.cell, source));
+    const std::vector<ArcGroup> groups = matchArcs(kitLiberty.cell(table.cell));
+    const ArcGroup* group = nullptr;
+    for (const auto& candidate : groups)
+      if (candidate.related == table.related && candidate.output == table.output &&
+          candidate.timingSense == table.sense)
+        group = &candidate;
+    if (!group) throw EcsmError(table.key + ": the kit has no such timing group");
+    const LibertyGroup* timing = timingOf(fragments.at(table.cell), *group, source);
+    if (timing->children(table.outputRises ? "rise_transition" : "fall_transition").front()->children("ecsm_waveform").empty())
+      continue;
+    result.withheld.push_back(table.key);
+    planTable(table.cell, *group, *timing, table.outputRises, true);
   }
+
+  // The library's own waveforms: the first group with waveforms, per edge of each cell
   for (const auto& cell : options.cells) {
     if (!library.child("cell", cell)) {
       result.absent.push_back(cell);
@@ -267,55 +324,15 @@ EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log)
     const std::vector<ArcGroup> groups = matchArcs(kitLiberty.cell(cell));
     if (groups.empty()) throw EcsmError(cell + ": no timing group");
     const LibertyGroup* cellGroup = library.child("cell", cell);
-
-    // Tables whose waveforms were left out need their rows; the first group with waveforms plays back
-    std::vector<const ArcGroup*> chosen(2, nullptr);
-    std::vector<const LibertyGroup*> chosenTiming(2, nullptr);
-    for (const auto& group : groups) {
-      const LibertyGroup* pinGroup = cellGroup->child("pin", group.output);
-      const LibertyGroup* timing = pinGroup ? matchingTiming(*pinGroup, group.related, group.timingSense) : nullptr;
-      if (!timing) throw EcsmError(options.libraryPath + " lacks " + cell + " " + group.related + " to " + group.output);
-      for (bool rises : {true, false}) {
-        auto transitions = timing->children(rises ? "rise_transition" : "fall_transition");
-        if (transitions.size() != 1) throw EcsmError(cell + ": not one transition table of each edge");
-        const bool hasWaveforms = !transitions.front()->children("ecsm_waveform").empty();
-        if (hasWaveforms && !chosen[rises]) {
-          chosen[rises] = &group;
-          chosenTiming[rises] = timing;
-        }
+    std::vector<const LibertyGroup*> timings;
+    for (const auto& group : groups) timings.push_back(timingOf(*cellGroup, group, options.libraryPath));
+    for (bool rises : {true, false})
+      for (std::size_t g = 0; g < groups.size(); ++g) {
+        auto transition = timings[g]->children(rises ? "rise_transition" : "fall_transition").front();
+        if (transition->children("ecsm_waveform").empty()) continue;   // left out or withheld, each with its row
+        planTable(cell, groups[g], *timings[g], rises, false);
+        break;
       }
-    }
-    for (bool rises : {true, false}) {
-      if (!chosen[rises]) continue;   // every group's waveforms of this edge were left out, each with its row
-      const ArcGroup& group = *chosen[rises];
-      const LibertyGroup* timing = chosenTiming[rises];
-      const char* table = rises ? "rise_transition" : "fall_transition";
-      auto transitions = timing->children(table);
-      const std::string where = cell + " " + group.related + " to " + group.output + " " + table;
-      const WaveformTable waves = readWaveforms(*transitions.front(), rises, where);
-      const std::size_t rows = waves.index1.size(), columns = waves.index2.size();
-      if (rows < 2 || columns < 2) throw EcsmError(where + ": the grid has no grid cell");
-      const std::vector<std::pair<std::string, std::pair<std::size_t, std::size_t>>> places{
-          {"first", {0, 0}}, {"middle", {(rows - 2) / 2, (columns - 2) / 2}}, {"last", {rows - 2, columns - 2}}};
-      const double receiverPf =
-          libraryValue(library, options.receiver, "A", rises ? "rise_capacitance" : "fall_capacitance");
-      for (const auto& [place, at] : places) {
-        Planned item;
-        item.groups = {group};
-        item.subckt = readSubckt(options.kit.spice, cell);
-        EcsmPoint& p = item.point;
-        p.cell = cell;
-        p.outputRises = rises;
-        p.place = place;
-        p.slewNs = 0.5 * (waves.index1[at.first] + waves.index1[at.first + 1]);
-        p.loadPf = 0.5 * (waves.index2[at.second] + waves.index2[at.second + 1]);
-        p.levels = waves.levels;
-        p.played = interpolateWaveform(waves, p.slewNs, p.loadPf);
-        p.receiverCapacitancePf = receiverPf;
-        p.receiver = p.loadPf >= receiverPf;
-        planned.push_back(std::move(item));
-      }
-    }
   }
 
   // RUN
@@ -367,6 +384,7 @@ EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log)
       played.push_back(value("p_" + std::to_string(j)) * 1e9);
     }
     EcsmRow base = arcRow(p.cell, group.related, group.output, group.timingSense, p.outputRises);
+    base.withheld = planned[n].withheld;
     base.place = p.place;
     base.slewNs = p.slewNs;
     base.loadPf = p.loadPf;
@@ -388,7 +406,27 @@ EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log)
     }
     result.rows.push_back(receiver);
   }
+
+  for (const auto& line : staleWithheldRows(result, mission.name)) result.failures.push_back(line);
   return result;
+}
+
+std::vector<std::string> staleWithheldRows(const EcsmCheckResult& result, const std::string& corner) {
+  std::vector<std::string> stale;
+  for (const auto& key : result.withheld) {
+    std::size_t figures = 0, misses = 0;
+    for (const auto& row : result.rows) {
+      if (!row.withheld || !row.ran ||
+          ecsmPendingKey(corner, row.cell, row.related, row.output, row.sense, row.outputRises) != key)
+        continue;
+      ++figures;
+      misses += !row.error.met();
+    }
+    if (figures == 0) stale.push_back(key + ": the row withholds waveforms, but none of them was played back");
+    else if (misses == 0)
+      stale.push_back(key + ": the row withholds waveforms that meet every playback figure; remove the row");
+  }
+  return stale;
 }
 
 std::string ecsmTable(const EcsmCheckResult& result, const std::string& corner) {
@@ -396,6 +434,7 @@ std::string ecsmTable(const EcsmCheckResult& result, const std::string& corner) 
   out << "corner\tcell\trelated\toutput\tsense\tedge\tplace\tslew_ns\tload_pf\tstate\tlevel\tours_ns\tdirect_ns\tshare"
          "\tmet\n";
   for (const auto& row : result.rows) {
+    if (row.withheld) continue;   // the library's table has no waveforms, and its left-out row stands for it
     if (row.leftOut) {
       out << corner << "\t" << row.cell.substr(row.cell.find("__") + 2) << "\t" << row.related << "\t" << row.output
           << "\t" << row.sense << "\t" << edgeWord(row.outputRises) << "\t-\t-\t-\t\tleft-out\t-\t-\t-\tleft-out\n";
@@ -426,7 +465,12 @@ std::string ecsmReport(const EcsmCheckResult& result, const std::string& corner,
     out << cell << " is not in the library at this corner, so it was not played back.\n\n";
   if (!result.leftOut.empty()) {
     out << "Transition tables whose waveforms were left out, each with its row on signoff/pending:\n\n";
-    for (const auto& key : result.leftOut) out << "- " << key << "\n";
+    for (const auto& key : result.leftOut)
+      out << "- " << key
+          << (std::find(result.withheld.begin(), result.withheld.end(), key) == result.withheld.end()
+                  ? " (left out by grid refinement)\n"
+                  : " (withheld by the row at the merge; the fragment's waveforms are played back below, marked "
+                    "withheld, and do not count as misses of the library)\n");
     out << "\n";
   }
   if (!result.failures.empty()) {
@@ -457,10 +501,18 @@ std::string ecsmReport(const EcsmCheckResult& result, const std::string& corner,
     if (!row.ran) out << "not run: the load is below the receiver's input capacitance | | |\n";
     else
       out << number(row.error.oursNs) << " | " << number(row.error.directNs) << " | " << std::fixed
-          << std::setprecision(2) << row.error.share << (row.error.met() ? "" : " (miss)") << std::defaultfloat
-          << " |\n";
+          << std::setprecision(2) << row.error.share << (row.error.met() ? "" : " (miss)")
+          << (row.withheld ? " withheld" : "") << std::defaultfloat << " |\n";
   }
-  out << "\n" << result.rows.size() << " figures, " << result.misses() << " past the bound.\n";
+  std::size_t withheld = 0, withheldMisses = 0;
+  for (const auto& row : result.rows) {
+    withheld += row.withheld;
+    withheldMisses += row.withheld && row.ran && !row.error.met();
+  }
+  out << "\n" << result.rows.size() - withheld << " figures of the library, " << result.misses()
+      << " past the bound.";
+  if (withheld) out << " " << withheld << " figures of withheld waveforms, " << withheldMisses << " past the bound.";
+  out << "\n";
   return out.str();
 }
 

@@ -2,6 +2,7 @@
 
 #include "checks/ecsm.h"
 #include "kit/kit.h"
+#include "liberty/liberty.h"
 #include "mission/mission.h"
 
 #include <ostream>
@@ -34,12 +35,8 @@ struct EcsmCheckOptions {
   std::string receiver = "sky130_fd_sc_hd__clkinv_8";
   double receiverLoadPf = 0.01;
   std::string pendingText;            // signoff/pending
+  std::string fragmentDir;            // CELL.lib, the fragments that the library was merged from
 };
-
-// The pending row of a transition table whose waveforms were left out:
-// build:ecsm:CORNER/CELL/RELATED/OUTPUT/SENSE/EDGE
-std::string ecsmPendingKey(const std::string& corner, const std::string& cell, const std::string& related,
-                           const std::string& output, const std::string& sense, bool outputRises);
 
 // One compared figure: a level of the waveform, or the receiver's delay
 struct EcsmRow {
@@ -51,6 +48,7 @@ struct EcsmRow {
   bool receiver = false;
   bool ran = true;                    // false for a receiver whose load is too small
   bool leftOut = false;               // a table whose waveforms were left out, with its pending row
+  bool withheld = false;              // played back from the fragment, whose waveforms the row withholds
   LevelError error;
 };
 
@@ -59,8 +57,9 @@ struct EcsmCheckResult {
   std::vector<std::string> mismatches;   // waveforms against their delay and slew tables
   std::vector<std::string> absent;       // cells that the library leaves out, each on signoff/pending
   std::vector<std::string> leftOut;      // tables without waveforms, with their pending rows
+  std::vector<std::string> withheld;     // of those, the tables whose fragment has waveforms
   std::vector<std::string> failures;     // tables without waveforms and without a row, and stale rows
-  std::size_t misses() const;
+  std::size_t misses() const;            // of the library's own waveforms
   bool passed() const { return mismatches.empty() && failures.empty() && misses() == 0; }
 };
 
@@ -81,8 +80,14 @@ LeftOutCheck checkLeftOut(const LibertyGroup& library, const std::vector<std::st
 
 // Throws EcsmError or another error when a run fails or a figure is missing, or
 // when the receiver is not in the library. A cell the library leaves out is
-// listed as absent; the merge has already asked for its pending row.
+// listed as absent; the merge has already asked for its pending row. A table
+// whose row withholds waveforms that its fragment holds is played back from the
+// fragment. Its misses measure the row, and a row under which no figure misses
+// is a failure, because it withholds a model that now holds.
 EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log);
+
+// A failure line for each withheld table that no played-back figure of its own misses
+std::vector<std::string> staleWithheldRows(const EcsmCheckResult& result, const std::string& corner);
 
 // build/reports/ecsm_CORNER.tsv, for tools/ecsm_report.py
 std::string ecsmTable(const EcsmCheckResult& result, const std::string& corner);

@@ -425,8 +425,68 @@ bool pendingHasRow(const std::string& pendingText, const std::string& key) {
   return readPendingRows(pendingText).reasons.count(key) > 0;
 }
 
+std::string ecsmPendingKey(const std::string& corner, const std::string& cell, const std::string& related,
+                           const std::string& output, const std::string& sense, bool outputRises) {
+  return "build:ecsm:" + corner + "/" + cell + "/" + related + "/" + output + "/" + sense + "/" +
+         (outputRises ? "rise" : "fall");
+}
+
+LibertyGroup readFragment(const std::string& fragmentText, const std::string& cell, const std::string& source) {
+  // A fragment is a bare cell group, so it is read inside a library group of one line
+  LibertyGroup wrapper = parseLiberty("library (fragment) {\n" + fragmentText + "}\n", source);
+  const LibertyGroup* cellGroup = wrapper.child("cell", cell);
+  if (!cellGroup || wrapper.groups.size() != 1) throw LibertyError(source + " does not hold cell " + cell + " alone");
+  LibertyGroup group = *cellGroup;
+  return group;
+}
+
+std::string withholdWaveforms(const std::string& fragmentText, const std::string& cell, const std::string& corner,
+                              const PendingRows& rows, std::vector<std::string>& withheld) {
+  const LibertyGroup cellGroup = readFragment(fragmentText, cell, cell + " fragment");
+  std::vector<std::string> lines;
+  std::istringstream stream(fragmentText);
+  for (std::string line; std::getline(stream, line);) lines.push_back(line);
+  std::vector<bool> dropped(lines.size(), false);
+  std::map<std::size_t, std::string> notes;   // line index to the comment written before it
+
+  for (const auto* pin : cellGroup.children("pin"))
+    for (const auto* timing : pin->children("timing")) {
+      const std::string* related = timing->find("related_pin");
+      const std::string* sense = timing->find("timing_sense");
+      if (!related || !sense) throw LibertyError(cell + ": a timing group without related_pin or timing_sense");
+      for (bool rises : {true, false}) {
+        const std::string key = ecsmPendingKey(corner, cell, *related, pin->names.front(), *sense, rises);
+        if (!rows.reasons.count(key)) continue;
+        bool any = false;
+        for (const auto* transition : timing->children(rises ? "rise_transition" : "fall_transition"))
+          for (const auto* waveform : transition->children("ecsm_waveform")) {
+            // Lines count from the wrapper's line, and the writer gives each group four lines
+            const std::size_t first = static_cast<std::size_t>(waveform->line) - 2;
+            if (first + 3 >= lines.size() || lines[first].find("ecsm_waveform") == std::string::npos ||
+                lines[first + 3].find_first_not_of(" ") == std::string::npos ||
+                lines[first + 3].substr(lines[first + 3].find_first_not_of(" ")) != "}")
+              throw LibertyError(cell + " fragment line " + std::to_string(first + 1) +
+                                 ": an ecsm_waveform group not written as four lines");
+            if (!any) notes[first] = lines[first].substr(0, lines[first].find("ecsm_waveform")) +
+                                     "/* ECSM waveforms withheld by the row " + key + " on signoff/pending */";
+            any = true;
+            for (std::size_t k = first; k < first + 4; ++k) dropped[k] = true;
+          }
+        if (any) withheld.push_back(key);
+      }
+    }
+
+  std::string out;
+  for (std::size_t k = 0; k < lines.size(); ++k) {
+    if (notes.count(k)) out += notes[k] + "\n";
+    if (!dropped[k]) out += lines[k] + "\n";
+  }
+  return out;
+}
+
 MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput& input) {
   MergeResult result;
+  const PendingRows rows = readPendingRows(input.pendingText);
   std::vector<std::string> fragments;
   for (const auto& cell : input.cells) {
     // A cell whose model missed is withheld by its row even when its fragment exists. The row is
@@ -436,7 +496,7 @@ MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput
     const std::string key = input.pendingName + item;
     std::ifstream in(input.fragmentDir + "/" + cell + ".lib");
     bool withheld = false;
-    for (const auto& [row, reason] : readPendingRows(input.pendingText).reasons)
+    for (const auto& [row, reason] : rows.reasons)
       withheld = withheld || (row.size() > item.size() && row.compare(row.size() - item.size(), item.size(), item) == 0 &&
                               row.find(':') == row.size() - item.size());
     if (withheld) {
@@ -449,7 +509,7 @@ MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput
     text << in.rdbuf();
     if (text.str().find("cell (\"" + cell + "\")") == std::string::npos)
       throw LibertyError(input.fragmentDir + "/" + cell + ".lib does not hold cell " + cell);
-    fragments.push_back(text.str());
+    fragments.push_back(withholdWaveforms(text.str(), cell, spec.corner, rows, result.withheldWaveforms));
     result.written.push_back(cell);
     for (const auto& name : fragmentTemplates(text.str())) {
       bool listed = false;

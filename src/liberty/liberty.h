@@ -71,7 +71,8 @@ std::string writeHeader(const KitHeader& kit, const HeaderSpec& spec);
 // duty_corner:liberty:CELL/CORNER/present, else LibertyError names it. A cell
 // with that row is left out even when its fragment exists. For a corner that
 // no signoff configuration names, the row build:liberty:CELL/CORNER/present
-// serves the same way.
+// serves the same way. In the same way a build:ecsm row takes the waveforms
+// out of its transition table.
 struct MergeInput {
   std::vector<std::string> cells;          // full names, in library order
   std::string fragmentDir;                 // CELL.lib inside
@@ -82,6 +83,7 @@ struct MergeResult {
   std::string text;
   std::vector<std::string> written;
   std::vector<std::string> missing;
+  std::vector<std::string> withheldWaveforms;   // the build:ecsm rows that took a table's waveforms out
 };
 MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput& input);
 
@@ -134,5 +136,21 @@ PendingRows readPendingRows(const std::string& pendingText);
 
 // True when the pending text holds the row that excuses a missing cell.
 bool pendingHasRow(const std::string& pendingText, const std::string& key);
+
+// The pending row of a transition table without waveforms:
+// build:ecsm:CORNER/CELL/RELATED/OUTPUT/SENSE/EDGE
+std::string ecsmPendingKey(const std::string& corner, const std::string& cell, const std::string& related,
+                           const std::string& output, const std::string& sense, bool outputRises);
+
+// A fragment, read as the cell group it holds. Throws LibertyError when it holds no
+// cell group of that name, or KitError when its syntax is broken.
+LibertyGroup readFragment(const std::string& fragmentText, const std::string& cell, const std::string& source);
+
+// A fragment without the ecsm_waveform groups of every transition table whose
+// build:ecsm row stands at the corner, a comment in their place. The keys of
+// those rows go into withheld. Throws LibertyError where a waveform group is
+// not written as the fragment writer writes it.
+std::string withholdWaveforms(const std::string& fragmentText, const std::string& cell, const std::string& corner,
+                              const PendingRows& rows, std::vector<std::string>& withheld);
 
 }  // namespace dc

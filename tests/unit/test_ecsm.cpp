@@ -256,3 +256,87 @@ TEST(CheckLeftOut, TableWithoutWaveformsNeedsItsRowAndARowNeedsItsTable) {
                            "build:ecsm:corner_x/other_cell/A/Y/negative_unate/fall  other cell\n");
   EXPECT_TRUE(check.failures.empty());
 }
+
+// ROWS THAT WITHHOLD WAVEFORMS
+namespace {
+
+dc::EcsmRow withheldRow(bool outputRises, double share, bool ran = true) {
+  dc::EcsmRow row;
+  row.cell = "case_inv";
+  row.related = "A";
+  row.output = "Y";
+  row.sense = "negative_unate";
+  row.outputRises = outputRises;
+  row.withheld = true;
+  row.ran = ran;
+  row.error.share = share;
+  return row;
+}
+
+}  // namespace
+
+TEST(StaleWithheldRows, ARowStandsOnlyWhileOneOfItsFiguresMisses) {
+  const std::string riseKey = "build:ecsm:corner_x/case_inv/A/Y/negative_unate/rise";
+  dc::EcsmCheckResult result;
+  result.withheld = {fallKey, riseKey};
+  // Just past the bound on the fall keeps its row; the rise just within it is stale
+  result.rows = {withheldRow(false, 0.5), withheldRow(false, 1.001), withheldRow(true, 1.0), withheldRow(true, 0.2)};
+  auto stale = dc::staleWithheldRows(result, "corner_x");
+  ASSERT_EQ(stale.size(), 1u);
+  EXPECT_NE(stale[0].find(riseKey + ": the row withholds waveforms that meet every"), std::string::npos) << stale[0];
+  // The same figures in the other order
+  result.rows = {withheldRow(true, 0.2), withheldRow(true, 1.0), withheldRow(false, 1.001), withheldRow(false, 0.5)};
+  EXPECT_EQ(dc::staleWithheldRows(result, "corner_x"), stale);
+  // A receiver that was not run is no figure, and a row with no figure fails as well
+  result.rows = {withheldRow(false, 5.0, false), withheldRow(true, 2.0)};
+  stale = dc::staleWithheldRows(result, "corner_x");
+  ASSERT_EQ(stale.size(), 1u);
+  EXPECT_NE(stale[0].find(fallKey + ": the row withholds waveforms, but none"), std::string::npos) << stale[0];
+  // Withheld misses are not the library's
+  EXPECT_EQ(result.misses(), 0u);
+  result.rows.back().withheld = false;
+  EXPECT_EQ(result.misses(), 1u);
+}
+
+TEST(WithholdWaveforms, TheRowTakesOutOneTableAndLeavesANote) {
+  const std::string text = caseText();
+  const std::string open = "cell (\"case_inv\")";
+  const std::string fragment = text.substr(text.find(open), text.rfind("}") - text.find(open));
+  dc::PendingRows rows = dc::readPendingRows(fallKey + "  the receiver misses in a test\n" +
+                                             "build:ecsm:corner_y/case_inv/A/Y/negative_unate/rise  other corner\n");
+  std::vector<std::string> withheld;
+  const std::string out = dc::withholdWaveforms(fragment, "case_inv", "corner_x", rows, withheld);
+  EXPECT_EQ(withheld, std::vector<std::string>{fallKey});
+  const dc::LibertyGroup cell = dc::readFragment(out, "case_inv", "withheld case");
+  const auto* timing = cell.child("pin", "Y")->children("timing").front();
+  EXPECT_TRUE(timing->children("fall_transition").front()->children("ecsm_waveform").empty());
+  EXPECT_EQ(timing->children("rise_transition").front()->children("ecsm_waveform").size(), 4u);
+  EXPECT_NE(out.find("/* ECSM waveforms withheld by the row " + fallKey + " on signoff/pending */"),
+            std::string::npos);
+  // Without a row of this corner nothing changes
+  withheld.clear();
+  EXPECT_EQ(dc::withholdWaveforms(fragment, "case_inv", "corner_y", dc::readPendingRows(fallKey + "  x\n"), withheld),
+            fragment);
+  EXPECT_TRUE(withheld.empty());
+}
+
+TEST(WithholdWaveforms, GarbledFragmentFails) {
+  const std::string text = caseText();
+  const std::string open = "cell (\"case_inv\")";
+  std::string fragment = text.substr(text.find(open), text.rfind("}") - text.find(open));
+  std::vector<std::string> withheld;
+  const auto rows = dc::readPendingRows(fallKey + "  x\n");
+  // A waveform group on one line is not the writer's
+  std::string joined = fragment;
+  auto at = joined.find("ecsm_waveform", joined.find("fall_transition"));
+  auto close = joined.find("}", at);
+  for (auto k = joined.find('\n', at); k < close; k = joined.find('\n', k)) {
+    joined.erase(k, 1);
+    close = joined.find("}", at);
+  }
+  EXPECT_THROW(dc::withholdWaveforms(joined, "case_inv", "corner_x", rows, withheld), dc::LibertyError);
+  EXPECT_THROW(dc::withholdWaveforms("cell (\"other\") {\n}\n", "case_inv", "corner_x", rows, withheld),
+               dc::LibertyError);
+  EXPECT_ANY_THROW(dc::withholdWaveforms(fragment.substr(0, fragment.size() / 2), "case_inv", "corner_x", rows,
+                                         withheld));
+}

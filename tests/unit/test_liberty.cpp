@@ -189,6 +189,27 @@ TEST(LibertyMerge, PendingRowWithholdsAFragmentThatExists) {
   EXPECT_EQ(dc::mergeLibrary(kit.header(), spec(), input).written.size(), 2u);
 }
 
+TEST(LibertyMerge, EcsmRowWithholdsTheWaveformsOfItsTable) {
+  dc::KitLiberty kit(caseFile("header.lib"));
+  MergeFolder folder("ecsm_withheld");
+  folder.fragment(inverter("cell_a", "del_1_7_7", 7, 7));
+  folder.fragment(inverter("cell_b", "del_1_7_7", 7, 7));
+  const std::string key = "build:ecsm:whatif/cell_a/A/Y/negative_unate/rise";
+  dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(), key + "  the receiver misses in a test\n",
+                       "duty_corner"};
+  auto result = dc::mergeLibrary(kit.header(), spec(), input);
+  EXPECT_EQ(result.written, (std::vector<std::string>{"cell_a", "cell_b"}));
+  EXPECT_EQ(result.withheldWaveforms, std::vector<std::string>{key});
+  dc::LibertyGroup library = dc::parseLiberty(result.text, "merged");
+  auto waveforms = [&](const char* cell, const char* table) {
+    return library.child("cell", cell)->child("pin", "Y")->children("timing").front()->children(table).front()
+        ->children("ecsm_waveform").size();
+  };
+  EXPECT_EQ(waveforms("cell_a", "rise_transition"), 0u);
+  EXPECT_EQ(waveforms("cell_a", "fall_transition"), 49u);
+  EXPECT_EQ(waveforms("cell_b", "rise_transition"), 49u);
+}
+
 TEST(LibertyMerge, FragmentOfAnotherCellFails) {
   dc::KitLiberty kit(caseFile("header.lib"));
   MergeFolder folder("wrong_cell");
