@@ -42,7 +42,7 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the
 | age | `duty-corner age --mission M --cell C --out F` | build/NAME/CELL.sp, the kit subcircuit with a `Vnbti_Xn` source in series with each pfet gate, and build/NAME/CELL.shifts.md, every pfet's PD, equivalent time and shift; nothing for a mission past max_shift_mv |
 | characterise | `duty-corner characterise --mission M --cell C --netlist F --out G` | build/NAME/cells/CELL.lib, one cell group; CELL.unseen.tsv and CELL.centres.tsv, the centre checks of grid refinement; no .lib for a cell whose final centre misses |
 | merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
-| ECSM playback | `duty-corner ecsm-check --mission M --lib L --cells "..." --netlists D --out R --table T` | build/reports/ecsm_NAME.md and .tsv, each corner's waveforms played back against direct runs; tools/ecsm_report.py gathers them into build/reports/ecsm.md |
+| ECSM playback | `duty-corner ecsm-check --mission M --lib L --cells "..." --netlists D --fragments F --out R --table T` | build/reports/ecsm_NAME.md and .tsv, each corner's waveforms played back against direct runs; tools/ecsm_report.py gathers them into build/reports/ecsm.md |
 | shift check | `duty-corner shift-check --mission M --cells "..." --aged L --fresh L2 --out R` | build/reports/shift_NAME.md, each cell_rise table of an NBTI corner against its fresh twin |
 
 Arcs come from the function strings and are matched one to one with the shipped timing groups, by related pin and sense, so that xor3_1, fa_1 and mux2i_2 get a group of each sense where the kit has one. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. Each input's capacitance is the charge drawn from its driver over the swing, measured in every side state of every group the pin is related to, on both edges, and rise_capacitance and fall_capacitance take the greatest. The spread over the states is written beside each fragment as CELL.capacitance.md.
@@ -63,9 +63,11 @@ Grid refinement holds every level at each centre to the slowest state's crossing
 
 `duty-corner ecsm-check` plays the waveforms of a written library back. For each output edge of each cell it takes the first timing group that has waveforms, and the centres of the first, a middle and the last grid cell. There it interpolates the waveform bilinearly in slew and load and writes it as a PWL source. Each stored level's crossing is measured in ngspice and compared with a direct run of the cell, in every side state of the group, whose slowest state gives the crossings (decks/ecsm.sp). The bound is 5 % of the direct time or 2 ps, whichever is larger. Where the point's load is at least the input capacitance of clkinv_8, the same waveform drives a clkinv_8, and so does the cell itself with the rest of the load beside it. The receiver's output delays must agree to the same bound. Below that load the receiver row is written as not run. The command also checks every stored waveform against its delay and slew tables and every left-out table against its row, and fails on any miss.
 
+A playback or receiver miss is a model miss like any other, so the table's waveforms are left out with the same row and its measured error. The merge takes the waveforms out of every transition table whose build:ecsm row stands, with a comment in their place, even where refinement kept them in the fragment. ecsm-check then plays those withheld waveforms back from the fragment (--fragments) at the same three centres and reports them apart from the library's own. Their misses measure the row on every run, and a row under which none of them misses fails the check as stale, because it withholds a model that now holds.
+
 ## Hot and slow corners
 
-tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1 and fa_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit. tt_100C_1v80 stands at 16.2 %, like tt_025C_1v80. At ss_100C_1v60 our plain netlists run 26.2 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (28.2 to 33.1 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (19.3 to 25.0 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level at slow input slews, and are left out with their rows.
+tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1 and fa_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit, measured again by signoff's reference check on a build by make on a clean clone of commit d13d5ee with the same figures. tt_100C_1v80 stands at 16.2 %, like tt_025C_1v80. At ss_100C_1v60 our plain netlists run 26.2 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (28.2 to 33.1 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (19.3 to 25.0 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level at slow input slews, and are left out with their rows.
 
 ## Benches
 
