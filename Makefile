@@ -1,7 +1,8 @@
 # duty-corner: aged corners of sky130_fd_sc_hd, characterised with ngspice.
 #   make                       calibrates, then every mission's library for all cells built so far,
 #                              the shift check of every NBTI mission against its fresh twin, the
-#                              report of every grid cell's centre and the ECSM playback of every corner
+#                              report of the NBTI missions, the report of every grid cell's centre
+#                              and the ECSM playback of every corner
 #   make test                  unit tests, the CI sample flow and the project's own checks
 #   make signoff               signoff run on what the CI sample built
 #   make CELLS=... MISSIONS=... a subset
@@ -33,7 +34,7 @@ NBTI  := models/nbti_rd.toml models/nbti_calibrated.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all deps bin calibrate libs shifts unseen ecsm unit flow checks test signoff samples print-cells clean
+.PHONY: all deps bin calibrate libs shifts mission-corners unseen ecsm unit flow checks test signoff samples print-cells clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -42,6 +43,7 @@ all: deps
 	$(MAKE) calibrate
 	$(MAKE) -j$(PARALLEL) libs
 	$(MAKE) shifts
+	$(MAKE) mission-corners
 	$(MAKE) unseen
 	$(MAKE) ecsm
 
@@ -91,6 +93,20 @@ shifts: libs
 	  $(BIN) shift-check --mission missions/$$m.toml --cells "$(CELLS)" --pending signoff/pending \
 	    --aged $(call cell_lib,$$m) --fresh $(call cell_lib,$$twin) --out $(BUILD)/reports/shift_$$m.md; \
 	done
+
+# NBTI MISSIONS: shifts, shift checks and written libraries of every NBTI mission
+# among MISSIONS whose fresh twin is there too, into build/reports/mission_corners.md
+mission-corners: shifts
+	@mkdir -p $(BUILD)/reports
+	@nbti=; twins=; for m in $(MISSIONS); do \
+	  twin=$$($(BIN) twin --mission missions/$$m.toml); [ -n "$$twin" ] || continue; \
+	  case " $(MISSIONS) " in *" $$twin "*) nbti="$$nbti $$m"; case " $$twins " in *" $$twin "*) ;; *) twins="$$twins $$twin";; esac;; esac; \
+	done; \
+	if [ -z "$$nbti" ]; then echo "mission report: not run, because no NBTI mission has its fresh twin among MISSIONS"; exit 0; fi; \
+	if [ $$(echo $$twins | wc -w) -ne 1 ]; then echo "mission report: the missions have more than one fresh twin:$$twins" >&2; exit 1; fi; \
+	tools/mission_corners.py --build $(BUILD) --missions "$$nbti" --fresh $$twins --cells "$(CELLS)" --pending signoff/pending \
+	  --run "Made by make mission-corners from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions 2>/dev/null || echo ' with local changes')." \
+	  --out $(BUILD)/reports/mission_corners.md
 
 # CENTRES: every grid cell's centre before and after refinement, per corner and cell
 REPORT ?=
