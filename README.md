@@ -11,7 +11,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, grown where a grid cell's centre misses, ECSM output waveforms in every transition table, and rise and fall pin capacitance |
 | NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
-| Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`, reports/mission_corners.md) |
+| Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`; reports/mission_corners.md, written by tools/mission_corners.py through `make mission-corners`) |
 | Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`) |
 | Figures | reports/corners.md (the three fresh corners against the kit, per cell), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md |
 | Not yet | the timed-path, mapping and SDF checks and the second ring, each listed in signoff/pending |
@@ -21,7 +21,8 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `signoff` on the PATH:
 
     make              # installs packages, builds, writes every mission's library for all cells built so far,
-                      # runs the shift check of each NBTI mission and writes build/reports/unseen_points.md
+                      # runs the shift check of each NBTI mission, plays every corner's waveforms back
+                      # and writes build/reports/mission_corners.md, unseen_points.md and ecsm.md
     make test         # installs packages, builds, runs the unit tests, the CI sample flow and the project's checks
 
 The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the two corners that signoff/duty_corner.toml names, clkinv_8, a221oi_1 and fa_1 at ss_100C_1v60, which signoff/duty_corner_ss.toml names, and a221oi_1 at whatif_pfet_50mv for the second simulation. `make signoff` then signs off what `make test` built, one configuration after the other. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
@@ -29,7 +30,7 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the
 ## Tools the project needs
 
 - ngspice 45, run in batch mode, one thread per run.
-- `signoff`, the project's sign-off. `signoff run signoff/duty_corner.toml` (and signoff/duty_corner_ss.toml for the slow corner) re-simulates what CI has just built: Liberty reading in OpenSTA and Yosys, logic, every delay and slew table on and between grid points, pin capacitance, and the fresh corner's median error against the kit. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet, and no release is cut while it holds a row.
+- `signoff`, the project's sign-off. `signoff run signoff/duty_corner.toml` (and signoff/duty_corner_ss.toml for the slow corner) re-simulates what CI has just built: Liberty reading in OpenSTA and Yosys, logic, every delay and slew table on and between grid points, pin capacitance, and the fresh corner's median error against the kit. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet, and no release is cut while it holds a row. An accuracy check (signoff's arcs and reference under any configuration in signoff/, or a gate: row of our own) never stands on it, and .ci/run fails through tools/pending_guard.py when one does.
 - The sky130A kit: libs.ref/sky130_fd_sc_hd for the SPICE netlists, the shipped Liberty header and pin data and the LEF sizes, and libs.tech/combined for the device models.
 - tools/install-deps installs the compiler and libraries (CMake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL, Boost) and Debian's python3-matplotlib, which tools/reference_histograms.py runs under /usr/bin/python3, with apt-get.
 
@@ -44,6 +45,7 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the
 | merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
 | ECSM playback | `duty-corner ecsm-check --mission M --lib L --cells "..." --netlists D --fragments F --out R --table T` | build/reports/ecsm_NAME.md and .tsv, each corner's waveforms played back against direct runs; tools/ecsm_report.py gathers them into build/reports/ecsm.md |
 | shift check | `duty-corner shift-check --mission M --cells "..." --aged L --fresh L2 --out R` | build/reports/shift_NAME.md, each cell_rise table of an NBTI corner against its fresh twin |
+| mission report | `tools/mission_corners.py --build B --missions "..." --fresh F --cells "..." --pending P --run T --out R` | build/reports/mission_corners.md, every NBTI mission's equivalent time, shift ranges, shift-check medians and written cells |
 
 Arcs come from the function strings and are matched one to one with the shipped timing groups, by related pin and sense, so that xor3_1, fa_1 and mux2i_2 get a group of each sense where the kit has one. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. Each input's capacitance is the charge drawn from its driver over the swing, measured in every side state of every group the pin is related to, on both edges, and rise_capacitance and fall_capacitance take the greatest. The spread over the states is written beside each fragment as CELL.capacitance.md.
 
