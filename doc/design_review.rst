@@ -2,7 +2,7 @@ Design review
 =============
 
 Findings F1 to F12 come from the review of the plan in "duty-corner design review". Findings S1 to S5
-come from a second reading of the plan and the specification, and S6 from the first runs of grid refinement. Each row gives the failing case, its
+come from a second reading of the plan and the specification, S6 from the first runs of grid refinement, and S7 from a full make on a clean clone. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. Where that part of the
 flow does not exist yet, the row says "not built yet" and the part stands on signoff/pending.
 
@@ -105,3 +105,8 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - medium
      - The delay at a centre is still that of the slowest state simulated there. The slew at a centre is met when the table lies within the bound of the range of slews of the simulated states, which is how signoff judges a slew (by any one side state).
      - Unit tests SlewShare.DistanceFromTheStatesRangeOverTheBoundAtItsNearerEnd and RefineGrids.SlewAtAStateSwitchIsJudgedAgainstTheStatesRange.
+   * - S7
+     - make on a clean clone of d13d5ee failed at the ECSM playback of nbti_10y_const25C_p50. Refinement now kept the waveforms of clkinv_8 A to Y fall, whose row from an older run still stood, and at the middle centre (slew 0.2224 ns, load 23.87 fF) a clkinv_8 receiver behind the played-back waveform switched at 120.9 ps against 114.9 ps behind the real cell, 1.06 of the bound. Every level of the waveform itself was within 0.16 of the bound. The aged receiver draws less than its charge-over-swing capacitance before it switches.
+     - high
+     - A playback or receiver miss on a table that refinement kept is a model miss: the merge withholds the waveforms of every table whose build:ecsm row stands, and ecsm-check plays them back from the fragment on every run, so the row carries its measured error and fails as stale once nothing under it misses.
+     - Unit tests WithholdWaveforms.TheRowTakesOutOneTableAndLeavesANote, WithholdWaveforms.GarbledFragmentFails, LibertyMerge.EcsmRowWithholdsTheWaveformsOfItsTable and StaleWithheldRows.ARowStandsOnlyWhileOneOfItsFiguresMisses; make ecsm at every mission; the row on signoff/pending.
