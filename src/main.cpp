@@ -89,6 +89,10 @@ int main(int argc, char** argv) {
   characterise->add_option("--spice", spiceToml, "the [spice] table that holds the simulator options");
   characterise->add_option("--runs", runRoot, "run folders go in RUNS/CORNER/CELL/worker-N");
   characterise->add_option("--cache", cacheRoot, "result cache; empty for none");
+  bool shippedGrid = false;
+  characterise->add_flag("--shipped-grid", shippedGrid,
+                         "stop after the shipped grid, without refinement or centre checks, for a check that reads "
+                         "only the shipped grid points; the fragment says so in a note");
 
   // ONE POINT
   auto* point = app.add_subcommand("point", "run one arc transient of a cell's bench, with its windows and retries");
@@ -351,10 +355,15 @@ int main(int argc, char** argv) {
       options.workers = workers;
       options.runRoot = runRoot + "/" + mission.name + "/" + options.cell;
       options.cacheRoot = cacheRoot;
+      options.refine = !shippedGrid;
       dc::Characterised result = dc::characterise(options, std::cout);
       const std::string stem = withoutSuffix(outPath, ".lib");
       writeFile(stem + ".capacitance.md",
                 dc::capacitanceReport(result.capacitance, options.cell + " at " + mission.name));
+      if (shippedGrid) {
+        writeFile(outPath, dc::writeFragment(result.model));
+        return 0;
+      }
       writeFile(stem + ".unseen.tsv", dc::unseenTable(result.refinement));
       writeFile(stem + ".centres.tsv", dc::centresTable(result.refinement));
       // A table past the bound at a final centre withholds the cell from this corner

@@ -97,7 +97,7 @@ Characterised characterise(const CharacteriseOptions& options, std::ostream& log
     return results;
   };
   Characterised result;
-  result.refinement = refineGrids(groups, arcs, slewDerate, runner, log, what);
+  if (options.refine) result.refinement = refineGrids(groups, arcs, slewDerate, runner, log, what);
 
   // TABLES
   result.capacitance = capacitanceSpreads(groups, plan, values, setup.vdd, options.cell);
@@ -113,6 +113,9 @@ Characterised characterise(const CharacteriseOptions& options, std::ostream& log
   inputs.slewDerate = slewDerate;
   result.model = buildModel(inputs, groups, arcs, result.capacitance);
   result.model.notes.push_back("characterised by duty-corner at " + mission.name + " from " + mission.path);
+  if (!options.refine)
+    result.model.notes.push_back("shipped grid alone: no centre was checked, so this fragment is for checks that "
+                                 "read the shipped grid points, never for a written library");
 
   // ECSM LEFT OUT where a final centre's waveform misses; the edge's tables stay
   for (const auto& edge : result.refinement) {

@@ -22,12 +22,13 @@ struct CharacteriseOptions {
   int workers = 2;
   std::string runRoot;            // build/runs/CORNER/CELL
   std::string cacheRoot;          // build/cache, or empty
+  bool refine = true;             // false: the shipped grid alone, for checks that read only its points
 };
 
 // Simulates every side state of every shipped timing group at every index
 // point and each input's capacitance in every state of its groups, refines
-// each edge's grid (refineGrids), and returns the cell's model with the
-// centre checks. Throws on any failed run or missing measurement; the cell
+// each edge's grid (refineGrids) unless told not to, and returns the cell's
+// model with the centre checks. Throws on any failed run or missing measurement; the cell
 // then has no model. The caller withholds a model whose final centres miss
 // the bound in delay or slew. An edge whose final centres miss in an ECSM
 // level keeps its tables and loses its waveforms, with a note in the model.

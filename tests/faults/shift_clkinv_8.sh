@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Ages and characterises clkinv_8 at the CI's NBTI mission with the binary in build/fault, then
-# runs the shift check against the fresh fragment that the CI flow built. Run from the project's
-# root, in the copy that the faults check makes; a clean copy must pass.
+# runs the shift check against the fresh fragment that the CI flow built. The shift check reads
+# only the shipped grid points, so the aged cell stops after its shipped grid. Run from the
+# project's root, in the copy that the faults check makes; a clean copy must pass.
 set -euo pipefail
 mission=nbti_10y_sine25C125C_p50
 twin=tt_025C_1v80
@@ -19,7 +20,7 @@ cp "$fresh_fragment" "$work/$twin/cells/"
 
 $bin age --mission missions/$mission.toml --cell $cell --out "$work/$mission/$cell.sp" > /dev/null
 $bin characterise --mission missions/$mission.toml --cell $cell --netlist "$work/$mission/$cell.sp" \
-  --runs "$work/runs" --cache build/cache --out "$work/$mission/cells/$cell.lib" > "$work/characterise.log"
+  --shipped-grid --runs "$work/runs" --cache build/cache --out "$work/$mission/cells/$cell.lib" > "$work/characterise.log"
 for m in $mission $twin; do
   # A one-cell library for the check alone, so no pending row withholds the cell here
   $bin merge --mission missions/$m.toml --cells $cell --fragments "$work/$m/cells" --pending /dev/null \
