@@ -32,7 +32,7 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the
 - ngspice 45, run in batch mode, one thread per run.
 - `signoff`, the project's sign-off. `signoff run signoff/duty_corner.toml` (and signoff/duty_corner_ss.toml for the slow corner) re-simulates what CI has just built: Liberty reading in OpenSTA and Yosys, logic, every delay and slew table on and between grid points, pin capacitance, and the fresh corner's median error against the kit. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet, and no release is cut while it holds a row. An accuracy check (signoff's arcs and reference under any configuration in signoff/, or a gate: row of our own) never stands on it, and .ci/run fails through tools/pending_guard.py when one does.
 - The sky130A kit: libs.ref/sky130_fd_sc_hd for the SPICE netlists, the shipped Liberty header and pin data and the LEF sizes, and libs.tech/combined for the device models.
-- tools/install-deps installs the compiler and libraries (CMake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL, Boost) and Debian's python3-matplotlib, which tools/reference_histograms.py runs under /usr/bin/python3, with apt-get.
+- tools/install-deps installs the compiler and libraries (CMake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL, Boost, and ccache, whose cache the planted-fault copies share with the main build) and Debian's python3-matplotlib, which tools/reference_histograms.py runs under /usr/bin/python3, with apt-get.
 
 ## How a corner is made
 
