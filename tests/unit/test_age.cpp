@@ -2,6 +2,7 @@
 #include "kit_inputs.h"
 #include "kit/kit.h"
 #include "mission/mission.h"
+#include "test_paths.h"
 
 #include <gtest/gtest.h>
 

@@ -1,4 +1,5 @@
 #include "deck/deck.h"
+#include "test_paths.h"
 
 #include <gtest/gtest.h>
 

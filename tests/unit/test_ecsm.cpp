@@ -2,6 +2,7 @@
 #include "checks/ecsm_check.h"
 #include "deck/deck.h"
 #include "measure/measure.h"
+#include "test_paths.h"
 
 #include <gtest/gtest.h>
 

@@ -1,4 +1,5 @@
 #include "jobs/jobs.h"
+#include "test_paths.h"
 
 #include <gtest/gtest.h>
 

@@ -1,4 +1,5 @@
 #include "kit/kit.h"
+#include "test_paths.h"
 
 #include <gtest/gtest.h>
 

@@ -1,5 +1,6 @@
 #include "kit/kit.h"
 #include "liberty/liberty.h"
+#include "test_paths.h"
 
 #include <gtest/gtest.h>
 

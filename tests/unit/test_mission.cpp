@@ -1,5 +1,6 @@
 #include "mission/mission.h"
 #include "nbti/nbti.h"
+#include "test_paths.h"
 
 #include <gtest/gtest.h>
 

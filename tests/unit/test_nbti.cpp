@@ -1,4 +1,5 @@
 #include "nbti/nbti.h"
+#include "test_paths.h"
 
 #include <boost/math/quadrature/gauss_kronrod.hpp>
 #include <gtest/gtest.h>

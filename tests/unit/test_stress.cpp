@@ -1,6 +1,7 @@
 #include "kit/kit.h"
 #include "logic/function.h"
 #include "stress/stress.h"
+#include "test_paths.h"
 
 #include <gtest/gtest.h>
 
