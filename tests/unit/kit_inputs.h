@@ -1,6 +1,7 @@
 #pragma once
 
 #include "kit/kit.h"
+#include "test_paths.h"
 
 #include <cstdlib>
 #include <stdexcept>
