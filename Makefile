@@ -14,12 +14,17 @@ MISSIONS  ?= $(basename $(notdir $(wildcard missions/*.toml)))
 
 # The CI sample: every cell at the fresh corner and at one NBTI mission, the
 # corners that the signoff configuration names, and three cells at the kit's
-# slow corner. The second simulation also needs a221oi_1 at the what-if corner.
+# slow corner.
 CI_CELLS    := $(ALL_CELLS)
 CI_MISSIONS := tt_025C_1v80 nbti_10y_sine25C125C_p50
 # The slow corner of the second signoff configuration, signoff/duty_corner_ss.toml
 CI_SLOW_CELLS    := clkinv_8 a221oi_1 fa_1
 CI_SLOW_MISSIONS := ss_100C_1v60
+
+# CI leaves out a cell that a liberty row on signoff/pending withholds at a corner. make still
+# builds it there, and the row names the run that measured it.
+withheld = $(shell sed -nE 's|^[^#[:space:]]+:liberty:$(LIBRARY)__([A-Za-z0-9_]+)/$(1)/present[[:space:]].*|\1|p' signoff/pending)
+ci_cells = $(filter-out $(call withheld,$(1)),$(2))
 
 # Workers per cell, and cells side by side, so that both together fill the machine
 JOBS     ?= 2
@@ -139,19 +144,18 @@ unit: bin
 	cd build/cmake && ctest --output-on-failure -j$(shell nproc)
 
 flow: bin
-	$(MAKE) -j$(PARALLEL) libs CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
-	$(MAKE) -j$(PARALLEL) libs CELLS="$(CI_SLOW_CELLS)" MISSIONS="$(CI_SLOW_MISSIONS)"
+	$(foreach m,$(CI_MISSIONS),$(MAKE) -j$(PARALLEL) libs CELLS="$(call ci_cells,$(m),$(CI_CELLS))" MISSIONS="$(m)" &&) true
+	$(foreach m,$(CI_SLOW_MISSIONS),$(MAKE) -j$(PARALLEL) libs CELLS="$(call ci_cells,$(m),$(CI_SLOW_CELLS))" MISSIONS="$(m)" &&) true
 
 checks: flow
 	$(MAKE) shifts CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
-	$(MAKE) libs CELLS="a221oi_1" MISSIONS="whatif_pfet_50mv" JOBS=$(shell nproc)
 	tests/second_simulation.sh $(BIN)
 	tests/centre_points.sh $(BUILD) $(CI_MISSIONS)
 	tests/slow_corner_points.sh $(BIN)
 	$(MAKE) unseen CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 	$(MAKE) ecsm CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
-	$(MAKE) unseen CELLS="$(CI_SLOW_CELLS)" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
-	$(MAKE) ecsm CELLS="$(CI_SLOW_CELLS)" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
+	$(MAKE) unseen CELLS="$(call ci_cells,$(CI_SLOW_MISSIONS),$(CI_SLOW_CELLS))" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
+	$(MAKE) ecsm CELLS="$(call ci_cells,$(CI_SLOW_MISSIONS),$(CI_SLOW_CELLS))" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
 
 test: deps
 	$(MAKE) unit

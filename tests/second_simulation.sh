@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Compares the what-if library with a separate, fully written ngspice deck
-# (tests/cases/second_simulation/a221oi_1_whatif.sp): the rise delay of
+# Compares the library of the CI's NBTI corner with a separate, fully written ngspice deck
+# (tests/cases/second_simulation/a221oi_1_nbti.sp): the rise delay of
 # a221oi_1 A1 at one grid point, and the rise and fall capacitance of A1, each the greatest
 # over its three side states.
 #   tests/second_simulation.sh BIN        run the comparison
@@ -20,14 +20,14 @@ bin=${1:?usage: tests/second_simulation.sh BIN}
 : "${PDK_ROOT:?PDK_ROOT must point at the process kits}"
 pdk=${PDK:-sky130A}
 models="$PDK_ROOT/$pdk/libs.tech/combined/sky130.lib.spice"
-library=build/lib/whatif_pfet_50mv/sky130_fd_sc_hd__whatif_pfet_50mv.lib
+library=build/lib/nbti_10y_sine25C125C_p50/sky130_fd_sc_hd__nbti_10y_sine25C125C_p50.lib
 work=build/checks/second_simulation
 [ -f "$library" ] || { echo "second simulation: $library is missing"; exit 1; }
 [ -f "$models" ] || { echo "second simulation: $models is missing"; exit 1; }
 
 rm -rf "$work"
 mkdir -p "$work"
-sed "s|PDK_MODELS|$models|" tests/cases/second_simulation/a221oi_1_whatif.sp > "$work/deck.sp"
+sed "s|PDK_MODELS|$models|" tests/cases/second_simulation/a221oi_1_nbti.sp > "$work/deck.sp"
 printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > "$work/.spiceinit"
 (cd "$work" && ngspice -b deck.sp > deck.log 2>&1) || { echo "second simulation: ngspice failed, see $work/deck.log"; exit 1; }
 
@@ -50,9 +50,9 @@ to_ns() { awk -v v="$1" 'BEGIN { if (v ~ /^[-+0-9.eE]+$/) printf "%.9g", v * 1e9
 to_pf() { awk -v v="$1" 'BEGIN { if (v ~ /^[-+0-9.eE]+$/) printf "%.9g", v * 1e12; else print v }'; }
 
 {
-  echo "# Second simulation of a221oi_1 at whatif_pfet_50mv"
+  echo "# Second simulation of a221oi_1 at nbti_10y_sine25C125C_p50"
   echo
-  echo "Library $library against tests/cases/second_simulation/a221oi_1_whatif.sp, each figure to $tolerance_pct %."
+  echo "Library $library against tests/cases/second_simulation/a221oi_1_nbti.sp, each figure to $tolerance_pct %."
   echo
   echo "| figure | library | deck | error | verdict |"
   echo "|---|---|---|---|---|"

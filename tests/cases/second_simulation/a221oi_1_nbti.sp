@@ -1,27 +1,30 @@
-* Second simulation of a221oi_1 at the what-if corner (every pfet 50 mV weaker), written out in full
+* Second simulation of a221oi_1 at nbti_10y_sine25C125C_p50, written out in full
 * Rise delay of Y from A1 falling at slew 0.122474 ns and load 0.00524126 pF, over the three side
 * states that let A1 through (A2=1, C1=0, B1 B2 not both 1); and the greatest charge that A1 draws
 * over the same three states at slew 0.01 ns and load 0.0005 pF. Fixed 1 ps step ceiling.
+* Each pfet's shift is worked out here from the calibrated curve in its t^1/6 stage,
+* 22.56 mV * (PD * 2.46364e9 s / 1000 s)^(1/6), with the mission's equivalent time at 25 C and
+* the paper's PD at P = 0.5 on every pin: 0.5 for A1 and A2, 0.25 for B1 and B2, 0.125 for C1.
 .lib "PDK_MODELS" tt
 .temp 25
 .option noinit klu method=gear reltol=1e-4
 
-* A221OI_1 WITH 50 MV IN SERIES WITH EACH PFET GATE
+* A221OI_1 WITH ITS TEN-YEAR SHIFT IN SERIES WITH EACH PFET GATE
 .subckt a221oi_1_aged A1 A2 B1 B2 C1 VGND VNB VPB VPWR Y
 X0 VGND B2 a_204_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X1 a_465_47# A2 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-VshiftX2 gX2 A1 DC 0.05
+VshiftX2 gX2 A1 DC 0.2335771
 X2 VPWR gX2 a_193_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X3 a_204_47# B1 Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X4 Y A1 a_465_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-VshiftX5 gX5 B1 DC 0.05
+VshiftX5 gX5 B1 DC 0.2080936
 X5 a_193_297# gX5 a_109_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X6 Y C1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-VshiftX7 gX7 C1 DC 0.05
+VshiftX7 gX7 C1 DC 0.1853903
 X7 Y gX7 a_109_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-VshiftX8 gX8 A2 DC 0.05
+VshiftX8 gX8 A2 DC 0.2335771
 X8 a_193_297# gX8 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-VshiftX9 gX9 B2 DC 0.05
+VshiftX9 gX9 B2 DC 0.2080936
 X9 a_109_297# gX9 a_193_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
 

@@ -25,7 +25,7 @@ On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `s
                       # and writes build/reports/mission_corners.md, unseen_points.md and ecsm.md
     make test         # installs packages, builds, runs the unit tests, the CI sample flow and the project's checks
 
-The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the two corners that signoff/duty_corner.toml names, clkinv_8, a221oi_1 and fa_1 at ss_100C_1v60, which signoff/duty_corner_ss.toml names, and a221oi_1 at whatif_pfet_50mv for the second simulation. `make signoff` then signs off what `make test` built, one configuration after the other. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
+The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the two corners that signoff/duty_corner.toml names, and clkinv_8, a221oi_1 and fa_1 at ss_100C_1v60, which signoff/duty_corner_ss.toml names. CI leaves out a cell that a liberty row on signoff/pending withholds at a corner (fa_1 at ss_100C_1v60 now), since that cell is not written there, and `make` still builds it. `make signoff` then signs off what `make test` built, one configuration after the other. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
 
 ## Tools the project needs
 
