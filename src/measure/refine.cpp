@@ -36,8 +36,28 @@ struct Work {
   EdgeRefinement* out;
   std::vector<std::string> labels;
   std::map<CellKey, CentreCheck> known;
+  std::map<CellKey, std::map<std::size_t, StateResult>> centreResults;   // per state simulated there
   bool done = false;
 };
+
+// The grid cell of an older grid whose centre a point of a grown grid is, where both of its index
+// values were added as midpoints; null otherwise
+const std::map<std::size_t, StateResult>* centreAt(const Work& work, const std::vector<double>& index1,
+                                                  const std::vector<double>& index2, double slewNs, double loadPf) {
+  auto inside = [](const std::vector<double>& index, double value, std::size_t& k) {
+    if (std::find(index.begin(), index.end(), value) != index.end()) return false;
+    auto above = std::upper_bound(index.begin(), index.end(), value);
+    if (above == index.begin() || above == index.end()) return false;
+    k = static_cast<std::size_t>(above - index.begin()) - 1;
+    return true;
+  };
+  std::size_t i = 0, j = 0;
+  if (!inside(index1, slewNs, i) || !inside(index2, loadPf, j)) return nullptr;
+  const CellKey key{index1[i], index1[i + 1], index2[j], index2[j + 1]};
+  if (0.5 * (key[0] + key[1]) != slewNs || 0.5 * (key[2] + key[3]) != loadPf) return nullptr;
+  auto found = work.centreResults.find(key);
+  return found == work.centreResults.end() ? nullptr : &found->second;
+}
 
 // A centre being simulated: its grid cell and the requests that serve it
 struct Pending {
@@ -94,7 +114,7 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
       edge.shippedColumns = edge.columns = grid.index2.size();
       edge.gridTransients = grid.states.size() * grid.index1.size() * grid.index2.size();
       edges.push_back(edge);
-      Work work{g, rises, &grid, &edges.back(), {}, {}, false};
+      Work work{g, rises, &grid, &edges.back(), {}, {}, {}, false};
       for (const auto& state : groups[g].states) work.labels.push_back(state.label());
       works.push_back(work);
     }
@@ -175,6 +195,8 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
           }
         }
         p.work->known[p.key] = check;
+        for (std::size_t k = 0; k < p.states.size(); ++k)
+          p.work->centreResults[p.key][p.states[k]] = results[p.first + k];
         p.work->out->centreTransients += p.states.size();
         if (pass == 0) p.work->out->before.push_back(check);
       }
@@ -188,6 +210,7 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
       std::size_t point, state, request;
     };
     std::vector<Added> added;
+    std::size_t reused = 0;
     for (auto& work : works) {
       if (work.done) continue;
       EdgeGrid& grid = *work.grid;
@@ -215,10 +238,16 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
         for (std::size_t j = 0; j < index2.size(); ++j) {
           auto oldJ = std::find(grid.index2.begin(), grid.index2.end(), index2[j]);
           const std::size_t point = i * index2.size() + j;
+          // A point on an added row and an added column is an old grid cell's centre, whose
+          // states were simulated there at the same slew and load
+          const auto* centre = centreAt(work, grid.index1, grid.index2, index1[i], index2[j]);
           for (std::size_t s = 0; s < states.size(); ++s) {
             if (oldI != grid.index1.end() && oldJ != grid.index2.end()) {
               std::size_t oldPoint = (oldI - grid.index1.begin()) * grid.index2.size() + (oldJ - grid.index2.begin());
               states[s][point] = grid.states[s][oldPoint];
+            } else if (centre && centre->count(s)) {
+              states[s][point] = centre->at(s);
+              ++reused;
             } else if (slowSomewhere.count(s)) {
               added.push_back({&work, point, s, requests.size()});
               requests.push_back({work.g, s, work.rises, index1[i], index2[j]});
@@ -238,6 +267,9 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
       work.out->columns = index2.size();
       work.out->passes = pass + 1;
     }
+    if (reused)
+      log << what << ": " << reused << " points of added rows and columns taken from the centres, pass " << pass + 1
+          << std::endl;
     if (requests.empty()) continue;
     log << what << ": " << requests.size() << " transients in added rows and columns, pass " << pass + 1
         << std::endl;

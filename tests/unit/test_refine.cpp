@@ -4,6 +4,8 @@
 
 #include <cmath>
 #include <functional>
+#include <map>
+#include <tuple>
 #include <sstream>
 
 namespace {
@@ -182,6 +184,47 @@ TEST(RefineGrids, AddedPointsRunOnlyTheStatesThatWereSlowestSomewhere) {
   auto arcs2 = shipped(g, swapped.states);
   dc::refineGrids({g}, arcs2, 1.0, swapped.runner(), log, "cell_x");
   for (const auto& r : swapped.all) EXPECT_EQ(r.state, 0u);
+}
+
+// A point on an added row and an added column is the centre of an old grid cell, already
+// simulated for the states slowest at its corners: it takes that result and runs no transient. Points
+// on one added line run, and so does a state slowest somewhere that the centre did not simulate.
+TEST(RefineGrids, AddedPointAtAnOldCentreTakesItsResult) {
+  auto g = group(2, {0.0, 1.0, 2.0}, {0.0, 1.0});
+  // State 1 is the slower one at slews 0 and 1, state 0 at slew 2
+  Surface low = [](double x, double y) { return 1 + y + (x > 1 ? 3 * (x - 1) * (x - 1) + 0.6 : 0.0); };
+  Surface high = [](double x, double y) { return 1.3 + y + (x < 1 ? 3 * x * x - 3 * x : -0.01 * x); };
+  FakeBench bench({{low, constant(0.2)}, {high, constant(0.2)}});
+  auto arcs = shipped(g, bench.states);
+  std::ostringstream log;
+  dc::refineGrids({g}, arcs, 1.0, bench.runner(), log, "cell_x");
+  EXPECT_NE(log.str().find("cell_x: 6 points of added rows and columns taken from the centres, pass 1"),
+            std::string::npos) << log.str();
+
+  // No point runs twice in one state and edge
+  std::map<std::tuple<bool, std::size_t, double, double>, int> runs;
+  for (const auto& r : bench.all) ++runs[{r.outputRises, r.state, r.slewNs, r.loadPf}];
+  for (const auto& [key, count] : runs)
+    EXPECT_EQ(count, 1) << "state " << std::get<1>(key) << " at " << std::get<2>(key) << ", " << std::get<3>(key);
+  // The centre (0.5, 0.5) ran state 1 alone, so state 0 ran there as an added point; the edge
+  // point (1.5, 0) lies on one added line and ran in both states
+  for (bool rises : {true, false}) {
+    EXPECT_EQ(runs.count({rises, 0, 0.5, 0.5}), 1u);
+    EXPECT_EQ(runs.count({rises, 1, 0.5, 0.5}), 1u);
+    EXPECT_EQ(runs.count({rises, 0, 1.5, 0.0}), 1u);
+    EXPECT_EQ(runs.count({rises, 1, 1.5, 0.0}), 1u);
+  }
+  // The grown grid holds the centre's own result at (1.5, 0.5)
+  const auto& grid = arcs.rise[0];
+  const std::size_t i = std::find(grid.index1.begin(), grid.index1.end(), 1.5) - grid.index1.begin();
+  const std::size_t j = std::find(grid.index2.begin(), grid.index2.end(), 0.5) - grid.index2.begin();
+  ASSERT_LT(i, grid.index1.size());
+  ASSERT_LT(j, grid.index2.size());
+  for (std::size_t state : {0u, 1u}) {
+    const auto& point = grid.states[state][i * grid.index2.size() + j];
+    ASSERT_TRUE(point.present);
+    EXPECT_DOUBLE_EQ(point.delay, (state ? high : low)(1.5, 0.5) * 1e-9);
+  }
 }
 
 // A surface too curved for two passes: the grid grows twice, the final check still misses,
