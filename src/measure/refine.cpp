@@ -5,6 +5,7 @@
 #include <array>
 #include <cmath>
 #include <iomanip>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -18,6 +19,59 @@ double slewShare(double tableNs, double leastNs, double greatestNs) {
   if (tableNs < leastNs) return (leastNs - tableNs) / centreBound(leastNs);
   if (tableNs > greatestNs) return (tableNs - greatestNs) / centreBound(greatestNs);
   return 0;
+}
+
+AxisShares axisShares(const EdgeTables& tables, std::size_t i, std::size_t j) {
+  const std::size_t rows = tables.delay.index1.size(), columns = tables.delay.index2.size();
+  if (i + 1 >= rows || j + 1 >= columns) throw MeasureError("axis shares: the grid cell lies outside the table");
+  std::vector<const std::vector<double>*> figures{&tables.delay.values, &tables.slew.values};
+  std::vector<std::vector<double>> levels;
+  if (!tables.waveforms.empty()) {
+    levels.assign(tables.waveforms.front().size(), std::vector<double>(rows * columns));
+    for (std::size_t k = 0; k < rows * columns; ++k)
+      for (std::size_t level = 0; level < levels.size(); ++level) levels[level][k] = tables.waveforms.at(k).at(level);
+    for (const auto& level : levels) figures.push_back(&level);
+  }
+
+  // Share of the bound from the second divided difference over three neighbours along one axis
+  auto along = [&](const std::vector<double>& index, std::size_t cell, auto value) {
+    if (index.size() < 3) return std::numeric_limits<double>::infinity();
+    const double h = index[cell + 1] - index[cell];
+    double worst = 0;
+    for (std::size_t a = cell == 0 ? 0 : cell - 1; a <= cell && a + 2 < index.size(); ++a) {
+      const double x0 = index[a], x1 = index[a + 1], x2 = index[a + 2];
+      const double f0 = value(a), f1 = value(a + 1), f2 = value(a + 2);
+      const double divided = ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0);
+      worst = std::max(worst, h * h * std::fabs(divided) / 4 / centreBound(value(cell)));
+    }
+    return worst;
+  };
+  AxisShares shares;
+  for (const auto* values : figures)
+    for (std::size_t edge = 0; edge < 2; ++edge) {
+      shares.slew = std::max(shares.slew, along(tables.delay.index1, i, [&](std::size_t k) {
+        return (*values)[k * columns + j + edge];
+      }));
+      shares.load = std::max(shares.load, along(tables.delay.index2, j, [&](std::size_t k) {
+        return (*values)[(i + edge) * columns + k];
+      }));
+    }
+  return shares;
+}
+
+SplitAxes splitAxes(const AxisShares& shares, double centreShare) {
+  SplitAxes axes;
+  // An axis without an estimate splits, and the other on its own share of the centre's
+  if (!std::isfinite(shares.slew) || !std::isfinite(shares.load)) {
+    axes.slew = !std::isfinite(shares.slew) || shares.slew >= axisFraction * centreShare;
+    axes.load = !std::isfinite(shares.load) || shares.load >= axisFraction * centreShare;
+    return axes;
+  }
+  if (shares.slew + shares.load < axisFraction * centreShare) return axes;
+  const double larger = std::max(shares.slew, shares.load);
+  axes.slew = shares.slew >= axisFraction * larger;
+  axes.load = shares.load >= axisFraction * larger;
+  return axes;
 }
 
 std::string EdgeRefinement::what() const {
@@ -219,11 +273,14 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
         for (std::size_t j = 0; j + 1 < grid.index2.size(); ++j) {
           const CentreCheck& check = work.known.at(cellKey(grid, i, j));
           if (check.splits()) {
-            slews.insert(check.slewNs);
-            loads.insert(check.loadPf);
+            // Only the axes whose bend the grid shows, so that a line across the whole table is added
+            // where it helps
+            const SplitAxes axes = splitAxes(axisShares(tables[&work], i, j), check.worstShare());
+            if (axes.slew) slews.insert(check.slewNs);
+            if (axes.load) loads.insert(check.loadPf);
           }
         }
-      if (slews.empty()) {
+      if (slews.empty() && loads.empty()) {
         work.done = true;
         continue;
       }

@@ -46,6 +46,27 @@ constexpr double refineShare = 0.5;
 // Passes that add points; the final grid's centres are checked after the last
 constexpr int refinePasses = 2;
 
+// The share of the bound that each axis's bend gives the centre of grid cell (i, j), estimated
+// from the table's second differences along that axis at the cell's two edges, since bilinear
+// interpolation misses h^2 f''/8 at the centre: the largest over delay, slew and every ECSM level.
+// An axis with only two index values has no estimate and is infinite.
+struct AxisShares {
+  double slew = 0;
+  double load = 0;
+};
+AxisShares axisShares(const EdgeTables& tables, std::size_t i, std::size_t j);
+
+// The axes on which a grid cell that splits gains its midpoint. Where the bends that the grid shows
+// explain less than a quarter of the share measured at the centre, both. Otherwise each axis whose
+// share is at least a quarter of the other's. An axis without an estimate splits, and then the
+// other does where its share is at least a quarter of the centre's.
+struct SplitAxes {
+  bool slew = true;
+  bool load = true;
+};
+constexpr double axisFraction = 0.25;
+SplitAxes splitAxes(const AxisShares& shares, double centreShare);
+
 // Runs each request as one transient and gives the results in request order.
 // round names the run, for deck names and progress lines.
 using ArcRunner =

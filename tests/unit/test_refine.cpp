@@ -4,6 +4,7 @@
 
 #include <cmath>
 #include <functional>
+#include <limits>
 #include <map>
 #include <tuple>
 #include <sstream>
@@ -292,6 +293,87 @@ TEST(RefineGrids, GridWithOneValueOnAnAxisFails) {
     }
   }
   EXPECT_EQ(bench.transients, 0u);
+}
+
+// AXIS-SELECTIVE SPLITS
+namespace {
+
+dc::EdgeTables bentTables() {
+  dc::EdgeTables t;
+  t.delay.index1 = t.slew.index1 = {0.0, 0.1, 0.3};
+  t.delay.index2 = t.slew.index2 = {0.0, 0.01, 0.03};
+  for (double x : t.delay.index1)
+    for (double y : t.delay.index2) {
+      t.delay.values.push_back(0.1 + 2 * x * x + 100 * y * y);
+      t.slew.values.push_back(0.05);
+    }
+  return t;
+}
+
+}  // namespace
+
+// delay = 0.1 + 2 x^2 + 100 y^2 ns: the second divided differences are 2 and 100, so the slew axis
+// of cell (0, 0) misses 0.1^2 * 2 / 4 = 0.005 ns at the centre, against 5 % of 0.1 ns at the corner
+// (0, 0): share 1; the load axis misses 0.01^2 * 100 / 4 = 0.0025 ns against the same bound: share 0.5
+TEST(AxisShares, MatchAHandCalculation) {
+  auto shares = dc::axisShares(bentTables(), 0, 0);
+  EXPECT_NEAR(shares.slew, 1.0, 1e-9);
+  EXPECT_NEAR(shares.load, 0.5, 1e-9);
+  // The last cell: the slew step is 0.2 and the corner (1, 1) holds 0.13 ns; load step 0.02 and
+  // corner (1, 1) again: 0.04 * 2 / 4 / 0.0065 and 0.0004 * 100 / 4 / 0.0065
+  shares = dc::axisShares(bentTables(), 1, 1);
+  EXPECT_NEAR(shares.slew, 0.02 / 0.0065, 1e-9);
+  EXPECT_NEAR(shares.load, 0.01 / 0.0065, 1e-9);
+  // Two values on an axis give no estimate there
+  dc::EdgeTables narrow = bentTables();
+  narrow.delay.index2 = narrow.slew.index2 = {0.0, 0.01};
+  narrow.delay.values = {0.1, 0.11, 0.12, 0.13, 0.28, 0.29};
+  narrow.slew.values.assign(6, 0.05);
+  EXPECT_TRUE(std::isinf(dc::axisShares(narrow, 0, 0).load));
+  EXPECT_THROW(dc::axisShares(bentTables(), 2, 0), dc::MeasureError);
+  EXPECT_THROW(dc::axisShares(bentTables(), 0, 2), dc::MeasureError);
+}
+
+TEST(SplitAxes, AQuarterOfTheOtherAxisOrOfTheCentre) {
+  auto split = [](double slew, double load, double centre) { return dc::splitAxes({slew, load}, centre); };
+  EXPECT_TRUE(split(1.0, 0.5, 2).slew && split(1.0, 0.5, 2).load);
+  // Just under a quarter of the other axis, in both orders, and exactly a quarter
+  EXPECT_TRUE(split(1.0, 0.2499, 2).slew);
+  EXPECT_FALSE(split(1.0, 0.2499, 2).load);
+  EXPECT_FALSE(split(0.2499, 1.0, 2).slew);
+  EXPECT_TRUE(split(0.2499, 1.0, 2).load);
+  EXPECT_TRUE(split(1.0, 0.25, 2).load);
+  // Bends that explain less than a quarter of the centre's share: both; exactly a quarter: explained
+  EXPECT_TRUE(split(0.2, 0.2, 2).slew && split(0.2, 0.2, 2).load);
+  EXPECT_TRUE(split(0.25, 0.0, 1).slew);
+  EXPECT_FALSE(split(0.25, 0.0, 1).load);
+  // An axis without an estimate splits; the other then needs a quarter of the centre's share
+  const double none = std::numeric_limits<double>::infinity();
+  EXPECT_TRUE(split(none, 0.2499, 1).slew);
+  EXPECT_FALSE(split(none, 0.2499, 1).load);
+  EXPECT_TRUE(split(0.25, none, 1).slew && split(0.25, none, 1).load);
+}
+
+// A surface bent along the load axis alone gains load midpoints and no slew midpoint, and the
+// other way round
+TEST(RefineGrids, OnlyTheBentAxisGainsMidpoints) {
+  const std::vector<double> index{0.0, 1.0, 2.0, 3.0};
+  for (bool alongLoad : {true, false}) {
+    auto g = group(1, index, index);
+    Surface bent = [alongLoad](double x, double y) {
+      double t = alongLoad ? y : x;
+      return 1 + 0.1 * (alongLoad ? x : y) + 0.3 * t * t;
+    };
+    FakeBench bench({{bent, constant(0.2)}});
+    auto arcs = shipped(g, bench.states);
+    std::ostringstream log;
+    auto edges = dc::refineGrids({g}, arcs, 1.0, bench.runner(), log, "cell_x");
+    EXPECT_GE(edges[0].passes, 1);
+    const auto& grid = arcs.rise[0];
+    EXPECT_EQ((alongLoad ? grid.index1 : grid.index2).size(), index.size()) << alongLoad;
+    EXPECT_GT((alongLoad ? grid.index2 : grid.index1).size(), index.size()) << alongLoad;
+    EXPECT_LE(dc::worstCentre(edges, true).centre->worstShare(), 1.0);
+  }
 }
 
 TEST(WorstCentre, PicksTheLargestShareInEitherOrder) {
