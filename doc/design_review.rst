@@ -108,5 +108,5 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
    * - S7
      - make on a clean clone of d13d5ee failed at the ECSM playback of nbti_10y_const25C_p50. Refinement now kept the waveforms of clkinv_8 A to Y fall, whose row from an older run still stood, and at the middle centre (slew 0.2224 ns, load 23.87 fF) a clkinv_8 receiver behind the played-back waveform switched at 120.9 ps against 114.9 ps behind the real cell, 1.06 of the bound. Every level of the waveform itself was within 0.16 of the bound. The aged receiver draws less than its charge-over-swing capacitance before it switches.
      - high
-     - A playback or receiver miss on a table that refinement kept is a model miss: the merge withholds the waveforms of every table whose build:ecsm row stands, and ecsm-check plays them back from the fragment on every run, so the row carries its measured error and fails as stale once nothing under it misses.
+     - A playback or receiver miss on a table that refinement kept is a model miss: the merge withholds the waveforms of every table whose build:ecsm row stands, and ecsm-check plays them back from the fragment on every run, so the row carries its measured error and fails as stale once nothing under it misses. With the axis-selective grids of commit 8a8b123 the middle centre of that table moved to slew 0.2424 ns, load 35.3 fF, the receiver there came within 0.58 of the bound, the check failed the row as stale and the row was removed. The receiver comparison stays close to its bound where the receiver's own capacitance is most of the load, and only three centres of one table per edge are sampled.
      - Unit tests WithholdWaveforms.TheRowTakesOutOneTableAndLeavesANote, WithholdWaveforms.GarbledFragmentFails, LibertyMerge.EcsmRowWithholdsTheWaveformsOfItsTable and StaleWithheldRows.ARowStandsOnlyWhileOneOfItsFiguresMisses; make ecsm at every mission; the row on signoff/pending.

@@ -69,7 +69,7 @@ A playback or receiver miss is a model miss like any other, so the table's wavef
 
 ## Hot and slow corners
 
-tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1 and fa_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit, measured again by signoff's reference check on a build by make on a clean clone of commit d13d5ee with the same figures. tt_100C_1v80 stands at 16.2 %, like tt_025C_1v80. At ss_100C_1v60 our plain netlists run 26.2 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (28.2 to 33.1 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (19.3 to 25.0 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level at slow input slews, and are left out with their rows.
+tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1 and fa_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit, measured by signoff's reference check on a build by make on a clean clone of commit 8a8b123. signoff takes the median over every entry of our tables, so it moves when refinement adds other rows and columns. tt_100C_1v80 stands at 14.4 %, like tt_025C_1v80 at 14.7 %. At ss_100C_1v60 our plain netlists run 25.3 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (26.8 to 32.6 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (18.9 to 23.9 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level at slow input slews, and are left out with their rows.
 
 ## Benches
 
