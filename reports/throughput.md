@@ -69,3 +69,27 @@ From commit 0d9135c every edge's grid is refined (reports/unseen_points.md). Ref
 From commit fbf65ff every arc transient also measures eleven ECSM crossings, and grid refinement holds each of them at the centres, so the grids grow further. Both CI corners took 28.3 CPU-minutes on eight CPUs (make -j4 libs JOBS=2). Breaking every input ramp into fifty pieces raised that to 41.5, because each breakpoint makes ngspice restart with small steps. Since commit c0c04b6 a ramp is cut only into pieces as long as the step ceiling (one piece for any ramp shorter than it), which gave 33.5 CPU-minutes and the same accuracy at the slow edges that needed it. The 0.95 level of a221oi_1 A1 falling (1.39 ns, 51 fF) came within 0.4 ps of a 5 ps step run, where one straight piece had left it 2.2 ps early. On two CPUs the whole CI then ran in 33 min 3 s at d192f61, of which the three planted faults took 458 s. That is inside the 45 minutes at which the cost per transient must come down first.
 
 From commit b1ff81e the window after the ramp is three times the kit's own delay plus slew at each point, and CI also builds clkinv_8, a221oi_1 and fa_1 at ss_100C_1v60 and signs them off in a second configuration. The whole CI then took 37 min 3 s on two CPUs at c52f718. That is still inside the 45 minutes at which the cost per transient must come down first.
+
+## CI on two CPUs, before and after the cost cuts
+
+The specification gives CI 60 minutes on two CPUs, and we keep it under 40 so that the timed paths, the activity step and extracted netlists fit. The before column is the .ci/run on a clean clone of commit d13d5ee under `taskset -c 0,1` with nothing else running, as the issue that asked for these cuts measured it from the files' times. The after column is .ci/run on a clean clone of commit 8a8b123 under `taskset -c 0,1`, `nproc` 2, beside a whole `make` pinned to the other six CPUs for its first 32 minutes, timed from its output lines and the fragments' times. Both runs passed.
+
+| Stage | d13d5ee | 8a8b123 |
+|---|---|---|
+| build and unit tests | 4 min 01 s | 4 min 02 s |
+| tt_025C_1v80, eight cells | 15 min 35 s | 13 min 25 s |
+| nbti_10y_sine25C125C_p50, eight cells | 17 min 20 s | 12 min 27 s |
+| ss_100C_1v60 | 10 min 54 s (clkinv_8, a221oi_1, fa_1) | 2 min 45 s (clkinv_8, a221oi_1) |
+| whatif_pfet_50mv, a221oi_1 | 3 min 00 s | not in CI |
+| ECSM playback, unseen report, centre points, second simulation | about 6 min | 1 min 27 s |
+| signoff duty_corner, less faults | about 2 min | 32 s |
+| signoff faults | 13 min 04 s | 51 s |
+| signoff duty_corner_ss | about 1 min | 6 s |
+| whole run | 66 min 55 s | 35 min 36 s |
+
+The cuts, each with what it leaves unchanged:
+- fa_1 is withheld at ss_100C_1v60 by its row on signoff/pending, so CI no longer characterises it there. `make` still builds it, and its row names the run that measured it. CI leaves out any cell that a liberty row withholds at a corner.
+- The second simulation runs on nbti_10y_sine25C125C_p50, which CI builds anyway, with each pfet's shift worked out in its deck. The what-if corner stays in `make`.
+- The planted-fault copies share a compiler cache (ccache from Debian, paths hashed relative to the source folder). The tests name the checkout's folders through one small object, so a copy rebuilds that object and the patched file alone. The gate-sign fault characterises clkinv_8 with `--shipped-grid`, because its shift check reads only the shipped grid points. The three faults took 51 s against 13 min 4 s, and each is still caught (signoff faults 3 of 3).
+- A point of an added row and an added column is the centre of an old grid cell, so refinement takes the centre's results there instead of running them again. The method is unchanged there. Both CI corners' fragments and merged libraries built from commit b6cb659 are byte-for-byte equal to those of 5df9164, and `duty-corner compare` finds every table within 0.000 %. This saved 5.5 % of a CI corner's transients.
+- A grid cell that misses at its centre gains a midpoint only on the axes whose bend the table's second differences show, and on both where they do not explain the miss. This is a change of method. At every corner 18 to 21 % fewer transients were run (reports/unseen_points.md against the build of 5df9164). Every final delay and slew centre of every written cell stays within the bound (worst 0.85 and 0.50 of it), and the same tables are left without waveforms. One row had gone stale and was removed, as design review S7 says. signoff passed the CI corners as before (duty_corner PASS with 580 of 580 arcs, duty_corner_ss OPEN on fa_1's row alone).
