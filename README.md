@@ -77,7 +77,7 @@ Each transient starts at the DC operating point with the input at its starting l
 
 When the edge begins the output must be steady, moving by less than 0.1 % of vdd over the second half of the lead, and within 10 % of vdd of its starting rail, the share within which the specification asks outputs to settle. At 100 C leakage holds some high outputs tens of mV under the rail in steady state (a221oi_1 at ss_100C_1v60 stands at 1.5763 V of 1.6 V), which is a settled level, not a failed one. `duty-corner point` runs one transient of a cell's bench with the same windows and retries, and tests/slow_corner_points.sh runs the three points at which every cell once failed at ss_100C_1v60.
 
-characterise plans every transient of a cell, runs the decks and builds the tables in three separate steps (src/measure/plan, run and tables). It prints a line as each deck finishes and a closing line with the cell's transient count and wall time, so a long run shows its progress through make and in its log. The benches are the templates decks/arc.sp and decks/capacitance.sp. Each deck writes out the process section of libs.tech/combined/sky130.lib.spice, the same files in the same order, because ngspice reads every section of a .lib file and that costs 6.6 s a deck against 0.3 s. Their simulator options live in decks/spice.toml, which the signoff configuration includes, so that both sides simulate alike. Runs go through a two-worker pool with one folder per worker (build/runs/NAME/CELL/worker-N) and a cache keyed by the deck, every model file it reaches, the ngspice version text and the .spiceinit.
+characterise plans every transient of a cell, runs the decks and builds the tables in three separate steps (src/measure/plan, run and tables). With `--shipped-grid` it stops after the shipped grid and says so in a note in the fragment, for a check that reads only those points, such as the gate-sign fault's shift check. No written library is made that way. It prints a line as each deck finishes and a closing line with the cell's transient count and wall time, so a long run shows its progress through make and in its log. The benches are the templates decks/arc.sp and decks/capacitance.sp. Each deck writes out the process section of libs.tech/combined/sky130.lib.spice, the same files in the same order, because ngspice reads every section of a .lib file and that costs 6.6 s a deck against 0.3 s. Their simulator options live in decks/spice.toml, which the signoff configuration includes, so that both sides simulate alike. Runs go through a two-worker pool with one folder per worker (build/runs/NAME/CELL/worker-N) and a cache keyed by the deck, every model file it reaches, the ngspice version text and the .spiceinit.
 
 Stack pfets age by the rule of "Mitigating the Impact of NBTI and PBTI Degradation": the chance that the gate is low times the highest such product over the branches above, walking from VPWR and never through a stage output. A pfet that shares both channel nodes with an nfet is a transmission-gate device and takes the exact enumerated chance that its gate is low while a channel node is high. Missions give static probabilities P(pin = 1), as SAIF does.
 
