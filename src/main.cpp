@@ -338,10 +338,14 @@ int main(int argc, char** argv) {
                                   " --fragments " + ecsmFragments;
       writeFile(outPath, dc::ecsmReport(result, mission.name, command));
       writeFile(ecsmTsv, dc::ecsmTable(result, mission.name));
-      std::cout << outPath << ": " << result.rows.size() << " figures, " << result.misses() << " past the bound, "
+      std::size_t withheldFigures = 0;
+      for (const auto& row : result.rows) withheldFigures += row.withheld;
+      std::cout << outPath << ": " << result.rows.size() - withheldFigures << " figures of the library, "
+                << result.misses() << " past the bound, "
                 << result.mismatches.size() << " waveforms that disagree with their tables, " << result.leftOut.size()
-                << " tables left out with their rows (" << result.withheld.size() << " withheld at the merge), "
-                << result.failures.size() << " failures\n";
+                << " tables left out with their rows (" << result.withheld.size() << " withheld at the merge, "
+                << withheldFigures << " figures played back from their fragments), " << result.failures.size()
+                << " failures\n";
       for (const auto& line : result.failures) std::cerr << "  " << line << "\n";
       if (!result.passed()) {
         std::cerr << "duty-corner: ECSM playback failed at " << mission.name << "\n";
