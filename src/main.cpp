@@ -130,6 +130,15 @@ int main(int argc, char** argv) {
   ecsm->add_option("--fragments", ecsmFragments, "the folder of the cell fragments, CELL.lib, that were merged")
       ->required();
 
+  // CELLS OF A DESIGN
+  auto* designCells = app.add_subcommand("design-cells",
+                                         "whether a corner's library holds every cell that a design needs");
+  std::string designLib, designCorner, designCellList, designPending = "signoff/pending";
+  designCells->add_option("--lib", designLib, "the corner's written library")->required();
+  designCells->add_option("--corner", designCorner, "the corner, as the pending rows name it")->required();
+  designCells->add_option("--cells", designCellList, "the cells that the design needs")->required();
+  designCells->add_option("--pending", designPending, "the rows that withhold cells");
+
   // STRESS
   auto* stress = app.add_subcommand("stress", "report every pfet's probability of degradation for a mission");
   std::string stressOut;
@@ -238,6 +247,30 @@ int main(int argc, char** argv) {
       const dc::Mission mission = dc::readMission(missionPath);
       if (mission.kind == dc::MissionKind::Nbti) std::cout << dc::kitCornerName(mission.operating) << "\n";
       return 0;
+    }
+
+    if (*designCells) {
+      // One line a cell: present, withheld KEY, or missing. A missing cell fails.
+      const dc::LibertyGroup written = dc::readLibertyFile(designLib);
+      const dc::PendingRows rows = dc::readPendingRows(dc::readText(designPending));
+      std::vector<std::string> missing;
+      for (const auto& name : words(designCellList)) {
+        const std::string cell = fullName(library, name);
+        const std::string row = dc::withholdingRow(rows, cell, designCorner);
+        if (written.child("cell", cell))
+          std::cout << "present " << cell << "\n";
+        else if (!row.empty())
+          std::cout << "withheld " << cell << " " << row << "\n";
+        else {
+          std::cout << "missing " << cell << "\n";
+          missing.push_back(cell);
+        }
+      }
+      if (words(designCellList).empty()) throw std::runtime_error("design-cells: no cells given");
+      for (const auto& cell : missing)
+        std::cerr << "duty-corner: " << designLib << " lacks " << cell << " and signoff/pending has no row "
+                  << "that withholds it at " << designCorner << "\n";
+      return missing.empty() ? 0 : 1;
     }
 
     const dc::KitPaths kit = dc::findKit(library, environment("PDK_ROOT"), environment("PDK"));

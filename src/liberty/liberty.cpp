@@ -421,6 +421,15 @@ PendingRows readPendingRows(const std::string& pendingText) {
   return rows;
 }
 
+std::string withholdingRow(const PendingRows& rows, const std::string& cell, const std::string& corner) {
+  const std::string item = ":liberty:" + cell + "/" + corner + "/present";
+  for (const auto& [row, reason] : rows.reasons)
+    if (row.size() > item.size() && row.compare(row.size() - item.size(), item.size(), item) == 0 &&
+        row.find(':') == row.size() - item.size())
+      return row;
+  return "";
+}
+
 bool pendingHasRow(const std::string& pendingText, const std::string& key) {
   return readPendingRows(pendingText).reasons.count(key) > 0;
 }
@@ -495,11 +504,7 @@ MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput
     const std::string item = ":liberty:" + cell + "/" + spec.corner + "/present";
     const std::string key = input.pendingName + item;
     std::ifstream in(input.fragmentDir + "/" + cell + ".lib");
-    bool withheld = false;
-    for (const auto& [row, reason] : rows.reasons)
-      withheld = withheld || (row.size() > item.size() && row.compare(row.size() - item.size(), item.size(), item) == 0 &&
-                              row.find(':') == row.size() - item.size());
-    if (withheld) {
+    if (!withholdingRow(rows, cell, spec.corner).empty()) {
       result.missing.push_back(cell);
       continue;
     }

@@ -134,6 +134,10 @@ struct PendingRows {
 };
 PendingRows readPendingRows(const std::string& pendingText);
 
+// The row NAME:liberty:CELL/CORNER/present that withholds a cell from a corner, NAME
+// any signoff configuration or build; empty when none stands.
+std::string withholdingRow(const PendingRows& rows, const std::string& cell, const std::string& corner);
+
 // True when the pending text holds the row that excuses a missing cell.
 bool pendingHasRow(const std::string& pendingText, const std::string& key);
 
