@@ -2,7 +2,8 @@
 #   make                       calibrates, then every mission's library for all cells built so far,
 #                              the shift check of every NBTI mission against its fresh twin, the
 #                              report of the NBTI missions, the report of every grid cell's centre
-#                              and the ECSM playback of every corner
+#                              the ECSM playback of every corner, and the mapping, SDF and
+#                              timed-path checks of every corner
 #   make test                  unit tests, the CI sample flow and the project's own checks
 #   make signoff               signoff run on what the CI sample built
 #   make CELLS=... MISSIONS=... a subset
@@ -18,7 +19,8 @@ MISSIONS  ?= $(basename $(notdir $(wildcard missions/*.toml)))
 CI_CELLS    := $(ALL_CELLS)
 CI_MISSIONS := tt_025C_1v80 nbti_10y_sine25C125C_p50
 # The slow corner of the second signoff configuration, signoff/duty_corner_ss.toml
-CI_SLOW_CELLS    := clkinv_8 a221oi_1 fa_1
+# buf_1 and nand2_1 give ABC a library that it maps onto while fa_1 is withheld there
+CI_SLOW_CELLS    := clkinv_8 a221oi_1 fa_1 buf_1 nand2_1
 CI_SLOW_MISSIONS := ss_100C_1v60
 
 # CI leaves out a cell that a liberty row on signoff/pending withholds at a corner. make still
@@ -39,7 +41,7 @@ NBTI  := models/nbti_rd.toml models/nbti_calibrated.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all deps bin calibrate libs shifts mission-corners unseen ecsm unit flow checks test signoff samples print-cells clean
+.PHONY: all deps bin calibrate libs shifts mission-corners unseen ecsm designs unit flow checks test signoff samples print-cells clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -51,6 +53,7 @@ all: deps
 	$(MAKE) mission-corners
 	$(MAKE) unseen
 	$(MAKE) ecsm
+	$(MAKE) designs
 
 # The committed calibration is generated; this rewrites it from the model file
 calibrate: bin
@@ -136,6 +139,26 @@ ecsm: libs
 	  --run "Made by make ecsm from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions 2>/dev/null || echo ' with local changes')." \
 	  --out $(BUILD)/reports/ecsm$(REPORT).md
 
+# MAPPING, SDF AND TIMED PATHS: alu4 mapped by Yosys onto each corner's library and checked
+# against its RTL, its SDF written and read back by OpenSTA, and the paths of every design in
+# tests/cases/designs/timed_paths.toml timed by OpenSTA against ngspice, into
+# build/reports/mapping_NAME.md, sdf_NAME.md and paths_NAME.md, gathered in build/reports/timed_paths.md
+designs: libs
+	@mkdir -p $(BUILD)/reports
+	@set -e; for m in $(MISSIONS); do \
+	  lib=$(call cell_lib,$$m); work=$(BUILD)/designs/$$m; \
+	  tools/mapping_check.py --bin $(BIN) --lib $$lib --corner $$m --design tests/cases/designs/alu4.v --top alu4 \
+	    --pending signoff/pending --work $$work --out $(BUILD)/reports/mapping_$$m.md; \
+	  tools/sdf_check.py --bin $(BIN) --lib $$lib --corner $$m --netlist $$work/alu4_mapped.v --top alu4 \
+	    --pending signoff/pending --work $$work/sdf --out $(BUILD)/reports/sdf_$$m.md; \
+	  $(BIN) paths --mission missions/$$m.toml --lib $$lib --netlists $(BUILD)/$$m --work $$work \
+	    --jobs $(shell nproc) --runs $(BUILD)/runs --cache $(BUILD)/cache --pending signoff/pending \
+	    --out $(BUILD)/reports/paths_$$m.md --table $(BUILD)/reports/paths_$$m.tsv; \
+	done; \
+	tools/paths_report.py $(foreach m,$(MISSIONS),--tsv $(BUILD)/reports/paths_$(m).tsv) \
+	  --run "Made by make designs from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/designs sta tools 2>/dev/null || echo ' with local changes')." \
+	  --out $(BUILD)/reports/timed_paths$(REPORT).md
+
 $(BIN): $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 	$(MAKE) bin
 
@@ -156,6 +179,8 @@ checks: flow
 	$(MAKE) ecsm CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 	$(MAKE) unseen CELLS="$(call ci_cells,$(CI_SLOW_MISSIONS),$(CI_SLOW_CELLS))" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
 	$(MAKE) ecsm CELLS="$(call ci_cells,$(CI_SLOW_MISSIONS),$(CI_SLOW_CELLS))" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
+	$(MAKE) designs CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
+	$(MAKE) designs CELLS="$(call ci_cells,$(CI_SLOW_MISSIONS),$(CI_SLOW_CELLS))" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
 
 test: deps
 	$(MAKE) unit

@@ -8,6 +8,7 @@
 #include "mission/mission.h"
 #include "nbti/nbti.h"
 #include "stress/stress.h"
+#include "timing/timed_paths.h"
 
 #include <CLI/CLI.hpp>
 
@@ -129,6 +130,32 @@ int main(int argc, char** argv) {
   std::string ecsmFragments;
   ecsm->add_option("--fragments", ecsmFragments, "the folder of the cell fragments, CELL.lib, that were merged")
       ->required();
+
+  // TIMED PATHS
+  auto* paths = app.add_subcommand("paths", "OpenSTA's path delays on a corner's library against ngspice runs");
+  std::string pathsLib, pathsDesigns = "tests/cases/designs/timed_paths.toml", pathsWork, pathsTsv;
+  std::string pathsNetlists, pathsPending = "signoff/pending";
+  double pathsSlew = 0.1, pathsLoad = 0.01;
+  paths->add_option("--mission", missionPath)->required();
+  paths->add_option("--lib", pathsLib, "the corner's written library")->required();
+  paths->add_option("--designs", pathsDesigns, "the designs and the paths to time");
+  paths->add_option("--netlists", pathsNetlists, "the folder of the characterised subcircuits, CELL.sp")->required();
+  paths->add_option("--work", pathsWork, "Yosys's and OpenSTA's files; the mapped netlists are read from here")
+      ->required();
+  paths->add_option("--out", outPath, "the Markdown report")->required();
+  paths->add_option("--table", pathsTsv, "the same figures, tab-separated")->required();
+  paths->add_option("--slew", pathsSlew, "input transition, ns");
+  paths->add_option("--load", pathsLoad, "load at every output, pF");
+  std::string pathsSpice = "decks/path_spice.toml", pathsBenchSpice = "decks/spice.toml";
+  bool pathsEveryVector = false;
+  paths->add_option("--spice", pathsSpice, "the [spice] table of the path runs' simulator options");
+  paths->add_option("--bench-spice", pathsBenchSpice,
+                    "the benches' own options, for a second simulation of each design's longest path");
+  paths->add_flag("--every-vector", pathsEveryVector, "simulate every sensitising vector, none standing for others");
+  paths->add_option("--jobs", workers, "workers in the pool");
+  paths->add_option("--runs", runRoot, "run folders go in RUNS/CORNER/paths/worker-N");
+  paths->add_option("--cache", cacheRoot, "result cache; empty for none");
+  paths->add_option("--pending", pathsPending, "the rows that withhold cells");
 
   // CELLS OF A DESIGN
   auto* designCells = app.add_subcommand("design-cells",
@@ -268,8 +295,8 @@ int main(int argc, char** argv) {
       }
       if (words(designCellList).empty()) throw std::runtime_error("design-cells: no cells given");
       for (const auto& cell : missing)
-        std::cerr << "duty-corner: " << designLib << " lacks " << cell << " and signoff/pending has no row "
-                  << "that withholds it at " << designCorner << "\n";
+        std::cerr << "duty-corner: " << designLib << " lacks " << cell << " and " << designPending
+                  << " has no row that withholds it at " << designCorner << "\n";
       return missing.empty() ? 0 : 1;
     }
 
@@ -444,6 +471,40 @@ int main(int argc, char** argv) {
       if (!result.passed()) {
         for (const auto& failure : result.failures) std::cerr << "  " << failure << "\n";
         std::cerr << "duty-corner: shift check failed at " << mission.name << "\n";
+        return 1;
+      }
+      return 0;
+    }
+
+    if (*paths) {
+      dc::TimedPathsOptions options;
+      options.mission = mission;
+      options.kit = kit;
+      options.libraryPath = pathsLib;
+      options.designs = dc::readPathDesigns(pathsDesigns);
+      options.netlistDir = pathsNetlists;
+      options.workDir = pathsWork;
+      options.spiceOptions = dc::readSpiceOptions(pathsSpice);
+      options.benchOptions = dc::readSpiceOptions(pathsBenchSpice);
+      options.everyVector = pathsEveryVector;
+      options.pendingText = dc::readText(pathsPending);
+      options.inputSlewNs = pathsSlew;
+      options.outputLoadPf = pathsLoad;
+      options.workers = workers;
+      options.runRoot = runRoot + "/" + mission.name + "/paths";
+      options.cacheRoot = cacheRoot;
+      const dc::TimedPathsResult result = dc::runTimedPaths(options, std::cout);
+      std::ostringstream command;
+      command << "duty-corner paths --mission " << missionPath << " --lib " << pathsLib << " --designs "
+              << pathsDesigns << " --netlists " << pathsNetlists << " --work " << pathsWork << " --slew " << pathsSlew
+              << " --load " << pathsLoad << " --spice " << pathsSpice << " --bench-spice " << pathsBenchSpice
+              << (pathsEveryVector ? " --every-vector" : "");
+      writeFile(outPath, dc::pathsReport(result, options, command.str()));
+      writeFile(pathsTsv, dc::pathsTable(result, mission.name));
+      std::cout << outPath << ": " << result.paths.size() << " paths, " << result.failures.size() << " failures\n";
+      if (!result.passed()) {
+        for (const auto& failure : result.failures) std::cerr << "  " << failure << "\n";
+        std::cerr << "duty-corner: timed-path check failed at " << mission.name << "\n";
         return 1;
       }
       return 0;

@@ -340,6 +340,13 @@ TablePoint libraryTableAt(const LibertyGroup& library, const std::string& cell, 
   return {text.index1[row], text.index2[column], text.values[row * text.index2.size() + column]};
 }
 
+Table libraryTable(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                   const std::string& related, const std::string& table, const std::string& sense) {
+  const std::string where = cell + " " + related + " to " + pin + " " + table + (sense.empty() ? "" : " " + sense);
+  TableText text = timingTable(library, cell, pin, related, table, sense, where);
+  return {text.index1, text.index2, text.values};
+}
+
 double libraryValue(const LibertyGroup& library, const std::string& cell, const std::string& pin,
                     const std::string& attribute) {
   const std::string* text = findPin(library, cell, pin).find(attribute);

@@ -108,6 +108,9 @@ TablePoint libraryTablePoint(const LibertyGroup& library, const std::string& cel
 TablePoint libraryTableAt(const LibertyGroup& library, const std::string& cell, const std::string& pin,
                           const std::string& related, const std::string& table, double index1, double index2,
                           const std::string& sense = "");
+// One delay or slew table of a written library, whole, for interpolation
+Table libraryTable(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                   const std::string& related, const std::string& table, const std::string& sense = "");
 double libraryValue(const LibertyGroup& library, const std::string& cell, const std::string& pin,
                     const std::string& attribute);
 

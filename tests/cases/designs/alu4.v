@@ -5,14 +5,14 @@ module alu4 (
   input  sel,               // 0 gives a + b, 1 gives a & b
   output [3:0] y,
   output cout,
-  output zero
+  output zero               // a & b is zero, whatever sel
 );
   wire [4:0] carry;
   wire [3:0] sum;
 
   assign carry[0] = 1'b0;
 
-  // ADDER
+  // ADDER AND SELECT
   genvar i;
   generate
     for (i = 0; i < 4; i = i + 1) begin : bit_slice
@@ -27,5 +27,5 @@ module alu4 (
   endgenerate
 
   assign cout = carry[4];
-  assign zero = ~|y;
+  assign zero = ~|(a & b);
 endmodule

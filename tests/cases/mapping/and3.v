@@ -1,0 +1,13 @@
+// A three-input AND whose first stage is a nand2_1 placed by hand, with a receiver that loads it.
+module and3 (
+  input  a,
+  input  b,
+  input  c,
+  output y
+);
+  wire ab_n;
+
+  sky130_fd_sc_hd__nand2_1  u_nand (.A(a), .B(b), .Y(ab_n));
+  sky130_fd_sc_hd__clkinv_8 u_load (.A(ab_n), .Y());
+  assign y = ~ab_n & c;
+endmodule
