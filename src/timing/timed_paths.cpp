@@ -266,6 +266,17 @@ std::vector<StageCheck> checkStages(const LibertyGroup& library, const std::stri
   return checks;
 }
 
+std::optional<double> settledDelay(const std::map<std::string, double>& values, std::size_t k, bool endRises,
+                                   double vdd) {
+  const std::string n = std::to_string(k);
+  auto v = values.find("v_" + n), d = values.find("d_" + n), f = values.find("f_" + n);
+  if (v == values.end() || d == values.end() || f == values.end()) return std::nullopt;
+  const double first = endRises ? 0 : vdd, second = endRises ? vdd : 0;
+  if (std::fabs(v->second - first) > 0.1 * vdd || std::fabs(f->second - second) > 0.1 * vdd) return std::nullopt;
+  if (!std::isfinite(d->second) || d->second <= 0) return std::nullopt;
+  return d->second * 1e9;
+}
+
 // FIGURES
 double TimedPath::errorPct() const {
   if (spiceNs.empty()) return 0;
@@ -495,15 +506,8 @@ std::vector<double> Simulation::run(const TimedPathsResult& result, const std::v
       for (std::size_t k = 0; k < jobRuns[j].size(); ++k) {
         const SpiceRun& request = requested[jobRuns[j][k]];
         const TimedPath& path = result.paths[request.path];
-        const auto& values = results[j].values;
-        const std::string n = std::to_string(k);
-        auto v = values.find("v_" + n), d = values.find("d_" + n), f = values.find("f_" + n);
-        const double startLevel = path.sta.endRises ? 0 : vdd, endLevel = path.sta.endRises ? vdd : 0;
-        const bool settled = v != values.end() && f != values.end() &&
-                             std::fabs(v->second - startLevel) <= 0.1 * vdd &&
-                             std::fabs(f->second - endLevel) <= 0.1 * vdd;
-        if (d != values.end() && settled) {
-          delays[jobRuns[j][k]] = d->second * 1e9;
+        if (const auto delay = settledDelay(results[j].values, k, path.sta.endRises, vdd)) {
+          delays[jobRuns[j][k]] = *delay;
           continue;
         }
         if (pass == retries)

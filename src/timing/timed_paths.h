@@ -7,6 +7,7 @@
 
 #include <cmath>
 #include <map>
+#include <optional>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -63,6 +64,12 @@ struct TimedPath {
   std::size_t slowest = 0;           // index into vectors
   double errorPct() const;           // (STA - slowest) / slowest
 };
+
+// The delay of run k of a deck in ns, from its v_K, d_K and f_K: the end port must
+// start within 10 % of vdd of its first rail and end as near its second; nothing
+// when a figure is missing or the end has not settled
+std::optional<double> settledDelay(const std::map<std::string, double>& values, std::size_t k, bool endRises,
+                                   double vdd);
 
 // The share of the ngspice delay by which a path may differ
 constexpr double pathBound = 0.10;
