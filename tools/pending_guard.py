@@ -8,8 +8,9 @@ import tomllib
 
 # signoff's checks that judge a model against ngspice or the kit: never pending
 ACCURACY_CHECKS = ("arcs", "reference")
-# the project's own accuracy gates
+# the project's own accuracy gates: gate: rows, and its own checks under build:check:
 PROJECT_GATE = "gate"
+PROJECT_CHECKS = ("timed-paths",)
 
 
 def configuration_names(folder):
@@ -66,7 +67,8 @@ def accuracy_rows(pending_text, configurations, source):
             problems.append(f"{source}:{number}: the key {key} is not NAME:CHECK or NAME:CHECK:ITEM")
             continue
         name, check = parts[0], parts[1]
-        if name == PROJECT_GATE or (check in ACCURACY_CHECKS and names_configuration(name, configurations)):
+        own_check = name == "build" and check == "check" and len(parts) > 2 and parts[2] in PROJECT_CHECKS
+        if name == PROJECT_GATE or own_check or (check in ACCURACY_CHECKS and names_configuration(name, configurations)):
             rows.append(f"{source}:{number}: {key}")
     return rows, problems
 
