@@ -82,3 +82,42 @@ TEST(CharacteriseShippedGrid, MissingNetlistFails) {
             0);
   EXPECT_FALSE(fs::exists(work / "buf_1.lib"));
 }
+
+// CELLS OF A DESIGN
+// A library of fa_1, mux2i_2, nand2_1 and xor3_1, cut from a build for the SDF check's tests
+TEST(DesignCells, PresentWithheldAndMissing) {
+  const fs::path work = fs::path(DC_BINARY_DIR) / "characterise_runs" / "design_cells";
+  fs::remove_all(work);
+  fs::create_directories(work);
+  const std::string lib = "tests/cases/sdf/sky130_fd_sc_hd__tt_025C_1v80.lib";
+  {
+    std::ofstream pending(work / "pending");
+    pending << "build:liberty:sky130_fd_sc_hd__buf_1/tt_025C_1v80/present  withheld for this test\n";
+  }
+  const std::string common = "design-cells --lib " + lib + " --corner tt_025C_1v80 --pending " +
+                             (work / "pending").string() + " --cells ";
+
+  EXPECT_EQ(duty(common + "'fa_1 nand2_1'", work / "present.txt"), 0);
+  EXPECT_EQ(readAll(work / "present.txt"), "present sky130_fd_sc_hd__fa_1\npresent sky130_fd_sc_hd__nand2_1\n");
+
+  EXPECT_EQ(duty(common + "'buf_1 fa_1'", work / "withheld.txt"), 0);
+  EXPECT_EQ(readAll(work / "withheld.txt"),
+            "withheld sky130_fd_sc_hd__buf_1 build:liberty:sky130_fd_sc_hd__buf_1/tt_025C_1v80/present\n"
+            "present sky130_fd_sc_hd__fa_1\n");
+
+  // clkinv_8 is neither in the library nor withheld
+  EXPECT_NE(duty(common + "'fa_1 clkinv_8'", work / "missing.txt"), 0);
+  const std::string missing = readAll(work / "missing.txt");
+  EXPECT_NE(missing.find("missing sky130_fd_sc_hd__clkinv_8"), std::string::npos) << missing;
+  EXPECT_NE(missing.find("lacks sky130_fd_sc_hd__clkinv_8"), std::string::npos) << missing;
+}
+
+TEST(DesignCells, MissingLibraryOrNoCellsFails) {
+  const fs::path work = fs::path(DC_BINARY_DIR) / "characterise_runs" / "design_cells_broken";
+  fs::remove_all(work);
+  fs::create_directories(work);
+  EXPECT_NE(duty("design-cells --lib " + (work / "absent.lib").string() + " --corner tt_025C_1v80 --cells fa_1",
+                 work / "absent.txt"), 0);
+  EXPECT_NE(duty("design-cells --lib tests/cases/sdf/sky130_fd_sc_hd__tt_025C_1v80.lib --corner tt_025C_1v80 "
+                 "--cells ''", work / "empty.txt"), 0);
+}

@@ -397,3 +397,25 @@ TEST(CompareTables, GroupsOfBothSensesAreComparedWithTheirOwnSense) {
   missing.pins[1].timing.pop_back();
   EXPECT_THROW(dc::compareTables(libraryOf(reference), libraryOf(missing)), dc::LibertyError);
 }
+
+// WITHHOLDING ROWS
+TEST(WithholdingRow, AnyConfigurationOrBuildWithholdsTheCellAtItsCorner) {
+  const auto rows = dc::readPendingRows(
+      "duty_corner_ss:liberty:sky130_fd_sc_hd__fa_1/ss_100C_1v60/present  median past the bound\n"
+      "build:liberty:sky130_fd_sc_hd__xor3_1/ss_100C_1v60/present  median past the bound\n");
+  EXPECT_EQ(dc::withholdingRow(rows, "sky130_fd_sc_hd__fa_1", "ss_100C_1v60"),
+            "duty_corner_ss:liberty:sky130_fd_sc_hd__fa_1/ss_100C_1v60/present");
+  EXPECT_EQ(dc::withholdingRow(rows, "sky130_fd_sc_hd__xor3_1", "ss_100C_1v60"),
+            "build:liberty:sky130_fd_sc_hd__xor3_1/ss_100C_1v60/present");
+}
+
+TEST(WithholdingRow, OtherCornerCellBareRowOrLongerKeyDoNot) {
+  const auto rows = dc::readPendingRows(
+      "duty_corner:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80/present  reason\n"
+      "build:liberty:sky130_fd_sc_hd__fa_1/ss_100C_1v60/present\n"
+      "a:b:liberty:sky130_fd_sc_hd__nand2_1/ss_100C_1v60/present  reason\n"
+      "build:liberty:sky130_fd_sc_hd__fa_1x/ss_100C_1v60/present  reason\n");
+  EXPECT_EQ(dc::withholdingRow(rows, "sky130_fd_sc_hd__fa_1", "ss_100C_1v60"), "");
+  EXPECT_EQ(dc::withholdingRow(rows, "sky130_fd_sc_hd__nand2_1", "ss_100C_1v60"), "");
+  EXPECT_EQ(dc::withholdingRow(rows, "sky130_fd_sc_hd__xor3_1", "tt_025C_1v80"), "");
+}
