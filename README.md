@@ -12,9 +12,9 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`; reports/mission_corners.md, written by tools/mission_corners.py through `make mission-corners`) |
-| Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`) |
-| Figures | reports/corners.md (the three fresh corners against the kit, per cell), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md |
-| Not yet | the timed-path, mapping and SDF checks and the second ring, each listed in signoff/pending |
+| Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`); timed paths of three designs against whole-design ngspice runs (`duty-corner paths`), Yosys mapping of alu4 with equivalence over every vector (tools/mapping_check.py) and OpenSTA's SDF written and read back (tools/sdf_check.py), at every corner |
+| Figures | reports/corners.md (the three fresh corners against the kit, per cell), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md, reports/timed_paths.md |
+| Not yet | the second ring, listed in signoff/pending |
 
 ## Two commands
 
@@ -22,15 +22,17 @@ On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `s
 
     make              # installs packages, builds, writes every mission's library for all cells built so far,
                       # runs the shift check of each NBTI mission, plays every corner's waveforms back
-                      # and writes build/reports/mission_corners.md, unseen_points.md and ecsm.md
+                      # and writes build/reports/mission_corners.md, unseen_points.md and ecsm.md,
+                      # then maps, writes SDF of and times the designs at every corner (timed_paths.md)
     make test         # installs packages, builds, runs the unit tests, the CI sample flow and the project's checks
 
-The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the two corners that signoff/duty_corner.toml names, and clkinv_8, a221oi_1 and fa_1 at ss_100C_1v60, which signoff/duty_corner_ss.toml names. CI leaves out a cell that a liberty row on signoff/pending withholds at a corner (fa_1 at ss_100C_1v60 now), since that cell is not written there, and `make` still builds it. `make signoff` then signs off what `make test` built, one configuration after the other. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
+The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the two corners that signoff/duty_corner.toml names, and clkinv_8, a221oi_1, fa_1, buf_1 and nand2_1 at ss_100C_1v60, which signoff/duty_corner_ss.toml names. buf_1 and nand2_1 are there so that ABC has a library it can map onto at that corner. CI leaves out a cell that a liberty row on signoff/pending withholds at a corner (fa_1 at ss_100C_1v60 now), since that cell is not written there, and `make` still builds it. `make signoff` then signs off what `make test` built, one configuration after the other. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
 
 ## Tools the project needs
 
 - ngspice 45, run in batch mode, one thread per run.
 - `signoff`, the project's sign-off. `signoff run signoff/duty_corner.toml` (and signoff/duty_corner_ss.toml for the slow corner) re-simulates what CI has just built: Liberty reading in OpenSTA and Yosys, logic, every delay and slew table on and between grid points, pin capacitance, and the fresh corner's median error against the kit. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet, and no release is cut while it holds a row. An accuracy check (signoff's arcs and reference under any configuration in signoff/, or a gate: row of our own) never stands on it, and .ci/run fails through tools/pending_guard.py when one does.
+- Yosys 0.69 (`synth`, `abc -liberty`, `stat -liberty`), OpenSTA 3.1.0 (`sta`) and Icarus Verilog 13 (`iverilog`, `vvp`) for the mapping, SDF and timed-path checks. tools/install-deps fails when one of them, or ngspice, is not on the PATH.
 - The sky130A kit: libs.ref/sky130_fd_sc_hd for the SPICE netlists, the shipped Liberty header and pin data and the LEF sizes, and libs.tech/combined for the device models.
 - tools/install-deps installs the compiler and libraries (CMake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL, Boost, and ccache, whose cache the planted-fault copies share with the main build) and Debian's python3-matplotlib, which tools/reference_histograms.py runs under /usr/bin/python3, with apt-get.
 
@@ -45,6 +47,9 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the
 | merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
 | ECSM playback | `duty-corner ecsm-check --mission M --lib L --cells "..." --netlists D --fragments F --out R --table T` | build/reports/ecsm_NAME.md and .tsv, each corner's waveforms played back against direct runs; tools/ecsm_report.py gathers them into build/reports/ecsm.md |
 | shift check | `duty-corner shift-check --mission M --cells "..." --aged L --fresh L2 --out R` | build/reports/shift_NAME.md, each cell_rise table of an NBTI corner against its fresh twin |
+| mapping | `tools/mapping_check.py --bin duty-corner --lib L --corner NAME --design tests/cases/designs/alu4.v --top alu4 --work W --out R` | W/alu4_mapped.v and .json, and build/reports/mapping_NAME.md |
+| SDF | `tools/sdf_check.py --bin duty-corner --lib L --corner NAME --netlist W/alu4_mapped.v --top alu4 --work W/sdf --out R` | the SDF as OpenSTA wrote it and after the split, and build/reports/sdf_NAME.md |
+| timed paths | `duty-corner paths --mission M --lib L --netlists build/NAME --work W --out R --table T` | build/reports/paths_NAME.md and .tsv; tools/paths_report.py gathers them into build/reports/timed_paths.md |
 | mission report | `tools/mission_corners.py --build B --missions "..." --fresh F --cells "..." --pending P --run T --out R` | build/reports/mission_corners.md, every NBTI mission's equivalent time, shift ranges, shift-check medians and written cells |
 
 Arcs come from the function strings and are matched one to one with the shipped timing groups, by related pin and sense, so that xor3_1, fa_1 and mux2i_2 get a group of each sense where the kit has one. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. Each input's capacitance is the charge drawn from its driver over the swing, measured in every side state of every group the pin is related to, on both edges, and rise_capacitance and fall_capacitance take the greatest. The spread over the states is written beside each fragment as CELL.capacitance.md.
@@ -67,9 +72,29 @@ Grid refinement holds every level at each centre to the slowest state's crossing
 
 A playback or receiver miss is a model miss like any other, so the table's waveforms are left out with the same row and its measured error. The merge takes the waveforms out of every transition table whose build:ecsm row stands, with a comment in their place, even where refinement kept them in the fragment. ecsm-check then plays those withheld waveforms back from the fragment (--fragments) at the same three centres and reports them apart from the library's own. Their misses measure the row on every run, and a row under which none of them misses fails the check as stale, because it withholds a model that now holds.
 
+## Timed paths, mapping and SDF
+
+These checks show that a written library works in a timing flow. `make designs` runs them at every corner in MISSIONS, and CI at its three corners. The designs live in tests/cases/designs:
+
+| Design | Contents | Timed |
+|---|---|---|
+| chain | a structural path through all eight cells, buf_1 and clkinv_8 each with a fanout of three | start to cout, both edges |
+| carry | a four-bit fa_1 ripple carry | cin to cout, both edges |
+| alu4 | a four-bit add-or-and block with nine inputs, its fa_1 and mux2i_2 placed by hand and the rest mapped by Yosys | the worst path to each of its six outputs |
+
+Every side input of the structural designs is a primary input. OpenSTA (sta/timed_paths.tcl) reads the library and the netlist, sets a 0.1 ns transition at every input and 10 fF at every output, and reports each path with its stages. ngspice runs the whole design from the subcircuits that the corner was characterised on (build/NAME/CELL.sp), with a straight ramp of the same 20 to 80 % time at the start point and the same capacitors (decks/path.sp). The delay runs from the start's 50 % crossing to the end's last 50 % crossing, and the end must start and finish within 10 % of vdd of its rails.
+
+The side input vectors are found by evaluating the netlist with the library's function strings. A vector is kept when every stage of the path has its path input and its output moving, its output follows its path input both before and after the edge, and the end moves with the path's edges. OpenSTA is compared with the slowest of the kept vectors, because the library holds the slowest side state of every arc. Vectors that give the same values at every pin of the path's cells and of the cells on its nets are one vector electrically but for cells further off, so the first of them is simulated for all. A path that no vector sensitises is a false path and fails the check. The bound is 10 % of the ngspice delay per path, an accuracy gate that never stands on signoff/pending (tools/pending_guard.py fails on a build:check:timed-paths row).
+
+The path runs use trtol=7 (decks/path_spice.toml) instead of the benches' 0.15, which takes about a third of the time on an eight-stage path. Each design's longest path is run again at the benches' own options, and the two must agree to 1 %. Every stage's OpenSTA delay is also compared with the library's table, interpolated by duty-corner at the stage's slew and load, to 10 fs.
+
+The mapping check runs `synth -flatten`, `abc -liberty` and `stat -liberty` on alu4 with the hand-placed cells kept, allows only the library's cells in the result, and simulates the mapped netlist against the RTL over all 512 input vectors with Icarus Verilog and the kit's functional models. The SDF check writes SDF of the mapped alu4 with OpenSTA and reads it back in a fresh session, and the worst arrival at every output and edge must agree to 1 ps with no warning. OpenSTA writes the two sense groups of a non-unate arc (fa_1 to SUM, mux2i_2 S, xor3_1) as two plain IOPATH lines and keeps only the second when it reads them, which made alu4's y outputs 208 ps fast at tt_025C_1v80. The check therefore splits each such pair into a posedge and a negedge line, telling the senses apart by OpenSTA's own report_dcalc, and keeps the SDF both as written and as split.
+
+A design whose cell a corner withholds is not run there, and its report names the cell and its row. A cell that is neither in the library nor withheld fails the check by name. At ss_100C_1v60 the mapping check maps alu4 with its withheld fa_1 and mux2i_2 as black boxes, and the SDF and timed-path checks are not run on any design.
+
 ## Hot and slow corners
 
-tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1 and fa_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit, measured by signoff's reference check on a build by make on a clean clone of commit 8a8b123. signoff takes the median over every entry of our tables, so it moves when refinement adds other rows and columns. tt_100C_1v80 stands at 14.4 %, like tt_025C_1v80 at 14.7 %. At ss_100C_1v60 our plain netlists run 25.3 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (26.8 to 32.6 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (18.9 to 23.9 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level at slow input slews, and are left out with their rows.
+tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1, fa_1, buf_1 and nand2_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit, measured by signoff's reference check on a build by make on a clean clone of commit 8a8b123. signoff takes the median over every entry of our tables, so it moves when refinement adds other rows and columns. tt_100C_1v80 stands at 14.4 %, like tt_025C_1v80 at 14.7 %. At ss_100C_1v60 our plain netlists run 25.3 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (26.8 to 32.6 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (18.9 to 23.9 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level at slow input slews, and are left out with their rows.
 
 ## Benches
 
@@ -96,9 +121,10 @@ A cell whose run fails gets no fragment, and the merge writes the other cells bu
 | src/ | kit, logic, mission, nbti, deck, jobs, measure and liberty parts, and the command line |
 | models/ | the NBTI model file and its calibration |
 | decks/ | SPICE deck templates and the simulator options |
+| sta/ | Tcl for OpenSTA: the timed-path reports and the SDF sessions |
 | missions/ | mission files |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| tests/ | unit tests, test inputs (tests/cases), the second simulation and the planted faults (tests/faults) |
+| tests/ | unit tests, test inputs (tests/cases, with the designs in tests/cases/designs), the second simulation and the planted faults (tests/faults) |
 | libs/ | a small committed sample library |
 | reports/ | short reports behind the figures in the documentation |
 | doc/ | the design review |
