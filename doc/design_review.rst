@@ -2,7 +2,7 @@ Design review
 =============
 
 Findings F1 to F12 come from the review of the plan in "duty-corner design review". Findings S1 to S5
-come from a second reading of the plan and the specification, S6 from the first runs of grid refinement, and S7 from a full make on a clean clone. Each row gives the failing case, its
+come from a second reading of the plan and the specification, S6 from the first runs of grid refinement, S7 from a full make on a clean clone, and T1, T2 and T5 from the review of the timed-path, mapping and SDF checks before they were built. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. Where that part of the
 flow does not exist yet, the row says "not built yet" and the part stands on signoff/pending.
 
@@ -19,17 +19,17 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - ABC cannot map a design onto the six central cells alone and Yosys stops with "ABC failed".
      - high
      - Every library also carries buf_1 and nand2_1, characterised and signed off like the others.
-     - Not built yet: buf_1, nand2_1 and the mapping check are on signoff/pending.
+     - The mapping check (tools/mapping_check.py) maps alu4 onto every library that make and CI write; tests MappingCheck.WholeCheck.test_abc_refuses_a_library_without_a_two_input_gate and reports/timed_paths.md.
    * - F2
      - A refined table names a template (del_1_9_8) that a header copied from the kit lacks, so OpenSTA drops the table.
      - high
      - The merge writes every template that a fragment names, made from the name where the kit has none.
-     - Unit test LibertyMerge.WritesPresentCellsAndRefinedTemplates. Refinement itself is not built yet.
+     - Unit test LibertyMerge.WritesPresentCellsAndRefinedTemplates, and every refined library that signoff reads in CI.
    * - F3
      - A timed path through a221oi_1 differs by 21.6 % between the first sensitising side state and the slowest one.
      - high
-     - Timed-path designs expose every side input, and every combination is simulated.
-     - Not built yet: the timed-path check is on signoff/pending. The library side holds the slowest state (unit tests SlowestState and PickSlowest).
+     - Timed-path designs expose every side input, and every combination that sensitises the path is simulated (T2).
+     - The timed-path check compares OpenSTA with the slowest sensitising vector of each path (unit tests JudgePaths.ComparesTheSlowestVectorInEitherOrder and SensitisingVectors.CarryChainPropagatesOnlyWhereEveryBitDiffers; reports/timed_paths.md). The library side holds the slowest state (unit tests SlowestState and PickSlowest).
    * - F4
      - Series-parallel stress arithmetic is wrong for transmission-gate devices of xor3_1 and walks through the output of mux2i_2.
      - medium
@@ -110,3 +110,18 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - high
      - A playback or receiver miss on a table that refinement kept is a model miss: the merge withholds the waveforms of every table whose build:ecsm row stands, and ecsm-check plays them back from the fragment on every run, so the row carries its measured error and fails as stale once nothing under it misses. With the axis-selective grids of commit 8a8b123 the middle centre of that table moved to slew 0.2424 ns, load 35.3 fF, the receiver there came within 0.58 of the bound, the check failed the row as stale and the row was removed. The receiver comparison stays close to its bound where the receiver's own capacitance is most of the load, and only three centres of one table per edge are sampled.
      - Unit tests WithholdWaveforms.TheRowTakesOutOneTableAndLeavesANote, WithholdWaveforms.GarbledFragmentFails, LibertyMerge.EcsmRowWithholdsTheWaveformsOfItsTable and StaleWithheldRows.ARowStandsOnlyWhileOneOfItsFiguresMisses; make ecsm at every mission; the row on signoff/pending.
+   * - T1
+     - Once fa_1 is withheld, the CI library at ss_100C_1v60 holds only clkinv_8 and a221oi_1. ABC refuses it ("Library with only 2 cell classes cannot be used"), and OpenSTA links a netlist with fa_1 only by making fa_1 a black box, so its paths drop out with no error.
+     - high
+     - The slow corner's CI sample carries buf_1 and nand2_1. Every check asks ``duty-corner design-cells`` which of a design's cells the corner's library holds. A cell withheld by its pending row leaves the design not run, with the row in the report, and any other missing cell fails the check by name. The mapping check maps alu4 at that corner with its withheld fa_1 and mux2i_2 read as black boxes. Any OpenSTA warning fails the timed-path and SDF checks.
+     - Unit tests DesignCells.PresentWithheldAndMissing, WithholdingRow.OtherCornerCellBareRowOrLongerKeyDoNot, RunTimedPaths.CellsMissingFromTheLibraryFailByName and RunTimedPaths.CellsWithheldByPendingRowsLeaveDesignNotRun; MappingCheck.WholeCheck.test_withheld_cells_pass_as_black_boxes and SdfCheck.Cells.test_withheld_cell_is_not_run; make designs at ss_100C_1v60 in CI.
+   * - T2
+     - A four-bit fa_1 carry chain has 8 side inputs, and only 16 of the 256 combinations carry the edge. Simulating all of them at both edges costs about 9 CPU-minutes a corner, and the worst path of a mapped adder has side inputs that only logic drives.
+     - high
+     - Only the vectors under which every stage of the path follows its path input, before and after the edge, are simulated, found by evaluating the netlist with the library's function strings. Vectors that set the path's cells and the cells on its nets alike are simulated once. The path runs use trtol=7, and each design's longest path is run again at the benches' own options, which must agree to 1 %. The cost is in reports/throughput.md.
+     - Unit tests SensitisingVectors.CarryChainPropagatesOnlyWhereEveryBitDiffers, SensitisingVectors.IrrelevantToggleOnMuxKeepsStageSensitised, SensitisingVectors.ControllingSideInputBlocksStage, AlikeVectors.InputsReachingOnlyFarCellsAreMerged and AlikeVectors.VectorsDifferingOnPathCellPinsStayApart; the transient counts in reports/timed_paths.md and reports/throughput.md.
+   * - T5
+     - OpenSTA writes the two sense groups of a non-unate arc as two plain IOPATH lines and keeps only the second on read_sdf, with no message (xor3_1 C to X went from 0.2526 to 0.2120 ns in a trial).
+     - medium
+     - The SDF check compares the worst arrival at every output and edge before and after read_sdf, to 1 ps, not the absence of messages. It splits each such pair into a posedge and a negedge IOPATH, telling the two senses apart by OpenSTA's own report_dcalc, and keeps the SDF both as written and as split. Without the split, alu4's y outputs arrived 208 ps early at tt_025C_1v80 in a trial of the check.
+     - SdfCheck.RoundTrip.test_nonunate_arcs_agree_only_after_the_split, SdfCheck.Split.test_each_line_goes_to_its_sense and SdfCheck.Split.test_the_order_of_the_written_lines_does_not_matter; make designs at every CI corner.
