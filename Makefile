@@ -155,7 +155,8 @@ designs: libs
 	    --jobs $(shell nproc) --runs $(BUILD)/runs --cache $(BUILD)/cache --pending signoff/pending \
 	    --out $(BUILD)/reports/paths_$$m.md --table $(BUILD)/reports/paths_$$m.tsv; \
 	done; \
-	tools/paths_report.py $(foreach m,$(MISSIONS),--tsv $(BUILD)/reports/paths_$(m).tsv) \
+	tools/paths_report.py $(foreach m,$(MISSIONS),--tsv $(BUILD)/reports/paths_$(m).tsv \
+	  --mapping $(BUILD)/reports/mapping_$(m).md --sdf $(BUILD)/reports/sdf_$(m).md) \
 	  --run "Made by make designs from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/designs sta tools 2>/dev/null || echo ' with local changes')." \
 	  --out $(BUILD)/reports/timed_paths$(REPORT).md
 

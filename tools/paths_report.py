@@ -76,9 +76,33 @@ def read_table(path, problems):
     return rows
 
 
+def read_verdict(path, title, section, problems):
+    """(corner, verdict) of a mapping or SDF report: its title names the corner, and the first line after
+    the section heading gives the verdict."""
+    try:
+        with open(path) as stream:
+            lines = [line.strip() for line in stream.read().splitlines()]
+    except OSError as error:
+        problems.append(f"{path}: {error.strerror}")
+        return None
+    match = re.fullmatch(title + r" of (\S+) at (\S+)", lines[0]) if lines else None
+    if not match:
+        problems.append(f"{path}:1: the title is not '{title} of DESIGN at CORNER'")
+        return None
+    heading = f"## {section}"
+    if heading not in lines:
+        problems.append(f"{path}: no section {heading}")
+        return None
+    following = [line for line in lines[lines.index(heading) + 1:] if line]
+    if not following or not following[0].startswith(("Pass.", "Fail", "Not run")):
+        problems.append(f"{path}: the section {heading} gives no verdict")
+        return None
+    return match.group(2), f"{match.group(1)}: {following[0]}"
+
+
 # WRITING
 
-def render(rows, run):
+def render(rows, run, verdicts=()):
     corners = []
     for row in rows:
         if row["corner"] not in corners:
@@ -101,6 +125,13 @@ def render(rows, run):
                        f"{worst['path']} | {', '.join(skipped) or 'none'} |")
         else:
             out.append(f"| {corner} | 0 | | | {', '.join(skipped)} |")
+
+    if verdicts:
+        out += ["", "## Mapping and SDF", "", "| Corner | Mapping | SDF |", "|---|---|---|"]
+        mapped = {corner: text for kind, corner, text in verdicts if kind == "mapping"}
+        written = {corner: text for kind, corner, text in verdicts if kind == "sdf"}
+        for corner in list(dict.fromkeys([corner for _, corner, _ in verdicts])):
+            out.append(f"| {corner} | {mapped.get(corner, 'no report')} | {written.get(corner, 'no report')} |")
 
     for corner in corners:
         out += ["", f"## {corner}", "",
@@ -126,6 +157,8 @@ def render(rows, run):
 def main():
     parser = argparse.ArgumentParser(description="Gather the timed-path tables of every corner into one report.")
     parser.add_argument("--tsv", action="append", required=True, help="a corner's paths_NAME.tsv")
+    parser.add_argument("--mapping", action="append", default=[], help="a corner's mapping_NAME.md")
+    parser.add_argument("--sdf", action="append", default=[], help="a corner's sdf_NAME.md")
     parser.add_argument("--run", required=True, help="the sentence that names the run")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
@@ -133,9 +166,17 @@ def main():
     rows = []
     for path in arguments.tsv:
         rows += read_table(path, problems)
+    verdicts = []
+    for kind, paths, title, section in (("mapping", arguments.mapping, "# Mapping", "Result"),
+                                        ("sdf", arguments.sdf, "# SDF round trip", "Verdict")):
+        for path in paths:
+            found = read_verdict(path, title, section, problems)
+            if found:
+                verdicts.append((kind,) + found)
     if not problems and not rows:
         problems.append("no row in any table")
-    return finish(os.path.basename(sys.argv[0]), arguments.out, problems, lambda: render(rows, arguments.run))
+    return finish(os.path.basename(sys.argv[0]), arguments.out, problems,
+                  lambda: render(rows, arguments.run, verdicts))
 
 
 if __name__ == "__main__":

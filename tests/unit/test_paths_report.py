@@ -14,9 +14,19 @@ ALU = "tt_025C_1v80\talu4\tworst cout\tb[0] > u_fa fa_1 B-COUT > cout\t1.079700\
 NOT_RUN = "ss_100C_1v60\tcarry\tnot run\tthe corner withholds sky130_fd_sc_hd__fa_1 (a row)\t\t\t0\t0\t\t\n"
 
 
-def run(tables):
+MAPPING = "# Mapping of alu4 at tt_025C_1v80\n\nThe check maps ...\n\n## Result\n\nPass.\n\n## Equivalence\n"
+SDF = "# SDF round trip of alu4 at tt_025C_1v80\n\n## Verdict\n\nNot run. The netlist needs cells.\n"
+
+
+def run(tables, mapping=None, sdf=None):
     with tempfile.TemporaryDirectory() as folder:
         arguments = [sys.executable, SCRIPT, "--run", "A trial run.", "--out", os.path.join(folder, "out.md")]
+        for option, text in (("--mapping", mapping), ("--sdf", sdf)):
+            if text is not False and text is not None:
+                with open(os.path.join(folder, option[2:] + ".md"), "w") as stream:
+                    stream.write(text)
+            if text is not None:
+                arguments += [option, os.path.join(folder, option[2:] + ".md")]
         for number, text in enumerate(tables):
             path = os.path.join(folder, f"paths_{number}.tsv")
             if text is not None:
@@ -54,6 +64,19 @@ class Report(unittest.TestCase):
         past = ALU.replace("1.079700", "1.130600").replace("5.050", "10.002")
         self.assertIn("| +9.99 % | pass |", run([HEADER + under])[1])
         self.assertIn("| +10.00 % | MISS |", run([HEADER + past])[1])
+
+
+class Verdicts(unittest.TestCase):
+    def test_mapping_and_sdf_verdicts_per_corner(self):
+        result, report = run([HEADER + CHAIN], MAPPING, SDF)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("| tt_025C_1v80 | alu4: Pass. | alu4: Not run. The netlist needs cells. |", report)
+
+    def test_missing_or_garbled_verdicts_fail(self):
+        for mapping, sdf in ((False, SDF), (MAPPING.replace("## Result", "## Outcome"), SDF),
+                             (MAPPING, SDF.replace("Not run.", "Maybe.")), (MAPPING.replace("# Mapping", "# Map"), SDF)):
+            with self.subTest(mapping=mapping, sdf=sdf):
+                self.assertEqual(run([HEADER + CHAIN], mapping, sdf)[0].returncode, 1)
 
 
 class BrokenInput(unittest.TestCase):
