@@ -1,3 +1,4 @@
+#include "activity/activity.h"
 #include "age/age.h"
 #include "checks/ecsm_check.h"
 #include "checks/shift.h"
@@ -156,6 +157,27 @@ int main(int argc, char** argv) {
   paths->add_option("--runs", runRoot, "run folders go in RUNS/CORNER/paths/worker-N");
   paths->add_option("--cache", cacheRoot, "result cache; empty for none");
   paths->add_option("--pending", pathsPending, "the rows that withhold cells");
+
+  // SIGNAL PROBABILITIES FROM ACTIVITY
+  auto* activity = app.add_subcommand("activity", "mission files whose probabilities come from a design's activity");
+  std::string activityDesign = "alu4", activityNetlist, activityLib, activityCells, activityKeep, activityWork;
+  std::string activityMissions = "missions", activityKitVerilog;
+  std::vector<std::string> activityWorkloads;
+  activity->add_option("--base", missionPath, "the NBTI mission whose lifetime, profile and corner are kept")
+      ->required();
+  activity->add_option("--design", activityDesign, "the top module");
+  activity->add_option("--netlist", activityNetlist, "the design mapped onto the fresh library")->required();
+  activity->add_option("--lib", activityLib, "the fresh library it was mapped onto")->required();
+  activity->add_option("--workload", activityWorkloads, "NAME=TESTBENCH, the testbench's module named as its file")
+      ->required();
+  activity->add_option("--cells", activityCells, "the characterised cells")->required();
+  activity->add_option("--keep-default", activityKeep, "cells that keep the base mission's default probability");
+  activity->add_option("--work", activityWork, "simulation, VCD and OpenSTA files")->required();
+  activity->add_option("--missions", activityMissions, "the folder that the mission files go into");
+  activity->add_option("--kit-verilog", activityKitVerilog, "the kit's Verilog models; default from $PDK_ROOT");
+  activity->add_option("--out", outPath, "the Markdown report")->required();
+  activity->add_option("--model", modelPath, "the NBTI model file");
+  activity->add_option("--calibrated", calibratedPath, "its calibration");
 
   // CELLS OF A DESIGN
   auto* designCells = app.add_subcommand("design-cells",
@@ -473,6 +495,39 @@ int main(int argc, char** argv) {
         std::cerr << "duty-corner: shift check failed at " << mission.name << "\n";
         return 1;
       }
+      return 0;
+    }
+
+    if (*activity) {
+      dc::ActivityOptions options;
+      options.base = mission;
+      options.design = activityDesign;
+      options.netlist = activityNetlist;
+      options.libraryPath = activityLib;
+      for (const auto& entry : activityWorkloads) {
+        const auto equals = entry.find('=');
+        if (equals == std::string::npos || equals == 0 || equals + 1 == entry.size())
+          throw std::runtime_error("--workload " + entry + " is not NAME=TESTBENCH");
+        options.workloads.push_back({entry.substr(0, equals), entry.substr(equals + 1)});
+      }
+      options.kit = kit;
+      options.kitVerilog = activityKitVerilog.empty()
+                               ? environment("PDK_ROOT") + "/" + environment("PDK") + "/libs.ref/" + library + "/verilog"
+                               : activityKitVerilog;
+      for (const auto& name : words(activityCells)) options.cells.push_back(fullName(library, name));
+      for (const auto& name : words(activityKeep)) options.keepDefault.insert(fullName(library, name));
+      options.ageing = dc::readAgeingModel(modelPath, calibratedPath);
+      options.workDir = activityWork;
+      options.missionDir = activityMissions;
+      // The missions' folder is left out, so that the line writes the committed files where they lie
+      options.commandHead = "duty-corner activity --base " + missionPath + " --design " + activityDesign +
+                            " --netlist " + activityNetlist + " --lib " + activityLib;
+      options.commandTail = " --cells \"" + activityCells + "\"" +
+                            (activityKeep.empty() ? "" : " --keep-default \"" + activityKeep + "\"") + " --work " +
+                            activityWork + " --out " + outPath;
+      const auto results = dc::runActivity(options, std::cout);
+      writeFile(outPath, dc::activityReport(results, options));
+      std::cout << outPath << "\n";
       return 0;
     }
 

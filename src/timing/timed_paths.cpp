@@ -2,6 +2,7 @@
 
 #include "deck/deck.h"
 #include "jobs/jobs.h"
+#include "jobs/tool.h"
 #include "kit/liberty_parse.h"
 #include "liberty/liberty.h"
 #include "measure/interpolate.h"
@@ -31,43 +32,11 @@ std::string format(const char* pattern, double value) {
 
 const char* edgeWord(bool rises) { return rises ? "rise" : "fall"; }
 
-std::string quoted(const std::string& text) {
-  std::string out = "'";
-  for (char c : text) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return out + "'";
-}
-
 void writeText(const std::string& path, const std::string& text) {
   std::filesystem::create_directories(std::filesystem::path(path).parent_path());
   std::ofstream out(path, std::ios::binary);
   out << text;
   if (!out) throw NetlistError(path + ": cannot write");
-}
-
-// Runs a tool with its output into a log; a non-zero exit throws with the log's last lines
-std::string runTool(const std::string& command, const std::string& logPath, const std::string& what) {
-  const int status = std::system((command + " > " + quoted(logPath) + " 2>&1").c_str());
-  std::string log;
-  try {
-    log = readText(logPath);
-  } catch (const DeckError&) {
-  }
-  if (status != 0) {
-    std::string tail = log.size() > 1500 ? log.substr(log.size() - 1500) : log;
-    throw NetlistError(what + " failed (exit status " + std::to_string(status) + "), " + logPath + ":\n" + tail);
-  }
-  return log;
-}
-
-// Lines of a tool's log that warn or report an error
-std::vector<std::string> complaints(const std::string& log) {
-  std::vector<std::string> lines;
-  std::istringstream in(log);
-  for (std::string line; std::getline(in, line);)
-    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos ||
-        line.find("ERROR") != std::string::npos)
-      lines.push_back(line);
-  return lines;
 }
 
 }  // namespace
@@ -549,7 +518,7 @@ TimedPathsResult runTimedPaths(const TimedPathsOptions& options, std::ostream& l
     // NETLIST, READ BY YOSYS AGAINST THE KIT'S BLACK BOXES
     const std::string json = options.workDir + "/" + design.name + ".json";
     runTool(options.yosys + " -q -p " +
-                quoted("read_verilog -lib " + blackbox + "; read_verilog " + verilog + "; hierarchy -top " +
+                shellQuoted("read_verilog -lib " + blackbox + "; read_verilog " + verilog + "; hierarchy -top " +
                        design.name + "; write_json " + json),
             options.workDir + "/" + design.name + ".yosys.log", "Yosys reading " + verilog);
     Netlist netlist = parseYosysJson(readText(json), design.name, json);
@@ -593,7 +562,7 @@ TimedPathsResult runTimedPaths(const TimedPathsOptions& options, std::ostream& l
                             std::filesystem::absolute(options.staScript).string() + "\n");
     const std::string staLog = options.workDir + "/" + design.name + ".sta.log";
     const std::string report =
-        runTool(options.sta + " -no_init -no_splash -exit " + quoted(settings), staLog, "OpenSTA on " + design.name);
+        runTool(options.sta + " -no_init -no_splash -exit " + shellQuoted(settings), staLog, "OpenSTA on " + design.name);
     for (const auto& line : complaints(report))
       result.failures.push_back(design.name + ": OpenSTA says: " + line);
     for (const auto& sta : parseStaReports(report, staLog)) {
