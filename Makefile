@@ -28,6 +28,16 @@ CI_SLOW_MISSIONS := ss_100C_1v60
 withheld = $(shell sed -nE 's|^[^#[:space:]]+:liberty:$(LIBRARY)__([A-Za-z0-9_]+)/$(1)/present[[:space:]].*|\1|p' signoff/pending)
 ci_cells = $(filter-out $(call withheld,$(1)),$(2))
 
+# SIGNAL PROBABILITIES FROM ACTIVITY: alu4 mapped onto the fresh library, simulated under each
+# workload's testbench, gives each activity mission's probabilities. ABC uses no nand4b_4, xor3_1
+# or buf_1 in alu4, so those keep the base mission's default.
+ACTIVITY_BASE      := nbti_10y_sine25C125C_p50
+ACTIVITY_FRESH     := tt_025C_1v80
+ACTIVITY_WORKLOADS := rand4k=tests/cases/designs/alu4_rand4k.v low4k=tests/cases/designs/alu4_low4k.v
+ACTIVITY_KEEP      := nand4b_4 xor3_1 buf_1
+# CI checks one workload's committed mission
+CI_WORKLOADS       := rand4k=tests/cases/designs/alu4_rand4k.v
+
 # Workers per cell, and cells side by side, so that both together fill the machine
 JOBS     ?= 2
 PARALLEL ?= $(shell n=$$(nproc); p=$$((n / $(JOBS))); [ $$p -gt 0 ] || p=1; echo $$p)
@@ -41,7 +51,7 @@ NBTI  := models/nbti_rd.toml models/nbti_calibrated.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all deps bin calibrate libs shifts mission-corners unseen ecsm designs unit flow checks test signoff samples print-cells clean
+.PHONY: all deps bin calibrate libs shifts mission-corners unseen ecsm designs activity activity-check unit flow checks test signoff samples print-cells clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -54,6 +64,7 @@ all: deps
 	$(MAKE) unseen
 	$(MAKE) ecsm
 	$(MAKE) designs
+	$(MAKE) activity-check WORKLOADS="$(ACTIVITY_WORKLOADS)"
 
 # The committed calibration is generated; this rewrites it from the model file
 calibrate: bin
@@ -160,6 +171,31 @@ designs: libs
 	  --run "Made by make designs from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/designs sta tools 2>/dev/null || echo ' with local changes')." \
 	  --out $(BUILD)/reports/timed_paths$(REPORT).md
 
+# ACTIVITY: `make activity` writes the activity missions into missions/ and build/reports/activity.md;
+# activity-check writes them into build/activity/missions and fails where one differs from the
+# committed file. Both need the fresh corner's library and its mapped alu4 (make designs).
+activity_command = $(BIN) activity --base missions/$(ACTIVITY_BASE).toml \
+	  --netlist $(BUILD)/designs/$(ACTIVITY_FRESH)/alu4_mapped.v --lib $(call cell_lib,$(ACTIVITY_FRESH)) \
+	  $(foreach w,$(1),--workload $(w)) --cells "$(ALL_CELLS)" --keep-default "$(ACTIVITY_KEEP)" \
+	  --work $(BUILD)/activity --out $(BUILD)/reports/activity.md
+WORKLOADS ?= $(ACTIVITY_WORKLOADS)
+
+activity: bin
+	$(call activity_command,$(ACTIVITY_WORKLOADS))
+
+activity-check: bin
+	@rm -rf $(BUILD)/activity/missions
+	$(call activity_command,$(WORKLOADS)) --missions $(BUILD)/activity/missions
+	@set -e; written=$$(ls $(BUILD)/activity/missions/*.toml | wc -l); \
+	if [ $$written -ne $(words $(WORKLOADS)) ]; then echo "activity: $$written missions written for $(words $(WORKLOADS)) workloads" >&2; exit 1; fi; \
+	for file in $(BUILD)/activity/missions/*.toml; do \
+	  name=$$(basename $$file); \
+	  cmp -s $$file missions/$$name || \
+	    { diff missions/$$name $$file >&2 || true; \
+	      echo "activity: missions/$$name differs from what duty-corner activity writes now; run make activity" >&2; exit 1; }; \
+	  echo "activity: missions/$$name is what duty-corner activity writes"; \
+	done
+
 $(BIN): $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 	$(MAKE) bin
 
@@ -182,6 +218,7 @@ checks: flow
 	$(MAKE) ecsm CELLS="$(call ci_cells,$(CI_SLOW_MISSIONS),$(CI_SLOW_CELLS))" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
 	$(MAKE) designs CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 	$(MAKE) designs CELLS="$(call ci_cells,$(CI_SLOW_MISSIONS),$(CI_SLOW_CELLS))" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
+	$(MAKE) activity-check WORKLOADS="$(CI_WORKLOADS)"
 
 test: deps
 	$(MAKE) unit

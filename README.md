@@ -14,7 +14,8 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`; reports/mission_corners.md, written by tools/mission_corners.py through `make mission-corners`) |
 | Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`); timed paths of three designs against whole-design ngspice runs (`duty-corner paths`), Yosys mapping of alu4 with equivalence over every vector (tools/mapping_check.py) and OpenSTA's SDF written and read back (tools/sdf_check.py), at every corner |
 | Figures | reports/corners.md (the three fresh corners against the kit, per cell), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md, reports/timed_paths.md |
-| Not yet | the second ring, listed in signoff/pending |
+| Activity | `duty-corner activity` writes the missions act_alu4_rand4k_10y_sine25C125C and act_alu4_low4k_10y_sine25C125C, whose probabilities are the mean duties of alu4's pins under two workloads (reports/activity.md) |
+| Not yet | the ranking of pin orders, listed in signoff/pending |
 
 ## Two commands
 
@@ -46,6 +47,7 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the
 | characterise | `duty-corner characterise --mission M --cell C --netlist F --out G` | build/NAME/cells/CELL.lib, one cell group; CELL.unseen.tsv and CELL.centres.tsv, the centre checks of grid refinement; no .lib for a cell whose final centre misses |
 | merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
 | ECSM playback | `duty-corner ecsm-check --mission M --lib L --cells "..." --netlists D --fragments F --out R --table T` | build/reports/ecsm_NAME.md and .tsv, each corner's waveforms played back against direct runs; tools/ecsm_report.py gathers them into build/reports/ecsm.md |
+| activity | `duty-corner activity --base M --netlist N --lib L --workload NAME=TESTBENCH --cells "..." --keep-default "..." --work W --out R` | missions/act_DESIGN_WORKLOAD_PROFILE.toml per workload, and build/reports/activity.md |
 | shift check | `duty-corner shift-check --mission M --cells "..." --aged L --fresh L2 --out R` | build/reports/shift_NAME.md, each cell_rise table of an NBTI corner against its fresh twin |
 | mapping | `tools/mapping_check.py --bin duty-corner --lib L --corner NAME --design tests/cases/designs/alu4.v --top alu4 --work W --out R` | W/alu4_mapped.v and .json, and build/reports/mapping_NAME.md |
 | SDF | `tools/sdf_check.py --bin duty-corner --lib L --corner NAME --netlist W/alu4_mapped.v --top alu4 --work W/sdf --out R` | the SDF as OpenSTA wrote it and after the split, and build/reports/sdf_NAME.md |
@@ -91,6 +93,17 @@ The path runs use trtol=7 (decks/path_spice.toml) instead of the benches' 0.15, 
 The mapping check runs `synth -flatten`, `abc -liberty` and `stat -liberty` on alu4 with the hand-placed cells kept, allows only the library's cells in the result, and simulates the mapped netlist against the RTL over all 512 input vectors with Icarus Verilog and the kit's functional models. The SDF check writes SDF of the mapped alu4 with OpenSTA and reads it back in a fresh session, and the worst arrival at every output and edge must agree to 1 ps with no warning. OpenSTA writes the two sense groups of a non-unate arc (fa_1 to SUM, mux2i_2 S, xor3_1) as two plain IOPATH lines and keeps only the second when it reads them, which made alu4's y outputs 208 ps fast at tt_025C_1v80. The check therefore splits each such pair into a posedge and a negedge line, telling the senses apart by OpenSTA's own report_dcalc, and keeps the SDF both as written and as split.
 
 A design whose cell a corner withholds is not run there, and its report names the cell and its row. A cell that is neither in the library nor withheld fails the check by name. At ss_100C_1v60 the mapping check maps alu4 with its withheld fa_1 and mux2i_2 as black boxes, and the SDF and timed-path checks are not run on any design.
+
+## Signal probabilities from activity
+
+An activity mission takes its pins' probabilities from a real design's switching instead of from the mission file's author. `duty-corner activity` takes alu4 as `make designs` mapped it onto the fresh library tt_025C_1v80, and simulates it with Icarus Verilog and the kit's functional models (FUNCTIONAL and UNIT_DELAY) under each workload's testbench. OpenSTA reads the VCD (`read_vcd -scope`, sta/pin_activity.tcl), and each instance pin's duty, the second field of its activity property, is its static probability P(pin = 1). The step averages the duties per cell type and pin and writes one mission file per workload, with the lifetime, stress voltage, temperature profile and operating point of a base mission, named for the design, the workload and the profile.
+
+| Workload | Testbench | Stimulus |
+|---|---|---|
+| rand4k | tests/cases/designs/alu4_rand4k.v | a, b and sel uniform at random every cycle, 4000 cycles, seed 1 |
+| low4k | tests/cases/designs/alu4_low4k.v | each bit of a and b high one cycle in eight, sel flipping one cycle in 64, 4000 cycles, seed 7 |
+
+The mission files are generated and committed, each with its command in its first line, and `make activity` writes them again. A characterised cell with no instance in the design fails the step by name unless `--keep-default` names it, and the mission file then says that it keeps the base mission's default. ABC uses no nand4b_4, xor3_1 or buf_1 in alu4, so those three keep 0.5. The report gives, per workload, cell type and pin, the instance count, the mean, and the lowest and highest instance beside it, because a mean can hide one instance whose pfets see the gate low most of the time, and each cell's range of pfet shifts at the mission. `make` builds the activity missions like any other, with the shift check against their fresh twin, and checks both committed files against what the step writes now. CI checks the rand4k file.
 
 ## Hot and slow corners
 
