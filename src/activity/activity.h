@@ -54,6 +54,11 @@ std::string activityMissionText(const Mission& base, const std::string& name, co
                                 const std::set<std::string>& keepDefault, const std::string& command,
                                 const std::string& design, const std::string& workload);
 
+// The VCD of a run must end at the time at which vvp reports $finish(1); throws
+// ActivityError for a VCD cut short, one without time stamps, or a log without
+// the finish time.
+void checkVcdWhole(const std::string& vcdText, const std::string& vvpLog, const std::string& source);
+
 // THE STEP
 // The mapped design simulated by Icarus Verilog under each workload's testbench
 // (the kit's functional models, FUNCTIONAL and UNIT_DELAY), its VCD read by

@@ -25,6 +25,6 @@ module alu4_low4k;
       if (($random(seed) & 63) == 0) sel = ~sel;
     end
     #10;
-    $finish(0);
+    $finish(1);
   end
 endmodule

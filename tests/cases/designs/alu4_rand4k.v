@@ -24,6 +24,6 @@ module alu4_rand4k;
       sel = $random(seed);
     end
     #10;
-    $finish(0);
+    $finish(1);
   end
 endmodule
