@@ -18,12 +18,12 @@ foreach request $requests {
       foreach to_edge {rise fall} {
         puts "PATH $first $from_edge $second $to_edge"
         report_checks -${from_edge}_from [get_ports $first] -${to_edge}_to [get_ports $second] \
-          -path_delay max -fields $fields -digits 6
+          -path_delay max -fields $fields -digits 10
       }
     }
   } elseif {$kind == "worst"} {
     puts "PATH worst $first"
-    report_checks -to [get_ports $first] -path_delay max -fields $fields -digits 6
+    report_checks -to [get_ports $first] -path_delay max -fields $fields -digits 10
   } else {
     error "unknown request $request"
   }

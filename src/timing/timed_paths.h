@@ -114,10 +114,11 @@ struct OptionCheck {
 };
 
 // A stage's OpenSTA delay against the library's table at the stage's input slew
-// and load, interpolated by the project's own lookup. The report gives slew and
-// load to six digits, and the tables' slopes turn that rounding into up to about
-// 5 fs, so the bound is 10 fs; a swapped rise and fall differs by picoseconds.
-constexpr double stageBoundNs = 1e-5;
+// and load, interpolated by the project's own lookup. OpenSTA works in single
+// precision and its report gives ten digits, so the two agree to well under 1 fs
+// where six digits of slew and load left up to 14 fs through a weak cell's slope;
+// a swapped rise and fall differs by picoseconds.
+constexpr double stageBoundNs = 2e-6;
 struct StageCheck {
   std::string design, path, instance, cell, arc;  // arc: "A rise to Y fall, cell_fall negative_unate"
   double slewNs = 0, loadPf = 0, staNs = 0, tableNs = 0;

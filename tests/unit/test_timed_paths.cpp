@@ -600,10 +600,13 @@ TEST(CheckStages, DelayFromTheOtherEdgeDisagrees) {
   EXPECT_FALSE(checks[0].agrees()) << checks[0].staNs << " against " << checks[0].tableNs;
 }
 
+// The report as sta/timed_paths.tcl prints it, with ten digits
 TEST(CheckStages, RealCarryReportAgreesWithItsLibrary) {
   const dc::LibertyGroup library =
       dc::readLibertyFile(sourcePath("tests/cases/sdf/sky130_fd_sc_hd__tt_025C_1v80.lib"));
-  for (const auto& report : dc::parseStaReports(readCase("carry_sta.txt"), "carry_sta.txt")) {
+  const auto reports = dc::parseStaReports(readCase("carry_sta_digits10.txt"), "carry_sta_digits10.txt");
+  ASSERT_EQ(reports.size(), 4u);
+  for (const auto& report : reports) {
     if (!report.found) continue;
     for (const auto& check : dc::checkStages(library, "carry", report.name, report.path))
       EXPECT_TRUE(check.agrees()) << report.name << " " << check.instance << " " << check.arc << ": "
