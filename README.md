@@ -84,7 +84,7 @@ These checks show that a written library works in a timing flow. `make designs` 
 
 Every side input of the structural designs is a primary input. OpenSTA (sta/timed_paths.tcl) reads the library and the netlist, sets a 0.1 ns transition at every input and 10 fF at every output, and reports each path with its stages. ngspice runs the whole design from the subcircuits that the corner was characterised on (build/NAME/CELL.sp), with a straight ramp of the same 20 to 80 % time at the start point and the same capacitors (decks/path.sp). The delay runs from the start's 50 % crossing to the end's last 50 % crossing, and the end must start and finish within 10 % of vdd of its rails.
 
-The side input vectors are found by evaluating the netlist with the library's function strings. A vector is kept when every stage of the path has its path input and its output moving, its output follows its path input both before and after the edge, and the end moves with the path's edges. OpenSTA is compared with the slowest of the kept vectors, because the library holds the slowest side state of every arc. Vectors that give the same values at every pin of the path's cells and of the cells on its nets are one vector electrically but for cells further off, so the first of them is simulated for all. A path that no vector sensitises is a false path and fails the check. The bound is 10 % of the ngspice delay per path, an accuracy gate that never stands on signoff/pending (tools/pending_guard.py fails on a build:check:timed-paths row).
+The side input vectors are found by evaluating the netlist with the library's function strings. A vector is kept when every stage of the path has its path input and its output moving, its output follows its path input both before and after the edge, and the end moves with the path's edges. OpenSTA is compared with the slowest of the kept vectors, because the library holds the slowest side state of every arc. Vectors that give the same values at every pin of the path's cells and of the cells on its nets are one vector electrically but for cells further off, so the first of them is simulated for all. At tt_025C_1v80 that runs 182 of the 318 sensitising vectors, and every path's slowest delay came within 1.2 ps (0.12 %) of the one that all 318 gave (reports/throughput.md). A path that no vector sensitises is a false path and fails the check. The bound is 10 % of the ngspice delay per path, an accuracy gate that never stands on signoff/pending (tools/pending_guard.py fails on a build:check:timed-paths row).
 
 The path runs use trtol=7 (decks/path_spice.toml) instead of the benches' 0.15, which takes about a third of the time on an eight-stage path. Each design's longest path is run again at the benches' own options, and the two must agree to 1 %. Every stage's OpenSTA delay is also compared with the library's table, interpolated by duty-corner at the stage's slew and load, to 10 fs.
 

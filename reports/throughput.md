@@ -93,3 +93,22 @@ The cuts, each with what it leaves unchanged:
 - The planted-fault copies share a compiler cache (ccache from Debian, paths hashed relative to the source folder). The tests name the checkout's folders through one small object, so a copy rebuilds that object and the patched file alone. The gate-sign fault characterises clkinv_8 with `--shipped-grid`, because its shift check reads only the shipped grid points. The three faults took 51 s against 13 min 4 s, and each is still caught (signoff faults 3 of 3).
 - A point of an added row and an added column is the centre of an old grid cell, so refinement takes the centre's results there instead of running them again. The method is unchanged there. Both CI corners' fragments and merged libraries built from commit b6cb659 are byte-for-byte equal to those of 5df9164, and `duty-corner compare` finds every table within 0.000 %. This saved 5.5 % of a CI corner's transients.
 - A grid cell that misses at its centre gains a midpoint only on the axes whose bend the table's second differences show, and on both where they do not explain the miss. This is a change of method. At every corner 18 to 21 % fewer transients were run (reports/unseen_points.md against the build of 5df9164). Every final delay and slew centre of every written cell stays within the bound (worst 0.85 and 0.50 of it), and the same tables are left without waveforms. One row had gone stale and was removed, as design review S7 says. signoff passed the CI corners as before (duty_corner PASS with 580 of 580 arcs, duty_corner_ss OPEN on fa_1's row alone).
+
+## Timed paths, mapping and SDF
+
+The timed-path check runs the three designs at each corner whose library holds their cells, so CI runs them at tt_025C_1v80 and nbti_10y_sine25C125C_p50 and reports them as not run at ss_100C_1v60, where fa_1 and mux2i_2 are withheld. Each such corner takes 182 path transients (chain 96, carry 32, alu4 54) and three more at the benches' own options. The figures below come from `make designs` on a build by make on a clean clone of commit 0426536, run again with the check of commit ed5f0ae, unless a row says otherwise.
+
+| Figure | Value |
+|---|---|
+| One deck of six chain runs at the benches' options (trtol=0.15), one worker | 13.3 s, 691 time points a run |
+| The same deck at trtol=7, the path runs' option | 4.4 s, 219 time points a run, the delay 0.14 % shorter |
+| Sensitising vectors at tt_025C_1v80, every path | 318 |
+| Vectors simulated, the alike ones once | 182 |
+| Slowest delay of every path, all 318 vectors against the 182 (`duty-corner paths --every-vector`) | equal on nine paths, at most 1.2 ps (0.12 %) apart on alu4's worst path to cout |
+| Each design's longest path at the benches' options against trtol=7, seven corners | within 0.42 % |
+| One corner's paths on eight CPUs | 48 s wall, 4.2 CPU-minutes |
+| Mapping and SDF of alu4, one corner | under 2 s |
+| The make designs stage of CI, three corners, .ci/run on a clean clone of commit 0426536 under `taskset -c 0,1` | 3 min 18 s |
+| The whole .ci/run of that commit under `taskset -c 0,1`, beside a whole make on the other six CPUs and, for part of the run, trial runs of the path check on all eight | 43 min 26 s |
+
+The CI run of commit 0426536 also gained buf_1 and nand2_1 at ss_100C_1v60, which took that corner from 2 min 45 s to 3 min 52 s. Its tt_025C_1v80 and nbti_10y_sine25C125C_p50 corners ran the same decks as at 8a8b123 and took 15 min 16 s and 13 min 22 s against 13 min 25 s and 12 min 27 s, because trial runs of the path check shared the two CPUs for part of the time.
