@@ -8,6 +8,8 @@
 #include "measure/characterise.h"
 #include "mission/mission.h"
 #include "nbti/nbti.h"
+#include "stress/order_delays.h"
+#include "stress/pin_orders.h"
 #include "stress/stress.h"
 #include "timing/timed_paths.h"
 
@@ -179,6 +181,22 @@ int main(int argc, char** argv) {
   activity->add_option("--model", modelPath, "the NBTI model file");
   activity->add_option("--calibrated", calibratedPath, "its calibration");
 
+  // PIN ORDERS
+  auto* pinOrders = app.add_subcommand("pin-orders", "rank a cell's legal pin orders by the stress of a mission");
+  std::vector<std::string> orderMissions;
+  std::string orderCells, orderCharacterise, orderWork = "build/pin_orders";
+  pinOrders->add_option("--mission", orderMissions, "an NBTI mission; give it again for more")->required();
+  pinOrders->add_option("--cells", orderCells, "the cells to rank")->required();
+  pinOrders->add_option("--out", outPath, "the Markdown report; standard output when absent");
+  pinOrders->add_option("--characterise", orderCharacterise,
+                        "cells whose best and worst orders are characterised on the shipped grid");
+  pinOrders->add_option("--work", orderWork, "aged netlists of the characterised orders");
+  pinOrders->add_option("--jobs", workers, "workers in the pool");
+  pinOrders->add_option("--runs", runRoot, "run folders go in RUNS/CORNER/CELL/ORDER/worker-N");
+  pinOrders->add_option("--cache", cacheRoot, "result cache; empty for none");
+  pinOrders->add_option("--model", modelPath, "the NBTI model file");
+  pinOrders->add_option("--calibrated", calibratedPath, "its calibration");
+
   // CELLS OF A DESIGN
   auto* designCells = app.add_subcommand("design-cells",
                                          "whether a corner's library holds every cell that a design needs");
@@ -320,6 +338,54 @@ int main(int argc, char** argv) {
         std::cerr << "duty-corner: " << designLib << " lacks " << cell << " and " << designPending
                   << " has no row that withholds it at " << designCorner << "\n";
       return missing.empty() ? 0 : 1;
+    }
+
+    if (*pinOrders) {
+      const dc::KitPaths kit = dc::findKit(library, environment("PDK_ROOT"), environment("PDK"));
+      const dc::AgeingModel ageing = dc::readAgeingModel(modelPath, calibratedPath);
+      std::string command = "duty-corner pin-orders";
+      for (const auto& path : orderMissions) command += " --mission " + path;
+      command += " --cells \"" + orderCells + "\"";
+      if (!orderCharacterise.empty()) command += " --characterise \"" + orderCharacterise + "\"";
+      std::vector<std::string> characterised;
+      for (const auto& name : words(orderCharacterise)) characterised.push_back(fullName(library, name));
+      std::ostringstream report;
+      report << "# Pin orders by total stress\n\n"
+             << "For each cell, the orders of its inputs that leave every output's function unchanged are found "
+             << "from the function strings. Under each order the mission's probabilities move with their signals "
+             << "onto the order's pins, and the order is ranked by the sum of the probability of degradation over "
+             << "its pfets, least first, beside the largest and the mean pfet shift it gives.\n\n"
+             << "Made by `" << command << "`.\n";
+      for (const auto& path : orderMissions) {
+        const dc::Mission orderMission = dc::readMission(path);
+        dc::KitLiberty shipped(kit.liberty(dc::kitCornerName(orderMission.operating)));
+        report << "\n## " << orderMission.name << "\n\n";
+        for (const auto& name : words(orderCells)) {
+          const std::string full = fullName(library, name);
+          const dc::KitSubckt subckt = dc::readSubckt(kit.spice, full);
+          const auto orders = dc::cellPinOrders(orderMission, subckt, shipped.cell(full), ageing);
+          report << dc::pinOrderSection(full, orderMission, orders, dc::subcktInputs(subckt)) << "\n";
+          if (std::find(characterised.begin(), characterised.end(), full) == characterised.end()) continue;
+          if (orders.size() < 2) throw std::runtime_error(full + " has one order, so there is nothing to characterise");
+          dc::OrderDelayOptions options;
+          options.characterise.cell = full;
+          options.characterise.kit = kit;
+          options.characterise.arcTemplate = arcTemplate;
+          options.characterise.capacitanceTemplate = capacitanceTemplate;
+          options.characterise.spiceOptions = dc::readSpiceOptions(spiceToml);
+          options.characterise.workers = workers;
+          options.characterise.runRoot = runRoot + "/" + orderMission.name + "/" + full + "/orders";
+          options.characterise.cacheRoot = cacheRoot;
+          options.ageing = ageing;
+          options.workDir = orderWork + "/" + orderMission.name;
+          const auto delays = dc::orderDelays(options, orderMission, subckt, orders.front(), orders.back(), std::cerr);
+          report << "Aged cell_rise of the best and the worst order, each characterised on the shipped grid:\n\n"
+                 << dc::orderDelayTable(delays, orders.front(), orders.back()) << "\n";
+        }
+      }
+      if (outPath.empty()) std::cout << report.str();
+      else writeFile(outPath, report.str());
+      return 0;
     }
 
     const dc::KitPaths kit = dc::findKit(library, environment("PDK_ROOT"), environment("PDK"));
