@@ -1,9 +1,10 @@
 # duty-corner: aged corners of sky130_fd_sc_hd, characterised with ngspice.
 #   make                       calibrates, then every mission's library for all cells built so far,
 #                              the shift check of every NBTI mission against its fresh twin, the
-#                              report of the NBTI missions, the report of every grid cell's centre
-#                              the ECSM playback of every corner, and the mapping, SDF and
-#                              timed-path checks of every corner
+#                              report of the NBTI missions, the report of every grid cell's centre,
+#                              the ECSM playback of every corner, the mapping, SDF and timed-path
+#                              checks of every corner, the check of the committed activity missions
+#                              and the ranking of every cell's pin orders
 #   make test                  unit tests, the CI sample flow and the project's own checks
 #   make signoff               signoff run on what the CI sample built
 #   make CELLS=... MISSIONS=... a subset
@@ -51,7 +52,7 @@ NBTI  := models/nbti_rd.toml models/nbti_calibrated.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all deps bin calibrate libs shifts mission-corners unseen ecsm designs activity activity-check unit flow checks test signoff samples print-cells clean
+.PHONY: all deps bin calibrate libs shifts mission-corners unseen ecsm designs activity activity-check pin-orders unit flow checks test signoff samples print-cells clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -65,6 +66,7 @@ all: deps
 	$(MAKE) ecsm
 	$(MAKE) designs
 	$(MAKE) activity-check WORKLOADS="$(ACTIVITY_WORKLOADS)"
+	$(MAKE) pin-orders
 
 # The committed calibration is generated; this rewrites it from the model file
 calibrate: bin
@@ -171,6 +173,20 @@ designs: libs
 	  --run "Made by make designs from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/designs sta tools 2>/dev/null || echo ' with local changes')." \
 	  --out $(BUILD)/reports/timed_paths$(REPORT).md
 
+# PIN ORDERS: every cell's legal pin orders ranked at every NBTI mission among MISSIONS, and
+# a221oi_1's best and worst orders characterised at two of them, into build/reports/pin_orders.md
+ORDER_CHARACTERISE := a221oi_1@nbti_10y_sine25C125C_skew a221oi_1@act_alu4_rand4k_10y_sine25C125C
+pin-orders: bin
+	@mkdir -p $(BUILD)/reports
+	@nbti=; for m in $(MISSIONS); do [ -n "$$($(BIN) twin --mission missions/$$m.toml)" ] && nbti="$$nbti --mission missions/$$m.toml"; done; \
+	if [ -z "$$nbti" ]; then echo "pin orders: not run, because MISSIONS holds no NBTI mission"; exit 0; fi; \
+	chosen=; for pair in $(ORDER_CHARACTERISE); do \
+	  case " $(CELLS) " in *" $${pair%%@*} "*) ;; *) continue;; esac; \
+	  case " $(MISSIONS) " in *" $${pair#*@} "*) chosen="$$chosen $$pair";; esac; \
+	done; \
+	$(BIN) pin-orders $$nbti --cells "$(CELLS)" --characterise "$$chosen" --work $(BUILD)/pin_orders \
+	  --jobs $(shell nproc) --runs $(BUILD)/runs --cache $(BUILD)/cache --out $(BUILD)/reports/pin_orders.md
+
 # ACTIVITY: `make activity` writes the activity missions into missions/ and build/reports/activity.md;
 # activity-check writes them into build/activity/missions and fails where one differs from the
 # committed file. Both need the fresh corner's library and its mapped alu4 (make designs).
@@ -219,6 +235,7 @@ checks: flow
 	$(MAKE) designs CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 	$(MAKE) designs CELLS="$(call ci_cells,$(CI_SLOW_MISSIONS),$(CI_SLOW_CELLS))" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
 	$(MAKE) activity-check WORKLOADS="$(CI_WORKLOADS)"
+	$(MAKE) pin-orders CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 
 test: deps
 	$(MAKE) unit

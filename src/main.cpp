@@ -189,7 +189,7 @@ int main(int argc, char** argv) {
   pinOrders->add_option("--cells", orderCells, "the cells to rank")->required();
   pinOrders->add_option("--out", outPath, "the Markdown report; standard output when absent");
   pinOrders->add_option("--characterise", orderCharacterise,
-                        "cells whose best and worst orders are characterised on the shipped grid");
+                        "CELL@MISSION pairs whose best and worst orders are characterised on the shipped grid");
   pinOrders->add_option("--work", orderWork, "aged netlists of the characterised orders");
   pinOrders->add_option("--jobs", workers, "workers in the pool");
   pinOrders->add_option("--runs", runRoot, "run folders go in RUNS/CORNER/CELL/ORDER/worker-N");
@@ -347,8 +347,13 @@ int main(int argc, char** argv) {
       for (const auto& path : orderMissions) command += " --mission " + path;
       command += " --cells \"" + orderCells + "\"";
       if (!orderCharacterise.empty()) command += " --characterise \"" + orderCharacterise + "\"";
-      std::vector<std::string> characterised;
-      for (const auto& name : words(orderCharacterise)) characterised.push_back(fullName(library, name));
+      std::vector<std::string> characterised;   // FULLNAME@MISSION
+      for (const auto& pair : words(orderCharacterise)) {
+        const auto at = pair.find('@');
+        if (at == std::string::npos || at == 0 || at + 1 == pair.size())
+          throw std::runtime_error("--characterise takes CELL@MISSION, not " + pair);
+        characterised.push_back(fullName(library, pair.substr(0, at)) + pair.substr(at));
+      }
       std::ostringstream report;
       report << "# Pin orders by total stress\n\n"
              << "For each cell, the orders of its inputs that leave every output's function unchanged are found "
@@ -365,7 +370,9 @@ int main(int argc, char** argv) {
           const dc::KitSubckt subckt = dc::readSubckt(kit.spice, full);
           const auto orders = dc::cellPinOrders(orderMission, subckt, shipped.cell(full), ageing);
           report << dc::pinOrderSection(full, orderMission, orders, dc::subcktInputs(subckt)) << "\n";
-          if (std::find(characterised.begin(), characterised.end(), full) == characterised.end()) continue;
+          if (std::find(characterised.begin(), characterised.end(), full + "@" + orderMission.name) ==
+              characterised.end())
+            continue;
           if (orders.size() < 2) throw std::runtime_error(full + " has one order, so there is nothing to characterise");
           dc::OrderDelayOptions options;
           options.characterise.cell = full;
