@@ -15,7 +15,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`); timed paths of three designs against whole-design ngspice runs (`duty-corner paths`), Yosys mapping of alu4 with equivalence over every vector (tools/mapping_check.py) and OpenSTA's SDF written and read back (tools/sdf_check.py), at every corner |
 | Figures | reports/corners.md (the three fresh corners against the kit, per cell), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md, reports/timed_paths.md |
 | Activity | `duty-corner activity` writes the missions act_alu4_rand4k_10y_sine25C125C and act_alu4_low4k_10y_sine25C125C, whose probabilities are the mean duties of alu4's pins under two workloads (reports/activity.md) |
-| Not yet | the ranking of pin orders, listed in signoff/pending |
+| Pin orders | `duty-corner pin-orders` ranks every cell's legal pin orders by the stress of each NBTI mission (reports/pin_orders.md) |
 
 ## Two commands
 
@@ -48,6 +48,7 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the
 | merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
 | ECSM playback | `duty-corner ecsm-check --mission M --lib L --cells "..." --netlists D --fragments F --out R --table T` | build/reports/ecsm_NAME.md and .tsv, each corner's waveforms played back against direct runs; tools/ecsm_report.py gathers them into build/reports/ecsm.md |
 | activity | `duty-corner activity --base M --netlist N --lib L --workload NAME=TESTBENCH --cells "..." --keep-default "..." --work W --out R` | missions/act_DESIGN_WORKLOAD_PROFILE.toml per workload, and build/reports/activity.md |
+| pin orders | `duty-corner pin-orders --mission M [--mission M2 ...] --cells "..." [--characterise CELL@MISSION] --out R` | build/reports/pin_orders.md |
 | shift check | `duty-corner shift-check --mission M --cells "..." --aged L --fresh L2 --out R` | build/reports/shift_NAME.md, each cell_rise table of an NBTI corner against its fresh twin |
 | mapping | `tools/mapping_check.py --bin duty-corner --lib L --corner NAME --design tests/cases/designs/alu4.v --top alu4 --work W --out R` | W/alu4_mapped.v and .json, and build/reports/mapping_NAME.md |
 | SDF | `tools/sdf_check.py --bin duty-corner --lib L --corner NAME --netlist W/alu4_mapped.v --top alu4 --work W/sdf --out R` | the SDF as OpenSTA wrote it and after the split, and build/reports/sdf_NAME.md |
@@ -104,6 +105,10 @@ An activity mission takes its pins' probabilities from a real design's switching
 | low4k | tests/cases/designs/alu4_low4k.v | each bit of a and b high one cycle in eight, sel flipping one cycle in 64, 4000 cycles, seed 7 |
 
 The mission files are generated and committed, each with its command in its first line, and `make activity` writes them again. A characterised cell with no instance in the design fails the step by name unless `--keep-default` names it, and the mission file then says that it keeps the base mission's default. ABC uses no nand4b_4, xor3_1 or buf_1 in alu4, so those three keep 0.5. The report gives, per workload, cell type and pin, the instance count, the mean, and the lowest and highest instance beside it, because a mean can hide one instance whose pfets see the gate low most of the time, and each cell's range of pfet shifts at the mission. `make` builds the activity missions like any other, with the shift check against their fresh twin, and checks both committed files against what the step writes now. CI checks the rand4k file.
+
+## Pin orders
+
+A cell's inputs that can be exchanged without changing any output's function give its legal pin orders. They are found from the function strings by trying every permutation of the inputs over every input vector, so inputs are exchanged singly (A1 and A2 of a221oi_1) and as groups (the pairs A1, A2 and B1, B2), and an inverted input such as A_N of nand4b_4 is never exchanged with the others. Under each order the mission's probabilities move with their signals onto the order's pins, and the order is ranked by the sum of the probability of degradation over its pfets, least first, with the largest and the mean pfet shift that it gives beside it. The report names the order that each mission favours and what it saves against the worst. `make pin-orders` ranks every cell at every NBTI mission among MISSIONS, and characterises a221oi_1's best and worst orders on the shipped grid at nbti_10y_sine25C125C_skew and act_alu4_rand4k_10y_sine25C125C, so that the stress figure is tied to the aged cell_rise of each arc at three grid points.
 
 ## Hot and slow corners
 
