@@ -1,6 +1,7 @@
 #include "stress/pin_orders.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <numeric>
 #include <sstream>
@@ -71,9 +72,14 @@ std::map<std::string, double> permutedProbabilities(const std::map<std::string, 
   return wired;
 }
 
+// Orders that put the same PD values on different pfets add them in another order, so their sums can
+// differ in the last bits; those count as equal.
+constexpr double sameSum = 1e-9;
+constexpr double sameShiftMv = 1e-6;
+
 void rankOrders(std::vector<OrderStress>& orders) {
   std::stable_sort(orders.begin(), orders.end(),
-                   [](const OrderStress& a, const OrderStress& b) { return a.totalPd < b.totalPd; });
+                   [](const OrderStress& a, const OrderStress& b) { return a.totalPd < b.totalPd - sameSum; });
 }
 
 Mission missionWithOrder(const Mission& mission, const std::string& cell, const OrderStress& order) {
@@ -133,8 +139,8 @@ std::string pinOrderSection(const std::string& cell, const Mission& mission, con
   }
   const OrderStress& best = orders.front();
   const OrderStress& worst = orders.back();
-  if (worst.totalPd - best.totalPd < 1e-12 && worst.largestShiftMv == best.largestShiftMv &&
-      worst.meanShiftMv == best.meanShiftMv) {
+  if (worst.totalPd - best.totalPd < sameSum && std::fabs(worst.largestShiftMv - best.largestShiftMv) < sameShiftMv &&
+      std::fabs(worst.meanShiftMv - best.meanShiftMv) < sameShiftMv) {
     out << "\nEvery order stresses the cell alike under this mission, so none is favoured.\n";
     return out.str();
   }

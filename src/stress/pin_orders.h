@@ -41,7 +41,7 @@ struct OrderStress {
   double largestShiftMv = 0, meanShiftMv = 0;
 };
 
-// Least total PD first; ties keep the order as given
+// Least total PD first; sums within 1e-9 tie, and ties keep the order as given
 void rankOrders(std::vector<OrderStress>& orders);
 
 // Every legal order of one cell at one NBTI mission, ranked
