@@ -2,7 +2,7 @@ Design review
 =============
 
 Findings F1 to F12 come from the review of the plan in "duty-corner design review". Findings S1 to S5
-come from a second reading of the plan and the specification, S6 from the first runs of grid refinement, S7 from a full make on a clean clone, and T1, T2 and T5 from the review of the timed-path, mapping and SDF checks before they were built. Each row gives the failing case, its
+come from a second reading of the plan and the specification, S6 from the first runs of grid refinement, S7 from a full make on a clean clone, and T1, T2, T3 and T5 from the review of the timed-path, mapping, SDF and activity steps before they were built. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. Where that part of the
 flow does not exist yet, the row says "not built yet" and the part stands on signoff/pending.
 
@@ -125,3 +125,8 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - medium
      - The SDF check compares the worst arrival at every output and edge before and after read_sdf, to 1 ps, not the absence of messages. It splits each such pair into a posedge and a negedge IOPATH, telling the two senses apart by OpenSTA's own report_dcalc, and keeps the SDF both as written and as split. Without the split, alu4's y outputs arrived 208 ps early at tt_025C_1v80 in a trial of the check.
      - SdfCheck.RoundTrip.test_nonunate_arcs_agree_only_after_the_split, SdfCheck.Split.test_each_line_goes_to_its_sense and SdfCheck.Split.test_the_order_of_the_written_lines_does_not_matter; make designs at every CI corner.
+   * - T3
+     - Mapped onto the kit's full library, the activity design gave maj3_1 and xnor2_1 and a221oi_1 as the only central cell. Mapped onto our eight cells, ABC never used fa_1 (a cell with two outputs) and picked no mux2i_2, so a mission would leave both at 0.5 without saying so.
+     - medium
+     - alu4 is mapped onto our own fresh library and carries fa_1 and mux2i_2 as structural instances. The activity step fails on any characterised cell with no instance in the design unless ``--keep-default`` names it, and the mission file then says that it keeps the default (nand4b_4, xor3_1 and buf_1 in alu4).
+     - Unit tests ActivityMissionText.AbsentCellsFailNamingEach, ActivityMissionText.KeptCellsPassAndSaySo and RunActivity.AbsentCellFailsByNameUnlessKept; the instance counts in reports/activity.md; make activity-check in CI.
