@@ -7,7 +7,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Part | State |
 |---|---|
 | Cells | clkinv_8, a221oi_1, nand4b_4, mux2i_2, fa_1, xor3_1, and the support cells buf_1 and nand2_1 |
-| Missions | tt_025C_1v80, tt_100C_1v80 and ss_100C_1v60 (fresh, 0 V sources, the kit's typical, hot and slow corners); three ten-year NBTI missions at tt, 1.8 V, 25 C: nbti_10y_const25C_p50, nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew; whatif_pfet_50mv (50 mV on every pfet, set directly) |
+| Missions | tt_025C_1v80, tt_100C_1v80 and ss_100C_1v60 (fresh, 0 V sources, the kit's typical, hot and slow corners); three ten-year NBTI missions at tt, 1.8 V, 25 C: nbti_10y_const25C_p50, nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew; whatif_pfet_50mv (50 mV on every pfet, set directly); two activity missions, act_alu4_rand4k_10y_sine25C125C and act_alu4_low4k_10y_sine25C125C, whose probabilities come from alu4's switching (see below) |
 | Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, grown where a grid cell's centre misses, ECSM output waveforms in every transition table, and rise and fall pin capacitance |
 | NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
