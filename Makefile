@@ -177,7 +177,8 @@ designs: libs
 activity_command = $(BIN) activity --base missions/$(ACTIVITY_BASE).toml \
 	  --netlist $(BUILD)/designs/$(ACTIVITY_FRESH)/alu4_mapped.v --lib $(call cell_lib,$(ACTIVITY_FRESH)) \
 	  $(foreach w,$(1),--workload $(w)) --cells "$(ALL_CELLS)" --keep-default "$(ACTIVITY_KEEP)" \
-	  --work $(BUILD)/activity --out $(BUILD)/reports/activity.md
+	  --work $(BUILD)/activity --out $(BUILD)/reports/activity.md \
+	  --run "Made by make from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/designs sta 2>/dev/null || echo ' with local changes')."
 WORKLOADS ?= $(ACTIVITY_WORKLOADS)
 
 activity: bin

@@ -176,6 +176,8 @@ int main(int argc, char** argv) {
   activity->add_option("--missions", activityMissions, "the folder that the mission files go into");
   activity->add_option("--kit-verilog", activityKitVerilog, "the kit's Verilog models; default from $PDK_ROOT");
   activity->add_option("--out", outPath, "the Markdown report")->required();
+  std::string activityRun;
+  activity->add_option("--run", activityRun, "the sentence that names the run, for the report");
   activity->add_option("--model", modelPath, "the NBTI model file");
   activity->add_option("--calibrated", calibratedPath, "its calibration");
 
@@ -518,6 +520,7 @@ int main(int argc, char** argv) {
       for (const auto& name : words(activityKeep)) options.keepDefault.insert(fullName(library, name));
       options.ageing = dc::readAgeingModel(modelPath, calibratedPath);
       options.workDir = activityWork;
+      options.run = activityRun;
       options.missionDir = activityMissions;
       // The missions' folder is left out, so that the line writes the committed files where they lie
       options.commandHead = "duty-corner activity --base " + missionPath + " --design " + activityDesign +

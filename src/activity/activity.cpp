@@ -315,7 +315,8 @@ std::string activityReport(const std::vector<WorkloadResult>& results, const Act
       << "duty is its static probability P(pin = 1). The mission of each workload takes the mean duty of every "
       << "characterised cell's pins, with the stress, temperature and operating point of " << options.base.name
       << ". The lowest duty is the instance whose pfets see the gate low longest.\n\n"
-      << "Made by `" << options.command(options.workloads) << "`.\n";
+      << "Made by `" << options.command(options.workloads) << "`." << (options.run.empty() ? "" : " " + options.run)
+      << "\n";
   for (const auto& result : results) {
     out << "\n## " << result.workload.name << " (" << result.workload.testbench << ")\n\n"
         << "Mission " << result.missionName << ", " << result.duties.size() << " instance pins.\n\n"

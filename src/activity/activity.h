@@ -83,6 +83,7 @@ struct ActivityOptions {
   std::string missionDir;             // where the mission files are written
   std::string staScript = "sta/pin_activity.tcl";
   std::string commandHead, commandTail;   // the command line around its --workload options
+  std::string run;                    // the sentence that names the run, for the report
   // The command line that writes these workloads' files, each with --workload NAME=TESTBENCH
   std::string command(const std::vector<Workload>& workloads) const;
 };
