@@ -105,6 +105,8 @@ An activity mission takes its pins' probabilities from a real design's switching
 
 The mission files are generated and committed, each with its command in its first line, and `make activity` writes them again. A characterised cell with no instance in the design fails the step by name unless `--keep-default` names it, and the mission file then says that it keeps the base mission's default. ABC uses no nand4b_4, xor3_1 or buf_1 in alu4, so those three keep 0.5. The report gives, per workload, cell type and pin, the instance count, the mean, and the lowest and highest instance beside it, because a mean can hide one instance whose pfets see the gate low most of the time, and each cell's range of pfet shifts at the mission. `make` builds the activity missions like any other, with the shift check against their fresh twin, and checks both committed files against what the step writes now. CI checks the rand4k file.
 
+Both activity missions were built once by make on a clean clone of commit 6c4bd26 and signed off with a temporary configuration of their own, run with `--only liberty,logic,arcs`: liberty 56 of 56, logic 18 of 18 and arcs 580 of 580 passed. Every arc passes the shift check but fa_1 A to COUT at act_alu4_low4k_10y_sine25C125C, whose median of 1.83 tolerances stands on signoff/pending. a221oi_1 A1 and A2 to Y fall and clkinv_8 A to Y fall lose their ECSM waveforms at both, as at the other aged corners. reports/activity.md, mission_corners.md, unseen_points.md, ecsm.md and timed_paths.md come from that build.
+
 ## Hot and slow corners
 
 tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1, fa_1, buf_1 and nand2_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit, measured by signoff's reference check on a build by make on a clean clone of commit 8a8b123. signoff takes the median over every entry of our tables, so it moves when refinement adds other rows and columns. tt_100C_1v80 stands at 14.4 %, like tt_025C_1v80 at 14.7 %. At ss_100C_1v60 our plain netlists run 25.3 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (26.8 to 32.6 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (18.9 to 23.9 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level at slow input slews, and are left out with their rows.
