@@ -185,7 +185,8 @@ pin-orders: bin
 	  case " $(MISSIONS) " in *" $${pair#*@} "*) chosen="$$chosen $$pair";; esac; \
 	done; \
 	$(BIN) pin-orders $$nbti --cells "$(CELLS)" --characterise "$$chosen" --work $(BUILD)/pin_orders \
-	  --jobs $(shell nproc) --runs $(BUILD)/runs --cache $(BUILD)/cache --out $(BUILD)/reports/pin_orders.md
+	  --jobs $(shell nproc) --runs $(BUILD)/runs --cache $(BUILD)/cache --out $(BUILD)/reports/pin_orders.md \
+	  --run "Made by make pin-orders from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions 2>/dev/null || echo ' with local changes')."
 
 # ACTIVITY: `make activity` writes the activity missions into missions/ and build/reports/activity.md;
 # activity-check writes them into build/activity/missions and fails where one differs from the
@@ -193,7 +194,8 @@ pin-orders: bin
 activity_command = $(BIN) activity --base missions/$(ACTIVITY_BASE).toml \
 	  --netlist $(BUILD)/designs/$(ACTIVITY_FRESH)/alu4_mapped.v --lib $(call cell_lib,$(ACTIVITY_FRESH)) \
 	  $(foreach w,$(1),--workload $(w)) --cells "$(ALL_CELLS)" --keep-default "$(ACTIVITY_KEEP)" \
-	  --work $(BUILD)/activity --out $(BUILD)/reports/activity.md
+	  --work $(BUILD)/activity --out $(BUILD)/reports/activity.md \
+	  --run "Made by make from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/designs sta 2>/dev/null || echo ' with local changes')."
 WORKLOADS ?= $(ACTIVITY_WORKLOADS)
 
 activity: bin

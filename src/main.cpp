@@ -178,6 +178,8 @@ int main(int argc, char** argv) {
   activity->add_option("--missions", activityMissions, "the folder that the mission files go into");
   activity->add_option("--kit-verilog", activityKitVerilog, "the kit's Verilog models; default from $PDK_ROOT");
   activity->add_option("--out", outPath, "the Markdown report")->required();
+  std::string activityRun;
+  activity->add_option("--run", activityRun, "the sentence that names the run, for the report");
   activity->add_option("--model", modelPath, "the NBTI model file");
   activity->add_option("--calibrated", calibratedPath, "its calibration");
 
@@ -191,6 +193,8 @@ int main(int argc, char** argv) {
   pinOrders->add_option("--characterise", orderCharacterise,
                         "CELL@MISSION pairs whose best and worst orders are characterised on the shipped grid");
   pinOrders->add_option("--work", orderWork, "aged netlists of the characterised orders");
+  std::string orderRun;
+  pinOrders->add_option("--run", orderRun, "the sentence that names the run, for the report");
   pinOrders->add_option("--jobs", workers, "workers in the pool");
   pinOrders->add_option("--runs", runRoot, "run folders go in RUNS/CORNER/CELL/ORDER/worker-N");
   pinOrders->add_option("--cache", cacheRoot, "result cache; empty for none");
@@ -360,7 +364,7 @@ int main(int argc, char** argv) {
              << "from the function strings. Under each order the mission's probabilities move with their signals "
              << "onto the order's pins, and the order is ranked by the sum of the probability of degradation over "
              << "its pfets, least first, beside the largest and the mean pfet shift it gives.\n\n"
-             << "Made by `" << command << "`.\n";
+             << "Made by `" << command << "`." << (orderRun.empty() ? "" : " " + orderRun) << "\n";
       for (const auto& path : orderMissions) {
         const dc::Mission orderMission = dc::readMission(path);
         dc::KitLiberty shipped(kit.liberty(dc::kitCornerName(orderMission.operating)));
@@ -591,6 +595,7 @@ int main(int argc, char** argv) {
       for (const auto& name : words(activityKeep)) options.keepDefault.insert(fullName(library, name));
       options.ageing = dc::readAgeingModel(modelPath, calibratedPath);
       options.workDir = activityWork;
+      options.run = activityRun;
       options.missionDir = activityMissions;
       // The missions' folder is left out, so that the line writes the committed files where they lie
       options.commandHead = "duty-corner activity --base " + missionPath + " --design " + activityDesign +
