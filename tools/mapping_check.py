@@ -169,7 +169,7 @@ def yosys_script(options, blackbox_path, paths):
         lines.append(f"read_verilog -lib {quoted(blackbox_path)}")
     lines += [f"read_verilog {quoted(options.design)}",
               f"hierarchy -top {options.top}",
-              # cells placed by hand stay though nothing reads their outputs, as the receivers of a fanout do
+              # instantiated cells stay though nothing reads their outputs, as the receivers of a fanout do
               f"setattr -set keep 1 t:{PREFIX}*",
               f"synth -flatten -top {options.top}",
               # flattening leaves scope annotations, which are no cells of any library

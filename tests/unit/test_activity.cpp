@@ -77,7 +77,7 @@ std::string activityErrorOf(const std::function<void()>& call) {
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
-// DUTIES BY HAND
+// DUTIES WORKED OUT IN THE TEST
 dc::PinDuty duty(const std::string& instance, const std::string& pin, double value,
                  const std::string& cell = nand2) {
   return dc::PinDuty{instance, cell, pin, value};

@@ -279,7 +279,7 @@ TEST(CellPinOrdersInputs, ProbabilityOfAPinTheCellLacksFails) {
   EXPECT_THROW(dc::cellPinOrders(mission, view.subckt, view.cell, committedModel()), dc::MissionError);
 }
 
-// SUM OF PD BY HAND
+// SUM OF PD FROM THE PAPER'S RULE
 
 // a221oi_1 pulls Y up through A1 (X2) || A2 (X8) from VPWR to a_193_297#, then B1 (X5) || B2 (X9)
 // down to a_109_297#, then C1 (X7) to Y. Every pfet is a stack device and none shares both

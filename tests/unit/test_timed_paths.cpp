@@ -61,7 +61,7 @@ dc::Netlist caseNetlist(const std::string& file, const std::string& top) {
   return dc::parseYosysJson(readCase(file), top, casePath(file));
 }
 
-// PATHS BY HAND
+// PATHS WITH SET FIGURES
 dc::StaStage stage(const std::string& instance, const std::string& cell, const std::string& inputPin,
                    const std::string& outputPin) {
   dc::StaStage entry;

@@ -1,4 +1,4 @@
-// A four-bit add-or-and block: fa_1 ripple adder and mux2i_2 select placed by hand, the rest synthesised.
+// A four-bit add-or-and block: fa_1 ripple adder and mux2i_2 select instantiated, the rest synthesised.
 module alu4 (
   input  [3:0] a,
   input  [3:0] b,

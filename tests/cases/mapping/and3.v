@@ -1,4 +1,4 @@
-// A three-input AND whose first stage is a nand2_1 placed by hand, with a receiver that loads it.
+// A three-input AND whose first stage is an instantiated nand2_1, with a receiver that loads it.
 module and3 (
   input  a,
   input  b,

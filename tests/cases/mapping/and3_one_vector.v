@@ -1,4 +1,4 @@
-// The and3 netlist that Yosys mapped onto ss_100C_1v60_cut.lib, edited by hand: nand2_1 _3_ takes 1'b1 in place of c, so y differs from the RTL at a=1 b=1 c=0 only.
+// The and3 netlist that Yosys mapped onto ss_100C_1v60_cut.lib, edited so that nand2_1 _3_ takes 1'b1 in place of c, so y differs from the RTL at a=1 b=1 c=0 only.
 
 module and3(a, b, c, y);
   input a;

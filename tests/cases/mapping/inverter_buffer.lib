@@ -1,4 +1,4 @@
-/* Written by hand for the mapping check's tests. It holds only an inverter and a buffer, two cell classes, which ABC refuses. */
+/* Written for the mapping check's tests. It holds only an inverter and a buffer, two cell classes, which ABC refuses. */
 library ("inverter_buffer") {
     delay_model : "table_lookup";
     time_unit : "1ns";

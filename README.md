@@ -83,7 +83,7 @@ These checks show that a written library works in a timing flow. `make designs` 
 |---|---|---|
 | chain | a structural path through all eight cells, buf_1 and clkinv_8 each with a fanout of three | start to cout, both edges |
 | carry | a four-bit fa_1 ripple carry | cin to cout, both edges |
-| alu4 | a four-bit add-or-and block with nine inputs, its fa_1 and mux2i_2 placed by hand and the rest mapped by Yosys | the worst path to each of its six outputs |
+| alu4 | a four-bit add-or-and block with nine inputs, its fa_1 and mux2i_2 instantiated in the RTL and the rest mapped by Yosys | the worst path to each of its six outputs |
 
 Every side input of the structural designs is a primary input. OpenSTA (sta/timed_paths.tcl) reads the library and the netlist, sets a 0.1 ns transition at every input and 10 fF at every output, and reports each path with its stages. ngspice runs the whole design from the subcircuits that the corner was characterised on (build/NAME/CELL.sp), with a straight ramp of the same 20 to 80 % time at the start point and the same capacitors (decks/path.sp). The delay runs from the start's 50 % crossing to the end's last 50 % crossing, and the end must start and finish within 10 % of vdd of its rails.
 
@@ -91,7 +91,7 @@ The side input vectors are found by evaluating the netlist with the library's fu
 
 The path runs use trtol=7 (decks/path_spice.toml) instead of the benches' 0.15, which takes about a third of the time on an eight-stage path. Each design's longest path is run again at the benches' own options, and the two must agree to 1 %. Every stage's OpenSTA delay is also compared with the library's table, interpolated by duty-corner at the stage's slew and load, to 10 fs.
 
-The mapping check runs `synth -flatten`, `abc -liberty` and `stat -liberty` on alu4 with the hand-placed cells kept, allows only the library's cells in the result, and simulates the mapped netlist against the RTL over all 512 input vectors with Icarus Verilog and the kit's functional models. The SDF check writes SDF of the mapped alu4 with OpenSTA and reads it back in a fresh session, and the worst arrival at every output and edge must agree to 1 ps with no warning. OpenSTA writes the two sense groups of a non-unate arc (fa_1 to SUM, mux2i_2 S, xor3_1) as two plain IOPATH lines and keeps only the second when it reads them, which made alu4's y outputs 208 ps fast at tt_025C_1v80. The check therefore splits each such pair into a posedge and a negedge line, telling the senses apart by OpenSTA's own report_dcalc, and keeps the SDF both as written and as split.
+The mapping check runs `synth -flatten`, `abc -liberty` and `stat -liberty` on alu4 with the instantiated cells kept, allows only the library's cells in the result, and simulates the mapped netlist against the RTL over all 512 input vectors with Icarus Verilog and the kit's functional models. The SDF check writes SDF of the mapped alu4 with OpenSTA and reads it back in a fresh session, and the worst arrival at every output and edge must agree to 1 ps with no warning. OpenSTA writes the two sense groups of a non-unate arc (fa_1 to SUM, mux2i_2 S, xor3_1) as two plain IOPATH lines and keeps only the second when it reads them, which made alu4's y outputs 208 ps fast at tt_025C_1v80. The check therefore splits each such pair into a posedge and a negedge line, telling the senses apart by OpenSTA's own report_dcalc, and keeps the SDF both as written and as split.
 
 A design whose cell a corner withholds is not run there, and its report names the cell and its row. A cell that is neither in the library nor withheld fails the check by name. At ss_100C_1v60 the mapping check maps alu4 with its withheld fa_1 and mux2i_2 as black boxes, and the SDF and timed-path checks are not run on any design.
 
