@@ -8,6 +8,8 @@ import shutil
 import subprocess
 import sys
 
+import design_cells
+
 PREFIX = "sky130_fd_sc_hd__"
 TIMEOUT = 300                 # seconds, for each run of a tool
 MAX_INPUT_BITS = 16           # every vector is simulated, so 65536 at most
@@ -100,22 +102,10 @@ def structural_cells(rtl_text):
 
 
 def parse_design_cells(text, cells):
-    """{cell: (state, row)} of design-cells' answer; every cell asked must be answered once."""
-    answers = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if len(fields) == 2 and fields[0] in ("present", "missing") or len(fields) == 3 and fields[0] == "withheld":
-            if fields[1] in answers:
-                raise CheckFailure(f"design-cells answered {fields[1]} twice")
-            answers[fields[1]] = (fields[0], fields[2] if len(fields) == 3 else "")
-        else:
-            raise CheckFailure(f"design-cells line {number} not parsed: '{line}'")
-    unasked = sorted(set(answers) - set(cells))
-    unanswered = [cell for cell in cells if cell not in answers]
-    if unasked or unanswered:
-        raise CheckFailure("design-cells answered " + ", ".join(unasked or ["-"]) + " and not "
-                           + ", ".join(unanswered or ["-"]))
-    return answers
+    try:
+        return design_cells.parse_answer(text, cells)
+    except design_cells.DesignCellsError as error:
+        raise CheckFailure(str(error))
 
 
 def ask_design_cells(options, cells):

@@ -9,6 +9,8 @@ import sys
 import time
 from decimal import Decimal, InvalidOperation
 
+import design_cells
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 STA_SCRIPTS = os.path.join(ROOT, "sta")
 BOUND_PS = Decimal(1)
@@ -44,22 +46,10 @@ def netlist_cells(text):
 # CELLS OF THE CORNER
 
 def parse_design_cells(output, asked):
-    """{cell: (state, row)} from design-cells' lines, every asked cell answered once."""
-    states = {}
-    for line in output.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] in ("present", "missing") and len(fields) == 2:
-            states[fields[1]] = (fields[0], "")
-        elif fields[0] == "withheld" and len(fields) == 3:
-            states[fields[1]] = ("withheld", fields[2])
-        else:
-            raise CheckFailed(f"design-cells printed a line we cannot read: {line.strip()}")
-    unanswered = [cell for cell in asked if cell not in states]
-    if unanswered:
-        raise CheckFailed(f"design-cells gave no answer for {' '.join(unanswered)}")
-    return states
+    try:
+        return design_cells.parse_answer(output, asked)
+    except design_cells.DesignCellsError as error:
+        raise CheckFailed(str(error))
 
 
 def pending_reason(pending_text, key):
