@@ -188,7 +188,7 @@ int main(int argc, char** argv) {
   std::vector<std::string> orderMissions;
   std::string orderCells, orderCharacterise, orderWork = "build/pin_orders";
   pinOrders->add_option("--mission", orderMissions, "an NBTI mission; give it again for more")->required();
-  pinOrders->add_option("--cells", orderCells, "the cells to rank")->required();
+  pinOrders->add_option("--cells,--cell", orderCells, "the cells to rank, one or a list")->required();
   pinOrders->add_option("--out", outPath, "the Markdown report; standard output when absent");
   pinOrders->add_option("--characterise", orderCharacterise,
                         "CELL@MISSION pairs whose best and worst orders are characterised on the shipped grid");
