@@ -114,7 +114,9 @@ std::vector<PathStage> pathStages(const Netlist& netlist, const StaPath& path) {
     stages.push_back({cell, stage.inputPin, stage.outputPin, in->second, out->second});
     net = out->second;
   }
-  if (net != netlist.net(path.end)) throw NetlistError(netlist.top + ": the path does not reach " + path.end);
+  // A path given by its ends alone asks only whether the end follows the start
+  if (!path.stages.empty() && net != netlist.net(path.end))
+    throw NetlistError(netlist.top + ": the path does not reach " + path.end);
   return stages;
 }
 
@@ -500,7 +502,6 @@ TimedPathsResult runTimedPaths(const TimedPathsOptions& options, std::ostream& l
   const LibraryLogic logic = libraryLogic(library);
   const KitHeader header = readHeader(library, options.libraryPath);
   const PendingRows rows = readPendingRows(options.pendingText);
-  const double vdd = mission.operating.vdd;
   std::filesystem::create_directories(options.workDir);
   const std::string blackbox = std::filesystem::path(options.kit.spice).parent_path().parent_path().string() +
                                "/verilog/" + options.kit.library + "__blackbox.v";
@@ -525,9 +526,11 @@ TimedPathsResult runTimedPaths(const TimedPathsOptions& options, std::ostream& l
 
     // CELLS THAT THE CORNER WITHHOLDS
     std::vector<std::string> withheld;
+    bool missing = false;
     for (const auto& type : netlist.cellTypes()) {
       if (library.child("cell", type)) continue;
       const std::string row = withholdingRow(rows, type, mission.name);
+      missing = missing || row.empty();
       if (row.empty())
         result.failures.push_back(design.name + " needs " + type + ", which " + options.libraryPath +
                                   " lacks and no row of signoff/pending withholds");
@@ -538,9 +541,6 @@ TimedPathsResult runTimedPaths(const TimedPathsOptions& options, std::ostream& l
       outcome.notRun = "the corner withholds";
       for (std::size_t i = 0; i < withheld.size(); ++i) outcome.notRun += (i ? ", " : " ") + withheld[i];
     }
-    bool missing = false;
-    for (const auto& type : netlist.cellTypes()) missing = missing || (!library.child("cell", type) &&
-                                                                        withholdingRow(rows, type, mission.name).empty());
     if (missing || !withheld.empty()) {
       result.designs.push_back(outcome);
       continue;
@@ -586,27 +586,14 @@ TimedPathsResult runTimedPaths(const TimedPathsOptions& options, std::ostream& l
       } else {
         // No path in OpenSTA: the logic must agree that no vector moves the end this way
         std::istringstream words(sta.name);
-        std::string from, fromEdge, to, toEdge;
-        words >> from >> fromEdge >> to >> toEdge;
-        StaPath bare;
-        bare.start = from;
-        bare.end = to;
-        bare.startRises = fromEdge == "rise";
-        bare.endRises = toEdge == "rise";
-        const std::vector<std::string> side = sideInputs(netlist, from, 16);
-        for (unsigned long code = 0; code < (1ul << side.size()); ++code) {
-          std::map<std::string, bool> inputs;
-          for (std::size_t i = 0; i < side.size(); ++i) inputs[side[i]] = (code >> (side.size() - 1 - i)) & 1;
-          inputs[from] = !bare.startRises;
-          const bool endBefore = evaluate(netlist, logic, inputs).at(netlist.net(to));
-          inputs[from] = bare.startRises;
-          const bool endAfter = evaluate(netlist, logic, inputs).at(netlist.net(to));
-          if (endBefore != bare.endRises && endAfter == bare.endRises) {
-            result.failures.push_back(design.name + " " + sta.name + ": OpenSTA finds no path, yet the logic moves " +
-                                      to + " this way");
-            break;
-          }
-        }
+        std::string fromEdge, toEdge;
+        StaPath ends;
+        words >> ends.start >> fromEdge >> ends.end >> toEdge;
+        ends.startRises = fromEdge == "rise";
+        ends.endRises = toEdge == "rise";
+        if (!sensitisingVectors(netlist, logic, ends).empty())
+          result.failures.push_back(design.name + " " + sta.name + ": OpenSTA finds no path, yet the logic moves " +
+                                    ends.end + " this way");
       }
       result.paths.push_back(path);
     }
