@@ -65,7 +65,7 @@ all: deps
 	$(MAKE) unseen
 	$(MAKE) ecsm
 	$(MAKE) designs
-	$(MAKE) activity-check WORKLOADS="$(ACTIVITY_WORKLOADS)"
+	$(MAKE) activity-check
 	$(MAKE) pin-orders
 
 # The committed calibration is generated; this rewrites it from the model file

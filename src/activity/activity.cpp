@@ -30,10 +30,7 @@ std::string format(const char* pattern, double value) {
 }
 
 // 10.0 as "10", 2.5 as "2.5"
-std::string plain(double value) {
-  std::string text = format("%.6g", value);
-  return text;
-}
+std::string plain(double value) { return format("%.6g", value); }
 
 }  // namespace
 
