@@ -84,10 +84,20 @@ bin:
 cell_lib = $(BUILD)/lib/$(1)/$(LIBRARY)__$(1).lib
 libs: $(foreach m,$(MISSIONS),$(call cell_lib,$(m)))
 
-# The aged netlist and its shift report, build/NAME/CELL.sp and CELL.shifts.md
-$(BUILD)/%.sp: missions/$$(firstword $$(subst /, ,$$*)).toml $(NBTI) $(BIN)
+# THE NETLISTS: magic's C-only extraction of the kit's layout, build/extracted/CELL.sp, and the
+# aged netlist and its shift report, build/NAME/CELL.sp and CELL.shifts.md. NETLIST=plain or
+# NETLIST=extracted chooses the kind for every mission; empty, each mission takes its default:
+# the kit's plain netlist at the ss process and the extraction elsewhere (duty-corner age). make
+# does not track the variable, so a build that changes it starts from its own BUILD folder.
+NETLIST ?=
+$(BUILD)/extracted/%.sp: $(BIN)
+	@mkdir -p $(dir $@)
+	$(BIN) extract --cell $* --out $@ --runs $(BUILD)/runs/extract
+
+$(BUILD)/%.sp: missions/$$(firstword $$(subst /, ,$$*)).toml $(NBTI) $(BIN) $(BUILD)/extracted/$$(notdir $$*).sp
 	@mkdir -p $(dir $@); mission=$$(dirname $*); cell=$$(basename $*); \
-	$(BIN) age --mission missions/$$mission.toml --cell $$cell --out $@
+	$(BIN) age --mission missions/$$mission.toml --cell $$cell --out $@ $(if $(NETLIST),--netlist $(NETLIST)) \
+	  --extracted $(BUILD)/extracted/$$cell.sp
 
 # A cell whose run fails leaves no fragment and a .failed note; the merge then
 # needs its pending row, so one failed cell does not cost the corner.
@@ -246,6 +256,7 @@ test: deps
 
 signoff:
 	signoff run signoff/duty_corner.toml
+	signoff run signoff/duty_corner_nbti.toml
 	signoff run signoff/duty_corner_ss.toml
 
 # The committed samples: buf_1 at the CI corners, built afresh in

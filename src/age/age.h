@@ -1,5 +1,6 @@
 #pragma once
 
+#include "deck/deck.h"
 #include "kit/kit.h"
 #include "mission/mission.h"
 #include "nbti/nbti.h"
@@ -74,9 +75,15 @@ void checkShiftLimit(const CellAgeing& ageing, const ShiftLimit& limit);
 // Shift of one pfet in volts. Throws AgeingError for a device the ageing does not hold.
 double deviceShiftV(const CellAgeing& ageing, const std::string& device);
 
-// The Markdown report written beside the aged netlist.
+// The netlist that a mission's cells are aged and characterised on when the build does not choose:
+// magic's extraction of the kit's layout, except at the ss process, where the extracted falling
+// tables stay about 20 % faster than the kit's and the plain netlists are kept (design review T4
+// and the architecture's section on extracted netlists).
+NetlistKind defaultNetlistKind(const Mission& mission);
+
+// The Markdown report written beside the aged netlist; it names the netlist's kind and file.
 std::string shiftsReport(const CellAgeing& ageing, const AgeingModel* model, const ShiftLimit& limit,
-                         const std::string& command);
+                         const std::string& command, NetlistKind kind, const std::string& netlistPath);
 
 // Lines for the netlist and Liberty comments: the mission, the model files and every flag.
 std::vector<std::string> ageingNotes(const Mission& mission, const AgeingModel* model);

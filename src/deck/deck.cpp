@@ -10,6 +10,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <optional>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -46,9 +47,42 @@ std::string readText(const std::string& path) {
   return text.str();
 }
 
-std::string agedSubckt(const KitSubckt& subckt, const std::function<double(const KitDevice&)>& shiftOf,
+std::string netlistKindName(NetlistKind kind) { return kind == NetlistKind::Plain ? "plain" : "extracted"; }
+
+std::string netlistKindDescription(NetlistKind kind) {
+  return kind == NetlistKind::Plain ? "the kit's SPICE netlist, without layout parasitics"
+                                    : "magic's C-only extraction of the kit's layout (duty-corner extract)";
+}
+
+NetlistKind parseNetlistKind(const std::string& name, const std::string& where) {
+  if (name == "plain") return NetlistKind::Plain;
+  if (name == "extracted") return NetlistKind::Extracted;
+  throw DeckError(where + ": the netlist kind is plain or extracted, not \"" + name + "\"");
+}
+
+std::string netlistKindLine(NetlistKind kind) { return "netlist kind: " + netlistKindName(kind); }
+
+NetlistKind netlistKindOf(const std::string& netlistText, const std::string& source) {
+  const std::string lead = "* netlist kind: ";
+  std::istringstream in(netlistText);
+  std::optional<NetlistKind> found;
+  for (std::string line; std::getline(in, line);) {
+    if (line.compare(0, lead.size(), lead) != 0) continue;
+    if (found) throw DeckError(source + ": names its netlist kind more than once");
+    std::string name = line.substr(lead.size());
+    name.erase(name.find_last_not_of(" \t\r") + 1);
+    found = parseNetlistKind(name, source);
+  }
+  if (!found) throw DeckError(source + ": names no netlist kind (a line \"" + lead + "plain\" or \"" + lead +
+                              "extracted\"); write it with duty-corner age");
+  return *found;
+}
+
+std::string agedSubckt(const KitSubckt& subckt, NetlistKind kind,
+                       const std::function<double(const KitDevice&)>& shiftOf,
                        const std::vector<std::string>& commentLines) {
   std::ostringstream out;
+  out << "* " << netlistKindLine(kind) << "\n";
   for (const auto& line : commentLines) out << "* " << line << "\n";
   out << ".subckt " << subckt.name;
   for (const auto& port : subckt.ports) out << " " << port;
@@ -65,6 +99,10 @@ std::string agedSubckt(const KitSubckt& subckt, const std::function<double(const
     if (!device.parameters.empty()) out << " " << device.parameters;
     out << "\n";
   }
+  // Parasitic capacitors stay on the nets that the extraction gives them, so a pfet gate's own
+  // capacitance stays on the driven net and not on the node behind its source
+  for (const auto& capacitor : subckt.capacitors)
+    out << capacitor.name << " " << capacitor.a << " " << capacitor.b << " " << capacitor.value << "\n";
   out << ".ends\n";
   return out.str();
 }

@@ -14,9 +14,25 @@ struct DeckError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-// The kit subcircuit with a DC source in series with every pfet gate, its
-// positive node on the device side, carrying the shift that shiftOf gives.
-std::string agedSubckt(const KitSubckt& subckt, const std::function<double(const KitDevice&)>& shiftOf,
+// Which netlist a cell is simulated on: the kit's SPICE netlist, which has no layout parasitics,
+// or magic's C-only extraction of the kit's layout (duty-corner extract). The two are never
+// merged into one library.
+enum class NetlistKind { Plain, Extracted };
+std::string netlistKindName(NetlistKind kind);                          // plain, extracted
+std::string netlistKindDescription(NetlistKind kind);                   // a phrase for notes
+NetlistKind parseNetlistKind(const std::string& name, const std::string& where);   // throws DeckError
+
+// The line that an aged netlist names its kind by, as "* " + this
+std::string netlistKindLine(NetlistKind kind);
+// The kind that an aged netlist names. Throws DeckError when the text names none, names it more
+// than once, or names one that is not known.
+NetlistKind netlistKindOf(const std::string& netlistText, const std::string& source);
+
+// The subcircuit with a DC source in series with every pfet gate, its positive node on the
+// device side, carrying the shift that shiftOf gives. The first comment line names KIND; every
+// parasitic capacitor is written as it stands, on its own nets.
+std::string agedSubckt(const KitSubckt& subckt, NetlistKind kind,
+                       const std::function<double(const KitDevice&)>& shiftOf,
                        const std::vector<std::string>& commentLines);
 
 // Replaces every {{KEY}}. A key the text lacks, or a placeholder left

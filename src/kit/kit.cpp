@@ -1,6 +1,8 @@
 #include "kit/kit.h"
 
 #include <cctype>
+#include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -65,6 +67,8 @@ KitPaths findKit(const std::string& library, const std::string& pdkRoot, const s
   paths.lef = libraryDir + "/lef/" + library + ".lef";
   paths.libertyDir = libraryDir + "/lib";
   paths.models = pdkDir + "/libs.tech/combined/sky130.lib.spice";
+  paths.magDir = libraryDir + "/mag";
+  paths.magicrc = pdkDir + "/libs.tech/magic/" + pdk + ".magicrc";
 
   for (const std::string* file : {&paths.spice, &paths.lef, &paths.models})
     if (!fs::is_regular_file(*file)) throw KitError("kit file missing: " + *file);
@@ -76,6 +80,36 @@ KitPaths findKit(const std::string& library, const std::string& pdkRoot, const s
 
 bool KitDevice::isPfet() const { return model.find("pfet") != std::string::npos; }
 bool KitDevice::isNfet() const { return model.find("nfet") != std::string::npos; }
+
+double spiceValue(const std::string& text, const std::string& where) {
+  const char* begin = text.c_str();
+  char* end = nullptr;
+  double value = std::strtod(begin, &end);
+  if (end == begin) throw KitError(where + ": \"" + text + "\" is not a number");
+  std::string suffix(end);
+  for (char& c : suffix) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  static const std::vector<std::pair<std::string, double>> scales = {
+      {"", 1},     {"t", 1e12}, {"g", 1e9},  {"meg", 1e6}, {"k", 1e3},
+      {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
+  for (const auto& [name, scale] : scales) {
+    if (suffix != name) continue;
+    if (!std::isfinite(value)) throw KitError(where + ": \"" + text + "\" is not finite");
+    return value * scale;
+  }
+  throw KitError(where + ": \"" + text + "\" has the unknown suffix \"" + std::string(end) + "\"");
+}
+
+double KitDevice::parameter(const std::string& key) const {
+  std::istringstream in(parameters);
+  for (std::string word; in >> word;) {
+    std::size_t equals = word.find('=');
+    if (equals == std::string::npos) continue;
+    std::string name = word.substr(0, equals);
+    for (char& c : name) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    if (name == key) return spiceValue(word.substr(equals + 1), this->name + " " + key);
+  }
+  throw KitError("device " + this->name + " has no parameter " + key + " (" + parameters + ")");
+}
 
 namespace {
 
@@ -142,6 +176,16 @@ KitDevice readDevice(const SpiceLine& line, const std::string& source) {
   return device;
 }
 
+KitCapacitor readCapacitor(const SpiceLine& line, const std::string& source) {
+  std::vector<std::string> fields = splitWords(line.text);
+  const std::string where = source + ":" + std::to_string(line.line);
+  if (fields.size() != 4) throw KitError(where + ": a capacitor needs two nodes and a value: " + line.text);
+  KitCapacitor capacitor{fields[0], fields[1], fields[2], fields[3], 0};
+  capacitor.farads = spiceValue(fields[3], where + ": " + fields[0]);
+  if (capacitor.farads < 0) throw KitError(where + ": " + fields[0] + " has a negative value " + fields[3]);
+  return capacitor;
+}
+
 }  // namespace
 
 KitSubckt parseSubckt(const std::string& text, const std::string& cell, const std::string& source) {
@@ -178,8 +222,12 @@ KitSubckt parseSubckt(const std::string& text, const std::string& cell, const st
       throw KitError(source + ":" + std::to_string(line.line) + ": unexpected " + words[0] +
                      " in subcircuit " + cell);
     }
+    if (lead == 'c') {
+      subckt.capacitors.push_back(readCapacitor(line, source));
+      continue;
+    }
     if (lead != 'x' && lead != 'm')
-      throw KitError(source + ":" + std::to_string(line.line) + ": not a transistor: " + line.text);
+      throw KitError(source + ":" + std::to_string(line.line) + ": not a transistor or capacitor: " + line.text);
     subckt.devices.push_back(readDevice(line, source));
   }
   throw KitError(source + ":" + std::to_string(opened) + ": subcircuit " + cell + " has no .ends");

@@ -16,6 +16,8 @@ struct KitPaths {
   std::string lef;       // .../lef/sky130_fd_sc_hd.lef
   std::string libertyDir;
   std::string models;    // .../libs.tech/combined/sky130.lib.spice
+  std::string magDir;    // .../mag, the layout views; checked by the extraction, not here
+  std::string magicrc;   // .../libs.tech/magic/PDK.magicrc; likewise
 
   std::string liberty(const std::string& cornerName) const;  // libertyDir/LIB__CORNER.lib
 };
@@ -32,16 +34,35 @@ struct KitDevice {
   std::string parameters;           // w=1e+06u l=150000u, as written
   bool isPfet() const;
   bool isNfet() const;
+  // A name=value parameter as a number, suffixes applied: w=1e+06u and w=1 both give 1, the
+  // kit's plain and magic's extracted ways of writing one micron under the models' scale.
+  // Throws KitError when the device has no such parameter or its value is not a number.
+  double parameter(const std::string& key) const;
+};
+
+// A parasitic capacitor of an extracted subcircuit, between two nets or a net and ground.
+struct KitCapacitor {
+  std::string name;                 // C12
+  std::string a, b;
+  std::string value;                // 0.01304f, as written
+  double farads = 0;
 };
 
 struct KitSubckt {
   std::string name;
   std::vector<std::string> ports;
-  std::vector<KitDevice> devices;   // in file order
+  std::vector<KitDevice> devices;          // in file order
+  std::vector<KitCapacitor> capacitors;    // in file order; none in the kit's plain netlists
 };
 
-// Finds .subckt NAME in a kit SPICE file. Continuation lines are joined.
-// Throws KitError on a missing file, a missing subcircuit or a line it cannot read.
+// A SPICE number with an optional scale suffix (t g meg k m u n p f, any case), as ngspice
+// reads a value. Throws KitError naming WHERE on anything else, or on a value that is not finite.
+double spiceValue(const std::string& text, const std::string& where);
+
+// Finds .subckt NAME in a kit SPICE file. Continuation lines are joined. Transistors (X or M
+// lines) and two-terminal capacitors (C lines, a value that is not negative) are read; any
+// other element line throws. Throws KitError on a missing file, a missing subcircuit or a line
+// it cannot read.
 KitSubckt readSubckt(const std::string& spicePath, const std::string& cell);
 KitSubckt parseSubckt(const std::string& text, const std::string& cell, const std::string& source);
 

@@ -500,6 +500,20 @@ std::string withholdWaveforms(const std::string& fragmentText, const std::string
   return out;
 }
 
+std::string fragmentNetlistKind(const std::string& fragmentText, const std::string& source) {
+  const std::string lead = "/* netlist kind: ";
+  const std::size_t at = fragmentText.find(lead);
+  if (at == std::string::npos) throw LibertyError(source + " names no netlist kind");
+  if (fragmentText.find(lead, at + 1) != std::string::npos)
+    throw LibertyError(source + " names its netlist kind more than once");
+  const std::size_t start = at + lead.size();
+  const std::size_t stop = fragmentText.find_first_of(", */\n", start);
+  const std::string kind = fragmentText.substr(start, stop == std::string::npos ? std::string::npos : stop - start);
+  if (kind != "plain" && kind != "extracted")
+    throw LibertyError(source + " names the netlist kind \"" + kind + "\", which is neither plain nor extracted");
+  return kind;
+}
+
 MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput& input) {
   MergeResult result;
   const PendingRows rows = readPendingRows(input.pendingText);
@@ -521,6 +535,13 @@ MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput
     text << in.rdbuf();
     if (text.str().find("cell (\"" + cell + "\")") == std::string::npos)
       throw LibertyError(input.fragmentDir + "/" + cell + ".lib does not hold cell " + cell);
+    // Every fragment names the kind of netlist it was characterised on, and one library holds one kind
+    const std::string kind = fragmentNetlistKind(text.str(), input.fragmentDir + "/" + cell + ".lib");
+    if (result.netlistKind.empty()) result.netlistKind = kind;
+    if (kind != result.netlistKind)
+      throw LibertyError(cell + " at " + spec.corner + " was characterised on the " + kind + " netlist and " +
+                         result.written.front() + " on the " + result.netlistKind +
+                         " one; the two kinds are never merged into one library");
     fragments.push_back(withholdWaveforms(text.str(), cell, spec.corner, rows, result.withheldWaveforms));
     result.written.push_back(cell);
     for (const auto& name : fragmentTemplates(text.str())) {
@@ -529,6 +550,10 @@ MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput
       if (!listed) spec.templates.push_back(name);
     }
   }
+  if (!result.netlistKind.empty())
+    spec.comments.push_back("netlist kind: " + result.netlistKind + ", every cell characterised on " +
+                            (result.netlistKind == "plain" ? "the kit's SPICE netlist, without layout parasitics"
+                                                           : "magic's C-only extraction of the kit's layout"));
   if (!result.missing.empty()) {
     std::string names;
     for (const auto& cell : result.missing) names += " " + cell;

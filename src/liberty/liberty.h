@@ -84,8 +84,16 @@ struct MergeResult {
   std::vector<std::string> written;
   std::vector<std::string> missing;
   std::vector<std::string> withheldWaveforms;   // the build:ecsm rows that took a table's waveforms out
+  std::string netlistKind;                      // plain or extracted; empty when no cell was written
 };
+// Every fragment must name its netlist kind, and all the same one, or the merge throws
+// LibertyError: a library never mixes the kit's plain netlists with extracted ones. The header
+// names the kind.
 MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput& input);
+
+// The netlist kind that a fragment's note names: plain or extracted. Throws LibertyError when it
+// names none, more than one, or another word.
+std::string fragmentNetlistKind(const std::string& fragmentText, const std::string& source);
 
 // The timing group of a pin group from one related pin, or null. Where a related
 // pin has groups of both senses the sense tells them apart; an empty sense

@@ -113,6 +113,9 @@ Characterised characterise(const CharacteriseOptions& options, std::ostream& log
   inputs.slewDerate = slewDerate;
   result.model = buildModel(inputs, groups, arcs, result.capacitance);
   result.model.notes.push_back("characterised by duty-corner at " + mission.name + " from " + mission.path);
+  // The aged netlist names its kind, and the merge keeps the two kinds apart
+  const NetlistKind kind = netlistKindOf(readText(options.netlistPath), options.netlistPath);
+  result.model.notes.push_back(netlistKindLine(kind) + ", " + netlistKindDescription(kind));
   if (!options.refine)
     result.model.notes.push_back("shipped grid alone: no centre was checked, so this fragment is for checks that "
                                  "read the shipped grid points, never for a written library");

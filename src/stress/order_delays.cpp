@@ -28,7 +28,7 @@ LibertyGroup characteriseOrder(const OrderDelayOptions& options, const Mission& 
   const std::string netlist = options.workDir + "/" + cell + "." + name + ".sp";
   {
     std::ofstream out(netlist);
-    out << agedSubckt(subckt, [&](const KitDevice& device) { return deviceShiftV(aged, device.name); },
+    out << agedSubckt(subckt, options.netlistKind, [&](const KitDevice& device) { return deviceShiftV(aged, device.name); },
                       {"The " + name + " pin order of " + cell + " at " + mission.name + ": " + order.label});
     if (!out) throw StressError(netlist + ": cannot write");
   }

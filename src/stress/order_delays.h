@@ -24,6 +24,7 @@ struct OrderDelayOptions {
   CharacteriseOptions characterise;   // cell, kit, templates, options, workers, cache; mission and netlist set here
   AgeingModel ageing;
   std::string workDir;                // the aged netlists and fragments of both orders
+  NetlistKind netlistKind = NetlistKind::Plain;   // the kind of the subcircuit that orderDelays is given
 };
 
 std::vector<OrderDelay> orderDelays(const OrderDelayOptions& options, const Mission& mission, const KitSubckt& subckt,

@@ -50,7 +50,8 @@ AgeRun runAge(const std::string& mission, const std::string& cell, const std::st
   const std::string terminal = (work / "terminal.txt").string();
   std::string command = "cd " + std::string(DC_SOURCE_DIR) + " && " + std::string(DC_BINARY_DIR) +
                         "/duty-corner age --mission " + source(mission) + " --cell " + cell + " --out " + netlist +
-                        options + " > " + terminal + " 2>&1";
+                        (options.find("--netlist") == std::string::npos ? " --netlist plain" : "") + options +
+                        " > " + terminal + " 2>&1";
   AgeRun run;
   run.status = std::system(command.c_str());
   run.terminal = readAll(terminal);
@@ -192,7 +193,7 @@ TEST(AgeRun, MissingCalibrationFails) {
   fs::remove_all(work);
   fs::create_directories(work);
   std::string command = "cd " + std::string(DC_SOURCE_DIR) + " && " + std::string(DC_BINARY_DIR) +
-                        "/duty-corner age --mission tests/cases/age/sine_unequal.toml --cell clkinv_8 --calibrated " +
+                        "/duty-corner age --mission tests/cases/age/sine_unequal.toml --cell clkinv_8 --netlist plain --calibrated " +
                         (work / "absent.toml").string() + " --out " + (work / "x.sp").string() + " > /dev/null 2>&1";
   EXPECT_NE(std::system(command.c_str()), 0);
   EXPECT_FALSE(fs::exists(work / "x.sp"));

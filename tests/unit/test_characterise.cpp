@@ -45,7 +45,7 @@ TEST(CharacteriseShippedGrid, StopsAfterTheShippedGridWithANote) {
   fs::create_directories(work);
   const std::string cell = "sky130_fd_sc_hd__buf_1";
   const fs::path netlist = work / (cell + ".sp"), fragment = work / (cell + ".lib");
-  ASSERT_EQ(duty("age --mission missions/tt_025C_1v80.toml --cell " + cell + " --out " + netlist.string(),
+  ASSERT_EQ(duty("age --mission missions/tt_025C_1v80.toml --cell " + cell + " --netlist plain --out " + netlist.string(),
                  work / "age.txt"), 0)
       << readAll(work / "age.txt");
   ASSERT_EQ(duty("characterise --mission missions/tt_025C_1v80.toml --cell " + cell + " --netlist " +

@@ -69,8 +69,9 @@ dc::BenchSetup inverterSetup(const dc::KitSubckt& subckt) {
 }  // namespace
 
 TEST(AgedNetlist, SourceInSeriesWithEveryPfetGateDeviceSidePositive) {
-  std::string text = dc::agedSubckt(twoDevices(), [](const dc::KitDevice&) { return 0.05; }, {"note"});
-  EXPECT_NE(text.find("* note\n"), std::string::npos);
+  std::string text =
+      dc::agedSubckt(twoDevices(), dc::NetlistKind::Plain, [](const dc::KitDevice&) { return 0.05; }, {"note"});
+  EXPECT_EQ(text.rfind("* netlist kind: plain\n* note\n", 0), 0u);
   EXPECT_NE(text.find(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"), std::string::npos);
   EXPECT_NE(text.find("Vnbti_X1 X1_nbti A DC 0.05\n"), std::string::npos);
   EXPECT_NE(text.find("X1 VPWR X1_nbti Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"), std::string::npos);
@@ -80,8 +81,30 @@ TEST(AgedNetlist, SourceInSeriesWithEveryPfetGateDeviceSidePositive) {
 }
 
 TEST(AgedNetlist, FreshCornerGetsZeroVoltSources) {
-  std::string text = dc::agedSubckt(twoDevices(), [](const dc::KitDevice&) { return 0.0; }, {});
+  std::string text = dc::agedSubckt(twoDevices(), dc::NetlistKind::Plain, [](const dc::KitDevice&) { return 0.0; }, {});
   EXPECT_NE(text.find("Vnbti_X1 X1_nbti A DC 0\n"), std::string::npos);
+}
+
+// A pfet gate moves to its own node, and the capacitors stay on the nets the extraction gave them
+TEST(AgedNetlist, ExtractedCapacitorsStayOnTheirNets) {
+  dc::KitSubckt subckt = twoDevices();
+  subckt.capacitors.push_back({"C0", "A", "VPWR", "0.01682f", 1.682e-17});
+  subckt.capacitors.push_back({"C1", "Y", "VNB", "0", 0});
+  std::string text =
+      dc::agedSubckt(subckt, dc::NetlistKind::Extracted, [](const dc::KitDevice&) { return 0.2; }, {});
+  EXPECT_EQ(text.rfind("* netlist kind: extracted\n", 0), 0u);
+  EXPECT_NE(text.find("Vnbti_X1 X1_nbti A DC 0.2\n"), std::string::npos);
+  EXPECT_NE(text.find("\nC0 A VPWR 0.01682f\nC1 Y VNB 0\n.ends\n"), std::string::npos);
+  EXPECT_EQ(text.find("C0 X1_nbti"), std::string::npos);
+  EXPECT_EQ(dc::netlistKindOf(text, "t"), dc::NetlistKind::Extracted);
+}
+
+TEST(AgedNetlist, KindIsReadBackAndAMissingOrGarbledKindFails) {
+  EXPECT_EQ(dc::netlistKindOf("* netlist kind: plain\n.subckt a\n.ends\n", "t"), dc::NetlistKind::Plain);
+  EXPECT_THROW(dc::netlistKindOf(".subckt a\n.ends\n", "t"), dc::DeckError);
+  EXPECT_THROW(dc::netlistKindOf("* netlist kind: rc\n", "t"), dc::DeckError);
+  EXPECT_THROW(dc::netlistKindOf("* netlist kind: plain\n* netlist kind: extracted\n", "t"), dc::DeckError);
+  EXPECT_THROW(dc::parseNetlistKind("Extracted", "t"), dc::DeckError);
 }
 
 TEST(DeckTemplate, FillsEveryPlaceholder) {

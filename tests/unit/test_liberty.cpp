@@ -27,6 +27,7 @@ dc::CellModel inverter(const std::string& name, const std::string& templ, std::s
   cell.name = name;
   cell.areaUm2 = 3.75;
   cell.supplies = {"VGND", "VNB", "VPB", "VPWR"};
+  cell.notes.push_back("netlist kind: plain, the kit's SPICE netlist, without layout parasitics");
   dc::PinModel input;
   input.name = "A";
   input.direction = "input";
@@ -134,6 +135,53 @@ TEST(LibertyMerge, WritesPresentCellsAndRefinedTemplates) {
   EXPECT_EQ(*library.find("default_operating_conditions"), "whatif");
   EXPECT_NE(library.child("operating_conditions", "whatif"), nullptr);
   EXPECT_EQ(library.children("cell").size(), 2u);
+}
+
+TEST(LibertyMerge, HeaderNamesTheNetlistKind) {
+  dc::KitLiberty kit(caseFile("header.lib"));
+  MergeFolder folder("kind_named");
+  auto cell = inverter("cell_a", "del_1_7_7", 7, 7);
+  cell.notes = {"netlist kind: extracted, magic's C-only extraction of the kit's layout (duty-corner extract)"};
+  folder.fragment(cell);
+  dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner"};
+  auto result = dc::mergeLibrary(kit.header(), spec(), input);
+  EXPECT_EQ(result.netlistKind, "extracted");
+  EXPECT_NE(result.text.find("netlist kind: extracted, every cell characterised on magic's C-only extraction"),
+            std::string::npos);
+}
+
+// The two kinds are never merged into one library, in either order
+TEST(LibertyMerge, PlainAndExtractedFragmentsAreNotMerged) {
+  dc::KitLiberty kit(caseFile("header.lib"));
+  for (bool extractedFirst : {true, false}) {
+    MergeFolder folder(extractedFirst ? "kinds_ep" : "kinds_pe");
+    auto first = inverter("cell_a", "del_1_7_7", 7, 7);
+    auto second = inverter("cell_b", "del_1_7_7", 7, 7);
+    (extractedFirst ? first : second).notes = {"netlist kind: extracted, magic's extraction"};
+    folder.fragment(first);
+    folder.fragment(second);
+    dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(), "", "duty_corner"};
+    try {
+      dc::mergeLibrary(kit.header(), spec(), input);
+      ADD_FAILURE() << "merged two kinds";
+    } catch (const dc::LibertyError& error) {
+      EXPECT_NE(std::string(error.what()).find("never merged"), std::string::npos) << error.what();
+    }
+  }
+}
+
+TEST(LibertyMerge, FragmentWithoutOrWithAGarbledKindFails) {
+  dc::KitLiberty kit(caseFile("header.lib"));
+  for (const std::vector<std::string>& notes :
+       {std::vector<std::string>{}, std::vector<std::string>{"netlist kind: rc, a third kind"},
+        std::vector<std::string>{"netlist kind: plain", "netlist kind: plain"}}) {
+    MergeFolder folder("kind_garbled");
+    auto cell = inverter("cell_a", "del_1_7_7", 7, 7);
+    cell.notes = notes;
+    folder.fragment(cell);
+    dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner"};
+    EXPECT_THROW(dc::mergeLibrary(kit.header(), spec(), input), dc::LibertyError) << notes.size();
+  }
 }
 
 TEST(LibertyMerge, MissingCellWithoutPendingRowFails) {
