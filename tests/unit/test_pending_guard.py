@@ -27,7 +27,7 @@ class Configurations(unittest.TestCase):
         sys.dont_write_bytecode = True
         sys.path.insert(0, os.path.join(ROOT, "tools"))
         import pending_guard
-        self.assertEqual(pending_guard.configuration_names(SIGNOFF), ["duty_corner", "duty_corner_ss"])
+        self.assertEqual(pending_guard.configuration_names(SIGNOFF), ["duty_corner", "duty_corner_nbti", "duty_corner_ss"])
 
 
 class AccuracyRows(unittest.TestCase):
