@@ -624,6 +624,12 @@ int main(int argc, char** argv) {
         const std::string full = fullName(library, name);
         shiftCells.push_back({shipped.cell(full), dc::readSubckt(kit.spice, full)});
       }
+      // An aged library is compared only with a fresh twin built on the same kind of netlist
+      const std::string agedKind = dc::libraryNetlistKind(dc::readText(agedPath), agedPath);
+      const std::string freshKind = dc::libraryNetlistKind(dc::readText(freshPath), freshPath);
+      if (agedKind != freshKind)
+        throw dc::ShiftCheckError(agedPath + " was characterised on " + agedKind + " netlists and its fresh twin " +
+                                  freshPath + " on " + freshKind + " ones, so their difference is not the shift's");
       dc::ShiftOptions options;
       options.agedCorner = mission.name;
       options.freshCorner = twinMission.name;
@@ -637,7 +643,8 @@ int main(int argc, char** argv) {
       writeFile(outPath, dc::shiftReport(result, options, command));
       std::size_t listed = 0;
       for (const auto& arc : result.arcs) listed += arc.listed;
-      std::cout << outPath << ": " << result.arcs.size() << " arcs compared, " << listed << " listed misses, "
+      std::cout << outPath << ": " << agedKind << " netlists, " << result.arcs.size() << " arcs compared, " << listed
+                << " listed misses, "
                 << result.failures.size() << " failures\n";
       if (!result.passed()) {
         for (const auto& failure : result.failures) std::cerr << "  " << failure << "\n";

@@ -514,6 +514,22 @@ std::string fragmentNetlistKind(const std::string& fragmentText, const std::stri
   return kind;
 }
 
+std::string libraryNetlistKind(const std::string& libraryText, const std::string& source) {
+  const std::string lead = "netlist kind: ";
+  std::string kind;
+  for (std::size_t at = libraryText.find(lead); at != std::string::npos; at = libraryText.find(lead, at + 1)) {
+    const std::size_t start = at + lead.size();
+    const std::size_t stop = libraryText.find_first_of(", */\n", start);
+    const std::string found = libraryText.substr(start, stop == std::string::npos ? std::string::npos : stop - start);
+    if (found != "plain" && found != "extracted")
+      throw LibertyError(source + " names the netlist kind \"" + found + "\", which is neither plain nor extracted");
+    if (!kind.empty() && found != kind) throw LibertyError(source + " names both netlist kinds");
+    kind = found;
+  }
+  if (kind.empty()) throw LibertyError(source + " names no netlist kind");
+  return kind;
+}
+
 MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput& input) {
   MergeResult result;
   const PendingRows rows = readPendingRows(input.pendingText);

@@ -95,6 +95,10 @@ MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput
 // names none, more than one, or another word.
 std::string fragmentNetlistKind(const std::string& fragmentText, const std::string& source);
 
+// The netlist kind that a merged library names in its header and cell notes, all alike. Throws
+// LibertyError when it names none, an unknown one, or both.
+std::string libraryNetlistKind(const std::string& libraryText, const std::string& source);
+
 // The timing group of a pin group from one related pin, or null. Where a related
 // pin has groups of both senses the sense tells them apart; an empty sense
 // matches any. Throws LibertyError when more than one group matches.

@@ -11,14 +11,19 @@ bin=build/fault/duty-corner
 work=build/fault/shift_clkinv_8
 
 fresh_fragment=build/$twin/cells/$cell.lib
-[ -f "$fresh_fragment" ] || { echo "shift fault: $fresh_fragment is missing; run the CI flow first" >&2; exit 1; }
+extracted=build/extracted/$cell.sp
+for file in "$fresh_fragment" "$extracted"; do
+  [ -f "$file" ] || { echo "shift fault: $file is missing; run the CI flow first" >&2; exit 1; }
+done
 
 tests/faults/build.sh duty-corner
 rm -rf "$work"
 mkdir -p "$work/$mission/cells" "$work/$twin/cells"
 cp "$fresh_fragment" "$work/$twin/cells/"
 
-$bin age --mission missions/$mission.toml --cell $cell --out "$work/$mission/$cell.sp" > /dev/null
+# The CI flow builds both corners on the extraction, and the shift check refuses to mix kinds
+$bin age --mission missions/$mission.toml --cell $cell --netlist extracted --extracted "$extracted" \
+  --out "$work/$mission/$cell.sp" > /dev/null
 $bin characterise --mission missions/$mission.toml --cell $cell --netlist "$work/$mission/$cell.sp" \
   --shipped-grid --runs "$work/runs" --cache build/cache --out "$work/$mission/cells/$cell.lib" > "$work/characterise.log"
 for m in $mission $twin; do

@@ -467,3 +467,15 @@ TEST(WithholdingRow, OtherCornerCellBareRowOrLongerKeyDoNot) {
   EXPECT_EQ(dc::withholdingRow(rows, "sky130_fd_sc_hd__nand2_1", "ss_100C_1v60"), "");
   EXPECT_EQ(dc::withholdingRow(rows, "sky130_fd_sc_hd__xor3_1", "tt_025C_1v80"), "");
 }
+
+TEST(LibraryNetlistKind, OneKindReadsAndNoneBothOrAnotherFail) {
+  EXPECT_EQ(dc::libraryNetlistKind("/* netlist kind: extracted, x */\n/* netlist kind: extracted, y */\n", "t"),
+            "extracted");
+  EXPECT_EQ(dc::libraryNetlistKind("/* netlist kind: plain */\n", "t"), "plain");
+  EXPECT_THROW(dc::libraryNetlistKind("library (x) {\n}\n", "t"), dc::LibertyError);
+  EXPECT_THROW(dc::libraryNetlistKind("/* netlist kind: plain */\n/* netlist kind: extracted */\n", "t"),
+               dc::LibertyError);
+  EXPECT_THROW(dc::libraryNetlistKind("/* netlist kind: extracted */\n/* netlist kind: plain */\n", "t"),
+               dc::LibertyError);
+  EXPECT_THROW(dc::libraryNetlistKind("/* netlist kind: rc */\n", "t"), dc::LibertyError);
+}

@@ -9,23 +9,96 @@
 .temp 25
 .option noinit klu method=gear reltol=1e-4
 
-* A221OI_1 WITH ITS TEN-YEAR SHIFT IN SERIES WITH EACH PFET GATE
+* A221OI_1, MAGIC'S C-ONLY EXTRACTION OF THE KIT'S LAYOUT, WITH ITS TEN-YEAR SHIFT IN SERIES WITH
+* EACH PFET GATE. The transistors and capacitors are those that duty-corner extract writes for
+* this cell (magic 8.3.629, ext2spice cthresh 0). Magic numbers the devices afresh, so each pfet's
+* shift follows its gate net and its place in the stack, not its name.
 .subckt a221oi_1_aged A1 A2 B1 B2 C1 VGND VNB VPB VPWR Y
-X0 VGND B2 a_204_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X1 a_465_47# A2 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-VshiftX2 gX2 A1 DC 0.2335771
-X2 VPWR gX2 a_193_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X3 a_204_47# B1 Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X4 Y A1 a_465_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-VshiftX5 gX5 B1 DC 0.2080936
-X5 a_193_297# gX5 a_109_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X6 Y C1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-VshiftX7 gX7 C1 DC 0.1853903
-X7 Y gX7 a_109_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-VshiftX8 gX8 A2 DC 0.2335771
-X8 a_193_297# gX8 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-VshiftX9 gX9 B2 DC 0.2080936
-X9 a_109_297# gX9 a_193_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X0 a_465_47# A1 Y VNB sky130_fd_pr__nfet_01v8 ad=0.09912 pd=0.955 as=0.169 ps=1.82 w=0.65 l=0.15
+VshiftX1 gX1 B1 DC 0.2080936
+X1 a_109_297# gX1 a_193_297# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.135 ps=1.27 w=1 l=0.15
+VshiftX2 gX2 B2 DC 0.2080936
+X2 a_193_297# gX2 a_109_297# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15
+X3 a_204_47# B2 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06988 pd=0.865 as=0.10563 ps=0.975 w=0.65 l=0.15
+X4 VGND A2 a_465_47# VNB sky130_fd_pr__nfet_01v8 ad=0.19825 pd=1.91 as=0.09912 ps=0.955 w=0.65 l=0.15
+VshiftX5 gX5 A1 DC 0.2335771
+X5 a_193_297# gX5 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1525 pd=1.305 as=0.26 ps=2.52 w=1 l=0.15
+X6 Y B1 a_204_47# VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.06988 ps=0.865 w=0.65 l=0.15
+VshiftX7 gX7 A2 DC 0.2335771
+X7 VPWR gX7 a_193_297# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.305 pd=2.61 as=0.1525 ps=1.305 w=1 l=0.15
+VshiftX8 gX8 C1 DC 0.1853903
+X8 a_109_297# gX8 Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
+X9 VGND C1 Y VNB sky130_fd_pr__nfet_01v8 ad=0.10563 pd=0.975 as=0.169 ps=1.82 w=0.65 l=0.15
+C0 VPB a_193_297# 0.00936f
+C1 VPWR B2 0.00878f
+C2 C1 Y 0.08242f
+C3 VGND a_193_297# 0.00415f
+C4 Y VPB 0.03004f
+C5 B1 A1 0.06432f
+C6 VGND a_465_47# 0.00236f
+C7 VGND Y 0.37229f
+C8 Y a_193_297# 0.14141f
+C9 C1 B2 0.07306f
+C10 VPWR a_204_47# 0
+C11 VPB B2 0.02555f
+C12 Y a_465_47# 0.01161f
+C13 VGND B2 0.01758f
+C14 B2 a_193_297# 0.00304f
+C15 Y B2 0.09754f
+C16 VPWR a_109_297# 0.14881f
+C17 B1 A2 0
+C18 VGND a_204_47# 0.00173f
+C19 VPWR B1 0.00982f
+C20 C1 a_109_297# 0.00739f
+C21 Y a_204_47# 0.00786f
+C22 VPB a_109_297# 0.00669f
+C23 VGND a_109_297# 0.00281f
+C24 a_193_297# a_109_297# 0.08826f
+C25 C1 B1 0
+C26 VPB B1 0.03227f
+C27 A2 A1 0.07709f
+C28 Y a_109_297# 0.09416f
+C29 VGND B1 0.01333f
+C30 VPWR A1 0.01682f
+C31 B1 a_193_297# 0.0087f
+C32 Y B1 0.11317f
+C33 B2 a_109_297# 0.01301f
+C34 VPB A1 0.03514f
+C35 B2 B1 0.07884f
+C36 VGND A1 0.01304f
+C37 A1 a_193_297# 0.01239f
+C38 VPWR A2 0.02105f
+C39 a_465_47# A1 0
+C40 Y A1 0.09457f
+C41 C1 A2 0
+C42 VPB A2 0.03069f
+C43 VPWR C1 0.01418f
+C44 B1 a_109_297# 0.0072f
+C45 VPWR VPB 0.08288f
+C46 VGND A2 0.016f
+C47 A2 a_193_297# 0.00643f
+C48 VGND VPWR 0.06277f
+C49 VPWR a_193_297# 0.1672f
+C50 a_465_47# A2 0
+C51 Y A2 0.10386f
+C52 VPWR a_465_47# 0
+C53 VPWR Y 0.08168f
+C54 C1 VPB 0.0384f
+C55 VGND C1 0.01986f
+C56 B2 A2 0
+C57 VGND VPB 0.00768f
+C58 A1 a_109_297# 0
+C59 VGND VNB 0.40081f
+C60 VPWR VNB 0.3396f
+C61 Y VNB 0.13845f
+C62 A2 VNB 0.08439f
+C63 A1 VNB 0.07415f
+C64 B1 VNB 0.07419f
+C65 B2 VNB 0.05515f
+C66 C1 VNB 0.10889f
+C67 VPB VNB 0.69336f
+C68 a_193_297# VNB 0.00188f
+C69 a_109_297# VNB 0
 .ends
 
 vgnd gnd_rail 0 0
