@@ -16,6 +16,8 @@ NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 NOT_FINITE = re.compile(r"[+-]?(nan|inf|infinity)", re.IGNORECASE)
 INDEX = re.compile(r"[0-9]+ [0-9]+")
 CORNER = re.compile(r"[A-Za-z0-9_.+-]+")
+KINDS = ("plain", "extracted")
+BOUNDS = {"extracted": 10, "plain": 25}   # signoff's reference check, median |error| in percent
 PRECISION = 50
 
 
@@ -26,23 +28,35 @@ class InputError(Exception):
 # ARGUMENTS
 
 def pairs(values, option, problems):
-    """Corner and text of each CORNER=VALUE, in the order given; a corner named twice is a problem."""
+    """Text of each CORNER:KIND=VALUE keyed by (corner, kind), in the order given; a column named twice is a
+    problem."""
     found = {}
     for value in values:
-        corner, equals, text = value.partition("=")
-        corner, text = corner.strip(), " ".join(text.split())
+        column, equals, text = value.partition("=")
+        corner, colon, kind = column.partition(":")
+        corner, kind, text = corner.strip(), kind.strip(), " ".join(text.split())
         if not equals or not corner or not text:
-            problems.append(f"{option} '{value}' is not CORNER=VALUE with both parts filled in")
+            problems.append(f"{option} '{value}' is not CORNER:KIND=VALUE with every part filled in")
+            continue
+        if not colon or not kind:
+            problems.append(f"{option} '{value}' names no netlist kind; write {corner}:plain or {corner}:extracted")
             continue
         if not CORNER.fullmatch(corner):
             problems.append(f"{option} '{value}': the corner '{corner}' holds characters other than letters, "
                             "digits and _ . + -")
             continue
-        if corner in found:
-            problems.append(f"{option} names corner {corner} more than once")
+        if kind not in KINDS:
+            problems.append(f"{option} '{value}': the netlist kind '{kind}' is neither plain nor extracted")
             continue
-        found[corner] = text
+        if (corner, kind) in found:
+            problems.append(f"{option} names {label((corner, kind))} more than once")
+            continue
+        found[(corner, kind)] = text
     return found
+
+
+def label(column):
+    return " ".join(column)
 
 
 # READING
@@ -138,25 +152,29 @@ def medians(entries):
 
 # MARKDOWN
 
-def markdown(corners, entries, paths, runs):
+def markdown(columns, entries, paths, runs):
     cells = []
-    for corner in corners:
-        for cell, _, _ in entries[corner]:
+    for column in columns:
+        for cell, _, _ in entries[column]:
             if cell not in cells:
                 cells.append(cell)
 
     headings = ["Cell"]
-    for corner in corners:
-        headings += [f"{corner} median \\|error\\| (%)", f"{corner} signed median (%)"]
+    for column in columns:
+        headings += [f"{label(column)} median \\|error\\| (%)", f"{label(column)} signed median (%)"]
     lines = [
         "# Fresh corners against the kit",
         "",
-        "Each fresh corner is compared with the kit's own Liberty at the same corner. The error of a delay or slew "
-        "entry (cell_rise, cell_fall, rise_transition or fall_transition) is |ours - kit| / kit in percent, and "
-        "its median over every entry is given per cell and over all cells, as signoff's reference check computes "
-        "it. The signed median takes the same errors with their sign, negative where our value is the smaller. "
-        "Our tables are characterised from the kit's plain netlists without layout parasitics, so they are "
-        "expected to run faster than the kit's, which a negative signed median shows. The CSV keeps six "
+        "Each fresh corner is compared with the kit's own Liberty at the same corner. A corner is characterised "
+        "either on the kit's plain SPICE netlists, which carry no layout parasitics, or on magic's C-only "
+        "extraction of the kit's layout. Every pair of columns is one corner on one kind of netlist, which its "
+        "heading names, so one corner can stand on both kinds side by side.",
+        "",
+        "The error of a delay or slew entry (cell_rise, cell_fall, rise_transition or fall_transition) is "
+        "|ours - kit| / kit in percent, and its median over every entry is given per cell and over all cells, as "
+        "signoff's reference check computes it. That check bounds the median over all cells at "
+        f"{BOUNDS['extracted']} % on extracted netlists and at {BOUNDS['plain']} % on plain ones. The signed "
+        "median takes the same errors with their sign, negative where our value is the smaller. The CSV keeps six "
         "significant digits of each value, so a median can differ from signoff's own figure in the fourth "
         "decimal place. A cell that a corner's file does not hold is marked not built.",
         "",
@@ -170,18 +188,19 @@ def markdown(corners, entries, paths, runs):
     # Per cell, then every entry of the corner
     for cell in cells:
         row = [cell]
-        for corner in corners:
-            own = [entry for entry in entries[corner] if entry[0] == cell]
+        for column in columns:
+            own = [entry for entry in entries[column] if entry[0] == cell]
             row += [percent_text(value) for value in medians(own)] if own else ["not built", "not built"]
         lines.append("| " + " | ".join(row) + " |")
     row = ["all cells"]
-    for corner in corners:
-        row += [percent_text(value) for value in medians(entries[corner])]
+    for column in columns:
+        row += [percent_text(value) for value in medians(entries[column])]
     lines.append("| " + " | ".join(row) + " |")
 
     lines += ["", "## Runs", ""]
-    for corner in corners:
-        lines.append(f"- {corner} ({len(entries[corner]):,} entries, read from {paths[corner]}): {runs[corner]}")
+    for column in columns:
+        lines.append(f"- {label(column)} ({len(entries[column]):,} entries, read from {paths[column]}): "
+                     f"{runs[column]}")
     return "\n".join(lines) + "\n"
 
 
@@ -189,11 +208,12 @@ def markdown(corners, entries, paths, runs):
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="Median errors of fresh corners against the kit, per cell")
-    parser.add_argument("--csv", action="append", default=[], metavar="CORNER=PATH",
-                        help="a corner and signoff's models/reference.CORNER.csv for it, once per corner")
-    parser.add_argument("--run", action="append", default=[], metavar="CORNER=TEXT",
-                        help='a corner and a sentence naming the run that made its CSV, such as '
-                        '"tt_025C_1v80=signoff run on the CI sample at commit abc1234"')
+    parser.add_argument("--csv", action="append", default=[], metavar="CORNER:KIND=PATH",
+                        help="a corner, the kind of netlist it was characterised on (plain or extracted) and "
+                        "signoff's models/reference.CORNER.csv for it, once per column")
+    parser.add_argument("--run", action="append", default=[], metavar="CORNER:KIND=TEXT",
+                        help='a corner and netlist kind and a sentence naming the run that made its CSV, such as '
+                        '"tt_025C_1v80:extracted=signoff run on the CI sample at commit abc1234"')
     parser.add_argument("--out", required=True, help="the Markdown file to write")
     options = parser.parse_args(arguments)
 
@@ -202,19 +222,19 @@ def main(arguments):
     runs = pairs(options.run, "--run", problems)
     if not options.csv:
         problems.append("no --csv given")
-    for corner in paths:
-        if corner not in runs:
-            problems.append(f"--csv names corner {corner}, but no --run names the run that made it")
-    for corner in runs:
-        if corner not in paths:
-            problems.append(f"--run names corner {corner}, but no --csv gives its file")
+    for column in paths:
+        if column not in runs:
+            problems.append(f"--csv names {label(column)}, but no --run names the run that made it")
+    for column in runs:
+        if column not in paths:
+            problems.append(f"--run names {label(column)}, but no --csv gives its file")
 
     # Every file is read and checked before the report is written
     entries = {}
     with decimal.localcontext() as context:
         context.prec = PRECISION
-        for corner, path in paths.items():
-            entries[corner] = read_corner(path, problems)
+        for column, path in paths.items():
+            entries[column] = read_corner(path, problems)
 
         # The report is rendered inside the same decimal context
         return finish("corners_report", options.out, problems, lambda: markdown(list(paths), entries, paths, runs))

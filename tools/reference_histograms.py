@@ -107,6 +107,10 @@ def percent(value):
     return f"{value:+.2f}"
 
 
+def magnitude(value):
+    return f"{value:.2f}"
+
+
 # MARKDOWN
 
 def markdown(errors, others, corner, source, run):
@@ -133,21 +137,34 @@ def markdown(errors, others, corner, source, run):
         noun = "entry of another table was" if others == 1 else "entries of other tables were"
         lines.append(f"{others} {noun} left out.")
 
+    lines += ["", "Median signed error in percent, per cell and table class:", ""]
+    lines += median_table(errors, cells, lambda value: value, percent)
     lines += [
         "",
+        "Median |error| in percent, per cell and table class. The entry for all cells and classes is the median "
+        "that signoff's reference check bounds, up to the six significant digits that the CSV keeps.",
+        "",
+    ]
+    lines += median_table(errors, cells, abs, magnitude)
+    return "\n".join(lines) + "\n"
+
+
+def median_table(errors, cells, measure, text):
+    """Rows of a Markdown table of the median of measure(error) per cell and class, with totals."""
+    lines = [
         "| cell | " + " | ".join(CLASSES) + " | all classes |",
         "|---|" + "---|" * (len(CLASSES) + 1),
     ]
     for cell in cells:
-        row = [percent(statistics.median(errors[name][cell])) if cell in errors[name] else "none" for name in CLASSES]
-        every = [value for name in CLASSES for value in errors[name].get(cell, [])]
-        lines.append(f"| {cell} | " + " | ".join(row) + f" | {percent(statistics.median(every))} |")
-    overall = [statistics.median(class_values(errors, name)) for name in CLASSES]
-    every = [value for name in CLASSES for value in class_values(errors, name)]
-    lines.append("| all cells | " + " | ".join(percent(value) for value in overall) +
-                 f" | {percent(statistics.median(every))} |")
-    lines += ["", "Each figure is the median signed error in percent."]
-    return "\n".join(lines) + "\n"
+        row = [text(statistics.median([measure(value) for value in errors[name][cell]])) if cell in errors[name]
+               else "none" for name in CLASSES]
+        every = [measure(value) for name in CLASSES for value in errors[name].get(cell, [])]
+        lines.append(f"| {cell} | " + " | ".join(row) + f" | {text(statistics.median(every))} |")
+    overall = [statistics.median([measure(value) for value in class_values(errors, name)]) for name in CLASSES]
+    every = [measure(value) for name in CLASSES for value in class_values(errors, name)]
+    lines.append("| all cells | " + " | ".join(text(value) for value in overall) +
+                 f" | {text(statistics.median(every))} |")
+    return lines
 
 
 # FIGURE

@@ -25,14 +25,21 @@ def run(case, folder):
     return result, png, fragment
 
 
-def table_rows(text):
-    """Markdown table rows keyed by their first column."""
-    rows = {}
+def tables(text):
+    """Each Markdown table in order, as its rows keyed by their first column."""
+    found = []
+    rows = None
     for line in text.splitlines():
-        if line.startswith("| ") and not line.startswith("|---"):
+        if not line.startswith("|"):
+            rows = None
+            continue
+        if rows is None:
+            rows = {}
+            found.append(rows)
+        if not line.startswith("|---"):
             cells = [cell.strip() for cell in line.strip("|").split("|")]
             rows[cells[0]] = cells[1:]
-    return rows
+    return found
 
 
 # HAND-WORKED FIXTURE
@@ -44,29 +51,53 @@ def table_rows(text):
 #   fall_transition  cell_x 0                                cell_y -10 +20 (median +5)
 # By class over both cells: +10, -15, +5 and 0. All classes: cell_x -15 -5 -5 0 5 5 10 25 30 50,
 # median +5; cell_y -60 -25 -25 -10 20 20, median -17.5; both cells, median of 16 values +2.5.
+# The same as |error|:
+#   cell_rise        cell_x 5 10 30 (10)     cell_y 20 25 (22.5)     both 5 10 20 25 30 (20)
+#   cell_fall        cell_x 5 15 (10)        cell_y 25               both 5 15 25 (15)
+#   rise_transition  cell_x 5 5 25 50 (15)   cell_y 60               both 5 5 25 50 60 (25)
+#   fall_transition  cell_x 0                cell_y 10 20 (15)       both 0 10 20 (10)
+# All classes: cell_x 0 5 5 5 5 10 15 25 30 50, median 7.5; cell_y 10 20 20 25 25 60, median 22.5;
+# both cells 0 5 5 5 5 10 10 15 20 20 25 25 25 30 50 60, median 17.5.
 # One rise_constraint row must be left out.
 
+def fragment_tables(case, folder):
+    result, png, fragment = run(case, folder)
+    if result.returncode != 0:
+        raise AssertionError(result.stderr)
+    with open(fragment) as stream:
+        text = stream.read()
+    return text, tables(text)
+
+
 class Medians(unittest.TestCase):
-    def test_hand_worked_medians(self):
+    def test_three_tables(self):
         with tempfile.TemporaryDirectory() as folder:
-            result, png, fragment = run("small.csv", folder)
-            self.assertEqual(result.returncode, 0, result.stderr)
-            with open(fragment) as stream:
-                rows = table_rows(stream.read())
+            text, found = fragment_tables("small.csv", folder)
+        self.assertEqual(len(found), 3)
+        self.assertIn("error (%)", found[0])
+        self.assertLess(text.index("Median signed error"), text.index("Median |error|"))
+
+    def test_hand_worked_signed_medians(self):
+        with tempfile.TemporaryDirectory() as folder:
+            rows = fragment_tables("small.csv", folder)[1][1]
+        self.assertEqual(rows["cell"], ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "all classes"])
         self.assertEqual(rows["cell_x"], ["+10.00", "-5.00", "+15.00", "+0.00", "+5.00"])
         self.assertEqual(rows["cell_y"], ["-2.50", "-25.00", "-60.00", "+5.00", "-17.50"])
         self.assertEqual(rows["all cells"], ["+10.00", "-15.00", "+5.00", "+0.00", "+2.50"])
 
+    def test_hand_worked_magnitude_medians(self):
+        with tempfile.TemporaryDirectory() as folder:
+            rows = fragment_tables("small.csv", folder)[1][2]
+        self.assertEqual(rows["cell"], ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "all classes"])
+        self.assertEqual(rows["cell_x"], ["10.00", "10.00", "15.00", "0.00", "7.50"])
+        self.assertEqual(rows["cell_y"], ["22.50", "25.00", "60.00", "15.00", "22.50"])
+        self.assertEqual(rows["all cells"], ["20.00", "15.00", "25.00", "10.00", "17.50"])
+
     def test_row_order_does_not_change_the_tables(self):
         with tempfile.TemporaryDirectory() as folder:
-            forward = run("small.csv", folder)
-            with open(forward[2]) as stream:
-                forward_rows = table_rows(stream.read())
-            backward = run("small_reversed.csv", folder)
-            self.assertEqual(backward[0].returncode, 0, backward[0].stderr)
-            with open(backward[2]) as stream:
-                backward_rows = table_rows(stream.read())
-        self.assertEqual(forward_rows, backward_rows)
+            forward = fragment_tables("small.csv", folder)[1]
+            backward = fragment_tables("small_reversed.csv", folder)[1]
+        self.assertEqual(forward, backward)
 
 
 class Bins(unittest.TestCase):
@@ -76,7 +107,7 @@ class Bins(unittest.TestCase):
             self.assertEqual(result.returncode, 0, result.stderr)
             with open(fragment) as stream:
                 text = stream.read()
-        rows = table_rows(text)
+        rows = tables(text)[0]
         # Columns: cell_rise, cell_fall, rise_transition, fall_transition
         self.assertEqual(rows["below -50"], ["0", "0", "1", "0"])
         self.assertEqual(rows["-25 to -20"], ["1", "1", "0", "0"])
