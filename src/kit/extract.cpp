@@ -29,12 +29,13 @@ std::string fixed(double value, int digits) {
 
 // What identifies a transistor across the two netlists: model, gate, channel nets in a fixed
 // order, and w and l to a tenth of a nanometre under the models' scale
-using DeviceKey = std::tuple<std::string, std::string, std::string, std::string, long long, long long>;
+using DeviceKey =
+    std::tuple<std::string, std::string, std::string, std::string, std::string, long long, long long>;
 
 DeviceKey deviceKey(const KitDevice& device) {
   auto [low, high] = std::minmax(device.drain, device.source);
   auto tenths = [&](const char* key) { return static_cast<long long>(device.parameter(key) * 1e4 + 0.5); };
-  return {device.model, device.gate, low, high, tenths("w"), tenths("l")};
+  return {device.model, device.gate, low, high, device.bulk, tenths("w"), tenths("l")};
 }
 
 std::string describe(const KitDevice& device) {
@@ -44,8 +45,8 @@ std::string describe(const KitDevice& device) {
 
 }  // namespace
 
-std::string magicScript(const std::string& cell, const std::string& spiceName) {
-  return "load " + cell + "\n"
+std::string magicScript(const std::string& view, const std::string& spiceName) {
+  return "load " + view + "\n"
          "extract do local\n"
          "extract all\n"
          "ext2spice lvs\n"
@@ -128,6 +129,7 @@ std::map<std::string, double> netCapacitance(const KitSubckt& subckt) {
 Extraction extractCell(const KitPaths& kit, const std::string& cell, const std::string& runFolder,
                        const std::vector<std::string>& comments) {
   // magic runs inside the folder, so the log and the output are named by absolute paths
+  if (runFolder.empty()) throw ExtractError("no run folder for the extraction of " + cell);
   const std::string runDir = fs::absolute(runFolder).lexically_normal().string();
   const std::string view = kit.magDir + "/" + cell + ".mag";
   if (!fs::is_regular_file(view)) throw ExtractError(cell + " has no layout view: no file " + view);
@@ -139,10 +141,11 @@ Extraction extractCell(const KitPaths& kit, const std::string& cell, const std::
   const std::string spiceName = cell + ".spice";
   {
     std::ofstream script(runDir + "/extract.tcl");
-    script << magicScript(cell, spiceName);
+    // The view is loaded by its path, so magic reads the file checked above and not the first
+    // one that the magicrc's search path finds
+    script << magicScript(fs::absolute(kit.magDir + "/" + cell).lexically_normal().string(), spiceName);
     if (!script) throw ExtractError(runDir + "/extract.tcl: cannot write");
   }
-  // magic finds the view through the magicrc's search path, which holds the kit's mag folder
   const std::string command = "cd " + shellQuoted(runDir) + " && magic -dnull -noconsole -rcfile " +
                               shellQuoted(kit.magicrc) + " extract.tcl < /dev/null";
   runTool(command, runDir + "/magic.log", "magic's extraction of " + cell);

@@ -13,15 +13,16 @@ struct ExtractError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-// The magic script that extracts one cell from the kit's layout view with capacitance only:
+// The magic script that extracts one cell from its layout view (a .mag path without the suffix)
+// with capacitance only:
 // `extract do local` keeps the .ext file in the run folder, `ext2spice lvs` then
 // `ext2spice cthresh 0` keeps every capacitor however small, and no resistance is extracted.
-std::string magicScript(const std::string& cell, const std::string& spiceName);
+std::string magicScript(const std::string& view, const std::string& spiceName);
 
 // Reads magic's ext2spice output and checks it against the kit's plain subcircuit of the same
 // cell. The file must hold exactly one .subckt, named as the cell, closed by .ends. Its ports
 // must come in the kit's order, or the message gives both orders. Its transistors, each taken as
-// model, gate net, the two channel nets in either order, w and l, must be those of the kit's
+// model, gate net, the two channel nets in either order, bulk net, w and l, must be those of the kit's
 // netlist, one for one, or the message names the first that has no partner; device names are
 // not compared, since magic numbers them afresh (design review T4). Throws ExtractError.
 KitSubckt checkExtraction(const std::string& magicText, const KitSubckt& kit, const std::string& source);

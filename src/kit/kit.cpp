@@ -82,7 +82,12 @@ bool KitDevice::isPfet() const { return model.find("pfet") != std::string::npos;
 bool KitDevice::isNfet() const { return model.find("nfet") != std::string::npos; }
 
 double spiceValue(const std::string& text, const std::string& where) {
+  // strtod also reads hexadecimal, inf and nan, which ngspice does not
   const char* begin = text.c_str();
+  const std::size_t lead = text.find_first_not_of("+-");
+  if (lead == std::string::npos || lead > 1 || !(std::isdigit(static_cast<unsigned char>(text[lead])) || text[lead] == '.') ||
+      text.find_first_of("xX") != std::string::npos)
+    throw KitError(where + ": \"" + text + "\" is not a number");
   char* end = nullptr;
   double value = std::strtod(begin, &end);
   if (end == begin) throw KitError(where + ": \"" + text + "\" is not a number");
@@ -93,7 +98,7 @@ double spiceValue(const std::string& text, const std::string& where) {
       {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
   for (const auto& [name, scale] : scales) {
     if (suffix != name) continue;
-    if (!std::isfinite(value)) throw KitError(where + ": \"" + text + "\" is not finite");
+    if (!std::isfinite(value * scale)) throw KitError(where + ": \"" + text + "\" is not finite");
     return value * scale;
   }
   throw KitError(where + ": \"" + text + "\" has the unknown suffix \"" + std::string(end) + "\"");
