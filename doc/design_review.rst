@@ -2,7 +2,7 @@ Design review
 =============
 
 Findings F1 to F12 come from the review of the plan in "duty-corner design review". Findings S1 to S5
-come from a second reading of the plan and the specification, S6 from the first runs of grid refinement, S7 from a full make on a clean clone, and T1, T2, T3 and T5 from the review of the timed-path, mapping, SDF and activity steps before they were built. Each row gives the failing case, its
+come from a second reading of the plan and the specification, S6 from the first runs of grid refinement, S7 from a full make on a clean clone, T1, T2, T3 and T5 from the review of the timed-path, mapping, SDF and activity steps before they were built, and T4 from the review of the extracted netlists before they were built. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. Where that part of the
 flow does not exist yet, the row says "not built yet" and the part stands on signoff/pending.
 
@@ -125,6 +125,11 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - medium
      - The SDF check compares the worst arrival at every output and edge before and after read_sdf, to 1 ps, not the absence of messages. It splits each such pair into a posedge and a negedge IOPATH, telling the two senses apart by OpenSTA's own report_dcalc, and keeps the SDF both as written and as split. Without the split, alu4's y outputs arrived 208 ps early at tt_025C_1v80 in a trial of the check.
      - SdfCheck.RoundTrip.test_nonunate_arcs_agree_only_after_the_split, SdfCheck.Split.test_each_line_goes_to_its_sense and SdfCheck.Split.test_the_order_of_the_written_lines_does_not_matter; make designs at every CI corner.
+   * - T4
+     - magic numbers the devices of an extracted cell afresh. Of the kit's plain netlist, none of a221oi_1's 10 transistors keeps both its name and its role (model, gate and channel nets) in the extraction, 2 of xor3_1's 22 and 3 of nand4b_4's 34, counted on the extractions of ``duty-corner extract``. A Vnbti source placed by the plain netlist's names would age the wrong pfets or sit on an nfet.
+     - medium
+     - Stress and ageing run on the subcircuit that is simulated, plain or extracted, and never match devices by name. The stress graph reads the transistor lines alone, so the parasitic capacitors join no nodes in it, and they stay on their own nets when a pfet gate moves behind its source. ``duty-corner extract`` matches every extracted transistor one for one with the kit's netlist by model, gate, channel nets, body, w and l, and fails otherwise. The aged netlist, its fragments and the merged library name their netlist kind, the merge refuses to mix kinds and the shift check refuses to compare them.
+     - Unit tests EveryCell/AgeKinds.PfetGroupsAgree (all eight cells aged both ways at nbti_10y_sine25C125C_p50, the pfets grouped by model, gate, channel nets, w and l, with equal PD and shift), AgeKindsCells.MovedGateIsFound, AgedNetlist.ExtractedCapacitorsStayOnTheirNets, Extract.GarbledOutputFails, LibertyMerge.PlainAndExtractedFragmentsAreNotMerged and LibraryNetlistKind.OneKindReadsAndNoneBothOrAnotherFail.
    * - T3
      - Mapped onto the kit's full library, the activity design gave maj3_1 and xnor2_1 and a221oi_1 as the only central cell. Mapped onto our eight cells, ABC never used fa_1 (a cell with two outputs) and picked no mux2i_2, so a mission would leave both at 0.5 without saying so.
      - medium
