@@ -19,6 +19,8 @@ PFET_COLUMNS = ("pfet", "gate", "class", "PD", "equivalent time (s)", "stress ti
 ARC_COLUMNS = ("cell", "arc", "points", "median ratio", "least ratio", "at slew (ns), load (pF)", "no-faster limit",
                "verdict")
 LIMITS = ("every point", "fastest slew")
+NETLISTS = {"plain": "the plain netlists, the kit's SPICE netlists without layout parasitics",
+            "extracted": "the extracted netlists, magic's C-only extractions of the kit's layout"}
 
 AGE = "duty-corner age"
 CHECK = "duty-corner shift-check"
@@ -26,6 +28,9 @@ CHECK = "duty-corner shift-check"
 # Lines of a shifts report, each found by its start and then read whole
 SHIFTS_LINES = {
     "title": (re.compile(r"# Shifts of "), re.compile(r"# Shifts of (\S+) at (\S+)")),
+    "netlist kind": (re.compile(r"Netlist kind: "),
+                     re.compile(r"Netlist kind: ([^ ,]+), .+, read from .+\. The pfets are named as that netlist "
+                                r"names them\.")),
     "mission file": (re.compile(r"Mission file "), re.compile(r"Mission file (\S+)\.")),
     "model": (re.compile(r"NBTI model "),
               re.compile(r"NBTI model \S+, calibrated in \S+ \(scale (\S+) mV at (\S+) s, Ea (\S+) eV\)\.")),
@@ -142,15 +147,35 @@ def table(lines, path, columns, writer):
     return rows
 
 
+def check_title(path, found, cell, corner):
+    line_number, title = found
+    if title.groups() != (PREFIX + cell, corner):
+        raise InputError(f"{path}:{line_number}: the report is of {title[1]} at {title[2]}, not of {PREFIX}{cell} "
+                         f"at {corner} as its path says")
+
+
+def netlist_kind(path, found):
+    """Line number and kind of the netlist kind line."""
+    line_number, match = found
+    if match[1] not in NETLISTS:
+        raise InputError(f"{path}:{line_number}: the netlist kind is '{match[1]}', neither plain nor extracted")
+    return line_number, match[1]
+
+
+def read_twin_kind(path, cell, fresh):
+    """Line number and netlist kind of a cell's shifts report at the fresh twin, which has no NBTI lines."""
+    lines = read_lines(path)
+    check_title(path, one_line(lines, path, "title", SHIFTS_LINES, AGE), cell, fresh)
+    return {"path": path, "kind": netlist_kind(path, one_line(lines, path, "netlist kind", SHIFTS_LINES, AGE))}
+
+
 def read_shifts(path, cell, mission):
     """The notes, probabilities and pfet shifts of one CELL.shifts.md."""
     lines = read_lines(path)
     found = {kind: one_line(lines, path, kind, SHIFTS_LINES, AGE) for kind in SHIFTS_LINES}
 
-    line_number, title = found["title"]
-    if title.groups() != (PREFIX + cell, mission):
-        raise InputError(f"{path}:{line_number}: the report is of {title[1]} at {title[2]}, not of {PREFIX}{cell} "
-                         f"at {mission} as its path says")
+    check_title(path, found["title"], cell, mission)
+    netlist = netlist_kind(path, found["netlist kind"])
     line_number, mission_file = found["mission file"]
     if os.path.basename(mission_file[1]) != mission + ".toml":
         raise InputError(f"{path}:{line_number}: the mission file is {mission_file[1]}, not that of {mission}")
@@ -212,6 +237,7 @@ def read_shifts(path, cell, mission):
 
     return {
         "path": path,
+        "kind": netlist,
         "shared": {kind: (found[kind][0], found[kind][1][0]) for kind in SHARED},
         "profile_line": (found["profile"][0], found["profile"][1][0]),
         "acceleration": acceleration,
@@ -407,6 +433,34 @@ def mission_problems(mission, reports):
     return problems
 
 
+def kind_problems(missions, fresh, cells, reports):
+    """Every cell whose netlist kind differs from its corner's first cell, and every mission whose kind differs
+    from its fresh twin's."""
+    problems = []
+    kinds = {}
+    for corner in missions + [fresh]:
+        first = reports[corner][cells[0]]
+        kinds[corner] = first["kind"][1]
+        for cell in cells[1:]:
+            report = reports[corner][cell]
+            if report["kind"][1] != first["kind"][1]:
+                problems.append(f"{report['path']}:{report['kind'][0]}: {cell} at {corner} was aged on the "
+                                f"{report['kind'][1]} netlist, but {cells[0]} at {corner} on the {first['kind'][1]} "
+                                f"netlist ({first['path']}:{first['kind'][0]})")
+                kinds[corner] = None
+
+    # A corner of mixed kinds is reported above and not again against its twin
+    twin = reports[fresh][cells[0]]
+    for mission in missions:
+        if kinds[mission] and kinds[fresh] and kinds[mission] != kinds[fresh]:
+            report = reports[mission][cells[0]]
+            problems.append(f"{report['path']}:{report['kind'][0]}: {cells[0]} at {mission} was aged on the "
+                            f"{kinds[mission]} netlist, as was every cell of {mission}, but at its fresh twin {fresh} "
+                            f"on the {kinds[fresh]} netlist ({twin['path']}:{twin['kind'][0]}), and the shift check "
+                            "compares only libraries of one kind")
+    return problems
+
+
 def check_problems(check, cells, aged, fresh, aged_path, fresh_path):
     """Where a shift check and the two libraries it compared disagree about a cell."""
     problems = []
@@ -477,12 +531,14 @@ def markdown(options, missions, fresh, cells, shifts, checks, libraries, run):
     build = options.build
     first = shifts[missions[0]][cells[0]]
     reference = first["reference"]
+    kind = first["kind"][1]
     lines = [
         "# Corners from NBTI missions",
         "",
         f"Each NBTI mission ages every pfet of a cell by the threshold shift that the calibrated NBTI model gives "
         f"for the mission's lifetime, temperature profile and static probabilities, and the aged netlist is "
-        f"characterised at the operating point of its fresh twin {fresh}. The figures below are read from the "
+        f"characterised at the operating point of its fresh twin {fresh}. Every mission here and its fresh twin were "
+        f"aged and characterised on {NETLISTS[kind]}. The figures below are read from the "
         f"CELL.shifts.md report that duty-corner age writes beside each aged netlist in {build}/MISSION, from the "
         f"report {build}/reports/shift_MISSION.md of duty-corner shift-check and from the merged libraries in "
         f"{build}/lib. {run}",
@@ -498,7 +554,7 @@ def markdown(options, missions, fresh, cells, shifts, checks, libraries, run):
 
     # Missions
     headings = ["Mission", "Stress", "Temperature profile", f"Equivalent time at {reference} C (s)",
-                "Equivalent time over lifetime", "P(pin = 1)", "Extrapolation"]
+                "Equivalent time over lifetime", "P(pin = 1)", "Extrapolation", "netlist"]
     lines += ["", "## Missions", "", row(headings), rule(len(headings))]
     per_cell = []
     for mission in missions:
@@ -509,7 +565,7 @@ def markdown(options, missions, fresh, cells, shifts, checks, libraries, run):
         lines.append(row([mission, report["stress"], report["profile"], report["equivalent"],
                           report["acceleration"],
                           f"{uniform} on every pin" if uniform else "per cell, given with the shifts",
-                          ", ".join(report["extrapolation"]) or "none"]))
+                          ", ".join(report["extrapolation"]) or "none", report["kind"][1]]))
     lines += [
         "",
         f"The equivalent time is the time at {reference} C that stresses a pfet as much as the mission does, and "
@@ -662,7 +718,7 @@ def main(arguments):
                 problems.append(f"--cells names {cell}, but no mission has its shifts report, such as {paths[0]}")
 
     # Every file is read and checked before the report is written
-    shifts, checks, libraries = {}, {}, {}
+    shifts, checks, libraries, twins = {}, {}, {}, {}
     if not problems:
         for mission in missions:
             shifts[mission] = {}
@@ -677,6 +733,12 @@ def main(arguments):
                 checks[mission] = read_check(path, mission, fresh)
             except InputError as error:
                 problems.append(str(error))
+        for cell in cells:
+            path = os.path.join(options.build, fresh, f"{PREFIX}{cell}.shifts.md")
+            try:
+                twins[cell] = read_twin_kind(path, cell, fresh)
+            except InputError as error:
+                problems.append(str(error))
         for corner in missions + [fresh]:
             libraries[corner] = library_states(options.build, corner, cells, pending, options.pending, problems)
 
@@ -685,6 +747,7 @@ def main(arguments):
         problems += shared_problems(every)
         for mission in missions:
             problems += mission_problems(mission, [shifts[mission][cell] for cell in cells])
+        problems += kind_problems(missions, fresh, cells, {**shifts, fresh: twins})
         for cell in cells:
             counts = {mission: len(shifts[mission][cell]["shifts"]) for mission in missions}
             if len(set(counts.values())) > 1:

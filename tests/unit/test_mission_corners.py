@@ -20,6 +20,9 @@ MISSIONS = f"{CONST} {SKEW}"
 CELLS = "clkinv_8 a221oi_1 buf_1"
 RUN = "Fixture tests/cases/mission_corners/small, unit test."
 PREFIX = "sky130_fd_sc_hd__"
+KIT_NETLIST = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PLAIN_SENTENCE = ("Every mission here and its fresh twin were aged and characterised on the plain netlists, the kit's "
+                  "SPICE netlists without layout parasitics.")
 
 
 def run(folder, build=BUILD, missions=MISSIONS, cells=CELLS, fresh=FRESH, pending=PENDING, run_text=RUN):
@@ -97,6 +100,14 @@ def replace_text(old, new):
     return change
 
 
+def extracted(cell):
+    """A change that moves a shifts report of cell from the kit's plain netlist to its extraction."""
+    return replace_text("Netlist kind: plain, the kit's SPICE netlist, without layout parasitics, read from "
+                        f"{KIT_NETLIST}.",
+                        "Netlist kind: extracted, magic's C-only extraction of the kit's layout (duty-corner extract), "
+                        f"read from build/extracted/{PREFIX}{cell}.sp.")
+
+
 def shifts_of(path):
     """The last column of every pfet row, read apart from the tool."""
     with open(path) as stream:
@@ -110,8 +121,9 @@ def tenth(value):
 # WORKED-OUT FIXTURE
 #
 # tests/cases/mission_corners/small holds the files of a build at two missions and their fresh twin; the shifts
-# reports are those of a real build. Lines of every shifts report: 1 title, 5 mission file, 6 model, 7 profile,
-# 8 field factor, 9 recovery, 10 extrapolation, 11 shift limit, 13 probabilities, 15 table header, rows from 17.
+# reports are those of a real build on the kit's plain netlist. Lines of every shifts report: 1 title, 5 netlist
+# kind, 7 mission file, 8 model, 9 profile, 10 field factor, 11 recovery, 12 extrapolation, 13 shift limit,
+# 15 probabilities, 17 table header, rows from 19. The fresh twin's reports give the title and netlist kind alike.
 #   nbti_10y_const25C_p50    equivalent time 3.15576e+08 s over 10 years of 31557600 s, so 1.00. P = 0.5 everywhere.
 #     clkinv_8  12 pfets, all 165.8383                      165.8
 #     a221oi_1  5 pfets, 165.8383 147.7451 131.6259 165.8383 147.7451, so 131.6 to 165.8
@@ -138,11 +150,17 @@ class Figures(unittest.TestCase):
     def test_missions(self):
         rows = keyed(self.tables["Missions"])
         self.assertEqual(rows["Mission"], ["Stress", "Temperature profile", "Equivalent time at 25 C (s)",
-                                           "Equivalent time over lifetime", "P(pin = 1)", "Extrapolation"])
+                                           "Equivalent time over lifetime", "P(pin = 1)", "Extrapolation",
+                                           "netlist"])
         self.assertEqual(rows[CONST], ["10 years at 1.8 V", "constant 25 C", "3.15576e+08", "1.00",
-                                       "0.5 on every pin", "none"])
+                                       "0.5 on every pin", "none", "plain"])
         self.assertEqual(rows[SKEW], ["10 years at 1.8 V", "sinusoid between 25 C and 125 C at 0.001 Hz",
-                                      "2.46364e+09", "7.81", "per cell, given with the shifts", "none"])
+                                      "2.46364e+09", "7.81", "per cell, given with the shifts", "none", "plain"])
+
+    def test_netlist_kind_in_the_introduction(self):
+        introduction = self.text.splitlines()[2]
+        self.assertIn(f"of its fresh twin {FRESH}. {PLAIN_SENTENCE} The figures below", introduction)
+        self.assertEqual(self.text.count("Every mission here"), 1)
 
     def test_equivalent_time_over_lifetime_by_hand(self):
         # Ten Julian years are 10 x 365.25 x 86400 = 315576000 s
@@ -235,16 +253,16 @@ class Variants(unittest.TestCase):
         return sections(text), text
 
     def test_least_and_greatest_in_both_orders(self):
-        # Rows 17 to 21 of a221oi_1 at the constant mission, given unequal shifts in one order and then the other
+        # Rows 19 to 23 of a221oi_1 at the constant mission, given unequal shifts in one order and then the other
         values = ["150.0500", "120.0000", "199.9400", "130.0000", "140.0000"]
 
         def rows_with(order):
             def change(build, pending):
                 def set_shifts(lines):
                     for index, value in enumerate(order):
-                        fields = lines[16 + index].split("|")
+                        fields = lines[18 + index].split("|")
                         fields[-2] = f" {value} "
-                        lines[16 + index] = "|".join(fields)
+                        lines[18 + index] = "|".join(fields)
                     return lines
                 rewrite(shifts_file(build, CONST, "a221oi_1"), set_shifts)
             return change
@@ -269,6 +287,26 @@ class Variants(unittest.TestCase):
                 rewrite(shifts_file(build, CONST, cell), replace_text("equivalent time 3.15576e+08 s",
                                                                       "equivalent time 3.15576e+10 s"))
         self.assertEqual(keyed(self.report(change)[0]["Missions"])[CONST][3], "100.00")
+
+    def test_extracted_netlists(self):
+        # Only the sentence of the introduction and the netlist column may change with the kind
+        def change(build, pending):
+            for corner in (CONST, SKEW, FRESH):
+                for cell in CELLS.split():
+                    rewrite(shifts_file(build, corner, cell), extracted(cell))
+        tables, text = self.report(change)
+        self.assertEqual([keyed(tables["Missions"])[mission][-1] for mission in (CONST, SKEW)],
+                         ["extracted", "extracted"])
+        sentence = ("Every mission here and its fresh twin were aged and characterised on the extracted netlists, "
+                    "magic's C-only extractions of the kit's layout.")
+        self.assertIn(f" {sentence} ", text.splitlines()[2])
+
+        _, plain = self.report()
+        plain = plain.replace(PLAIN_SENTENCE, sentence)
+        plain = "\n".join(line[:-len("plain |")] + "extracted |" if line.startswith("| nbti_") and
+                          line.endswith(" plain |") else line for line in plain.split("\n"))
+        temporary = re.compile(r"[^ ]*/build/")
+        self.assertEqual(temporary.sub("build/", text), temporary.sub("build/", plain))
 
     def test_rows_follow_the_cell_list(self):
         tables, _ = self.report(cells="buf_1 clkinv_8")
@@ -361,6 +399,10 @@ class Failures(unittest.TestCase):
         self.expect_failure(lambda build, pending: os.remove(shifts_file(build, SKEW, "buf_1")),
                             f"{SKEW}/{PREFIX}buf_1.shifts.md: no such file", count=1)
 
+    def test_missing_report_of_the_fresh_twin(self):
+        self.expect_failure(lambda build, pending: os.remove(shifts_file(build, FRESH, "buf_1")),
+                            f"{FRESH}/{PREFIX}buf_1.shifts.md: no such file", count=1)
+
     def test_missing_shift_check(self):
         self.expect_failure(lambda build, pending: os.remove(check_file(build, SKEW)),
                             f"reports/shift_{SKEW}.md: no such file", count=1)
@@ -378,84 +420,113 @@ class Failures(unittest.TestCase):
         for start, kind in (("NBTI model", "model"), ("10 years", "profile"), ("Field factor", "field factor"),
                             ("No recovery", "recovery"), ("Every shift", "shift limit"),
                             ("Static probabilities", "probabilities"), ("Mission file", "mission file"),
-                            ("# Shifts of", "title"), ("Extrapolation", "extrapolation")):
+                            ("# Shifts of", "title"), ("Extrapolation", "extrapolation"),
+                            ("Netlist kind", "netlist kind")):
             self.expect_shifts_failure(lambda lines: [line for line in lines if not line.startswith(start)],
                                        f"{PREFIX}a221oi_1.shifts.md: no {kind} line, which duty-corner age writes")
 
     def test_garbled_profile_line(self):
         self.expect_shifts_failure(replace_text("equivalent time 3.15576e+08 s", "equivalent time 3.15576e+08 seconds"),
-                                   f"{PREFIX}a221oi_1.shifts.md:7: the profile line does not read as duty-corner age "
+                                   f"{PREFIX}a221oi_1.shifts.md:9: the profile line does not read as duty-corner age "
                                    "writes it")
         self.expect_shifts_failure(replace_text("equivalent time 3.15576e+08 s", "equivalent time 3.15x76e+08 s"),
-                                   f"{PREFIX}a221oi_1.shifts.md:7: the equivalent time is '3.15x76e+08', not a number")
+                                   f"{PREFIX}a221oi_1.shifts.md:9: the equivalent time is '3.15x76e+08', not a number")
         self.expect_shifts_failure(replace_text("10 years at", "ten years at"),
-                                   f"{PREFIX}a221oi_1.shifts.md:7: the lifetime in years is 'ten', not a number")
+                                   f"{PREFIX}a221oi_1.shifts.md:9: the lifetime in years is 'ten', not a number")
 
     def test_garbled_model_and_field_lines(self):
         self.expect_shifts_failure(replace_text("(scale 22.56 mV", "(scale 22.5.6 mV"),
-                                   f"{PREFIX}a221oi_1.shifts.md:6: the model figure is '22.5.6', not a number")
+                                   f"{PREFIX}a221oi_1.shifts.md:8: the model figure is '22.5.6', not a number")
         self.expect_shifts_failure(replace_text("Field factor 1:", "Field factor one:"),
-                                   f"{PREFIX}a221oi_1.shifts.md:8: the field factor figure is 'one', not a number")
+                                   f"{PREFIX}a221oi_1.shifts.md:10: the field factor figure is 'one', not a number")
 
     def test_second_line_of_a_kind(self):
-        self.expect_shifts_failure(lambda lines: lines[:9] + [lines[7]] + lines[9:],
-                                   f"{PREFIX}a221oi_1.shifts.md:10: a second field factor line, after the one on "
-                                   "line 8")
+        self.expect_shifts_failure(lambda lines: lines[:11] + [lines[9]] + lines[11:],
+                                   f"{PREFIX}a221oi_1.shifts.md:12: a second field factor line, after the one on "
+                                   "line 10")
+
+    def test_second_netlist_kind_line(self):
+        self.expect_shifts_failure(lambda lines: lines[:5] + ["", lines[4]] + lines[5:],
+                                   f"{PREFIX}a221oi_1.shifts.md:7: a second netlist kind line, after the one on "
+                                   "line 5")
+
+    def test_garbled_netlist_kind(self):
+        self.expect_shifts_failure(replace_text("Netlist kind: plain,", "Netlist kind: spice,"),
+                                   f"{PREFIX}a221oi_1.shifts.md:5: the netlist kind is 'spice', neither plain nor "
+                                   "extracted")
+        self.expect_shifts_failure(replace_text("Netlist kind: plain,", "Netlist kind: Extracted,"),
+                                   f"{PREFIX}a221oi_1.shifts.md:5: the netlist kind is 'Extracted'")
+        self.expect_shifts_failure(replace_text("Netlist kind: plain,", "Netlist kind: plain"),
+                                   f"{PREFIX}a221oi_1.shifts.md:5: the netlist kind line does not read as duty-corner "
+                                   "age writes it")
+        self.expect_failure(lambda build, pending: rewrite(shifts_file(build, FRESH, "buf_1"), replace_text(
+                                "Netlist kind: plain,", "Netlist kind: spice,")),
+                            f"{FRESH}/{PREFIX}buf_1.shifts.md:5: the netlist kind is 'spice'", count=1)
+        self.expect_failure(lambda build, pending: rewrite(shifts_file(build, FRESH, "buf_1"), lambda lines: [
+                                line for line in lines if not line.startswith("Netlist kind")]),
+                            f"{FRESH}/{PREFIX}buf_1.shifts.md: no netlist kind line, which duty-corner age writes",
+                            count=1)
 
     def test_garbled_probabilities(self):
         self.expect_shifts_failure(replace_text("B1 0.5", "B1 0.5x"),
-                                   f"{PREFIX}a221oi_1.shifts.md:13: P(B1 = 1) is '0.5x', not a number")
+                                   f"{PREFIX}a221oi_1.shifts.md:15: P(B1 = 1) is '0.5x', not a number")
         self.expect_shifts_failure(replace_text("B1 0.5", "B1 1.5"),
-                                   f"{PREFIX}a221oi_1.shifts.md:13: P(B1 = 1) is 1.5, outside 0 to 1")
+                                   f"{PREFIX}a221oi_1.shifts.md:15: P(B1 = 1) is 1.5, outside 0 to 1")
         self.expect_shifts_failure(replace_text("B1 0.5", "A1 0.5"),
-                                   f"{PREFIX}a221oi_1.shifts.md:13: pin A1 is given more than once")
+                                   f"{PREFIX}a221oi_1.shifts.md:15: pin A1 is given more than once")
         self.expect_shifts_failure(replace_text("C1 0.5.", "C1."),
-                                   f"{PREFIX}a221oi_1.shifts.md:13: the probabilities line does not read")
+                                   f"{PREFIX}a221oi_1.shifts.md:15: the probabilities line does not read")
 
     def test_shift_not_a_number(self):
         self.expect_shifts_failure(replace_text("| 147.7451 |", "| 147.74x1 |"),
-                                   f"{PREFIX}a221oi_1.shifts.md:18: the shift in mV is '147.74x1', not a number")
+                                   f"{PREFIX}a221oi_1.shifts.md:20: the shift in mV is '147.74x1', not a number")
         self.expect_shifts_failure(replace_text("| 147.7451 |", "| nan |"),
-                                   f"{PREFIX}a221oi_1.shifts.md:18: the shift in mV is 'nan', not a number")
+                                   f"{PREFIX}a221oi_1.shifts.md:20: the shift in mV is 'nan', not a number")
 
     def test_numbers_out_of_range(self):
         self.expect_shifts_failure(replace_text("| 147.7451 |", "| -0.5000 |"),
-                                   f"{PREFIX}a221oi_1.shifts.md:18: the shift of X5 is -0.5000 mV, below zero")
+                                   f"{PREFIX}a221oi_1.shifts.md:20: the shift of X5 is -0.5000 mV, below zero")
         self.expect_shifts_failure(replace_text("| 147.7451 |", "| 1e999999999 |"),
-                                   f"{PREFIX}a221oi_1.shifts.md:18: the shift in mV 1e999999999 lies outside the range "
+                                   f"{PREFIX}a221oi_1.shifts.md:20: the shift in mV 1e999999999 lies outside the range "
                                    "of decimal arithmetic")
         self.expect_shifts_failure(replace_text("equivalent time 3.15576e+08 s", "equivalent time 0 s"),
-                                   f"{PREFIX}a221oi_1.shifts.md:7: the equivalent time is 0 s, not above zero")
+                                   f"{PREFIX}a221oi_1.shifts.md:9: the equivalent time is 0 s, not above zero")
         self.expect_shifts_failure(replace_text("equivalent time 3.15576e+08 s", "equivalent time 1e999999999 s"),
-                                   f"{PREFIX}a221oi_1.shifts.md:7: the equivalent time 1e999999999 s over 10 years "
+                                   f"{PREFIX}a221oi_1.shifts.md:9: the equivalent time 1e999999999 s over 10 years "
                                    "lies outside the range of decimal arithmetic")
         self.expect_shifts_failure(replace_text("10 years at", "0 years at"),
-                                   f"{PREFIX}a221oi_1.shifts.md:7: the lifetime is 0 years, not above zero")
+                                   f"{PREFIX}a221oi_1.shifts.md:9: the lifetime is 0 years, not above zero")
         self.expect_check_failure(replace_text("| 5.94 |", "| 1e999999999 |"),
                                   f"shift_{CONST}.md:12: the median ratio 1e999999999 lies outside the range")
 
     def test_pfet_row_short_of_a_field(self):
         self.expect_shifts_failure(replace_text("| 4 | 147.7451 |", "| 147.7451 |"),
-                                   f"{PREFIX}a221oi_1.shifts.md:18: the row has 7 fields, the header 8")
+                                   f"{PREFIX}a221oi_1.shifts.md:20: the row has 7 fields, the header 8")
 
     def test_pfet_twice(self):
-        self.expect_shifts_failure(lambda lines: lines[:18] + [lines[16]] + lines[18:],
-                                   f"{PREFIX}a221oi_1.shifts.md:19: pfet X2 appears a second time (first on line 17)")
+        self.expect_shifts_failure(lambda lines: lines[:20] + [lines[18]] + lines[20:],
+                                   f"{PREFIX}a221oi_1.shifts.md:21: pfet X2 appears a second time (first on line 19)")
 
     def test_renamed_pfet_column(self):
         self.expect_shifts_failure(replace_text("| shift (mV) |", "| shift (V) |"),
-                                   f"{PREFIX}a221oi_1.shifts.md:15: the header differs from the one duty-corner age "
+                                   f"{PREFIX}a221oi_1.shifts.md:17: the header differs from the one duty-corner age "
                                    "writes (no column shift (mV); unknown column shift (V))")
 
     def test_pfet_table_without_rows(self):
-        self.expect_shifts_failure(lambda lines: lines[:16] + lines[21:],
-                                   f"{PREFIX}a221oi_1.shifts.md:15: the header has no rows under it")
+        self.expect_shifts_failure(lambda lines: lines[:18] + lines[23:],
+                                   f"{PREFIX}a221oi_1.shifts.md:17: the header has no rows under it")
 
     def test_report_of_another_cell(self):
         self.expect_failure(lambda build, pending: shutil.copy(shifts_file(build, CONST, "clkinv_8"),
                                                                shifts_file(build, CONST, "a221oi_1")),
                             f"{PREFIX}a221oi_1.shifts.md:1: the report is of {PREFIX}clkinv_8 at {CONST}, not of "
                             f"{PREFIX}a221oi_1 at {CONST} as its path says", count=1)
+
+    def test_twin_report_of_another_cell(self):
+        self.expect_failure(lambda build, pending: shutil.copy(shifts_file(build, FRESH, "clkinv_8"),
+                                                               shifts_file(build, FRESH, "a221oi_1")),
+                            f"{FRESH}/{PREFIX}a221oi_1.shifts.md:1: the report is of {PREFIX}clkinv_8 at {FRESH}, "
+                            f"not of {PREFIX}a221oi_1 at {FRESH} as its path says", count=1)
 
     def test_report_of_another_mission(self):
         self.expect_failure(lambda build, pending: shutil.copy(shifts_file(build, CONST, "buf_1"),
@@ -464,22 +535,22 @@ class Failures(unittest.TestCase):
                             f"{PREFIX}buf_1 at {SKEW}")
         self.expect_shifts_failure(replace_text(f"Mission file missions/{CONST}.toml.",
                                                 f"Mission file missions/{SKEW}.toml."),
-                                   f"{PREFIX}a221oi_1.shifts.md:5: the mission file is missions/{SKEW}.toml, not that "
+                                   f"{PREFIX}a221oi_1.shifts.md:7: the mission file is missions/{SKEW}.toml, not that "
                                    f"of {CONST}")
 
     def test_model_choices_that_differ(self):
         self.expect_shifts_failure(replace_text("applied unchanged at 1.8 V.", "applied unchanged at 1.80 V."),
-                                   f"{SKEW}/{PREFIX}buf_1.shifts.md:8: the field factor line reads", mission=SKEW,
+                                   f"{SKEW}/{PREFIX}buf_1.shifts.md:10: the field factor line reads", mission=SKEW,
                                    cell="buf_1")
         self.expect_shifts_failure(replace_text("max_shift_mv = 800 mV", "max_shift_mv = 750 mV"),
-                                   f"{PREFIX}a221oi_1.shifts.md:11: the shift limit line reads 'Every shift lies "
+                                   f"{PREFIX}a221oi_1.shifts.md:13: the shift limit line reads 'Every shift lies "
                                    "within max_shift_mv = 750 mV of models/nbti_rd.toml.', but")
         self.expect_shifts_failure(replace_text("Ea 0.303324 eV", "Ea 0.3 eV"),
-                                   f"{PREFIX}a221oi_1.shifts.md:6: the model line reads")
+                                   f"{PREFIX}a221oi_1.shifts.md:8: the model line reads")
 
     def test_profile_that_differs_within_a_mission(self):
         self.expect_shifts_failure(replace_text("2.46364e+09 s", "2.46365e+09 s"),
-                                   f"{PREFIX}buf_1.shifts.md:7: the profile line of {SKEW} reads", mission=SKEW,
+                                   f"{PREFIX}buf_1.shifts.md:9: the profile line of {SKEW} reads", mission=SKEW,
                                    cell="buf_1")
         self.expect_shifts_failure(replace_text("Extrapolation flags: none.", "Extrapolation: past 125 C."),
                                    f"{PREFIX}buf_1.shifts.md: the extrapolation flags of {SKEW} differ",
@@ -489,10 +560,33 @@ class Failures(unittest.TestCase):
         def change(build, pending):
             for cell in CELLS.split():
                 rewrite(shifts_file(build, SKEW, cell), replace_text("s at 25 C.", "s at 27 C."))
-        self.expect_failure(change, f"{PREFIX}clkinv_8.shifts.md:7: the equivalent time is at 27 C, but")
+        self.expect_failure(change, f"{PREFIX}clkinv_8.shifts.md:9: the equivalent time is at 27 C, but")
+
+    def test_two_netlist_kinds_within_a_corner(self):
+        self.expect_shifts_failure(extracted("a221oi_1"),
+                                   f"{CONST}/{PREFIX}a221oi_1.shifts.md:5: a221oi_1 at {CONST} was aged on the "
+                                   f"extracted netlist, but clkinv_8 at {CONST} on the plain netlist")
+        self.expect_failure(lambda build, pending: rewrite(shifts_file(build, FRESH, "buf_1"), extracted("buf_1")),
+                            f"{FRESH}/{PREFIX}buf_1.shifts.md:5: buf_1 at {FRESH} was aged on the extracted "
+                            f"netlist, but clkinv_8 at {FRESH} on the plain netlist", count=1)
+
+    def test_mission_on_another_kind_than_its_twin(self):
+        def mission(build, pending):
+            for cell in CELLS.split():
+                rewrite(shifts_file(build, SKEW, cell), extracted(cell))
+        self.expect_failure(mission, f"{SKEW}/{PREFIX}clkinv_8.shifts.md:5: clkinv_8 at {SKEW} was aged on the "
+                                     f"extracted netlist, as was every cell of {SKEW}, but at its fresh twin {FRESH} "
+                                     "on the plain netlist (", f"{FRESH}/{PREFIX}clkinv_8.shifts.md:5)", count=1)
+
+        def twin(build, pending):
+            for cell in CELLS.split():
+                rewrite(shifts_file(build, FRESH, cell), extracted(cell))
+        self.expect_failure(twin, f"clkinv_8 at {CONST} was aged on the plain netlist",
+                            f"clkinv_8 at {SKEW} was aged on the plain netlist",
+                            f"but at its fresh twin {FRESH} on the extracted netlist", count=2)
 
     def test_pfet_count_that_differs_between_missions(self):
-        self.expect_shifts_failure(lambda lines: lines[:17] + lines[18:],
+        self.expect_shifts_failure(lambda lines: lines[:19] + lines[20:],
                                    "buf_1 has 2 pfets at nbti_10y_const25C_p50, 1 pfets at nbti_10y_sine25C125C_skew",
                                    mission=SKEW, cell="buf_1")
 
@@ -647,6 +741,9 @@ class Failures(unittest.TestCase):
             os.makedirs(os.path.join(build, "lib", "tt_100C_1v80"))
             os.makedirs(os.path.join(build, "tt_100C_1v80"))
             shutil.copy(library_file(build, FRESH), library_file(build, "tt_100C_1v80"))
+            for cell in CELLS.split():
+                shutil.copy(shifts_file(build, FRESH, cell), shifts_file(build, "tt_100C_1v80", cell))
+                rewrite(shifts_file(build, "tt_100C_1v80", cell), replace_text(f" at {FRESH}", " at tt_100C_1v80"))
         self.expect_failure(change, f"shift_{CONST}.md:3: the fresh twin is corner tt_025C_1v80, not tt_100C_1v80",
                             f"shift_{SKEW}.md:3: the fresh twin", fresh="tt_100C_1v80", count=2)
 
