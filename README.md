@@ -1,6 +1,6 @@
 # duty-corner
 
-duty-corner re-characterises sky130_fd_sc_hd cells at aged corners. The kit ships only fresh corners and no ageing model, so each PMOS threshold shift is put into the kit's own transistor netlist as a DC source in series with the pfet gate, and the cell is simulated again with ngspice into Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's netlists with the kit's combined device models; no table is taken from a shipped library.
+duty-corner re-characterises sky130_fd_sc_hd cells at aged corners. The kit ships only fresh corners and no ageing model, so each PMOS threshold shift is put into the cell's transistor netlist as a DC source in series with the pfet gate, and the cell is simulated again with ngspice into Liberty that OpenSTA and Yosys read. At the typical process that netlist is magic's extraction of the kit's own layout, with its capacitance, and at the slow process it is the kit's SPICE netlist. Every table comes from our own ngspice runs on those netlists with the kit's combined device models; no table is taken from a shipped library.
 
 Each corner is named for the mission file that makes it (missions/NAME.toml gives library sky130_fd_sc_hd__NAME). What is built so far:
 
@@ -8,6 +8,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 |---|---|
 | Cells | clkinv_8, a221oi_1, nand4b_4, mux2i_2, fa_1, xor3_1, and the support cells buf_1 and nand2_1 |
 | Missions | tt_025C_1v80, tt_100C_1v80 and ss_100C_1v60 (fresh, 0 V sources, the kit's typical, hot and slow corners); three ten-year NBTI missions at tt, 1.8 V, 25 C: nbti_10y_const25C_p50, nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew; whatif_pfet_50mv (50 mV on every pfet, set directly); two activity missions, act_alu4_rand4k_10y_sine25C125C and act_alu4_low4k_10y_sine25C125C, whose probabilities come from alu4's switching (see below) |
+| Netlists | magic's C-only extraction of the kit's layout (`duty-corner extract`) at every tt mission: tt_025C_1v80, tt_100C_1v80 and every NBTI, what-if and activity mission; the kit's plain SPICE netlists at ss_100C_1v60. Every aged netlist, shift report and Liberty header names its kind |
 | Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, grown where a grid cell's centre misses, ECSM output waveforms in every transition table, and rise and fall pin capacitance |
 | NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
@@ -27,12 +28,13 @@ On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `s
                       # then maps, writes SDF of and times the designs at every corner (timed_paths.md)
     make test         # installs packages, builds, runs the unit tests, the CI sample flow and the project's checks
 
-The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the two corners that signoff/duty_corner.toml names, and clkinv_8, a221oi_1, fa_1, buf_1 and nand2_1 at ss_100C_1v60, which signoff/duty_corner_ss.toml names. buf_1 and nand2_1 are there so that ABC has a library it can map onto at that corner. CI leaves out a cell that a liberty row on signoff/pending withholds at a corner (fa_1 at ss_100C_1v60 now), since that cell is not written there, and `make` still builds it. `make signoff` then signs off what `make test` built, one configuration after the other. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
+The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, which signoff/duty_corner.toml and signoff/duty_corner_nbti.toml name, and clkinv_8, a221oi_1, fa_1, buf_1 and nand2_1 at ss_100C_1v60, which signoff/duty_corner_ss.toml names. buf_1 and nand2_1 are there so that ABC has a library it can map onto at that corner. CI leaves out a cell that a liberty row on signoff/pending withholds at a corner (fa_1 at ss_100C_1v60 now), since that cell is not written there, and `make` still builds it. `make signoff` then signs off what `make test` built, one configuration after the other. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
 
 ## Tools the project needs
 
 - ngspice 45, run in batch mode, one thread per run.
-- `signoff`, the project's sign-off. `signoff run signoff/duty_corner.toml` (and signoff/duty_corner_ss.toml for the slow corner) re-simulates what CI has just built: Liberty reading in OpenSTA and Yosys, logic, every delay and slew table on and between grid points, pin capacitance, and the fresh corner's median error against the kit. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet, and no release is cut while it holds a row. An accuracy check (signoff's arcs and reference under any configuration in signoff/, or a gate: row of our own) never stands on it, and .ci/run fails through tools/pending_guard.py when one does.
+- magic 8.3 with the kit's magicrc (libs.tech/magic/sky130A.magicrc) and layout views (libs.ref/sky130_fd_sc_hd/mag), for `duty-corner extract`.
+- `signoff`, the project's sign-off. `signoff run signoff/duty_corner.toml` (the fresh corner, given signoff the extraction through its `extracted` key), signoff/duty_corner_nbti.toml (the NBTI corner, given its aged netlists through the `netlist` key) and signoff/duty_corner_ss.toml (the slow corner, plain) re-simulate what CI has just built: Liberty reading in OpenSTA and Yosys, logic, every delay and slew table on and between grid points, pin capacitance, and the fresh corner's median error against the kit. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet, and no release is cut while it holds a row. An accuracy check (signoff's arcs and reference under any configuration in signoff/, or a gate: row of our own) never stands on it, and .ci/run fails through tools/pending_guard.py when one does.
 - Yosys 0.69 (`synth`, `abc -liberty`, `stat -liberty`), OpenSTA 3.1.0 (`sta`) and Icarus Verilog 13 (`iverilog`, `vvp`) for the mapping, SDF and timed-path checks. tools/install-deps fails when one of them, or ngspice, is not on the PATH.
 - The sky130A kit: libs.ref/sky130_fd_sc_hd for the SPICE netlists, the shipped Liberty header and pin data and the LEF sizes, and libs.tech/combined for the device models.
 - tools/install-deps installs the compiler and libraries (CMake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL, Boost, and ccache, whose cache the planted-fault copies share with the main build) and Debian's python3-matplotlib, which tools/reference_histograms.py runs under /usr/bin/python3, with apt-get.
@@ -42,8 +44,9 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, the
 | Step | Command | Writes |
 |---|---|---|
 | calibrate | `duty-corner calibrate` | models/nbti_calibrated.toml, the scale and Ea fitted to the two shifts in models/nbti_rd.toml |
+| extract | `duty-corner extract --cell C` | build/extracted/CELL.sp, magic's C-only extraction of the kit's layout view with its ports in the kit's order and every transistor matched to the kit's netlist, and CELL.md, each net's capacitance |
 | stress | `duty-corner stress --mission M --cell C` | build/NAME/CELL.stress.md, every pfet's class, PD by the paper's rule and the exact figure |
-| age | `duty-corner age --mission M --cell C --out F` | build/NAME/CELL.sp, the kit subcircuit with a `Vnbti_Xn` source in series with each pfet gate, and build/NAME/CELL.shifts.md, every pfet's PD, equivalent time and shift; nothing for a mission past max_shift_mv |
+| age | `duty-corner age --mission M --cell C [--netlist plain\|extracted] --out F` | build/NAME/CELL.sp, the extracted or plain subcircuit with a `Vnbti_Xn` source in series with each pfet gate, and build/NAME/CELL.shifts.md, every pfet's PD, equivalent time and shift; nothing for a mission past max_shift_mv |
 | characterise | `duty-corner characterise --mission M --cell C --netlist F --out G` | build/NAME/cells/CELL.lib, one cell group; CELL.unseen.tsv and CELL.centres.tsv, the centre checks of grid refinement; no .lib for a cell whose final centre misses |
 | merge | `duty-corner merge --mission M --cells "..." --fragments D --out L` | build/lib/NAME/sky130_fd_sc_hd__NAME.lib |
 | ECSM playback | `duty-corner ecsm-check --mission M --lib L --cells "..." --netlists D --fragments F --out R --table T` | build/reports/ecsm_NAME.md and .tsv, each corner's waveforms played back against direct runs; tools/ecsm_report.py gathers them into build/reports/ecsm.md |
