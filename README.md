@@ -117,7 +117,28 @@ A cell's inputs that can be exchanged without changing any output's function giv
 
 ## Hot and slow corners
 
-tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1, fa_1, buf_1 and nand2_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit, measured by signoff's reference check on a build by make on a clean clone of commit 8a8b123. signoff takes the median over every entry of our tables, so it moves when refinement adds other rows and columns. tt_100C_1v80 stands at 14.4 %, like tt_025C_1v80 at 14.7 %. At ss_100C_1v60 our plain netlists run 25.3 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (26.8 to 32.6 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (18.9 to 23.9 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level at slow input slews, and are left out with their rows.
+tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. tt_100C_1v80 is built on the extracted netlists and ss_100C_1v60 on the kit's plain ones (see Extracted netlists). signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1, fa_1, buf_1 and nand2_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e, on plain netlists: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit per cell, measured by signoff's reference check on a build by make on a clean clone of commit 4333b9f. signoff takes the median over every entry of our tables, so it moves when refinement adds other rows and columns. At ss_100C_1v60 our plain netlists run 25.3 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (26.8 to 32.6 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (18.9 to 23.9 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level at slow input slews, and are left out with their rows.
+
+## Extracted netlists
+
+The kit's plain SPICE netlists carry no layout parasitics, so tables built on them run fast against the kit's own, and an aged library set beside the kit's fresh one would show the missing wiring as much as the ageing. `duty-corner extract --cell C` therefore runs magic on the kit's own layout view (libs.ref/sky130_fd_sc_hd/mag/CELL.mag) with the kit's magicrc, using `extract all`, `ext2spice lvs` and `ext2spice cthresh 0`, and writes build/extracted/CELL.sp. This is a C-only extraction: every capacitor is kept however small, and no resistance is extracted. The step fails unless the ports come in the kit's order (the message gives both orders), and unless every transistor matches one of the kit's netlist by model, gate, channel nets, body, w and l. A cell with no layout view fails by name. magic runs in its own folder (build/runs/extract/CELL) with `extract do local`, so nothing is written into the kit's folders, and each cell took under a second here. CELL.md beside the netlist lists each net's capacitance.
+
+magic numbers the devices afresh, so of a221oi_1's ten transistors none keeps both its name and its role from the plain netlist (design review T4). The ageing step therefore computes stress and shifts on the subcircuit it is given, plain or extracted, and never matches devices by name. The stress graph reads the transistor lines alone, so the capacitors join no nodes in it. Each pfet gate moves behind its Vnbti source as before, while the capacitors stay on the nets that magic gave them. A test ages both kinds of all eight cells at nbti_10y_sine25C125C_p50 and finds the same PD and shift for the pfets of the same model, gate, channel nets, w and l.
+
+`NETLIST=plain` or `NETLIST=extracted` chooses the kind for a build. Without it every mission at the typical process takes the extraction, and ss_100C_1v60 keeps the plain netlists. The aged netlist names its kind in its first line, the shift report and every fragment repeat it, and the merge writes it into the Liberty header and refuses to merge fragments of both kinds into one library. The shift check refuses to compare an aged library with a fresh twin of the other kind.
+
+signoff is given the fresh corner's netlists through its `extracted` key, which takes build/extracted/{cell}.sp, so its reference check bounds the median against the kit at 10 %. signoff accepts only an extraction there and refuses the aged netlist, whose 0 V sources it takes for foreign devices, so it simulates the extraction that tt_025C_1v80 was aged from. The two differ only by a 0 V source in series with each pfet gate. The NBTI corner keeps signoff's `netlist` key in a configuration of its own, signoff/duty_corner_nbti.toml.
+
+The medians against the kit, from reports/corners.md:
+
+| Corner | Netlist | Median over eight cells | Bound | Signed median |
+|---|---|---|---|---|
+| tt_025C_1v80 | extracted | 6.4 % | 10 % | +1.9 % |
+| tt_100C_1v80 | extracted | 5.8 % | 10 % | +0.8 % |
+| ss_100C_1v60 | plain | 25.3 % | 25 % | -25.3 % |
+| ss_100C_1v60 | extracted (trial) | 16.7 % | 10 % | -16.5 % |
+
+On the plain netlists tt_025C_1v80 stood at 14.7 % and tt_100C_1v80 at 14.4 % (build of commit 8a8b123). At ss_100C_1v60 the extraction brings the rising tables within 6.1 % of the kit's, but the falling tables stay 20.8 % (cell_fall) and 18.7 % (fall_transition) faster, so parasitics do not explain the gap in the kit's ss pull-down tables. That corner keeps the plain netlists and its four withheld cells, with both figures on their rows, until those tables can be explained.
 
 ## Benches
 
