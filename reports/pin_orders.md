@@ -2,7 +2,7 @@
 
 For each cell, the orders of its inputs that leave every output's function unchanged are found from the function strings. Under each order the mission's probabilities move with their signals onto the order's pins, and the order is ranked by the sum of the probability of degradation over its pfets, least first, beside the largest and the mean pfet shift it gives.
 
-Made by `duty-corner pin-orders --mission missions/act_alu4_low4k_10y_sine25C125C.toml --mission missions/act_alu4_rand4k_10y_sine25C125C.toml --mission missions/nbti_10y_const25C_p50.toml --mission missions/nbti_10y_sine25C125C_p50.toml --mission missions/nbti_10y_sine25C125C_skew.toml --cells "clkinv_8 a221oi_1 nand4b_4 mux2i_2 fa_1 xor3_1 buf_1 nand2_1" --characterise " a221oi_1@nbti_10y_sine25C125C_skew a221oi_1@act_alu4_rand4k_10y_sine25C125C"`. Made by make pin-orders from the sources of commit d1e231f.
+Made by `duty-corner pin-orders --mission missions/act_alu4_low4k_10y_sine25C125C.toml --mission missions/act_alu4_rand4k_10y_sine25C125C.toml --mission missions/nbti_10y_const25C_p50.toml --mission missions/nbti_10y_sine25C125C_p50.toml --mission missions/nbti_10y_sine25C125C_skew.toml --cells "clkinv_8 a221oi_1 nand4b_4 mux2i_2 fa_1 xor3_1 buf_1 nand2_1" --characterise " a221oi_1@nbti_10y_sine25C125C_skew a221oi_1@act_alu4_rand4k_10y_sine25C125C"`. Made by make pin-orders from the sources of commit 4333b9f, run again with the binary of commit 646919b, whose pin-order step is the same but for the sentence that names the plain netlist.
 
 ## act_alu4_low4k_10y_sine25C125C
 
@@ -103,7 +103,7 @@ One order only, as drawn: sum of PD 6.0600, largest shift 234.0 mV.
 
 The mission favours A1 on B1, A2 on B2, B1 on A1, B2 on A2. Against A1 on A2, A2 on A1, B1 on B2, B2 on B1 it saves 0.0005 of the sum of PD (0.0 %), -0.1 mV of the largest shift and -0.0 mV of the mean.
 
-Aged cell_rise of the best and the worst order, each characterised on the shipped grid:
+Aged cell_rise of the best and the worst order, each characterised on the shipped grid of the kit's plain netlist, whatever netlist the mission's library is built on:
 
 | Arc | Slew (ns) | Load (pF) | cell_rise, A1 on B1, A2 on B2, B1 on A1, B2 on A2 (ns) | cell_rise, A1 on A2, A2 on A1, B1 on B2, B2 on B1 (ns) | Worst over best |
 |---|---|---|---|---|---|
@@ -357,7 +357,7 @@ One order only, as drawn: sum of PD 10.8000, largest shift 257.6 mV.
 
 The mission favours as drawn. Against A1 on B2, A2 on B1, B1 on A2, B2 on A1 it saves 0.1500 of the sum of PD (6.0 %), 5.0 mV of the largest shift and 1.9 mV of the mean.
 
-Aged cell_rise of the best and the worst order, each characterised on the shipped grid:
+Aged cell_rise of the best and the worst order, each characterised on the shipped grid of the kit's plain netlist, whatever netlist the mission's library is built on:
 
 | Arc | Slew (ns) | Load (pF) | cell_rise, as drawn (ns) | cell_rise, A1 on B2, A2 on B1, B1 on A2, B2 on A1 (ns) | Worst over best |
 |---|---|---|---|---|---|
