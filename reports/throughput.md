@@ -112,3 +112,24 @@ The timed-path check runs the three designs at each corner whose library holds t
 | The whole .ci/run of that commit under `taskset -c 0,1`, beside a whole make on the other six CPUs and, for part of the run, trial runs of the path check on all eight | 43 min 26 s |
 
 The CI run of commit 0426536 also gained buf_1 and nand2_1 at ss_100C_1v60, which took that corner from 2 min 45 s to 3 min 52 s. Its tt_025C_1v80 and nbti_10y_sine25C125C_p50 corners ran the same decks as at 8a8b123 and took 15 min 16 s and 13 min 22 s against 13 min 25 s and 12 min 27 s, because trial runs of the path check shared the two CPUs for part of the time.
+
+## Extracted netlists
+
+An extracted cell carries its parasitic capacitors, from 15 in clkinv_8 to 112 in fa_1, so each transient costs more than on the kit's plain netlist. a221oi_1 and fa_1 were characterised at tt_025C_1v80 on both kinds of netlist on the shipped grid alone, with one worker, no cache, and each run on a CPU of its own (cores 0 to 3 at once, while signoff and pin-order runs used the other four). The binary was that of commit 646919b.
+
+| Cell | Transients | Plain, CPU-s | Extracted, CPU-s | Extracted over plain |
+|---|---|---|---|---|
+| a221oi_1 | 2,100 | 90.9 | 104.4 | 1.15 |
+| fa_1 | 1,800 | 237.4 | 267.1 | 1.13 |
+
+The extracted tables bend less, so grid refinement adds fewer rows and columns and checks fewer centres. The transient counts below are the sums of every cell's CELL.unseen.tsv (shipped grid, added rows and columns, and centres), from the build by make on a clean clone of commit 6c4bd26 (plain) and of commit 4333b9f (extracted).
+
+| Corner | Plain | Extracted | Change |
+|---|---|---|---|
+| tt_025C_1v80 | 20,965 | 17,865 | -14.8 % |
+| tt_100C_1v80 | 20,381 | 18,490 | -9.3 % |
+| nbti_10y_sine25C125C_p50 | 20,845 | 17,142 | -17.8 % |
+| nbti_10y_const25C_p50 | 21,091 | 17,624 | -16.4 % |
+| act_alu4_rand4k_10y_sine25C125C | 20,855 | 17,203 | -17.5 % |
+
+An extracted corner therefore costs about as much as a plain one, 1.13 to 1.15 times the cost per transient over 9 to 18 % fewer transients. In CI under `taskset -c 0,1` on a clean clone of commit 926c804, seven cells of tt_025C_1v80 (from clkinv_8's fragment to nand2_1's) took 775 s, against 881 s on plain netlists at commit 6c9aa00, and the whole of nbti_10y_sine25C125C_p50 (from the last fresh fragment to the last aged one) took 759 s against 844 s. Both runs had a make pinned to the other six CPUs. The run at 926c804 stopped at the ECSM playback on twelve rows that the extraction had made stale, so its whole time is not a figure.
