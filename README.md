@@ -14,7 +14,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`; reports/mission_corners.md, written by tools/mission_corners.py through `make mission-corners`) |
 | Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`); timed paths of three designs against whole-design ngspice runs (`duty-corner paths`), Yosys mapping of alu4 with equivalence over every vector (tools/mapping_check.py) and OpenSTA's SDF written and read back (tools/sdf_check.py), at every corner |
-| Figures | reports/corners.md (the three fresh corners against the kit, per cell), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md, reports/timed_paths.md |
+| Figures | reports/corners.md (the three fresh corners against the kit, per cell), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md, reports/timed_paths.md, reports/extracted_signoff.md |
 | Activity | `duty-corner activity` writes the missions act_alu4_rand4k_10y_sine25C125C and act_alu4_low4k_10y_sine25C125C, whose probabilities are the mean duties of alu4's pins under two workloads (reports/activity.md) |
 | Pin orders | `duty-corner pin-orders` ranks every cell's legal pin orders by the stress of each NBTI mission (reports/pin_orders.md) |
 
@@ -127,7 +127,7 @@ magic numbers the devices afresh, so of a221oi_1's ten transistors none keeps bo
 
 `NETLIST=plain` or `NETLIST=extracted` chooses the kind for a build. Without it every mission at the typical process takes the extraction, and ss_100C_1v60 keeps the plain netlists. The aged netlist names its kind in its first line, the shift report and every fragment repeat it, and the merge writes it into the Liberty header and refuses to merge fragments of both kinds into one library. The shift check refuses to compare an aged library with a fresh twin of the other kind.
 
-signoff is given the fresh corner's netlists through its `extracted` key, which takes build/extracted/{cell}.sp, so its reference check bounds the median against the kit at 10 %. signoff accepts only an extraction there and refuses the aged netlist, whose 0 V sources it takes for foreign devices, so it simulates the extraction that tt_025C_1v80 was aged from. The two differ only by a 0 V source in series with each pfet gate. The NBTI corner keeps signoff's `netlist` key in a configuration of its own, signoff/duty_corner_nbti.toml.
+signoff is given the fresh corner's netlists through its `extracted` key, which takes build/extracted/{cell}.sp, so its reference check bounds the median against the kit at 10 %. signoff accepts only an extraction there and refuses the aged netlist, whose 0 V sources it takes for foreign devices, so it simulates the extraction that tt_025C_1v80 was aged from. The two differ only by a 0 V source in series with each pfet gate. The NBTI corner keeps signoff's `netlist` key in a configuration of its own, signoff/duty_corner_nbti.toml. All eight cells at every extracted corner (the two fresh tt corners and the six aged ones) were signed off once outside CI on a build of commit 4333b9f, and every liberty, logic and arcs item passed (reports/extracted_signoff.md). An extracted corner costs about as much as a plain one, because its tables need 9 to 18 % fewer transients at 1.13 to 1.15 times the cost of each (reports/throughput.md).
 
 The medians against the kit, from reports/corners.md:
 
