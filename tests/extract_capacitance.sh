@@ -7,7 +7,7 @@ set -euo pipefail
 
 tolerance_ff=1e-5
 
-# Sanity figure: summed by hand from the 13 C lines on Y of the live a221oi_1 extraction (magic
+# Sanity figure: the sum of the 13 C lines on Y of the live a221oi_1 extraction (magic
 # 8.3.629, sky130A), 0.11317 + 0.09457 + 0.10386 + 0.08168 + 0.08242 + 0.03004 + 0.37229 +
 # 0.14141 + 0.01161 + 0.09754 + 0.00786 + 0.09416 + 0.13845 = 1.36906 fF.
 

@@ -1,4 +1,5 @@
 #include "age/age.h"
+#include "ageing_inputs.h"
 #include "kit_inputs.h"
 #include "kit/kit.h"
 #include "mission/mission.h"
@@ -21,16 +22,8 @@ namespace {
 using kit_inputs::shippedKit;
 using kit_inputs::source;
 
-const AgeingModel& committedModel() {
-  static const AgeingModel model =
-      readAgeingModel(source("models/nbti_rd.toml"), source("models/nbti_calibrated.toml"));
-  return model;
-}
-
-const Mission& sineMission() {
-  static const Mission mission = readMission(source("missions/nbti_10y_sine25C125C_p50.toml"));
-  return mission;
-}
+using ageing_inputs::committedModel;
+using ageing_inputs::sineMission;
 
 struct AgedCell {
   KitSubckt subckt;

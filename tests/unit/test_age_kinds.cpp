@@ -1,6 +1,7 @@
 #include "age/age.h"
 #include "kit/extract.h"
 #include "kit/kit.h"
+#include "ageing_inputs.h"
 #include "kit_inputs.h"
 #include "mission/mission.h"
 #include "test_paths.h"
@@ -29,16 +30,8 @@ using kit_inputs::source;
 const std::vector<std::string> allCells{"clkinv_8", "a221oi_1", "nand4b_4", "mux2i_2",
                                         "fa_1",     "xor3_1",   "buf_1",    "nand2_1"};
 
-const AgeingModel& committedModel() {
-  static const AgeingModel model =
-      readAgeingModel(source("models/nbti_rd.toml"), source("models/nbti_calibrated.toml"));
-  return model;
-}
-
-const Mission& sineMission() {
-  static const Mission mission = readMission(source("missions/nbti_10y_sine25C125C_p50.toml"));
-  return mission;
-}
+using ageing_inputs::committedModel;
+using ageing_inputs::sineMission;
 
 struct AgedNetlist {
   KitSubckt subckt;

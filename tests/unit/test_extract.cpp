@@ -225,7 +225,7 @@ TEST(Extract, NetCapacitanceCountsBothNets) {
       ".ends\n";
   const auto total = netCapacitance(parseSubckt(text, "inverter", "hand"));
 
-  // By hand, in fF
+  // Sums of the capacitors above, in fF
   const std::map<std::string, double> expected{
       {"A", 0.11 + 0.045}, {"Y", 0.11 + 2.3 + 0 + 1.25}, {"0", 2.3},  {"VPWR", 0.045 + 1.25},
       {"VGND", 0},         {"VPB", 0.7},                 {"VNB", 0.7}};

@@ -20,7 +20,7 @@ MISSIONS = f"{CONST} {SKEW}"
 CELLS = "clkinv_8 a221oi_1 buf_1"
 RUN = "Fixture tests/cases/mission_corners/small, unit test."
 PREFIX = "sky130_fd_sc_hd__"
-KIT_NETLIST = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_NETLIST = "$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PLAIN_SENTENCE = ("Every mission here and its fresh twin were aged and characterised on the plain netlists, the kit's "
                   "SPICE netlists without layout parasitics.")
 
