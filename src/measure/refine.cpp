@@ -120,6 +120,7 @@ struct Pending {
   double slewNs, loadPf;
   std::vector<std::size_t> states;
   std::size_t first;          // its first request
+  std::array<std::size_t, 4> corners;   // the slowest state at each corner
 };
 
 CellKey cellKey(const EdgeGrid& grid, std::size_t i, std::size_t j) {
@@ -188,10 +189,11 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
         for (std::size_t j = 0; j + 1 < columns; ++j) {
           CellKey key = cellKey(grid, i, j);
           if (work.known.count(key)) continue;
-          std::set<std::size_t> states{slowest[i * columns + j], slowest[i * columns + j + 1],
-                                       slowest[(i + 1) * columns + j], slowest[(i + 1) * columns + j + 1]};
+          const std::array<std::size_t, 4> corners{slowest[i * columns + j], slowest[i * columns + j + 1],
+                                                   slowest[(i + 1) * columns + j], slowest[(i + 1) * columns + j + 1]};
+          std::set<std::size_t> states(corners.begin(), corners.end());
           Pending p{&work, key, 0.5 * (key[0] + key[1]), 0.5 * (key[2] + key[3]), {states.begin(), states.end()},
-                    requests.size()};
+                    requests.size(), corners};
           for (std::size_t s : p.states) requests.push_back({work.g, s, work.rises, p.slewNs, p.loadPf});
           pending.push_back(p);
         }
@@ -229,7 +231,9 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
         check.slewLeastNs = least / slewDerate * 1e9;
         check.slewGreatestNs = greatest / slewDerate * 1e9;
         check.slewShare = slewShare(check.slewTableNs, check.slewLeastNs, check.slewGreatestNs);
+        for (std::size_t corner : p.corners) check.cornerStates.push_back(p.work->labels[corner]);
         // Each ECSM level against the slowest state's crossing, which the playback check compares with too
+        std::size_t worstLevel = 0;
         for (std::size_t j = 0; j < ecsmLevels().size(); ++j) {
           Table level;
           level.index1 = t.delay.index1;
@@ -241,6 +245,7 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
           const double lo = chosen.crossings[j] * 1e9, hi = lo;
           double share = std::fabs(table - lo) / centreBound(lo);
           if (j == 0 || share > check.waveformShare) {
+            worstLevel = j;
             check.waveformShare = share;
             check.waveformLevel = crossingOrder(p.work->rises)[j];
             check.waveformTableNs = table;
@@ -248,6 +253,9 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
             check.waveformGreatestNs = hi;
           }
         }
+        for (std::size_t k = 0; k < p.states.size(); ++k)
+          check.levelCrossings.push_back(
+              {p.work->labels[p.states[k]], results[p.first + k].crossings.at(worstLevel) * 1e9});
         p.work->known[p.key] = check;
         for (std::size_t k = 0; k < p.states.size(); ++k)
           p.work->centreResults[p.key][p.states[k]] = results[p.first + k];
@@ -255,7 +263,24 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
         if (pass == 0) p.work->out->before.push_back(check);
       }
     }
-    if (pass == refinePasses) break;
+    if (pass == refinePasses + waveformPasses) break;
+
+    // WAVEFORM PASSES after the last ordinary one, for the edges whose waveform still misses at a
+    // centre that one state rules. A miss at a state switch is left to its row, since no grid follows
+    // a jump.
+    const bool waveformPass = pass >= refinePasses;
+    std::set<Work*> waveformEdges;
+    if (waveformPass) {
+      for (auto& work : works) {
+        const EdgeGrid& grid = *work.grid;
+        for (std::size_t i = 0; i + 1 < grid.index1.size(); ++i)
+          for (std::size_t j = 0; j + 1 < grid.index2.size(); ++j) {
+            const CentreCheck& check = work.known.at(cellKey(grid, i, j));
+            if (check.wantsWaveformPass()) waveformEdges.insert(&work);
+          }
+      }
+      if (waveformEdges.empty()) break;
+    }
 
     // ADDED ROWS AND COLUMNS where a centre missed refineShare of the bound
     requests.clear();
@@ -266,22 +291,23 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
     std::vector<Added> added;
     std::size_t reused = 0;
     for (auto& work : works) {
-      if (work.done) continue;
+      if (waveformPass ? !waveformEdges.count(&work) : work.done) continue;
       EdgeGrid& grid = *work.grid;
       std::set<double> slews, loads;
       for (std::size_t i = 0; i + 1 < grid.index1.size(); ++i)
         for (std::size_t j = 0; j + 1 < grid.index2.size(); ++j) {
           const CentreCheck& check = work.known.at(cellKey(grid, i, j));
-          if (check.splits()) {
+          if (waveformPass ? check.waveformShare > refineShare : check.splits()) {
             // Only the axes whose bend the grid shows, so that a line across the whole table is added
             // where it helps
-            const SplitAxes axes = splitAxes(axisShares(tables[&work], i, j), check.worstShare());
+            const SplitAxes axes = splitAxes(axisShares(tables[&work], i, j),
+                                             waveformPass ? check.waveformShare : check.worstShare());
             if (axes.slew) slews.insert(check.slewNs);
             if (axes.load) loads.insert(check.loadPf);
           }
         }
       if (slews.empty() && loads.empty()) {
-        work.done = true;
+        if (!waveformPass) work.done = true;
         continue;
       }
       const auto& slowest = tables[&work].slowest;
@@ -314,7 +340,8 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
           }
         }
       }
-      log << what << " " << work.out->what() << ": pass " << pass + 1 << " grows the grid from "
+      log << what << " " << work.out->what() << ": " << (waveformPass ? "waveform pass " : "pass ") << pass + 1
+          << " grows the grid from "
           << grid.index1.size() << "x" << grid.index2.size() << " to " << index1.size() << "x" << index2.size()
           << std::endl;
       grid.index1 = index1;
@@ -323,6 +350,7 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
       work.out->rows = index1.size();
       work.out->columns = index2.size();
       work.out->passes = pass + 1;
+      if (waveformPass) ++work.out->waveformPasses;
     }
     if (reused)
       log << what << ": " << reused << " points of added rows and columns taken from the centres, pass " << pass + 1
@@ -428,6 +456,23 @@ std::string centresTable(const std::vector<EdgeRefinement>& edges) {
   return out.str();
 }
 
+std::string missKind(const CentreCheck& check) {
+  std::ostringstream out;
+  out << std::setprecision(4);
+  if (check.sameState()) {
+    out << "same state: [" << check.state << "] is slowest at the centre and its four corners";
+  } else {
+    out << "state switch: the slowest states at the four corners are";
+    for (std::size_t k = 0; k < check.cornerStates.size(); ++k)
+      out << (k ? ", [" : " [") << check.cornerStates[k] << "]";
+    out << " and at the centre [" << check.state << "]";
+  }
+  out << "; crossings at that level:";
+  for (std::size_t k = 0; k < check.levelCrossings.size(); ++k)
+    out << (k ? ", [" : " [") << check.levelCrossings[k].first << "] " << check.levelCrossings[k].second * 1e3 << " ps";
+  return out.str();
+}
+
 std::vector<std::string> ecsmLeftOut(const std::vector<EdgeRefinement>& edges, const std::string& what) {
   std::vector<std::string> out;
   for (const auto& edge : edges) {
@@ -435,7 +480,9 @@ std::vector<std::string> ecsmLeftOut(const std::vector<EdgeRefinement>& edges, c
     for (const auto& check : edge.after)
       if (!check.waveformMet() && (!worst || check.waveformShare > worst->waveformShare)) worst = &check;
     if (!worst) continue;
-    out.push_back(centreMiss({&edge, worst, Figure::Waveform}, what));
+    std::string line = centreMiss({&edge, worst, Figure::Waveform}, what);
+    if (edge.waveformPasses) line += " after " + std::to_string(edge.waveformPasses) + " waveform passes";
+    out.push_back(line + "; " + missKind(*worst));
   }
   return out;
 }

@@ -9,6 +9,7 @@
 #include <functional>
 #include <ostream>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace dc {
@@ -45,6 +46,10 @@ double slewShare(double tableNs, double leastNs, double greatestNs);
 constexpr double refineShare = 0.5;
 // Passes that add points; the final grid's centres are checked after the last
 constexpr int refinePasses = 2;
+// Further passes for an edge whose ECSM waveform still misses at a final centre where the same
+// side state is slowest at the centre and its four corners. Only that edge's grid cells whose
+// waveform misses refineShare split in them.
+constexpr int waveformPasses = 2;
 
 // The share of the bound that each axis's bend gives the centre of grid cell (i, j), estimated
 // from the table's second differences along that axis at the cell's two edges, since bilinear
@@ -90,10 +95,18 @@ struct CentreCheck {
   double waveformTableNs = 0;        // its time from the table, and the slowest state's (both ends alike)
   double waveformLeastNs = 0;
   double waveformGreatestNs = 0;
+  std::vector<std::string> cornerStates;   // slowest at the grid cell's four corners when it was checked
+  std::vector<std::pair<std::string, double>> levelCrossings;   // every simulated state at that level, ns
   double worstShare() const { return std::max({delayShare, slewShare, waveformShare}); }
+  // The slowest state is the same at the centre and its four corners, so a finer grid can follow it
+  bool sameState() const {
+    return !cornerStates.empty() &&
+           std::all_of(cornerStates.begin(), cornerStates.end(), [&](const std::string& corner) { return corner == state; });
+  }
   bool splits() const { return worstShare() > refineShare; }   // its grid cell gains midpoints
   bool met() const { return std::max(delayShare, slewShare) <= 1; }   // the tables within the bound
   bool waveformMet() const { return waveformShare <= 1; }
+  bool wantsWaveformPass() const { return !waveformMet() && sameState(); }   // after the ordinary passes
 };
 
 // One output edge of one timing group, before and after refinement
@@ -103,7 +116,8 @@ struct EdgeRefinement {
   bool outputRises = true;
   std::size_t shippedRows = 0, shippedColumns = 0;
   std::size_t rows = 0, columns = 0;
-  int passes = 0;                        // passes that added points
+  int passes = 0;                        // passes that added points, waveform passes included
+  int waveformPasses = 0;                // of those, passes for the waveform alone
   std::size_t gridTransients = 0;        // the shipped grid, every side state
   std::size_t addedTransients = 0;       // points of added rows and columns
   std::size_t centreTransients = 0;      // centre checks of every pass
@@ -136,10 +150,16 @@ std::string unseenTable(const std::vector<EdgeRefinement>& edges);
 std::string centresTable(const std::vector<EdgeRefinement>& edges);
 
 // A final waveform past the bound leaves that edge's ECSM waveforms out of the
-// library, while its tables stay; one message per such edge.
+// library, while its tables stay; one message per such edge, which names the kind of
+// miss: the same state slowest at the centre and its corners, or a state switch, with
+// the slowest state at each corner and every simulated state's crossing at that level.
 std::vector<std::string> ecsmLeftOut(const std::vector<EdgeRefinement>& edges, const std::string& what);
 
 // The message that withholds a cell: its worst final centre, the point and the error
 std::string centreMiss(const WorstCentre& worst, const std::string& what);
+
+// The kind of a waveform miss, for its message and pending row: "same state" or "state switch",
+// then the slowest state at each corner and every simulated state's crossing at the level
+std::string missKind(const CentreCheck& check);
 
 }  // namespace dc

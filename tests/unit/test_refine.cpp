@@ -230,20 +230,37 @@ TEST(RefineGrids, AddedPointAtAnOldCentreTakesItsResult) {
 
 // A surface too curved for two passes: the grid grows twice, the final check still misses,
 // and a grid cell that no pass split keeps its centre, so it is simulated once
-TEST(RefineGrids, AtMostTwoPassesThenTheFinalCheckReportsTheMiss) {
+TEST(RefineGrids, WaveformPassesEndAMissThatOneStateRules) {
+  // Two ordinary passes leave the waveform of this bend past the bound
   auto g = group(1, {0.0, 1.0, 2.0}, {0.0, 1.0});
   FakeBench bench({{[](double x, double) { return x < 1 ? 1.0 : 1.0 + 10 * std::pow(x - 1, 6); }, constant(0.2)}});
   auto arcs = shipped(g, bench.states);
   std::ostringstream log;
   auto edges = dc::refineGrids({g}, arcs, 1.0, bench.runner(), log, "cell_x");
-  EXPECT_EQ(edges[0].passes, 2);
+  EXPECT_EQ(edges[0].passes, 4);
+  EXPECT_EQ(edges[0].waveformPasses, 2);
+  EXPECT_EQ(bench.rounds, std::vector<std::string>({"centres-0", "points-1", "centres-1", "points-2", "centres-2",
+                                                    "points-3", "centres-3", "points-4", "centres-4"}));
+  for (const auto& check : edges[0].after) EXPECT_TRUE(check.met() && check.waveformMet());
+  EXPECT_TRUE(dc::ecsmLeftOut(edges, "cell_x").empty());
+  EXPECT_NE(log.str().find("A to Y (negative_unate) rise: waveform pass 3 grows the grid"), std::string::npos);
+}
+
+TEST(RefineGrids, AtMostTwoWaveformPassesThenTheFinalCheckReportsTheMiss) {
+  auto g = group(1, {0.0, 1.0, 2.0}, {0.0, 1.0});
+  FakeBench bench({{[](double x, double) { return x < 1 ? 1.0 : 1.0 + 10 * std::pow(x - 1, 12); }, constant(0.2)}});
+  auto arcs = shipped(g, bench.states);
+  std::ostringstream log;
+  auto edges = dc::refineGrids({g}, arcs, 1.0, bench.runner(), log, "cell_x");
+  EXPECT_EQ(edges[0].passes, 4);
+  EXPECT_EQ(edges[0].waveformPasses, 2);
   auto worst = dc::worstCentre(edges, true);
   ASSERT_NE(worst.centre, nullptr);
   EXPECT_GT(worst.centre->worstShare(), 1.0);
   // The fake's waveform follows its delay, so the 0.05 level, timed earlier, has the smaller bound
   EXPECT_EQ(worst.figure, dc::Figure::Waveform);
-  EXPECT_GT(worst.centre->delayShare, 1.0);
-  EXPECT_EQ(bench.rounds, std::vector<std::string>({"centres-0", "points-1", "centres-1", "points-2", "centres-2"}));
+  EXPECT_EQ(bench.rounds, std::vector<std::string>({"centres-0", "points-1", "centres-1", "points-2", "centres-2",
+                                                    "points-3", "centres-3", "points-4", "centres-4"}));
   // The centre of the first slew interval, at load 0..0.5, is checked once and kept
   std::size_t flatChecks = 0;
   for (const auto& r : bench.all)
@@ -252,6 +269,8 @@ TEST(RefineGrids, AtMostTwoPassesThenTheFinalCheckReportsTheMiss) {
   auto leftOut = dc::ecsmLeftOut(edges, "cell_x at corner");
   ASSERT_FALSE(leftOut.empty());
   EXPECT_NE(leftOut[0].find("A to Y (negative_unate) rise_transition ECSM waveform at"), std::string::npos) << leftOut[0];
+  EXPECT_NE(leftOut[0].find("after 2 waveform passes; same state: [B=0] is slowest at the centre and its four corners"),
+            std::string::npos) << leftOut[0];
   std::string message = dc::centreMiss(worst, "cell_x at corner");
   EXPECT_NE(message.find("rise_transition ECSM waveform at 0.05 of vdd"), std::string::npos) << message;
   EXPECT_NE(message.find("of the bound"), std::string::npos) << message;
@@ -463,4 +482,112 @@ TEST(CentreCheck, SplitsPastHalfTheBoundAndMeetsUpToTheBound) {
   EXPECT_FALSE(check.waveformMet());
   EXPECT_TRUE(check.met());
   EXPECT_TRUE(check.splits());
+}
+
+// WAVEFORM PASSES AND THE KIND OF A MISS
+
+TEST(CentreCheck, SameStateNeedsTheCentresStateAtEveryCorner) {
+  dc::CentreCheck check;
+  check.state = "B=1";
+  EXPECT_FALSE(check.sameState());   // no corners known
+  check.cornerStates = {"B=1", "B=1", "B=1", "B=1"};
+  EXPECT_TRUE(check.sameState());
+  check.cornerStates = {"B=1", "B=1", "B=1", "B=0"};
+  EXPECT_FALSE(check.sameState());
+  check.cornerStates = {"B=0", "B=1", "B=1", "B=1"};
+  EXPECT_FALSE(check.sameState());
+}
+
+TEST(CentreCheck, WaveformPassJustPastTheBoundAndOnlyForOneState) {
+  dc::CentreCheck check;
+  check.state = "B=1";
+  check.cornerStates = {"B=1", "B=1", "B=1", "B=1"};
+  check.waveformShare = 1.0;
+  EXPECT_FALSE(check.wantsWaveformPass());
+  check.waveformShare = 1.0001;
+  EXPECT_TRUE(check.wantsWaveformPass());
+  check.cornerStates.back() = "B=0";
+  EXPECT_FALSE(check.wantsWaveformPass());
+}
+
+// Two states whose delays cross at slew 0.165 ns, which no midpoint of the grid reaches, with slews far apart,
+// so the slowest state's early waveform level jumps there and no grid interpolates it
+std::vector<FakeState> crossingStates(bool swapped) {
+  std::vector<FakeState> states{{[](double x, double) { return 1 + 0.01 * x; }, constant(0.2)},
+                                {[](double x, double) { return 1.0033 - 0.01 * x; }, constant(0.5)}};
+  if (swapped) std::swap(states[0], states[1]);
+  return states;
+}
+
+TEST(RefineGrids, AMissAtAStateSwitchTakesNoWaveformPassInEitherOrder) {
+  for (bool swapped : {false, true}) {
+    auto g = group(2, {0.0, 1.0}, {0.0, 1.0});
+    FakeBench bench(crossingStates(swapped));
+    auto arcs = shipped(g, bench.states);
+    std::ostringstream log;
+    auto edges = dc::refineGrids({g}, arcs, 1.0, bench.runner(), log, "cell_x");
+    EXPECT_EQ(edges[0].waveformPasses, 0) << swapped;
+    EXPECT_LE(edges[0].passes, dc::refinePasses) << swapped;
+    auto leftOut = dc::ecsmLeftOut(edges, "cell_x");
+    ASSERT_EQ(leftOut.size(), 2u) << swapped;   // rise and fall alike
+    EXPECT_NE(leftOut[0].find("; state switch: the slowest states at the four corners are ["), std::string::npos)
+        << leftOut[0];
+    EXPECT_EQ(leftOut[0].find("waveform passes"), std::string::npos) << leftOut[0];
+
+    // The worst centre lies across the switch: its corners name both states, and both states' crossings are given
+    const dc::CentreCheck* worst = nullptr;
+    for (const auto& check : edges[0].after)
+      if (!worst || check.waveformShare > worst->waveformShare) worst = &check;
+    ASSERT_NE(worst, nullptr);
+    EXPECT_FALSE(worst->sameState());
+    ASSERT_EQ(worst->levelCrossings.size(), 2u);
+    // The delay of 1.0033 - 0.01 x is the slower below 0.165 ns: its state is B=1 unswapped and B=0 swapped
+    const std::string slowLow = swapped ? "B=0" : "B=1";
+    const std::string slowHigh = swapped ? "B=1" : "B=0";
+    EXPECT_EQ(worst->state, worst->slewNs < 0.165 ? slowLow : slowHigh);
+    // Each state's crossing at the worst level is its own delay less its slew share, whatever its place in the group
+    for (const auto& [label, ns] : worst->levelCrossings) {
+      const bool falling = label == slowLow;
+      const double delay = falling ? 1.0033 - 0.01 * worst->slewNs : 1 + 0.01 * worst->slewNs;
+      const double slew = falling ? 0.5 : 0.2;
+      EXPECT_NEAR(ns, delay + (worst->waveformLevel - 0.5) * slew / 0.6, 1e-9) << label;
+    }
+    EXPECT_NE(dc::missKind(*worst).find("[" + slowLow + "]"), std::string::npos);
+    EXPECT_NE(dc::missKind(*worst).find("[" + slowHigh + "]"), std::string::npos);
+  }
+}
+
+TEST(RefineGrids, WaveformPassesSplitOnlyTheEdgeThatOneStateRules) {
+  // Group 0 misses at a state switch, group 1 has one state with a bend that two ordinary passes do not flatten
+  auto switching = group(2, {0.0, 1.0}, {0.0, 1.0});
+  auto bent = group(1, {0.0, 1.0, 2.0}, {0.0, 1.0});
+  bent.related = "C";
+  std::vector<FakeState> switchingStates = crossingStates(false);
+  std::vector<FakeState> bentStates{
+      {[](double x, double) { return x < 1 ? 1.0 : 1.0 + 10 * std::pow(x - 1, 6); }, constant(0.2)}};
+  dc::ArcResults arcs = shipped(switching, switchingStates);
+  dc::ArcResults second = shipped(bent, bentStates);
+  arcs.rise.push_back(second.rise[0]);
+  arcs.fall.push_back(second.fall[0]);
+  std::vector<dc::StateResult> results;
+  std::vector<std::size_t> waveformRequests(2, 0);
+  std::vector<std::string> rounds;
+  dc::ArcRunner runner = [&](const std::vector<dc::ArcRequest>& requests, const std::string& round) {
+    rounds.push_back(round);
+    std::vector<dc::StateResult> out;
+    for (const auto& r : requests) {
+      const auto& states = r.group == 0 ? switchingStates : bentStates;
+      if (round == "points-3" || round == "points-4") ++waveformRequests.at(r.group);
+      out.push_back(simulate(states.at(r.state), r.slewNs, r.loadPf));
+    }
+    return out;
+  };
+  std::ostringstream log;
+  auto edges = dc::refineGrids({switching, bent}, arcs, 1.0, runner, log, "cell_x");
+  ASSERT_EQ(edges.size(), 4u);
+  for (std::size_t e = 0; e < 2; ++e) EXPECT_EQ(edges[e].waveformPasses, 0) << edges[e].what();
+  for (std::size_t e = 2; e < 4; ++e) EXPECT_EQ(edges[e].waveformPasses, 2) << edges[e].what();
+  EXPECT_EQ(waveformRequests[0], 0u);
+  EXPECT_GT(waveformRequests[1], 0u);
+  EXPECT_NE(log.str().find("C to Y (negative_unate) rise: waveform pass 3 grows the grid"), std::string::npos) << log.str();
 }
