@@ -62,7 +62,7 @@ Arcs come from the function strings and are matched one to one with the shipped 
 
 ## Grid refinement
 
-The kit's 7 by 7 grids are too coarse in places for 5 % or 2 ps between grid points, so every edge of every timing group is refined after its shipped grid is simulated (src/measure/refine). The centre of each grid cell is simulated for the side states that were slowest at one of its four corners and compared with the table's bilinear value there, the lookup that OpenSTA makes (src/measure/interpolate). Where the delay, the slew or a waveform level misses half of the bound, the grid cell's midpoints join the index on the axes whose bend the grid shows. Bilinear interpolation misses h^2 f''/8 at a centre, so each axis's share is estimated from the second differences of the table along it, and an axis is split where its share is at least a quarter of the other's. Both are split where the grid's bends explain less than a quarter of the miss measured at the centre, or where an axis has only two values. The new rows and columns are simulated for every side state that was slowest somewhere on the grid. Other states are not simulated at those points. A point on both an added row and an added column is the centre of an old grid cell, so it takes the results that the centre check simulated there. At most two passes add points, and every shipped index value stays. The centres of the final grid are then all known. A grid cell that no pass split keeps the centre it had, so no centre is simulated twice. Rise and fall tables of a group grow apart. A grown table names a template del_1_ROWS_COLUMNS, which the merge writes into the header.
+The kit's 7 by 7 grids are too coarse in places for 5 % or 2 ps between grid points, so every edge of every timing group is refined after its shipped grid is simulated (src/measure/refine). The centre of each grid cell is simulated for the side states that were slowest at one of its four corners and compared with the table's bilinear value there, the lookup that OpenSTA makes (src/measure/interpolate). Where the delay, the slew or a waveform level misses half of the bound, the grid cell's midpoints join the index on the axes whose bend the grid shows. Bilinear interpolation misses h^2 f''/8 at a centre, so each axis's share is estimated from the second differences of the table along it, and an axis is split where its share is at least a quarter of the other's. Both are split where the grid's bends explain less than a quarter of the miss measured at the centre, or where an axis has only two values. The new rows and columns are simulated for every side state that was slowest somewhere on the grid. Other states are not simulated at those points. A point on both an added row and an added column is the centre of an old grid cell, so it takes the results that the centre check simulated there. At most two ordinary passes add points, and two more for an ECSM waveform (see ECSM waveforms), and every shipped index value stays. The centres of the final grid are then all known. A grid cell that no pass split keeps the centre it had, so no centre is simulated twice. Rise and fall tables of a group grow apart. A grown table names a template del_1_ROWS_COLUMNS, which the merge writes into the header.
 
 The delay at a centre is that of the slowest state simulated there. A slew table holds the slew of the state that is slowest at each point, and that slew jumps where two states' delays cross, so no grid can interpolate it there. A slew at a centre is therefore met when the table lies within the bound of the range of slews that the simulated states give, as signoff judges a slew by any one side state.
 
