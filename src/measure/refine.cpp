@@ -297,7 +297,7 @@ std::vector<EdgeRefinement> refineGrids(const std::vector<ArcGroup>& groups, Arc
       for (std::size_t i = 0; i + 1 < grid.index1.size(); ++i)
         for (std::size_t j = 0; j + 1 < grid.index2.size(); ++j) {
           const CentreCheck& check = work.known.at(cellKey(grid, i, j));
-          if (waveformPass ? check.waveformShare > refineShare : check.splits()) {
+          if (waveformPass ? !check.waveformMet() : check.splits()) {
             // Only the axes whose bend the grid shows, so that a line across the whole table is added
             // where it helps
             const SplitAxes axes = splitAxes(axisShares(tables[&work], i, j),

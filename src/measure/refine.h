@@ -48,7 +48,7 @@ constexpr double refineShare = 0.5;
 constexpr int refinePasses = 2;
 // Further passes for an edge whose ECSM waveform still misses at a final centre where the same
 // side state is slowest at the centre and its four corners. Only that edge's grid cells whose
-// waveform misses refineShare split in them.
+// waveform misses the bound split in them.
 constexpr int waveformPasses = 2;
 
 // The share of the bound that each axis's bend gives the centre of grid cell (i, j), estimated

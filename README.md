@@ -72,7 +72,7 @@ A cell with any final centre past the bound gets no fragment, and its message na
 
 Every arc transient also measures the time from the input's 50 % crossing to the output's crossing of 0.05, 0.1, 0.2 ... 0.9 and 0.95 of the supply. At each index point the slowest side state's times make that point's waveform. Each rise_transition and fall_transition group carries one `ecsm_waveform (N)` group per index point, in row-major order. Its index_1 holds the levels in the order that the edge crosses them (0.95 first on a fall), and its values hold the times in ns. OpenSTA and Yosys read the groups without a message. The 0.5 time is the delay table's value and the 0.2 to 0.8 span is the slew table's, to the six digits that ngspice prints.
 
-Grid refinement holds every level at each centre to the slowest state's crossing there, with the same bound as the delay. After the two ordinary passes, an edge whose waveform still misses at a centre where one side state is slowest at the centre and at all four corners gets at most two more passes for its waveform alone. In them only that edge's grid cells whose waveform misses half of the bound gain midpoints, on the axes that the grid's bends choose as before. A miss where the slowest state changes between the corners takes no such pass, because no grid follows the jump in the waveform there. An edge whose final centres still miss keeps its delay and slew tables but loses its waveforms, with a note in the fragment that names the kind of miss (same state or state switch), the slowest state at each corner and every simulated state's crossing at the missed level. That table then needs the row `build:ecsm:CORNER/CELL/RELATED/OUTPUT/SENSE/EDGE` on signoff/pending, whose reason gives the kind.
+Grid refinement holds every level at each centre to the slowest state's crossing there, with the same bound as the delay. After the two ordinary passes, an edge whose waveform still misses at a centre where one side state is slowest at the centre and at all four corners gets at most two more passes for its waveform alone. In them only that edge's grid cells whose waveform misses the bound gain midpoints, on the axes that the grid's bends choose as before, which holds their cost down. A miss where the slowest state changes between the corners takes no such pass, because no grid follows the jump in the waveform there. An edge whose final centres still miss keeps its delay and slew tables but loses its waveforms, with a note in the fragment that names the kind of miss (same state or state switch), the slowest state at each corner and every simulated state's crossing at the missed level. That table then needs the row `build:ecsm:CORNER/CELL/RELATED/OUTPUT/SENSE/EDGE` on signoff/pending, whose reason gives the kind.
 
 `duty-corner ecsm-check` plays the waveforms of a written library back. For each output edge of each cell it takes the first timing group that has waveforms, and the centres of the first, a middle and the last grid cell. There it interpolates the waveform bilinearly in slew and load and writes it as a PWL source. Each stored level's crossing is measured in ngspice and compared with a direct run of the cell, in every side state of the group, whose slowest state gives the crossings (decks/ecsm.sp). The bound is 5 % of the direct time or 2 ps, whichever is larger. Where the point's load is at least the input capacitance of clkinv_8, the same waveform drives a clkinv_8, and so does the cell itself with the rest of the load beside it. The receiver's output delays must agree to the same bound. Below that load the receiver row is written as not run. The command also checks every stored waveform against its delay and slew tables and every left-out table against its row, and fails on any miss.
 
