@@ -133,3 +133,16 @@ The extracted tables bend less, so grid refinement adds fewer rows and columns a
 | act_alu4_rand4k_10y_sine25C125C | 20,855 | 17,203 | -17.5 % |
 
 An extracted corner therefore costs about as much as a plain one, 1.13 to 1.15 times the cost per transient over 9 to 18 % fewer transients. In CI under `taskset -c 0,1` on a clean clone of commit 926c804, seven cells of tt_025C_1v80 (from clkinv_8's fragment to nand2_1's) took 775 s, against 881 s on plain netlists at commit 6c9aa00, and the whole of nbti_10y_sine25C125C_p50 (from the last fresh fragment to the last aged one) took 759 s against 844 s. Both runs had a make pinned to the other six CPUs. The run at 926c804 stopped at the ECSM playback on twelve rows that the extraction had made stale, so its whole time is not a figure.
+
+The whole .ci/run on a clean clone of commit ce129d6, under `taskset -c 0,1` beside a whole make pinned to the other six CPUs, passed in 47 min 22 s (duty_corner and duty_corner_nbti PASS, duty_corner_ss OPEN on its withheld cells' rows alone). That is under the 50 minutes at which the cost per transient must come down first, and over the 40 that we keep for later parts. Its stages, from the files' times:
+
+| Stage | ce129d6 |
+|---|---|
+| install, build and unit tests, and tt_025C_1v80 | 19 min 52 s |
+| nbti_10y_sine25C125C_p50 | 13 min 12 s |
+| ss_100C_1v60 (clkinv_8, a221oi_1, buf_1, nand2_1, plain) | 4 min 15 s |
+| shift check, second simulation, centre points, slow corner points, unseen reports, ECSM playback | 2 min 10 s |
+| mapping, SDF and timed paths at the three corners, activity check, pin orders | 5 min 38 s |
+| signoff: duty_corner with its faults, duty_corner_nbti, duty_corner_ss | 2 min 15 s |
+
+The timed paths took 5 min 34 s against 4 min 2 s on plain netlists at commit 3a5daba, because each whole-design run now carries every cell's capacitors. They are the first place to cut when CI nears 50 minutes.
