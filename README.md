@@ -14,7 +14,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`; reports/mission_corners.md, written by tools/mission_corners.py through `make mission-corners`) |
 | Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`); timed paths of three designs against whole-design ngspice runs (`duty-corner paths`), Yosys mapping of alu4 with equivalence over every vector (tools/mapping_check.py) and OpenSTA's SDF written and read back (tools/sdf_check.py), at every corner |
-| Figures | reports/corners.md (the fresh corners against the kit, per cell and netlist kind), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md, reports/timed_paths.md, reports/extracted_signoff.md |
+| Figures | reports/corners.md (the fresh corners against the kit, per cell and netlist kind), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md, reports/timed_paths.md, reports/extracted_signoff.md, reports/waveform_passes.md |
 | Activity | `duty-corner activity` writes the missions act_alu4_rand4k_10y_sine25C125C and act_alu4_low4k_10y_sine25C125C, whose probabilities are the mean duties of alu4's pins under two workloads (reports/activity.md) |
 | Pin orders | `duty-corner pin-orders` ranks every cell's legal pin orders by the stress of each NBTI mission (reports/pin_orders.md) |
 
@@ -72,7 +72,7 @@ A cell with any final centre past the bound gets no fragment, and its message na
 
 Every arc transient also measures the time from the input's 50 % crossing to the output's crossing of 0.05, 0.1, 0.2 ... 0.9 and 0.95 of the supply. At each index point the slowest side state's times make that point's waveform. Each rise_transition and fall_transition group carries one `ecsm_waveform (N)` group per index point, in row-major order. Its index_1 holds the levels in the order that the edge crosses them (0.95 first on a fall), and its values hold the times in ns. OpenSTA and Yosys read the groups without a message. The 0.5 time is the delay table's value and the 0.2 to 0.8 span is the slew table's, to the six digits that ngspice prints.
 
-Grid refinement holds every level at each centre to the slowest state's crossing there, with the same bound as the delay. After the two ordinary passes, an edge whose waveform still misses at a centre where one side state is slowest at the centre and at all four corners gets at most two more passes for its waveform alone. In them only that edge's grid cells whose waveform misses the bound gain midpoints, on the axes that the grid's bends choose as before, which holds their cost down. A miss where the slowest state changes between the corners takes no such pass, because no grid follows the jump in the waveform there. An edge whose final centres still miss keeps its delay and slew tables but loses its waveforms, with a note in the fragment that names the kind of miss (same state or state switch), the slowest state at each corner and every simulated state's crossing at the missed level. That table then needs the row `build:ecsm:CORNER/CELL/RELATED/OUTPUT/SENSE/EDGE` on signoff/pending, whose reason gives the kind.
+Grid refinement holds every level at each centre to the slowest state's crossing there, with the same bound as the delay. After the two ordinary passes, an edge whose waveform still misses at a centre where one side state is slowest at the centre and at all four corners gets at most two more passes for its waveform alone. In them only that edge's grid cells whose waveform misses the bound gain midpoints, on the axes that the grid's bends choose as before, which holds their cost down. A miss where the slowest state changes between the corners takes no such pass, because no grid follows the jump in the waveform there. An edge whose final centres still miss keeps its delay and slew tables but loses its waveforms, with a note in the fragment that names the kind of miss (same state or state switch), the slowest state at each corner and every simulated state's crossing at the missed level. That table then needs the row `build:ecsm:CORNER/CELL/RELATED/OUTPUT/SENSE/EDGE` on signoff/pending, whose reason gives the kind. In a build of all nine missions (reports/waveform_passes.md, made by tools/waveform_passes.py from that build and the one before the waveform passes) the 17 tables that had missed were all of the same-state kind: clkinv_8 A to Y fall at the four aged corners that had lost it, and 13 falling tables at ss_100C_1v60, all at the 0.95 level at slow input slews. Each met the bound after one waveform pass, so no table is left out at any corner now. No table missed at a state switch, so no waveform model for that kind was chosen. The passes cost 0.3 % more transients at each aged corner and 13.5 % at ss_100C_1v60.
 
 `duty-corner ecsm-check` plays the waveforms of a written library back. For each output edge of each cell it takes the first timing group that has waveforms, and the centres of the first, a middle and the last grid cell. There it interpolates the waveform bilinearly in slew and load and writes it as a PWL source. Each stored level's crossing is measured in ngspice and compared with a direct run of the cell, in every side state of the group, whose slowest state gives the crossings (decks/ecsm.sp). The bound is 5 % of the direct time or 2 ps, whichever is larger. Where the point's load is at least the input capacitance of clkinv_8, the same waveform drives a clkinv_8, and so does the cell itself with the rest of the load beside it. The receiver's output delays must agree to the same bound. Below that load the receiver row is written as not run. The command also checks every stored waveform against its delay and slew tables and every left-out table against its row, and fails on any miss.
 
@@ -109,7 +109,7 @@ An activity mission takes its pins' probabilities from a real design's switching
 
 The mission files are generated and committed, each with its command in its first line, and `make activity` writes them again. A characterised cell with no instance in the design fails the step by name unless `--keep-default` names it, and the mission file then says that it keeps the base mission's default. ABC uses no nand4b_4, xor3_1 or buf_1 in alu4, so those three keep 0.5. The report gives, per workload, cell type and pin, the instance count, the mean, and the lowest and highest instance beside it, because a mean can hide one instance whose pfets see the gate low most of the time, and each cell's range of pfet shifts at the mission. `make` builds the activity missions like any other, with the shift check against their fresh twin, and checks both committed files against what the step writes now. CI checks the rand4k file.
 
-Both activity missions were built once on plain netlists by make on a clean clone of commit 6c4bd26 and signed off with a temporary configuration of their own, run with `--only liberty,logic,arcs`: liberty 56 of 56, logic 18 of 18 and arcs 580 of 580 passed. On the extracted netlists of a build by make on a clean clone of commit 4333b9f they passed again with the other aged corners (reports/extracted_signoff.md). There every arc passes the shift check but fa_1 A to COUT and B to COUT at act_alu4_low4k_10y_sine25C125C, whose medians of 1.87 and 1.88 tolerances stand on signoff/pending. clkinv_8 A to Y fall loses its ECSM waveforms at both, as at nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew. reports/activity.md, mission_corners.md, unseen_points.md, ecsm.md and timed_paths.md come from that build.
+Both activity missions were built once on plain netlists by make on a clean clone of commit 6c4bd26 and signed off with a temporary configuration of their own, run with `--only liberty,logic,arcs`: liberty 56 of 56, logic 18 of 18 and arcs 580 of 580 passed. On the extracted netlists of a build by make on a clean clone of commit 4333b9f they passed again with the other aged corners (reports/extracted_signoff.md). There every arc passes the shift check but fa_1 A to COUT and B to COUT at act_alu4_low4k_10y_sine25C125C, whose medians of 1.87 and 1.88 tolerances stand on signoff/pending. clkinv_8 A to Y fall lost its ECSM waveforms at both in that build, as at nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew, and keeps them since the waveform passes (reports/waveform_passes.md). reports/activity.md, mission_corners.md, unseen_points.md, ecsm.md and timed_paths.md come from that build.
 
 ## Pin orders
 
@@ -117,7 +117,7 @@ A cell's inputs that can be exchanged without changing any output's function giv
 
 ## Hot and slow corners
 
-tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. tt_100C_1v80 is built on the extracted netlists and ss_100C_1v60 on the kit's plain ones (see Extracted netlists). signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1, fa_1, buf_1 and nand2_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e, on plain netlists: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit per cell, measured by signoff's reference check on a build by make on a clean clone of commit 4333b9f. signoff takes the median over every entry of our tables, so it moves when refinement adds other rows and columns. At ss_100C_1v60 our plain netlists run 25.3 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (26.8 to 32.6 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (18.9 to 23.9 %). At ss_100C_1v60 the falling waveforms of several tables miss at the 0.95 level at slow input slews, and are left out with their rows.
+tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. tt_100C_1v80 is built on the extracted netlists and ss_100C_1v60 on the kit's plain ones (see Extracted netlists). signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1, fa_1, buf_1 and nand2_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e, on plain netlists: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit per cell, measured by signoff's reference check on a build by make on a clean clone of commit 4333b9f. signoff takes the median over every entry of our tables, so it moves when refinement adds other rows and columns. At ss_100C_1v60 our plain netlists run 25.3 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (26.8 to 32.6 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (18.9 to 23.9 %). At ss_100C_1v60 the falling waveforms of several tables missed at the 0.95 level at slow input slews after the ordinary passes, and now meet the bound after one waveform pass each.
 
 ## Extracted netlists
 

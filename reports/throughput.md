@@ -146,3 +146,21 @@ The whole .ci/run on a clean clone of commit ce129d6, under `taskset -c 0,1` bes
 | signoff: duty_corner with its faults, duty_corner_nbti, duty_corner_ss | 2 min 15 s |
 
 The timed paths took 5 min 34 s against 4 min 2 s on plain netlists at commit 3a5daba, because each whole-design run now carries every cell's capacitors. They are the first place to cut when CI nears 50 minutes.
+
+## Waveform passes
+
+After the two ordinary passes of grid refinement, an edge whose ECSM waveform still misses where one side state rules the centre and its four corners gets up to two waveform passes, in which only the grid cells whose waveform misses the bound gain midpoints. reports/waveform_passes.md compares a build of all nine missions by make on a clean clone of commit 4333b9f, before the passes, with one on a clean clone of commit a910f3a, with them. The transient counts are the sums of every cell's CELL.unseen.tsv.
+
+| Corner | Tables left out before | After | Transients before | After | Change |
+|---|---|---|---|---|---|
+| act_alu4_low4k_10y_sine25C125C | 1 | 0 | 17,195 | 17,244 | +0.3 % |
+| act_alu4_rand4k_10y_sine25C125C | 1 | 0 | 17,203 | 17,252 | +0.3 % |
+| nbti_10y_const25C_p50 | 0 | 0 | 17,624 | 17,624 | 0.0 % |
+| nbti_10y_sine25C125C_p50 | 1 | 0 | 17,142 | 17,191 | +0.3 % |
+| nbti_10y_sine25C125C_skew | 1 | 0 | 17,330 | 17,379 | +0.3 % |
+| ss_100C_1v60 | 13 | 0 | 25,776 | 29,257 | +13.5 % |
+| tt_025C_1v80 | 0 | 0 | 17,865 | 17,865 | 0.0 % |
+| tt_100C_1v80 | 0 | 0 | 18,490 | 18,490 | 0.0 % |
+| whatif_pfet_50mv | 0 | 0 | 17,824 | 17,824 | 0.0 % |
+
+Each of the 17 tables took one waveform pass. In trial runs of single cells (ss_100C_1v60, a221oi_1 and nand2_1, make's own settings), splitting every grid cell whose waveform missed half of the bound instead, as the ordinary passes do, cost 59 and 70 % more transients for the same result, against 25 and 27 % when only the cells that miss the bound split.
