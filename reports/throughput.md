@@ -163,4 +163,4 @@ After the two ordinary passes of grid refinement, an edge whose ECSM waveform st
 | tt_100C_1v80 | 0 | 0 | 18,490 | 18,490 | 0.0 % |
 | whatif_pfet_50mv | 0 | 0 | 17,824 | 17,824 | 0.0 % |
 
-Each of the 17 tables took one waveform pass. In trial runs of single cells (ss_100C_1v60, a221oi_1 and nand2_1, make's own settings), splitting every grid cell whose waveform missed half of the bound instead, as the ordinary passes do, cost 59 and 70 % more transients for the same result, against 25 and 27 % when only the cells that miss the bound split.
+Each of the 17 tables took one waveform pass. In single-cell trial runs at ss_100C_1v60, splitting every grid cell whose waveform missed half of the bound, as the ordinary passes do, cost a221oi_1 59 % and nand2_1 70 % more transients, with no table left out either way. Splitting only the cells that miss the bound cost 25.0 and 26.5 %.
