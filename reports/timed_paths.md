@@ -2,7 +2,7 @@
 
 OpenSTA's path delays on each corner's library against ngspice runs of the whole design, built from the subcircuits that the corner was characterised on. Each path is simulated under the side input vectors that keep every stage sensitised, and OpenSTA is compared with the slowest. The bound is 10 % of the ngspice delay.
 
-Made by make on a clean clone of commit 4333b9f, whose shift checks and later steps ran again with signoff/pending and the report tools of commit 646919b.
+Made by make designs from the sources of commit a910f3a.
 
 ## Worst error per corner
 
