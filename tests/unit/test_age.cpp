@@ -199,6 +199,33 @@ TEST(AgeRun, MissingCalibrationFails) {
   EXPECT_FALSE(fs::exists(work / "x.sp"));
 }
 
+// The extraction is written by duty-corner extract into the run's own folder, so that the age
+// command meets one that is there and one that is not
+TEST(AgeRun, ExtractedNetlistPresentIsAgedAndMissingFails) {
+  const fs::path work = fs::path(DC_BINARY_DIR) / "age_runs" / "extraction";
+  fs::remove_all(work);
+  fs::create_directories(work);
+  const std::string extracted = (work / "clkinv_8_extracted.sp").string();
+  const std::string extract = "cd " + std::string(DC_SOURCE_DIR) + " && " + std::string(DC_BINARY_DIR) +
+                              "/duty-corner extract --cell clkinv_8 --out " + extracted + " --runs " +
+                              (work / "runs").string() + " > " + (work / "extract.txt").string() + " 2>&1";
+  ASSERT_EQ(std::system(extract.c_str()), 0) << readAll((work / "extract.txt").string());
+
+  AgeRun present = runAge("missions/nbti_10y_sine25C125C_p50.toml", "clkinv_8", "extraction_present",
+                          " --netlist extracted --extracted " + extracted);
+  ASSERT_EQ(present.status, 0) << present.terminal;
+  EXPECT_NE(present.netlist.find("--netlist extracted --extracted " + extracted), std::string::npos);
+  EXPECT_NE(present.terminal.find("extracted netlist"), std::string::npos) << present.terminal;
+
+  const std::string absent = (work / "absent.sp").string();
+  AgeRun missing = runAge("missions/nbti_10y_sine25C125C_p50.toml", "clkinv_8", "extraction_missing",
+                          " --netlist extracted --extracted " + absent);
+  EXPECT_NE(missing.status, 0);
+  EXPECT_NE(missing.terminal.find(absent + " does not exist; write it with duty-corner extract --cell clkinv_8"),
+            std::string::npos)
+      << missing.terminal;
+}
+
 TEST(AgeCell, UnstressedDeviceKeepsItsThreshold) {
   Mission mission = readMission(source("tests/cases/age/always_high.toml"));
   AgeingModel model = readAgeingModel(source("models/nbti_rd.toml"), source("models/nbti_calibrated.toml"));

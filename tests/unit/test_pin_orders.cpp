@@ -5,12 +5,17 @@
 #include "mission/mission.h"
 #include "stress/pin_orders.h"
 #include "stress/stress.h"
+#include "test_paths.h"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
 #include <map>
 #include <set>
+#include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
@@ -387,4 +392,45 @@ TEST(PinOrderSection, Nand4b4ParallelInputsStressTheCellAlike) {
   ASSERT_EQ(orders.size(), 6u);
   const std::string text = dc::pinOrderSection(view.cell.name, mission, orders, view.inputs);
   EXPECT_NE(text.find("Every order stresses the cell alike"), std::string::npos) << text;
+}
+
+// THE COMMAND LINE
+
+namespace {
+
+// The "Made by" line of a report that duty-corner pin-orders writes in its own folder
+std::string pinOrdersCommand(const std::string& folder, const std::string& options) {
+  namespace fs = std::filesystem;
+  const fs::path work = fs::path(DC_BINARY_DIR) / "pin_order_runs" / folder;
+  fs::remove_all(work);
+  fs::create_directories(work);
+  const std::string report = (work / "pin_orders.md").string();
+  const std::string command = "cd " + std::string(DC_SOURCE_DIR) + " && " + std::string(DC_BINARY_DIR) +
+                              "/duty-corner pin-orders --mission missions/nbti_10y_sine25C125C_p50.toml --cells nand2_1" +
+                              options + " --work " + (work / "orders").string() + " --out " + report + " > " +
+                              (work / "terminal.txt").string() + " 2>&1";
+  if (std::system(command.c_str()) != 0) return "failed";
+  std::ifstream in(report);
+  for (std::string line; std::getline(in, line);)
+    if (line.rfind("Made by `", 0) == 0) return line;
+  return "no Made by line";
+}
+
+}  // namespace
+
+TEST(PinOrderCommand, CharacterisedPairsAreNamedOnlyWhenGiven) {
+  const std::string none = pinOrdersCommand("none", "");
+  EXPECT_EQ(none, "Made by `duty-corner pin-orders --mission missions/nbti_10y_sine25C125C_p50.toml "
+                  "--cells \"nand2_1\"`.");
+  // The Makefile passes an empty list where no pair is among its missions
+  EXPECT_EQ(pinOrdersCommand("empty", " --characterise \"\""), none);
+  // A pair at a mission that is not ranked is named and characterises nothing
+  EXPECT_EQ(pinOrdersCommand("other_mission", " --characterise nand2_1@tt_025C_1v80"),
+            "Made by `duty-corner pin-orders --mission missions/nbti_10y_sine25C125C_p50.toml "
+            "--cells \"nand2_1\" --characterise \"nand2_1@tt_025C_1v80\"`.");
+}
+
+TEST(PinOrderCommand, GarbledPairFails) {
+  EXPECT_EQ(pinOrdersCommand("garbled", " --characterise nand2_1"), "failed");
+  EXPECT_EQ(pinOrdersCommand("no_mission", " --characterise nand2_1@"), "failed");
 }
