@@ -34,18 +34,6 @@ std::string pwlText(const std::vector<std::pair<double, double>>& points) {
   return out.str();
 }
 
-// One centre of one edge, with what its deck needs
-struct EcsmPoint {
-  std::string cell;
-  const ArcGroup* group;
-  bool outputRises;
-  std::string place;
-  double slewNs, loadPf;
-  std::vector<double> levels, played;      // the interpolated waveform
-  double receiverCapacitancePf;            // the receiver's input, on this edge
-  bool receiver;
-};
-
 const char* edgeWord(bool rises) { return rises ? "rise" : "fall"; }
 
 EcsmRow arcRow(const std::string& cell, const std::string& related, const std::string& output,
@@ -59,11 +47,12 @@ EcsmRow arcRow(const std::string& cell, const std::string& related, const std::s
   return row;
 }
 
-// The deck of one point: a direct copy of the cell per state, the played-back
-// waveform, and receivers behind both where the load allows one
-std::string pointDeck(const EcsmPoint& p, const EcsmCheckOptions& options, const KitSubckt& subckt,
-                      const KitHeader& th, const std::vector<std::string>& netlists, const std::string& templateText,
-                      std::vector<std::string>& expected) {
+}  // namespace
+
+std::string playbackDeck(const EcsmPoint& p, const EcsmCheckOptions& options, const KitSubckt& subckt,
+                         const KitHeader& th, const std::vector<std::string>& netlists, const std::string& templateText,
+                         std::vector<std::string>& expected) {
+  if (!p.group) throw EcsmError(p.cell + ": a playback point without its timing group");
   const double vdd = options.mission.operating.vdd;
   const ArcGroup& group = *p.group;
   const double lowerShare = th.slewLowerRise, upperShare = th.slewUpperRise;
@@ -177,8 +166,6 @@ std::string pointDeck(const EcsmPoint& p, const EcsmCheckOptions& options, const
   };
   return fillTemplate(templateText, values, options.deckTemplate);
 }
-
-}  // namespace
 
 LeftOutCheck checkLeftOut(const LibertyGroup& library, const std::vector<std::string>& cells,
                           const std::string& corner, const std::string& pendingText) {
@@ -346,7 +333,7 @@ EcsmCheckResult runEcsmCheck(const EcsmCheckOptions& options, std::ostream& log)
     if (item.point.receiver && item.point.cell != options.receiver) netlists.push_back(receiverNetlist);
     Job job;
     job.name = "ecsm-" + std::to_string(n + 1);
-    job.deckText = pointDeck(item.point, options, item.subckt, th, netlists, templateText, job.expected);
+    job.deckText = playbackDeck(item.point, options, item.subckt, th, netlists, templateText, job.expected);
     job.baseDir = baseDir;
     jobs.push_back(job);
   }

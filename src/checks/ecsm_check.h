@@ -3,6 +3,7 @@
 #include "checks/ecsm.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
+#include "logic/function.h"
 #include "mission/mission.h"
 
 #include <ostream>
@@ -37,6 +38,26 @@ struct EcsmCheckOptions {
   std::string pendingText;            // signoff/pending
   std::string fragmentDir;            // CELL.lib, the fragments that the library was merged from
 };
+
+// One centre of one edge, with what its playback deck needs
+struct EcsmPoint {
+  std::string cell;
+  const ArcGroup* group = nullptr;
+  bool outputRises = true;
+  std::string place;                  // first, middle or last
+  double slewNs = 0, loadPf = 0;
+  std::vector<double> levels, played;      // the interpolated waveform: shares of vdd in crossing order, ns
+  double receiverCapacitancePf = 0;        // the receiver's input, on this edge
+  bool receiver = false;                   // the load allows a receiver behind the cell and the waveform
+};
+
+// The playback deck of one point from the template decks/ecsm.sp: a direct copy of the cell per side
+// state, the waveform as a PWL source, and receivers behind both where the load allows one. The input
+// edges start where the waveform's rail end falls 0.05 ns after time zero, but not before 0.1 ns. The
+// names of the deck's measures are added to expected.
+std::string playbackDeck(const EcsmPoint& point, const EcsmCheckOptions& options, const KitSubckt& subckt,
+                         const KitHeader& thresholds, const std::vector<std::string>& netlists,
+                         const std::string& templateText, std::vector<std::string>& expected);
 
 // One compared figure: a level of the waveform, or the receiver's delay
 struct EcsmRow {

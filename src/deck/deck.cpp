@@ -163,6 +163,8 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
   if (begin == std::string::npos || end == std::string::npos || end < begin)
     throw DeckError(source + ": the template has no run block between '* FOR EACH POINT' and '* END EACH POINT'");
   const std::string runTemplate = templateText.substr(begin + beginMark.size(), end - begin - beginMark.size());
+  if (runTemplate.find_first_not_of(" \t\r\n") == std::string::npos)
+    throw DeckError(source + ": the run block between '* FOR EACH POINT' and '* END EACH POINT' is empty");
   const std::string deckTemplate =
       templateText.substr(0, begin) + "{{RUNS}}" + templateText.substr(end + endMark.size());
   const double vdd = setup.vdd;
@@ -250,7 +252,7 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
     for (const auto& [key, value] : values)
       if (runTemplate.find("{{" + key + "}}") != std::string::npos) named[key] = value;
     runs << fillTemplate(runTemplate, named, source + " run block");
-    if (runs.str().back() != '\n') runs << "\n";
+    if (runs.str().empty() || runs.str().back() != '\n') runs << "\n";
     ++k;
   }
 

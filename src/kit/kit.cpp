@@ -199,7 +199,7 @@ KitSubckt parseSubckt(const std::string& text, const std::string& cell, const st
   std::size_t index = 0;
   KitSubckt subckt;
   for (; index < lines.size(); ++index) {
-    std::vector<std::string> words = splitWords(lines[index].text);
+    std::vector<std::string> words = splitWords(lines.at(index).text);
     if (words.size() >= 2 && sameWord(words[0], ".subckt") && words[1] == cell) {
       subckt.name = words[1];
       subckt.ports.assign(words.begin() + 2, words.end());
@@ -486,10 +486,10 @@ double lefArea(const std::string& lefPath, const std::string& cell) {
     if (!sameWord(word, "SIZE")) continue;
 
     std::string at = lefPath + ":" + std::to_string(words[i].second);
-    if (i + 4 >= words.size() || !sameWord(words[i + 2].first, "BY") || words[i + 4].first != ";")
+    if (i + 4 >= words.size() || !sameWord(words.at(i + 2).first, "BY") || words.at(i + 4).first != ";")
       throw KitError(at + ": SIZE of " + cell + " is not 'SIZE w BY h ;'");
-    double width = singleNumber(words[i + 1].first, at + ": SIZE width");
-    double height = singleNumber(words[i + 3].first, at + ": SIZE height");
+    double width = singleNumber(words.at(i + 1).first, at + ": SIZE width");
+    double height = singleNumber(words.at(i + 3).first, at + ": SIZE height");
     if (!(width > 0 && height > 0)) throw KitError(at + ": SIZE of " + cell + " is not positive");
     return width * height;
   }

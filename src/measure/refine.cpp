@@ -74,6 +74,16 @@ SplitAxes splitAxes(const AxisShares& shares, double centreShare) {
   return axes;
 }
 
+std::optional<std::size_t> midpointCell(const std::vector<double>& index, double value) {
+  if (std::find(index.begin(), index.end(), value) != index.end()) return std::nullopt;
+  auto above = std::upper_bound(index.begin(), index.end(), value);
+  if (above == index.begin() || above == index.end()) return std::nullopt;
+  const std::size_t k = static_cast<std::size_t>(above - index.begin()) - 1;
+  // Checked reads, so that a slip in the bounds above fails rather than reads past the index
+  if (0.5 * (index.at(k) + index.at(k + 1)) != value) return std::nullopt;
+  return k;
+}
+
 std::string EdgeRefinement::what() const {
   return related + " to " + output + " (" + sense + ") " + (outputRises ? "rise" : "fall");
 }
@@ -98,17 +108,9 @@ struct Work {
 // values were added as midpoints; null otherwise
 const std::map<std::size_t, StateResult>* centreAt(const Work& work, const std::vector<double>& index1,
                                                   const std::vector<double>& index2, double slewNs, double loadPf) {
-  auto inside = [](const std::vector<double>& index, double value, std::size_t& k) {
-    if (std::find(index.begin(), index.end(), value) != index.end()) return false;
-    auto above = std::upper_bound(index.begin(), index.end(), value);
-    if (above == index.begin() || above == index.end()) return false;
-    k = static_cast<std::size_t>(above - index.begin()) - 1;
-    return true;
-  };
-  std::size_t i = 0, j = 0;
-  if (!inside(index1, slewNs, i) || !inside(index2, loadPf, j)) return nullptr;
-  const CellKey key{index1[i], index1[i + 1], index2[j], index2[j + 1]};
-  if (0.5 * (key[0] + key[1]) != slewNs || 0.5 * (key[2] + key[3]) != loadPf) return nullptr;
+  const std::optional<std::size_t> i = midpointCell(index1, slewNs), j = midpointCell(index2, loadPf);
+  if (!i || !j) return nullptr;
+  const CellKey key{index1[*i], index1[*i + 1], index2[*j], index2[*j + 1]};
   auto found = work.centreResults.find(key);
   return found == work.centreResults.end() ? nullptr : &found->second;
 }

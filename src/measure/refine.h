@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cstddef>
 #include <functional>
+#include <optional>
 #include <ostream>
 #include <string>
 #include <utility>
@@ -71,6 +72,10 @@ struct SplitAxes {
 };
 constexpr double axisFraction = 0.25;
 SplitAxes splitAxes(const AxisShares& shares, double centreShare);
+
+// The grid cell along one axis whose midpoint is value, as on an added row or column of a grown
+// grid; none for a value of the index itself, one outside the index or one off every midpoint
+std::optional<std::size_t> midpointCell(const std::vector<double>& index, double value);
 
 // Runs each request as one transient and gives the results in request order.
 // round names the run, for deck names and progress lines.

@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <sstream>
+#include <string>
 #include <vector>
 
 namespace {
@@ -64,6 +65,25 @@ dc::BenchSetup inverterSetup(const dc::KitSubckt& subckt) {
   setup.outputs = {"Y"};
   setup.thresholds = thresholds();
   return setup;
+}
+
+// A falling output after a rising input, at one small slew and load
+dc::BenchPoint plainPoint() {
+  dc::BenchPoint point;
+  point.input = "A";
+  point.output = "Y";
+  point.slewNs = 0.1;
+  point.loadPf = 0.001;
+  point.settleNs = 2.1;
+  point.label = "p";
+  return point;
+}
+
+// A bench with every deck placeholder around the given run block
+std::string smallTemplate(const std::string& runBlock) {
+  return "* {{TITLE}}\n* {{PROCESS}} of {{MODEL_LIBRARY}}\n{{MODELS}}.include \"{{NETLIST}}\"\n.temp {{TEMP}}\n"
+         ".option {{OPTIONS}}\nvvpwr vpwr 0 {{VDD}}\n{{INSTANCE}}\n{{SOURCES}}{{LOADS}}.control\n* FOR EACH POINT\n" +
+         runBlock + "* END EACH POINT\nquit\n.endc\n.end\n";
 }
 
 }  // namespace
@@ -191,6 +211,34 @@ TEST(BenchDeck, ArcTemplateGivesOneRunBlockPerPoint) {
   EXPECT_NE(deck.find("trig v(y) val=1.44 "), std::string::npos);   // falling output: 80 % first
   EXPECT_EQ(deck.find("{{"), std::string::npos);
   EXPECT_THROW(dc::benchDeck("* no run block\n", setup, {point}, "bad.sp"), dc::DeckError);
+}
+
+// The line after a run block starts on a line of its own, whether or not the block ends in a newline
+TEST(BenchDeck, RunBlockWithOrWithoutFinalNewlineGivesSeparateBlocks) {
+  auto subckt = twoDevices();
+  dc::BenchSetup setup = inverterSetup(subckt);
+  const std::vector<dc::BenchPoint> points(3, plainPoint());
+  const std::string closed =
+      dc::benchDeck(smallTemplate("* run {{K}} {{LABEL}}\nprint d_{{K}}\n"), setup, points, "closed.sp");
+  const std::string open = dc::benchDeck(smallTemplate("* run {{K}} {{LABEL}}\nprint d_{{K}}"), setup, points, "open.sp");
+  EXPECT_NE(closed.find(".control\n* run 0 p\nprint d_0\n* run 1 p\nprint d_1\n* run 2 p\nprint d_2\nquit\n"),
+            std::string::npos)
+      << closed;
+  EXPECT_EQ(open, closed);
+}
+
+TEST(BenchDeck, EmptyRunBlockFails) {
+  auto subckt = twoDevices();
+  dc::BenchSetup setup = inverterSetup(subckt);
+  for (const std::string block : {"", "\n", " \t\r\n"}) {
+    SCOPED_TRACE(block);
+    try {
+      dc::benchDeck(smallTemplate(block), setup, {plainPoint()}, "empty.sp");
+      ADD_FAILURE() << "an empty run block was accepted";
+    } catch (const dc::DeckError& error) {
+      EXPECT_NE(std::string(error.what()).find("empty.sp: the run block"), std::string::npos) << error.what();
+    }
+  }
 }
 
 // An earlier edge would leave stack nodes with a history that follows the settle time

@@ -7,6 +7,8 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
+#include <sstream>
 #include <string>
 
 namespace {
@@ -213,19 +215,22 @@ TEST(WaveformPwl, EndsFollowTheirLastSegmentsAndHoldTheRails) {
 // LEFT-OUT TABLES AND THEIR ROWS
 namespace {
 
-// The case library with the fall_transition's waveforms taken out
-dc::LibertyGroup fallLeftOut() {
+// The case library with the waveforms of one transition table taken out
+dc::LibertyGroup leftOutOf(const std::string& name) {
   std::string text = caseText();
-  auto table = text.find("fall_transition");
+  auto table = text.find(name);
   auto first = text.find("ecsm_waveform", table);
   // Drop the four groups: from the first ecsm_waveform of the table to the closing brace of the last one
   auto last = first;
   for (int n = 0; n < 4; ++n) last = text.find("}", text.find("ecsm_waveform", last)) + 1;
   text.erase(first, last - first);
-  return dc::parseLiberty(text, "fall left out");
+  return dc::parseLiberty(text, name + " left out");
 }
 
+dc::LibertyGroup fallLeftOut() { return leftOutOf("fall_transition"); }
+
 const std::string fallKey = "build:ecsm:corner_x/case_inv/A/Y/negative_unate/fall";
+const std::string riseKey = "build:ecsm:corner_x/case_inv/A/Y/negative_unate/rise";
 
 }  // namespace
 
@@ -258,6 +263,193 @@ TEST(CheckLeftOut, TableWithoutWaveformsNeedsItsRowAndARowNeedsItsTable) {
   EXPECT_TRUE(check.failures.empty());
 }
 
+// A table is left out only where it lacks its waveforms and has its row; either edge's table
+TEST(CheckLeftOut, OnlyATableWithoutWaveformsAndWithItsRowIsLeftOut) {
+  const auto whole = dc::readLibertyFile(caseFile("two_by_two.lib"));
+  for (bool rises : {true, false}) {
+    const std::string key = rises ? riseKey : fallKey;
+    const std::string other = rises ? fallKey : riseKey;
+    const auto library = leftOutOf(rises ? "rise_transition" : "fall_transition");
+
+    // Without waveforms and listed
+    auto check = dc::checkLeftOut(library, {"case_inv"}, "corner_x", key + "  left out in a test\n");
+    ASSERT_EQ(check.listed.size(), 1u) << key;
+    EXPECT_EQ(check.listed[0].key, key);
+    EXPECT_EQ(check.listed[0].outputRises, rises);
+    EXPECT_TRUE(check.failures.empty()) << key;
+
+    // Without waveforms and not listed: a failure, and not left out
+    check = dc::checkLeftOut(library, {"case_inv"}, "corner_x", "");
+    EXPECT_TRUE(check.listed.empty()) << key;
+    ASSERT_EQ(check.failures.size(), 1u) << key;
+    EXPECT_NE(check.failures[0].find(key + ": the table has no waveforms and signoff/pending has no row"),
+              std::string::npos) << check.failures[0];
+
+    // With its waveforms and listed: a stale row, and not left out
+    check = dc::checkLeftOut(whole, {"case_inv"}, "corner_x", key + "  stale\n");
+    EXPECT_TRUE(check.listed.empty()) << key;
+    ASSERT_EQ(check.failures.size(), 1u) << key;
+    EXPECT_NE(check.failures[0].find(key + ": signoff/pending holds the row, but the table has its waveforms"),
+              std::string::npos) << check.failures[0];
+
+    // Both edges listed, in either order of the rows: only the table without waveforms is left out
+    for (const std::string& rows :
+         {key + "  left out\n" + other + "  stale\n", other + "  stale\n" + key + "  left out\n"}) {
+      check = dc::checkLeftOut(library, {"case_inv"}, "corner_x", rows);
+      ASSERT_EQ(check.listed.size(), 1u) << rows;
+      EXPECT_EQ(check.listed[0].key, key);
+      ASSERT_EQ(check.failures.size(), 1u) << rows;
+      EXPECT_NE(check.failures[0].find(other + ": signoff/pending holds the row"), std::string::npos)
+          << check.failures[0];
+    }
+  }
+}
+
+// PLAYBACK DECK
+namespace {
+
+// An inverter: one side state, the output falling as the input rises
+dc::ArcGroup inverterGroup() {
+  dc::ArcGroup group;
+  group.output = "Y";
+  group.related = "A";
+  group.timingSense = "negative_unate";
+  group.states = {dc::SideState{}};
+  return group;
+}
+
+dc::KitSubckt inverterSubckt() {
+  dc::KitSubckt subckt;
+  subckt.name = "case_inv";
+  subckt.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+  return subckt;
+}
+
+dc::EcsmCheckOptions deckOptions() {
+  dc::EcsmCheckOptions options;
+  options.mission.name = "corner_x";
+  options.mission.operating.process = "tt";
+  options.mission.operating.vdd = 1.8;
+  options.mission.operating.tempC = 25;
+  options.kit.models = std::string(DC_SOURCE_DIR) + "/tests/cases/decks/models/two_sections.lib.spice";
+  options.deckTemplate = std::string(DC_SOURCE_DIR) + "/decks/ecsm.sp";
+  options.spiceOptions = "klu";
+  return options;
+}
+
+// A waveform that moves a share of 0.1 of vdd every step ns, so that its rail end lies 5 steps before
+// the output threshold; load 0.01 pF, above the receiver's 0.002 pF
+dc::EcsmPoint playbackPoint(const dc::ArcGroup& group, bool outputRises, double slewNs, double stepNs) {
+  dc::EcsmPoint point;
+  point.cell = "case_inv";
+  point.group = &group;
+  point.outputRises = outputRises;
+  point.place = "first";
+  point.slewNs = slewNs;
+  point.loadPf = 0.01;
+  point.levels = dc::crossingOrder(outputRises);
+  for (double level : point.levels) point.played.push_back((outputRises ? level - 0.5 : 0.5 - level) * 10 * stepNs);
+  point.receiverCapacitancePf = 0.002;
+  point.receiver = true;
+  return point;
+}
+
+std::string deckOf(const dc::EcsmPoint& point, std::vector<std::string>& expected) {
+  const dc::EcsmCheckOptions options = deckOptions();
+  return dc::playbackDeck(point, options, inverterSubckt(), thresholds(), {"/cells/case_inv.sp"},
+                          dc::readText(options.deckTemplate), expected);
+}
+
+// The val= of every measure whose target is the node, in deck order
+std::vector<double> targetValues(const std::string& deck, const std::string& node) {
+  const std::string target = "targ v(" + node + ") val=";
+  std::vector<double> values;
+  for (auto at = deck.find(target); at != std::string::npos; at = deck.find(target, at + 1))
+    values.push_back(std::strtod(deck.c_str() + at + target.size(), nullptr));
+  return values;
+}
+
+// The breakpoints of the PWL source on the line that begins with start
+std::vector<double> pwlOf(const std::string& deck, const std::string& start) {
+  const auto at = deck.find("\n" + start);
+  EXPECT_NE(at, std::string::npos) << start;
+  if (at == std::string::npos) return {};
+  const auto open = deck.find('(', at), close = deck.find(')', at);
+  std::istringstream in(deck.substr(open + 1, close - open - 1));
+  std::vector<double> values;
+  for (double value; in >> value;) values.push_back(value);
+  return values;
+}
+
+}  // namespace
+
+// Every stored level is measured at its share of vdd, 1.8 V: 0.05 * 1.8 = 0.09 V and so on, on the direct
+// run and on the played-back waveform, in the edge's crossing order
+TEST(PlaybackDeck, MeasuresEveryLevelAtItsShareOfVdd) {
+  const std::vector<double> rising{0.09, 0.18, 0.36, 0.54, 0.72, 0.9, 1.08, 1.26, 1.44, 1.62, 1.71};
+  const std::vector<double> falling(rising.rbegin(), rising.rend());
+  const dc::ArcGroup group = inverterGroup();
+  for (bool rises : {true, false}) {
+    std::vector<std::string> expected;
+    const std::string deck = deckOf(playbackPoint(group, rises, 0.3, 0.1), expected);
+    for (const char* node : {"yd0", "play"}) {
+      const std::vector<double> values = targetValues(deck, node);
+      const std::vector<double>& wanted = rises ? rising : falling;
+      ASSERT_EQ(values.size(), wanted.size()) << node;
+      for (std::size_t j = 0; j < wanted.size(); ++j) EXPECT_NEAR(values[j], wanted[j], 1e-9) << node << " " << j;
+    }
+    // The receivers at the output threshold, 0.5 * 1.8 V
+    EXPECT_EQ(targetValues(deck, "zr0"), std::vector<double>{0.9});
+    EXPECT_EQ(targetValues(deck, "zp"), std::vector<double>{0.9});
+    EXPECT_EQ(expected.size(), 2 * rising.size() + 2);
+  }
+}
+
+// The input edge starts where the waveform's rail end falls 0.05 ns after time zero. Steps of 0.1 ns put
+// that end 0.5 ns before the threshold; slew 0.3 ns over thresholds 0.2 to 0.8 is a full edge of 0.5 ns.
+// So the edge starts at 0.05 + 0.5 - 0.25 = 0.3 ns, reaches the threshold at 0.55 ns and ends at 0.8 ns.
+// The deck first places the waveform about a threshold crossing at 1 s, which leaves errors of about 1e-16 s.
+TEST(PlaybackDeck, InputEdgeFromTheWaveformsFirstTime) {
+  const dc::ArcGroup group = inverterGroup();
+  for (bool rises : {true, false}) {
+    std::vector<std::string> expected;
+    const std::string deck = deckOf(playbackPoint(group, rises, 0.3, 0.1), expected);
+    const std::vector<double> reference = pwlOf(deck, "vinref inref 0 pwl(");
+    ASSERT_EQ(reference.size(), 6u);
+    EXPECT_NEAR(reference[2], 0.3e-9, 1e-15);
+    EXPECT_NEAR(reference[4], 0.8e-9, 1e-15);
+    EXPECT_DOUBLE_EQ(reference[5], 1.8);
+    // The inverter's input moves against its output
+    const std::vector<double> input = pwlOf(deck, "vin0 in0 0 pwl(");
+    ASSERT_EQ(input.size(), 6u);
+    EXPECT_NEAR(input[2], 0.3e-9, 1e-15);
+    EXPECT_DOUBLE_EQ(input[1], rises ? 1.8 : 0.0);
+    // The waveform leaves its rail at 0.05 ns and reaches its first level, 0.05 of vdd from the rail, half a
+    // step later
+    const std::vector<double> play = pwlOf(deck, "vplay play 0 pwl(");
+    ASSERT_GE(play.size(), 6u);
+    EXPECT_NEAR(play[2], 0.05e-9, 1e-15);
+    EXPECT_NEAR(play[4], 0.1e-9, 1e-15);
+  }
+  // A waveform that starts 0.05 ns before the threshold would put the edge at 0.05 + 0.05 - 0.25 ns:
+  // it starts at 0.1 ns instead, and the waveform leaves its rail at 0.35 - 0.05 = 0.3 ns
+  std::vector<std::string> expected;
+  const std::string deck = deckOf(playbackPoint(group, true, 0.3, 0.01), expected);
+  const std::vector<double> reference = pwlOf(deck, "vinref inref 0 pwl("), play = pwlOf(deck, "vplay play 0 pwl(");
+  ASSERT_EQ(reference.size(), 6u);
+  ASSERT_GE(play.size(), 6u);
+  EXPECT_NEAR(reference[2], 0.1e-9, 1e-15);
+  EXPECT_NEAR(play[2], 0.3e-9, 1e-15);
+}
+
+TEST(PlaybackDeck, PointWithoutItsGroupFails) {
+  const dc::ArcGroup group = inverterGroup();
+  dc::EcsmPoint point = playbackPoint(group, true, 0.3, 0.1);
+  point.group = nullptr;
+  std::vector<std::string> expected;
+  EXPECT_THROW(deckOf(point, expected), dc::EcsmError);
+}
+
 // ROWS THAT WITHHOLD WAVEFORMS
 namespace {
 
@@ -277,7 +469,6 @@ dc::EcsmRow withheldRow(bool outputRises, double share, bool ran = true) {
 }  // namespace
 
 TEST(StaleWithheldRows, ARowStandsOnlyWhileOneOfItsFiguresMisses) {
-  const std::string riseKey = "build:ecsm:corner_x/case_inv/A/Y/negative_unate/rise";
   dc::EcsmCheckResult result;
   result.withheld = {fallKey, riseKey};
   // Just past the bound on the fall keeps its row; the rise just within it is stale

@@ -473,6 +473,18 @@ TEST(KitSpice, MissingSubcktThrows) {
   EXPECT_NE(message.find("sky130_fd_sc_hd__nocell_1"), std::string::npos) << message;
 }
 
+// The search ends on the last line, with or without a final newline, and reads nothing past it
+TEST(KitSpice, MissingSubcktEndsOnTheLastLine) {
+  for (const std::string text : {"", "* comment only", ".subckt other A Y\n.ends\n", ".subckt other A Y\n.ends"}) {
+    SCOPED_TRACE(text);
+    std::string message = kitErrorOf([&text] { parseSubckt(text, "inv", "x"); });
+    EXPECT_EQ(message, "subcircuit inv not found in x");
+  }
+  std::string message = kitErrorOf([] { readSubckt(casePath("garbled.sp"), "absent"); });
+  EXPECT_NE(message.find("subcircuit absent not found in"), std::string::npos) << message;
+  EXPECT_EQ(parseSubckt(".subckt inv A Y\n.ends", "inv", "x").ports, (std::vector<std::string>{"A", "Y"}));
+}
+
 // LEF
 
 TEST(KitLef, ReadsShippedAreas) {
@@ -488,6 +500,14 @@ TEST(KitLef, GarbledMacroThrows) {
     std::string message = kitErrorOf([&] { lefArea(path, name); });
     EXPECT_NE(message.find(name), std::string::npos) << message;
   }
+}
+
+// A file that ends right after the height has no ';' to read
+TEST(KitLef, SizeAtEndOfFileWithoutSemicolonThrows) {
+  std::string message = kitErrorOf([] { lefArea(casePath("size_at_end.lef"), "cut_short"); });
+  EXPECT_NE(message.find("size_at_end.lef:4: SIZE of cut_short is not 'SIZE w BY h ;'"), std::string::npos)
+      << message;
+  EXPECT_NEAR(lefArea(casePath("size_closed_at_end.lef"), "closed_short"), 1.38 * 2.72, 1e-9);
 }
 
 TEST(KitLef, MissingMacroThrows) {

@@ -4,7 +4,11 @@
 #include <boost/math/quadrature/gauss_kronrod.hpp>
 #include <gtest/gtest.h>
 
+#include <array>
 #include <cmath>
+#include <limits>
+#include <string>
+#include <vector>
 
 namespace {
 
@@ -122,6 +126,13 @@ TEST(RdCurve, ScaleIsTheShiftAtTheReferenceTime) {
   EXPECT_THROW(dc::RdCurve({1e-6, 1e-3, 1.0}, 1000.0, 0.0), dc::NbtiError);
 }
 
+TEST(RdCurve, StageNeedsAPositiveEquivalentTime) {
+  dc::RdCurve curve({1e-6, 1e-3, 1.0}, 1000.0, 22.56);
+  EXPECT_EQ(curve.stage(std::numeric_limits<double>::denorm_min()), 1);
+  for (double time : {0.0, -0.0, -1e-9, std::numeric_limits<double>::quiet_NaN()})
+    EXPECT_THROW(curve.stage(time), dc::NbtiError) << time;
+}
+
 TEST(StressDuty, ScalesTheStressTimeWithoutRecovery) {
   dc::RdCurve curve({1e-6, 1e-3, 1.0}, 1000.0, 22.56);
   EXPECT_NEAR(dc::stressedShiftMv(curve, 0.5, 2000.0), 22.56, 1e-12);
@@ -160,14 +171,46 @@ TEST(NbtiModelFile, MissingOrGarbledFails) {
   EXPECT_THROW(dc::readCalibration(source("tests/cases/nbti/garbled_calibrated.toml")), dc::NbtiError);
 }
 
-TEST(NbtiModelFile, BoundariesOutOfOrderFail) {
+// Swapped boundaries are in StageBoundariesMustRiseStrictly, on a model file complete but for them
+TEST(NbtiModelFile, CalibrationAndCommittedModelReadBack) {
   std::string text = dc::writeCalibration({22.56, 0.303}, "test");
   EXPECT_NEAR(dc::parseCalibration(text, "written").eaEv, 0.303, 1e-15);
   auto model = dc::readRdModel(source("models/nbti_rd.toml"));
   EXPECT_FALSE(model.field.has_value());
   EXPECT_TRUE(model.maxShiftMv.has_value());
-  EXPECT_THROW(dc::parseRdModel("[stages]\nt1_s = 1e-3\nt2_s = 1e-6\nt3_s = 1.0\nreason = \"x\"\n", "swapped"),
-               dc::NbtiError);
+}
+
+// A complete model file, so that only the stage boundaries can fail
+TEST(NbtiModelFile, StageBoundariesMustRiseStrictly) {
+  auto withStages = [](const std::string& t1, const std::string& t2, const std::string& t3) {
+    return "[stages]\nt1_s = " + t1 + "\nt2_s = " + t2 + "\nt3_s = " + t3 +
+           "\nreason = \"x\"\n[reference]\ntref_c = 25\ntime_s = 1000\n[stress]\nvdd = 1.2\n"
+           "[[target]]\ntemp_c = 25\ntime_s = 1000\nshift_mv = 22.56\n"
+           "[[target]]\ntemp_c = 125\ntime_s = 1000\nshift_mv = 36.98\n";
+  };
+  auto model = dc::parseRdModel(withStages("1e-6", "1e-3", "1.0"), "rising");
+  EXPECT_EQ(model.boundariesS, (std::array<double, 3>{1e-6, 1e-3, 1.0}));
+  // t2 and t3 one and two doubles above t1
+  EXPECT_NO_THROW(dc::parseRdModel(withStages("1e-6", "1.0000000000000002e-6", "1.0000000000000004e-6"), "close"));
+
+  const std::vector<std::array<std::string, 3>> broken = {
+      {"1e-3", "1e-3", "1.0"},   // t1 == t2
+      {"1e-6", "1.0", "1.0"},    // t2 == t3
+      {"1e-3", "1e-6", "1.0"},   // t2 < t1
+      {"1e-6", "1.0", "1e-3"},   // t3 < t2
+      {"1.0", "1e-3", "1e-6"},   // falling
+      {"0.0", "1e-3", "1.0"},    // t1 at zero
+      {"-1e-6", "1e-3", "1.0"},  // t1 below zero
+  };
+  for (const auto& [t1, t2, t3] : broken) {
+    const std::string name = t1 + " " + t2 + " " + t3;
+    try {
+      dc::parseRdModel(withStages(t1, t2, t3), name);
+      ADD_FAILURE() << name << ": accepted";
+    } catch (const dc::NbtiError& error) {
+      EXPECT_NE(std::string(error.what()).find("stage boundaries must rise"), std::string::npos) << error.what();
+    }
+  }
 }
 
 TEST(NbtiModelFile, ShiftLimitMustBeAPositiveNumber) {

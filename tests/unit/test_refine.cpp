@@ -6,6 +6,7 @@
 #include <functional>
 #include <limits>
 #include <map>
+#include <optional>
 #include <tuple>
 #include <sstream>
 
@@ -414,6 +415,60 @@ TEST(WorstCentre, PicksTheLargestShareInEitherOrder) {
   worst = dc::worstCentre({a}, true);
   EXPECT_DOUBLE_EQ(worst.centre->slewShare, 0.9);
   EXPECT_EQ(dc::worstCentre({}, true).centre, nullptr);
+}
+
+// A cell is withheld on its worst centre without the waveforms: one centre misses most in its waveform,
+// the other in its delay or slew, so the two choices differ
+TEST(WorstCentre, WithoutWaveformsTakesTheDelayOrSlewCentreInEitherOrder) {
+  dc::EdgeRefinement a, b;
+  dc::CentreCheck waveform, slew;
+  waveform.delayShare = 0.8;
+  waveform.waveformShare = 3.0;
+  slew.slewShare = 1.2;
+  slew.waveformShare = 0.1;
+  a.after = {waveform};
+  b.after = {slew};
+  for (const auto& edges : {std::vector<dc::EdgeRefinement>{a, b}, std::vector<dc::EdgeRefinement>{b, a}}) {
+    auto worst = dc::worstCentre(edges, true, false);
+    ASSERT_NE(worst.centre, nullptr);
+    EXPECT_EQ(worst.figure, dc::Figure::Slew);
+    EXPECT_DOUBLE_EQ(worst.centre->slewShare, 1.2);
+    worst = dc::worstCentre(edges, true, true);
+    ASSERT_NE(worst.centre, nullptr);
+    EXPECT_EQ(worst.figure, dc::Figure::Waveform);
+    EXPECT_DOUBLE_EQ(worst.centre->waveformShare, 3.0);
+  }
+  // Two centres of one edge, the larger share without waveforms first and second
+  for (const auto& checks :
+       {std::vector<dc::CentreCheck>{waveform, slew}, std::vector<dc::CentreCheck>{slew, waveform}}) {
+    a.after = checks;
+    EXPECT_EQ(dc::worstCentre({a}, true, false).figure, dc::Figure::Slew);
+    EXPECT_EQ(dc::worstCentre({a}, true, true).figure, dc::Figure::Waveform);
+  }
+  // One centre: its delay, although its waveform lies further off
+  a.after = {waveform};
+  auto worst = dc::worstCentre({a}, true, false);
+  EXPECT_EQ(worst.figure, dc::Figure::Delay);
+  EXPECT_DOUBLE_EQ(dc::shareOf(*worst.centre, worst.figure), 0.8);
+  // The shipped centres are not the final ones
+  a.before = {slew};
+  EXPECT_EQ(dc::worstCentre({a}, false, false).figure, dc::Figure::Slew);
+}
+
+TEST(MidpointCell, OnlyAMidpointInsideTheIndex) {
+  const std::vector<double> index{0.0, 1.0, 3.0};
+  EXPECT_EQ(dc::midpointCell(index, 0.5), std::optional<std::size_t>(0));
+  EXPECT_EQ(dc::midpointCell(index, 2.0), std::optional<std::size_t>(1));   // the last interval
+  // Below the first value and above the last
+  EXPECT_EQ(dc::midpointCell(index, -0.5), std::nullopt);
+  EXPECT_EQ(dc::midpointCell(index, 4.0), std::nullopt);
+  EXPECT_EQ(dc::midpointCell(index, 3.5), std::nullopt);
+  // An index value, and a value inside an interval off its midpoint
+  EXPECT_EQ(dc::midpointCell(index, 1.0), std::nullopt);
+  EXPECT_EQ(dc::midpointCell(index, 3.0), std::nullopt);
+  EXPECT_EQ(dc::midpointCell(index, 1.9), std::nullopt);
+  EXPECT_EQ(dc::midpointCell({}, 0.5), std::nullopt);
+  EXPECT_EQ(dc::midpointCell({1.0}, 0.5), std::nullopt);
 }
 
 TEST(SlewShare, DistanceFromTheStatesRangeOverTheBoundAtItsNearerEnd) {

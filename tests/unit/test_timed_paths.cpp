@@ -359,6 +359,26 @@ TEST(StaReports, MissingArrivalFails) {
   EXPECT_THROW(dc::parseStaReports(both, "no_arrival"), dc::StaReportError);
 }
 
+// The input pin, then the output pin, printed as the bare instance name without a slash: the name equals
+// the other pin's instance, and the stage must still fail
+TEST(StaReports, StagePinWithoutTheInstanceSlashFails) {
+  const std::string good = readCase("carry_sta.txt");
+  EXPECT_NO_THROW(dc::parseStaReports(good, "carry_sta.txt"));
+  const std::vector<std::pair<std::string, std::string>> cases{
+      {"0.128109 ^ u_fa1/CIN (", "0.128109 ^ u_fa1 ("}, {"0.236253 ^ u_fa1/COUT (", "0.236253 ^ u_fa1 ("}};
+  const std::vector<std::string> messages{"u_fa1 and u_fa1/COUT are not one stage",
+                                          "u_fa1/CIN and u_fa1 are not one stage"};
+  for (std::size_t k = 0; k < cases.size(); ++k) {
+    const std::string text = replaced(good, cases[k].first, cases[k].second);
+    try {
+      dc::parseStaReports(text, "no_slash");
+      ADD_FAILURE() << cases[k].second << " was read as a stage";
+    } catch (const dc::StaReportError& error) {
+      EXPECT_NE(std::string(error.what()).find(messages[k]), std::string::npos) << error.what();
+    }
+  }
+}
+
 TEST(StaReports, EmptyTextGivesNoReports) {
   EXPECT_TRUE(dc::parseStaReports("", "empty").empty());
   EXPECT_TRUE(dc::parseStaReports("\n  \n", "blank").empty());

@@ -1,0 +1,4 @@
+VERSION 5.7 ;
+MACRO closed_short
+  CLASS CORE ;
+  SIZE 1.38 BY 2.72 ;
