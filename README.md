@@ -37,7 +37,7 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, whi
 - `signoff`, the project's sign-off. `signoff run signoff/duty_corner.toml` (the fresh corner, given signoff the extraction through its `extracted` key), signoff/duty_corner_nbti.toml (the NBTI corner, given its aged netlists through the `netlist` key) and signoff/duty_corner_ss.toml (the slow corner, plain) re-simulate what CI has just built: Liberty reading in OpenSTA and Yosys, logic, every delay and slew table on and between grid points, pin capacitance, and the fresh corner's median error against the kit. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet, and no release is cut while it holds a row. An accuracy check (signoff's arcs and reference under any configuration in signoff/, or a gate: row of our own) never stands on it, and .ci/run fails through tools/pending_guard.py when one does.
 - Yosys 0.69 (`synth`, `abc -liberty`, `stat -liberty`), OpenSTA 3.1.0 (`sta`) and Icarus Verilog 13 (`iverilog`, `vvp`) for the mapping, SDF and timed-path checks. tools/install-deps fails when one of them, or ngspice, is not on the PATH.
 - The sky130A kit: libs.ref/sky130_fd_sc_hd for the SPICE netlists, the shipped Liberty header and pin data and the LEF sizes, and libs.tech/combined for the device models.
-- tools/install-deps installs the compiler and libraries (CMake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL, Boost, and ccache, whose cache the planted-fault copies share with the main build) and Debian's python3-matplotlib, which tools/reference_histograms.py runs under /usr/bin/python3, with apt-get.
+- tools/install-deps installs the compiler and libraries (CMake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL, Boost, and ccache, whose cache the planted-fault copies share with the main build) and Debian's python3-matplotlib, which tools/reference_histograms.py runs under /usr/bin/python3, with apt-get. When another package manager holds the package locks (an unattended upgrade, or a second `make` beside the first), it waits for them for up to APT_LOCK_WAIT seconds (600 by default) and then fails with a message that names the process holding them. tests/install_deps_lock.sh holds the locks itself and checks both.
 
 ## How a corner is made
 
@@ -162,7 +162,7 @@ A cell whose run fails gets no fragment, and the merge writes the other cells bu
 
 | Folder | Holds |
 |---|---|
-| src/ | kit, logic, mission, nbti, deck, jobs, measure and liberty parts, and the command line |
+| src/ | kit, logic, mission, nbti, stress, age, deck, jobs, measure, liberty, checks, timing and activity parts, and the command line, one subcommand a file under src/cli |
 | models/ | the NBTI model file and its calibration |
 | decks/ | SPICE deck templates and the simulator options |
 | sta/ | Tcl for OpenSTA: the timed-path reports and the SDF sessions |
