@@ -3,11 +3,13 @@
 #include "jobs/tool.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <tuple>
+#include <vector>
 
 namespace fs = std::filesystem;
 
@@ -115,6 +117,40 @@ KitSubckt checkExtraction(const std::string& magicText, const KitSubckt& kit, co
   return extracted;
 }
 
+std::string sortedCapacitors(const std::string& block, const std::string& source) {
+  using Capacitor = std::tuple<std::string, std::string, std::string>;   // low net, high net, value
+  std::vector<std::string> lines;
+  std::vector<Capacitor> capacitors;
+  std::size_t first = std::string::npos;
+  std::istringstream in(block);
+  for (std::string line; std::getline(in, line);) {
+    std::istringstream words(line);
+    std::vector<std::string> fields;
+    for (std::string word; words >> word;) fields.push_back(word);
+    if (fields.empty() || std::toupper(static_cast<unsigned char>(fields[0][0])) != 'C') {
+      lines.push_back(line);
+      continue;
+    }
+    if (fields.size() != 4)
+      throw ExtractError(source + ": capacitor line '" + line + "' is not a name, two nets and a value");
+    auto [low, high] = std::minmax(fields[1], fields[2]);
+    capacitors.emplace_back(low, high, fields[3]);
+    if (first == std::string::npos) first = lines.size();
+  }
+  std::sort(capacitors.begin(), capacitors.end());
+
+  std::ostringstream out;
+  for (std::size_t index = 0; index <= lines.size(); ++index) {
+    if (index == first)
+      for (std::size_t n = 0; n < capacitors.size(); ++n) {
+        const auto& [low, high, value] = capacitors[n];
+        out << "C" << n << " " << low << " " << high << " " << value << "\n";
+      }
+    if (index < lines.size()) out << lines[index] << "\n";
+  }
+  return out.str();
+}
+
 std::map<std::string, double> netCapacitance(const KitSubckt& subckt) {
   std::map<std::string, double> total;
   for (const auto& device : subckt.devices)
@@ -156,10 +192,11 @@ Extraction extractCell(const KitPaths& kit, const std::string& cell, const std::
   text << in.rdbuf();
 
   Extraction result;
-  result.subckt = checkExtraction(text.str(), plain, output);
+  const std::string block = sortedCapacitors(subcktBlock(text.str(), cell, output), output);
+  result.subckt = checkExtraction(block, plain, output);
   std::ostringstream netlist;
   for (const auto& line : comments) netlist << "* " << line << "\n";
-  netlist << subcktBlock(text.str(), cell, output);
+  netlist << block;
   result.netlist = netlist.str();
 
   std::size_t pfets = 0, nfets = 0;

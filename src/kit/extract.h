@@ -30,6 +30,13 @@ KitSubckt checkExtraction(const std::string& magicText, const KitSubckt& kit, co
 // The .subckt to .ends block of magic's output, as magic wrote it.
 std::string subcktBlock(const std::string& magicText, const std::string& cell, const std::string& source);
 
+// BLOCK with its capacitor lines in a fixed order, since magic writes the same capacitors in a
+// different order on every run and ngspice's sums then differ in the last digits. Each capacitor
+// is written as Cn LOW HIGH VALUE, its two nets in name order, sorted by those nets and its value
+// and numbered from C0, in the place of the first capacitor line. Other lines keep their place.
+// A capacitor line that is not a name, two nets and a value throws ExtractError.
+std::string sortedCapacitors(const std::string& block, const std::string& source);
+
 // Total capacitance on each net in farads, each capacitor counted on both of its nets, and on
 // ground as the net 0. Every net that a device or capacitor names is listed, at 0 where no
 // capacitor touches it.
@@ -43,7 +50,7 @@ struct Extraction {
 
 // Runs magic on the kit's view of CELL (full name) in RUNDIR with the kit's magicrc, checks the
 // result against the kit's plain subcircuit, and returns the netlist to write: COMMENTS as
-// comment lines, then magic's block. A cell with no .mag view, or a kit with no magicrc,
+// comment lines, then magic's block with its capacitors sorted. A cell with no .mag view, or a kit with no magicrc,
 // throws ExtractError naming it.
 Extraction extractCell(const KitPaths& kit, const std::string& cell, const std::string& runDir,
                        const std::vector<std::string>& comments);

@@ -100,6 +100,42 @@ TEST(Extract, A221oiMatchesTheKit) {
   EXPECT_EQ(extraction.netlist.rfind("* first note\n.subckt " + a221oi + " ", 0), 0u) << extraction.netlist;
 }
 
+// CAPACITOR ORDER
+
+// magic lists the same capacitors in another order on each run; a second extraction must write
+// the same netlist
+TEST(Extract, TwoExtractionsWriteTheSameNetlist) {
+  const Extraction first = extractCell(shippedKit(), a221oi, runFolder("order_first"), {});
+  const Extraction second = extractCell(shippedKit(), a221oi, runFolder("order_second"), {});
+  EXPECT_EQ(first.netlist, second.netlist);
+}
+
+TEST(Extract, CapacitorsAreSortedByNetsAndValue) {
+  const std::string head = ".subckt cell A Y VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n";
+  const std::string expected = head +
+                               "C0 A Y 0.002f\n"
+                               "C1 A Y 0.01f\n"
+                               "C2 VGND Y 0.1f\n"
+                               ".ends\n";
+  // Both orders of the lines, and a pair written high net first
+  EXPECT_EQ(sortedCapacitors(head + "C7 Y VGND 0.1f\nC3 A Y 0.01f\nC0 Y A 0.002f\n.ends\n", "x"), expected);
+  EXPECT_EQ(sortedCapacitors(head + "C0 A Y 0.002f\nC3 Y A 0.01f\nC7 VGND Y 0.1f\n.ends\n", "x"), expected);
+  EXPECT_EQ(sortedCapacitors(head + ".ends\n", "x"), head + ".ends\n");
+}
+
+TEST(Extract, GarbledCapacitorLineFails) {
+  const std::string head = ".subckt cell A Y\n";
+  for (const std::string line : {"C0 A 0.01f", "C0 A Y 0.01f extra", "C0"}) {
+    try {
+      sortedCapacitors(head + line + "\n.ends\n", "x.spice");
+      ADD_FAILURE() << line << ": accepted";
+    } catch (const ExtractError& error) {
+      EXPECT_NE(std::string(error.what()).find("is not a name, two nets and a value"), std::string::npos)
+          << error.what();
+    }
+  }
+}
+
 // PORT ORDER
 
 TEST(Extract, SwappedPortsGiveBothOrders) {

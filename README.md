@@ -121,7 +121,7 @@ tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot
 
 ## Extracted netlists
 
-The kit's plain SPICE netlists carry no layout parasitics, so tables built on them run fast against the kit's own, and an aged library set beside the kit's fresh one would show the missing wiring as much as the ageing. `duty-corner extract --cell C` therefore runs magic on the kit's own layout view (libs.ref/sky130_fd_sc_hd/mag/CELL.mag) with the kit's magicrc, using `extract all`, `ext2spice lvs` and `ext2spice cthresh 0`, and writes build/extracted/CELL.sp. This is a C-only extraction: every capacitor is kept however small, and no resistance is extracted. The step fails unless the ports come in the kit's order (the message gives both orders), and unless every transistor matches one of the kit's netlist by model, gate, channel nets, body, w and l. A cell with no layout view fails by name. magic runs in its own folder (build/runs/extract/CELL) with `extract do local`, so nothing is written into the kit's folders, and each cell took under a second here. CELL.md beside the netlist lists each net's capacitance.
+The kit's plain SPICE netlists carry no layout parasitics, so tables built on them run fast against the kit's own, and an aged library set beside the kit's fresh one would show the missing wiring as much as the ageing. `duty-corner extract --cell C` therefore runs magic on the kit's own layout view (libs.ref/sky130_fd_sc_hd/mag/CELL.mag) with the kit's magicrc, using `extract all`, `ext2spice lvs` and `ext2spice cthresh 0`, and writes build/extracted/CELL.sp. This is a C-only extraction: every capacitor is kept however small, and no resistance is extracted. The step fails unless the ports come in the kit's order (the message gives both orders), and unless every transistor matches one of the kit's netlist by model, gate, channel nets, body, w and l. A cell with no layout view fails by name. magic runs in its own folder (build/runs/extract/CELL) with `extract do local`, so nothing is written into the kit's folders, and each cell took under a second here. magic lists the same capacitors in a different order on every run, and ngspice's sums then differ in the seventh digit, so the step writes them sorted by their two nets and value and numbered afresh, and two extractions of a cell give the same file. CELL.md beside the netlist lists each net's capacitance.
 
 magic numbers the devices afresh, so of a221oi_1's ten transistors none keeps both its name and its role from the plain netlist (design review T4). The ageing step therefore computes stress and shifts on the subcircuit it is given, plain or extracted, and never matches devices by name. The stress graph reads the transistor lines alone, so the capacitors join no nodes in it. Each pfet gate moves behind its Vnbti source as before, while the capacitors stay on the nets that magic gave them. A test ages both kinds of all eight cells at nbti_10y_sine25C125C_p50 and finds the same PD and shift for the pfets of the same model, gate, channel nets, w and l.
 
