@@ -245,12 +245,7 @@ TEST(BenchDeck, EmptyRunBlockFails) {
 TEST(BenchDeck, InputStartsAtItsStartingLevelWithOneEdge) {
   auto subckt = twoDevices();
   dc::BenchSetup setup = inverterSetup(subckt);
-  dc::BenchPoint point;
-  point.input = "A";
-  point.output = "Y";
-  point.slewNs = 0.1;
-  point.loadPf = 0.001;
-  point.settleNs = 2.1;
+  dc::BenchPoint point = plainPoint();
   point.label = "A edge";
   for (bool rises : {true, false}) {
     point.inputRises = rises;
