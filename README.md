@@ -109,7 +109,7 @@ An activity mission takes its pins' probabilities from a real design's switching
 
 The mission files are generated and committed, each with its command in its first line, and `make activity` writes them again. A characterised cell with no instance in the design fails the step by name unless `--keep-default` names it, and the mission file then says that it keeps the base mission's default. ABC uses no nand4b_4, xor3_1 or buf_1 in alu4, so those three keep 0.5. The report gives, per workload, cell type and pin, the instance count, the mean, and the lowest and highest instance beside it, because a mean can hide one instance whose pfets see the gate low most of the time, and each cell's range of pfet shifts at the mission. `make` builds the activity missions like any other, with the shift check against their fresh twin, and checks both committed files against what the step writes now. CI checks the rand4k file.
 
-Both activity missions were built once on plain netlists by make on a clean clone of commit 6c4bd26 and signed off with a temporary configuration of their own, run with `--only liberty,logic,arcs`: liberty 56 of 56, logic 18 of 18 and arcs 580 of 580 passed. On the extracted netlists of a build by make on a clean clone of commit 4333b9f they passed again with the other aged corners (reports/extracted_signoff.md). There every arc passes the shift check but fa_1 A to COUT and B to COUT at act_alu4_low4k_10y_sine25C125C, whose medians of 1.87 and 1.88 tolerances stand on signoff/pending. clkinv_8 A to Y fall lost its ECSM waveforms at both in that build, as at nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew, and keeps them since the waveform passes (reports/waveform_passes.md). reports/activity.md, mission_corners.md, unseen_points.md, ecsm.md, timed_paths.md and pin_orders.md were written again by make on a clean clone of commit a910f3a, which adds the waveform passes, and only ecsm.md and unseen_points.md changed there beyond their run lines.
+Both activity missions were built once on plain netlists by make on a clean clone of commit 6c4bd26 and signed off with a temporary configuration of their own, run with `--only liberty,logic,arcs`: liberty 56 of 56, logic 18 of 18 and arcs 580 of 580 passed. On the extracted netlists of a build by make on a clean clone of commit 4333b9f they passed again with the other aged corners (reports/extracted_signoff.md). There every arc passes the shift check but fa_1 A to COUT and B to COUT at act_alu4_low4k_10y_sine25C125C, whose medians of 1.87 and 1.88 tolerances stand on signoff/pending. clkinv_8 A to Y fall lost its ECSM waveforms at both in that build, as at nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew, and keeps them since the waveform passes (reports/waveform_passes.md). reports/activity.md, mission_corners.md, unseen_points.md, ecsm.md, timed_paths.md and pin_orders.md were written again by make on a clean clone of commit 8d01523, whose extraction writes its capacitors in a fixed order. Beyond their run lines only two worst shares in ecsm.md moved, by less than 0.02 % of their value, against the build of commit a910f3a.
 
 ## Pin orders
 

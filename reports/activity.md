@@ -2,7 +2,7 @@
 
 alu4 is mapped onto build/lib/tt_025C_1v80/sky130_fd_sc_hd__tt_025C_1v80.lib and simulated by Icarus Verilog with the kit's functional models under each workload's testbench. OpenSTA reads the VCD, and each instance pin's duty is its static probability P(pin = 1). The mission of each workload takes the mean duty of every characterised cell's pins, with the stress, temperature and operating point of nbti_10y_sine25C125C_p50. The lowest duty is the instance whose pfets see the gate low longest.
 
-Made by `duty-corner activity --base missions/nbti_10y_sine25C125C_p50.toml --design alu4 --netlist build/designs/tt_025C_1v80/alu4_mapped.v --lib build/lib/tt_025C_1v80/sky130_fd_sc_hd__tt_025C_1v80.lib --workload rand4k=tests/cases/designs/alu4_rand4k.v --workload low4k=tests/cases/designs/alu4_low4k.v --cells "clkinv_8 a221oi_1 nand4b_4 mux2i_2 fa_1 xor3_1 buf_1 nand2_1" --keep-default "nand4b_4 xor3_1 buf_1" --work build/activity --out build/reports/activity.md`. Made by make from the sources of commit a910f3a.
+Made by `duty-corner activity --base missions/nbti_10y_sine25C125C_p50.toml --design alu4 --netlist build/designs/tt_025C_1v80/alu4_mapped.v --lib build/lib/tt_025C_1v80/sky130_fd_sc_hd__tt_025C_1v80.lib --workload rand4k=tests/cases/designs/alu4_rand4k.v --workload low4k=tests/cases/designs/alu4_low4k.v --cells "clkinv_8 a221oi_1 nand4b_4 mux2i_2 fa_1 xor3_1 buf_1 nand2_1" --keep-default "nand4b_4 xor3_1 buf_1" --work build/activity --out build/reports/activity.md`. Made by make from the sources of commit 8d01523.
 
 ## rand4k (tests/cases/designs/alu4_rand4k.v)
 

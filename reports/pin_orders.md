@@ -2,7 +2,7 @@
 
 For each cell, the orders of its inputs that leave every output's function unchanged are found from the function strings. Under each order the mission's probabilities move with their signals onto the order's pins, and the order is ranked by the sum of the probability of degradation over its pfets, least first, beside the largest and the mean pfet shift it gives.
 
-Made by `duty-corner pin-orders --mission missions/act_alu4_low4k_10y_sine25C125C.toml --mission missions/act_alu4_rand4k_10y_sine25C125C.toml --mission missions/nbti_10y_const25C_p50.toml --mission missions/nbti_10y_sine25C125C_p50.toml --mission missions/nbti_10y_sine25C125C_skew.toml --cells "clkinv_8 a221oi_1 nand4b_4 mux2i_2 fa_1 xor3_1 buf_1 nand2_1" --characterise " a221oi_1@nbti_10y_sine25C125C_skew a221oi_1@act_alu4_rand4k_10y_sine25C125C"`. Made by make pin-orders from the sources of commit a910f3a.
+Made by `duty-corner pin-orders --mission missions/act_alu4_low4k_10y_sine25C125C.toml --mission missions/act_alu4_rand4k_10y_sine25C125C.toml --mission missions/nbti_10y_const25C_p50.toml --mission missions/nbti_10y_sine25C125C_p50.toml --mission missions/nbti_10y_sine25C125C_skew.toml --cells "clkinv_8 a221oi_1 nand4b_4 mux2i_2 fa_1 xor3_1 buf_1 nand2_1" --characterise " a221oi_1@nbti_10y_sine25C125C_skew a221oi_1@act_alu4_rand4k_10y_sine25C125C"`. Made by make pin-orders from the sources of commit 8d01523.
 
 ## act_alu4_low4k_10y_sine25C125C
 

@@ -2,7 +2,7 @@
 
 OpenSTA's path delays on each corner's library against ngspice runs of the whole design, built from the subcircuits that the corner was characterised on. Each path is simulated under the side input vectors that keep every stage sensitised, and OpenSTA is compared with the slowest. The bound is 10 % of the ngspice delay.
 
-Made by make designs from the sources of commit a910f3a.
+Made by make designs from the sources of commit 8d01523.
 
 ## Worst error per corner
 
