@@ -24,6 +24,8 @@ Command addCharacterise(CLI::App& app, const std::string& library) {
   characterise->add_option("--jobs", o->workers, "workers in the pool");
   characterise->add_option("--arc-template", o->files.arcTemplate);
   characterise->add_option("--capacitance-template", o->files.capacitanceTemplate);
+  characterise->add_option("--capacitance-definition", o->files.capacitanceDefinition,
+                           "the [capacitance] table that chooses the charge an input's capacitance comes from");
   characterise->add_option("--spice", o->files.spiceToml, "the [spice] table that holds the simulator options");
   characterise->add_option("--runs", o->runRoot, "run folders go in RUNS/CORNER/CELL/worker-N");
   characterise->add_option("--cache", o->cacheRoot, "result cache; empty for none");
@@ -40,7 +42,8 @@ Command addCharacterise(CLI::App& app, const std::string& library) {
     options.refine = !o->shippedGrid;
     Characterised result = dc::characterise(options, std::cout);
     const std::string stem = withoutSuffix(o->outPath, ".lib");
-    writeFile(stem + ".capacitance.md", capacitanceReport(result.capacitance, options.cell + " at " + corner.mission.name));
+    writeFile(stem + ".capacitance.md", capacitanceReport(result.capacitance, options.cell + " at " + corner.mission.name,
+                                                          options.capacitance));
     if (o->shippedGrid) {
       writeFile(o->outPath, writeFragment(result.model));
       return 0;

@@ -35,6 +35,7 @@ Command addShiftCheck(CLI::App& app, const std::string& library);
 Command addTwin(CLI::App& app, const std::string& library);
 Command addCalibrate(CLI::App& app, const std::string& library);
 Command addCompare(CLI::App& app, const std::string& library);
+Command addStages(CLI::App& app, const std::string& library);
 
 // SHARED STEPS
 std::string environment(const char* name);
@@ -56,6 +57,7 @@ Corner openCorner(const std::string& library, const std::string& missionPath);
 struct BenchFiles {
   std::string cell, netlistPath;
   std::string arcTemplate = "decks/arc.sp", capacitanceTemplate = "decks/capacitance.sp";
+  std::string capacitanceDefinition = "decks/capacitance.toml";
   std::string spiceToml = "decks/spice.toml";
 };
 CharacteriseOptions benchOptions(const Corner& corner, const std::string& library, const BenchFiles& files);

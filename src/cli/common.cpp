@@ -62,6 +62,7 @@ CharacteriseOptions benchOptions(const Corner& corner, const std::string& librar
   options.netlistPath = files.netlistPath;
   options.arcTemplate = files.arcTemplate;
   options.capacitanceTemplate = files.capacitanceTemplate;
+  options.capacitance = readCapacitanceDefinition(files.capacitanceDefinition);
   options.spiceOptions = readSpiceOptions(files.spiceToml);
   return options;
 }

@@ -23,6 +23,7 @@ Command addPinOrders(CLI::App& app, const std::string& library) {
     std::string runRoot = "build/runs", cacheRoot = "build/cache";
     std::string modelPath = "models/nbti_rd.toml", calibratedPath = "models/nbti_calibrated.toml";
     std::string arcTemplate = "decks/arc.sp", capacitanceTemplate = "decks/capacitance.sp";
+    std::string capacitanceDefinition = "decks/capacitance.toml";
     std::string spiceToml = "decks/spice.toml";
   };
   auto o = std::make_shared<Options>();
@@ -39,10 +40,13 @@ Command addPinOrders(CLI::App& app, const std::string& library) {
   pinOrders->add_option("--cache", o->cacheRoot, "result cache; empty for none");
   pinOrders->add_option("--model", o->modelPath, "the NBTI model file");
   pinOrders->add_option("--calibrated", o->calibratedPath, "its calibration");
+  pinOrders->add_option("--capacitance-definition", o->capacitanceDefinition,
+                        "the [capacitance] table for the characterised orders");
 
   return {pinOrders, [o, &library]() {
     const KitPaths kit = findKit(library, environment("PDK_ROOT"), environment("PDK"));
     const AgeingModel ageing = readAgeingModel(o->modelPath, o->calibratedPath);
+    const CapacitanceDefinition capacitance = readCapacitanceDefinition(o->capacitanceDefinition);
     std::string command = "duty-corner pin-orders";
     for (const auto& path : o->orderMissions) command += " --mission " + path;
     command += " --cells \"" + o->orderCells + "\"";
@@ -79,6 +83,7 @@ Command addPinOrders(CLI::App& app, const std::string& library) {
         options.characterise.kit = kit;
         options.characterise.arcTemplate = o->arcTemplate;
         options.characterise.capacitanceTemplate = o->capacitanceTemplate;
+        options.characterise.capacitance = capacitance;
         options.characterise.spiceOptions = readSpiceOptions(o->spiceToml);
         options.characterise.workers = o->workers;
         options.characterise.runRoot = o->runRoot + "/" + orderMission.name + "/" + full + "/orders";

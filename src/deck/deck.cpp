@@ -187,6 +187,12 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
   int k = 0;
   for (const auto& point : points) {
     EdgeTimes t = edgeTimes(point, th);
+    if (!(point.chargeFrom >= 0 && point.chargeFrom < point.chargeTo && point.chargeTo <= 1))
+      throw DeckError(source + ": bench point " + point.label + ": the charge window " + number(point.chargeFrom) +
+                      " to " + number(point.chargeTo) + " is not a part of the ramp");
+    const bool wholeSwing = point.chargeFrom == 0 && point.chargeTo == 1;
+    const double chargeFrom = t.edgeStart + t.edgeFull * point.chargeFrom;
+    const double chargeTo = wholeSwing ? t.stop : t.edgeStart + t.edgeFull * point.chargeTo;
     double from = point.inputRises ? 0 : vdd;
     double to = point.inputRises ? vdd : 0;
 
@@ -236,6 +242,8 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
         {"TSTOP", number(t.stop)},
         {"TMAX", number(t.maxStep)},
         {"TEDGE", number(t.edgeStart)},
+        {"Q_FROM", number(chargeFrom)},
+        {"Q_TO", number(chargeTo)},
         {"TSETTLED", number(t.edgeStart / 2)},
         {"INPUT", lower(point.input)},
         {"OUTPUT", lower(point.output)},
@@ -351,6 +359,70 @@ std::string readSpiceOptions(const std::string& tomlPath) {
   auto options = root["spice"]["options"].value<std::string>();
   if (!options || options->empty()) throw DeckError(tomlPath + ": [spice] options is missing");
   return *options;
+}
+
+std::string capacitanceKindName(CapacitanceKind kind) {
+  switch (kind) {
+    case CapacitanceKind::Swing: return "swing";
+    case CapacitanceKind::Delay: return "delay";
+    case CapacitanceKind::Slew: return "slew";
+  }
+  throw DeckError("unknown capacitance definition");
+}
+
+CapacitanceDefinition readCapacitanceDefinition(const std::string& tomlPath) {
+  toml::table root;
+  try {
+    root = toml::parse_file(tomlPath);
+  } catch (const toml::parse_error& error) {
+    throw DeckError(tomlPath + ": " + std::string(error.description()));
+  }
+  for (const auto& [key, node] : root) {
+    (void)node;
+    if (key != "capacitance")
+      throw DeckError(tomlPath + ": unknown key " + std::string(key.str()) + ", only the table [capacitance]");
+  }
+  const toml::table* table = root["capacitance"].as_table();
+  if (!table) throw DeckError(tomlPath + ": the table [capacitance] is missing");
+  for (const auto& [key, node] : *table) {
+    (void)node;
+    if (key != "definition" && key != "slew_ns" && key != "load_pf")
+      throw DeckError(tomlPath + ": [capacitance] has an unknown key " + std::string(key.str()) +
+                      "; it takes definition, slew_ns and load_pf");
+  }
+
+  // DEFINITION
+  CapacitanceDefinition definition;
+  auto name = (*table)["definition"].value<std::string>();
+  if (!name) throw DeckError(tomlPath + ": [capacitance] definition is missing or not a string");
+  if (*name == "swing") definition.kind = CapacitanceKind::Swing;
+  else if (*name == "delay") definition.kind = CapacitanceKind::Delay;
+  else if (*name == "slew") definition.kind = CapacitanceKind::Slew;
+  else throw DeckError(tomlPath + ": the capacitance definition is swing, delay or slew, not \"" + *name + "\"");
+
+  // SLEW AND LOAD
+  auto given = [&](const char* key) -> std::optional<double> {
+    if (!table->contains(key)) return std::nullopt;
+    auto value = (*table)[key].value<double>();
+    if (!value) throw DeckError(tomlPath + ": [capacitance] " + key + " is not a number");
+    return value;
+  };
+  const auto slew = given("slew_ns");
+  const auto load = given("load_pf");
+  if (definition.kind == CapacitanceKind::Swing) {
+    if (slew || load)
+      throw DeckError(tomlPath + ": the swing definition is measured at each group's first index point, so it "
+                      "takes no slew_ns or load_pf");
+    return definition;
+  }
+  if (!slew || !load)
+    throw DeckError(tomlPath + ": the " + *name + " definition needs slew_ns and load_pf");
+  // A zero load is refused as well, as the bench can't run without one
+  if (!(*slew > 0)) throw DeckError(tomlPath + ": [capacitance] slew_ns must be above zero");
+  if (!(*load > 0)) throw DeckError(tomlPath + ": [capacitance] load_pf must be above zero");
+  definition.slewNs = *slew;
+  definition.loadPf = *load;
+  return definition;
 }
 
 }  // namespace dc

@@ -68,6 +68,8 @@ struct BenchPoint {
   double loadPf = 0;
   double settleNs = 0;                               // time for the output after the ramp (benchSettleNs)
   double windowScale = 1;                            // multiple of the settle time, raised on a retry
+  double chargeFrom = 0;                             // charge window, shares of the ramp's time
+  double chargeTo = 1;                               // 0 to 1 runs on to the stop time
   std::string label;
 };
 
@@ -89,7 +91,10 @@ int rampPieces(const EdgeTimes& times);
 // "* END EACH POINT" once per point. The arc bench prints u_K and v_K (output
 // level halfway to the edge and at it), d_K, s_K and wJ_K, the time from the input's threshold to the
 // output's crossing of ECSM level J; the capacitance bench prints q_K, the
-// charge drawn from the input source.
+// charge drawn from the input source between Q_FROM and Q_TO. Those are the point's charge window on
+// its straight ramp, except that the window 0 to 1 runs from the edge's start to the stop time, so
+// that the whole swing's charge includes what the input draws while the output settles. A window
+// outside 0 to 1 or of no width throws DeckError.
 std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
                       const std::vector<BenchPoint>& points, const std::string& source);
 
@@ -111,5 +116,22 @@ std::string nodeName(std::string name);
 
 // Simulator options from a [spice] table (decks/spice.toml), the one place they are set.
 std::string readSpiceOptions(const std::string& tomlPath);
+
+// Which charge an input's capacitance comes from: the whole swing over vdd, the part from the edge's
+// start to the input's delay threshold, or the part between its slew thresholds, each window's over
+// the voltage it sweeps. The window definitions hold their own slew and load.
+enum class CapacitanceKind { Swing, Delay, Slew };
+std::string capacitanceKindName(CapacitanceKind kind);   // swing, delay, slew
+
+struct CapacitanceDefinition {
+  CapacitanceKind kind = CapacitanceKind::Swing;
+  double slewNs = 0;    // delay and slew only: the input ramp, thresholds to thresholds
+  double loadPf = 0;    // delay and slew only: on every output of the cell
+};
+
+// The [capacitance] table (decks/capacitance.toml), the one place the definition is chosen. Throws
+// DeckError naming the file when it can't be read or parsed, on an unknown key or definition, a
+// window without slew_ns or load_pf or with either not above zero, and swing with either given.
+CapacitanceDefinition readCapacitanceDefinition(const std::string& tomlPath);
 
 }  // namespace dc

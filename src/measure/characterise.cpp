@@ -74,7 +74,8 @@ Characterised characterise(const CharacteriseOptions& options, std::ostream& log
   BenchSetup& setup = bench.setup;
 
   // PLAN AND RUN
-  const BenchPlan plan = planBench(groups, setup.inputs, options.workers, options.cell);
+  const BenchPlan plan =
+      planBench(groups, setup.inputs, options.capacitance, setup.thresholds, options.workers, options.cell);
   log << what << ": " << groups.size() << " timing groups" << std::endl;
   BenchRun& run = bench.run;
   const BenchValues values = runBench(plan, setup, run, log);

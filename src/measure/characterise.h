@@ -18,6 +18,7 @@ struct CharacteriseOptions {
   std::string netlistPath;        // the aged subcircuit
   std::string arcTemplate;        // decks/arc.sp
   std::string capacitanceTemplate;
+  CapacitanceDefinition capacitance;   // from decks/capacitance.toml
   std::string spiceOptions;
   int workers = 2;
   std::string runRoot;            // build/runs/CORNER/CELL

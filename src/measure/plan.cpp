@@ -5,6 +5,8 @@
 
 #include <algorithm>
 #include <sstream>
+#include <tuple>
+#include <utility>
 
 namespace dc {
 
@@ -30,6 +32,22 @@ BenchPoint arcPoint(const ArcGroup& group, std::size_t s, bool outputRises, doub
   return point;
 }
 
+// The charge window on the ramp of one input edge, as shares of its time
+std::pair<double, double> chargeWindow(const CapacitanceDefinition& capacitance, const KitHeader& thresholds,
+                                       bool inputRises, const std::string& cell) {
+  double from = 0, to = 1;
+  if (capacitance.kind == CapacitanceKind::Delay) {
+    to = inputRises ? thresholds.inputRise : 1 - thresholds.inputFall;
+  } else if (capacitance.kind == CapacitanceKind::Slew) {
+    from = inputRises ? thresholds.slewLowerRise : 1 - thresholds.slewUpperFall;
+    to = inputRises ? thresholds.slewUpperRise : 1 - thresholds.slewLowerFall;
+  }
+  if (!(from >= 0 && from < to && to <= 1))
+    throw DeckError(cell + ": the library's thresholds leave the " + capacitanceKindName(capacitance.kind) +
+                    " definition no window on the " + edgeWord(inputRises) + " of an input");
+  return {from, to};
+}
+
 BenchPlan emptyPlan(int workers) {
   BenchPlan plan;
   plan.arcDecks.resize(workers);
@@ -48,7 +66,8 @@ double benchSettleNs(const KitTiming& timing, bool outputRises, double slewNs, d
   return std::max(0.5, 3 * (interpolate(delay, slewNs, loadPf) + interpolate(slew, slewNs, loadPf)));
 }
 
-BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::string>& inputs, int workers,
+BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::string>& inputs,
+                    const CapacitanceDefinition& capacitance, const KitHeader& thresholds, int workers,
                     const std::string& cell) {
   workers = std::max(1, workers);
   BenchPlan plan = emptyPlan(workers);
@@ -74,6 +93,10 @@ BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::
 
   // CAPACITANCE POINTS
   // A pin that reaches several stages loads its driver differently from state to state.
+  const bool window = capacitance.kind != CapacitanceKind::Swing;
+  if (window && !(capacitance.slewNs > 0 && capacitance.loadPf > 0))
+    throw DeckError(cell + ": the " + capacitanceKindName(capacitance.kind) +
+                    " definition of capacitance needs a slew and a load above zero");
   for (const auto& input : inputs) {
     bool related = false;
     for (std::size_t g = 0; g < groups.size(); ++g) {
@@ -89,8 +112,9 @@ BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::
           point.held = state.inputs;
           point.inputRises = inputRises;
           point.outputRises = state.positive ? inputRises : !inputRises;
-          point.slewNs = group.timing.index1.front();
-          point.loadPf = group.timing.index2.front();
+          point.slewNs = window ? capacitance.slewNs : group.timing.index1.front();
+          point.loadPf = window ? capacitance.loadPf : group.timing.index2.front();
+          std::tie(point.chargeFrom, point.chargeTo) = chargeWindow(capacitance, thresholds, inputRises, cell);
           point.settleNs = benchSettleNs(group.timing, point.outputRises, point.slewNs, point.loadPf);
           point.label = "capacitance of " + input + " " + edgeWord(inputRises) + " to " + group.output + " [" +
                         state.label() + "]";

@@ -48,9 +48,13 @@ struct BenchPlan {
 
 // Arc points: every side state of every group, both output edges, every index
 // point. Capacitance points: each input in every side state of every group it
-// is related to, both input edges, at the group's first slew and load. Throws
-// DeckError for an input that no group is related to.
-BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::string>& inputs, int workers,
+// is related to, both input edges. The swing definition measures them at the group's
+// first slew and load over the whole swing. A window definition measures them at its own
+// slew, with its load on every output, over the window that the thresholds give, as shares
+// of the ramp's time: a falling input crosses level f at share 1 - f. Throws DeckError
+// for an input that no group is related to, or thresholds that leave no window.
+BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::string>& inputs,
+                    const CapacitanceDefinition& capacitance, const KitHeader& thresholds, int workers,
                     const std::string& cell);
 
 // One arc transient off the shipped grid: a side state of a group's output edge at a slew and load.

@@ -92,8 +92,10 @@ std::vector<CapacitanceSpread> capacitanceSpreads(const std::vector<ArcGroup>& g
     const auto& deckValues = values.capacitanceDecks.at(slot.deck);
     auto charge = deckValues.find("q_" + std::to_string(slot.k));
     if (charge == deckValues.end()) throw MeasureError(cell + ": " + point.label + ": the charge was not measured");
+    const double swept = (point.chargeTo - point.chargeFrom) * vdd;
+    if (!(swept > 0)) throw MeasureError(cell + ": " + point.label + ": the charge window sweeps no voltage");
     // ngspice counts source current as flowing in at the positive node, so a rising input gives negative charge
-    double picofarads = (slot.inputRises ? -charge->second : charge->second) / vdd * 1e12;
+    double picofarads = (slot.inputRises ? -charge->second : charge->second) / swept * 1e12;
     if (!(picofarads > 0))
       throw MeasureError(cell + ": " + point.label + ": the charge has the wrong sign or is zero");
     const auto& group = groups.at(slot.group);
@@ -119,10 +121,24 @@ std::vector<CapacitanceSpread> capacitanceSpreads(const std::vector<ArcGroup>& g
   return spreads;
 }
 
-std::string capacitanceReport(const std::vector<CapacitanceSpread>& spreads, const std::string& what) {
+std::string capacitanceReport(const std::vector<CapacitanceSpread>& spreads, const std::string& what,
+                              const CapacitanceDefinition& definition) {
   std::ostringstream out;
-  out << "Input capacitance of " << what << ", charge over swing in every side state of every group a pin is "
-         "related to. Liberty takes the greatest.\n\n";
+  out << "Input capacitance of " << what << " by the " << capacitanceKindName(definition.kind) << " definition, ";
+  switch (definition.kind) {
+    case CapacitanceKind::Swing:
+      out << "the whole swing's charge over vdd at each group's first index slew and load";
+      break;
+    case CapacitanceKind::Delay:
+      out << "the charge from the start of the input's edge to its delay threshold over the voltage it sweeps";
+      break;
+    case CapacitanceKind::Slew:
+      out << "the charge between the input's slew thresholds over the voltage they span";
+      break;
+  }
+  if (definition.kind != CapacitanceKind::Swing)
+    out << ", at a slew of " << definition.slewNs << " ns and " << definition.loadPf << " pF on every output";
+  out << ", in every side state of every group a pin is related to. Liberty takes the greatest.\n\n";
   out << "| Pin | Edge | States | Least (fF) | Greatest (fF) | Spread (%) | Least in | Greatest in |\n";
   out << "|---|---|---|---|---|---|---|---|\n";
   out << std::fixed;

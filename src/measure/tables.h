@@ -53,14 +53,17 @@ struct CapacitanceSpread {
   std::string greatestState;
 };
 
-// Charge drawn from the driving source over the swing, for each capacitance
-// slot, gathered per pin and edge in the plan's pin order. Throws MeasureError
-// on a missing charge or one of the wrong sign or zero.
+// Charge drawn from the driving source over each capacitance slot's window, over the
+// voltage the window sweeps (its share of the ramp times vdd), gathered per pin and edge
+// in the plan's pin order. Throws MeasureError on a missing charge, one of the wrong sign
+// or zero, or a window of no width.
 std::vector<CapacitanceSpread> capacitanceSpreads(const std::vector<ArcGroup>& groups, const BenchPlan& plan,
                                                   const BenchValues& values, double vdd, const std::string& cell);
 
-// Markdown table of the spreads, least and greatest with their states.
-std::string capacitanceReport(const std::vector<CapacitanceSpread>& spreads, const std::string& what);
+// Markdown table of the spreads, least and greatest with their states, under a line
+// that names the definition with its slew and load.
+std::string capacitanceReport(const std::vector<CapacitanceSpread>& spreads, const std::string& what,
+                              const CapacitanceDefinition& definition);
 
 // The cell's model: per output pin one timing group per arc group, each edge
 // on its own grid with the slowest state at each point (pickSlowest), and per

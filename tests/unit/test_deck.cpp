@@ -4,7 +4,9 @@
 #include <gtest/gtest.h>
 
 #include <sstream>
+#include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace {
@@ -306,4 +308,78 @@ TEST(RampPieces, NoPieceLongerThanTheStepCeilingUpToFifty) {
   EXPECT_EQ(dc::rampPieces(t), 10);
   t.edgeFull = 10e-9;
   EXPECT_EQ(dc::rampPieces(t), 50);
+}
+
+// CAPACITANCE WINDOW
+namespace {
+
+// The meas line of the capacitance bench as it read before the window, so that a whole-swing deck
+// can be held to the same bytes
+std::string wholeSwingTemplate() {
+  std::string text = dc::readText(source("decks/capacitance.sp"));
+  const std::string window = "from={{Q_FROM}} to={{Q_TO}}";
+  const auto at = text.find(window);
+  if (at == std::string::npos) throw std::runtime_error("decks/capacitance.sp has no charge window");
+  return text.replace(at, window.size(), "from={{TEDGE}} to={{TSTOP}}");
+}
+
+}  // namespace
+
+TEST(CapacitanceDeck, WholeSwingRunsFromTheEdgeToTheStopTimeAsBefore) {
+  auto subckt = twoDevices();
+  dc::BenchSetup setup = inverterSetup(subckt);
+  dc::BenchPoint rising = plainPoint();
+  dc::BenchPoint falling = plainPoint();
+  falling.inputRises = false;
+  falling.outputRises = true;
+  const std::vector<dc::BenchPoint> points{rising, falling};
+  const std::string deck = dc::benchDeck(dc::readText(source("decks/capacitance.sp")), setup, points, "capacitance.sp");
+  EXPECT_EQ(deck, dc::benchDeck(wholeSwingTemplate(), setup, points, "capacitance.sp"));
+  // 20 to 80 % in 0.1 ns is a ramp of 0.1667 ns from 0.1 ns, and the stop is 2.1 ns after it
+  EXPECT_NE(deck.find("meas tran q_0 integ i(v_a) from=1e-10 to=2.36666667e-09\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("meas tran q_1 integ i(v_a) from=1e-10 to=2.36666667e-09\n"), std::string::npos) << deck;
+}
+
+TEST(CapacitanceDeck, WindowIsItsShareOfTheRampTime) {
+  auto subckt = twoDevices();
+  dc::BenchSetup setup = inverterSetup(subckt);
+  dc::BenchPoint rising = plainPoint();
+  rising.slewNs = 0.6;   // 20 to 80 % in 0.6 ns: the ramp runs 1 ns from 0.1 ns
+  rising.chargeFrom = 0.25;
+  rising.chargeTo = 0.75;
+  dc::BenchPoint falling = rising;
+  falling.inputRises = false;
+  falling.outputRises = true;
+  falling.chargeFrom = 0;
+  falling.chargeTo = 0.4;
+  dc::BenchPoint almostWhole = rising;   // just short of the whole swing ends on the ramp, not at the stop
+  almostWhole.chargeFrom = 0;
+  almostWhole.chargeTo = 0.999;
+  const std::string deck = dc::benchDeck(dc::readText(source("decks/capacitance.sp")), setup,
+                                         {rising, falling, almostWhole}, "capacitance.sp");
+  // 0.1 + 0.25 x 1 = 0.35 ns and 0.1 + 0.75 x 1 = 0.85 ns
+  EXPECT_NE(deck.find("q_0 integ i(v_a) from=3.5e-10 to=8.5e-10\n"), std::string::npos) << deck;
+  // 0.1 + 0 = 0.1 ns and 0.1 + 0.4 x 1 = 0.5 ns
+  EXPECT_NE(deck.find("q_1 integ i(v_a) from=1e-10 to=5e-10\n"), std::string::npos) << deck;
+  // 0.1 + 0.999 x 1 = 1.099 ns
+  EXPECT_NE(deck.find("q_2 integ i(v_a) from=1e-10 to=1.099e-09\n"), std::string::npos) << deck;
+
+  // The arc bench names no window, so a point's window leaves its deck as it was
+  dc::BenchPoint plain = rising;
+  plain.chargeFrom = 0;
+  plain.chargeTo = 1;
+  EXPECT_EQ(dc::benchDeck(dc::readText(source("decks/arc.sp")), setup, {rising}, "arc.sp"),
+            dc::benchDeck(dc::readText(source("decks/arc.sp")), setup, {plain}, "arc.sp"));
+}
+
+TEST(CapacitanceDeck, WindowOutsideTheRampOrOfNoWidthFails) {
+  auto subckt = twoDevices();
+  dc::BenchSetup setup = inverterSetup(subckt);
+  const std::string text = dc::readText(source("decks/capacitance.sp"));
+  for (auto [from, to] : {std::pair{-0.001, 0.5}, {0.5, 1.001}, {0.5, 0.5}, {0.6, 0.4}}) {
+    dc::BenchPoint point = plainPoint();
+    point.chargeFrom = from;
+    point.chargeTo = to;
+    EXPECT_THROW(dc::benchDeck(text, setup, {point}, "capacitance.sp"), dc::DeckError) << from << " to " << to;
+  }
 }

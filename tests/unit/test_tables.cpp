@@ -45,6 +45,25 @@ dc::BenchValues charges(const dc::BenchPlan& plan, const std::vector<double>& fe
   return values;
 }
 
+// Rise and fall thresholds that differ, with slew thresholds that are no mirror images
+dc::KitHeader unevenThresholds() {
+  dc::KitHeader header;
+  header.vdd = 1.8;
+  header.inputRise = 0.4;
+  header.inputFall = 0.7;
+  header.outputRise = header.outputFall = 0.5;
+  header.slewLowerRise = 0.1;
+  header.slewUpperRise = 0.7;
+  header.slewLowerFall = 0.2;
+  header.slewUpperFall = 0.6;
+  return header;
+}
+
+// The whole-swing definition needs no thresholds
+dc::BenchPlan swingPlan(const std::vector<dc::ArcGroup>& groups, const std::vector<std::string>& inputs, int workers) {
+  return dc::planBench(groups, inputs, dc::CapacitanceDefinition{}, dc::KitHeader{}, workers, "cell_x");
+}
+
 }  // namespace
 
 // Three times the kit's delay plus slew, bilinear between its grid points, and never under 0.5 ns
@@ -63,7 +82,7 @@ TEST(BenchSettle, ThreeTimesTheKitsDelayAndSlewWithAFloor) {
 }
 
 TEST(PlanBench, EveryInputIsMeasuredInEveryStateOfEveryGroupOnBothEdges) {
-  auto plan = dc::planBench(xorGroups(), {"A", "B"}, 3, "cell_x");
+  auto plan = swingPlan(xorGroups(), {"A", "B"}, 3);
   ASSERT_EQ(plan.capacitanceSlots.size(), 8u);   // 2 pins x 2 groups x 1 state x 2 edges
   std::size_t aRise = 0, aFall = 0;
   for (const auto& slot : plan.capacitanceSlots) {
@@ -72,6 +91,8 @@ TEST(PlanBench, EveryInputIsMeasuredInEveryStateOfEveryGroupOnBothEdges) {
     EXPECT_EQ(point.inputRises, slot.inputRises);
     EXPECT_DOUBLE_EQ(point.slewNs, 0.01);
     EXPECT_DOUBLE_EQ(point.loadPf, 0.001);
+    EXPECT_EQ(point.chargeFrom, 0.0);   // the whole swing
+    EXPECT_EQ(point.chargeTo, 1.0);
     if (slot.pin == "A") (slot.inputRises ? aRise : aFall) += 1;
     // the output moves with the input in the positive group only
     EXPECT_EQ(point.outputRises, slot.group % 2 == 0 ? point.inputRises : !point.inputRises);
@@ -86,12 +107,72 @@ TEST(PlanBench, EveryInputIsMeasuredInEveryStateOfEveryGroupOnBothEdges) {
 }
 
 TEST(PlanBench, InputWithNoGroupFails) {
-  EXPECT_THROW(dc::planBench(xorGroups(), {"A", "B", "C"}, 2, "cell_x"), dc::DeckError);
+  EXPECT_THROW(swingPlan(xorGroups(), {"A", "B", "C"}, 2), dc::DeckError);
+}
+
+// Rise and fall thresholds differ and the slew thresholds are no mirror images, so a window taken
+// from the other edge, or one not mirrored for a falling input, lands elsewhere
+TEST(PlanBench, WindowDefinitionTakesItsSlewLoadAndThresholdSharesOnBothEdges) {
+  const dc::KitHeader header = unevenThresholds();
+  struct Expected {
+    dc::CapacitanceKind kind;
+    double riseFrom, riseTo, fallFrom, fallTo;
+  };
+  // delay: rising 0 to 0.4; falling from 100 % down to 70 % is shares 0 to 1 - 0.7 = 0.3
+  // slew: rising 0.1 to 0.7; falling from 60 % down to 20 % is shares 1 - 0.6 = 0.4 to 1 - 0.2 = 0.8
+  for (const Expected& expected : {Expected{dc::CapacitanceKind::Delay, 0, 0.4, 0, 0.3},
+                                   Expected{dc::CapacitanceKind::Slew, 0.1, 0.7, 0.4, 0.8}}) {
+    SCOPED_TRACE(dc::capacitanceKindName(expected.kind));
+    const dc::CapacitanceDefinition definition{expected.kind, 0.2, 0.05};
+    auto plan = dc::planBench(xorGroups(), {"A", "B"}, definition, header, 3, "cell_x");
+    ASSERT_EQ(plan.capacitanceSlots.size(), 8u);
+    std::size_t rises = 0, falls = 0;
+    for (const auto& slot : plan.capacitanceSlots) {
+      const auto& point = plan.capacitanceDecks.at(slot.deck).at(slot.k);
+      EXPECT_DOUBLE_EQ(point.slewNs, 0.2);
+      EXPECT_DOUBLE_EQ(point.loadPf, 0.05);
+      EXPECT_NEAR(point.chargeFrom, point.inputRises ? expected.riseFrom : expected.fallFrom, 1e-12);
+      EXPECT_NEAR(point.chargeTo, point.inputRises ? expected.riseTo : expected.fallTo, 1e-12);
+      ++(point.inputRises ? rises : falls);
+    }
+    EXPECT_EQ(rises, 4u);
+    EXPECT_EQ(falls, 4u);
+    // Arc points keep the index grid and the whole ramp
+    for (const auto& deck : plan.arcDecks)
+      for (const auto& point : deck) {
+        EXPECT_TRUE(point.slewNs == 0.01 || point.slewNs == 0.5) << point.slewNs;
+        EXPECT_EQ(point.chargeFrom, 0.0);
+        EXPECT_EQ(point.chargeTo, 1.0);
+      }
+  }
+}
+
+TEST(PlanBench, WindowWithoutSlewLoadOrWidthFails) {
+  const dc::KitHeader header = unevenThresholds();
+  EXPECT_THROW(dc::planBench(xorGroups(), {"A", "B"}, {dc::CapacitanceKind::Delay, 0, 0.05}, header, 2, "cell_x"),
+               dc::DeckError);
+  EXPECT_THROW(dc::planBench(xorGroups(), {"A", "B"}, {dc::CapacitanceKind::Slew, 0.2, 0}, header, 2, "cell_x"),
+               dc::DeckError);
+  // Thresholds that leave no window: a delay threshold at 0 on a rise, at 100 % on a fall, and slew
+  // thresholds that meet
+  const dc::CapacitanceDefinition delay{dc::CapacitanceKind::Delay, 0.2, 0.05};
+  const dc::CapacitanceDefinition slew{dc::CapacitanceKind::Slew, 0.2, 0.05};
+  dc::KitHeader atZero = header;
+  atZero.inputRise = 0;
+  EXPECT_THROW(dc::planBench(xorGroups(), {"A", "B"}, delay, atZero, 2, "cell_x"), dc::DeckError);
+  dc::KitHeader atFull = header;
+  atFull.inputFall = 1;
+  EXPECT_THROW(dc::planBench(xorGroups(), {"A", "B"}, delay, atFull, 2, "cell_x"), dc::DeckError);
+  dc::KitHeader meeting = header;
+  meeting.slewLowerFall = meeting.slewUpperFall;
+  EXPECT_THROW(dc::planBench(xorGroups(), {"A", "B"}, slew, meeting, 2, "cell_x"), dc::DeckError);
+  // The swing definition reads no thresholds
+  EXPECT_NO_THROW(dc::planBench(xorGroups(), {"A", "B"}, dc::CapacitanceDefinition{}, meeting, 2, "cell_x"));
 }
 
 TEST(CapacitanceSpreads, GreatestStateIsKeptInBothOrders) {
   auto groups = xorGroups();
-  auto plan = dc::planBench(groups, {"A", "B"}, 2, "cell_x");
+  auto plan = swingPlan(groups, {"A", "B"}, 2);
   // slots in order: A pos rise, A pos fall, A neg rise, A neg fall, then B alike
   auto spreads = dc::capacitanceSpreads(groups, plan, charges(plan, {2.0, 1.5, 3.0, 1.0, 4.0, 4.5, 3.5, 5.0}, 1.8),
                                         1.8, "cell_x");
@@ -127,16 +208,62 @@ TEST(CapacitanceSpreads, GreatestStateIsKeptInBothOrders) {
 
 TEST(CapacitanceSpreads, HandCalculationOfChargeOverSwing) {
   auto groups = xorGroups();
-  auto plan = dc::planBench(groups, {"A", "B"}, 1, "cell_x");
+  auto plan = swingPlan(groups, {"A", "B"}, 1);
   dc::BenchValues values = charges(plan, std::vector<double>(8, 1.0), 1.8);
   values.capacitanceDecks[0]["q_0"] = -4.5e-15;   // 4.5 fC drawn on a rising 1.8 V edge is 2.5 fF
   auto spreads = dc::capacitanceSpreads(groups, plan, values, 1.8, "cell_x");
   EXPECT_NEAR(spreads[0].greatestPf, 0.0025, 1e-12);
 }
 
+// Windows of half the ramp on both edges
+TEST(CapacitanceSpreads, WindowChargeIsOverTheVoltageItSweeps) {
+  auto groups = xorGroups();
+  dc::KitHeader half = unevenThresholds();
+  half.inputRise = half.inputFall = 0.5;
+  auto plan = dc::planBench(groups, {"A", "B"}, {dc::CapacitanceKind::Delay, 0.2, 0.05}, half, 1, "cell_x");
+  ASSERT_TRUE(plan.capacitanceSlots[0].inputRises);
+  ASSERT_FALSE(plan.capacitanceSlots[1].inputRises);
+  dc::BenchValues values = charges(plan, std::vector<double>(8, 1.0), 1.8);
+  values.capacitanceDecks[0]["q_0"] = -1.8e-15;   // 1.8 fC drawn over 0.5 x 1.8 V = 0.9 V is 2 fF
+  values.capacitanceDecks[0]["q_1"] = 0.45e-15;   // 0.45 fC given back over 0.9 V is 0.5 fF
+  auto spreads = dc::capacitanceSpreads(groups, plan, values, 1.8, "cell_x");
+  EXPECT_NEAR(spreads[0].leastPf, 0.002, 1e-12);
+  EXPECT_NEAR(spreads[1].leastPf, 0.0005, 1e-12);
+
+  // Just past: a zero charge, a charge of the wrong sign on either edge, and a window of no width
+  for (std::size_t n : {0, 1}) {
+    auto zero = values;
+    zero.capacitanceDecks[0]["q_" + std::to_string(n)] = 0;
+    EXPECT_THROW(dc::capacitanceSpreads(groups, plan, zero, 1.8, "cell_x"), dc::MeasureError) << n;
+    auto wrongSign = values;
+    wrongSign.capacitanceDecks[0]["q_" + std::to_string(n)] *= -1;
+    EXPECT_THROW(dc::capacitanceSpreads(groups, plan, wrongSign, 1.8, "cell_x"), dc::MeasureError) << n;
+  }
+  auto closed = plan;
+  closed.capacitanceDecks[0][0].chargeTo = closed.capacitanceDecks[0][0].chargeFrom;
+  EXPECT_THROW(dc::capacitanceSpreads(groups, closed, values, 1.8, "cell_x"), dc::MeasureError);
+}
+
+TEST(CapacitanceReport, FirstLineNamesTheDefinitionWithItsSlewAndLoad) {
+  const std::vector<dc::CapacitanceSpread> spreads{{"A", true, 2, 0.002, 0.0025, "to Y [B=0]", "to Y [B=1]"}};
+  auto firstLine = [&](const dc::CapacitanceDefinition& definition) {
+    const std::string report = dc::capacitanceReport(spreads, "cell_x at corner", definition);
+    return report.substr(0, report.find('\n'));
+  };
+  const std::string swing = firstLine(dc::CapacitanceDefinition{});
+  EXPECT_NE(swing.find("by the swing definition"), std::string::npos) << swing;
+  EXPECT_NE(swing.find("first index slew and load"), std::string::npos) << swing;
+  const std::string delay = firstLine({dc::CapacitanceKind::Delay, 0.1, 0.005});
+  EXPECT_NE(delay.find("by the delay definition"), std::string::npos) << delay;
+  EXPECT_NE(delay.find("at a slew of 0.1 ns and 0.005 pF on every output"), std::string::npos) << delay;
+  const std::string slew = firstLine({dc::CapacitanceKind::Slew, 0.25, 0.01});
+  EXPECT_NE(slew.find("by the slew definition"), std::string::npos) << slew;
+  EXPECT_NE(slew.find("at a slew of 0.25 ns and 0.01 pF on every output"), std::string::npos) << slew;
+}
+
 TEST(CapacitanceSpreads, MissingOrWrongSignChargeFails) {
   auto groups = xorGroups();
-  auto plan = dc::planBench(groups, {"A", "B"}, 2, "cell_x");
+  auto plan = swingPlan(groups, {"A", "B"}, 2);
   auto values = charges(plan, std::vector<double>(8, 1.0), 1.8);
   auto missing = values;
   missing.capacitanceDecks[plan.capacitanceSlots[5].deck].erase("q_" + std::to_string(plan.capacitanceSlots[5].k));
@@ -152,7 +279,7 @@ TEST(CapacitanceSpreads, MissingOrWrongSignChargeFails) {
 
 TEST(ArcResults, OutputOffItsRailOrMissingCarriesTheReason) {
   auto groups = xorGroups();
-  auto plan = dc::planBench(groups, {"A", "B"}, 1, "cell_x");
+  auto plan = swingPlan(groups, {"A", "B"}, 1);
   dc::BenchValues values;
   values.arcDecks.resize(1);
   values.capacitanceDecks.resize(1);
@@ -192,7 +319,7 @@ TEST(ArcResults, OutputOffItsRailOrMissingCarriesTheReason) {
 // still moving by more than 0.1 % of vdd, fails
 TEST(ArcResults, SteadyLevelWithinTenPercentOfItsRailPasses) {
   auto groups = xorGroups();
-  auto plan = dc::planBench(groups, {"A", "B"}, 1, "cell_x");
+  auto plan = swingPlan(groups, {"A", "B"}, 1);
   std::size_t fall = 0;
   while (plan.arcSlots[fall].outputRises) ++fall;
   const std::string k = std::to_string(plan.arcSlots[fall].k);
@@ -222,7 +349,7 @@ TEST(ArcResults, SteadyLevelWithinTenPercentOfItsRailPasses) {
 
 TEST(WidenedPlan, MissedPointsRunAgainWithTheirSlotsAndAWiderWindow) {
   auto groups = xorGroups();
-  auto plan = dc::planBench(groups, {"A", "B"}, 2, "cell_x");
+  auto plan = swingPlan(groups, {"A", "B"}, 2);
   dc::BenchValues values;
   values.arcDecks.resize(2);
   values.capacitanceDecks.resize(2);

@@ -1,0 +1,8 @@
+* A made-up one-input cell whose input draws a known current: 2 fF to ground and a current
+* source that pulls a triangle of 1 uA peak from 0.1 to 0.5 ns and one of 3 uA peak from
+* 0.9 to 1.3 ns out of A. The output only holds the port.
+.subckt window_probe A VGND VNB VPB VPWR Y
+Cin A VGND 2f
+Idraw A VGND pwl(0 0 0.1n 0 0.3n 1u 0.5n 0 0.9n 0 1.1n 3u 1.3n 0)
+Rout Y VGND 10k
+.ends
