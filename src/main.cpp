@@ -21,7 +21,8 @@ int main(int argc, char** argv) {
       dc::cli::addDesignCells(app, library),  dc::cli::addStress(app, library),
       dc::cli::addMerge(app, library),        dc::cli::addLookup(app, library),
       dc::cli::addShiftCheck(app, library),   dc::cli::addTwin(app, library),
-      dc::cli::addCalibrate(app, library),    dc::cli::addCompare(app, library)};
+      dc::cli::addCalibrate(app, library),    dc::cli::addCompare(app, library),
+      dc::cli::addStages(app, library)};
 
   CLI11_PARSE(app, argc, argv);
 

@@ -1,0 +1,100 @@
+# Driver cells into real receiver pins, for OpenSTA against ngspice (duty-corner stages).
+# A slew is set at the driver's input, thresholds to thresholds, as set_input_transition sets it.
+# Each stage's bounds on the size of OpenSTA's delay and slew errors, in % of ngspice's figures, are
+# the least multiple of 5 that lies at least 2 points above the stage's worst error over the CI
+# corners (tt_025C_1v80, nbti_10y_sine25C125C_p50, ss_100C_1v60) with the inputs' capacitance taken
+# as the charge over the swing, measured by duty-corner stages from the sources of commit 69f45c3
+# with this change (reports/pin_capacitance.md). A receiver with a strong Miller charge, clkinv_8,
+# makes the driver's delay slow and its slew fast in OpenSTA, by up to 30 and 15 % here.
+slews_ns = [0.02, 0.1, 0.4]
+receiver_load_pf = 0.005
+
+[[stage]]
+driver = "nand2_1"
+input = "A"
+receiver = "clkinv_8"
+pin = "A"
+held = {}
+load_pf = 0
+delay_bound_pct = 35
+slew_bound_pct = 20
+
+[[stage]]
+driver = "buf_1"
+input = "A"
+receiver = "clkinv_8"
+pin = "A"
+held = {}
+load_pf = 0
+delay_bound_pct = 25
+slew_bound_pct = 15
+
+[[stage]]
+driver = "a221oi_1"
+input = "A1"
+receiver = "clkinv_8"
+pin = "A"
+held = {}
+load_pf = 0
+delay_bound_pct = 30
+slew_bound_pct = 20
+
+[[stage]]
+driver = "nand2_1"
+input = "A"
+receiver = "clkinv_8"
+pin = "A"
+held = {}
+load_pf = 0.01
+delay_bound_pct = 25
+slew_bound_pct = 15
+
+[[stage]]
+driver = "nand2_1"
+input = "A"
+receiver = "fa_1"
+pin = "A"
+held = { B = true, CIN = false }
+load_pf = 0
+delay_bound_pct = 15
+slew_bound_pct = 15
+
+[[stage]]
+driver = "buf_1"
+input = "A"
+receiver = "fa_1"
+pin = "CIN"
+held = { A = true, B = false }
+load_pf = 0
+delay_bound_pct = 10
+slew_bound_pct = 10
+
+[[stage]]
+driver = "buf_1"
+input = "A"
+receiver = "mux2i_2"
+pin = "A0"
+held = { A1 = true, S = false }
+load_pf = 0
+delay_bound_pct = 10
+slew_bound_pct = 15
+
+[[stage]]
+driver = "a221oi_1"
+input = "A1"
+receiver = "mux2i_2"
+pin = "S"
+held = { A0 = false, A1 = true }
+load_pf = 0
+delay_bound_pct = 15
+slew_bound_pct = 15
+
+[[stage]]
+driver = "a221oi_1"
+input = "A1"
+receiver = "fa_1"
+pin = "B"
+held = { A = true, CIN = false }
+load_pf = 0
+delay_bound_pct = 5
+slew_bound_pct = 5
