@@ -47,12 +47,14 @@ SUBMIT   ?=
 
 BUILD := build
 BIN   := build/cmake/duty-corner
-DECKS := decks/arc.sp decks/capacitance.sp decks/spice.toml
+# How every input's rise and fall capacitance is measured, stated once
+CAPACITANCE ?= decks/capacitance.toml
+DECKS := decks/arc.sp decks/capacitance.sp decks/spice.toml $(CAPACITANCE)
 NBTI  := models/nbti_rd.toml models/nbti_calibrated.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all deps bin calibrate libs shifts mission-corners unseen ecsm designs activity activity-check pin-orders unit flow checks test signoff samples print-cells clean
+.PHONY: all deps bin calibrate libs shifts mission-corners unseen ecsm designs stages capacitance-study activity activity-check pin-orders unit flow checks test signoff samples print-cells clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -65,6 +67,7 @@ all: deps
 	$(MAKE) unseen
 	$(MAKE) ecsm
 	$(MAKE) designs
+	$(MAKE) stages
 	$(MAKE) activity-check
 	$(MAKE) pin-orders
 
@@ -104,7 +107,8 @@ $(BUILD)/%.sp: missions/$$(firstword $$(subst /, ,$$*)).toml $(NBTI) $(BIN) $(BU
 $(BUILD)/%.lib: $(BUILD)/$$(subst /cells/,/,$$*).sp $(DECKS) $(BIN)
 	@mkdir -p $(dir $@); mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); rm -f $@ $(BUILD)/$*.failed $(BUILD)/$*.unseen.tsv $(BUILD)/$*.centres.tsv; \
 	$(SUBMIT) $(BIN) characterise --mission missions/$$mission.toml --cell $$cell --jobs $(JOBS) \
-	  --runs $(BUILD)/runs --cache $(BUILD)/cache --netlist $< --out $@ > $(BUILD)/$*.characterise.log 2>&1 \
+	  --runs $(BUILD)/runs --cache $(BUILD)/cache --netlist $< --capacitance-definition $(CAPACITANCE) \
+	  --out $@ > $(BUILD)/$*.characterise.log 2>&1 \
 	  || { tail -n 3 $(BUILD)/$*.characterise.log | tee $(BUILD)/$*.failed; echo "$$cell at $$mission failed"; }
 
 $(BUILD)/lib/%.lib: $$(foreach c,$$(CELLS),$(BUILD)/$$(firstword $$(subst /, ,$$*))/cells/$(LIBRARY)__$$(c).lib) \
@@ -183,6 +187,67 @@ designs: libs
 	  --run "Made by make designs from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/designs sta tools 2>/dev/null || echo ' with local changes')." \
 	  --out $(BUILD)/reports/timed_paths$(REPORT).md
 
+# STAGE BENCH: the drivers of tests/cases/stages/stages.toml into real receiver pins, OpenSTA's
+# delay and slew of each driver on each corner's library against ngspice, into build/reports/stages_NAME.md
+stages: libs
+	@mkdir -p $(BUILD)/reports
+	@set -e; for m in $(MISSIONS); do \
+	  $(BIN) stages --mission missions/$$m.toml --lib $(call cell_lib,$$m) --netlists $(BUILD)/$$m \
+	    --stages tests/cases/stages/stages.toml --pending signoff/pending --jobs $(shell nproc) \
+	    --runs $(BUILD)/runs --cache $(BUILD)/cache --work $(BUILD)/stages/$$m \
+	    --out $(BUILD)/reports/stages_$$m.md --table $(BUILD)/reports/stages_$$m.tsv \
+	    --run "Made by make stages from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/stages sta 2>/dev/null || echo ' with local changes')."; \
+	done
+
+# CAPACITANCE STUDY: the fresh corner's cells characterised once with each candidate definition of
+# the inputs' rise and fall capacitance, merged into a library per candidate and timed on the stage
+# bench, into build/reports/pin_capacitance.md. Every candidate runs on the same aged netlists, so the
+# arc decks are alike and the cache serves them after the first. A window candidate NAME:SLEW is
+# measured at SLEW ns with STUDY_LOAD pF on the outputs. The floor comes from signoff's report at the
+# mission (make signoff), the timed paths before the change from PATHS_BEFORE, a folder of
+# paths_CORNER.tsv, and those after and the stage bench at every CI corner from make test. The alu4
+# netlist that every candidate is timed on is the one mapped onto the committed library (make designs).
+STUDY_MISSION    := tt_025C_1v80
+STUDY_LOAD       := 0.005
+STUDY_CANDIDATES := swing delay:0.02 delay:0.05 delay:0.1 delay:0.2 slew:0.02 slew:0.05 slew:0.1 slew:0.2
+PATHS_BEFORE     ?= tests/cases/pin_capacitance/paths_before
+SIGNOFF_REPORT   ?= build/signoff/duty_corner/report.json
+, := ,
+capacitance-study: bin $(foreach c,$(CELLS),$(BUILD)/$(STUDY_MISSION)/$(LIBRARY)__$(c).sp)
+	@set -e; mkdir -p $(BUILD)/reports; \
+	for c in $(STUDY_CANDIDATES); do \
+	  kind=$${c%%:*}; name=$$(echo $$c | tr ':' '_'); dir=$(BUILD)/study/$$name; \
+	  rm -rf $$dir; mkdir -p $$dir/$(STUDY_MISSION)/cells; \
+	  { echo "# Written by make capacitance-study for the candidate $$c"; echo "[capacitance]"; echo "definition = \"$$kind\""; \
+	    if [ "$$kind" != swing ]; then echo "slew_ns = $${c#*:}"; echo "load_pf = $(STUDY_LOAD)"; fi; } > $$dir/capacitance.toml; \
+	  echo "capacitance study: $$c"; \
+	  printf '%s\n' $(CELLS) | xargs -P $(PARALLEL) -I{} sh -c '$(BIN) characterise --mission missions/$(STUDY_MISSION).toml \
+	    --cell {} --jobs $(JOBS) --runs $(BUILD)/runs --cache $(BUILD)/cache \
+	    --netlist $(BUILD)/$(STUDY_MISSION)/$(LIBRARY)__{}.sp --capacitance-definition '$$dir'/capacitance.toml \
+	    --out '$$dir'/$(STUDY_MISSION)/cells/$(LIBRARY)__{}.lib > '$$dir'/$(STUDY_MISSION)/cells/$(LIBRARY)__{}.characterise.log 2>&1 \
+	    || { echo "capacitance study: {} failed, see '$$dir'/$(STUDY_MISSION)/cells/$(LIBRARY)__{}.characterise.log"; exit 255; }'; \
+	  $(BIN) merge --mission missions/$(STUDY_MISSION).toml --cells "$(CELLS)" --fragments $$dir/$(STUDY_MISSION)/cells \
+	    --pending signoff/pending --out $$dir/lib/$(STUDY_MISSION)/$(LIBRARY)__$(STUDY_MISSION).lib; \
+	  $(BIN) stages --mission missions/$(STUDY_MISSION).toml --lib $$dir/lib/$(STUDY_MISSION)/$(LIBRARY)__$(STUDY_MISSION).lib \
+	    --netlists $(BUILD)/$(STUDY_MISSION) --stages tests/cases/stages/stages.toml --pending signoff/pending \
+	    --jobs $(shell nproc) --runs $(BUILD)/runs --cache $(BUILD)/cache --work $$dir/stages \
+	    --out $$dir/stages.md --table $$dir/stages.tsv > $$dir/stages.log 2>&1 \
+	    || { [ -s $$dir/stages.tsv ] && echo "capacitance study: $$c misses a stage bound"; } || { cat $$dir/stages.log; exit 1; }; \
+	  mkdir -p $$dir/paths; cp $(BUILD)/designs/$(STUDY_MISSION)/alu4_mapped.v $$dir/paths/; \
+	  $(BIN) paths --mission missions/$(STUDY_MISSION).toml --lib $$dir/lib/$(STUDY_MISSION)/$(LIBRARY)__$(STUDY_MISSION).lib \
+	    --netlists $(BUILD)/$(STUDY_MISSION) --work $$dir/paths --jobs $(shell nproc) --runs $(BUILD)/runs \
+	    --cache $(BUILD)/cache --pending signoff/pending --out $$dir/paths.md --table $$dir/paths.tsv > $$dir/paths.log 2>&1 \
+	    || { cat $$dir/paths.log; exit 1; }; \
+	done; \
+	tools/pin_capacitance_report.py --bin $(BIN) --mission $(STUDY_MISSION) --cells "$(CELLS)" \
+	  --kit $(PDK_ROOT)/$(PDK)/libs.ref/$(LIBRARY)/lib/$(LIBRARY)__$(STUDY_MISSION).lib \
+	  $(foreach c,$(STUDY_CANDIDATES),--candidate $(subst :,_,$(c))=$(BUILD)/study/$(subst :,_,$(c))) \
+	  --signoff $(SIGNOFF_REPORT) --definition $(CAPACITANCE) \
+	  $(foreach m,$(CI_MISSIONS) $(CI_SLOW_MISSIONS),--stages $(m)=$(BUILD)/reports/stages_$(m).tsv \
+	    --paths $(m)=$(PATHS_BEFORE)/paths_$(m).tsv$(,)$(BUILD)/reports/paths_$(m).tsv) \
+	  --run "Made by make capacitance-study from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/stages sta tools 2>/dev/null || echo ' with local changes'), on the timed paths and stage benches that make test wrote before it, and on signoff's report $(SIGNOFF_REPORT)." \
+	  --out $(BUILD)/reports/pin_capacitance.md
+
 # PIN ORDERS: every cell's legal pin orders ranked at every NBTI mission among MISSIONS, and
 # a221oi_1's best and worst orders characterised at two of them, into build/reports/pin_orders.md
 ORDER_CHARACTERISE := a221oi_1@nbti_10y_sine25C125C_skew a221oi_1@act_alu4_rand4k_10y_sine25C125C
@@ -246,6 +311,9 @@ checks: flow
 	$(MAKE) ecsm CELLS="$(call ci_cells,$(CI_SLOW_MISSIONS),$(CI_SLOW_CELLS))" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
 	$(MAKE) designs CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 	$(MAKE) designs CELLS="$(call ci_cells,$(CI_SLOW_MISSIONS),$(CI_SLOW_CELLS))" MISSIONS="$(CI_SLOW_MISSIONS)" REPORT=_slow
+	$(MAKE) stages CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
+	$(MAKE) stages CELLS="$(call ci_cells,$(CI_SLOW_MISSIONS),$(CI_SLOW_CELLS))" MISSIONS="$(CI_SLOW_MISSIONS)"
+	tests/stage_second_simulation.sh
 	$(MAKE) activity-check WORKLOADS="$(CI_WORKLOADS)"
 	$(MAKE) pin-orders CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 

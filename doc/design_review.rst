@@ -2,7 +2,7 @@ Design review
 =============
 
 Findings F1 to F12 come from the review of the plan in "duty-corner design review". Findings S1 to S5
-come from a second reading of the plan and the specification, S6 from the first runs of grid refinement, S7 from a full make on a clean clone, T1, T2, T3 and T5 from the review of the timed-path, mapping, SDF and activity steps before they were built, and T4 from the review of the extracted netlists before they were built. Each row gives the failing case, its
+come from a second reading of the plan and the specification, S6 from the first runs of grid refinement, S7 from a full make on a clean clone, T1, T2, T3 and T5 from the review of the timed-path, mapping, SDF and activity steps before they were built, T4 from the review of the extracted netlists before they were built, and V1 to V5 from the review of the inputs' capacitance per edge before it was built. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. Where that part of the
 flow does not exist yet, the row says "not built yet" and the part stands on signoff/pending.
 
@@ -135,3 +135,28 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - medium
      - alu4 is mapped onto our own fresh library and carries fa_1 and mux2i_2 as structural instances. The activity step fails on any characterised cell with no instance in the design unless ``--keep-default`` names it, and the mission file then says that it keeps the default (nand4b_4, xor3_1 and buf_1 in alu4).
      - Unit tests ActivityMissionText.AbsentCellsFailNamingEach, ActivityMissionText.KeptCellsPassAndSaySo and RunActivity.AbsentCellFailsByNameUnlessKept; the instance counts in reports/activity.md; make activity-check in CI.
+   * - V1
+     - A window figure of an input's charge depends on the input's ramp and on when the output moves, while the charge over the swing depends only on the two DC states. A falling clkinv_8 input crosses 20 to 80 % in 10 ps on the capacitance bench and the output crosses 50 % 17.8 ps later, outside the window, but behind nand2_1's 160 ps edge it crosses inside it.
+     - high
+     - A window definition in decks/capacitance.toml carries its own slew and output load and is measured there on every pin, never at the first index point. The study measured each window at 0.02, 0.05, 0.1 and 0.2 ns with 5 fF on the outputs. No window was chosen (V2), so the charge over the swing stays at the first index point.
+     - Unit tests CapacitanceWindow.NgspiceChargeOfAHandMadeCurrentMatchesTheHandCalculation, PlanBench.WindowDefinitionTakesItsSlewLoadAndThresholdSharesOnBothEdges and CapacitanceDeck.WindowIsItsShareOfTheRampTime; make capacitance-study and reports/pin_capacitance.md.
+   * - V2
+     - Matching nand2_1's stage delay into clkinv_8 needs about 16.0 fF on clkinv_8 A, below signoff's floor of 22.1 / 1.35 = 16.4 fF, and the capacitance bench has no driver cell to define such a figure.
+     - high
+     - Every candidate is held to signoff's floor on every pin before it can be chosen, and a delay-matched figure is no candidate. The delay windows fell below the floor on clkinv_8 A (15.3 to 16.0 fF). Every window that brought nand2_1 into clkinv_8 within 10 % in delay cut the driver's slew by 27 to 37 % and made 7 to 9 of the 12 timed paths at tt_025C_1v80 worse by more than half a point, so the charge over the swing is kept.
+     - The candidates' table in reports/pin_capacitance.md (PinCapacitanceReport.SelfTest); signoff's capacitance comparison at every CI corner.
+   * - V3
+     - The second simulation integrated only a221oi_1 A1's current over the whole swing, bounded at 1 %. Its rise and fall are 2.404 and 2.426 fF, so swapping them moves each figure by 0.45 and 0.88 %, inside the bound.
+     - medium
+     - The second simulation also measures clkinv_8 A on both edges. With the charge over the swing kept, clkinv_8 A's edges are 0.06 % apart, so a swapped rise and fall still passes it; tests/second_simulation.sh prints this as a known miss. A swap in the code is caught by the unit tests of the capacitance bench, which give the two edges unequal charges.
+     - tests/second_simulation.sh in CI; CapacitanceSpreads.WindowChargeIsOverTheVoltageItSweeps and CapacitanceWindow.NgspiceChargeOfAHandMadeCurrentMatchesTheHandCalculation.
+   * - V4
+     - A 25 % stage error sat in a path that was 4.4 % off, under the 10 % path bound, and the ECSM receiver row of nand2_1 A to Y fall ran only where the receiver was a fifth of the load.
+     - medium
+     - The stage bench (duty-corner stages) runs at every CI corner with its own delay and slew bounds per stage in tests/cases/stages/stages.toml, including three stages whose receiver, clkinv_8, is the driver's only load. clkinv_16 joins it once the library holds it.
+     - Unit tests StageBound.DelayJustInsidePassesAndJustPastFailsBothSigns, StageFigures.ErrorsFromAReportAndNgspiceValuesMatchHandFigures and WithheldCells.BenchFailsNamingACellThatNoRowWithholds; make stages at every CI corner.
+   * - V5
+     - The kit's first load index of every three-state cell is its Z capacitance plus 0.5 fF (einvp_8 9.984 against 9.484 fF), so a Z figure of ours 5.3 % above the kit's would need a negative external load there.
+     - medium
+     - Not built yet: the three-state cells have their own issue. Z's capacitance gets its own definition, and a cell whose first external load would fall below zero fails with its pending row.
+     - Not built yet.

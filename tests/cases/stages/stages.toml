@@ -1,11 +1,11 @@
 # Driver cells into real receiver pins, for OpenSTA against ngspice (duty-corner stages).
 # A slew is set at the driver's input, thresholds to thresholds, as set_input_transition sets it.
 # Each stage's bounds on the size of OpenSTA's delay and slew errors, in % of ngspice's figures, are
-# the least multiple of 5 that lies at least 2 points above the stage's worst error over the CI
-# corners (tt_025C_1v80, nbti_10y_sine25C125C_p50, ss_100C_1v60) with the inputs' capacitance taken
-# as the charge over the swing, measured by duty-corner stages from the sources of commit 69f45c3
-# with this change (reports/pin_capacitance.md). A receiver with a strong Miller charge, clkinv_8,
-# makes the driver's delay slow and its slew fast in OpenSTA, by up to 30 and 15 % here.
+# the least multiple of 5 that lies at least 2 points above the stage's worst error over the three CI
+# corners (tt_025C_1v80, nbti_10y_sine25C125C_p50, ss_100C_1v60), measured with the inputs'
+# capacitance taken as the charge over the swing; reports/pin_capacitance.md gives those errors and
+# names the run. clkinv_8's input draws much of its charge only once its output moves, which makes a
+# driver into it up to 30 % slow in delay and 15 % short in slew in OpenSTA.
 slews_ns = [0.02, 0.1, 0.4]
 receiver_load_pf = 0.005
 

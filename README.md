@@ -14,7 +14,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`; reports/mission_corners.md, written by tools/mission_corners.py through `make mission-corners`) |
 | Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`); timed paths of three designs against whole-design ngspice runs (`duty-corner paths`), Yosys mapping of alu4 with equivalence over every vector (tools/mapping_check.py) and OpenSTA's SDF written and read back (tools/sdf_check.py), at every corner |
-| Figures | reports/corners.md (the fresh corners against the kit, per cell and netlist kind), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md, reports/timed_paths.md, reports/extracted_signoff.md, reports/waveform_passes.md |
+| Figures | reports/corners.md (the fresh corners against the kit, per cell and netlist kind), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md, reports/timed_paths.md, reports/pin_capacitance.md, reports/extracted_signoff.md, reports/waveform_passes.md |
 | Activity | `duty-corner activity` writes the missions act_alu4_rand4k_10y_sine25C125C and act_alu4_low4k_10y_sine25C125C, whose probabilities are the mean duties of alu4's pins under two workloads (reports/activity.md) |
 | Pin orders | `duty-corner pin-orders` ranks every cell's legal pin orders by the stress of each NBTI mission (reports/pin_orders.md) |
 
@@ -26,6 +26,7 @@ On a fresh Debian machine with ngspice, the sky130A kit under `$PDK_ROOT` and `s
                       # runs the shift check of each NBTI mission, plays every corner's waveforms back
                       # and writes build/reports/mission_corners.md, unseen_points.md and ecsm.md,
                       # then maps, writes SDF of and times the designs at every corner (timed_paths.md)
+                      # and runs the stage bench at every corner
     make test         # installs packages, builds, runs the unit tests, the CI sample flow and the project's checks
 
 The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, which signoff/duty_corner.toml and signoff/duty_corner_nbti.toml name, and clkinv_8, a221oi_1, fa_1, buf_1 and nand2_1 at ss_100C_1v60, which signoff/duty_corner_ss.toml names. buf_1 and nand2_1 are there so that ABC has a library it can map onto at that corner. CI leaves out a cell that a liberty row on signoff/pending withholds at a corner (fa_1 at ss_100C_1v60 now), since that cell is not written there, and `make` still builds it. `make signoff` then signs off what `make test` built, one configuration after the other. `make CELLS="clkinv_8" MISSIONS="whatif_pfet_50mv"` builds a subset; an NBTI mission needs its fresh twin among MISSIONS for the shift check. The libraries land in build/lib/NAME/sky130_fd_sc_hd__NAME.lib and the shift reports in build/reports/shift_NAME.md.
@@ -56,9 +57,20 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, whi
 | mapping | `tools/mapping_check.py --bin duty-corner --lib L --corner NAME --design tests/cases/designs/alu4.v --top alu4 --work W --out R` | W/alu4_mapped.v and .json, and build/reports/mapping_NAME.md |
 | SDF | `tools/sdf_check.py --bin duty-corner --lib L --corner NAME --netlist W/alu4_mapped.v --top alu4 --work W/sdf --out R` | the SDF as OpenSTA wrote it and after the split, and build/reports/sdf_NAME.md |
 | timed paths | `duty-corner paths --mission M --lib L --netlists build/NAME --work W --out R --table T` | build/reports/paths_NAME.md and .tsv; tools/paths_report.py gathers them into build/reports/timed_paths.md |
+| stage bench | `duty-corner stages --mission M --lib L --netlists build/NAME --stages tests/cases/stages/stages.toml --work W --out R --table T` | build/reports/stages_NAME.md and .tsv, each driver's delay and slew into a real receiver pin, OpenSTA against ngspice |
 | mission report | `tools/mission_corners.py --build B --missions "..." --fresh F --cells "..." --pending P --run T --out R` | build/reports/mission_corners.md, every NBTI mission's equivalent time, shift ranges, shift-check medians and written cells |
 
-Arcs come from the function strings and are matched one to one with the shipped timing groups, by related pin and sense, so that xor3_1, fa_1 and mux2i_2 get a group of each sense where the kit has one. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. Each input's capacitance is the charge drawn from its driver over the swing, measured in every side state of every group the pin is related to, on both edges, and rise_capacitance and fall_capacitance take the greatest. The spread over the states is written beside each fragment as CELL.capacitance.md.
+Arcs come from the function strings and are matched one to one with the shipped timing groups, by related pin and sense, so that xor3_1, fa_1 and mux2i_2 get a group of each sense where the kit has one. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. Each input's capacitance is the charge drawn from its driver over the whole swing, divided by the supply, measured at the group's first index slew and load in every side state of every group the pin is related to, on each edge apart; rise_capacitance and fall_capacitance take the greatest, and capacitance is their mean. The spread over the states is written beside each fragment as CELL.capacitance.md.
+
+## Input capacitance
+
+decks/capacitance.toml states the definition once, for every cell, and `characterise --capacitance-definition F` reads it (the Makefile's CAPACITANCE). It can also take the charge from the start of the input's edge up to its delay threshold (`delay`), or between its slew thresholds (`slew`), each divided by the voltage it sweeps. A window figure depends on the input's slew and on when the output moves, so a window definition carries its own slew and output load and is measured there on every pin, not at the first index point.
+
+The definition was chosen on the stage bench (`duty-corner stages`, tests/cases/stages/stages.toml): nand2_1, buf_1 and a221oi_1 driving the inputs of clkinv_8, fa_1 and mux2i_2 at three input slews on both edges, one of them with the receiver as the driver's only load. ngspice's delay and slew of the driver, in its slowest side state, are the reference for OpenSTA's on the written library. `make capacitance-study` built the fresh corner once with each candidate, the charge over the swing and both windows at 0.02, 0.05, 0.1 and 0.2 ns with 5 fF on the outputs, and timed each on the stage bench and on the timed paths. reports/pin_capacitance.md gives every candidate's stage errors, its distance from signoff's floor (a factor of 1.35 below signoff's own charge over the swing) on every pin, and its path errors.
+
+We keep the charge over the swing. A falling clkinv_8 input draws about 16 fF by its 50 % point but 23 to 25 fF between 20 and 80 %, because the inverter's output starts to move within the edge. One number cannot serve both the driver's delay and its slew: with the swing's 22.1 fF, nand2_1 falling into clkinv_8 is 30 % slow in OpenSTA and its slew 15 % short, and the two largely cancel in the next stage, so every timed path at tt_025C_1v80 lies within 1.8 %. Every window figure that brought that stage's delay within 10 % (the delay window at every slew, the slew window at 0.02 ns) also cut its slew by 27 to 37 % and made 7 to 9 of the 12 timed paths worse by more than half a point, the chain down to -10.2 %; the other slew windows made 3 to 8 worse. The delay windows also fell below signoff's floor on clkinv_8 A (15.3 to 16.0 fF against 16.4 fF). Into fa_1 and mux2i_2, whose inputs draw little Miller charge, the swing figure leaves the driver within 10.6 % in delay and 12.5 % in slew at tt_025C_1v80.
+
+The stage bench stays as a check at every CI corner (`make stages`, build/reports/stages_NAME.md). Each stage carries its own delay and slew bounds in tests/cases/stages/stages.toml, stated there once and set from the errors of the charge over the swing at the three CI corners, so that a change that makes any stage worse fails. A remedy for the clkinv_8 stages is a receiver model that gives the two halves of the edge their own capacitance. OpenSTA 3.1 ignored a receiver_capacitance group when the nets carry no parasitics, so this waits for a design with parasitics.
 
 ## Grid refinement
 
