@@ -10,7 +10,7 @@ import tomllib
 ACCURACY_CHECKS = ("arcs", "reference")
 # the project's own accuracy gates: gate: rows, and its own checks under build:check:
 PROJECT_GATE = "gate"
-PROJECT_CHECKS = ("timed-paths",)
+PROJECT_CHECKS = ("timed-paths", "stages")
 
 
 def configuration_names(folder):

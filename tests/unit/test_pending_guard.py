@@ -35,7 +35,8 @@ class AccuracyRows(unittest.TestCase):
         for row in ("duty_corner:reference", "duty_corner:arcs:sky130_fd_sc_hd__a221oi_1/A1/Y",
                     "duty_corner_ss:reference", "duty_corner_ss:arcs:sky130_fd_sc_hd__clkinv_8/A/Y",
                     "duty_corner-variant:reference", "*:arcs:anything", "duty_*:reference", "gate:unseen",
-                    "build:check:timed-paths", "build:check:timed-paths:ss_100C_1v60/alu4"):
+                    "build:check:timed-paths", "build:check:timed-paths:ss_100C_1v60/alu4",
+                    "build:check:stages", "build:check:stages:tt_025C_1v80/nand2_1/clkinv_8"):
             with self.subTest(row=row):
                 result = run(f"build:check:sdf{REASON}\n{row}{REASON}\n")
                 self.assertEqual(result.returncode, 1, result.stdout)
@@ -56,6 +57,7 @@ class AccuracyRows(unittest.TestCase):
         result = run(f"duty_corner_ss:liberty:sky130_fd_sc_hd__fa_1/ss_100C_1v60/present{REASON}\n"
                      f"build:liberty:sky130_fd_sc_hd__mux2i_2/ss_100C_1v60/present{REASON}\n"
                      f"build:arcs:not_a_configuration{REASON}\nbuild:check:sdf{REASON}\nbuild:check:timed{REASON}\n"
+                     f"build:check:stage{REASON}\n"
                      f"# duty_corner:reference in a comment\n\n")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("no accuracy row", result.stdout)
