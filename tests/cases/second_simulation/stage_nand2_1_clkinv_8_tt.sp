@@ -1,4 +1,4 @@
-* Second simulation of stage 1 of the stage bench at tt_025C_1v80, written out in full by hand
+* Second simulation of stage 1 of the stage bench at tt_025C_1v80, written out in full
 * nand2_1 A drives clkinv_8 A with nothing else on the net, nand2_1 B is held high and clkinv_8 Y
 * carries 5 fF (stage 1 and receiver_load_pf of tests/cases/stages/stages.toml). A rises at the
 * bench's slew of 0.1 ns from 20 to 80 %, so its ramp runs from 0 to 1.8 V in 0.1 / 0.6 ns.
