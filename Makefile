@@ -211,6 +211,8 @@ STUDY_MISSION    := tt_025C_1v80
 STUDY_LOAD       := 0.005
 STUDY_CANDIDATES := swing delay:0.02 delay:0.05 delay:0.1 delay:0.2 slew:0.02 slew:0.05 slew:0.1 slew:0.2
 PATHS_BEFORE     ?= tests/cases/pin_capacitance/paths_before
+# a sentence that names the build the study read, for the report
+STUDY_NOTE       ?=
 SIGNOFF_REPORT   ?= build/signoff/duty_corner/report.json
 , := ,
 capacitance-study: bin $(foreach c,$(CELLS),$(BUILD)/$(STUDY_MISSION)/$(LIBRARY)__$(c).sp)
@@ -237,7 +239,7 @@ capacitance-study: bin $(foreach c,$(CELLS),$(BUILD)/$(STUDY_MISSION)/$(LIBRARY)
 	  $(BIN) paths --mission missions/$(STUDY_MISSION).toml --lib $$dir/lib/$(STUDY_MISSION)/$(LIBRARY)__$(STUDY_MISSION).lib \
 	    --netlists $(BUILD)/$(STUDY_MISSION) --work $$dir/paths --jobs $(shell nproc) --runs $(BUILD)/runs \
 	    --cache $(BUILD)/cache --pending signoff/pending --out $$dir/paths.md --table $$dir/paths.tsv > $$dir/paths.log 2>&1 \
-	    || { cat $$dir/paths.log; exit 1; }; \
+	    || { [ -s $$dir/paths.tsv ] && echo "capacitance study: $$c misses the path bound"; } || { cat $$dir/paths.log; exit 1; }; \
 	done; \
 	tools/pin_capacitance_report.py --bin $(BIN) --mission $(STUDY_MISSION) --cells "$(CELLS)" \
 	  --kit $(PDK_ROOT)/$(PDK)/libs.ref/$(LIBRARY)/lib/$(LIBRARY)__$(STUDY_MISSION).lib \
@@ -245,7 +247,7 @@ capacitance-study: bin $(foreach c,$(CELLS),$(BUILD)/$(STUDY_MISSION)/$(LIBRARY)
 	  --signoff $(SIGNOFF_REPORT) --definition $(CAPACITANCE) \
 	  $(foreach m,$(CI_MISSIONS) $(CI_SLOW_MISSIONS),--stages $(m)=$(BUILD)/reports/stages_$(m).tsv \
 	    --paths $(m)=$(PATHS_BEFORE)/paths_$(m).tsv$(,)$(BUILD)/reports/paths_$(m).tsv) \
-	  --run "Made by make capacitance-study from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/stages sta tools 2>/dev/null || echo ' with local changes'), on the timed paths and stage benches that make test wrote before it, and on signoff's report $(SIGNOFF_REPORT)." \
+	  --run "Made by make capacitance-study from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/stages sta tools 2>/dev/null || echo ' with local changes'), on the timed paths and stage benches of the build that make or make test wrote before it, and on signoff's report $(SIGNOFF_REPORT).$(if $(STUDY_NOTE), $(STUDY_NOTE))" \
 	  --out $(BUILD)/reports/pin_capacitance.md
 
 # PIN ORDERS: every cell's legal pin orders ranked at every NBTI mission among MISSIONS, and

@@ -278,6 +278,24 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
                    f"{slew:.2f} | {c['margin'][0]:.3f} | {c['margin'][1]} | {worst_path:+.2f} | "
                    f"{len(worse)} of {len(c['paths'])} | {'yes' if c is chosen else ''} |")
     out.append("")
+    reasons = []
+    for c in candidates:
+        if c is today:
+            continue
+        why = []
+        if c["margin"][0] < 1:
+            why.append(f"below the floor on {c['margin'][1]}")
+        worse = worsened_paths(c, today)
+        if worse:
+            why.append(f"{len(worse)} paths worse")
+        if c["error"][0] >= today["error"][0]:
+            why.append("no smaller stage error")
+        if why:
+            reasons.append(f"{c['name']} ({', '.join(why)})")
+    if chosen is today:
+        out.append("No candidate replaces today's definition: " + "; ".join(reasons) + ".\n")
+    else:
+        out.append(f"{chosen['name']} replaces today's definition. Not chosen: " + "; ".join(reasons) + ".\n")
     out.append("Path errors in % per candidate:\n")
     out.append("| Design | Path | " + " | ".join(c["name"] for c in candidates) + " |")
     out.append("|---|---|" + "---|" * len(candidates))
