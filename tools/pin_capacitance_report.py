@@ -327,6 +327,17 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
         out.append("| " + " | ".join(row) + " |")
     out.append("")
 
+    out.append("## Each candidate's figures\n")
+    out.append(f"Rise / fall in fF at {args.mission}, each the greatest over the pin's side states.\n")
+    out.append("| Cell | Pin | " + " | ".join(c["name"] for c in candidates) + " |")
+    out.append("|---|---|" + "---|" * len(candidates))
+    for cell in args.cells.split():
+        for pin in sorted(today["capacitance"][cell]):
+            out.append(f"| {cell} | {pin} | " + " | ".join(
+                f"{c['capacitance'][cell][pin]['rise']:.2f} / {c['capacitance'][cell][pin]['fall']:.2f}"
+                for c in candidates) + " |")
+    out.append("")
+
     out.append("## The chosen figures against the floor and the kit\n")
     out.append(f"Each pin at {args.mission}, in fF.\n")
     out.append("| Cell | Pin | Floor | Rise | Fall | Capacitance | Kit rise | Kit fall | Rise against kit (%) | "
