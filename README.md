@@ -68,7 +68,7 @@ decks/capacitance.toml states the definition once, for every cell, and `characte
 
 The definition was chosen on the stage bench (`duty-corner stages`, tests/cases/stages/stages.toml): nand2_1, buf_1 and a221oi_1 driving the inputs of clkinv_8, fa_1 and mux2i_2 at three input slews on both edges, one of them with the receiver as the driver's only load. ngspice's delay and slew of the driver, in its slowest side state, are the reference for OpenSTA's on the written library. `make capacitance-study` built the fresh corner once with each candidate, the charge over the swing and both windows at 0.02, 0.05, 0.1 and 0.2 ns with 5 fF on the outputs, and timed each on the stage bench and on the timed paths. reports/pin_capacitance.md gives every candidate's stage errors, its distance from signoff's floor (a factor of 1.35 below signoff's own charge over the swing) on every pin, and its path errors.
 
-We keep the charge over the swing. A falling clkinv_8 input draws about 16 fF by its 50 % point but 23 to 25 fF between 20 and 80 %, because the inverter's output starts to move within the edge. One number cannot serve both the driver's delay and its slew: with the swing's 22.1 fF, nand2_1 falling into clkinv_8 is 30 % slow in OpenSTA and its slew 15 % short, and the two largely cancel in the next stage, so every timed path at tt_025C_1v80 lies within 1.8 %. Every window figure that brought that stage's delay within 10 % (the delay window at every slew, the slew window at 0.02 ns) also cut its slew by 27 to 37 % and made 7 to 9 of the 12 timed paths worse by more than half a point, the chain down to -10.2 %; the other slew windows made 3 to 8 worse. The delay windows also fell below signoff's floor on clkinv_8 A (15.3 to 16.0 fF against 16.4 fF). Into fa_1 and mux2i_2, whose inputs draw little Miller charge, the swing figure leaves the driver within 10.6 % in delay and 12.5 % in slew at tt_025C_1v80.
+We keep the charge over the swing. A falling clkinv_8 input draws 15.3 to 16.0 fF by its 50 % point but 18.0 to 23.0 fF between 20 and 80 %, for input slews of 0.02 to 0.2 ns, because the inverter's output starts to move within the edge. One number cannot serve both the driver's delay and its slew: with the swing's 22.1 fF, nand2_1 falling into clkinv_8 is 30 % slow in OpenSTA and its slew 15 % short, and the two largely cancel in the next stage, so every timed path at tt_025C_1v80 lies within 1.8 %. Every window figure that brought that stage's delay within 10 % (the delay window at every slew, the slew window at 0.02 ns) also cut its slew by 27 to 37 % and made 7 to 9 of the 12 timed paths worse by more than half a point, the chain down to -10.2 %; the other slew windows made 3 to 8 worse. The delay windows also fell below signoff's floor on clkinv_8 A (15.3 to 16.0 fF against 16.4 fF). Into fa_1 and mux2i_2, whose inputs draw little Miller charge, the swing figure leaves the driver within 10.6 % in delay and 12.5 % in slew at tt_025C_1v80.
 
 The stage bench stays as a check at every CI corner (`make stages`, build/reports/stages_NAME.md). Each stage carries its own delay and slew bounds in tests/cases/stages/stages.toml, stated there once and set from the errors of the charge over the swing at the three CI corners, so that a change that makes any stage worse fails. A remedy for the clkinv_8 stages is a receiver model that gives the two halves of the edge their own capacitance. OpenSTA 3.1 ignored a receiver_capacitance group when the nets carry no parasitics, so this waits for a design with parasitics.
 

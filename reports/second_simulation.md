@@ -1,11 +1,55 @@
-# Second simulation of a221oi_1 at nbti_10y_sine25C125C_p50
+# Second simulation of a221oi_1 and clkinv_8 at nbti_10y_sine25C125C_p50
 
-Library build/lib/nbti_10y_sine25C125C_p50/sky130_fd_sc_hd__nbti_10y_sine25C125C_p50.lib against tests/cases/second_simulation/a221oi_1_nbti.sp, each figure to 1 %.
+Library build/lib/nbti_10y_sine25C125C_p50/sky130_fd_sc_hd__nbti_10y_sine25C125C_p50.lib against tests/cases/second_simulation/a221oi_1_nbti.sp and tests/cases/second_simulation/clkinv_8_nbti.sp, each figure to 1 %.
 
 | figure | library | deck | error | verdict |
 |---|---|---|---|---|
-| cell_rise A1 (ns) at 0.122474 ns, 0.00524126 pF | 0.517381 | 0.517445 | -0.012 % | agrees |
-| rise_capacitance A1 (pF) | 0.00240398 | 0.00241514 | -0.462 % | agrees |
-| fall_capacitance A1 (pF) | 0.00242595 | 0.00242528 | +0.028 % | agrees |
+| a221oi_1 cell_rise A1 (ns) at 0.122474 ns, 0.00524126 pF | 0.517381 | 0.517445 | -0.012 % | agrees |
+| a221oi_1 rise_capacitance A1 (pF) | 0.00240398 | 0.00241514 | -0.462 % | agrees |
+| a221oi_1 fall_capacitance A1 (pF) | 0.00242595 | 0.00242528 | +0.028 % | agrees |
+| clkinv_8 rise_capacitance A (pF) | 0.0210574 | 0.0210702 | -0.060 % | agrees |
+| clkinv_8 fall_capacitance A (pF) | 0.0210463 | 0.021024 | +0.106 % | agrees |
 
-Made by `tests/second_simulation.sh build/cmake/duty-corner` on the build by make on a clean clone of commit 4333b9f, on extracted netlists, with the deck of commit 926c804, and run again by every `make test`. The deck holds its own aged a221oi_1, magic's extraction of the kit's layout with its capacitors, written out in full and not taken from `duty-corner age`. Magic names the pfets afresh, so each shift follows the pfet's gate net and place in the stack: each pfet's shift is worked out in the deck's header from the calibrated curve, the mission's equivalent time and the paper's PD at P = 0.5, and agrees with the shifts report of the mission to the four decimals it prints. The step ceiling is 1 ps. Like the benches, the deck starts at the DC operating point with A1 at its starting level and makes one edge. The library's cell_rise is the slowest of the three side states, so the deck takes the largest of its three delays, and the library's capacitance is the greatest over the same three states, so the deck takes the largest of its three charges.
+## Known miss
+
+A library with rise and fall capacitance swapped would be compared as below, each library figure against the deck's other edge. These rows do not set the exit status.
+
+| swapped figure | library | deck | error | verdict |
+|---|---|---|---|---|
+| a221oi_1 A1 rise_capacitance against the deck's fall (pF) | 0.00240398 | 0.00242528 | -0.878 % | agrees |
+| a221oi_1 A1 fall_capacitance against the deck's rise (pF) | 0.00242595 | 0.00241514 | +0.448 % | agrees |
+| clkinv_8 A rise_capacitance against the deck's fall (pF) | 0.0210574 | 0.021024 | +0.159 % | agrees |
+| clkinv_8 A fall_capacitance against the deck's rise (pF) | 0.0210463 | 0.0210702 | -0.113 % | agrees |
+
+The separation of the two edges is (rise - fall) / fall.
+
+| pin | library separation | deck separation | swapped edges |
+|---|---|---|---|
+| a221oi_1 A1 | -0.905 % | -0.418 % | stays within 1 % |
+| clkinv_8 A | +0.053 % | +0.220 % | stays within 1 % |
+
+Every swap stays within 1 %, so this comparison cannot catch a swapped rise and fall capacitance of these pins.
+
+Made by `tests/second_simulation.sh build/cmake/duty-corner` in .ci/run on a clean clone of commit 0a4d5d8, and run again by every `make test`. Each deck holds its own aged cell, magic's extraction of the kit's layout with its capacitors, written out in full and not taken from `duty-corner age`. Magic names the pfets afresh, so each shift follows the pfet's gate net and place in the stack: each pfet's shift is worked out in the deck's header from the calibrated curve, the mission's equivalent time and the paper's PD at P = 0.5, and agrees with the shifts report of the mission to the four decimals it prints. The step ceiling is 1 ps. Like the benches, each deck starts at the DC operating point with the input at its starting level and makes one edge. The library's cell_rise is the slowest of a221oi_1's three side states, so the deck takes the largest of its three delays, and the library's capacitance is the greatest over the same three states, so the deck takes the largest of its three charges. clkinv_8 has no side state.
+
+The capacitance stays the charge over the whole swing (reports/pin_capacitance.md), and a pin's two edges then differ by less than the 1 % bound, so a library with its rise and fall swapped passes this comparison. The unit tests of the capacitance bench give the two edges unequal charges and fail on a swap in the code.
+
+## Second simulation of stage 1 of the stage bench at tt_025C_1v80
+
+The stage table build/reports/stages_tt_025C_1v80.tsv against tests/cases/second_simulation/stage_nand2_1_clkinv_8_tt.sp at stage 1 (nand2_1 A > clkinv_8 A), A rise at 0.1 ns, each figure to 1 %.
+
+| figure | table | deck | error | verdict |
+|---|---|---|---|---|
+| ngspice delay (ns) | 0.137116 | 0.13716 | -0.032 % | agrees |
+| ngspice slew (ns) | 0.195499 | 0.195454 | +0.023 % | agrees |
+
+## OpenSTA
+
+OpenSTA's figures in the same row, as the table gives them. They are not compared here.
+
+| figure | OpenSTA |
+|---|---|
+| delay (ns) | 0.170405 |
+| slew (ns) | 0.172335 |
+
+Made by `tests/stage_second_simulation.sh` in the same run, after `make stages`, and run again by every `make test`. The deck writes out the fresh corner's nand2_1 and clkinv_8, magic's extraction with a 0 V source on every pfet gate, at reltol 1e-4 and a 1 ps step ceiling, where the stage bench runs the benches' own options. At this point the driver's rising and falling edges differ by 69 % in delay and 41 % in slew, so a swapped edge fails the comparison.

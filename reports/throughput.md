@@ -147,6 +147,12 @@ The whole .ci/run on a clean clone of commit ce129d6, under `taskset -c 0,1` bes
 
 The timed paths took 5 min 34 s against 4 min 2 s on plain netlists at commit 3a5daba, because each whole-design run now carries every cell's capacitors. They are the first place to cut when CI nears 50 minutes.
 
+## Stage bench and the capacitance study
+
+The stage bench runs 90 driver transients at each corner that holds all nine of its stages and 36 at ss_100C_1v60, where fa_1 and mux2i_2 are withheld; the slow rising outputs of a221oi_1 into clkinv_8 need a second, wider window in 16 to 34 of them. In .ci/run on a clean clone of commit 0a4d5d8 under `taskset -c 0,1`, beside a whole make and the capacitance study pinned to the other six CPUs, the three corners' stage benches took 37 s, the stage's second simulation 14 s, and the second simulation 33 s, of which clkinv_8's new deck took about 12 s in a run beside it. The whole run passed in 54 min 11 s (duty_corner and duty_corner_nbti PASS, duty_corner_ss OPEN on its withheld cells' rows alone), against 52 min 13 s for commit 8d01523 under the same load. CI stays inside the 60 minutes that it may take and over the 40 that we keep for later parts, so it must come down before the CI sample grows.
+
+`make capacitance-study` characterises the fresh corner's eight cells once for each of nine candidate definitions of the inputs' capacitance, on the same aged netlists, so every arc deck after the first candidate's comes from the cache and only the window candidates' capacitance transients are new. On a build by make on a clean clone of commit 243bb79 it took about 9 minutes on six CPUs, and 2 minutes when every candidate was cached.
+
 ## Waveform passes
 
 After the two ordinary passes of grid refinement, an edge whose ECSM waveform still misses where one side state rules the centre and its four corners gets up to two waveform passes, in which only the grid cells whose waveform misses the bound gain midpoints. reports/waveform_passes.md compares a build of all nine missions by make on a clean clone of commit 4333b9f, before the passes, with one on a clean clone of commit a910f3a, with them. The transient counts are the sums of every cell's CELL.unseen.tsv.

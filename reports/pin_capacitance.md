@@ -1,0 +1,178 @@
+# Input capacitance per edge
+
+Every input's rise_capacitance and fall_capacitance is the greatest, over the side states of every timing group the pin is related to, of one figure measured on decks/capacitance.sp, and capacitance is the mean of the two. The figure is chosen on the stage bench: real drivers (tests/cases/stages/stages.toml) into real receiver pins, with OpenSTA's delay and slew of each driver on the written library against ngspice of the same stage. Each candidate was built into a library of its own at tt_025C_1v80 and timed there.
+
+Made by make capacitance-study from the sources of commit 2eeb301, on the timed paths and stage benches of the build that make or make test wrote before it, and on signoff's report build/signoff/duty_corner/report.json. That build was a whole make on a clean clone of commit 243bb79, whose nine libraries are byte-identical to those of 8d01523, and signoff ran on it at commit 4cfa395 (SIGNOFF PASS).
+
+The definition in decks/capacitance.toml is the charge over the swing, at the first index slew and load.
+
+## Candidates on the stage bench
+
+Errors are OpenSTA against the slowest driver state in ngspice, over every stage, both driver edges and every slew of the bench, as sizes. The stage error is the larger of the worst delay and the worst slew error, because both are the driver's figures that the next stage reads. The floor is signoff's own charge over the swing, the greatest over its states, divided by 1.35; the margin is the least ratio of a candidate's rise or fall figure to it over every pin of the cells. Each candidate's library also timed the paths of the timed-path check at the mission, on one alu4 netlist, and a path is worse when its error size grew by more than 0.5 points against today's definition. A candidate replaces today's only at or above the floor on every pin, with no path worse, and with a smaller stage error; the least stage error among such is chosen.
+
+| Candidate | Definition | Stage error (%) | Worst delay error (%) | Mean delay error (%) | Worst slew error (%) | Least margin over the floor | Where | Worst path error (%) | Paths worse | Chosen |
+|---|---|---|---|---|---|---|---|---|---|---|
+| swing | charge over the swing, at the first index slew and load | 30.34 | 30.34 | 6.51 | 15.18 | 1.326 | nand4b_4 D fall | -1.74 | 0 of 12 | yes |
+| delay_0.02 | charge up to the delay threshold, at 0.02 ns and 0.005 pF | 36.94 | 15.11 | 3.65 | 36.94 | 0.930 | clkinv_8 A fall | -10.22 | 9 of 12 |  |
+| delay_0.05 | charge up to the delay threshold, at 0.05 ns and 0.005 pF | 35.56 | 10.98 | 2.37 | 35.56 | 0.953 | clkinv_8 A fall | -8.44 | 8 of 12 |  |
+| delay_0.1 | charge up to the delay threshold, at 0.1 ns and 0.005 pF | 34.85 | 8.38 | 1.66 | 34.85 | 0.965 | clkinv_8 A fall | -7.31 | 8 of 12 |  |
+| delay_0.2 | charge up to the delay threshold, at 0.2 ns and 0.005 pF | 34.32 | 6.21 | 1.18 | 34.32 | 0.974 | clkinv_8 A fall | -6.32 | 7 of 12 |  |
+| slew_0.02 | charge between the slew thresholds, at 0.02 ns and 0.005 pF | 27.03 | 12.82 | 3.85 | 27.03 | 1.064 | xor3_1 C fall | -7.31 | 9 of 12 |  |
+| slew_0.05 | charge between the slew thresholds, at 0.05 ns and 0.005 pF | 22.98 | 15.34 | 3.73 | 22.98 | 1.085 | mux2i_2 A1 fall | -5.08 | 8 of 12 |  |
+| slew_0.1 | charge between the slew thresholds, at 0.1 ns and 0.005 pF | 22.75 | 22.75 | 4.33 | 18.42 | 1.097 | mux2i_2 A1 fall | -2.80 | 5 of 12 |  |
+| slew_0.2 | charge between the slew thresholds, at 0.2 ns and 0.005 pF | 34.35 | 34.35 | 7.20 | 13.46 | 1.110 | a221oi_1 C1 fall | +2.05 | 3 of 12 |  |
+
+No candidate replaces today's definition: delay_0.02 (below the floor on clkinv_8 A fall, 9 paths worse, no smaller stage error); delay_0.05 (below the floor on clkinv_8 A fall, 8 paths worse, no smaller stage error); delay_0.1 (below the floor on clkinv_8 A fall, 8 paths worse, no smaller stage error); delay_0.2 (below the floor on clkinv_8 A fall, 7 paths worse, no smaller stage error); slew_0.02 (9 paths worse); slew_0.05 (8 paths worse); slew_0.1 (5 paths worse); slew_0.2 (3 paths worse, no smaller stage error).
+
+Path errors in % per candidate:
+
+| Design | Path | swing | delay_0.02 | delay_0.05 | delay_0.1 | delay_0.2 | slew_0.02 | slew_0.05 | slew_0.1 | slew_0.2 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| chain | start rise cout rise | -0.67 | -10.22 | -8.44 | -7.31 | -6.32 | -7.31 | -4.97 | -1.74 | +1.70 |
+| chain | start rise cout fall | +0.14 | -8.05 | -6.54 | -5.62 | -4.78 | -5.63 | -3.58 | -0.83 | +2.05 |
+| chain | start fall cout rise | -0.27 | -8.86 | -7.57 | -6.68 | -5.84 | -7.09 | -5.08 | -2.80 | -0.05 |
+| chain | start fall cout fall | +0.41 | -6.48 | -5.45 | -4.76 | -4.10 | -5.12 | -3.50 | -1.69 | +0.44 |
+| carry | cin rise cout rise | -1.74 | -3.40 | -3.11 | -2.91 | -2.68 | -3.20 | -2.97 | -2.58 | -1.97 |
+| carry | cin fall cout fall | +1.27 | +0.56 | +0.64 | +0.70 | +0.73 | +0.63 | +0.65 | +0.68 | +0.71 |
+| alu4 | worst cout | +1.16 | +0.48 | +0.56 | +0.61 | +0.64 | +0.54 | +0.57 | +0.59 | +0.62 |
+| alu4 | worst y[0] | -0.92 | -3.86 | -2.72 | -2.02 | -1.42 | -3.20 | -1.99 | -0.28 | +1.02 |
+| alu4 | worst y[1] | -0.37 | -2.73 | -1.90 | -1.38 | -0.95 | -2.23 | -1.37 | -0.17 | +0.79 |
+| alu4 | worst y[2] | -0.05 | -2.09 | -1.42 | -1.00 | -0.66 | -1.68 | -1.01 | -0.08 | +0.67 |
+| alu4 | worst y[3] | +0.43 | -1.42 | -0.85 | -0.49 | -0.20 | -1.06 | -0.51 | +0.26 | +0.86 |
+| alu4 | worst zero | +1.23 | -1.30 | -1.01 | -0.77 | -0.48 | -1.02 | -0.76 | -0.34 | +0.37 |
+
+## Stage errors of each candidate
+
+Delay and slew errors in % per stage and driver input edge, each the one of largest size over the bench's slews, as delay / slew.
+
+| Stage | Driver input | swing | delay_0.02 | delay_0.05 | delay_0.1 | delay_0.2 | slew_0.02 | slew_0.05 | slew_0.1 | slew_0.2 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1: nand2_1 A to clkinv_8 A, load 0 pF | rise | +30.3 / -15.2 | -3.3 / -36.9 | -1.6 / -35.6 | -0.9 / -34.8 | -0.5 / -34.3 | +9.9 / -27.0 | +15.3 / -23.0 | +22.8 / -18.4 | +34.4 / -13.5 |
+| 1: nand2_1 A to clkinv_8 A, load 0 pF | fall | -0.4 / -8.8 | -12.4 / -20.9 | -7.3 / -15.7 | -4.1 / -12.5 | -1.5 / -9.8 | -9.6 / -18.0 | -4.1 / -12.5 | +3.6 / -4.7 | +9.4 / +1.2 |
+| 2: buf_1 A to clkinv_8 A, load 0 pF | rise | -1.5 / -8.4 | -12.4 / -20.8 | -7.7 / -15.6 | -4.7 / -12.2 | -2.4 / -9.5 | -9.8 / -17.9 | -4.7 / -12.2 | +2.4 / -4.2 | +7.9 / +1.9 |
+| 2: buf_1 A to clkinv_8 A, load 0 pF | fall | +18.0 / -11.3 | -2.6 / -35.5 | -2.0 / -34.2 | -1.7 / -33.5 | -1.5 / -32.9 | +5.9 / -25.7 | +9.1 / -22.0 | +13.6 / -16.8 | +20.4 / -8.4 |
+| 3: a221oi_1 A1 to clkinv_8 A, load 0 pF | rise | +24.4 / -13.3 | -3.3 / -32.2 | -1.7 / -31.0 | -0.9 / -30.4 | -0.6 / -29.9 | +7.7 / -23.7 | +12.2 / -20.3 | +18.2 / -16.6 | +27.7 / -11.5 |
+| 3: a221oi_1 A1 to clkinv_8 A, load 0 pF | fall | -5.4 / -6.5 | -15.1 / -17.6 | -11.0 / -12.9 | -8.4 / -10.0 | -6.2 / -7.5 | -12.8 / -15.0 | -8.3 / -9.9 | -2.1 / -2.8 | +2.7 / +2.7 |
+| 4: nand2_1 A to clkinv_8 A, load 0.01 pF | rise | +20.0 / -10.6 | -2.5 / -26.8 | -1.3 / -25.8 | -0.8 / -25.3 | -0.6 / -24.9 | +6.4 / -19.6 | +10.0 / -16.6 | +14.9 / -13.5 | +22.7 / -9.0 |
+| 4: nand2_1 A to clkinv_8 A, load 0.01 pF | fall | -1.3 / -6.0 | -9.8 / -14.7 | -6.2 / -11.0 | -3.9 / -8.7 | -2.0 / -6.7 | -7.8 / -12.7 | -3.9 / -8.6 | +1.6 / -3.0 | +5.8 / +2.1 |
+| 5: nand2_1 A to fa_1 A, load 0 pF | rise | +8.5 / +8.0 | -1.2 / -3.4 | -0.6 / -2.6 | +0.5 / -2.4 | +0.8 / -2.2 | +1.2 / -2.0 | +2.1 / -1.5 | +2.8 / -1.1 | +3.3 / +1.5 |
+| 5: nand2_1 A to fa_1 A, load 0 pF | fall | +7.8 / +3.8 | -2.0 / -7.7 | -1.4 / -6.3 | -0.9 / -5.2 | +1.2 / -4.8 | +1.3 / -4.8 | +2.6 / -4.1 | +3.9 / -3.3 | +6.5 / +2.2 |
+| 6: buf_1 A to fa_1 CIN, load 0 pF | rise | +4.8 / +2.8 | +1.1 / -3.5 | +1.8 / -2.4 | +2.2 / -1.6 | +2.7 / -0.8 | +1.6 / -2.7 | +2.1 / -1.8 | +2.9 / -0.5 | +4.3 / +2.0 |
+| 6: buf_1 A to fa_1 CIN, load 0 pF | fall | +2.6 / +4.6 | -1.6 / -0.9 | -1.4 / -0.5 | -1.4 / +0.6 | -1.3 / +0.9 | -1.5 / -0.5 | -1.4 / -0.4 | -1.4 / +0.5 | -1.4 / +0.7 |
+| 7: buf_1 A to mux2i_2 A0, load 0 pF | rise | +5.6 / +8.4 | -1.9 / -4.0 | -0.8 / -1.7 | +0.8 / -0.2 | +1.8 / +1.7 | -1.7 / -3.7 | -1.0 / -2.0 | +1.4 / +1.0 | +4.2 / +5.8 |
+| 7: buf_1 A to mux2i_2 A0, load 0 pF | fall | +5.2 / +12.5 | -2.1 / -3.8 | -1.9 / -2.5 | -1.8 / -1.9 | -1.7 / -1.5 | -1.7 / -1.2 | -1.6 / -0.8 | -1.5 / -0.5 | -1.3 / +1.4 |
+| 8: a221oi_1 A1 to mux2i_2 S, load 0 pF | rise | +10.6 / +5.6 | -0.9 / -6.3 | -0.6 / -5.8 | -0.5 / -5.6 | -0.4 / -5.4 | +2.5 / -3.4 | +3.4 / -2.9 | +4.4 / -2.3 | +5.7 / -1.6 |
+| 8: a221oi_1 A1 to mux2i_2 S, load 0 pF | fall | +1.2 / -6.1 | -4.4 / -13.0 | -3.4 / -11.8 | -2.5 / -10.8 | -1.4 / -9.4 | -2.7 / -11.0 | -1.1 / -8.9 | +0.5 / -7.0 | +3.0 / -3.9 |
+| 9: a221oi_1 A1 to fa_1 B, load 0 pF | rise | +1.6 / +1.5 | -0.9 / -1.4 | -0.6 / -1.0 | -0.4 / -0.8 | -0.3 / -0.7 | -0.2 / -0.6 | +0.3 / -0.5 | +0.5 / +0.4 | +0.8 / +0.7 |
+| 9: a221oi_1 A1 to fa_1 B, load 0 pF | fall | +2.3 / -1.8 | -0.3 / -5.0 | +0.7 / -3.9 | +1.2 / -3.3 | +1.7 / -2.6 | +1.2 / -3.2 | +1.9 / -2.3 | +2.5 / -1.5 | +3.4 / +0.4 |
+
+## Each candidate's figures
+
+Rise / fall in fF at tt_025C_1v80, each the greatest over the pin's side states.
+
+| Cell | Pin | swing | delay_0.02 | delay_0.05 | delay_0.1 | delay_0.2 | slew_0.02 | slew_0.05 | slew_0.1 | slew_0.2 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clkinv_8 | A | 22.15 / 22.14 | 18.98 / 15.27 | 20.32 / 15.64 | 21.17 / 15.84 | 21.88 / 15.98 | 19.72 / 17.97 | 21.18 / 19.07 | 23.22 / 20.59 | 24.77 / 22.96 |
+| a221oi_1 | A1 | 2.50 / 2.52 | 2.24 / 1.97 | 2.26 / 1.99 | 2.27 / 2.00 | 2.29 / 2.01 | 2.11 / 2.14 | 2.13 / 2.16 | 2.16 / 2.18 | 2.24 / 2.21 |
+| a221oi_1 | A2 | 2.43 / 2.42 | 2.18 / 1.94 | 2.22 / 1.96 | 2.26 / 1.96 | 2.31 / 1.97 | 2.26 / 2.08 | 2.30 / 2.10 | 2.33 / 2.12 | 2.38 / 2.15 |
+| a221oi_1 | B1 | 2.54 / 2.56 | 2.18 / 1.95 | 2.23 / 1.98 | 2.26 / 2.00 | 2.29 / 2.02 | 2.15 / 2.08 | 2.17 / 2.10 | 2.22 / 2.12 | 2.31 / 2.16 |
+| a221oi_1 | B2 | 2.46 / 2.46 | 2.14 / 1.96 | 2.22 / 1.98 | 2.27 / 1.99 | 2.34 / 2.00 | 2.32 / 2.05 | 2.37 / 2.07 | 2.39 / 2.09 | 2.45 / 2.13 |
+| a221oi_1 | C1 | 2.48 / 2.48 | 2.14 / 1.93 | 2.18 / 1.95 | 2.21 / 1.96 | 2.26 / 1.97 | 2.18 / 2.01 | 2.24 / 2.01 | 2.33 / 2.02 | 2.50 / 2.04 |
+| nand4b_4 | A_N | 2.53 / 2.53 | 2.18 / 1.94 | 2.21 / 1.95 | 2.23 / 1.96 | 2.27 / 1.97 | 2.16 / 2.07 | 2.22 / 2.10 | 2.33 / 2.12 | 2.49 / 2.18 |
+| nand4b_4 | B | 9.37 / 9.27 | 8.11 / 7.13 | 8.29 / 7.30 | 8.45 / 7.41 | 8.65 / 7.51 | 7.93 / 8.01 | 8.29 / 8.16 | 8.49 / 8.33 | 8.77 / 8.62 |
+| nand4b_4 | C | 9.50 / 9.36 | 8.15 / 7.31 | 8.33 / 7.45 | 8.52 / 7.52 | 8.77 / 7.58 | 8.21 / 8.08 | 8.60 / 8.16 | 8.86 / 8.29 | 9.26 / 8.54 |
+| nand4b_4 | D | 9.42 / 9.25 | 8.24 / 7.45 | 8.41 / 7.52 | 8.60 / 7.55 | 8.85 / 7.58 | 8.66 / 8.00 | 9.00 / 8.07 | 9.23 / 8.18 | 9.62 / 8.38 |
+| mux2i_2 | A0 | 4.82 / 4.82 | 4.14 / 3.71 | 4.26 / 3.80 | 4.35 / 3.85 | 4.45 / 3.89 | 4.15 / 3.92 | 4.25 / 3.95 | 4.41 / 3.98 | 4.68 / 4.06 |
+| mux2i_2 | A1 | 4.73 / 4.74 | 3.98 / 3.56 | 4.11 / 3.65 | 4.19 / 3.70 | 4.29 / 3.73 | 4.02 / 3.77 | 4.12 / 3.80 | 4.30 / 3.85 | 4.62 / 3.93 |
+| mux2i_2 | S | 6.96 / 6.93 | 6.10 / 5.46 | 6.26 / 5.51 | 6.38 / 5.55 | 6.55 / 5.57 | 6.36 / 5.90 | 6.60 / 6.01 | 6.84 / 6.14 | 7.23 / 6.31 |
+| fa_1 | A | 7.61 / 7.55 | 6.58 / 6.55 | 6.71 / 6.63 | 6.81 / 6.67 | 6.90 / 6.71 | 6.91 / 6.75 | 7.04 / 6.84 | 7.19 / 6.92 | 7.47 / 6.98 |
+| fa_1 | B | 6.47 / 6.45 | 6.11 / 6.12 | 6.22 / 6.19 | 6.30 / 6.23 | 6.37 / 6.25 | 6.30 / 6.26 | 6.41 / 6.29 | 6.50 / 6.31 | 6.62 / 6.35 |
+| fa_1 | CIN | 5.06 / 5.06 | 4.68 / 4.68 | 4.75 / 4.73 | 4.80 / 4.76 | 4.85 / 4.78 | 4.73 / 4.72 | 4.78 / 4.73 | 4.87 / 4.74 | 5.01 / 4.76 |
+| xor3_1 | A | 2.58 / 2.57 | 2.19 / 1.96 | 2.24 / 1.98 | 2.27 / 1.99 | 2.31 / 1.99 | 2.20 / 2.11 | 2.27 / 2.13 | 2.37 / 2.16 | 2.56 / 2.21 |
+| xor3_1 | B | 5.95 / 5.95 | 5.35 / 5.06 | 5.52 / 5.17 | 5.65 / 5.23 | 5.80 / 5.28 | 5.65 / 5.47 | 5.90 / 5.60 | 6.24 / 5.70 | 6.74 / 5.86 |
+| xor3_1 | C | 4.24 / 4.22 | 3.32 / 3.12 | 3.43 / 3.20 | 3.54 / 3.24 | 3.66 / 3.28 | 3.51 / 3.34 | 3.73 / 3.43 | 4.06 / 3.53 | 4.48 / 3.70 |
+| buf_1 | A | 2.23 / 2.23 | 1.78 / 1.65 | 1.84 / 1.69 | 1.90 / 1.70 | 1.97 / 1.72 | 1.89 / 1.78 | 2.04 / 1.83 | 2.25 / 1.90 | 2.52 / 2.02 |
+| nand2_1 | A | 2.48 / 2.48 | 2.16 / 1.91 | 2.19 / 1.94 | 2.22 / 1.96 | 2.26 / 1.97 | 2.06 / 2.09 | 2.11 / 2.12 | 2.18 / 2.15 | 2.33 / 2.21 |
+| nand2_1 | B | 2.43 / 2.40 | 2.19 / 1.96 | 2.23 / 1.98 | 2.27 / 1.99 | 2.33 / 1.99 | 2.27 / 2.10 | 2.33 / 2.12 | 2.37 / 2.14 | 2.44 / 2.19 |
+
+## The chosen figures against the floor and the kit
+
+Each pin at tt_025C_1v80, in fF.
+
+| Cell | Pin | Floor | Rise | Fall | Capacitance | Kit rise | Kit fall | Rise against kit (%) | Fall against kit (%) | Today's rise | Today's fall |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| clkinv_8 | A | 16.407 | 22.149 | 22.136 | 22.142 | 21.581 | 18.840 | +2.6 | +17.5 | 22.149 | 22.136 |
+| a221oi_1 | A1 | 1.870 | 2.503 | 2.524 | 2.514 | 2.391 | 2.230 | +4.7 | +13.2 | 2.503 | 2.524 |
+| a221oi_1 | A2 | 1.799 | 2.427 | 2.422 | 2.424 | 2.424 | 2.183 | +0.1 | +10.9 | 2.427 | 2.422 |
+| a221oi_1 | B1 | 1.893 | 2.539 | 2.556 | 2.548 | 2.446 | 2.203 | +3.8 | +16.0 | 2.539 | 2.556 |
+| a221oi_1 | B2 | 1.824 | 2.462 | 2.456 | 2.459 | 2.506 | 2.181 | -1.8 | +12.6 | 2.462 | 2.456 |
+| a221oi_1 | C1 | 1.839 | 2.484 | 2.484 | 2.484 | 2.421 | 2.077 | +2.6 | +19.6 | 2.484 | 2.484 |
+| nand4b_4 | A_N | 1.873 | 2.530 | 2.530 | 2.530 | 2.480 | 2.269 | +2.0 | +11.5 | 2.530 | 2.530 |
+| nand4b_4 | B | 6.943 | 9.374 | 9.270 | 9.322 | 8.736 | 8.273 | +7.3 | +12.1 | 9.374 | 9.270 |
+| nand4b_4 | C | 7.037 | 9.505 | 9.355 | 9.430 | 8.983 | 8.281 | +5.8 | +13.0 | 9.505 | 9.355 |
+| nand4b_4 | D | 6.978 | 9.422 | 9.253 | 9.338 | 9.192 | 8.277 | +2.5 | +11.8 | 9.422 | 9.253 |
+| mux2i_2 | A0 | 3.574 | 4.825 | 4.819 | 4.822 | 4.567 | 4.098 | +5.6 | +17.6 | 4.825 | 4.819 |
+| mux2i_2 | A1 | 3.506 | 4.734 | 4.735 | 4.734 | 4.435 | 3.937 | +6.7 | +20.3 | 4.734 | 4.735 |
+| mux2i_2 | S | 5.153 | 6.955 | 6.927 | 6.941 | 6.716 | 6.107 | +3.6 | +13.4 | 6.955 | 6.927 |
+| fa_1 | A | 5.624 | 7.613 | 7.551 | 7.582 | 6.896 | 6.561 | +10.4 | +15.1 | 7.613 | 7.551 |
+| fa_1 | B | 4.771 | 6.467 | 6.453 | 6.460 | 6.181 | 5.872 | +4.6 | +9.9 | 6.467 | 6.453 |
+| fa_1 | CIN | 3.745 | 5.061 | 5.064 | 5.062 | 4.583 | 4.463 | +10.4 | +13.5 | 5.061 | 5.064 |
+| xor3_1 | A | 1.908 | 2.576 | 2.574 | 2.575 | 2.584 | 2.299 | -0.3 | +12.0 | 2.576 | 2.574 |
+| xor3_1 | B | 4.407 | 5.950 | 5.949 | 5.950 | 5.435 | 5.124 | +9.5 | +16.1 | 5.950 | 5.949 |
+| xor3_1 | C | 3.137 | 4.237 | 4.219 | 4.228 | 3.600 | 3.370 | +17.7 | +25.2 | 4.237 | 4.219 |
+| buf_1 | A | 1.655 | 2.234 | 2.234 | 2.234 | 2.191 | 2.015 | +2.0 | +10.9 | 2.234 | 2.234 |
+| nand2_1 | A | 1.839 | 2.483 | 2.483 | 2.483 | 2.375 | 2.254 | +4.5 | +10.2 | 2.483 | 2.483 |
+| nand2_1 | B | 1.798 | 2.426 | 2.398 | 2.412 | 2.428 | 2.220 | -0.1 | +8.0 | 2.426 | 2.398 |
+
+## The stage bench at every CI corner
+
+| Corner | Points | Past the bounds | Worst delay error (%) | Worst slew error (%) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 54 | 0 | 30.34 | 15.18 |
+| nbti_10y_sine25C125C_p50 | 54 | 0 | 30.37 | 11.54 |
+| ss_100C_1v60 | 24 | 0 | 29.68 | 13.69 |
+
+Each stage's worst delay and slew error sizes in %, as delay / slew, from which its bounds in tests/cases/stages/stages.toml were set; a blank is a stage that the corner did not run.
+
+| Stage | tt_025C_1v80 | nbti_10y_sine25C125C_p50 | ss_100C_1v60 |
+|---|---|---|---|
+| 1: nand2_1 A to clkinv_8 A, load 0 pF | 30.34 / 15.18 | 30.37 / 6.41 | 29.68 / 13.69 |
+| 2: buf_1 A to clkinv_8 A, load 0 pF | 18.00 / 11.30 | 15.21 / 11.54 | 19.50 / 9.28 |
+| 3: a221oi_1 A1 to clkinv_8 A, load 0 pF | 24.42 / 13.30 | 25.58 / 4.91 | 24.54 / 12.04 |
+| 4: nand2_1 A to clkinv_8 A, load 0.01 pF | 20.01 / 10.58 | 19.84 / 4.19 | 17.78 / 7.69 |
+| 5: nand2_1 A to fa_1 A, load 0 pF | 8.54 / 7.99 | 8.34 / 9.69 |  |
+| 6: buf_1 A to fa_1 CIN, load 0 pF | 4.82 / 4.65 | 4.40 / 4.83 |  |
+| 7: buf_1 A to mux2i_2 A0, load 0 pF | 5.62 / 12.54 | 5.22 / 11.47 |  |
+| 8: a221oi_1 A1 to mux2i_2 S, load 0 pF | 10.56 / 6.09 | 10.70 / 8.72 |  |
+| 9: a221oi_1 A1 to fa_1 B, load 0 pF | 2.33 / 1.76 | 2.27 / 2.45 |  |
+
+## Timed paths before and after
+
+A path is worse when the size of its error grew by more than 0.5 points.
+
+| Corner | Design | Path | Before (%) | After (%) | Worse |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | chain | start rise cout rise | -0.67 | -0.67 | no |
+| tt_025C_1v80 | chain | start rise cout fall | +0.14 | +0.14 | no |
+| tt_025C_1v80 | chain | start fall cout rise | -0.27 | -0.27 | no |
+| tt_025C_1v80 | chain | start fall cout fall | +0.41 | +0.41 | no |
+| tt_025C_1v80 | carry | cin rise cout rise | -1.74 | -1.74 | no |
+| tt_025C_1v80 | carry | cin fall cout fall | +1.27 | +1.27 | no |
+| tt_025C_1v80 | alu4 | worst cout | +1.16 | +1.16 | no |
+| tt_025C_1v80 | alu4 | worst y[0] | -0.92 | -0.92 | no |
+| tt_025C_1v80 | alu4 | worst y[1] | -0.37 | -0.37 | no |
+| tt_025C_1v80 | alu4 | worst y[2] | -0.05 | -0.05 | no |
+| tt_025C_1v80 | alu4 | worst y[3] | +0.43 | +0.43 | no |
+| tt_025C_1v80 | alu4 | worst zero | +1.23 | +1.23 | no |
+| nbti_10y_sine25C125C_p50 | chain | start rise cout rise | -1.72 | -1.72 | no |
+| nbti_10y_sine25C125C_p50 | chain | start rise cout fall | -0.55 | -0.55 | no |
+| nbti_10y_sine25C125C_p50 | chain | start fall cout rise | -0.32 | -0.32 | no |
+| nbti_10y_sine25C125C_p50 | chain | start fall cout fall | +0.48 | +0.48 | no |
+| nbti_10y_sine25C125C_p50 | carry | cin rise cout rise | -1.82 | -1.82 | no |
+| nbti_10y_sine25C125C_p50 | carry | cin fall cout fall | +1.32 | +1.32 | no |
+| nbti_10y_sine25C125C_p50 | alu4 | worst cout | +1.46 | +1.46 | no |
+| nbti_10y_sine25C125C_p50 | alu4 | worst y[0] | -0.22 | -0.22 | no |
+| nbti_10y_sine25C125C_p50 | alu4 | worst y[1] | -0.17 | -0.17 | no |
+| nbti_10y_sine25C125C_p50 | alu4 | worst y[2] | +0.06 | +0.06 | no |
+| nbti_10y_sine25C125C_p50 | alu4 | worst y[3] | +0.62 | +0.62 | no |
+| nbti_10y_sine25C125C_p50 | alu4 | worst zero | +1.32 | +1.32 | no |
