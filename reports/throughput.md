@@ -149,7 +149,7 @@ The timed paths took 5 min 34 s against 4 min 2 s on plain netlists at commit 3a
 
 ## Stage bench and the capacitance study
 
-The stage bench runs 90 driver transients at each corner that holds all nine of its stages and 36 at ss_100C_1v60, where fa_1 and mux2i_2 are withheld; the slow rising outputs of a221oi_1 into clkinv_8 need a second, wider window in 16 to 34 of them. In .ci/run on a clean clone of commit 0a4d5d8 under `taskset -c 0,1`, beside a whole make and the capacitance study pinned to the other six CPUs, the three corners' stage benches took 37 s, the stage's second simulation 14 s, and the second simulation 33 s, of which clkinv_8's new deck took about 12 s in a run beside it. The whole run passed in 54 min 11 s (duty_corner and duty_corner_nbti PASS, duty_corner_ss OPEN on its withheld cells' rows alone), against 52 min 13 s for commit 8d01523 under the same load. CI stays inside the 60 minutes that it may take and over the 40 that we keep for later parts, so it must come down before the CI sample grows.
+The stage bench runs 90 driver transients at each corner that holds all nine of its stages and 36 at ss_100C_1v60, where fa_1 and mux2i_2 are withheld; the slow rising outputs of a221oi_1 into clkinv_8 need a second, wider window in 16 to 34 of them. In .ci/run on a clean clone of commit 0a4d5d8 under `taskset -c 0,1`, beside a whole make and the capacitance study pinned to the other six CPUs, the three corners' stage benches took 37 s, the stage's second simulation 14 s, and the second simulation 33 s, of which clkinv_8's new deck took about 12 s in a run beside it. The whole run passed in 54 min 11 s (duty_corner and duty_corner_nbti PASS, duty_corner_ss OPEN on its withheld cells' rows alone), against 52 min 13 s for commit 8d01523 under the same load. On a clean clone of commit b80e599 under `taskset -c 0,1` with nothing else running, the whole .ci/run passed in 47 min 38 s with the same verdicts. CI stays inside the 60 minutes that it may take and over the 40 that we keep for later parts, so it must come down before the CI sample grows.
 
 `make capacitance-study` characterises the fresh corner's eight cells once for each of nine candidate definitions of the inputs' capacitance, on the same aged netlists, so every arc deck after the first candidate's comes from the cache and only the window candidates' capacitance transients are new. On a build by make on a clean clone of commit 243bb79 it took about 9 minutes on six CPUs, and 2 minutes when every candidate was cached.
 
