@@ -328,14 +328,19 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
     out.append("")
 
     out.append("## Each candidate's figures\n")
-    out.append(f"Rise / fall in fF at {args.mission}, each the greatest over the pin's side states.\n")
-    out.append("| Cell | Pin | " + " | ".join(c["name"] for c in candidates) + " |")
-    out.append("|---|---|" + "---|" * len(candidates))
+    out.append(f"Rise / fall in fF at {args.mission}, each the greatest over the pin's side states, and in "
+               "brackets the lesser of the two over signoff's floor.\n")
+    out.append("| Cell | Pin | Floor | " + " | ".join(c["name"] for c in candidates) + " |")
+    out.append("|---|---|---|" + "---|" * len(candidates))
     for cell in args.cells.split():
         for pin in sorted(today["capacitance"][cell]):
-            out.append(f"| {cell} | {pin} | " + " | ".join(
-                f"{c['capacitance'][cell][pin]['rise']:.2f} / {c['capacitance'][cell][pin]['fall']:.2f}"
-                for c in candidates) + " |")
+            floor = floors[(cell, pin)] / SIGNOFF_FACTOR
+            cells = []
+            for c in candidates:
+                edges = c["capacitance"][cell][pin]
+                cells.append(f"{edges['rise']:.2f} / {edges['fall']:.2f} "
+                             f"({min(edges['rise'], edges['fall']) / floor:.3f})")
+            out.append(f"| {cell} | {pin} | {floor:.3f} | " + " | ".join(cells) + " |")
     out.append("")
 
     out.append("## The chosen figures against the floor and the kit\n")

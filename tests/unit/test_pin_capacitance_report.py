@@ -207,6 +207,11 @@ class FullRun(unittest.TestCase):
         self.assertIn("| buf_1 | A | 2.000 | 2.200 | 2.100 | 2.150 | 2.191 | 2.015 | +0.4 | +4.2 | 2.400 | 2.400 |",
                       report)
 
+        # every candidate's figures, with the lesser edge over the floor: 2.1 / 2 fF and 2.4 / 2 fF
+        line = next(row for row in report.splitlines() if row.startswith("| buf_1 | A | 2.000 | "))
+        self.assertTrue(line.startswith("| buf_1 | A | 2.000 | 2.40 / 2.40 (1.200) | "), line)
+        self.assertTrue(line.endswith(" | 2.20 / 2.10 (1.050) |"), line)
+
         # the CI corners
         self.assertIn("| tt_025C_1v80 | 8 | 3 | 18.20 | 12.14 |", report)
         self.assertIn("| tt_025C_1v80 | chain | start rise cout rise | -0.67 | -1.10 | no |", report)
