@@ -148,7 +148,7 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
    * - V3
      - The second simulation integrated only a221oi_1 A1's current over the whole swing, bounded at 1 %. Its rise and fall are 2.404 and 2.426 fF, so swapping them moves each figure by 0.45 and 0.88 %, inside the bound.
      - medium
-     - The second simulation also measures clkinv_8 A on both edges. With the charge over the swing kept, clkinv_8 A's edges are 0.06 % apart, so a swapped rise and fall still passes it; tests/second_simulation.sh prints this as a known miss. A swap in the code is caught by the unit tests of the capacitance bench, which give the two edges unequal charges.
+     - The second simulation also measures clkinv_8 A on both edges. With the charge over the swing kept, clkinv_8 A's edges are 0.06 % apart, so a swapped rise and fall still passes it; tests/second_simulation.sh prints this as a known miss, and it stands on signoff/pending as build:second-simulation:swapped-edge. A swap in the code is caught by the unit tests of the capacitance bench, which give the two edges unequal charges.
      - tests/second_simulation.sh in CI; CapacitanceSpreads.WindowChargeIsOverTheVoltageItSweeps and CapacitanceWindow.NgspiceChargeOfAHandMadeCurrentMatchesTheHandCalculation.
    * - V4
      - A 25 % stage error sat in a path that was 4.4 % off, under the 10 % path bound, and the ECSM receiver row of nand2_1 A to Y fall ran only where the receiver was a fifth of the load.
