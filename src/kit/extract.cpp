@@ -131,6 +131,10 @@ std::string sortedCapacitors(const std::string& block, const std::string& source
       lines.push_back(line);
       continue;
     }
+    // magic marks a capacitor on a floating net with an inline comment ($ **FLOATING), which
+    // ngspice ignores from the word that starts with $
+    const auto comment = std::find_if(fields.begin(), fields.end(), [](const std::string& word) { return word[0] == '$'; });
+    fields.erase(comment, fields.end());
     if (fields.size() != 4)
       throw ExtractError(source + ": capacitor line '" + line + "' is not a name, two nets and a value");
     auto [low, high] = std::minmax(fields[1], fields[2]);

@@ -123,6 +123,14 @@ TEST(Extract, CapacitorsAreSortedByNetsAndValue) {
   EXPECT_EQ(sortedCapacitors(head + ".ends\n", "x"), head + ".ends\n");
 }
 
+// magic writes this on probe_p_8's floating metal 5
+TEST(Extract, InlineCommentOfAFloatingNetIsDropped) {
+  const std::string head = ".subckt cell A Y VNB\n";
+  EXPECT_EQ(sortedCapacitors(head + "C26 m5_250_389# VNB 0 $ **FLOATING\nC3 A Y 0.01f\n.ends\n", "x"),
+            head + "C0 A Y 0.01f\nC1 VNB m5_250_389# 0\n.ends\n");
+  EXPECT_THROW(sortedCapacitors(head + "C26 m5_250_389# $ VNB 0\n.ends\n", "x"), ExtractError);
+}
+
 TEST(Extract, GarbledCapacitorLineFails) {
   const std::string head = ".subckt cell A Y\n";
   for (const std::string line : {"C0 A 0.01f", "C0 A Y 0.01f extra", "C0"}) {
