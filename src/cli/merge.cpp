@@ -12,7 +12,7 @@ namespace dc::cli {
 Command addMerge(CLI::App& app, const std::string& library) {
   struct Options {
     std::string missionPath, outPath;
-    std::string cells, fragmentDir, pendingPath = "signoff/pending";
+    std::string cells, fragmentDir, pendingPath = "signoff/pending", pendingNames;
     std::string modelPath = "models/nbti_rd.toml", calibratedPath = "models/nbti_calibrated.toml";
   };
   auto o = std::make_shared<Options>();
@@ -21,6 +21,8 @@ Command addMerge(CLI::App& app, const std::string& library) {
   merge->add_option("--cells", o->cells, "cells in library order")->required();
   merge->add_option("--fragments", o->fragmentDir)->required();
   merge->add_option("--pending", o->pendingPath);
+  merge->add_option("--pending-names", o->pendingNames,
+                    "the configurations (and build) whose liberty rows withhold a cell; default any");
   merge->add_option("--out", o->outPath)->required();
   merge->add_option("--model", o->modelPath, "the NBTI model file, named in the header of an NBTI corner");
   merge->add_option("--calibrated", o->calibratedPath, "its calibration");
@@ -43,6 +45,7 @@ Command addMerge(CLI::App& app, const std::string& library) {
     for (const auto& name : words(o->cells)) input.cells.push_back(fullName(library, name));
     input.fragmentDir = o->fragmentDir;
     input.pendingText = readText(o->pendingPath);
+    input.pendingNames = words(o->pendingNames);
     MergeResult result = mergeLibrary(shipped.header(), spec, input);
     writeFile(o->outPath, result.text);
     std::cout << o->outPath << ": " << result.written.size() << " cells written";

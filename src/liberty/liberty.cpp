@@ -428,12 +428,16 @@ PendingRows readPendingRows(const std::string& pendingText) {
   return rows;
 }
 
-std::string withholdingRow(const PendingRows& rows, const std::string& cell, const std::string& corner) {
+std::string withholdingRow(const PendingRows& rows, const std::string& cell, const std::string& corner,
+                           const std::vector<std::string>& names) {
   const std::string item = ":liberty:" + cell + "/" + corner + "/present";
-  for (const auto& [row, reason] : rows.reasons)
-    if (row.size() > item.size() && row.compare(row.size() - item.size(), item.size(), item) == 0 &&
-        row.find(':') == row.size() - item.size())
-      return row;
+  for (const auto& [row, reason] : rows.reasons) {
+    if (row.size() <= item.size() || row.compare(row.size() - item.size(), item.size(), item) != 0 ||
+        row.find(':') != row.size() - item.size())
+      continue;
+    const std::string name = row.substr(0, row.size() - item.size());
+    if (names.empty() || std::find(names.begin(), names.end(), name) != names.end()) return row;
+  }
   return "";
 }
 
@@ -541,7 +545,7 @@ MergeResult mergeLibrary(const KitHeader& kit, HeaderSpec spec, const MergeInput
     const std::string item = ":liberty:" + cell + "/" + spec.corner + "/present";
     const std::string key = input.pendingName + item;
     std::ifstream in(input.fragmentDir + "/" + cell + ".lib");
-    if (!withholdingRow(rows, cell, spec.corner).empty()) {
+    if (!withholdingRow(rows, cell, spec.corner, input.pendingNames).empty()) {
       result.missing.push_back(cell);
       continue;
     }

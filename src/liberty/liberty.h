@@ -78,6 +78,7 @@ struct MergeInput {
   std::string fragmentDir;                 // CELL.lib inside
   std::string pendingText;                 // signoff/pending
   std::string pendingName = "duty_corner";
+  std::vector<std::string> pendingNames;   // whose rows withhold a cell; empty, any NAME
 };
 struct MergeResult {
   std::string text;
@@ -149,9 +150,11 @@ struct PendingRows {
 };
 PendingRows readPendingRows(const std::string& pendingText);
 
-// The row NAME:liberty:CELL/CORNER/present that withholds a cell from a corner, NAME
-// any signoff configuration or build; empty when none stands.
-std::string withholdingRow(const PendingRows& rows, const std::string& cell, const std::string& corner);
+// The row NAME:liberty:CELL/CORNER/present that withholds a cell from a corner; empty when none
+// stands. NAME is one of names, the configurations that judge the library and build; with no
+// names, any NAME counts.
+std::string withholdingRow(const PendingRows& rows, const std::string& cell, const std::string& corner,
+                           const std::vector<std::string>& names = {});
 
 // True when the pending text holds the row that excuses a missing cell.
 bool pendingHasRow(const std::string& pendingText, const std::string& key);

@@ -116,7 +116,7 @@ TEST(LibertyMerge, WritesPresentCellsAndRefinedTemplates) {
   MergeFolder folder("refined");
   folder.fragment(inverter("cell_a", "del_1_7_7", 7, 7));
   folder.fragment(inverter("cell_b", "del_1_9_8", 9, 8));
-  dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(), "", "duty_corner"};
+  dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(), "", "duty_corner", {}};
   auto result = dc::mergeLibrary(kit.header(), spec(), input);
   EXPECT_EQ(result.written.size(), 2u);
 
@@ -137,13 +137,29 @@ TEST(LibertyMerge, WritesPresentCellsAndRefinedTemplates) {
   EXPECT_EQ(library.children("cell").size(), 2u);
 }
 
+// Two libraries of one corner, each judged by its own configuration: a row withholds the cell
+// only from the merge whose names include its NAME
+TEST(LibertyMerge, RowOfAnotherConfigurationDoesNotWithhold) {
+  dc::KitLiberty kit(caseFile("header.lib"));
+  MergeFolder folder("scoped_rows");
+  folder.fragment(inverter("cell_a", "del_1_7_7", 7, 7));
+  folder.fragment(inverter("cell_b", "del_1_7_7", 7, 7));
+  const std::string pending = "library_tt:liberty:cell_b/whatif/present  own median past the bound\n";
+  dc::MergeInput sample{{"cell_a", "cell_b"}, folder.root.string(), pending, "duty_corner", {"duty_corner", "build"}};
+  EXPECT_EQ(dc::mergeLibrary(kit.header(), spec(), sample).written.size(), 2u);
+  dc::MergeInput library{{"cell_a", "cell_b"}, folder.root.string(), pending, "library_tt", {"library_tt", "build"}};
+  auto result = dc::mergeLibrary(kit.header(), spec(), library);
+  EXPECT_EQ(result.written, std::vector<std::string>{"cell_a"});
+  EXPECT_EQ(result.missing, std::vector<std::string>{"cell_b"});
+}
+
 TEST(LibertyMerge, HeaderNamesTheNetlistKind) {
   dc::KitLiberty kit(caseFile("header.lib"));
   MergeFolder folder("kind_named");
   auto cell = inverter("cell_a", "del_1_7_7", 7, 7);
   cell.notes = {"netlist kind: extracted, magic's C-only extraction of the kit's layout (duty-corner extract)"};
   folder.fragment(cell);
-  dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner"};
+  dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner", {}};
   auto result = dc::mergeLibrary(kit.header(), spec(), input);
   EXPECT_EQ(result.netlistKind, "extracted");
   EXPECT_NE(result.text.find("netlist kind: extracted, every cell characterised on magic's C-only extraction"),
@@ -160,7 +176,7 @@ TEST(LibertyMerge, PlainAndExtractedFragmentsAreNotMerged) {
     (extractedFirst ? first : second).notes = {"netlist kind: extracted, magic's extraction"};
     folder.fragment(first);
     folder.fragment(second);
-    dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(), "", "duty_corner"};
+    dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(), "", "duty_corner", {}};
     try {
       dc::mergeLibrary(kit.header(), spec(), input);
       ADD_FAILURE() << "merged two kinds";
@@ -179,7 +195,7 @@ TEST(LibertyMerge, FragmentWithoutOrWithAGarbledKindFails) {
     auto cell = inverter("cell_a", "del_1_7_7", 7, 7);
     cell.notes = notes;
     folder.fragment(cell);
-    dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner"};
+    dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner", {}};
     EXPECT_THROW(dc::mergeLibrary(kit.header(), spec(), input), dc::LibertyError) << notes.size();
   }
 }
@@ -189,7 +205,7 @@ TEST(LibertyMerge, MissingCellWithoutPendingRowFails) {
   MergeFolder folder("without_row");
   folder.fragment(inverter("cell_a", "del_1_7_7", 7, 7));
   dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(), "duty_corner:liberty:cell_a/whatif/present  other cell\n",
-                       "duty_corner"};
+                       "duty_corner", {}};
   EXPECT_THROW(dc::mergeLibrary(kit.header(), spec(), input), dc::LibertyError);
   // A bare key without its reason is no row either
   input.pendingText = "duty_corner:liberty:cell_b/whatif/present\n";
@@ -201,7 +217,7 @@ TEST(LibertyMerge, MissingCellWithPendingRowIsLeftOut) {
   MergeFolder folder("with_row");
   folder.fragment(inverter("cell_a", "del_1_7_7", 7, 7));
   dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(),
-                       "# comment\nduty_corner:liberty:cell_b/whatif/present  delay d_3 did not cross\n", "duty_corner"};
+                       "# comment\nduty_corner:liberty:cell_b/whatif/present  delay d_3 did not cross\n", "duty_corner", {}};
   auto result = dc::mergeLibrary(kit.header(), spec(), input);
   EXPECT_EQ(result.written, std::vector<std::string>{"cell_a"});
   EXPECT_EQ(result.missing, std::vector<std::string>{"cell_b"});
@@ -215,7 +231,7 @@ TEST(LibertyMerge, PendingRowWithholdsAFragmentThatExists) {
   folder.fragment(inverter("cell_a", "del_1_7_7", 7, 7));
   folder.fragment(inverter("cell_b", "del_1_7_7", 7, 7));
   dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(),
-                       "duty_corner:liberty:cell_a/whatif/present  delay between points -10.8 %\n", "duty_corner"};
+                       "duty_corner:liberty:cell_a/whatif/present  delay between points -10.8 %\n", "duty_corner", {}};
   auto result = dc::mergeLibrary(kit.header(), spec(), input);
   EXPECT_EQ(result.written, std::vector<std::string>{"cell_b"});
   EXPECT_EQ(result.missing, std::vector<std::string>{"cell_a"});
@@ -245,7 +261,7 @@ TEST(LibertyMerge, EcsmRowWithholdsTheWaveformsOfItsTable) {
   folder.fragment(inverter("cell_b", "del_1_7_7", 7, 7));
   const std::string key = "build:ecsm:whatif/cell_a/A/Y/negative_unate/rise";
   dc::MergeInput input{{"cell_a", "cell_b"}, folder.root.string(), key + "  the receiver misses in a test\n",
-                       "duty_corner"};
+                       "duty_corner", {}};
   auto result = dc::mergeLibrary(kit.header(), spec(), input);
   EXPECT_EQ(result.written, (std::vector<std::string>{"cell_a", "cell_b"}));
   EXPECT_EQ(result.withheldWaveforms, std::vector<std::string>{key});
@@ -263,7 +279,7 @@ TEST(LibertyMerge, FragmentOfAnotherCellFails) {
   dc::KitLiberty kit(caseFile("header.lib"));
   MergeFolder folder("wrong_cell");
   std::ofstream(folder.root / "cell_a.lib") << dc::writeFragment(inverter("cell_b", "del_1_7_7", 7, 7));
-  dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner"};
+  dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner", {}};
   EXPECT_THROW(dc::mergeLibrary(kit.header(), spec(), input), dc::LibertyError);
 }
 
@@ -271,7 +287,7 @@ TEST(LibertyMerge, UnknownTemplateFails) {
   dc::KitLiberty kit(caseFile("header.lib"));
   MergeFolder folder("unknown_template");
   folder.fragment(inverter("cell_a", "tmg_ntin_oload_7x7", 7, 7));
-  dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner"};
+  dc::MergeInput input{{"cell_a"}, folder.root.string(), "", "duty_corner", {}};
   EXPECT_THROW(dc::mergeLibrary(kit.header(), spec(), input), dc::LibertyError);
 }
 
@@ -455,6 +471,19 @@ TEST(WithholdingRow, AnyConfigurationOrBuildWithholdsTheCellAtItsCorner) {
             "duty_corner_ss:liberty:sky130_fd_sc_hd__fa_1/ss_100C_1v60/present");
   EXPECT_EQ(dc::withholdingRow(rows, "sky130_fd_sc_hd__xor3_1", "ss_100C_1v60"),
             "build:liberty:sky130_fd_sc_hd__xor3_1/ss_100C_1v60/present");
+}
+
+TEST(WithholdingRow, OnlyTheNamedConfigurationsWithholdWhenNamesAreGiven) {
+  const auto rows = dc::readPendingRows(
+      "library_tt:liberty:sky130_fd_sc_hd__buf_1/tt_025C_1v80/present  own median past the bound\n"
+      "build:liberty:sky130_fd_sc_hd__xor3_1/tt_025C_1v80/present  median past the bound\n");
+  const std::vector<std::string> sample{"duty_corner", "build"}, library{"library_tt", "build"};
+  EXPECT_EQ(dc::withholdingRow(rows, "sky130_fd_sc_hd__buf_1", "tt_025C_1v80", sample), "");
+  EXPECT_EQ(dc::withholdingRow(rows, "sky130_fd_sc_hd__buf_1", "tt_025C_1v80", library),
+            "library_tt:liberty:sky130_fd_sc_hd__buf_1/tt_025C_1v80/present");
+  EXPECT_EQ(dc::withholdingRow(rows, "sky130_fd_sc_hd__xor3_1", "tt_025C_1v80", sample),
+            "build:liberty:sky130_fd_sc_hd__xor3_1/tt_025C_1v80/present");
+  EXPECT_EQ(dc::withholdingRow(rows, "sky130_fd_sc_hd__buf_1", "tt_025C_1v80", {"library"}), "");
 }
 
 TEST(WithholdingRow, OtherCornerCellBareRowOrLongerKeyDoNot) {
