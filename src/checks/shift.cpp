@@ -138,10 +138,9 @@ PendingRows pendingRows(const std::string& text, const std::string& prefix) {
   return rows;
 }
 
-// The signoff row, or the project's own for a corner that no signoff configuration names
-bool hasPresenceRow(const std::string& pendingText, const std::string& cell, const std::string& corner) {
-  const std::string item = ":liberty:" + cell + "/" + corner + "/present";
-  return pendingHasRow(pendingText, "duty_corner" + item) || pendingHasRow(pendingText, "build" + item);
+// The row of a configuration that judges the libraries, or the project's own
+bool hasPresenceRow(const ShiftOptions& options, const std::string& cell, const std::string& corner) {
+  return !withholdingRow(readPendingRows(options.pendingText), cell, corner, options.pendingNames).empty();
 }
 
 double median(std::vector<double> values) {
@@ -280,11 +279,11 @@ ShiftResult checkShift(const LibertyGroup& aged, const LibertyGroup& fresh, cons
       const std::string& name = cell.shipped.name;
       const LibertyGroup* agedCell = aged.child("cell", name);
       const LibertyGroup* freshCell = fresh.child("cell", name);
-      bool excused = (agedCell || hasPresenceRow(options.pendingText, name, options.agedCorner)) &&
-                     (freshCell || hasPresenceRow(options.pendingText, name, options.freshCorner));
+      bool excused = (agedCell || hasPresenceRow(options, name, options.agedCorner)) &&
+                     (freshCell || hasPresenceRow(options, name, options.freshCorner));
       if (!excused)
         throw ShiftCheckError(name + " is absent from " + (agedCell ? options.freshSource : options.agedSource) +
-                              " and signoff/pending has no row duty_corner:liberty:" + name + "/" +
+                              " and signoff/pending has no row NAME:liberty:" + name + "/" +
                               (agedCell ? options.freshCorner : options.agedCorner) + "/present");
 
       for (const auto& pin : cell.shipped.pins) {

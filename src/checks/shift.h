@@ -31,6 +31,7 @@ struct ShiftOptions {
   std::string agedSource;           // file names, for messages and the report
   std::string freshSource;
   std::string pendingText;          // signoff/pending
+  std::vector<std::string> pendingNames;   // whose liberty rows excuse an absent cell; empty, any NAME
 };
 
 // One cell_rise arc. Ratios are (aged - fresh) / max(5 % of fresh, 2 ps);

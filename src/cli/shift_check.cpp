@@ -11,7 +11,7 @@ namespace dc::cli {
 
 Command addShiftCheck(CLI::App& app, const std::string& library) {
   struct Options {
-    std::string missionPath, outPath, cells, agedPath, freshPath, pendingPath = "signoff/pending";
+    std::string missionPath, outPath, cells, agedPath, freshPath, pendingPath = "signoff/pending", pendingNames;
   };
   auto o = std::make_shared<Options>();
   auto* shiftCheck = app.add_subcommand("shift-check", "every cell_rise table of an NBTI corner against its fresh twin");
@@ -20,6 +20,8 @@ Command addShiftCheck(CLI::App& app, const std::string& library) {
   shiftCheck->add_option("--aged", o->agedPath)->required();
   shiftCheck->add_option("--fresh", o->freshPath, "the library of the fresh twin")->required();
   shiftCheck->add_option("--pending", o->pendingPath);
+  shiftCheck->add_option("--pending-names", o->pendingNames,
+                         "the configurations (and build) whose liberty rows excuse an absent cell; default any");
   shiftCheck->add_option("--out", o->outPath, "the Markdown report")->required();
 
   return {shiftCheck, [o, &library]() {
@@ -49,6 +51,7 @@ Command addShiftCheck(CLI::App& app, const std::string& library) {
     options.agedSource = o->agedPath;
     options.freshSource = o->freshPath;
     options.pendingText = readText(o->pendingPath);
+    options.pendingNames = words(o->pendingNames);
     const ShiftResult result =
         checkShift(readLibertyFile(o->agedPath), readLibertyFile(o->freshPath), shiftCells, options);
     const std::string command = "duty-corner shift-check --mission " + o->missionPath + " --cells \"" + o->cells +

@@ -132,7 +132,7 @@ std::vector<double> agedFor(const std::vector<double>& fresh, const std::vector<
 }
 
 ShiftOptions options(const std::string& pending = "") {
-  return ShiftOptions{"whatif", "whatif_fresh", "aged.lib", "fresh.lib", pending};
+  return ShiftOptions{"whatif", "whatif_fresh", "aged.lib", "fresh.lib", pending, {}};
 }
 
 ShiftResult runOne(const ShiftCell& cell, const std::vector<double>& fresh, const std::vector<double>& aged,
@@ -379,6 +379,22 @@ TEST(ShiftInputs, MissingCellWithItsRowIsLeftOut) {
   result = checkShift(library(""), freshLibrary, {absent},
                       options("duty_corner:liberty:cell_inv/whatif/present  delay d_3 did not cross\n"));
   EXPECT_FALSE(result.passed());
+}
+
+// A row of a configuration outside the names excuses nothing
+TEST(ShiftInputs, RowOfAnotherConfigurationDoesNotExcuse) {
+  ShiftCell absent = inverter(), present = buffer();
+  auto fresh = flat(0.1);
+  LibertyGroup agedLibrary = library(oneArcCell(present, agedFor(fresh, flat(3))));
+  LibertyGroup freshLibrary = library(oneArcCell(absent, fresh) + oneArcCell(present, fresh));
+  ShiftOptions sample = options("library_nbti:liberty:cell_inv/whatif/present  own median past the bound\n");
+  sample.pendingNames = {"duty_corner", "build"};
+  EXPECT_THROW(checkShift(agedLibrary, freshLibrary, {absent, present}, sample), ShiftCheckError);
+  ShiftOptions whole = sample;
+  whole.pendingNames = {"library_nbti", "build"};
+  auto result = checkShift(agedLibrary, freshLibrary, {absent, present}, whole);
+  EXPECT_EQ(result.leftOut, std::vector<std::string>{"cell_inv"});
+  EXPECT_TRUE(result.passed());
 }
 
 TEST(ShiftInputs, GarbledLibraryThrows) {
