@@ -22,7 +22,8 @@ int main(int argc, char** argv) {
       dc::cli::addMerge(app, library),        dc::cli::addLookup(app, library),
       dc::cli::addShiftCheck(app, library),   dc::cli::addTwin(app, library),
       dc::cli::addCalibrate(app, library),    dc::cli::addCompare(app, library),
-      dc::cli::addStages(app, library)};
+      dc::cli::addStages(app, library),       dc::cli::addCells(app, library),
+      dc::cli::addCellChecks(app, library)};
 
   CLI11_PARSE(app, argc, argv);
 

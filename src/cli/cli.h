@@ -36,6 +36,8 @@ Command addTwin(CLI::App& app, const std::string& library);
 Command addCalibrate(CLI::App& app, const std::string& library);
 Command addCompare(CLI::App& app, const std::string& library);
 Command addStages(CLI::App& app, const std::string& library);
+Command addCells(CLI::App& app, const std::string& library);
+Command addCellChecks(CLI::App& app, const std::string& library);
 
 // SHARED STEPS
 std::string environment(const char* name);
