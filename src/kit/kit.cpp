@@ -191,22 +191,13 @@ KitCapacitor readCapacitor(const SpiceLine& line, const std::string& source) {
   return capacitor;
 }
 
-}  // namespace
-
-KitSubckt parseSubckt(const std::string& text, const std::string& cell, const std::string& source) {
-  std::vector<SpiceLine> lines = joinContinuations(text);
-
-  std::size_t index = 0;
+// The subcircuit whose .subckt line is lines[index]
+KitSubckt subcktAt(const std::vector<SpiceLine>& lines, std::size_t index, const std::string& source) {
+  std::vector<std::string> opening = splitWords(lines.at(index).text);
   KitSubckt subckt;
-  for (; index < lines.size(); ++index) {
-    std::vector<std::string> words = splitWords(lines.at(index).text);
-    if (words.size() >= 2 && sameWord(words[0], ".subckt") && words[1] == cell) {
-      subckt.name = words[1];
-      subckt.ports.assign(words.begin() + 2, words.end());
-      break;
-    }
-  }
-  if (index == lines.size()) throw KitError("subcircuit " + cell + " not found in " + source);
+  subckt.name = opening.at(1);
+  subckt.ports.assign(opening.begin() + 2, opening.end());
+  const std::string& cell = subckt.name;
 
   int opened = lines[index].line;
   for (const std::string& port : subckt.ports)
@@ -238,8 +229,57 @@ KitSubckt parseSubckt(const std::string& text, const std::string& cell, const st
   throw KitError(source + ":" + std::to_string(opened) + ": subcircuit " + cell + " has no .ends");
 }
 
+}  // namespace
+
+KitSubckt parseSubckt(const std::string& text, const std::string& cell, const std::string& source) {
+  std::vector<SpiceLine> lines = joinContinuations(text);
+  for (std::size_t index = 0; index < lines.size(); ++index) {
+    std::vector<std::string> words = splitWords(lines.at(index).text);
+    if (words.size() >= 2 && sameWord(words[0], ".subckt") && words[1] == cell) return subcktAt(lines, index, source);
+  }
+  throw KitError("subcircuit " + cell + " not found in " + source);
+}
+
 KitSubckt readSubckt(const std::string& spicePath, const std::string& cell) {
   return parseSubckt(readText(spicePath, "SPICE file"), cell, spicePath);
+}
+
+// SPICE FILE READ ONCE
+
+KitSpice::KitSpice(const std::string& path) : path_(path) {
+  const std::vector<SpiceLine> lines = joinContinuations(readText(path, "SPICE file"));
+  bool inside = false;
+  for (std::size_t index = 0; index < lines.size(); ++index) {
+    const SpiceLine& line = lines[index];
+    std::vector<std::string> words = splitWords(line.text);
+    if (words.empty() || words[0][0] == '*') continue;
+    const std::string where = path + ":" + std::to_string(line.line);
+    if (sameWord(words[0], ".subckt")) {
+      if (words.size() < 2) throw KitError(where + ": .subckt without a name");
+      inside = true;
+      // The first subcircuit of a name is the one readSubckt finds
+      const std::string& cell = words[1];
+      if (subckts_.count(cell) || unreadable_.count(cell)) continue;
+      try {
+        subckts_.emplace(cell, subcktAt(lines, index, path));
+      } catch (const KitError& error) {
+        unreadable_.emplace(cell, error.what());
+      }
+      continue;
+    }
+    if (sameWord(words[0], ".ends")) {
+      inside = false;
+      continue;
+    }
+    if (!inside && words[0][0] != '.') throw KitError(where + ": a line outside every subcircuit: " + line.text);
+  }
+  if (subckts_.empty() && unreadable_.empty()) throw KitError("SPICE file " + path + " holds no .subckt");
+}
+
+KitSubckt KitSpice::subckt(const std::string& cell) const {
+  if (auto found = subckts_.find(cell); found != subckts_.end()) return found->second;
+  if (auto found = unreadable_.find(cell); found != unreadable_.end()) throw KitError(found->second);
+  throw KitError("subcircuit " + cell + " not found in " + path_);
 }
 
 // LIBERTY HEADER

@@ -66,6 +66,22 @@ double spiceValue(const std::string& text, const std::string& where);
 KitSubckt readSubckt(const std::string& spicePath, const std::string& cell);
 KitSubckt parseSubckt(const std::string& text, const std::string& cell, const std::string& source);
 
+// A kit SPICE file read once, for commands that look up many of its subcircuits. subckt() gives
+// what readSubckt gives and throws what it throws, a subcircuit that cannot be read included.
+// The constructor throws KitError, naming the file, when it cannot be read, holds no .subckt,
+// has a .subckt without a name or a line outside every subcircuit that is neither blank, a
+// comment nor a dot command.
+class KitSpice {
+ public:
+  explicit KitSpice(const std::string& path);
+  const std::string& path() const { return path_; }
+  KitSubckt subckt(const std::string& cell) const;
+ private:
+  std::string path_;
+  std::map<std::string, KitSubckt> subckts_;
+  std::map<std::string, std::string> unreadable_;   // cell name to the reader's message
+};
+
 struct KitTiming {
   std::string relatedPin;
   std::string timingSense;          // negative_unate, positive_unate, non_unate, empty when absent
