@@ -8,6 +8,9 @@
 #   make test                  unit tests, the CI sample flow and the project's own checks
 #   make signoff               signoff run on what the CI sample built
 #   make CELLS=... MISSIONS=... a subset
+#   make library               every cell that duty-corner cells lists, at LIBRARY_MISSIONS, in build/library;
+#                              CELLS=... or FAMILIES=... a subset
+#   make library-signoff       signoff run on the whole library's two configurations
 
 LIBRARY   := sky130_fd_sc_hd
 ALL_CELLS := clkinv_8 a221oi_1 nand4b_4 mux2i_2 fa_1 xor3_1 buf_1 nand2_1
@@ -24,9 +27,15 @@ CI_MISSIONS := tt_025C_1v80 nbti_10y_sine25C125C_p50
 CI_SLOW_CELLS    := clkinv_8 a221oi_1 fa_1 buf_1 nand2_1
 CI_SLOW_MISSIONS := ss_100C_1v60
 
+# The configurations whose liberty rows on signoff/pending withhold a cell from the libraries that
+# a build merges: the sample's three and build. make library sets the whole library's two.
+PENDING_NAMES ?= duty_corner duty_corner_nbti duty_corner_ss build
+empty :=
+space := $(empty) $(empty)
+
 # CI leaves out a cell that a liberty row on signoff/pending withholds at a corner. make still
 # builds it there, and the row names the run that measured it.
-withheld = $(shell sed -nE 's|^[^#[:space:]]+:liberty:$(LIBRARY)__([A-Za-z0-9_]+)/$(1)/present[[:space:]].*|\1|p' signoff/pending)
+withheld = $(shell sed -nE 's/^($(subst $(space),|,$(strip $(PENDING_NAMES)))):liberty:$(LIBRARY)__([A-Za-z0-9_]+)\/$(1)\/present[[:space:]].*/\2/p' signoff/pending)
 ci_cells = $(filter-out $(call withheld,$(1)),$(2))
 
 # SIGNAL PROBABILITIES FROM ACTIVITY: alu4 mapped onto the fresh library, simulated under each
@@ -54,7 +63,7 @@ NBTI  := models/nbti_rd.toml models/nbti_calibrated.toml
 
 export PDK_ROOT PDK
 
-.PHONY: all deps bin calibrate libs shifts mission-corners unseen ecsm designs stages capacitance-study activity activity-check pin-orders unit flow checks test signoff samples print-cells clean
+.PHONY: library library-cells library-cells-check cell-checks library-signoff all deps bin calibrate libs shifts mission-corners unseen ecsm designs stages capacitance-study activity activity-check pin-orders unit flow checks test signoff samples print-cells clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -115,7 +124,7 @@ $(BUILD)/lib/%.lib: $$(foreach c,$$(CELLS),$(BUILD)/$$(firstword $$(subst /, ,$$
 		signoff/pending $(NBTI) $(BIN)
 	@mission=$(firstword $(subst /, ,$*)); \
 	$(BIN) merge --mission missions/$$mission.toml --cells "$(CELLS)" \
-	  --fragments $(BUILD)/$$mission/cells --pending signoff/pending --out $@
+	  --fragments $(BUILD)/$$mission/cells --pending signoff/pending --pending-names "$(PENDING_NAMES)" --out $@
 
 # SHIFT CHECK: each NBTI mission's library against its fresh twin, which must be
 # among MISSIONS too. Fresh and what-if corners have nothing to compare.
@@ -125,7 +134,7 @@ shifts: libs
 	  if [ -z "$$twin" ]; then echo "shift check: $$m is not an NBTI mission, nothing to compare"; continue; fi; \
 	  case " $(MISSIONS) " in *" $$twin "*) ;; \
 	    *) echo "shift check: $$m needs its fresh twin $$twin among MISSIONS" >&2; exit 1;; esac; \
-	  $(BIN) shift-check --mission missions/$$m.toml --cells "$(CELLS)" --pending signoff/pending \
+	  $(BIN) shift-check --mission missions/$$m.toml --cells "$(CELLS)" --pending signoff/pending --pending-names "$(PENDING_NAMES)" \
 	    --aged $(call cell_lib,$$m) --fresh $(call cell_lib,$$twin) --out $(BUILD)/reports/shift_$$m.md; \
 	done
 
@@ -294,6 +303,53 @@ activity-check: bin
 $(BIN): $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 	$(MAKE) bin
 
+# THE WHOLE LIBRARY: every cell of the kit that duty-corner cells lists, or CELLS=... or the cells of
+# FAMILIES=..., at LIBRARY_MISSIONS in build/library, through the same per-cell targets, pools, cache
+# and SUBMIT prefix as the sample, then the shift check of each NBTI mission against its fresh twin
+LIBRARY_MISSIONS ?= tt_025C_1v80 nbti_10y_sine25C125C_p50
+LIBRARY_BUILD    := build/library
+library_build = BUILD=$(LIBRARY_BUILD) MISSIONS="$(LIBRARY_MISSIONS)" PENDING_NAMES="library_tt library_nbti build"
+FAMILIES         ?=
+library_cells = $(if $(filter command line,$(origin CELLS)),$(CELLS),$$($(BIN) cells $(if $(FAMILIES),--families "$(FAMILIES)") | sed -n 's/^\([^\# ][^ ]*\) .*/\1/p'))
+library: bin
+	@cells="$(library_cells)"; [ -n "$$cells" ] || { echo "make library: no cells listed" >&2; exit 1; }; \
+	echo "make library: $$(echo $$cells | wc -w) cells at $(LIBRARY_MISSIONS)"; \
+	$(MAKE) -j$(PARALLEL) libs $(library_build) CELLS="$$cells" && \
+	$(MAKE) shifts $(library_build) CELLS="$$cells" && \
+	$(MAKE) unseen $(library_build) CELLS="$$cells"
+
+# The families that signoff/library_tt.toml and signoff/library_nbti.toml judge, as the whole library
+# grows family by family. Their cell list is generated into signoff/library_cells.toml, which both include.
+SIGNED_FAMILIES := inv buf bufbuf bufinv clkbuf clkinv clkinvlp clkdlybuf4s15 clkdlybuf4s18 clkdlybuf4s25 \
+  clkdlybuf4s50 dlygate4sd1 dlygate4sd2 dlygate4sd3 dlymetal6s2s dlymetal6s4s dlymetal6s6s probe_p probec_p \
+  nand2 nand2b nand3 nand3b nand4 nand4b nand4bb nor2 nor2b nor3 nor3b nor4 nor4b nor4bb \
+  and2 and2b and3 and3b and4 and4b and4bb or2 or2b or3 or3b or4 or4b or4bb
+LIBRARY_CELLS_TOML := signoff/library_cells.toml
+library-cells: bin
+	$(BIN) cells --families "$(SIGNED_FAMILIES)" --toml $(LIBRARY_CELLS_TOML) > /dev/null
+
+# CI: the committed list is what duty-corner cells writes now from the kit
+library-cells-check: bin
+	@mkdir -p $(BUILD)/checks
+	@$(BIN) cells --families "$(SIGNED_FAMILIES)" --toml $(BUILD)/checks/library_cells.toml > /dev/null
+	@cmp -s $(BUILD)/checks/library_cells.toml $(LIBRARY_CELLS_TOML) || \
+	  { diff $(LIBRARY_CELLS_TOML) $(BUILD)/checks/library_cells.toml >&2 || true; \
+	    echo "library cells: $(LIBRARY_CELLS_TOML) differs from what duty-corner cells writes now; run make library-cells" >&2; exit 1; }
+	@echo "library cells: $(LIBRARY_CELLS_TOML) is what duty-corner cells writes"
+
+library-signoff:
+	signoff run signoff/library_tt.toml
+	signoff run signoff/library_nbti.toml
+
+# WHOLE-LIST CHECKS: every listed cell's arcs against the kit's timing groups, its stress graph and
+# every pfet's PD at one mission, and its plain netlist against the kit's function strings. No
+# transient and no extraction runs, so CI covers the whole list at little cost.
+CELL_CHECK_MISSION := nbti_10y_sine25C125C_p50
+cell-checks: bin
+	@mkdir -p $(BUILD)/reports
+	$(BIN) cell-checks --mission missions/$(CELL_CHECK_MISSION).toml \
+	  --cells "$$($(BIN) cells | awk '!/^#/{printf "%s ", $$1}')" --out $(BUILD)/reports/cell_checks.md
+
 # TESTS AND CHECKS
 unit: bin
 	cd build/cmake && ctest --output-on-failure -j$(shell nproc)
@@ -303,6 +359,8 @@ flow: bin
 	$(foreach m,$(CI_SLOW_MISSIONS),$(MAKE) -j$(PARALLEL) libs CELLS="$(call ci_cells,$(m),$(CI_SLOW_CELLS))" MISSIONS="$(m)" &&) true
 
 checks: flow
+	$(MAKE) cell-checks
+	$(MAKE) library-cells-check
 	$(MAKE) shifts CELLS="$(CI_CELLS)" MISSIONS="$(CI_MISSIONS)"
 	tests/second_simulation.sh $(BIN)
 	tests/centre_points.sh $(BUILD) $(CI_MISSIONS)
