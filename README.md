@@ -131,6 +131,16 @@ A cell's inputs that can be exchanged without changing any output's function giv
 
 tt_100C_1v80 and ss_100C_1v60 are fresh corners at the kit's hot typical and hot slow operating points, each the fresh twin for aged missions there. tt_100C_1v80 is built on the extracted netlists and ss_100C_1v60 on the kit's plain ones (see Extracted netlists). signoff/duty_corner_ss.toml signs off ss_100C_1v60 in CI on clkinv_8, a221oi_1, fa_1, buf_1 and nand2_1. All eight cells were built at both corners and signed off once outside CI on the sources of commit b1ff81e, on plain netlists: liberty 56 of 56, logic 18 of 18 and arcs 556 of 556 passed. reports/corners.md gives the medians against the kit per cell, measured by signoff's reference check on a build by make on a clean clone of commit 4333b9f. signoff takes the median over every entry of our tables, so it moves when refinement adds other rows and columns. At ss_100C_1v60 our plain netlists run 25.3 % fast over the eight cells, past the 25 % bound for plain netlists. fa_1, mux2i_2, nand4b_4 and xor3_1 each miss it on their own (26.8 to 32.6 %), so they are withheld from that corner, each on signoff/pending with its median. clkinv_8, a221oi_1, buf_1 and nand2_1 stay (18.9 to 23.9 %). At ss_100C_1v60 the falling waveforms of several tables missed at the 0.95 level at slow input slews after the ordinary passes, and now meet the bound after one waveform pass each.
 
+## The whole library
+
+`make library` builds every cell of the kit that has combinational timing and only the four ordinary supplies (VPWR, VGND, VPB, VNB), at LIBRARY_MISSIONS (tt_025C_1v80 and nbti_10y_sine25C125C_p50 unless set), into build/library. It runs the same per-cell targets as the sample, with the same pools, cache and SUBMIT prefix, then the shift check of the NBTI mission against its fresh twin and the centre report of every grid cell. `make library FAMILIES="nand2 nor2"` or `make library CELLS="nand2_1 nor2_1"` builds a subset. The libraries land in build/library/lib/NAME/sky130_fd_sc_hd__NAME.lib.
+
+The cell list is read from the kit's tt_025C_1v80 Liberty by `duty-corner cells`, which prints each such cell with its family (the name less its drive suffix) and every other cell with the reason it is left out: other supplies, sequential, three-state or no timing. The kit holds 314 such cells in 110 families. The families built and signed off so far are SIGNED_FAMILIES in the Makefile, and `make library-cells` writes their cell list into signoff/library_cells.toml, which signoff/library_tt.toml (the fresh corner, on the extraction, 10 % median against the kit) and signoff/library_nbti.toml (the NBTI corner, on the aged netlists, unlike the kit by design) both include. `make library-signoff` runs both.
+
+A cell is left out of the whole library, with its row on signoff/pending, when its run fails or when its own median error against the kit's tt_025C_1v80 tables is past 10 %, at both corners, since an aged model is no better than its fresh twin. Each library reads only its own configurations' liberty rows (`--pending-names`), so a row under library_tt does not withhold the cell from the CI sample's library, whose configuration bounds the median over its eight cells.
+
+CI does not characterise the whole library. It runs the steps that cost no transient over every listed cell on the kit's plain netlists, with no extraction: `duty-corner cell-checks` matches each cell's arcs one to one with the kit's timing groups, builds its stress graph and every pfet's PD at nbti_10y_sine25C125C_p50, and evaluates the netlist at switch level against the kit's function string over every input vector. It fails by cell name. CI also checks that signoff/library_cells.toml is what `duty-corner cells` writes now. reports/library.md gives the cells written, withheld and failed per family, the medians against the kit, the centre shares and the cost of each family.
+
 ## Extracted netlists
 
 The kit's plain SPICE netlists carry no layout parasitics, so tables built on them run fast against the kit's own, and an aged library set beside the kit's fresh one would show the missing wiring as much as the ageing. `duty-corner extract --cell C` therefore runs magic on the kit's own layout view (libs.ref/sky130_fd_sc_hd/mag/CELL.mag) with the kit's magicrc, using `extract all`, `ext2spice lvs` and `ext2spice cthresh 0`, and writes build/extracted/CELL.sp. This is a C-only extraction: every capacitor is kept however small, and no resistance is extracted. The step fails unless the ports come in the kit's order (the message gives both orders), and unless every transistor matches one of the kit's netlist by model, gate, channel nets, body, w and l. A cell with no layout view fails by name. magic runs in its own folder (build/runs/extract/CELL) with `extract do local`, so nothing is written into the kit's folders, and each cell took under a second here. magic lists the same capacitors in a different order on every run, and ngspice's sums then differ in the seventh digit, so the step writes them sorted by their two nets and value and numbered afresh, and two extractions of a cell give the same file. CELL.md beside the netlist lists each net's capacitance.
@@ -168,7 +178,7 @@ Every mission, what-if corners included, is checked against max_shift_mv in mode
 
 The shift check reads an NBTI corner's library and its fresh twin. At each shipped grid point of every cell_rise table it takes (aged - fresh) / max(5 % of fresh, 2 ps), and the median of an arc must exceed 2. No point may be faster than fresh by more than one tolerance where the input drives a pfet of the output's own stage. Elsewhere that limit holds at the fastest slew only, because an aged first stage can trip earlier on a slow input. An arc that misses stays in the library and must stand on signoff/pending as `build:check:shift:CORNER/CELL/RELATED/PIN/SENSE` with its median, or the check fails.
 
-A cell whose run fails gets no fragment, and the merge writes the other cells but fails unless signoff/pending holds the cell's row with the failed measurement as its reason. The row is `duty_corner:liberty:CELL/NAME/present` for a corner that the signoff configuration names and `build:liberty:CELL/NAME/present` for one that it does not. The same row withholds a cell whose tables miss a bound, even where its fragment exists, so that no written library holds a model known to miss.
+A cell whose run fails gets no fragment, and the merge writes the other cells but fails unless signoff/pending holds the cell's row with the failed measurement as its reason. The row is `NAME:liberty:CELL/CORNER/present`, NAME being the signoff configuration that names the corner (duty_corner, duty_corner_nbti or duty_corner_ss for the sample, library_tt or library_nbti for the whole library) or build for a corner that none names. The same row withholds a cell whose tables miss a bound, even where its fragment exists, so that no written library holds a model known to miss. A merge and the shift check read only the rows of the configurations in PENDING_NAMES, which `make library` sets to the whole library's.
 
 ## Layout
 
