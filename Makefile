@@ -102,23 +102,34 @@ libs: $(foreach m,$(MISSIONS),$(call cell_lib,$(m)))
 # the kit's plain netlist at the ss process and the extraction elsewhere (duty-corner age). make
 # does not track the variable, so a build that changes it starts from its own BUILD folder.
 NETLIST ?=
+# An extraction that fails leaves a .failed note in place of the netlist, which the ageing and
+# characterise steps pass on, so that the cell's fragment is a .failed note too
 $(BUILD)/extracted/%.sp: $(BIN)
-	@mkdir -p $(dir $@)
-	$(BIN) extract --cell $* --out $@ --runs $(BUILD)/runs/extract
+	@mkdir -p $(dir $@); rm -f $(@:.sp=.failed); echo "$(BIN) extract --cell $* --out $@ --runs $(BUILD)/runs/extract"; \
+	$(BIN) extract --cell $* --out $@ --runs $(BUILD)/runs/extract > $(@:.sp=.log) 2>&1; status=$$?; cat $(@:.sp=.log); \
+	[ $$status -eq 0 ] || { tail -n 3 $(@:.sp=.log) > $(@:.sp=.failed); echo "$* extraction failed"; }
 
 $(BUILD)/%.sp: missions/$$(firstword $$(subst /, ,$$*)).toml $(NBTI) $(BIN) $(BUILD)/extracted/$$(notdir $$*).sp
-	@mkdir -p $(dir $@); mission=$$(dirname $*); cell=$$(basename $*); \
-	$(BIN) age --mission missions/$$mission.toml --cell $$cell --out $@ $(if $(NETLIST),--netlist $(NETLIST)) \
-	  --extracted $(BUILD)/extracted/$$cell.sp
+	@mkdir -p $(dir $@); mission=$$(dirname $*); cell=$$(basename $*); rm -f $(@:.sp=.failed); \
+	if [ -f $(BUILD)/extracted/$$cell.failed ]; then \
+	  cp $(BUILD)/extracted/$$cell.failed $(@:.sp=.failed); echo "$$cell at $$mission: not aged, because its extraction failed"; \
+	else \
+	  $(BIN) age --mission missions/$$mission.toml --cell $$cell --out $@ $(if $(NETLIST),--netlist $(NETLIST)) \
+	    --extracted $(BUILD)/extracted/$$cell.sp; \
+	fi
 
 # A cell whose run fails leaves no fragment and a .failed note; the merge then
 # needs its pending row, so one failed cell does not cost the corner.
 $(BUILD)/%.lib: $(BUILD)/$$(subst /cells/,/,$$*).sp $(DECKS) $(BIN)
 	@mkdir -p $(dir $@); mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); rm -f $@ $(BUILD)/$*.failed $(BUILD)/$*.unseen.tsv $(BUILD)/$*.centres.tsv; \
-	$(SUBMIT) $(BIN) characterise --mission missions/$$mission.toml --cell $$cell --jobs $(JOBS) \
-	  --runs $(BUILD)/runs --cache $(BUILD)/cache --netlist $< --capacitance-definition $(CAPACITANCE) \
-	  --out $@ > $(BUILD)/$*.characterise.log 2>&1 \
-	  || { tail -n 3 $(BUILD)/$*.characterise.log | tee $(BUILD)/$*.failed; echo "$$cell at $$mission failed"; }
+	if [ -f $(<:.sp=.failed) ]; then \
+	  cp $(<:.sp=.failed) $(BUILD)/$*.failed; echo "$$cell at $$mission: not characterised, because its extraction failed"; \
+	else \
+	  $(SUBMIT) $(BIN) characterise --mission missions/$$mission.toml --cell $$cell --jobs $(JOBS) \
+	    --runs $(BUILD)/runs --cache $(BUILD)/cache --netlist $< --capacitance-definition $(CAPACITANCE) \
+	    --out $@ > $(BUILD)/$*.characterise.log 2>&1 \
+	    || { tail -n 3 $(BUILD)/$*.characterise.log | tee $(BUILD)/$*.failed; echo "$$cell at $$mission failed"; }; \
+	fi
 
 $(BUILD)/lib/%.lib: $$(foreach c,$$(CELLS),$(BUILD)/$$(firstword $$(subst /, ,$$*))/cells/$(LIBRARY)__$$(c).lib) \
 		signoff/pending $(NBTI) $(BIN)
@@ -310,7 +321,7 @@ LIBRARY_MISSIONS ?= tt_025C_1v80 nbti_10y_sine25C125C_p50
 LIBRARY_BUILD    := build/library
 library_build = BUILD=$(LIBRARY_BUILD) MISSIONS="$(LIBRARY_MISSIONS)" PENDING_NAMES="library_tt library_nbti build"
 FAMILIES         ?=
-library_cells = $(if $(filter command line,$(origin CELLS)),$(CELLS),$$($(BIN) cells $(if $(FAMILIES),--families "$(FAMILIES)") | sed -n 's/^\([^\# ][^ ]*\) .*/\1/p'))
+library_cells = $(if $(filter command line,$(origin CELLS)),$(CELLS),$$($(BIN) cells $(if $(FAMILIES),--families "$(FAMILIES)") | awk '!/^\#/{printf "%s ", $$1}'))
 library: bin
 	@cells="$(library_cells)"; [ -n "$$cells" ] || { echo "make library: no cells listed" >&2; exit 1; }; \
 	echo "make library: $$(echo $$cells | wc -w) cells at $(LIBRARY_MISSIONS)"; \
