@@ -121,7 +121,8 @@ $(BUILD)/%.sp: missions/$$(firstword $$(subst /, ,$$*)).toml $(NBTI) $(BIN) $(BU
 # A cell whose run fails leaves no fragment and a .failed note; the merge then
 # needs its pending row, so one failed cell does not cost the corner.
 $(BUILD)/%.lib: $(BUILD)/$$(subst /cells/,/,$$*).sp $(DECKS) $(BIN)
-	@mkdir -p $(dir $@); mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); rm -f $@ $(BUILD)/$*.failed $(BUILD)/$*.unseen.tsv $(BUILD)/$*.centres.tsv; \
+	@mkdir -p $(dir $@); mission=$$(dirname $$(dirname $*)); cell=$$(basename $*); \
+	rm -f $@ $(BUILD)/$*.failed $(BUILD)/$*.unseen.tsv $(BUILD)/$*.centres.tsv $(BUILD)/$*.characterise.log; \
 	if [ -f $(<:.sp=.failed) ]; then \
 	  cp $(<:.sp=.failed) $(BUILD)/$*.failed; echo "$$cell at $$mission: not characterised, because its extraction failed"; \
 	else \
