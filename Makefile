@@ -11,6 +11,7 @@
 #   make library               every cell that duty-corner cells lists, at LIBRARY_MISSIONS, in build/library;
 #                              CELLS=... or FAMILIES=... a subset
 #   make library-signoff       signoff run on the whole library's two configurations
+#   make library-report RUN=.. reports/library.md from them
 
 LIBRARY   := sky130_fd_sc_hd
 ALL_CELLS := clkinv_8 a221oi_1 nand4b_4 mux2i_2 fa_1 xor3_1 buf_1 nand2_1
@@ -63,7 +64,7 @@ NBTI  := models/nbti_rd.toml models/nbti_calibrated.toml
 
 export PDK_ROOT PDK
 
-.PHONY: library library-cells library-cells-check cell-checks library-signoff all deps bin calibrate libs shifts mission-corners unseen ecsm designs stages capacitance-study activity activity-check pin-orders unit flow checks test signoff samples print-cells clean
+.PHONY: library library-cells library-cells-check cell-checks library-signoff library-report all deps bin calibrate libs shifts mission-corners unseen ecsm designs stages capacitance-study activity activity-check pin-orders unit flow checks test signoff samples print-cells clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -352,6 +353,19 @@ library-cells-check: bin
 library-signoff:
 	signoff run signoff/library_tt.toml
 	signoff run signoff/library_nbti.toml
+
+# reports/library.md from the whole library's build and both signoff runs on it. RUN names the run.
+RUN ?=
+library-report: bin
+	@[ -n "$(RUN)" ] || { echo "make library-report: RUN must name the run that the report reads" >&2; exit 1; }
+	@mkdir -p $(LIBRARY_BUILD)
+	$(BIN) cells > $(LIBRARY_BUILD)/cells.txt
+	tools/library_report.py --cells $(LIBRARY_BUILD)/cells.txt --families "$(SIGNED_FAMILIES)" \
+	  --build $(LIBRARY_BUILD) --missions "$(LIBRARY_MISSIONS)" --fresh tt_025C_1v80 --pending signoff/pending \
+	  --signoff library_tt=build/signoff/library_tt/report.json \
+	  --signoff library_nbti=build/signoff/library_nbti/report.json \
+	  --reference build/signoff/library_tt/models/reference.tt_025C_1v80.csv \
+	  --run "$(RUN)" --out reports/library.md --throughput $(LIBRARY_BUILD)/throughput.md
 
 # WHOLE-LIST CHECKS: every listed cell's arcs against the kit's timing groups, its stress graph and
 # every pfet's PD at one mission, and its plain netlist against the kit's function strings. No
