@@ -2,7 +2,7 @@ Design review
 =============
 
 Findings F1 to F12 come from the review of the plan in "duty-corner design review". Findings S1 to S5
-come from a second reading of the plan and the specification, S6 from the first runs of grid refinement, S7 from a full make on a clean clone, T1, T2, T3 and T5 from the review of the timed-path, mapping, SDF and activity steps before they were built, T4 from the review of the extracted netlists before they were built, and V1 to V5 from the review of the inputs' capacitance per edge before it was built. Each row gives the failing case, its
+come from a second reading of the plan and the specification, S6 from the first runs of grid refinement, S7 from a full make on a clean clone, T1, T2, T3 and T5 from the review of the timed-path, mapping, SDF and activity steps before they were built, T4 from the review of the extracted netlists before they were built, V1 to V5 from the review of the inputs' capacitance per edge before it was built, and U4 from the review of the whole library before it was built (U1 to U3 and U5 belong to the three-state cells and to per-instance ageing, and are entered with them). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. Where that part of the
 flow does not exist yet, the row says "not built yet" and the part stands on signoff/pending.
 
@@ -160,3 +160,8 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
      - medium
      - Not built yet: the three-state cells have their own issue. Z's capacitance gets its own definition, and a cell whose first external load would fall below zero fails with its pending row.
      - Not built yet.
+   * - U4
+     - The plan's estimate for the whole library (15 to 20 CPU-hours a corner) matched none of its own figures, and CI had no check of the cells outside its sample. The Makefile ages a cell only after extracting it, so whole-list stress in CI would extract every cell.
+     - medium
+     - Each family's cost is measured when it is first built, from the deck run times in the characterise logs (reports/library.md), and the estimate is restated from it (reports/throughput.md). `duty-corner cell-checks` runs the arcs, stress and function steps over all 314 listed cells on the kit's plain netlists, without extraction or a transient, in about a second, and fails by cell name.
+     - Unit tests CellChecksArcs.*, CellChecksStress.*, CellChecksFunction.* and CellsCommand.KitLibertyTotals; make cell-checks and make library-cells-check in CI; LibraryReport.SelfTest.

@@ -6,7 +6,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 
 | Part | State |
 |---|---|
-| Cells | clkinv_8, a221oi_1, nand4b_4, mux2i_2, fa_1, xor3_1, and the support cells buf_1 and nand2_1 |
+| Cells | the sample of `make` and CI: clkinv_8, a221oi_1, nand4b_4, mux2i_2, fa_1, xor3_1, and the support cells buf_1 and nand2_1; the whole library by `make library`: the inverter, buffer, clock, delay, NAND, NOR, AND and OR families so far, 134 of the kit's 314 combinational cells, of which 105 are written at tt_025C_1v80 and nbti_10y_sine25C125C_p50 (reports/library.md) |
 | Missions | tt_025C_1v80, tt_100C_1v80 and ss_100C_1v60 (fresh, 0 V sources, the kit's typical, hot and slow corners); three ten-year NBTI missions at tt, 1.8 V, 25 C: nbti_10y_const25C_p50, nbti_10y_sine25C125C_p50 and nbti_10y_sine25C125C_skew; whatif_pfet_50mv (50 mV on every pfet, set directly); two activity missions, act_alu4_rand4k_10y_sine25C125C and act_alu4_low4k_10y_sine25C125C, whose probabilities come from alu4's switching (see below) |
 | Netlists | magic's C-only extraction of the kit's layout (`duty-corner extract`) at every tt mission: tt_025C_1v80, tt_100C_1v80 and every NBTI, what-if and activity mission; the kit's plain SPICE netlists at ss_100C_1v60. Every aged netlist, shift report and Liberty header names its kind |
 | Liberty | NLDM delay and slew tables on the shipped 7 by 7 grids, grown where a grid cell's centre misses, ECSM output waveforms in every transition table, and rise and fall pin capacitance |
