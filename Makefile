@@ -357,7 +357,7 @@ library-signoff:
 # reports/library.md from the whole library's build and both signoff runs on it. RUN names the run.
 RUN ?=
 library-report: bin
-	@[ -n "$(RUN)" ] || { echo "make library-report: RUN must name the run that the report reads" >&2; exit 1; }
+	$(if $(strip $(RUN)),,$(error make library-report: RUN must name the run that the report reads))
 	@mkdir -p $(LIBRARY_BUILD)
 	$(BIN) cells > $(LIBRARY_BUILD)/cells.txt
 	tools/library_report.py --cells $(LIBRARY_BUILD)/cells.txt --families "$(SIGNED_FAMILIES)" \
