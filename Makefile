@@ -355,7 +355,9 @@ library-signoff:
 	signoff run signoff/library_nbti.toml
 
 # reports/library.md from the whole library's build and both signoff runs on it. RUN names the run.
+# TRIAL_REFERENCE is signoff's reference CSV of a trial library that holds the withheld cells too.
 RUN ?=
+TRIAL_REFERENCE ?=
 library-report: bin
 	$(if $(strip $(RUN)),,$(error make library-report: RUN must name the run that the report reads))
 	@mkdir -p $(LIBRARY_BUILD)
@@ -365,6 +367,7 @@ library-report: bin
 	  --signoff library_tt=build/signoff/library_tt/report.json \
 	  --signoff library_nbti=build/signoff/library_nbti/report.json \
 	  --reference build/signoff/library_tt/models/reference.tt_025C_1v80.csv \
+	  $(if $(TRIAL_REFERENCE),--trial-reference $(TRIAL_REFERENCE)) \
 	  --run "$(RUN)" --out reports/library.md --throughput $(LIBRARY_BUILD)/throughput.md
 
 # WHOLE-LIST CHECKS: every listed cell's arcs against the kit's timing groups, its stress graph and

@@ -499,10 +499,15 @@ def markdown(options, families, cells, listed, left_out, states, entries, signof
         for state in states[corner]:
             if state["state"] == "written":
                 continue
+            trial = family_median(options.trial_entries, {state["cell"]}) if options.trial_entries else None
             if state["state"] == "failed":
                 detail = f"last line: {state['note']}"
             elif corner != fresh:
                 detail = f"no kit comparison at {corner}"
+                if trial:
+                    detail += f"; own median {trial} % at {fresh} in the trial library"
+            elif trial:
+                detail = f"own median {trial} % in the trial library"
             elif entries is None:
                 detail = "no reference CSV given"
             else:
@@ -571,6 +576,8 @@ def main(arguments):
     parser.add_argument("--signoff", action="append", default=[], metavar="NAME=PATH",
                         help="a signoff configuration and its report.json, once per configuration")
     parser.add_argument("--reference", help="signoff's models/reference.CORNER.csv of the fresh corner")
+    parser.add_argument("--trial-reference", help="the same CSV of a trial library at the fresh corner that holds "
+                        "every cell with a fragment, withheld ones included, for their own medians")
     parser.add_argument("--run", required=True, help="a sentence naming the run that made the build")
     parser.add_argument("--out", required=True, help="the Markdown file to write")
     parser.add_argument("--throughput", help="also write the cost table as a Markdown fragment to this file")
@@ -657,6 +664,19 @@ def main(arguments):
                 if state["state"] == "failed" and state["cell"] in held:
                     problems.append(f"{options.reference}: entries of {state['cell']}, which failed at "
                                     f"{options.fresh}, so the CSV may be from another build")
+
+        options.trial_entries = None
+        if options.trial_reference:
+            try:
+                options.trial_entries = read_reference(options.trial_reference)
+            except InputError as error:
+                problems.append(str(error))
+        if options.trial_entries is not None and options.fresh in states:
+            held = {cell for cell, _, _ in options.trial_entries}
+            for state in states[options.fresh]:
+                if state["state"] == "withheld" and state["cell"] not in held:
+                    problems.append(f"{options.trial_reference}: no entry of {state['cell']}, which is withheld at "
+                                    f"{options.fresh}")
 
         signoffs = []
         for name, path in signoff_paths:

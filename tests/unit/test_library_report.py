@@ -293,6 +293,27 @@ class Failures(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(sections(text)["Families"]["inv"][0][:4], ["2", "1", "1", "0"])
 
+    def test_withheld_cell_takes_its_median_from_the_trial_library(self):
+        # inv_2 off by 20 % and 12 %: its own median is 16 %, reported at both corners
+        with tempfile.TemporaryDirectory() as folder:
+            trial = os.path.join(folder, "trial.csv")
+            without = os.path.join(folder, "without.csv")
+            with open(os.path.join(CASES, "reference.tt_025C_1v80.csv")) as stream:
+                text = "".join(line for line in stream if "__inv_2," not in line)
+            with open(without, "w") as stream:
+                stream.write(text)
+            with open(trial, "w") as stream:
+                stream.write(text + "sky130_fd_sc_hd__inv_2,A-Y,combinational,cell_rise,0 0,120,100\n"
+                             "sky130_fd_sc_hd__inv_2,A-Y,combinational,cell_fall,0 0,112,100\n")
+            result, text, _ = run(folder, extra=["--trial-reference", trial])
+            self.assertEqual(result.returncode, 0, result.stderr)
+            rows = sections(text)["Cells withheld or failed"]["inv_2"]
+            self.assertEqual(rows[0][2], "own median 16.0 % in the trial library")
+            # a trial library without the withheld cell is no trial of it
+            result, text, _ = run(folder, extra=["--trial-reference", without])
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no entry of inv_2, which is withheld", result.stderr)
+
     def test_failed_before_any_deck_ran(self):
         # A note without a log is what a failed extraction leaves
         with tempfile.TemporaryDirectory() as folder:
