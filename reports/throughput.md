@@ -170,3 +170,68 @@ After the two ordinary passes of grid refinement, an edge whose ECSM waveform st
 | whatif_pfet_50mv | 0 | 0 | 17,824 | 17,824 | 0.0 % |
 
 Each of the 17 tables took one waveform pass. In single-cell trial runs at ss_100C_1v60, splitting every grid cell whose waveform missed half of the bound, as the ordinary passes do, cost a221oi_1 59 % and nand2_1 70 % more transients, with no table left out either way. Splitting only the cells that miss the bound cost 25.0 and 26.5 %.
+
+## The whole library
+
+`make library` with FAMILIES set to the inverter, buffer, clock, delay, NAND, NOR, AND and OR families (134 cells) ran from an empty folder (LIBRARY_BUILD=build/library_cost) on the sources of commit 3879cac, on all eight CPUs (make -j4, two workers a cell), with nothing else running. It took 45 min 1 s wall and 18,878 s user plus 1,181 s system CPU time (334.3 CPU-minutes), the extraction and ageing of every cell included. Its 262 fragments and both merged libraries are byte-identical to those of build/library, which was built from the same sources with its decks from the cache.
+
+The CPU time of each cell corner below is the sum of its decks' run times, rebuilt from the finish times that its characterise log records (tools/library_report.py, which writes this table with `--throughput`). Over the whole build those sums come to 333.3 CPU-minutes, 0.997 of what the operating system measured for the whole make. The same figure for the first families' original run (44 cells at both corners, 3,765.7 CPU-s measured) was 0.988. nor4bb_4, probe_p_8 and probec_p_8 failed in extraction and ran no deck.
+
+| Family | Cell corners measured | Transients per cell corner, tt_025C_1v80 | CPU minutes per cell corner, tt_025C_1v80 | Transients per cell corner, nbti_10y_sine25C125C_p50 | CPU minutes per cell corner, nbti_10y_sine25C125C_p50 |
+|---|---|---|---|---|---|
+| and2 | 8 | 601 | 0.49 | 563 | 0.46 |
+| and2b | 6 | 534 | 0.56 | 483 | 0.50 |
+| and3 | 6 | 915 | 0.88 | 843 | 0.79 |
+| and3b | 6 | 790 | 0.83 | 761 | 0.77 |
+| and4 | 6 | 1,182 | 1.23 | 1,107 | 1.03 |
+| and4b | 6 | 1,024 | 1.19 | 1,029 | 1.04 |
+| and4bb | 6 | 918 | 1.19 | 926 | 1.13 |
+| buf | 14 | 552 | 1.05 | 560 | 1.18 |
+| bufbuf | 4 | 172 | 0.80 | 172 | 0.74 |
+| bufinv | 4 | 248 | 0.85 | 248 | 0.80 |
+| clkbuf | 10 | 377 | 0.53 | 294 | 0.43 |
+| clkdlybuf4s15 | 4 | 172 | 0.19 | 172 | 0.19 |
+| clkdlybuf4s18 | 4 | 172 | 0.19 | 172 | 0.21 |
+| clkdlybuf4s25 | 4 | 172 | 0.20 | 172 | 0.20 |
+| clkdlybuf4s50 | 4 | 172 | 0.18 | 172 | 0.20 |
+| clkinv | 10 | 1,054 | 1.18 | 1,042 | 1.22 |
+| clkinvlp | 4 | 669 | 0.43 | 724 | 0.50 |
+| dlygate4sd1 | 2 | 172 | 0.18 | 172 | 0.19 |
+| dlygate4sd2 | 2 | 172 | 0.16 | 172 | 0.19 |
+| dlygate4sd3 | 2 | 172 | 0.18 | 172 | 0.17 |
+| dlymetal6s2s | 2 | 267 | 0.43 | 267 | 0.38 |
+| dlymetal6s4s | 2 | 191 | 0.32 | 172 | 0.26 |
+| dlymetal6s6s | 2 | 172 | 0.27 | 172 | 0.30 |
+| inv | 14 | 1,101 | 1.22 | 1,079 | 1.12 |
+| nand2 | 8 | 1,856 | 2.02 | 1,857 | 1.99 |
+| nand2b | 6 | 1,154 | 1.09 | 1,117 | 1.03 |
+| nand3 | 6 | 2,323 | 2.52 | 2,288 | 2.31 |
+| nand3b | 6 | 1,699 | 2.26 | 1,647 | 1.94 |
+| nand4 | 6 | 2,587 | 3.45 | 2,577 | 3.20 |
+| nand4b | 6 | 2,029 | 2.82 | 1,982 | 2.92 |
+| nand4bb | 6 | 1,651 | 2.40 | 1,551 | 2.52 |
+| nor2 | 8 | 1,704 | 1.78 | 1,695 | 1.84 |
+| nor2b | 6 | 1,035 | 1.08 | 1,000 | 1.00 |
+| nor3 | 6 | 2,202 | 2.37 | 2,119 | 2.22 |
+| nor3b | 6 | 1,615 | 2.09 | 1,519 | 1.81 |
+| nor4 | 6 | 2,563 | 3.55 | 2,479 | 3.46 |
+| nor4b | 6 | 1,992 | 2.80 | 1,959 | 3.20 |
+| nor4bb | 4 | 1,558 | 2.00 | 1,564 | 2.15 |
+| or2 | 8 | 634 | 0.51 | 525 | 0.48 |
+| or2b | 6 | 483 | 0.46 | 445 | 0.50 |
+| or3 | 6 | 922 | 0.82 | 833 | 0.81 |
+| or3b | 6 | 776 | 0.82 | 725 | 0.83 |
+| or4 | 6 | 1,254 | 1.28 | 1,017 | 1.11 |
+| or4b | 6 | 1,074 | 1.24 | 941 | 1.09 |
+| or4bb | 6 | 935 | 1.23 | 834 | 1.15 |
+| probe_p | 0 | none measured | none measured | none measured | none measured |
+| probec_p | 0 | none measured | none measured | none measured | none measured |
+| all families | 262 | 1,074 | 1.29 | 1,032 | 1.25 |
+
+6 failed cell corners have no characterise log, because the cell failed before any deck ran.
+
+The figures per cell corner are taken over the measured cell corners alone, failed cells included where their decks ran. In all, 131 cell corners ran 140,691 transients in 169.3 CPU-minutes at tt_025C_1v80 and 131 cell corners ran 135,177 transients in 164.0 CPU-minutes at nbti_10y_sine25C125C_p50.
+
+The whole library of 314 cells would take about 337,229 transients and 6.8 CPU-hours at tt_025C_1v80 and about 324,012 transients and 6.6 CPU-hours at nbti_10y_sine25C125C_p50. This estimate takes every cell of the families not built yet to cost as much as the mean measured cell corner of the families built so far at the same corner. Cells of other functions and sizes can cost more or less.
+
+The cells built so far are small gates, buffers and inverters, at 1.29 CPU-minutes a cell corner at tt_025C_1v80 against 2 CPU-minutes for the nine-cell probe of other families and 2.8 for the CI sample. The four-input NAND and NOR families cost most (3.2 to 3.6 CPU-minutes), the delay cells least (0.2). The estimate above is therefore likely low, since the families left are larger gates, multiplexers and adders. Taking the families not built yet at the probe's 2 CPU-minutes a cell corner instead, the 180 cells left cost about 6 CPU-hours a corner, so the whole library at one corner comes to about 9 CPU-hours, or 70 minutes on eight CPUs, and both default corners to about 2.3 hours on eight CPUs.
