@@ -23,11 +23,12 @@ def run(pending_text, configurations=SIGNOFF, pending_name="pending"):
 
 
 class Configurations(unittest.TestCase):
-    def test_project_configurations_without_the_included_limits(self):
+    def test_project_configurations_without_the_included_limits_and_cell_list(self):
         sys.dont_write_bytecode = True
         sys.path.insert(0, os.path.join(ROOT, "tools"))
         import pending_guard
-        self.assertEqual(pending_guard.configuration_names(SIGNOFF), ["duty_corner", "duty_corner_nbti", "duty_corner_ss"])
+        self.assertEqual(pending_guard.configuration_names(SIGNOFF),
+                         ["duty_corner", "duty_corner_nbti", "duty_corner_ss", "library_nbti", "library_tt"])
 
 
 class AccuracyRows(unittest.TestCase):
