@@ -220,7 +220,9 @@ def cell_corner(build, corner, cell, family, pending):
     if rounds and rounds[-1].get("open") and state != "failed":
         raise InputError(f"{log}:{rounds[-1]['line']}: the last round has no total line, though the cell was not "
                          "reported failed")
-    filled = [line.strip() for line in note_lines or [] if line.strip()]
+    # the extraction names its run folder by its absolute path, which says nothing off this machine
+    here = os.getcwd().rstrip(os.sep) + os.sep
+    filled = [line.strip().replace(here, "") for line in note_lines or [] if line.strip()]
     return {
         "cell": cell, "family": family, "corner": corner, "state": state, "row": row, "characterised": has_log,
         "cached": any(status == "from cache" for one in rounds for _, status, _ in one["decks"]),

@@ -137,7 +137,7 @@ The median |error| against the kit at tt_025C_1v80 is taken per table class over
 | nand4_1 | tt_025C_1v80 | withheld | own median 12.5 % in the trial library | `library_tt:liberty:sky130_fd_sc_hd__nand4_1/tt_025C_1v80/present` |
 | nand4b_1 | tt_025C_1v80 | withheld | own median 11.0 % in the trial library | `library_tt:liberty:sky130_fd_sc_hd__nand4b_1/tt_025C_1v80/present` |
 | nor2_8 | tt_025C_1v80 | withheld | own median 10.5 % in the trial library | `library_tt:liberty:sky130_fd_sc_hd__nor2_8/tt_025C_1v80/present` |
-| nor4bb_4 | tt_025C_1v80 | failed | last line: duty-corner: /work/main/build/library_cost/runs/extract/nor4bb_4/sky130_fd_sc_hd__nor4bb_4.spice: transistor X1 (sky130_fd_pr__pfet_01v8_hvt, gate k, channel a_729_297# a_311_297#, ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15) of sky130_fd_sc_hd__nor4bb_4 has no partner in the kit's SPICE netlist | `library_tt:liberty:sky130_fd_sc_hd__nor4bb_4/tt_025C_1v80/present` |
+| nor4bb_4 | tt_025C_1v80 | failed | last line: duty-corner: build/library_cost/runs/extract/nor4bb_4/sky130_fd_sc_hd__nor4bb_4.spice: transistor X1 (sky130_fd_pr__pfet_01v8_hvt, gate k, channel a_729_297# a_311_297#, ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15) of sky130_fd_sc_hd__nor4bb_4 has no partner in the kit's SPICE netlist | `library_tt:liberty:sky130_fd_sc_hd__nor4bb_4/tt_025C_1v80/present` |
 | or2_1 | tt_025C_1v80 | withheld | own median 10.1 % in the trial library | `library_tt:liberty:sky130_fd_sc_hd__or2_1/tt_025C_1v80/present` |
 | or2b_1 | tt_025C_1v80 | withheld | own median 13.7 % in the trial library | `library_tt:liberty:sky130_fd_sc_hd__or2b_1/tt_025C_1v80/present` |
 | or3_1 | tt_025C_1v80 | withheld | own median 12.2 % in the trial library | `library_tt:liberty:sky130_fd_sc_hd__or3_1/tt_025C_1v80/present` |
@@ -145,8 +145,8 @@ The median |error| against the kit at tt_025C_1v80 is taken per table class over
 | or4_1 | tt_025C_1v80 | withheld | own median 11.8 % in the trial library | `library_tt:liberty:sky130_fd_sc_hd__or4_1/tt_025C_1v80/present` |
 | or4b_1 | tt_025C_1v80 | withheld | own median 12.0 % in the trial library | `library_tt:liberty:sky130_fd_sc_hd__or4b_1/tt_025C_1v80/present` |
 | or4bb_1 | tt_025C_1v80 | withheld | own median 15.4 % in the trial library | `library_tt:liberty:sky130_fd_sc_hd__or4bb_1/tt_025C_1v80/present` |
-| probe_p_8 | tt_025C_1v80 | failed | last line: duty-corner: /work/main/build/library_cost/runs/extract/probe_p_8/sky130_fd_sc_hd__probe_p_8.spice:5: not a transistor or capacitor: R0 X X sky130_fd_pr__res_generic_m5 w=3.02 l=5m | `library_tt:liberty:sky130_fd_sc_hd__probe_p_8/tt_025C_1v80/present` |
-| probec_p_8 | tt_025C_1v80 | failed | last line: duty-corner: /work/main/build/library_cost/runs/extract/probec_p_8/sky130_fd_sc_hd__probec_p_8.spice:3: not a transistor or capacitor: R0 VPWR m5_872_595# sky130_fd_pr__res_generic_m5 w=6255.70605k l=1.2 | `library_tt:liberty:sky130_fd_sc_hd__probec_p_8/tt_025C_1v80/present` |
+| probe_p_8 | tt_025C_1v80 | failed | last line: duty-corner: build/library_cost/runs/extract/probe_p_8/sky130_fd_sc_hd__probe_p_8.spice:5: not a transistor or capacitor: R0 X X sky130_fd_pr__res_generic_m5 w=3.02 l=5m | `library_tt:liberty:sky130_fd_sc_hd__probe_p_8/tt_025C_1v80/present` |
+| probec_p_8 | tt_025C_1v80 | failed | last line: duty-corner: build/library_cost/runs/extract/probec_p_8/sky130_fd_sc_hd__probec_p_8.spice:3: not a transistor or capacitor: R0 VPWR m5_872_595# sky130_fd_pr__res_generic_m5 w=6255.70605k l=1.2 | `library_tt:liberty:sky130_fd_sc_hd__probec_p_8/tt_025C_1v80/present` |
 | and2_0 | nbti_10y_sine25C125C_p50 | withheld | no kit comparison at nbti_10y_sine25C125C_p50; own median 10.6 % at tt_025C_1v80 in the trial library | `library_nbti:liberty:sky130_fd_sc_hd__and2_0/nbti_10y_sine25C125C_p50/present` |
 | buf_1 | nbti_10y_sine25C125C_p50 | withheld | no kit comparison at nbti_10y_sine25C125C_p50; own median 12.9 % at tt_025C_1v80 in the trial library | `library_nbti:liberty:sky130_fd_sc_hd__buf_1/nbti_10y_sine25C125C_p50/present` |
 | buf_12 | nbti_10y_sine25C125C_p50 | withheld | no kit comparison at nbti_10y_sine25C125C_p50; own median 13.8 % at tt_025C_1v80 in the trial library | `library_nbti:liberty:sky130_fd_sc_hd__buf_12/nbti_10y_sine25C125C_p50/present` |
@@ -166,7 +166,7 @@ The median |error| against the kit at tt_025C_1v80 is taken per table class over
 | nand4_1 | nbti_10y_sine25C125C_p50 | withheld | no kit comparison at nbti_10y_sine25C125C_p50; own median 12.5 % at tt_025C_1v80 in the trial library | `library_nbti:liberty:sky130_fd_sc_hd__nand4_1/nbti_10y_sine25C125C_p50/present` |
 | nand4b_1 | nbti_10y_sine25C125C_p50 | withheld | no kit comparison at nbti_10y_sine25C125C_p50; own median 11.0 % at tt_025C_1v80 in the trial library | `library_nbti:liberty:sky130_fd_sc_hd__nand4b_1/nbti_10y_sine25C125C_p50/present` |
 | nor2_8 | nbti_10y_sine25C125C_p50 | withheld | no kit comparison at nbti_10y_sine25C125C_p50; own median 10.5 % at tt_025C_1v80 in the trial library | `library_nbti:liberty:sky130_fd_sc_hd__nor2_8/nbti_10y_sine25C125C_p50/present` |
-| nor4bb_4 | nbti_10y_sine25C125C_p50 | failed | last line: duty-corner: /work/main/build/library_cost/runs/extract/nor4bb_4/sky130_fd_sc_hd__nor4bb_4.spice: transistor X1 (sky130_fd_pr__pfet_01v8_hvt, gate k, channel a_729_297# a_311_297#, ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15) of sky130_fd_sc_hd__nor4bb_4 has no partner in the kit's SPICE netlist | `library_nbti:liberty:sky130_fd_sc_hd__nor4bb_4/nbti_10y_sine25C125C_p50/present` |
+| nor4bb_4 | nbti_10y_sine25C125C_p50 | failed | last line: duty-corner: build/library_cost/runs/extract/nor4bb_4/sky130_fd_sc_hd__nor4bb_4.spice: transistor X1 (sky130_fd_pr__pfet_01v8_hvt, gate k, channel a_729_297# a_311_297#, ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15) of sky130_fd_sc_hd__nor4bb_4 has no partner in the kit's SPICE netlist | `library_nbti:liberty:sky130_fd_sc_hd__nor4bb_4/nbti_10y_sine25C125C_p50/present` |
 | or2_1 | nbti_10y_sine25C125C_p50 | withheld | no kit comparison at nbti_10y_sine25C125C_p50; own median 10.1 % at tt_025C_1v80 in the trial library | `library_nbti:liberty:sky130_fd_sc_hd__or2_1/nbti_10y_sine25C125C_p50/present` |
 | or2b_1 | nbti_10y_sine25C125C_p50 | withheld | no kit comparison at nbti_10y_sine25C125C_p50; own median 13.7 % at tt_025C_1v80 in the trial library | `library_nbti:liberty:sky130_fd_sc_hd__or2b_1/nbti_10y_sine25C125C_p50/present` |
 | or3_1 | nbti_10y_sine25C125C_p50 | withheld | no kit comparison at nbti_10y_sine25C125C_p50; own median 12.2 % at tt_025C_1v80 in the trial library | `library_nbti:liberty:sky130_fd_sc_hd__or3_1/nbti_10y_sine25C125C_p50/present` |
@@ -174,8 +174,8 @@ The median |error| against the kit at tt_025C_1v80 is taken per table class over
 | or4_1 | nbti_10y_sine25C125C_p50 | withheld | no kit comparison at nbti_10y_sine25C125C_p50; own median 11.8 % at tt_025C_1v80 in the trial library | `library_nbti:liberty:sky130_fd_sc_hd__or4_1/nbti_10y_sine25C125C_p50/present` |
 | or4b_1 | nbti_10y_sine25C125C_p50 | withheld | no kit comparison at nbti_10y_sine25C125C_p50; own median 12.0 % at tt_025C_1v80 in the trial library | `library_nbti:liberty:sky130_fd_sc_hd__or4b_1/nbti_10y_sine25C125C_p50/present` |
 | or4bb_1 | nbti_10y_sine25C125C_p50 | withheld | no kit comparison at nbti_10y_sine25C125C_p50; own median 15.4 % at tt_025C_1v80 in the trial library | `library_nbti:liberty:sky130_fd_sc_hd__or4bb_1/nbti_10y_sine25C125C_p50/present` |
-| probe_p_8 | nbti_10y_sine25C125C_p50 | failed | last line: duty-corner: /work/main/build/library_cost/runs/extract/probe_p_8/sky130_fd_sc_hd__probe_p_8.spice:5: not a transistor or capacitor: R0 X X sky130_fd_pr__res_generic_m5 w=3.02 l=5m | `library_nbti:liberty:sky130_fd_sc_hd__probe_p_8/nbti_10y_sine25C125C_p50/present` |
-| probec_p_8 | nbti_10y_sine25C125C_p50 | failed | last line: duty-corner: /work/main/build/library_cost/runs/extract/probec_p_8/sky130_fd_sc_hd__probec_p_8.spice:3: not a transistor or capacitor: R0 VPWR m5_872_595# sky130_fd_pr__res_generic_m5 w=6255.70605k l=1.2 | `library_nbti:liberty:sky130_fd_sc_hd__probec_p_8/nbti_10y_sine25C125C_p50/present` |
+| probe_p_8 | nbti_10y_sine25C125C_p50 | failed | last line: duty-corner: build/library_cost/runs/extract/probe_p_8/sky130_fd_sc_hd__probe_p_8.spice:5: not a transistor or capacitor: R0 X X sky130_fd_pr__res_generic_m5 w=3.02 l=5m | `library_nbti:liberty:sky130_fd_sc_hd__probe_p_8/nbti_10y_sine25C125C_p50/present` |
+| probec_p_8 | nbti_10y_sine25C125C_p50 | failed | last line: duty-corner: build/library_cost/runs/extract/probec_p_8/sky130_fd_sc_hd__probec_p_8.spice:3: not a transistor or capacitor: R0 VPWR m5_872_595# sky130_fd_pr__res_generic_m5 w=6255.70605k l=1.2 | `library_nbti:liberty:sky130_fd_sc_hd__probec_p_8/nbti_10y_sine25C125C_p50/present` |
 
 ## Signoff
 
