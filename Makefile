@@ -162,6 +162,7 @@ mission-corners: shifts
 	if [ -z "$$nbti" ]; then echo "mission report: not run, because no NBTI mission has its fresh twin among MISSIONS"; exit 0; fi; \
 	if [ $$(echo $$twins | wc -w) -ne 1 ]; then echo "mission report: the missions have more than one fresh twin:$$twins" >&2; exit 1; fi; \
 	tools/mission_corners.py --build $(BUILD) --missions "$$nbti" --fresh $$twins --cells "$(CELLS)" --pending signoff/pending \
+	  --pending-names "$(PENDING_NAMES)" \
 	  --run "Made by make mission-corners from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions 2>/dev/null || echo ' with local changes')." \
 	  --out $(BUILD)/reports/mission_corners.md
 
@@ -171,7 +172,7 @@ unseen: libs
 	@mkdir -p $(BUILD)/reports
 	tools/unseen_report.py --build $(BUILD) --corners "$(MISSIONS)" --cells "$(CELLS)" \
 	  --run "Made by make unseen from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions 2>/dev/null || echo ' with local changes')." \
-	  --pending signoff/pending --out $(BUILD)/reports/unseen_points$(REPORT).md
+	  --pending signoff/pending --pending-names "$(PENDING_NAMES)" --out $(BUILD)/reports/unseen_points$(REPORT).md
 
 # ECSM PLAYBACK: every corner's waveforms played back against direct runs, into
 # build/reports/ecsm_NAME.md and .tsv, gathered in build/reports/ecsm.md
@@ -321,7 +322,8 @@ $(BIN): $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 # and SUBMIT prefix as the sample, then the shift check of each NBTI mission against its fresh twin
 LIBRARY_MISSIONS ?= tt_025C_1v80 nbti_10y_sine25C125C_p50
 LIBRARY_BUILD    := build/library
-library_build = BUILD=$(LIBRARY_BUILD) MISSIONS="$(LIBRARY_MISSIONS)" PENDING_NAMES="library_tt library_nbti build"
+LIBRARY_PENDING_NAMES := library_tt library_nbti build
+library_build = BUILD=$(LIBRARY_BUILD) MISSIONS="$(LIBRARY_MISSIONS)" PENDING_NAMES="$(LIBRARY_PENDING_NAMES)"
 FAMILIES         ?=
 library_cells = $(if $(filter command line,$(origin CELLS)),$(CELLS),$$($(BIN) cells $(if $(FAMILIES),--families "$(FAMILIES)") | awk '!/^\#/{printf "%s ", $$1}'))
 library: bin
@@ -364,6 +366,7 @@ library-report: bin
 	$(BIN) cells > $(LIBRARY_BUILD)/cells.txt
 	tools/library_report.py --cells $(LIBRARY_BUILD)/cells.txt --families "$(SIGNED_FAMILIES)" \
 	  --build $(LIBRARY_BUILD) --missions "$(LIBRARY_MISSIONS)" --fresh tt_025C_1v80 --pending signoff/pending \
+	  --pending-names "$(LIBRARY_PENDING_NAMES)" \
 	  --signoff library_tt=build/signoff/library_tt/report.json \
 	  --signoff library_nbti=build/signoff/library_nbti/report.json \
 	  --reference build/signoff/library_tt/models/reference.tt_025C_1v80.csv \

@@ -10,7 +10,7 @@ from decimal import Decimal
 
 from corners_report import median, percent_text
 from report_common import finish
-from unseen_report import PREFIX, InputError, read_edges, share_text, withholding_row
+from unseen_report import PREFIX, InputError, read_edges, rows_of, share_text, withholding_row
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -575,6 +575,7 @@ def main(arguments):
     parser.add_argument("--missions", required=True, help='the corners built, such as "tt_025C_1v80"')
     parser.add_argument("--fresh", required=True, help="the corner that the reference CSV compares with the kit")
     parser.add_argument("--pending", required=True, help="signoff/pending, whose rows withhold cells")
+    parser.add_argument("--pending-names", default="", help="the configurations (and build) whose liberty rows withhold a cell from this build; default any")
     parser.add_argument("--signoff", action="append", default=[], metavar="NAME=PATH",
                         help="a signoff configuration and its report.json, once per configuration")
     parser.add_argument("--reference", help="signoff's models/reference.CORNER.csv of the fresh corner")
@@ -625,7 +626,7 @@ def main(arguments):
         problems.append(str(error))
     try:
         with open(options.pending) as stream:
-            pending = stream.read()
+            pending = rows_of(stream.read(), options.pending_names.split())
     except (OSError, UnicodeDecodeError) as error:
         problems.append(f"{options.pending}: {error}")
     cells = {cell: family for cell, family in listed if family in families}

@@ -7,7 +7,7 @@ import sys
 from decimal import Decimal
 
 from report_common import finish, header_problem
-from unseen_report import withholding_row
+from unseen_report import rows_of, withholding_row
 
 PREFIX = "sky130_fd_sc_hd__"
 NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
@@ -680,6 +680,7 @@ def main(arguments):
     parser.add_argument("--fresh", required=True, help="the fresh twin of every mission, such as tt_025C_1v80")
     parser.add_argument("--cells", required=True, help='short cell names, such as "clkinv_8 a221oi_1"')
     parser.add_argument("--pending", required=True, help="signoff/pending, whose rows withhold cells")
+    parser.add_argument("--pending-names", default="", help="the configurations (and build) whose liberty rows withhold a cell from this build; default any")
     parser.add_argument("--run", required=True, help="a sentence naming the run that made the figures")
     parser.add_argument("--out", required=True, help="the Markdown file to write")
     options = parser.parse_args(arguments)
@@ -704,7 +705,7 @@ def main(arguments):
     pending = ""
     try:
         with open(options.pending, encoding="utf-8") as stream:
-            pending = stream.read()
+            pending = rows_of(stream.read(), options.pending_names.split())
     except (OSError, UnicodeDecodeError) as error:
         problems.append(f"{options.pending}: {error}")
     if not problems:

@@ -109,6 +109,19 @@ def worst_after(edges, kinds=("delay", "slew", "waveform")):
     return worst
 
 
+def rows_of(pending, names):
+    """The pending text with only the rows whose NAME is one of names (and every comment); all of it when
+    names is empty. A library reads only the rows of the configurations that judge it."""
+    if not names:
+        return pending
+    kept = []
+    for line in pending.splitlines():
+        key = line.split()[0] if line.split() else ""
+        if not key or key.startswith("#") or key.split(":")[0] in names:
+            kept.append(line)
+    return "\n".join(kept) + ("\n" if kept else "")
+
+
 def withholding_row(pending, corner, cell):
     """The key of a row NAME:liberty:CELL/CORNER/present in the pending text, or None."""
     item = f":liberty:{PREFIX}{cell}/{corner}/present"
@@ -259,6 +272,7 @@ def main(arguments):
     parser.add_argument("--run", required=True, help="a sentence naming the run that made the figures")
     parser.add_argument("--out", required=True, help="the Markdown file to write")
     parser.add_argument("--pending", help="signoff/pending, whose rows withhold cells that have a fragment")
+    parser.add_argument("--pending-names", default="", help="the configurations (and build) whose liberty rows withhold a cell from this build; default any")
     options = parser.parse_args(arguments)
 
     corners = options.corners.split()
@@ -279,7 +293,7 @@ def main(arguments):
     if options.pending:
         try:
             with open(options.pending) as stream:
-                pending = stream.read()
+                pending = rows_of(stream.read(), options.pending_names.split())
         except OSError as error:
             problems.append(f"{options.pending}: {error}")
 

@@ -294,5 +294,51 @@ class Failures(unittest.TestCase):
         self.assertIsNone(text)
 
 
+class PendingNames(unittest.TestCase):
+    """A library reads only the rows of the configurations that judge it."""
+
+    def rows_of(self, text, names):
+        sys.path.insert(0, os.path.join(ROOT, "tools"))
+        sys.dont_write_bytecode = True
+        import unseen_report
+        return unseen_report.rows_of(text, names)
+
+    def test_rows_of_other_configurations_are_dropped(self):
+        text = ("# comment\n"
+                "library_tt:liberty:sky130_fd_sc_hd__buf_1/tt_025C_1v80/present  own median past the bound\n"
+                "build:liberty:sky130_fd_sc_hd__xor3_1/ss_100C_1v60/present  median past the bound\n"
+                "duty_corner_ss:liberty:sky130_fd_sc_hd__fa_1/ss_100C_1v60/present  median past the bound\n")
+        sample = self.rows_of(text, ["duty_corner", "duty_corner_ss", "build"])
+        self.assertNotIn("library_tt:", sample)
+        self.assertIn("build:liberty:sky130_fd_sc_hd__xor3_1", sample)
+        self.assertIn("duty_corner_ss:liberty:sky130_fd_sc_hd__fa_1", sample)
+        self.assertIn("# comment", sample)
+        library = self.rows_of(text, ["library_tt", "build"])
+        self.assertIn("library_tt:liberty:sky130_fd_sc_hd__buf_1", library)
+        self.assertNotIn("duty_corner_ss:", library)
+        # a name that only begins like a configuration's is another configuration
+        self.assertNotIn("library_tt:", self.rows_of(text, ["library"]))
+        self.assertEqual(self.rows_of(text, []), text)
+
+    def test_a_withheld_cell_of_another_configuration_counts_as_written(self):
+        # nor2_1 holds a fragment; a row of another configuration leaves it in this build
+        with tempfile.TemporaryDirectory() as folder:
+            pending = os.path.join(folder, "pending")
+            with open(pending, "w") as stream:
+                stream.write("library_tt:liberty:sky130_fd_sc_hd__nor2_1/tt_025C_1v80/present  reason\n")
+            out = os.path.join(folder, "out.md")
+            command = [sys.executable, SCRIPT, "--build", BUILD, "--corners", CORNER, "--cells", CELLS,
+                       "--run", RUN, "--out", out, "--pending", pending]
+            texts = []
+            for extra in (["--pending-names", "duty_corner build"], []):
+                result = subprocess.run(command + extra, capture_output=True, text=True, timeout=60)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                with open(out) as stream:
+                    texts.append(stream.read())
+        row = "withheld by its row library_tt:liberty:sky130_fd_sc_hd__nor2_1/tt_025C_1v80/present"
+        self.assertNotIn(row, texts[0])
+        self.assertIn(row, texts[1])
+
+
 if __name__ == "__main__":
     unittest.main()
