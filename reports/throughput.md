@@ -94,6 +94,22 @@ The cuts, each with what it leaves unchanged:
 - A point of an added row and an added column is the centre of an old grid cell, so refinement takes the centre's results there instead of running them again. The method is unchanged there. Both CI corners' fragments and merged libraries built from commit b6cb659 are byte-for-byte equal to those of 5df9164, and `duty-corner compare` finds every table within 0.000 %. This saved 5.5 % of a CI corner's transients.
 - A grid cell that misses at its centre gains a midpoint only on the axes whose bend the table's second differences show, and on both where they do not explain the miss. This is a change of method. At every corner 18 to 21 % fewer transients were run (reports/unseen_points.md against the build of 5df9164). Every final delay and slew centre of every written cell stays within the bound (worst 0.85 and 0.50 of it), and the same tables are left without waveforms. One row had gone stale and was removed, as design review S7 says. signoff passed the CI corners as before (duty_corner PASS with 580 of 580 arcs, duty_corner_ss OPEN on fa_1's row alone).
 
+The whole .ci/run on a clean clone of commit 78ce998, which adds the whole-list checks of the library, passed under `taskset -c 0,1` with nothing else running on the machine in 48 min 11 s (84 min 43 s user and 5 min 41 s system). The stages below come from the files' times.
+
+| Stage | 78ce998 |
+|---|---|
+| install, build and unit tests (574 tests, 85 s) | 7 min 21 s |
+| tt_025C_1v80, eight cells | 12 min 28 s |
+| nbti_10y_sine25C125C_p50, eight cells | 13 min 39 s |
+| ss_100C_1v60 (clkinv_8, a221oi_1, buf_1, nand2_1) | 5 min 18 s |
+| cell-checks over 314 cells and the cell list's check | under 5 s |
+| shift check, second simulation, centre points, slow corner points, unseen reports, ECSM playback | about 2 min |
+| mapping, SDF and timed paths at the three corners | about 4 min 20 s |
+| stage bench, its second simulation, activity check, pin orders | about 40 s |
+| signoff: duty_corner with its faults, duty_corner_nbti, duty_corner_ss | 2 min 14 s |
+
+That is past the 40 minutes we keep. The same CPUs took 46 min 41 s at 28dea31 and 47 min 38 s at b80e599, both before this change, so the 35 min 24 s recorded at f1ecb1b was not reached on this machine before it either. Compiling CLI11's functions once (src/cli/cli11.cpp) cut each command-line file from about 25 s to 8 s of compile time, and the build ended 3 min 41 s into the run. The corners take 31 of the 48 minutes, so bringing CI under 40 minutes here needs about a sixth fewer transients in them. That is a change of method (side states that are never the slowest, fewer centre checks where a grid cell's corners agree), and it stands on signoff/pending until it is made.
+
 ## Timed paths, mapping and SDF
 
 The timed-path check runs the three designs at each corner whose library holds their cells, so CI runs them at tt_025C_1v80 and nbti_10y_sine25C125C_p50 and reports them as not run at ss_100C_1v60, where fa_1 and mux2i_2 are withheld. Each such corner takes 182 path transients (chain 96, carry 32, alu4 54) and three more at the benches' own options. The figures below come from `make designs` on a build by make on a clean clone of commit 0426536, run again with the check of commit ed5f0ae, unless a row says otherwise.
