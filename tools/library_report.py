@@ -8,14 +8,11 @@ import re
 import sys
 from decimal import Decimal
 
-from corners_report import median, percent_text
+import corners_report
+from corners_report import COLUMNS, TABLES, median, percent_text
 from report_common import finish
 from unseen_report import PREFIX, InputError, read_edges, rows_of, share_text, withholding_row
 
-COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
-INDEX = re.compile(r"[0-9]+ [0-9]+")
 NAME = re.compile(r"[A-Za-z0-9_]+")
 CORNER = re.compile(r"[A-Za-z0-9_.+-]+")
 PRECISION = 50
@@ -235,12 +232,6 @@ def cell_corner(build, corner, cell, family, pending):
 
 # REFERENCE AND SIGNOFF
 
-def number(text, where, column):
-    if not NUMBER.fullmatch(text):
-        raise InputError(f"{where}: {column} is '{text}', not a number")
-    return Decimal(text)
-
-
 def read_reference(path):
     """Entries of signoff's reference CSV as (short cell, table, |error| in percent)."""
     entries = []
@@ -254,21 +245,12 @@ def read_reference(path):
                 raise InputError(f"{path}:1: the header reads '{','.join(header)}', not the '{','.join(COLUMNS)}' "
                                  "that signoff writes")
             for fields in reader:
-                where = f"{path}:{reader.line_num}"
-                if len(fields) != len(COLUMNS):
-                    raise InputError(f"{where}: the row has {len(fields)} fields, the header {len(COLUMNS)}")
-                row = dict(zip(COLUMNS, (field.strip() for field in fields)))
-                if not row["cell"].startswith(PREFIX) or not NAME.fullmatch(row["cell"][len(PREFIX):]):
-                    raise InputError(f"{where}: cell is '{row['cell']}', not a {PREFIX} cell name")
-                if row["table"] not in TABLES:
-                    raise InputError(f"{where}: table is '{row['table']}', none of {', '.join(TABLES)}")
-                if not INDEX.fullmatch(row["index"]):
-                    raise InputError(f"{where}: index is '{row['index']}', not a row and a column number")
-                own = number(row["own_ps"], where, "own_ps")
-                kit = number(row["kit_ps"], where, "kit_ps")
-                if kit == 0:
-                    raise InputError(f"{where}: kit_ps is {row['kit_ps']}, so the error is undefined")
-                entries.append((row["cell"][len(PREFIX):], row["table"], abs(own - kit) * 100 / abs(kit)))
+                # each row is read as the corners report reads it, and its table kept beside it
+                try:
+                    cell, magnitude, _ = corners_report.read_entry(fields, f"{path}:{reader.line_num}")
+                except corners_report.InputError as error:
+                    raise InputError(str(error)) from None
+                entries.append((cell, fields[COLUMNS.index("table")].strip(), magnitude))
     except (OSError, UnicodeDecodeError, csv.Error) as error:
         raise InputError(f"{path}: {error}") from None
     if not entries:
