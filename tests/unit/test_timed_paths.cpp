@@ -542,9 +542,9 @@ TEST(Evaluate, CellTypeWithoutLogicFails) {
 }
 
 // DESIGNS
-TEST(PathDesigns, CommittedListHoldsThreeDesigns) {
+TEST(PathDesigns, CommittedListHoldsFiveDesigns) {
   const auto designs = dc::readPathDesigns(sourcePath("tests/cases/designs/timed_paths.toml"));
-  ASSERT_EQ(designs.size(), 3u);
+  ASSERT_EQ(designs.size(), 5u);
 
   EXPECT_EQ(designs[0].name, "chain");
   EXPECT_EQ(designs[0].verilog, "tests/cases/designs/chain.v");
@@ -557,10 +557,20 @@ TEST(PathDesigns, CommittedListHoldsThreeDesigns) {
   ASSERT_EQ(designs[1].between.size(), 1u);
   EXPECT_EQ(designs[1].between[0], std::make_pair(std::string("cin"), std::string("cout")));
 
-  EXPECT_EQ(designs[2].name, "alu4");
-  EXPECT_TRUE(designs[2].worstToOutputs);
-  EXPECT_TRUE(designs[2].verilog.empty());
-  EXPECT_TRUE(designs[2].between.empty());
+  EXPECT_EQ(designs[2].name, "nand_clkinv");
+  EXPECT_EQ(designs[2].verilog, "tests/cases/designs/nand_clkinv.v");
+  ASSERT_EQ(designs[2].between.size(), 1u);
+  EXPECT_EQ(designs[2].between[0], std::make_pair(std::string("start"), std::string("y")));
+
+  EXPECT_EQ(designs[3].name, "buf_clkinv");
+  EXPECT_EQ(designs[3].verilog, "tests/cases/designs/buf_clkinv.v");
+  ASSERT_EQ(designs[3].between.size(), 1u);
+  EXPECT_EQ(designs[3].between[0], std::make_pair(std::string("start"), std::string("y")));
+
+  EXPECT_EQ(designs[4].name, "alu4");
+  EXPECT_TRUE(designs[4].worstToOutputs);
+  EXPECT_TRUE(designs[4].verilog.empty());
+  EXPECT_TRUE(designs[4].between.empty());
 }
 
 TEST(PathDesigns, MissingFileFails) {

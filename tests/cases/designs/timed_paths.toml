@@ -12,6 +12,18 @@ name = "carry"
 verilog = "tests/cases/designs/carry.v"
 between = [["cin", "cout"]]
 
+# Two stages whose receiver's input is the driver's only load, so that an input
+# capacitance that misstates the load a driver sees shows in a whole path
+[[design]]
+name = "nand_clkinv"
+verilog = "tests/cases/designs/nand_clkinv.v"
+between = [["start", "y"]]
+
+[[design]]
+name = "buf_clkinv"
+verilog = "tests/cases/designs/buf_clkinv.v"
+between = [["start", "y"]]
+
 [[design]]
 name = "alu4"
 mapped = true
