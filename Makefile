@@ -252,7 +252,8 @@ capacitance-study: bin $(foreach c,$(CELLS),$(BUILD)/$(STUDY_MISSION)/$(LIBRARY)
 	    --out '$$dir'/$(STUDY_MISSION)/cells/$(LIBRARY)__{}.lib > '$$dir'/$(STUDY_MISSION)/cells/$(LIBRARY)__{}.characterise.log 2>&1 \
 	    || { echo "capacitance study: {} failed, see '$$dir'/$(STUDY_MISSION)/cells/$(LIBRARY)__{}.characterise.log"; exit 255; }'; \
 	  $(BIN) merge --mission missions/$(STUDY_MISSION).toml --cells "$(CELLS)" --fragments $$dir/$(STUDY_MISSION)/cells \
-	    --pending signoff/pending --out $$dir/lib/$(STUDY_MISSION)/$(LIBRARY)__$(STUDY_MISSION).lib; \
+	    --pending signoff/pending --pending-names "$(PENDING_NAMES)" \
+	    --out $$dir/lib/$(STUDY_MISSION)/$(LIBRARY)__$(STUDY_MISSION).lib; \
 	  $(BIN) stages --mission missions/$(STUDY_MISSION).toml --lib $$dir/lib/$(STUDY_MISSION)/$(LIBRARY)__$(STUDY_MISSION).lib \
 	    --netlists $(BUILD)/$(STUDY_MISSION) --stages tests/cases/stages/stages.toml --pending signoff/pending \
 	    --jobs $(shell nproc) --runs $(BUILD)/runs --cache $(BUILD)/cache --work $$dir/stages \

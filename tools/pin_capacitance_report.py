@@ -1,7 +1,7 @@
 #!/usr/bin/python3
 """Writes reports/pin_capacitance.md: each candidate definition of the inputs' rise and fall
-capacitance on the stage bench, its distance from signoff's floor on every pin, the chosen
-values against the kit's, and the timed paths before and after the change."""
+capacitance on the timed paths and the stage bench, its distance from signoff's floor on every pin,
+the chosen values against the kit's, and the timed paths before and after the change."""
 import argparse
 import json
 import os
@@ -21,8 +21,8 @@ PATH_COLUMNS = ("corner", "design", "path", "stages", "sta_ns", "spice_ns", "sen
 NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 # signoff compares pin capacitance within this factor of its own charge over the swing
 SIGNOFF_FACTOR = Decimal("1.35")
-# a path may be worse than before by this much, in points of error
-PATH_WORSENING_PCT = Decimal("0.5")
+# the specification's bound on a whole timed path, in % of the ngspice delay
+PATH_BOUND_PCT = Decimal(10)
 SIGNOFF_TEXT = re.compile(r"charge over swing in ngspice is ([0-9.eE+-]+)(?: to ([0-9.eE+-]+))? fF")
 
 
@@ -210,10 +210,14 @@ def stage_error(points):
     return max(max(delays), max(slews)), max(delays), sum(delays) / len(delays), max(slews)
 
 
-def worsened_paths(candidate, today):
-    """The paths whose error size grows past PATH_WORSENING_PCT against today's definition"""
-    return [key for key, error in candidate["paths"].items()
-            if key in today["paths"] and abs(error) - abs(today["paths"][key]) > PATH_WORSENING_PCT]
+def worst_path(candidate):
+    """The timed path whose error is largest in size, as (error, (design, path))"""
+    key = max(candidate["paths"], key=lambda k: (abs(candidate["paths"][k]), k))
+    return candidate["paths"][key], key
+
+
+def paths_past_bound(candidate):
+    return [key for key, error in candidate["paths"].items() if abs(error) > PATH_BOUND_PCT]
 
 
 def least_margin(capacitance, floors, cells):
@@ -231,13 +235,14 @@ def least_margin(capacitance, floors, cells):
     return least
 
 
-def choose(candidates, today):
-    """Today's definition unless another is at or above the floor on every pin, leaves every timed path
-    within PATH_WORSENING_PCT of today's error, and has a smaller stage error; then the least stage
-    error among such, ties going to the smaller mean delay error"""
-    eligible = [c for c in candidates if c is today or
-                (c["margin"][0] >= 1 and not worsened_paths(c, today) and c["error"][0] < today["error"][0])]
-    return min(eligible, key=lambda c: (c["error"][0], c["error"][2], c is not today))
+def choose(candidates):
+    """Among the candidates at or above the floor on every pin with every timed path within PATH_BOUND_PCT,
+    the one whose worst path error is least in size, ties going to the smaller stage error and then to the
+    smaller mean delay error; None when no candidate qualifies"""
+    eligible = [c for c in candidates if c["margin"][0] >= 1 and not paths_past_bound(c)]
+    if not eligible:
+        return None
+    return min(eligible, key=lambda c: (abs(worst_path(c)[0]), c["error"][0], c["error"][2]))
 
 
 # REPORT
@@ -247,59 +252,55 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
     out.append("# Input capacitance per edge\n")
     out.append("Every input's rise_capacitance and fall_capacitance is the greatest, over the side states of "
                "every timing group the pin is related to, of one figure measured on decks/capacitance.sp, and "
-               "capacitance is the mean of the two. The figure is chosen on the stage bench: real drivers "
-               "(tests/cases/stages/stages.toml) into real receiver pins, with OpenSTA's delay and slew of each "
-               "driver on the written library against ngspice of the same stage. Each candidate was built into a "
-               f"library of its own at {args.mission} and timed there.\n")
+               "capacitance is the mean of the two. The figure is chosen on the timed paths, whole paths of real "
+               "cells timed by OpenSTA on the written library against ngspice of the same design. Each "
+               f"candidate was built into a library of its own at {args.mission} and timed there, on the paths "
+               "of the timed-path check and on the stage bench (tests/cases/stages/stages.toml), real drivers "
+               "into real receiver pins.\n")
     out.append(f"{args.run}\n")
     out.append(f"The definition in decks/capacitance.toml is the {definition_label(committed)}.\n")
 
-    out.append("## Candidates on the stage bench\n")
-    out.append("Errors are OpenSTA against the slowest driver state in ngspice, over every stage, both driver "
-               "edges and every slew of the bench, as sizes. The stage error is the larger of the worst delay and "
-               "the worst slew error, because both are the driver's figures that the next stage reads. The floor "
-               "is signoff's own charge over the swing, the greatest over its states, divided by "
-               f"{SIGNOFF_FACTOR}; the margin is the least ratio of a candidate's rise or fall figure to it over "
-               "every pin of the cells. Each candidate's library also timed the paths of the timed-path check at "
-               "the mission, on one alu4 netlist, and a path is worse when its error size grew by more than "
-               f"{PATH_WORSENING_PCT} points against today's definition. A candidate replaces today's only at or "
-               "above the floor on every pin, with no path worse, and with a smaller stage error; the least "
-               "stage error among such is chosen.\n")
-    out.append("| Candidate | Definition | Stage error (%) | Worst delay error (%) | Mean delay error (%) | "
-               "Worst slew error (%) | Least margin over the floor | Where | Worst path error (%) | Paths worse | "
-               "Chosen |")
-    out.append("|---|---|---|---|---|---|---|---|---|---|---|")
-    today = next(c for c in candidates if c["definition"][0] == "swing")
+    out.append("## Candidates\n")
+    out.append("A path error is OpenSTA's delay against the slowest sensitising vector in ngspice, in % of "
+               "ngspice's. Stage errors are OpenSTA against the slowest driver state in ngspice, over every "
+               "stage, both driver edges and every slew of the bench, as sizes, and the stage error is the larger "
+               "of the worst delay and the worst slew error. The floor is signoff's own charge over the swing, "
+               f"the greatest over its states, divided by {SIGNOFF_FACTOR}; the margin is the least ratio of a "
+               "candidate's rise or fall figure to it over every pin of the cells. A candidate qualifies when it "
+               f"is at or above the floor on every pin and every timed path lies within {PATH_BOUND_PCT} %, the "
+               "specification's bound on a whole path. Of those, the one whose worst path error is least in size "
+               "is chosen, ties going to the smaller stage error.\n")
+    out.append("| Candidate | Definition | Worst path error (%) | Path | Paths past the bound | Stage error (%) | "
+               "Worst delay error (%) | Mean delay error (%) | Worst slew error (%) | Least margin over the floor | "
+               "Where | Chosen |")
+    out.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for c in candidates:
         stage, worst, mean, slew = c["error"]
-        worst_path = max(c["paths"].values(), key=abs)
-        worse = worsened_paths(c, today)
-        out.append(f"| {c['name']} | {definition_label(c['definition'])} | {stage:.2f} | {worst:.2f} | {mean:.2f} | "
-                   f"{slew:.2f} | {c['margin'][0]:.3f} | {c['margin'][1]} | {worst_path:+.2f} | "
-                   f"{len(worse)} of {len(c['paths'])} | {'yes' if c is chosen else ''} |")
+        error, key = worst_path(c)
+        out.append(f"| {c['name']} | {definition_label(c['definition'])} | {error:+.2f} | {key[0]} {key[1]} | "
+                   f"{len(paths_past_bound(c))} of {len(c['paths'])} | {stage:.2f} | {worst:.2f} | {mean:.2f} | "
+                   f"{slew:.2f} | {c['margin'][0]:.3f} | {c['margin'][1]} | {'yes' if c is chosen else ''} |")
     out.append("")
     reasons = []
     for c in candidates:
-        if c is today:
+        if c is chosen:
             continue
         why = []
         if c["margin"][0] < 1:
             why.append(f"below the floor on {c['margin'][1]}")
-        worse = worsened_paths(c, today)
-        if worse:
-            why.append(f"{len(worse)} paths worse")
-        if c["error"][0] >= today["error"][0]:
-            why.append("no smaller stage error")
-        if why:
-            reasons.append(f"{c['name']} ({', '.join(why)})")
-    if chosen is today:
-        out.append("No candidate replaces today's definition: " + "; ".join(reasons) + ".\n")
-    else:
-        out.append(f"{chosen['name']} replaces today's definition. Not chosen: " + "; ".join(reasons) + ".\n")
+        past = paths_past_bound(c)
+        if past:
+            why.append(f"{len(past)} paths past {PATH_BOUND_PCT} %")
+        if not why:
+            why.append(f"worst path {worst_path(c)[0]:+.2f} %")
+        reasons.append(f"{c['name']} ({', '.join(why)})")
+    out.append(f"{chosen['name']} is chosen, its worst path {worst_path(chosen)[0]:+.2f} %. Not chosen: "
+               + "; ".join(reasons) + ".\n")
+    swing = next(c for c in candidates if c["definition"][0] == "swing")
     out.append("Path errors in % per candidate:\n")
     out.append("| Design | Path | " + " | ".join(c["name"] for c in candidates) + " |")
     out.append("|---|---|" + "---|" * len(candidates))
-    for key in today["paths"]:
+    for key in swing["paths"]:
         out.append(f"| {key[0]} | {key[1]} | " + " | ".join(f"{c['paths'][key]:+.2f}" for c in candidates) + " |")
     out.append("")
 
@@ -333,7 +334,7 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
     out.append("| Cell | Pin | Floor | " + " | ".join(c["name"] for c in candidates) + " |")
     out.append("|---|---|---|" + "---|" * len(candidates))
     for cell in args.cells.split():
-        for pin in sorted(today["capacitance"][cell]):
+        for pin in sorted(swing["capacitance"][cell]):
             floor = floors[(cell, pin)] / SIGNOFF_FACTOR
             cells = []
             for c in candidates:
@@ -346,15 +347,14 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
     out.append("## The chosen figures against the floor and the kit\n")
     out.append(f"Each pin at {args.mission}, in fF.\n")
     out.append("| Cell | Pin | Floor | Rise | Fall | Capacitance | Kit rise | Kit fall | Rise against kit (%) | "
-               "Fall against kit (%) | Today's rise | Today's fall |")
+               "Fall against kit (%) | Swing rise | Swing fall |")
     out.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
-    today = next(c for c in candidates if c["definition"][0] == "swing")
     for cell in args.cells.split():
         for pin, edges in sorted(chosen["capacitance"][cell].items()):
             floor = floors[(cell, pin)] / SIGNOFF_FACTOR
             kit_values = kit[(cell, pin)]
             mean = (edges["rise"] + edges["fall"]) / 2
-            old = today["capacitance"][cell][pin]
+            old = swing["capacitance"][cell][pin]
             out.append(f"| {cell} | {pin} | {floor:.3f} | {edges['rise']:.3f} | {edges['fall']:.3f} | {mean:.3f} | "
                        f"{kit_values['rise']:.3f} | {kit_values['fall']:.3f} | "
                        f"{(edges['rise'] - kit_values['rise']) / kit_values['rise'] * 100:+.1f} | "
@@ -392,12 +392,14 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
 
     if paths:
         out.append("## Timed paths before and after\n")
-        out.append(f"A path is worse when the size of its error grew by more than {PATH_WORSENING_PCT} points.\n")
-        out.append("| Corner | Design | Path | Before (%) | After (%) | Worse |")
+        out.append(f"Each CI corner's timed paths with the definition before the change and with the committed one; "
+                   f"a path past {PATH_BOUND_PCT} % is marked.\n")
+        out.append("| Corner | Design | Path | Before (%) | After (%) | After against the bound |")
         out.append("|---|---|---|---|---|---|")
         for corner, design, path, before, after in paths:
-            worse = abs(after) - abs(before) > PATH_WORSENING_PCT
-            out.append(f"| {corner} | {design} | {path} | {before:+.2f} | {after:+.2f} | {'yes' if worse else 'no'} |")
+            within = abs(after) <= PATH_BOUND_PCT
+            out.append(f"| {corner} | {design} | {path} | {before:+.2f} | {after:+.2f} | "
+                       f"{'within' if within else 'PAST'} |")
         out.append("")
     return "\n".join(out)
 
@@ -447,27 +449,31 @@ def main():
         c["error"] = stage_error(c["points"])
         c["margin"] = least_margin(c["capacitance"], floors, cells)
     if not any(c["definition"][0] == "swing" for c in candidates):
-        problems.append("no swing candidate, today's definition, to compare with")
+        problems.append("no swing candidate, the charge over the swing, to compare with")
     chosen = None
     if not problems:
-        today = next(c for c in candidates if c["definition"][0] == "swing")
-        # Every candidate must have today's paths, stage points and pins, as the choice compares worsts over them
+        swing = next(c for c in candidates if c["definition"][0] == "swing")
+        # Every candidate must have the swing's paths, stage points and pins, as the choice compares worsts over them
         for c in candidates:
-            if set(c["paths"]) != set(today["paths"]):
-                problems.append(f"{c['name']}: its timed paths are not today's: "
-                                f"{sorted(set(c['paths']) ^ set(today['paths']))}")
-            points, today_points = {point_key(p) for p in c["points"]}, {point_key(p) for p in today["points"]}
-            if points != today_points:
-                problems.append(f"{c['name']}: its stage points are not today's: {sorted(points ^ today_points)}")
+            if set(c["paths"]) != set(swing["paths"]):
+                problems.append(f"{c['name']}: its timed paths are not the swing's: "
+                                f"{sorted(set(c['paths']) ^ set(swing['paths']))}")
+            points, swing_points = {point_key(p) for p in c["points"]}, {point_key(p) for p in swing["points"]}
+            if points != swing_points:
+                problems.append(f"{c['name']}: its stage points are not the swing's: {sorted(points ^ swing_points)}")
             for cell in cells:
-                pins, today_pins = set(c["capacitance"][cell]), set(today["capacitance"][cell])
-                if pins != today_pins:
-                    problems.append(f"{c['name']}: the pins of {cell} are not today's: {sorted(pins ^ today_pins)}")
+                pins, swing_pins = set(c["capacitance"][cell]), set(swing["capacitance"][cell])
+                if pins != swing_pins:
+                    problems.append(f"{c['name']}: the pins of {cell} are not the swing's: {sorted(pins ^ swing_pins)}")
     if not problems:
-        chosen = choose(candidates, today)
-        if chosen["definition"] != committed:
-            problems.append(f"{args.definition} states the {definition_label(committed)}, but the least stage error "
-                            f"at or above the floor is {chosen['name']}'s, the {definition_label(chosen['definition'])}")
+        chosen = choose(candidates)
+        if chosen is None:
+            problems.append(f"no candidate is at or above the floor on every pin with every timed path within "
+                            f"{PATH_BOUND_PCT} %")
+        elif chosen["definition"] != committed:
+            problems.append(f"{args.definition} states the {definition_label(committed)}, but the least worst path "
+                            f"error at or above the floor is {chosen['name']}'s, the "
+                            f"{definition_label(chosen['definition'])}")
 
     kit = {}
     for cell in cells:

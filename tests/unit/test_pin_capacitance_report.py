@@ -187,10 +187,12 @@ class FullRun(unittest.TestCase):
         self.assertIn(f"The definition in decks/capacitance.toml is the {SLEW_LABEL}.", report)
 
         # candidates
-        self.assertIn(f"| slew_0.1 | {SLEW_LABEL} | 18.20 | 18.20 | 6.00 | 12.14 | 1.050 | buf_1 A fall | -1.10 | "
-                      "0 of 2 | yes |", report)
-        self.assertIn(f"| swing | {SWING_LABEL} | 30.34 | 30.34 | 10.00 | 15.18 | 1.200 | nand2_1 A rise | +1.16 | "
-                      "0 of 2 |  |", report)
+        self.assertIn(f"| slew_0.1 | {SLEW_LABEL} | -1.10 | chain start rise cout rise | 0 of 2 | 18.20 | 18.20 | "
+                      "6.00 | 12.14 | 1.050 | buf_1 A fall | yes |", report)
+        self.assertIn(f"| swing | {SWING_LABEL} | +1.16 | alu4 worst cout | 0 of 2 | 30.34 | 30.34 | 10.00 | 15.18 | "
+                      "1.200 | nand2_1 A rise |  |", report)
+        self.assertIn("slew_0.1 is chosen, its worst path -1.10 %. Not chosen: swing (worst path +1.16 %); "
+                      "delay_0.1 (worst path +1.16 %).", report)
         self.assertIn("| alu4 | worst cout | +1.16 | +1.16 | +1.05 |", report)
         self.assertEqual(chosen(report), ["slew_0.1"])
 
@@ -214,8 +216,8 @@ class FullRun(unittest.TestCase):
 
         # the CI corners
         self.assertIn("| tt_025C_1v80 | 8 | 3 | 18.20 | 12.14 |", report)
-        self.assertIn("| tt_025C_1v80 | chain | start rise cout rise | -0.67 | -1.10 | no |", report)
-        self.assertIn("| tt_025C_1v80 | alu4 | worst cout | +1.16 | +1.05 | no |", report)
+        self.assertIn("| tt_025C_1v80 | chain | start rise cout rise | -0.67 | -1.10 | within |", report)
+        self.assertIn("| tt_025C_1v80 | alu4 | worst cout | +1.16 | +1.05 | within |", report)
 
     def test_least_margin_wherever_it_lies(self):
         for where, figure in (("nand2_1 A rise", ("nand2_1", "A", "rise")), ("buf_1 A fall", ("buf_1", "A", "fall")),
@@ -226,13 +228,13 @@ class FullRun(unittest.TestCase):
                 self.assertEqual(result.returncode, 0, result.stderr)
                 self.assertIn(f"| 1.075 | {where} |", report)
 
-    def test_a_path_worse_after_by_just_over_half_a_point(self):
-        for after, worse in (("1.661", "yes"), ("-1.661", "yes"), ("1.660", "no"), ("1.659", "no")):
+    def test_a_path_just_past_the_bound_after(self):
+        for after, within in (("10.001", "PAST"), ("-10.001", "PAST"), ("10.000", "within"), ("-9.999", "within")):
             with self.subTest(after=after):
                 result, report = run([("swing", TODAY)], TODAY,
                                      paths_after={**TODAY_PATHS, ("alu4", "worst cout"): after})
                 self.assertEqual(result.returncode, 0, result.stderr)
-                self.assertIn(f"| alu4 | worst cout | +1.16 | {Decimal(after):+.2f} | {worse} |", report)
+                self.assertIn(f"| alu4 | worst cout | +1.16 | {Decimal(after):+.2f} | {within} |", report)
 
 
 class Choice(unittest.TestCase):
@@ -241,16 +243,30 @@ class Choice(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(chosen(report), [expected])
 
-    def test_least_stage_error_in_both_orders(self):
+    def test_least_worst_path_in_both_orders(self):
         self.assertChosen([("swing", TODAY), ("delay_0.1", DELAY), ("slew_0.1", SLEW)], "slew_0.1")
         self.assertChosen([("slew_0.1", SLEW), ("delay_0.1", DELAY), ("swing", TODAY)], "slew_0.1")
+        # a worst path of 0.9 % beats slew_0.1's 1.10 % though its stage error is larger
+        better = candidate("delay", delay_scale="0.9", slew_scale="0.9",
+                           paths={("chain", "start rise cout rise"): "-0.500", ("alu4", "worst cout"): "0.900"})
+        self.assertChosen([("swing", TODAY), ("slew_0.1", SLEW), ("delay_0.1", better)], "delay_0.1")
+        self.assertChosen([("delay_0.1", better), ("slew_0.1", SLEW), ("swing", TODAY)], "delay_0.1")
 
-    def test_a_path_worse_by_just_over_half_a_point_blocks(self):
-        for error, expected in (("1.661", "swing"), ("-1.661", "swing"), ("1.660", "slew_0.1"),
-                                ("1.659", "slew_0.1"), ("-1.659", "slew_0.1")):
+    def test_a_path_just_past_the_bound_blocks(self):
+        # the charge over the swing misses the bound, so the window candidate alone can qualify
+        missing = candidate(paths={("alu4", "worst cout"): "12.000"})
+        for error in ("10.000", "-10.000", "9.999"):
             with self.subTest(error=error):
                 spec = candidate("slew", delay_scale="0.6", slew_scale="0.8", paths={("alu4", "worst cout"): error})
-                self.assertChosen([("swing", TODAY), ("slew_0.1", spec)], expected)
+                self.assertChosen([("swing", missing), ("slew_0.1", spec)], "slew_0.1")
+        for error in ("10.001", "-10.001"):
+            with self.subTest(error=error):
+                spec = candidate("slew", delay_scale="0.6", slew_scale="0.8", paths={("alu4", "worst cout"): error})
+                result, report = run([("swing", missing), ("slew_0.1", spec)], spec)
+                self.assertEqual(result.returncode, 1, result.stdout)
+                self.assertIsNone(report)
+                self.assertIn("no candidate is at or above the floor on every pin with every timed path within 10 %",
+                              result.stderr)
 
     def test_a_figure_just_below_the_floor_blocks(self):
         for figure, expected in (("1.998", "swing"), ("2.000", "slew_0.1"), ("2.002", "slew_0.1")):
@@ -259,15 +275,18 @@ class Choice(unittest.TestCase):
                                  figures={("nand2_1", "B", "fall"): figure})
                 self.assertChosen([("swing", TODAY), ("slew_0.1", spec)], expected)
 
-    def test_today_stays_when_none_beats_it(self):
+    def test_equal_worst_paths_go_to_the_smaller_stage_error(self):
+        # both +1.16 %, stage errors 30.34 and 27.30 %
+        self.assertChosen([("swing", TODAY), ("delay_0.1", DELAY)], "delay_0.1")
+        self.assertChosen([("delay_0.1", DELAY), ("swing", TODAY)], "delay_0.1")
         worse = candidate("slew", delay_scale="1.1")
-        # today's stage error exactly, with a smaller mean delay error
-        equal = candidate("delay", slew="0.05", delay_scale="0.5", points={0: ("30.338", "-11.741")})
-        self.assertChosen([("swing", TODAY), ("slew_0.1", worse), ("delay_0.05", equal)], "swing")
-        self.assertChosen([("delay_0.05", equal), ("slew_0.1", worse), ("swing", TODAY)], "swing")
+        self.assertChosen([("swing", TODAY), ("slew_0.1", worse)], "swing")
+        self.assertChosen([("slew_0.1", worse), ("swing", TODAY)], "swing")
 
     def test_equal_stage_errors_go_to_the_smaller_mean_delay_error(self):
-        wide = candidate("delay", delay_scale="0.6", slew_scale="0.8", points={3: ("-9.000", "-4.816")})
+        same_paths = {("chain", "start rise cout rise"): "-1.100", ("alu4", "worst cout"): "1.050"}
+        wide = candidate("delay", delay_scale="0.6", slew_scale="0.8", points={3: ("-9.000", "-4.816")},
+                         paths=same_paths)
         for candidates in ([("swing", TODAY), ("delay_0.1", wide), ("slew_0.1", SLEW)],
                            [("swing", TODAY), ("slew_0.1", SLEW), ("delay_0.1", wide)]):
             with self.subTest(order=[name for name, _ in candidates]):
@@ -284,7 +303,7 @@ class StageError(unittest.TestCase):
             with self.subTest(row=row):
                 result, report = run([("swing", TODAY), ("slew_0.1", spec)], TODAY)
                 self.assertEqual(result.returncode, 0, result.stderr)
-                self.assertIn(f"| slew_0.1 | {SLEW_LABEL} {row}", report)
+                self.assertIn(f"| slew_0.1 | {SLEW_LABEL} | +1.16 | alu4 worst cout | 0 of 2 {row}", report)
                 self.assertEqual(chosen(report), ["swing"])
 
 
@@ -349,7 +368,7 @@ class BrokenInput(unittest.TestCase):
             with open(path) as stream:
                 lines = stream.read().splitlines(keepends=True)
             write(path, "".join(lines[:-1]))
-        self.assertFails("slew_0.1: its stage points are not today's: ['stage 2 buf_1 A to nand2_1 B, load 0.01 pF, "
+        self.assertFails("slew_0.1: its stage points are not the swing's: ['stage 2 buf_1 A to nand2_1 B, load 0.01 pF, "
                          "fall at 0.4 ns']", damage=drop_last_point)
 
     def test_capacitance_report_without_an_edge(self):
@@ -372,7 +391,7 @@ class BrokenInput(unittest.TestCase):
             for edge in ("rise", "fall"):
                 row = f"| B | {edge} | 1 | 2.400 | 2.400 | 0.0 | to Y [] | to Y [] |\n"
                 replace_in(today, row, "")(folder, arguments)
-        self.assertFails("slew_0.1: the pins of nand2_1 are not today's: ['B']", damage=drop_pin_b)
+        self.assertFails("slew_0.1: the pins of nand2_1 are not the swing's: ['B']", damage=drop_pin_b)
 
     def test_signoff_report_without_the_capacitance_items(self):
         for signoff, message in (([SIGNOFF_ITEMS[4]], "no capacitance item at tt_025C_1v80"),
@@ -391,7 +410,7 @@ class BrokenInput(unittest.TestCase):
                                                                                  '{"checks": '))
 
     def test_paths_that_differ_between_candidates(self):
-        self.assertFails("slew_0.1: its timed paths are not today's: "
+        self.assertFails("slew_0.1: its timed paths are not the swing's: "
                          "[('alu4', 'worst cout'), ('alu4', 'worst zero')]",
                          damage=replace_in("study/slew_0.1/paths.tsv", "\tworst cout\t", "\tworst zero\t"))
 
