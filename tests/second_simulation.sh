@@ -105,7 +105,7 @@ within "a221oi_1 fall_capacitance A1 (pF)" "$a221oi_fall_pf" "$deck_a221oi_fall_
 within "clkinv_8 rise_capacitance A (pF)" "$clkinv_rise_pf" "$deck_clkinv_rise_pf" >> "$report" || status=1
 within "clkinv_8 fall_capacitance A (pF)" "$clkinv_fall_pf" "$deck_clkinv_fall_pf" >> "$report" || status=1
 
-# KNOWN MISS
+# SWAPPED EDGES
 # A swapped rise and fall shows only where a pin's two edges are further apart than the
 # tolerance. These rows are printed for the record and never change the exit status.
 swap_rows=""
@@ -127,7 +127,7 @@ swap_check "a221oi_1 A1" "$a221oi_rise_pf" "$a221oi_fall_pf" "$deck_a221oi_rise_
 swap_check "clkinv_8 A" "$clkinv_rise_pf" "$clkinv_fall_pf" "$deck_clkinv_rise_pf" "$deck_clkinv_fall_pf"
 {
   echo
-  echo "## Known miss"
+  echo "## Swapped edges"
   echo
   echo "A library with rise and fall capacitance swapped would be compared as below, each library figure against the deck's other edge. These rows do not set the exit status."
   echo

@@ -121,23 +121,10 @@ EdgeFigures probeCapacitance(const dc::CapacitanceDefinition& definition, const 
 }  // namespace
 
 // DEFINITION FILE
-TEST(CapacitanceDefinition, CommittedFileKeepsTheWholeSwing) {
+TEST(CapacitanceDefinition, CommittedFileIsTheSlewWindowAtTheStudysPoint) {
   const auto definition = dc::readCapacitanceDefinition(source("decks/capacitance.toml"));
-  EXPECT_EQ(definition.kind, dc::CapacitanceKind::Swing);
-}
-
-// The committed file's commented lines, put to use, give a window definition
-TEST(CapacitanceDefinition, CommittedFileReadsAsAWindowWithItsLinesUncommented) {
-  std::string text = dc::readText(source("decks/capacitance.toml"));
-  for (const auto& [from, to] : {std::pair<std::string, std::string>{"definition = \"swing\"", "definition = \"delay\""},
-                                 {"# slew_ns", "slew_ns"}, {"# load_pf", "load_pf"}}) {
-    const auto at = text.find(from);
-    ASSERT_NE(at, std::string::npos) << from;
-    text.replace(at, from.size(), to);
-  }
-  const auto definition = dc::readCapacitanceDefinition(definitionFile("committed_window", text));
-  EXPECT_EQ(definition.kind, dc::CapacitanceKind::Delay);
-  EXPECT_DOUBLE_EQ(definition.slewNs, 0.1);
+  EXPECT_EQ(definition.kind, dc::CapacitanceKind::Slew);
+  EXPECT_DOUBLE_EQ(definition.slewNs, 0.05);
   EXPECT_DOUBLE_EQ(definition.loadPf, 0.005);
 }
 
