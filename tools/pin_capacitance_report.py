@@ -290,7 +290,7 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
             why.append(f"below the floor on {c['margin'][1]}")
         past = paths_past_bound(c)
         if past:
-            why.append(f"{len(past)} paths past {PATH_BOUND_PCT} %")
+            why.append(f"{len(past)} path{'' if len(past) == 1 else 's'} past {PATH_BOUND_PCT} %")
         if not why:
             why.append(f"worst path {worst_path(c)[0]:+.2f} %")
         reasons.append(f"{c['name']} ({', '.join(why)})")
