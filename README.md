@@ -13,7 +13,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`; reports/mission_corners.md, written by tools/mission_corners.py through `make mission-corners`) |
-| Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`); timed paths of three designs against whole-design ngspice runs (`duty-corner paths`), Yosys mapping of alu4 with equivalence over every vector (tools/mapping_check.py) and OpenSTA's SDF written and read back (tools/sdf_check.py), at every corner |
+| Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`); timed paths of five designs against whole-design ngspice runs (`duty-corner paths`), Yosys mapping of alu4 with equivalence over every vector (tools/mapping_check.py) and OpenSTA's SDF written and read back (tools/sdf_check.py), at every corner |
 | Figures | reports/corners.md (the fresh corners against the kit, per cell and netlist kind), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md, reports/timed_paths.md, reports/pin_capacitance.md, reports/extracted_signoff.md, reports/waveform_passes.md |
 | Activity | `duty-corner activity` writes the missions act_alu4_rand4k_10y_sine25C125C and act_alu4_low4k_10y_sine25C125C, whose probabilities are the mean duties of alu4's pins under two workloads (reports/activity.md) |
 | Pin orders | `duty-corner pin-orders` ranks every cell's legal pin orders by the stress of each NBTI mission (reports/pin_orders.md) |
@@ -60,17 +60,19 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, whi
 | stage bench | `duty-corner stages --mission M --lib L --netlists build/NAME --stages tests/cases/stages/stages.toml --work W --out R --table T` | build/reports/stages_NAME.md and .tsv, each driver's delay and slew into a real receiver pin, OpenSTA against ngspice |
 | mission report | `tools/mission_corners.py --build B --missions "..." --fresh F --cells "..." --pending P --run T --out R` | build/reports/mission_corners.md, every NBTI mission's equivalent time, shift ranges, shift-check medians and written cells |
 
-Arcs come from the function strings and are matched one to one with the shipped timing groups, by related pin and sense, so that xor3_1, fa_1 and mux2i_2 get a group of each sense where the kit has one. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. Each input's capacitance is the charge drawn from its driver over the whole swing, divided by the supply, measured at the group's first index slew and load in every side state of every group the pin is related to, on each edge apart; rise_capacitance and fall_capacitance take the greatest, and capacitance is their mean. The spread over the states is written beside each fragment as CELL.capacitance.md.
+Arcs come from the function strings and are matched one to one with the shipped timing groups, by related pin and sense, so that xor3_1, fa_1 and mux2i_2 get a group of each sense where the kit has one. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. Each input's capacitance is the charge drawn from its source between the input's slew thresholds on a ramp of 0.05 ns with 5 fF on every output, divided by the voltage that the window sweeps, measured in every side state of every group the pin is related to, on each edge apart; rise_capacitance and fall_capacitance take the greatest, and capacitance is their mean (see Input capacitance). The spread over the states is written beside each fragment as CELL.capacitance.md.
 
 ## Input capacitance
 
-decks/capacitance.toml states the definition once, for every cell, and `characterise --capacitance-definition F` reads it (the Makefile's CAPACITANCE). It can also take the charge from the start of the input's edge up to its delay threshold (`delay`), or between its slew thresholds (`slew`), each divided by the voltage it sweeps. A window figure depends on the input's slew and on when the output moves, so a window definition carries its own slew and output load and is measured there on every pin, not at the first index point.
+decks/capacitance.toml states the definition once, for every cell, and `characterise --capacitance-definition F` reads it (the Makefile's CAPACITANCE). An input's rise_capacitance and fall_capacitance are the charge that it draws between its slew thresholds (20 and 80 % of vdd) while it is driven by a straight ramp of 0.05 ns between those thresholds, with 5 fF on every output, divided by the 0.6 vdd that the window sweeps. The file can also give the charge over the whole swing at each group's first index point (`swing`) or the charge from the start of the edge up to the delay threshold (`delay`). A window figure depends on the input's slew and on when the output moves, so a window definition carries its own slew and output load and is measured there on every pin.
 
-The definition was chosen on the stage bench (`duty-corner stages`, tests/cases/stages/stages.toml): nand2_1, buf_1 and a221oi_1 driving the inputs of clkinv_8, fa_1 and mux2i_2 at three input slews on both edges, one of them with the receiver as the driver's only load. ngspice's delay and slew of the driver, in its slowest side state, are the reference for OpenSTA's on the written library. `make capacitance-study` built the fresh corner once with each candidate, the charge over the swing and both windows at 0.02, 0.05, 0.1 and 0.2 ns with 5 fF on the outputs, and timed each on the stage bench and on the timed paths. reports/pin_capacitance.md gives every candidate's stage errors, its distance from signoff's floor (a factor of 1.35 below signoff's own charge over the swing) on every pin, and its path errors.
+The definition is chosen on whole timed paths. `make capacitance-study` built the fresh corner once with each candidate, the charge over the swing and both windows at 0.02, 0.05, 0.1 and 0.2 ns with 5 fF on the outputs, and timed every path of the timed-path check on each candidate's library, the two-stage designs among them. A candidate qualifies when each edge of every pin lies at or above signoff's floor (a factor of 1.35 below signoff's own charge over the swing) and every path lies within 10 %, and the one whose worst path error is least is chosen. reports/pin_capacitance.md gives every candidate's path errors, its stage errors and its distance from the floor on every pin.
 
-We keep the charge over the swing. A falling clkinv_8 input draws 15.3 to 16.0 fF by its 50 % point but 18.0 to 23.0 fF between 20 and 80 %, for input slews of 0.02 to 0.2 ns, because the inverter's output starts to move within the edge. One number cannot serve both the driver's delay and its slew: with the swing's 22.1 fF, nand2_1 falling into clkinv_8 is 30 % slow in OpenSTA and its slew 15 % short, and the two largely cancel in the next stage, so every timed path at tt_025C_1v80 lies within 1.8 %. Every window figure that brought that stage's delay within 10 % (the delay window at every slew, the slew window at 0.02 ns) also cut its slew by 27 to 37 % and made 7 to 9 of the 12 timed paths worse by more than half a point, the chain down to -10.2 %; the other slew windows made 3 to 8 worse. The delay windows also fell below signoff's floor on clkinv_8 A (15.3 to 16.0 fF against 16.4 fF). Into fa_1 and mux2i_2, whose inputs draw little Miller charge, the swing figure leaves the driver within 10.6 % in delay and 12.5 % in slew at tt_025C_1v80.
+A falling clkinv_8 input draws much of its charge only once the inverter's output starts to move, which behind a slow driver comes after the driver's 50 % point. The charge over the swing gave clkinv_8 A 22.1 fF on both edges, so nand2_1 driving clkinv_8 alone was 13.9 % slow as a path at tt_025C_1v80 and 14.6 % at ss_100C_1v60. The slew window gives 21.18 fF rise and 19.07 fF fall at tt_025C_1v80, beside the kit's 21.58 and 18.84 fF, and the worst path at that corner is then the chain at -5.1 %. The delay windows fell below signoff's floor on clkinv_8 A, and the wider slew windows left the two-stage path 8.9 % (0.1 ns) and 16.6 % (0.2 ns) slow. One figure cannot give a driver into clkinv_8 both its delay and its slew: on the stage bench OpenSTA's slew of such a driver is up to 23 % short, and the next stage makes up part of it.
 
-The stage bench stays as a check at every CI corner (`make stages`, build/reports/stages_NAME.md). Each stage carries its own delay and slew bounds in tests/cases/stages/stages.toml, stated there once and set from the errors of the charge over the swing at the three CI corners, so that a change that makes any stage worse fails. A remedy for the clkinv_8 stages is a receiver model that gives the two halves of the edge their own capacitance. OpenSTA 3.1 ignored a receiver_capacitance group when the nets carry no parasitics, so this waits for a design with parasitics.
+The window is measured at every corner on that corner's netlist, so an aged clkinv_8, whose output moves later, draws less within it (16.66 fF fall at nbti_10y_sine25C125C_p50). In the build of every mission by make on the sources of commit ccee002 (reports/timed_paths.md) every path at every mission lies within 8.3 % of ngspice. The worst is the chain's start rise to cout rise at the aged corners (-8.24 % at nbti_10y_sine25C125C_skew), and the two-stage designs lie within 7.3 %.
+
+The stage bench stays as a check at every CI corner (`make stages`, build/reports/stages_NAME.md). Each stage carries its own delay and slew bounds in tests/cases/stages/stages.toml, stated there once and set from the present definition's errors at the three CI corners, so that a change that makes any stage worse fails. A remedy for the clkinv_8 stages is a receiver model that gives the two halves of the edge their own capacitance. OpenSTA 3.1 ignored a receiver_capacitance group when the nets carry no parasitics, so this waits for a design with parasitics.
 
 ## Grid refinement
 
@@ -98,6 +100,8 @@ These checks show that a written library works in a timing flow. `make designs` 
 |---|---|---|
 | chain | a structural path through all eight cells, buf_1 and clkinv_8 each with a fanout of three | start to cout, both edges |
 | carry | a four-bit fa_1 ripple carry | cin to cout, both edges |
+| nand_clkinv | nand2_1 driving clkinv_8 alone, nand2_1 B at a port | start to y, both edges |
+| buf_clkinv | buf_1 driving clkinv_8 alone | start to y, both edges |
 | alu4 | a four-bit add-or-and block with nine inputs, its fa_1 and mux2i_2 instantiated in the RTL and the rest mapped by Yosys | the worst path to each of its six outputs |
 
 Every side input of the structural designs is a primary input. OpenSTA (sta/timed_paths.tcl) reads the library and the netlist, sets a 0.1 ns transition at every input and 10 fF at every output, and reports each path with its stages. ngspice runs the whole design from the subcircuits that the corner was characterised on (build/NAME/CELL.sp), with a straight ramp of the same 20 to 80 % time at the start point and the same capacitors (decks/path.sp). The delay runs from the start's 50 % crossing to the end's last 50 % crossing, and the end must start and finish within 10 % of vdd of its rails.
@@ -108,7 +112,7 @@ The path runs use trtol=7 (decks/path_spice.toml) instead of the benches' 0.15, 
 
 The mapping check runs `synth -flatten`, `abc -liberty` and `stat -liberty` on alu4 with the instantiated cells kept, allows only the library's cells in the result, and simulates the mapped netlist against the RTL over all 512 input vectors with Icarus Verilog and the kit's functional models. The SDF check writes SDF of the mapped alu4 with OpenSTA and reads it back in a fresh session, and the worst arrival at every output and edge must agree to 1 ps with no warning. OpenSTA writes the two sense groups of a non-unate arc (fa_1 to SUM, mux2i_2 S, xor3_1) as two plain IOPATH lines and keeps only the second when it reads them, which made alu4's y outputs 208 ps fast at tt_025C_1v80. The check therefore splits each such pair into a posedge and a negedge line, telling the senses apart by OpenSTA's own report_dcalc, and keeps the SDF both as written and as split.
 
-A design whose cell a corner withholds is not run there, and its report names the cell and its row. A cell that is neither in the library nor withheld fails the check by name. At ss_100C_1v60 the mapping check maps alu4 with its withheld fa_1 and mux2i_2 as black boxes, and the SDF and timed-path checks are not run on any design.
+A design whose cell a corner withholds is not run there, and its report names the cell and its row. A cell that is neither in the library nor withheld fails the check by name. At ss_100C_1v60 the mapping check maps alu4 with its withheld fa_1 and mux2i_2 as black boxes, the SDF check is not run, and the timed-path check runs nand_clkinv and buf_clkinv alone.
 
 ## Signal probabilities from activity
 
