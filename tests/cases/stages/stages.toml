@@ -8,7 +8,7 @@
 # misses is judged on whole paths against the 10 % of the timed-path check, whose designs include two of
 # these stages with the receiver's input as the driver's only load. clkinv_8's input draws much of its
 # charge only once its output moves, so no one figure gives a driver into it both its delay and its
-# slew: OpenSTA's slew of such a driver is up to 23 % short.
+# slew: OpenSTA's slew of such a driver is up to 23 % short at tt_025C_1v80.
 slews_ns = [0.02, 0.1, 0.4]
 receiver_load_pf = 0.005
 

@@ -68,7 +68,7 @@ decks/capacitance.toml states the definition once, for every cell, and `characte
 
 The definition is chosen on whole timed paths. `make capacitance-study` built the fresh corner once with each candidate, the charge over the swing and both windows at 0.02, 0.05, 0.1 and 0.2 ns with 5 fF on the outputs, and timed every path of the timed-path check on each candidate's library, the two-stage designs among them. A candidate qualifies when each edge of every pin lies at or above signoff's floor (a factor of 1.35 below signoff's own charge over the swing) and every path lies within 10 %, and the one whose worst path error is least is chosen. reports/pin_capacitance.md gives every candidate's path errors, its stage errors and its distance from the floor on every pin.
 
-A falling clkinv_8 input draws much of its charge only once the inverter's output starts to move, which behind a slow driver comes after the driver's 50 % point. The charge over the swing gave clkinv_8 A 22.1 fF on both edges, so nand2_1 driving clkinv_8 alone was 13.9 % slow as a path at tt_025C_1v80 and 14.6 % at ss_100C_1v60. The slew window gives 21.18 fF rise and 19.07 fF fall at tt_025C_1v80, beside the kit's 21.58 and 18.84 fF, and the worst path at that corner is then the chain at -5.1 %. The delay windows fell below signoff's floor on clkinv_8 A, and the wider slew windows left the two-stage path 8.9 % (0.1 ns) and 16.6 % (0.2 ns) slow. One figure cannot give a driver into clkinv_8 both its delay and its slew: on the stage bench OpenSTA's slew of such a driver is up to 23 % short, and the next stage makes up part of it.
+A falling clkinv_8 input draws much of its charge only once the inverter's output starts to move, which behind a slow driver comes after the driver's 50 % point. The charge over the swing gave clkinv_8 A 22.1 fF on both edges, so nand2_1 driving clkinv_8 alone was 13.9 % slow as a path at tt_025C_1v80 and 14.6 % at ss_100C_1v60. The slew window gives 21.18 fF rise and 19.07 fF fall at tt_025C_1v80, beside the kit's 21.58 and 18.84 fF, and the worst path at that corner is then the chain at -5.1 %. The delay windows fell below signoff's floor on clkinv_8 A, and the wider slew windows left the two-stage path 8.9 % (0.1 ns) and 16.6 % (0.2 ns) slow. One figure cannot give a driver into clkinv_8 both its delay and its slew: on the stage bench at tt_025C_1v80 OpenSTA's slew of such a driver is up to 23 % short, and the next stage makes up part of it.
 
 The window is measured at every corner on that corner's netlist, so an aged clkinv_8, whose output moves later, draws less within it (16.66 fF fall at nbti_10y_sine25C125C_p50). In the build of every mission by make on the sources of commit ccee002 (reports/timed_paths.md) every path at every mission lies within 8.3 % of ngspice. The worst is the chain's start rise to cout rise at the aged corners (-8.24 % at nbti_10y_sine25C125C_skew), and the two-stage designs lie within 7.3 %.
 
