@@ -143,7 +143,7 @@ The cell list is read from the kit's tt_025C_1v80 Liberty by `duty-corner cells`
 
 A cell is left out of the whole library, with its row on signoff/pending, when its run fails or when its own median error against the kit's tt_025C_1v80 tables is past 10 %, at both corners, since an aged model is no better than its fresh twin. Each library reads only its own configurations' liberty rows (`--pending-names`), so a row under library_tt does not withhold the cell from the CI sample's library, whose configuration bounds the median over its eight cells.
 
-In the build of `make library` from an empty folder at commit 3879cac (reports/library.md), 105 of the 134 cells built so far are written at both corners. 26 are withheld for their own median against the kit. Twelve are the largest drives of the buffers and inverters and nand2_8 and nor2_8, which run 9 to 25 % faster than the kit's tables (signed medians); a C-only extraction, with no wire resistance, would explain that, but this is not tested yet. The other fourteen are small cells (the one-drive OR gates, buf_1, clkbuf_1, and2_0, nand4_1, nand4b_1 and two delay cells), 10 to 15 % slower than the kit. Three cells fail in extraction (nor4bb_4, probe_p_8 and probec_p_8), each with its reason on signoff/pending. signoff gives OPEN at both corners, on those rows alone: logic 105 of 105 and arcs 2,358 of 2,358 at each corner, and a median of 4.86 % against the kit over the written cells at tt_025C_1v80. The shift check finds the median slowdown of each of the 262 aged arcs of the written cells above two tolerances of its fresh twin, with no miss.
+In the build of `make library` from an empty folder at commit 3879cac (reports/library.md), 105 of the 134 cells built so far are written at both corners. 26 are withheld for their own median against the kit. Twelve are the largest drives of the buffers and inverters and nand2_8 and nor2_8, which run 9 to 25 % faster than the kit's tables (signed medians); a C-only extraction, with no wire resistance, would explain that, but this is not tested yet. The other fourteen are small cells (the one-drive OR gates, buf_1, clkbuf_1, and2_0, nand4_1, nand4b_1 and two delay cells), 10 to 15 % slower than the kit. Three cells fail in extraction (nor4bb_4, probe_p_8 and probec_p_8), each with its reason on signoff/pending. signoff gives OPEN at both corners, on those rows alone: logic 105 of 105 and arcs 2,358 of 2,358 at each corner, and a median of 4.86 % against the kit over the written cells at tt_025C_1v80. The shift check finds the median slowdown of each of the 262 aged arcs of the written cells above two tolerances of its fresh twin, with no miss. `make library` with the signed families, from an empty folder on the sources of commit ccee002, whose inputs' capacitance is the slew window, wrote and withheld the same cells, and signoff gave the same verdicts and figures at both corners (arcs 2,358 of 2,358, every pin's capacitance among them, and the median of 4.86 %).
 
 CI does not characterise the whole library. It runs the steps that cost no transient over every listed cell on the kit's plain netlists, with no extraction: `duty-corner cell-checks` matches each cell's arcs one to one with the kit's timing groups, builds its stress graph and every pfet's PD at nbti_10y_sine25C125C_p50, and evaluates the netlist at switch level against the kit's function string over every input vector. It fails by cell name. CI also checks that signoff/library_cells.toml is what `duty-corner cells` writes now. reports/library.md gives the cells written, withheld and failed per family, the medians against the kit, the centre shares and the cost of each family.
 
