@@ -10,6 +10,7 @@ import subprocess
 import sys
 from decimal import Decimal
 
+from paths_report import BOUND_PCT as PATH_BOUND_PCT
 from report_common import finish, header_problem
 
 LIBRARY = "sky130_fd_sc_hd"
@@ -21,8 +22,6 @@ PATH_COLUMNS = ("corner", "design", "path", "stages", "sta_ns", "spice_ns", "sen
 NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 # signoff compares pin capacitance within this factor of its own charge over the swing
 SIGNOFF_FACTOR = Decimal("1.35")
-# the specification's bound on a whole timed path, in % of the ngspice delay
-PATH_BOUND_PCT = Decimal(10)
 SIGNOFF_TEXT = re.compile(r"charge over swing in ngspice is ([0-9.eE+-]+)(?: to ([0-9.eE+-]+))? fF")
 
 
