@@ -12,4 +12,8 @@ namespace dc {
 // values, values that do not fill the index, and any value that is not finite.
 double interpolate(const Table& table, double x1, double x2);
 
+// The same, and outside the grid as OpenSTA reads a table there: the first or last interval of
+// each axis, its line carried on past the index
+double interpolateOrExtend(const Table& table, double x1, double x2);
+
 }  // namespace dc

@@ -56,7 +56,7 @@ std::vector<PathDesign> readPathDesigns(const std::string& tomlPath) {
     const toml::table* table = node.as_table();
     if (!table) throw NetlistError(tomlPath + ": a [[design]] entry is not a table");
     for (const auto& [key, value] : *table)
-      if (key != "name" && key != "verilog" && key != "mapped" && key != "between")
+      if (key != "name" && key != "verilog" && key != "mapped" && key != "between" && key != "input_transitions_ns")
         throw NetlistError(tomlPath + ": unknown key " + std::string(key.str()));
     PathDesign design;
     design.name = table->get_as<std::string>("name") ? table->get_as<std::string>("name")->get() : "";
@@ -77,6 +77,21 @@ std::vector<PathDesign> readPathDesigns(const std::string& tomlPath) {
     }
     if (design.worstToOutputs == !design.between.empty())
       throw NetlistError(tomlPath + ": design " + design.name + " is timed by its worst paths or between ports, not both");
+    if (table->contains("input_transitions_ns")) {
+      const toml::array* slews = table->get_as<toml::array>("input_transitions_ns");
+      if (!slews || slews->empty())
+        throw NetlistError(tomlPath + ": design " + design.name + ": input_transitions_ns takes a list of numbers");
+      for (const auto& slew : *slews) {
+        const auto value = slew.value<double>();
+        if (!value || !(*value > 0))
+          throw NetlistError(tomlPath + ": design " + design.name + ": each input transition is a number of ns above zero");
+        if (std::find(design.inputTransitionsNs.begin(), design.inputTransitionsNs.end(), *value) !=
+            design.inputTransitionsNs.end())
+          throw NetlistError(tomlPath + ": design " + design.name + ": the input transition " +
+                             spiceNumber(*value) + " ns is given twice");
+        design.inputTransitionsNs.push_back(*value);
+      }
+    }
     designs.push_back(design);
   }
   return designs;
@@ -231,7 +246,7 @@ std::vector<StageCheck> checkStages(const LibertyGroup& library, const std::stri
     }
     check.arc = stage.inputPin + " " + edgeWord(stage.inputRises) + " to " + stage.outputPin + " " +
                 edgeWord(stage.outputRises) + ", " + table + " " + sense;
-    check.tableNs = interpolate(values, stage.inputSlewNs, stage.loadPf);
+    check.tableNs = interpolateOrExtend(values, stage.inputSlewNs, stage.loadPf);
     checks.push_back(check);
   }
   return checks;
@@ -400,7 +415,7 @@ std::vector<double> Simulation::run(const TimedPathsResult& result, const std::v
         const Sensitised& vector = path.vectors[request.vector];
         BenchPoint point;
         point.inputRises = path.sta.startRises;
-        point.slewNs = options.inputSlewNs;
+        point.slewNs = path.inputSlewNs;
         point.loadPf = options.outputLoadPf;
         point.settleNs = std::max(0.5, 3 * path.sta.arrivalNs);
         point.windowScale = scale;
@@ -554,48 +569,57 @@ TimedPathsResult runTimedPaths(const TimedPathsOptions& options, std::ostream& l
     for (const auto& [from, to] : design.between) requests << " {between " << from << " " << to << "}";
     if (design.worstToOutputs)
       for (const auto& port : netlist.outputs) requests << " {worst " << port << "}";
-    const std::string settings = options.workDir + "/" + design.name + ".sta.tcl";
-    writeText(settings, "set lib_file " + std::filesystem::absolute(options.libraryPath).string() +
-                            "\nset netlist_file " + std::filesystem::absolute(verilog).string() + "\nset top " +
-                            design.name + "\nset input_slew " + number(options.inputSlewNs) + "\nset output_load " +
-                            number(options.outputLoadPf) + "\nset requests {" + requests.str() + " }\nsource " +
-                            std::filesystem::absolute(options.staScript).string() + "\n");
-    const std::string staLog = options.workDir + "/" + design.name + ".sta.log";
-    const std::string report =
-        runTool(options.sta + " -no_init -no_splash -exit " + shellQuoted(settings), staLog, "OpenSTA on " + design.name);
-    for (const auto& line : complaints(report))
-      result.failures.push_back(design.name + ": OpenSTA says: " + line);
-    for (const auto& sta : parseStaReports(report, staLog)) {
-      TimedPath path;
-      path.design = design.name;
-      path.name = sta.name;
-      path.found = sta.found;
-      path.sta = sta.path;
-      if (path.found) {
-        for (const auto& check : checkStages(library, design.name, sta.name, path.sta)) {
-          result.stageChecks.push_back(check);
-          if (!check.agrees())
-            result.failures.push_back(design.name + " " + sta.name + ": " + check.instance + " " + check.arc +
-                                      ": OpenSTA " + format("%.6f", check.staNs) + " ns against the table's " +
-                                      format("%.6f", check.tableNs) + " ns at " + format("%g", check.slewNs) +
-                                      " ns and " + format("%g", check.loadPf) + " pF");
+    // Each of the design's input transitions, or the check's; a path at another transition than the
+    // check's is named with it
+    const std::vector<double> slews =
+        design.inputTransitionsNs.empty() ? std::vector<double>{options.inputSlewNs} : design.inputTransitionsNs;
+    for (const double slew : slews) {
+      const bool own = slew == options.inputSlewNs;
+      const std::string stem = options.workDir + "/" + design.name + (own ? "" : "_" + number(slew) + "ns");
+      const std::string settings = stem + ".sta.tcl";
+      writeText(settings, "set lib_file " + std::filesystem::absolute(options.libraryPath).string() +
+                              "\nset netlist_file " + std::filesystem::absolute(verilog).string() + "\nset top " +
+                              design.name + "\nset input_slew " + number(slew) + "\nset output_load " +
+                              number(options.outputLoadPf) + "\nset requests {" + requests.str() + " }\nsource " +
+                              std::filesystem::absolute(options.staScript).string() + "\n");
+      const std::string staLog = stem + ".sta.log";
+      const std::string report =
+          runTool(options.sta + " -no_init -no_splash -exit " + shellQuoted(settings), staLog, "OpenSTA on " + design.name);
+      for (const auto& line : complaints(report))
+        result.failures.push_back(design.name + ": OpenSTA says: " + line);
+      for (const auto& sta : parseStaReports(report, staLog)) {
+        TimedPath path;
+        path.design = design.name;
+        path.name = sta.name + (own ? "" : " at " + number(slew) + " ns");
+        path.inputSlewNs = slew;
+        path.found = sta.found;
+        path.sta = sta.path;
+        if (path.found) {
+          for (const auto& check : checkStages(library, design.name, path.name, path.sta)) {
+            result.stageChecks.push_back(check);
+            if (!check.agrees())
+              result.failures.push_back(design.name + " " + path.name + ": " + check.instance + " " + check.arc +
+                                        ": OpenSTA " + format("%.6f", check.staNs) + " ns against the table's " +
+                                        format("%.6f", check.tableNs) + " ns at " + format("%g", check.slewNs) +
+                                        " ns and " + format("%g", check.loadPf) + " pF");
+          }
+          path.vectors = sensitisingVectors(netlist, logic, path.sta);
+          path.sensitising = path.vectors.size();
+          if (!options.everyVector) path.vectors = alikeVectors(netlist, logic, path.sta, path.vectors);
+        } else {
+          // No path in OpenSTA: the logic must agree that no vector moves the end this way
+          std::istringstream words(sta.name);
+          std::string fromEdge, toEdge;
+          StaPath ends;
+          words >> ends.start >> fromEdge >> ends.end >> toEdge;
+          ends.startRises = fromEdge == "rise";
+          ends.endRises = toEdge == "rise";
+          if (!sensitisingVectors(netlist, logic, ends).empty())
+            result.failures.push_back(design.name + " " + path.name + ": OpenSTA finds no path, yet the logic moves " +
+                                      ends.end + " this way");
         }
-        path.vectors = sensitisingVectors(netlist, logic, path.sta);
-        path.sensitising = path.vectors.size();
-        if (!options.everyVector) path.vectors = alikeVectors(netlist, logic, path.sta, path.vectors);
-      } else {
-        // No path in OpenSTA: the logic must agree that no vector moves the end this way
-        std::istringstream words(sta.name);
-        std::string fromEdge, toEdge;
-        StaPath ends;
-        words >> ends.start >> fromEdge >> ends.end >> toEdge;
-        ends.startRises = fromEdge == "rise";
-        ends.endRises = toEdge == "rise";
-        if (!sensitisingVectors(netlist, logic, ends).empty())
-          result.failures.push_back(design.name + " " + sta.name + ": OpenSTA finds no path, yet the logic moves " +
-                                    ends.end + " this way");
+        result.paths.push_back(path);
       }
-      result.paths.push_back(path);
     }
   }
 
@@ -668,7 +692,8 @@ std::string pathsReport(const TimedPathsResult& result, const TimedPathsOptions&
   out << "# Timed paths at " << options.mission.name << "\n\n"
       << "OpenSTA's path delays on " << options.libraryPath << " against ngspice runs of the whole design, built from "
       << "the subcircuits in " << options.netlistDir << ". Every input has a " << options.inputSlewNs
-      << " ns transition (20 to 80 %) and every output a " << options.outputLoadPf * 1000
+      << " ns transition (20 to 80 %), or each of its design's own transitions where the path's name ends with "
+      << "one, and every output a " << options.outputLoadPf * 1000
       << " fF load on both sides. Each path is simulated under every side input vector that keeps each of its "
       << "stages sensitised and moves its end port with the path's edges, and OpenSTA is compared with the "
       << "slowest of them. The bound is 10 % of the ngspice delay.\n\n"

@@ -22,12 +22,14 @@ namespace dc {
 // library holds the slowest side state of every arc.
 
 // tests/cases/designs/timed_paths.toml: each design, and either the port pairs
-// to time both ways or the worst path to every output.
+// to time both ways or the worst path to every output, and the input transitions
+// it is timed at when they are not the check's alone.
 struct PathDesign {
   std::string name;                  // the top module
   std::string verilog;               // a structural netlist, or where the mapping check writes one
   bool worstToOutputs = false;       // time the worst path to each output
   std::vector<std::pair<std::string, std::string>> between;   // start and end ports
+  std::vector<double> inputTransitionsNs;   // 20 to 80 %; empty for the check's own
 };
 std::vector<PathDesign> readPathDesigns(const std::string& tomlPath);
 
@@ -55,7 +57,9 @@ std::vector<Sensitised> alikeVectors(const Netlist& netlist, const LibraryLogic&
 
 // One OpenSTA path and its ngspice runs
 struct TimedPath {
-  std::string design, name;          // name: "start rise cout fall" or "worst y[3]"
+  std::string design, name;          // name: "start rise cout fall" or "worst y[3]", and " at 0.02 ns"
+                                     // at an input transition other than the check's
+  double inputSlewNs = 0;            // the start's transition, 20 to 80 %
   bool found = false;                // OpenSTA has a path
   StaPath sta;
   std::size_t sensitising = 0;       // every vector that sensitises the path
@@ -95,7 +99,7 @@ struct TimedPathsOptions {
   std::string spiceOptions;          // of the path runs
   std::string benchOptions;          // the benches' own, for the second simulation; empty for none
   std::string pendingText;
-  double inputSlewNs = 0.1;          // 20 to 80 % at every input
+  double inputSlewNs = 0.1;          // 20 to 80 % at every input, where a design gives no transitions
   double outputLoadPf = 0.01;        // at every output
   bool everyVector = false;          // simulate every sensitising vector, none standing for others
   int workers = 2;

@@ -75,3 +75,42 @@ TEST(Interpolate, GarbledTableFails) {
   t.values = {1, 2, 5};
   EXPECT_THROW(dc::interpolate(t, 1, 15), dc::MeasureError);
 }
+
+// Outside the grid the first or last interval's line carries on, as OpenSTA reads a table there
+TEST(InterpolateOrExtend, BelowTheFirstIndexInBothAxes) {
+  // d1 = (0.5 - 1) / 1 = -1/2, d2 = (5 - 10) / 10 = -1/2 on the corners 1, 2 (index_2) and 3, 7 (index_1):
+  // 2.25 * 1 - 0.75 * 3 - 0.75 * 2 + 0.25 * 7 = 0.25
+  const double d1 = -0.5, d2 = -0.5;
+  const double expected = (1 - d1) * (1 - d2) * 1 + d1 * (1 - d2) * 3 + (1 - d1) * d2 * 2 + d1 * d2 * 7;
+  EXPECT_NEAR(dc::interpolateOrExtend(table(), 0.5, 5), expected, 1e-12);
+  EXPECT_NEAR(expected, 0.25, 1e-12);
+}
+
+TEST(InterpolateOrExtend, PastTheLastIndexInBothAxes) {
+  // d1 = (5 - 2) / 2 = 3/2 of 2..4, d2 = (65 - 20) / 30 = 3/2 of 20..50, on 7, 11, 17 and 31:
+  // 0.25 * 7 - 0.75 * 17 - 0.75 * 11 + 2.25 * 31 = 50.5
+  const double d1 = 1.5, d2 = 1.5;
+  const double expected = (1 - d1) * (1 - d2) * 7 + d1 * (1 - d2) * 17 + (1 - d1) * d2 * 11 + d1 * d2 * 31;
+  EXPECT_NEAR(dc::interpolateOrExtend(table(), 5, 65), expected, 1e-12);
+  EXPECT_NEAR(expected, 50.5, 1e-12);
+}
+
+TEST(InterpolateOrExtend, OutsideOneAxisAndInsideTheOther) {
+  // Below index_1 by a quarter of its first interval, halfway along index_2's last interval:
+  // d1 = -1/4 on 1..2, d2 = 1/2 on 20..50: (1.25)(0.5)(2) + (-0.25)(0.5)(7) + (1.25)(0.5)(5) + (-0.25)(0.5)(11)
+  EXPECT_NEAR(dc::interpolateOrExtend(table(), 0.75, 35), 1.25 * 0.5 * 2 - 0.25 * 0.5 * 7 + 1.25 * 0.5 * 5 -
+                                                               0.25 * 0.5 * 11, 1e-12);
+}
+
+TEST(InterpolateOrExtend, InsideTheGridAgreesWithInterpolate) {
+  for (const auto& [x1, x2] : {std::pair{1.5, 15.0}, {3.0, 40.0}, {3.5, 42.5}, {4.0, 50.0}, {1.0, 10.0}})
+    EXPECT_DOUBLE_EQ(dc::interpolateOrExtend(table(), x1, x2), dc::interpolate(table(), x1, x2)) << x1 << " " << x2;
+}
+
+TEST(InterpolateOrExtend, NonNumberAndGarbledTableFail) {
+  EXPECT_THROW(dc::interpolateOrExtend(table(), std::nan(""), 15), dc::MeasureError);
+  EXPECT_THROW(dc::interpolateOrExtend(table(), 1.5, INFINITY), dc::MeasureError);
+  auto t = table();
+  t.values.pop_back();
+  EXPECT_THROW(dc::interpolateOrExtend(t, 0.5, 15), dc::MeasureError);
+}

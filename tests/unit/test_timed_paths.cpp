@@ -542,9 +542,9 @@ TEST(Evaluate, CellTypeWithoutLogicFails) {
 }
 
 // DESIGNS
-TEST(PathDesigns, CommittedListHoldsFiveDesigns) {
+TEST(PathDesigns, CommittedListHoldsSevenDesigns) {
   const auto designs = dc::readPathDesigns(sourcePath("tests/cases/designs/timed_paths.toml"));
-  ASSERT_EQ(designs.size(), 5u);
+  ASSERT_EQ(designs.size(), 7u);
 
   EXPECT_EQ(designs[0].name, "chain");
   EXPECT_EQ(designs[0].verilog, "tests/cases/designs/chain.v");
@@ -567,10 +567,25 @@ TEST(PathDesigns, CommittedListHoldsFiveDesigns) {
   ASSERT_EQ(designs[3].between.size(), 1u);
   EXPECT_EQ(designs[3].between[0], std::make_pair(std::string("start"), std::string("y")));
 
-  EXPECT_EQ(designs[4].name, "alu4");
-  EXPECT_TRUE(designs[4].worstToOutputs);
-  EXPECT_TRUE(designs[4].verilog.empty());
-  EXPECT_TRUE(designs[4].between.empty());
+  for (std::size_t i = 0; i < 4; ++i) EXPECT_TRUE(designs[i].inputTransitionsNs.empty()) << designs[i].name;
+
+  EXPECT_EQ(designs[4].name, "nand_nand4b");
+  EXPECT_EQ(designs[4].verilog, "tests/cases/designs/nand_nand4b.v");
+  ASSERT_EQ(designs[4].between.size(), 1u);
+  EXPECT_EQ(designs[4].between[0], std::make_pair(std::string("start"), std::string("y")));
+  EXPECT_EQ(designs[4].inputTransitionsNs, (std::vector<double>{0.1, 0.02}));
+
+  EXPECT_EQ(designs[5].name, "clkinv_nand_nand4b");
+  EXPECT_EQ(designs[5].verilog, "tests/cases/designs/clkinv_nand_nand4b.v");
+  ASSERT_EQ(designs[5].between.size(), 1u);
+  EXPECT_EQ(designs[5].between[0], std::make_pair(std::string("start"), std::string("y")));
+  EXPECT_EQ(designs[5].inputTransitionsNs, (std::vector<double>{0.1, 0.02}));
+
+  EXPECT_EQ(designs[6].name, "alu4");
+  EXPECT_TRUE(designs[6].worstToOutputs);
+  EXPECT_TRUE(designs[6].verilog.empty());
+  EXPECT_TRUE(designs[6].between.empty());
+  EXPECT_TRUE(designs[6].inputTransitionsNs.empty());
 }
 
 TEST(PathDesigns, MissingFileFails) {
@@ -585,6 +600,16 @@ TEST(PathDesigns, BadEntriesFail) {
                       "corner = \"tt_025C_1v80\"\n"},
       {"verilog and mapped", "[[design]]\nname = \"carry\"\nverilog = \"carry.v\"\nmapped = true\n"},
       {"neither", "[[design]]\nname = \"carry\"\nbetween = [[\"cin\", \"cout\"]]\n"},
+      {"zero transition", "[[design]]\nname = \"carry\"\nverilog = \"carry.v\"\nbetween = [[\"cin\", \"cout\"]]\n"
+                          "input_transitions_ns = [0.1, 0.0]\n"},
+      {"transition twice", "[[design]]\nname = \"carry\"\nverilog = \"carry.v\"\nbetween = [[\"cin\", \"cout\"]]\n"
+                           "input_transitions_ns = [0.02, 0.02]\n"},
+      {"transition not a number", "[[design]]\nname = \"carry\"\nverilog = \"carry.v\"\n"
+                                  "between = [[\"cin\", \"cout\"]]\ninput_transitions_ns = [\"0.02\"]\n"},
+      {"empty transitions", "[[design]]\nname = \"carry\"\nverilog = \"carry.v\"\nbetween = [[\"cin\", \"cout\"]]\n"
+                            "input_transitions_ns = []\n"},
+      {"transitions not a list", "[[design]]\nname = \"carry\"\nverilog = \"carry.v\"\n"
+                                 "between = [[\"cin\", \"cout\"]]\ninput_transitions_ns = 0.02\n"},
   };
   for (const auto& [what, text] : cases) {
     const fs::path path = folder.path / "designs.toml";
