@@ -22,6 +22,7 @@ vvpwr vpwr 0 {{VDD}}
 {{ALTERS}}
 alter {{LOAD_NAME}} = {{LOAD}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
+{{Q_END}}
 meas tran q_{{K}} integ i({{IN_SOURCE}}) from={{Q_FROM}} to={{Q_TO}}
 print q_{{K}}
 destroy all

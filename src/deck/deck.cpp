@@ -190,6 +190,13 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
     if (!(point.chargeFrom >= 0 && point.chargeFrom < point.chargeTo && point.chargeTo <= 1))
       throw DeckError(source + ": bench point " + point.label + ": the charge window " + number(point.chargeFrom) +
                       " to " + number(point.chargeTo) + " is not a part of the ramp");
+    if (point.chargeToOutput && point.chargeFrom != 0)
+      throw DeckError(source + ": bench point " + point.label +
+                      ": a charge window to the output's crossing starts with the edge, not at " +
+                      number(point.chargeFrom));
+    if (point.chargeToOutput && runTemplate.find("{{Q_END}}") == std::string::npos)
+      throw DeckError(source + ": bench point " + point.label +
+                      ": the charge window ends at the output's crossing, and the run block has no {{Q_END}}");
     const bool wholeSwing = point.chargeFrom == 0 && point.chargeTo == 1;
     const double chargeFrom = t.edgeStart + t.edgeFull * point.chargeFrom;
     const double chargeTo = wholeSwing ? t.stop : t.edgeStart + t.edgeFull * point.chargeTo;
@@ -231,6 +238,17 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
                << "print " << name << (j + 1 < levels.size() ? "\n" : "");
     }
 
+    // A window to the output's crossing: its time, t_K, and the input's level then, e_K
+    std::string chargeEnd = "* the window ends at a fixed time";
+    std::string chargeToText = number(chargeTo);
+    if (point.chargeToOutput) {
+      const std::string n = std::to_string(k);
+      chargeEnd = "meas tran t_" + n + " when v(" + lower(point.output) + ")=" + number(outThreshold) +
+                  " td=" + number(t.edgeStart) + " " + outEdge + "=1\nmeas tran e_" + n + " find v(" +
+                  lower(point.input) + ") at=$&t_" + n + "\nprint e_" + n;
+      chargeToText = "$&t_" + n;
+    }
+
     std::map<std::string, std::string> values{
         {"K", std::to_string(k)},
         {"WAVEFORM", waveform.str()},
@@ -243,7 +261,8 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
         {"TMAX", number(t.maxStep)},
         {"TEDGE", number(t.edgeStart)},
         {"Q_FROM", number(chargeFrom)},
-        {"Q_TO", number(chargeTo)},
+        {"Q_TO", chargeToText},
+        {"Q_END", chargeEnd},
         {"TSETTLED", number(t.edgeStart / 2)},
         {"INPUT", lower(point.input)},
         {"OUTPUT", lower(point.output)},
@@ -341,8 +360,9 @@ std::string nodeName(std::string name) {
   return name;
 }
 
-std::vector<std::string> benchMeasurements(bool arc, std::size_t k) {
+std::vector<std::string> benchMeasurements(bool arc, std::size_t k, bool chargeToOutput) {
   const std::string n = std::to_string(k);
+  if (!arc && chargeToOutput) return {"q_" + n, "e_" + n};
   if (!arc) return {"q_" + n};
   std::vector<std::string> names{"u_" + n, "v_" + n, "d_" + n, "s_" + n};
   for (std::size_t j = 0; j < ecsmLevels().size(); ++j) names.push_back("w" + std::to_string(j) + "_" + n);
@@ -366,6 +386,7 @@ std::string capacitanceKindName(CapacitanceKind kind) {
     case CapacitanceKind::Swing: return "swing";
     case CapacitanceKind::Delay: return "delay";
     case CapacitanceKind::Slew: return "slew";
+    case CapacitanceKind::Output: return "output";
   }
   throw DeckError("unknown capacitance definition");
 }
@@ -398,7 +419,8 @@ CapacitanceDefinition readCapacitanceDefinition(const std::string& tomlPath) {
   if (*name == "swing") definition.kind = CapacitanceKind::Swing;
   else if (*name == "delay") definition.kind = CapacitanceKind::Delay;
   else if (*name == "slew") definition.kind = CapacitanceKind::Slew;
-  else throw DeckError(tomlPath + ": the capacitance definition is swing, delay or slew, not \"" + *name + "\"");
+  else if (*name == "output") definition.kind = CapacitanceKind::Output;
+  else throw DeckError(tomlPath + ": the capacitance definition is swing, delay, slew or output, not \"" + *name + "\"");
 
   // SLEW AND LOAD
   auto given = [&](const char* key) -> std::optional<double> {

@@ -70,6 +70,8 @@ struct BenchPoint {
   double windowScale = 1;                            // multiple of the settle time, raised on a retry
   double chargeFrom = 0;                             // charge window, shares of the ramp's time
   double chargeTo = 1;                               // 0 to 1 runs on to the stop time
+  bool chargeToOutput = false;                       // the window ends where the output crosses its delay
+                                                     // threshold, from a chargeFrom of 0
   std::string label;
 };
 
@@ -93,8 +95,10 @@ int rampPieces(const EdgeTimes& times);
 // output's crossing of ECSM level J; the capacitance bench prints q_K, the
 // charge drawn from the input source between Q_FROM and Q_TO. Those are the point's charge window on
 // its straight ramp, except that the window 0 to 1 runs from the edge's start to the stop time, so
-// that the whole swing's charge includes what the input draws while the output settles. A window
-// outside 0 to 1 or of no width throws DeckError.
+// that the whole swing's charge includes what the input draws while the output settles. A window that
+// ends at the output's crossing takes that time from the lines of Q_END, which measure it and the
+// input's level then, e_K. A window outside 0 to 1 or of no width, a window to the output's crossing
+// that does not start with the edge, and a template without Q_END for it throw DeckError.
 std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
                       const std::vector<BenchPoint>& points, const std::string& source);
 
@@ -107,8 +111,8 @@ std::string benchDeck(const std::string& templateText, const BenchSetup& setup,
 std::string modelSection(const std::string& libPath, const std::string& section);
 
 // The names that point k of an arc bench (u_, v_, d_, s_ and the waveform's wJ_)
-// or of a capacitance bench (q_) prints.
-std::vector<std::string> benchMeasurements(bool arc, std::size_t k);
+// or of a capacitance bench (q_, and e_ where its window ends at the output's crossing) prints.
+std::vector<std::string> benchMeasurements(bool arc, std::size_t k, bool chargeToOutput = false);
 
 // A number as decks write it (%.9g), and a pin or port name as a node
 std::string spiceNumber(double value);
@@ -118,15 +122,16 @@ std::string nodeName(std::string name);
 std::string readSpiceOptions(const std::string& tomlPath);
 
 // Which charge an input's capacitance comes from: the whole swing over vdd, the part from the edge's
-// start to the input's delay threshold, or the part between its slew thresholds, each window's over
-// the voltage it sweeps. The window definitions hold their own slew and load.
-enum class CapacitanceKind { Swing, Delay, Slew };
-std::string capacitanceKindName(CapacitanceKind kind);   // swing, delay, slew
+// start to the input's delay threshold, the part between its slew thresholds, or the part from the
+// edge's start until the output crosses its delay threshold, each window's over the voltage the input
+// sweeps in it. The window definitions hold their own slew and load.
+enum class CapacitanceKind { Swing, Delay, Slew, Output };
+std::string capacitanceKindName(CapacitanceKind kind);   // swing, delay, slew, output
 
 struct CapacitanceDefinition {
   CapacitanceKind kind = CapacitanceKind::Swing;
-  double slewNs = 0;    // delay and slew only: the input ramp, thresholds to thresholds
-  double loadPf = 0;    // delay and slew only: on every output of the cell
+  double slewNs = 0;    // windows only: the input ramp, thresholds to thresholds
+  double loadPf = 0;    // windows only: on every output of the cell
 };
 
 // The [capacitance] table (decks/capacitance.toml), the one place the definition is chosen. Throws

@@ -42,6 +42,7 @@ std::pair<double, double> chargeWindow(const CapacitanceDefinition& capacitance,
     from = inputRises ? thresholds.slewLowerRise : 1 - thresholds.slewUpperFall;
     to = inputRises ? thresholds.slewUpperRise : 1 - thresholds.slewLowerFall;
   }
+  // Output: from the edge's start; the deck ends the window where the output crosses its threshold
   if (!(from >= 0 && from < to && to <= 1))
     throw DeckError(cell + ": the library's thresholds leave the " + capacitanceKindName(capacitance.kind) +
                     " definition no window on the " + edgeWord(inputRises) + " of an input");
@@ -115,6 +116,7 @@ BenchPlan planBench(const std::vector<ArcGroup>& groups, const std::vector<std::
           point.slewNs = window ? capacitance.slewNs : group.timing.index1.front();
           point.loadPf = window ? capacitance.loadPf : group.timing.index2.front();
           std::tie(point.chargeFrom, point.chargeTo) = chargeWindow(capacitance, thresholds, inputRises, cell);
+          point.chargeToOutput = capacitance.kind == CapacitanceKind::Output;
           point.settleNs = benchSettleNs(group.timing, point.outputRises, point.slewNs, point.loadPf);
           point.label = "capacitance of " + input + " " + edgeWord(inputRises) + " to " + group.output + " [" +
                         state.label() + "]";

@@ -36,7 +36,8 @@ BenchValues runBench(const BenchPlan& plan, BenchSetup setup, const BenchRun& ru
                                arc ? run.arcSource : run.capacitanceSource);
       job.baseDir = baseDir;
       for (std::size_t k = 0; k < points.size(); ++k)
-        for (const std::string& name : benchMeasurements(arc, k)) job.expected.push_back(name);
+        for (const std::string& name : benchMeasurements(arc, k, points[k].chargeToOutput))
+          job.expected.push_back(name);
       job.allowMissing = arc;
       jobs.push_back(job);
       places.push_back({arc, w});

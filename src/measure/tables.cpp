@@ -92,7 +92,14 @@ std::vector<CapacitanceSpread> capacitanceSpreads(const std::vector<ArcGroup>& g
     const auto& deckValues = values.capacitanceDecks.at(slot.deck);
     auto charge = deckValues.find("q_" + std::to_string(slot.k));
     if (charge == deckValues.end()) throw MeasureError(cell + ": " + point.label + ": the charge was not measured");
-    const double swept = (point.chargeTo - point.chargeFrom) * vdd;
+    double swept = (point.chargeTo - point.chargeFrom) * vdd;
+    if (point.chargeToOutput) {
+      // The voltage the input swept from its starting rail until the output crossed its threshold
+      auto level = deckValues.find("e_" + std::to_string(slot.k));
+      if (level == deckValues.end() || !std::isfinite(level->second))
+        throw MeasureError(cell + ": " + point.label + ": the input's level at the output's crossing was not measured");
+      swept = slot.inputRises ? level->second : vdd - level->second;
+    }
     if (!(swept > 0)) throw MeasureError(cell + ": " + point.label + ": the charge window sweeps no voltage");
     // ngspice counts source current as flowing in at the positive node, so a rising input gives negative charge
     double picofarads = (slot.inputRises ? -charge->second : charge->second) / swept * 1e12;
@@ -134,6 +141,10 @@ std::string capacitanceReport(const std::vector<CapacitanceSpread>& spreads, con
       break;
     case CapacitanceKind::Slew:
       out << "the charge between the input's slew thresholds over the voltage they span";
+      break;
+    case CapacitanceKind::Output:
+      out << "the charge from the start of the input's edge until the output crosses its delay threshold over the "
+             "voltage the input sweeps by then";
       break;
   }
   if (definition.kind != CapacitanceKind::Swing)

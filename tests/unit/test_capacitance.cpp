@@ -147,6 +147,12 @@ TEST(CapacitanceDefinition, EachDefinitionIsRead) {
   auto fast = dc::readCapacitanceDefinition(
       definitionFile("fast", "[capacitance]\ndefinition = \"slew\"\nslew_ns = 1e-9\nload_pf = 0.005\n"));
   EXPECT_DOUBLE_EQ(fast.slewNs, 1e-9);
+
+  auto output = dc::readCapacitanceDefinition(
+      definitionFile("output", "[capacitance]\ndefinition = \"output\"\nslew_ns = 0.05\nload_pf = 0.005\n"));
+  EXPECT_EQ(output.kind, dc::CapacitanceKind::Output);
+  EXPECT_DOUBLE_EQ(output.slewNs, 0.05);
+  EXPECT_DOUBLE_EQ(output.loadPf, 0.005);
 }
 
 TEST(CapacitanceDefinition, RefusalsNameTheFile) {
@@ -159,6 +165,7 @@ TEST(CapacitanceDefinition, RefusalsNameTheFile) {
       {"no_table", "definition = \"swing\"\n"},
       {"not_a_table", "capacitance = \"swing\"\n"},
       {"window_without_slew", window + "load_pf = 0.005\n"},
+      {"output_without_load", "[capacitance]\ndefinition = \"output\"\nslew_ns = 0.05\n"},
       {"window_without_load", window + "slew_ns = 0.1\n"},
       {"zero_slew", window + "slew_ns = 0\nload_pf = 0.005\n"},
       {"negative_slew", window + "slew_ns = -0.1\nload_pf = 0.005\n"},
@@ -213,4 +220,19 @@ TEST(CapacitanceWindow, NgspiceChargeOfAHandMadeCurrentMatchesTheHandCalculation
   // rising (3.6 + 0.8) / 1.8 = 2.44444 fF, falling (3.6 - 0.8) / 1.8 = 1.55556 fF
   EXPECT_NEAR(bySwing.risePf * 1e3, 2.44444, 0.005 * 2.44444);
   EXPECT_NEAR(bySwing.fallPf * 1e3, 1.55556, 0.005 * 1.55556);
+}
+
+// The probe's output crosses its 50 % threshold where A is at 0.6 V, a third of the way up a rising
+// ramp and two thirds of the way down a falling one, away from the input's own thresholds
+TEST(CapacitanceWindow, NgspiceChargeUpToTheOutputsCrossingMatchesTheHandCalculation) {
+  const dc::CapacitanceDefinition output{dc::CapacitanceKind::Output, 0.6, 0.005};
+  const auto byOutput = probeCapacitance(output, "output");
+
+  // Rising: A reaches 0.6 V at 0.1 + 1.0 / 3 = 0.43333 ns. The first triangle has pulled 0.1 fC by
+  // 0.3 ns and 0.13333 ns x (1 + 0.33333) / 2 uA = 0.08889 fC after, 0.6 V swept:
+  // (2 fF x 0.6 V + 0.18889 fC) / 0.6 V = 1.38889 / 0.6 = 2.31481 fF
+  EXPECT_NEAR(byOutput.risePf * 1e3, 2.31481, 0.005 * 2.31481);
+  // Falling: A reaches 0.6 V at 0.1 + 1.5 x 2 / 3 = 1.1 ns, after the first triangle (0.2 fC) and the
+  // rising half of the second (0.3 fC), 1.2 V swept: (2 fF x 1.2 V - 0.5 fC) / 1.2 V = 1.9 / 1.2 = 1.58333 fF
+  EXPECT_NEAR(byOutput.fallPf * 1e3, 1.58333, 0.005 * 1.58333);
 }

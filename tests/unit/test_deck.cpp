@@ -383,3 +383,43 @@ TEST(CapacitanceDeck, WindowOutsideTheRampOrOfNoWidthFails) {
     EXPECT_THROW(dc::benchDeck(text, setup, {point}, "capacitance.sp"), dc::DeckError) << from << " to " << to;
   }
 }
+
+TEST(CapacitanceDeck, WindowToTheOutputsCrossingMeasuresItsTimeAndTheInputsLevel) {
+  auto subckt = twoDevices();
+  dc::BenchSetup setup = inverterSetup(subckt);
+  dc::BenchPoint rising = plainPoint();
+  rising.chargeToOutput = true;
+  dc::BenchPoint falling = rising;
+  falling.inputRises = false;
+  falling.outputRises = true;
+  const std::string deck =
+      dc::benchDeck(dc::readText(source("decks/capacitance.sp")), setup, {rising, falling}, "capacitance.sp");
+  // A rising input's output falls through its threshold after the edge's start at 0.1 ns
+  const double half = setup.thresholds.outputFall * setup.vdd;
+  EXPECT_NE(deck.find("meas tran t_0 when v(y)=" + dc::spiceNumber(half) + " td=1e-10 fall=1\n"), std::string::npos)
+      << deck;
+  EXPECT_NE(deck.find("meas tran e_0 find v(a) at=$&t_0\nprint e_0\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("meas tran q_0 integ i(v_a) from=1e-10 to=$&t_0\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("meas tran t_1 when v(y)=" + dc::spiceNumber(setup.thresholds.outputRise * setup.vdd) +
+                      " td=1e-10 rise=1\n"),
+            std::string::npos)
+      << deck;
+  EXPECT_NE(deck.find("meas tran q_1 integ i(v_a) from=1e-10 to=$&t_1\n"), std::string::npos) << deck;
+  EXPECT_EQ(dc::benchMeasurements(false, 1, true), (std::vector<std::string>{"q_1", "e_1"}));
+  EXPECT_EQ(dc::benchMeasurements(false, 1), (std::vector<std::string>{"q_1"}));
+}
+
+TEST(CapacitanceDeck, WindowToTheOutputsCrossingFailsOffTheEdgesStartOrWithoutItsLines) {
+  auto subckt = twoDevices();
+  dc::BenchSetup setup = inverterSetup(subckt);
+  dc::BenchPoint late = plainPoint();
+  late.chargeToOutput = true;
+  late.chargeFrom = 0.2;
+  EXPECT_THROW(dc::benchDeck(dc::readText(source("decks/capacitance.sp")), setup, {late}, "capacitance.sp"),
+               dc::DeckError);
+  dc::BenchPoint point = plainPoint();
+  point.chargeToOutput = true;
+  std::string text = dc::readText(source("decks/capacitance.sp"));
+  text.replace(text.find("{{Q_END}}"), 9, "");
+  EXPECT_THROW(dc::benchDeck(text, setup, {point}, "capacitance.sp"), dc::DeckError);
+}

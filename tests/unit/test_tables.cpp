@@ -4,6 +4,8 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 namespace {
 
 // Y = A ^ B on a 2 by 2 grid: A and B each reach Y through one group of each sense
@@ -244,6 +246,41 @@ TEST(CapacitanceSpreads, WindowChargeIsOverTheVoltageItSweeps) {
   EXPECT_THROW(dc::capacitanceSpreads(groups, closed, values, 1.8, "cell_x"), dc::MeasureError);
 }
 
+// A window to the output's crossing: the plan marks every point and starts it with the edge, and the
+// charge is over the voltage the input swept by then, from its starting rail on either edge
+TEST(CapacitanceSpreads, OutputWindowChargeIsOverTheVoltageTheInputSweptByTheCrossing) {
+  auto groups = xorGroups();
+  auto plan = dc::planBench(groups, {"A", "B"}, {dc::CapacitanceKind::Output, 0.2, 0.05}, unevenThresholds(), 1,
+                            "cell_x");
+  for (const auto& point : plan.capacitanceDecks[0]) {
+    EXPECT_TRUE(point.chargeToOutput);
+    EXPECT_EQ(point.chargeFrom, 0.0);
+  }
+  for (const auto& point : plan.arcDecks[0]) EXPECT_FALSE(point.chargeToOutput);
+  ASSERT_TRUE(plan.capacitanceSlots[0].inputRises);
+  ASSERT_FALSE(plan.capacitanceSlots[1].inputRises);
+  dc::BenchValues values = charges(plan, std::vector<double>(8, 1.0), 1.8);
+  for (std::size_t k = 0; k < 8; ++k) values.capacitanceDecks[0]["e_" + std::to_string(k)] = 0.9;
+  values.capacitanceDecks[0]["q_0"] = -1.2e-15;   // rising, at 0.6 V: 1.2 fC over 0.6 V is 2 fF
+  values.capacitanceDecks[0]["e_0"] = 0.6;
+  values.capacitanceDecks[0]["q_1"] = 1.2e-15;    // falling, at 0.6 V: 1.2 fC over 1.8 - 0.6 = 1.2 V is 1 fF
+  values.capacitanceDecks[0]["e_1"] = 0.6;
+  auto spreads = dc::capacitanceSpreads(groups, plan, values, 1.8, "cell_x");
+  EXPECT_NEAR(spreads[0].leastPf, 0.002, 1e-12);
+  EXPECT_NEAR(spreads[1].leastPf, 0.001, 1e-12);
+
+  // A missing or garbled level fails, and a level at the starting rail sweeps nothing
+  auto missing = values;
+  missing.capacitanceDecks[0].erase("e_1");
+  EXPECT_THROW(dc::capacitanceSpreads(groups, plan, missing, 1.8, "cell_x"), dc::MeasureError);
+  auto garbled = values;
+  garbled.capacitanceDecks[0]["e_0"] = std::nan("");
+  EXPECT_THROW(dc::capacitanceSpreads(groups, plan, garbled, 1.8, "cell_x"), dc::MeasureError);
+  auto atRail = values;
+  atRail.capacitanceDecks[0]["e_1"] = 1.8;
+  EXPECT_THROW(dc::capacitanceSpreads(groups, plan, atRail, 1.8, "cell_x"), dc::MeasureError);
+}
+
 TEST(CapacitanceReport, FirstLineNamesTheDefinitionWithItsSlewAndLoad) {
   const std::vector<dc::CapacitanceSpread> spreads{{"A", true, 2, 0.002, 0.0025, "to Y [B=0]", "to Y [B=1]"}};
   auto firstLine = [&](const dc::CapacitanceDefinition& definition) {
@@ -259,6 +296,10 @@ TEST(CapacitanceReport, FirstLineNamesTheDefinitionWithItsSlewAndLoad) {
   const std::string slew = firstLine({dc::CapacitanceKind::Slew, 0.25, 0.01});
   EXPECT_NE(slew.find("by the slew definition"), std::string::npos) << slew;
   EXPECT_NE(slew.find("at a slew of 0.25 ns and 0.01 pF on every output"), std::string::npos) << slew;
+  const std::string output = firstLine({dc::CapacitanceKind::Output, 0.05, 0.005});
+  EXPECT_NE(output.find("by the output definition"), std::string::npos) << output;
+  EXPECT_NE(output.find("until the output crosses its delay threshold"), std::string::npos) << output;
+  EXPECT_NE(output.find("at a slew of 0.05 ns and 0.005 pF on every output"), std::string::npos) << output;
 }
 
 TEST(CapacitanceSpreads, MissingOrWrongSignChargeFails) {
