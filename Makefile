@@ -222,56 +222,65 @@ stages: libs
 	    --run "Made by make stages from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/stages sta 2>/dev/null || echo ' with local changes')."; \
 	done
 
-# CAPACITANCE STUDY: the fresh corner's cells characterised once with each candidate definition of
-# the inputs' rise and fall capacitance, merged into a library per candidate and timed on the stage
-# bench, into build/reports/pin_capacitance.md. Every candidate runs on the same aged netlists, so the
-# arc decks are alike and the cache serves them after the first. A window candidate NAME:SLEW is
-# measured at SLEW ns with STUDY_LOAD pF on the outputs. The floor comes from signoff's report at the
-# mission (make signoff), the timed paths before the change from PATHS_BEFORE, a folder of
-# paths_CORNER.tsv, and those after and the stage bench at every CI corner from make test. The alu4
-# netlist that every candidate is timed on is the one mapped onto the committed library (make designs).
-STUDY_MISSION    := tt_025C_1v80
-STUDY_LOAD       := 0.005
-STUDY_CANDIDATES := swing delay:0.02 delay:0.05 delay:0.1 delay:0.2 slew:0.02 slew:0.05 slew:0.1 slew:0.2
-PATHS_BEFORE     ?= tests/cases/pin_capacitance/paths_before
+# CAPACITANCE STUDY: the cells characterised with each candidate definition of the inputs' rise and
+# fall capacitance at every mission of STUDY_PATH_MISSIONS, merged into a library per candidate and
+# mission and timed on the paths of the timed-path check there, and on the stage bench at STUDY_MISSION,
+# into build/reports/pin_capacitance.md. Every candidate runs on the same aged netlists, so the arc decks
+# are alike and the cache serves them after the first. A window candidate NAME:SLEW is measured at SLEW
+# ns with STUDY_LOAD pF on the outputs. The floor comes from signoff's report at STUDY_MISSION (make
+# signoff), the timed paths before the change from PATHS_BEFORE, a folder of paths_CORNER.tsv, and those
+# after and the stage bench at every CI corner from make test. The alu4 netlist that every candidate is
+# timed on at a mission is the one mapped onto that mission's committed library (make designs).
+STUDY_MISSION       := tt_025C_1v80
+STUDY_PATH_MISSIONS ?= $(MISSIONS)
+STUDY_LOAD          := 0.005
+STUDY_CANDIDATES    := swing slew:0.05 slew:0.1 output:0.02 output:0.05 output:0.1
+PATHS_BEFORE        ?= tests/cases/pin_capacitance/paths_before
 # a sentence that names the build the study read, for the report
-STUDY_NOTE       ?=
-SIGNOFF_REPORT   ?= build/signoff/duty_corner/report.json
+STUDY_NOTE          ?=
+SIGNOFF_REPORT      ?= build/signoff/duty_corner/report.json
 , := ,
-capacitance-study: bin $(foreach c,$(CELLS),$(BUILD)/$(STUDY_MISSION)/$(LIBRARY)__$(c).sp)
+capacitance-study: bin $(foreach m,$(sort $(STUDY_MISSION) $(STUDY_PATH_MISSIONS)),$(foreach c,$(CELLS),$(BUILD)/$(m)/$(LIBRARY)__$(c).sp))
 	@set -e; mkdir -p $(BUILD)/reports; \
 	for c in $(STUDY_CANDIDATES); do \
 	  kind=$${c%%:*}; name=$$(echo $$c | tr ':' '_'); dir=$(BUILD)/study/$$name; \
-	  rm -rf $$dir; mkdir -p $$dir/$(STUDY_MISSION)/cells; \
+	  rm -rf $$dir; mkdir -p $$dir; \
 	  { echo "# Written by make capacitance-study for the candidate $$c"; echo "[capacitance]"; echo "definition = \"$$kind\""; \
 	    if [ "$$kind" != swing ]; then echo "slew_ns = $${c#*:}"; echo "load_pf = $(STUDY_LOAD)"; fi; } > $$dir/capacitance.toml; \
 	  echo "capacitance study: $$c"; \
-	  printf '%s\n' $(CELLS) | xargs -P $(PARALLEL) -I{} sh -c '$(BIN) characterise --mission missions/$(STUDY_MISSION).toml \
-	    --cell {} --jobs $(JOBS) --runs $(BUILD)/runs --cache $(BUILD)/cache \
-	    --netlist $(BUILD)/$(STUDY_MISSION)/$(LIBRARY)__{}.sp --capacitance-definition '$$dir'/capacitance.toml \
-	    --out '$$dir'/$(STUDY_MISSION)/cells/$(LIBRARY)__{}.lib > '$$dir'/$(STUDY_MISSION)/cells/$(LIBRARY)__{}.characterise.log 2>&1 \
-	    || { echo "capacitance study: {} failed, see '$$dir'/$(STUDY_MISSION)/cells/$(LIBRARY)__{}.characterise.log"; exit 255; }'; \
-	  $(BIN) merge --mission missions/$(STUDY_MISSION).toml --cells "$(CELLS)" --fragments $$dir/$(STUDY_MISSION)/cells \
-	    --pending signoff/pending --pending-names "$(PENDING_NAMES)" \
-	    --out $$dir/lib/$(STUDY_MISSION)/$(LIBRARY)__$(STUDY_MISSION).lib; \
+	  for m in $(sort $(STUDY_MISSION) $(STUDY_PATH_MISSIONS)); do mkdir -p $$dir/$$m/cells; for cell in $(CELLS); do echo "$$m $$cell"; done; done \
+	  | xargs -P $(PARALLEL) -L 1 sh -c '$(BIN) characterise --mission missions/$$0.toml \
+	    --cell $$1 --jobs $(JOBS) --runs $(BUILD)/runs --cache $(BUILD)/cache \
+	    --netlist $(BUILD)/$$0/$(LIBRARY)__$$1.sp --capacitance-definition '$$dir'/capacitance.toml \
+	    --out '$$dir'/$$0/cells/$(LIBRARY)__$$1.lib > '$$dir'/$$0/cells/$(LIBRARY)__$$1.characterise.log 2>&1 \
+	    || { echo "capacitance study: $$1 at $$0 failed, see '$$dir'/$$0/cells/$(LIBRARY)__$$1.characterise.log"; exit 255; }'; \
+	  for m in $(sort $(STUDY_MISSION) $(STUDY_PATH_MISSIONS)); do \
+	    $(BIN) merge --mission missions/$$m.toml --cells "$(CELLS)" --fragments $$dir/$$m/cells \
+	      --pending signoff/pending --pending-names "$(PENDING_NAMES)" --out $$dir/lib/$$m/$(LIBRARY)__$$m.lib; \
+	  done; \
 	  $(BIN) stages --mission missions/$(STUDY_MISSION).toml --lib $$dir/lib/$(STUDY_MISSION)/$(LIBRARY)__$(STUDY_MISSION).lib \
 	    --netlists $(BUILD)/$(STUDY_MISSION) --stages tests/cases/stages/stages.toml --pending signoff/pending \
 	    --jobs $(shell nproc) --runs $(BUILD)/runs --cache $(BUILD)/cache --work $$dir/stages \
 	    --out $$dir/stages.md --table $$dir/stages.tsv > $$dir/stages.log 2>&1 \
 	    || { [ -s $$dir/stages.tsv ] && echo "capacitance study: $$c misses a stage bound"; } || { cat $$dir/stages.log; exit 1; }; \
-	  mkdir -p $$dir/paths; cp $(BUILD)/designs/$(STUDY_MISSION)/alu4_mapped.v $$dir/paths/; \
-	  $(BIN) paths --mission missions/$(STUDY_MISSION).toml --lib $$dir/lib/$(STUDY_MISSION)/$(LIBRARY)__$(STUDY_MISSION).lib \
-	    --netlists $(BUILD)/$(STUDY_MISSION) --work $$dir/paths --jobs $(shell nproc) --runs $(BUILD)/runs \
-	    --cache $(BUILD)/cache --pending signoff/pending --out $$dir/paths.md --table $$dir/paths.tsv > $$dir/paths.log 2>&1 \
-	    || { [ -s $$dir/paths.tsv ] && echo "capacitance study: $$c misses the path bound"; } || { cat $$dir/paths.log; exit 1; }; \
+	  for m in $(STUDY_PATH_MISSIONS); do \
+	    mkdir -p $$dir/paths/$$m; cp $(BUILD)/designs/$$m/alu4_mapped.v $$dir/paths/$$m/; \
+	    $(BIN) paths --mission missions/$$m.toml --lib $$dir/lib/$$m/$(LIBRARY)__$$m.lib \
+	      --netlists $(BUILD)/$$m --work $$dir/paths/$$m --jobs $(shell nproc) --runs $(BUILD)/runs \
+	      --cache $(BUILD)/cache --pending signoff/pending --out $$dir/paths_$$m.md --table $$dir/paths_$$m.tsv \
+	      > $$dir/paths_$$m.log 2>&1 \
+	      || { [ -s $$dir/paths_$$m.tsv ] && echo "capacitance study: $$c misses the path bound at $$m"; } \
+	      || { cat $$dir/paths_$$m.log; exit 1; }; \
+	  done; \
 	done; \
 	tools/pin_capacitance_report.py --bin $(BIN) --mission $(STUDY_MISSION) --cells "$(CELLS)" \
+	  --path-missions "$(STUDY_PATH_MISSIONS)" \
 	  --kit $(PDK_ROOT)/$(PDK)/libs.ref/$(LIBRARY)/lib/$(LIBRARY)__$(STUDY_MISSION).lib \
 	  $(foreach c,$(STUDY_CANDIDATES),--candidate $(subst :,_,$(c))=$(BUILD)/study/$(subst :,_,$(c))) \
 	  --signoff $(SIGNOFF_REPORT) --definition $(CAPACITANCE) \
 	  $(foreach m,$(CI_MISSIONS) $(CI_SLOW_MISSIONS),--stages $(m)=$(BUILD)/reports/stages_$(m).tsv \
 	    --paths $(m)=$(PATHS_BEFORE)/paths_$(m).tsv$(,)$(BUILD)/reports/paths_$(m).tsv) \
-	  --run "Made by make capacitance-study from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/stages sta tools 2>/dev/null || echo ' with local changes'), on the timed paths and stage benches of the build that make or make test wrote before it, and on signoff's report $(SIGNOFF_REPORT).$(if $(STUDY_NOTE), $(STUDY_NOTE))" \
+	  --run "Made by make capacitance-study from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/stages tests/cases/designs sta tools 2>/dev/null || echo ' with local changes'), on the timed paths and stage benches of the build that make or make test wrote before it, and on signoff's report $(SIGNOFF_REPORT).$(if $(STUDY_NOTE), $(STUDY_NOTE))" \
 	  --out $(BUILD)/reports/pin_capacitance.md
 
 # PIN ORDERS: every cell's legal pin orders ranked at every NBTI mission among MISSIONS, and

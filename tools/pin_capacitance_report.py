@@ -1,7 +1,7 @@
 #!/usr/bin/python3
 """Writes reports/pin_capacitance.md: each candidate definition of the inputs' rise and fall
-capacitance on the timed paths and the stage bench, its distance from signoff's floor on every pin,
-the chosen values against the kit's, and the timed paths before and after the change."""
+capacitance on the timed paths of every mission and on the stage bench, its distance from signoff's
+floor on every pin, the chosen values against the kit's, and the timed paths before and after the change."""
 import argparse
 import json
 import os
@@ -82,11 +82,16 @@ def stage_points(path, problems):
     return points
 
 
-def path_errors(path, problems):
-    """(design, path) to its error in %, from a table of duty-corner paths"""
+def path_errors(path, mission, problems):
+    """(mission, design, path) to its error in %, from a mission's table of duty-corner paths"""
     rows = read_tsv(path, PATH_COLUMNS, "duty-corner paths", problems)
-    errors = {(r["design"], r["path"]): decimal(r, "error_pct", problems) for r in rows if r["path"] != "not run"}
-    if not errors and rows is not None:
+    errors = {}
+    for r in rows:
+        if r["corner"] != mission:
+            problems.append(f"{r['where']}: a row of {r['corner']} in the table of {mission}")
+        elif r["path"] != "not run":
+            errors[(mission, r["design"], r["path"])] = decimal(r, "error_pct", problems)
+    if not errors and rows:
         problems.append(f"{path}: no timed path")
     return errors
 
@@ -115,7 +120,8 @@ def definition_label(definition):
     kind, slew, load = definition
     if kind == "swing":
         return "charge over the swing, at the first index slew and load"
-    window = {"delay": "charge up to the delay threshold", "slew": "charge between the slew thresholds"}.get(kind, kind)
+    window = {"delay": "charge up to the delay threshold", "slew": "charge between the slew thresholds",
+              "output": "charge up to the output's delay threshold"}.get(kind, kind)
     return f"{window}, at {slew} ns and {load} pF"
 
 
@@ -209,9 +215,11 @@ def stage_error(points):
     return max(max(delays), max(slews)), max(delays), sum(delays) / len(delays), max(slews)
 
 
-def worst_path(candidate):
-    """The timed path whose error is largest in size, as (error, (design, path))"""
-    key = max(candidate["paths"], key=lambda k: (abs(candidate["paths"][k]), k))
+def worst_path(candidate, mission=None):
+    """The timed path whose error is largest in size, over every mission or at one, as
+    (error, (mission, design, path))"""
+    keys = [k for k in candidate["paths"] if mission is None or k[0] == mission]
+    key = max(keys, key=lambda k: (abs(candidate["paths"][k]), k))
     return candidate["paths"][key], key
 
 
@@ -253,9 +261,10 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
                "every timing group the pin is related to, of one figure measured on decks/capacitance.sp, and "
                "capacitance is the mean of the two. The figure is chosen on the timed paths, whole paths of real "
                "cells timed by OpenSTA on the written library against ngspice of the same design. Each "
-               f"candidate was built into a library of its own at {args.mission} and timed there, on the paths "
-               "of the timed-path check and on the stage bench (tests/cases/stages/stages.toml), real drivers "
-               "into real receiver pins.\n")
+               "candidate was built into a library of its own at every mission below and timed there on the "
+               f"paths of the timed-path check, and at {args.mission} on the stage bench "
+               "(tests/cases/stages/stages.toml), real drivers into real receiver pins. Missions: "
+               f"{', '.join(args.path_missions.split())}.\n")
     out.append(f"{args.run}\n")
     out.append(f"The definition in decks/capacitance.toml is the {definition_label(committed)}.\n")
 
@@ -267,8 +276,8 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
                f"the greatest over its states, divided by {SIGNOFF_FACTOR}; the margin is the least ratio of a "
                "candidate's rise or fall figure to it over every pin of the cells. A candidate qualifies when it "
                f"is at or above the floor on every pin and every timed path lies within {PATH_BOUND_PCT} %, the "
-               "specification's bound on a whole path. Of those, the one whose worst path error is least in size "
-               "is chosen, ties going to the smaller stage error.\n")
+               "specification's bound on a whole path, at every mission. Of those, the one whose worst path error "
+               "over every mission is least in size is chosen, ties going to the smaller stage error.\n")
     out.append("| Candidate | Definition | Worst path error (%) | Path | Paths past the bound | Stage error (%) | "
                "Worst delay error (%) | Mean delay error (%) | Worst slew error (%) | Least margin over the floor | "
                "Where | Chosen |")
@@ -276,7 +285,7 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
     for c in candidates:
         stage, worst, mean, slew = c["error"]
         error, key = worst_path(c)
-        out.append(f"| {c['name']} | {definition_label(c['definition'])} | {error:+.2f} | {key[0]} {key[1]} | "
+        out.append(f"| {c['name']} | {definition_label(c['definition'])} | {error:+.2f} | {' '.join(key)} | "
                    f"{len(paths_past_bound(c))} of {len(c['paths'])} | {stage:.2f} | {worst:.2f} | {mean:.2f} | "
                    f"{slew:.2f} | {c['margin'][0]:.3f} | {c['margin'][1]} | {'yes' if c is chosen else ''} |")
     out.append("")
@@ -296,11 +305,27 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
     out.append(f"{chosen['name']} is chosen, its worst path {worst_path(chosen)[0]:+.2f} %. Not chosen: "
                + "; ".join(reasons) + ".\n")
     swing = next(c for c in candidates if c["definition"][0] == "swing")
-    out.append("Path errors in % per candidate:\n")
+    out.append("The worst path error in % per mission and candidate:\n")
+    out.append("| Mission | " + " | ".join(c["name"] for c in candidates) + " | Worst path of the chosen |")
+    out.append("|---|" + "---|" * len(candidates) + "---|")
+    for mission in args.path_missions.split():
+        if not any(key[0] == mission for key in swing["paths"]):
+            out.append(f"| {mission} | " + " | ".join("no path timed" for _ in candidates) + " | |")
+            continue
+        _, key = worst_path(chosen, mission)
+        out.append(f"| {mission} | " + " | ".join(f"{worst_path(c, mission)[0]:+.2f}" for c in candidates)
+                   + f" | {key[1]} {key[2]} |")
+    out.append("")
+    out.append("Each path's error in % per candidate, the one of largest size over the missions:\n")
     out.append("| Design | Path | " + " | ".join(c["name"] for c in candidates) + " |")
     out.append("|---|---|" + "---|" * len(candidates))
-    for key in swing["paths"]:
-        out.append(f"| {key[0]} | {key[1]} | " + " | ".join(f"{c['paths'][key]:+.2f}" for c in candidates) + " |")
+    rows = list(dict.fromkeys((design, path) for _, design, path in swing["paths"]))
+    for design, path in rows:
+        cells = []
+        for c in candidates:
+            errors = [error for (_, d, p), error in c["paths"].items() if (d, p) == (design, path)]
+            cells.append(f"{max(errors, key=abs):+.2f}")
+        out.append(f"| {design} | {path} | " + " | ".join(cells) + " |")
     out.append("")
 
     out.append("## Stage errors of each candidate\n")
@@ -409,6 +434,7 @@ def main():
     parser.add_argument("--kit", required=True, help="the kit's Liberty at the study's mission")
     parser.add_argument("--mission", required=True)
     parser.add_argument("--cells", required=True)
+    parser.add_argument("--path-missions", required=True, help="the missions whose timed paths judge a candidate")
     parser.add_argument("--candidate", action="append", default=[], help="NAME=DIR, as make capacitance-study writes")
     parser.add_argument("--signoff", required=True, help="signoff's report.json at the mission")
     parser.add_argument("--definition", required=True, help="the committed decks/capacitance.toml")
@@ -428,13 +454,17 @@ def main():
             continue
         candidate = {"name": name, "definition": read_definition(os.path.join(folder, "capacitance.toml"), problems),
                      "points": stage_points(os.path.join(folder, "stages.tsv"), problems), "capacitance": {},
-                     "paths": path_errors(os.path.join(folder, "paths.tsv"), problems)}
+                     "paths": {}}
+        for mission in args.path_missions.split():
+            candidate["paths"].update(path_errors(os.path.join(folder, f"paths_{mission}.tsv"), mission, problems))
         for cell in cells:
             candidate["capacitance"][cell] = capacitance_of(
                 os.path.join(folder, args.mission, "cells", f"{LIBRARY}__{cell}.capacitance.md"), problems)
         candidates.append(candidate)
     if not candidates:
         problems.append("no --candidate")
+    if not args.path_missions.split():
+        problems.append("no mission in --path-missions")
     floors = signoff_floor(args.signoff, args.mission, problems)
     committed = read_definition(args.definition, problems)
     if problems:

@@ -12,6 +12,8 @@ SCRIPT = os.path.join(ROOT, "tools", "pin_capacitance_report.py")
 BIN = None
 KIT = None
 MISSION = "tt_025C_1v80"
+# the second mission whose timed paths judge a candidate
+AGED = "nbti_10y_sine25C125C_p50"
 CELLS = "nand2_1 buf_1"
 PINS = (("nand2_1", "A"), ("nand2_1", "B"), ("buf_1", "A"))
 
@@ -52,12 +54,15 @@ SWING_LABEL = "charge over the swing, at the first index slew and load"
 SLEW_LABEL = "charge between the slew thresholds, at 0.1 ns and 0.005 pF"
 
 
-def candidate(kind="swing", slew="0.1", delay_scale="1", slew_scale="1", points=None, figures=None, paths=None):
+def candidate(kind="swing", slew="0.1", delay_scale="1", slew_scale="1", points=None, figures=None, paths=None,
+              aged=None):
     """A candidate's study folder: today's stage errors scaled, points (index to delay and slew error) set
-    apart, every figure 2.4 fF but those in figures, and today's path errors but those in paths"""
+    apart, every figure 2.4 fF but those in figures, and today's path errors but those in paths at both
+    missions, and but those in aged at the second"""
+    paths = {**TODAY_PATHS, **(paths or {})}
     return {"definition": (kind, None, None) if kind == "swing" else (kind, slew, "0.005"),
             "delay_scale": Decimal(delay_scale), "slew_scale": Decimal(slew_scale), "points": points or {},
-            "figures": figures or {}, "paths": {**TODAY_PATHS, **(paths or {})}}
+            "figures": figures or {}, "paths": paths, "aged": {**paths, **(aged or {})}}
 
 
 TODAY = candidate()
@@ -94,8 +99,8 @@ def stage_table(spec):
     return "".join(rows)
 
 
-def path_table(errors):
-    return PATH_HEADER + "".join(f"{MISSION}\t{design}\t{path}\tstart > u_buf buf_1 A-X > cout\t1.620396\t1.631395\t"
+def path_table(errors, mission=MISSION):
+    return PATH_HEADER + "".join(f"{mission}\t{design}\t{path}\tstart > u_buf buf_1 A-X > cout\t1.620396\t1.631395\t"
                                  f"24\t24\tnand_b=1\t{error}\n" for (design, path), error in errors.items())
 
 
@@ -142,12 +147,13 @@ def run(candidates, committed, damage=None, signoff=None, binary=None, paths_aft
     break it, and runs the script. Returns the result and the report, None when none was written."""
     with tempfile.TemporaryDirectory() as folder:
         arguments = [sys.executable, SCRIPT, "--bin", binary or BIN, "--kit", KIT, "--mission", MISSION,
-                     "--cells", CELLS]
+                     "--cells", CELLS, "--path-missions", f"{MISSION} {AGED}"]
         for name, spec in candidates:
             study = os.path.join(folder, "study", name)
             write(os.path.join(study, "capacitance.toml"), definition_text(spec["definition"]))
             write(os.path.join(study, "stages.tsv"), stage_table(spec))
-            write(os.path.join(study, "paths.tsv"), path_table(spec["paths"]))
+            write(os.path.join(study, f"paths_{MISSION}.tsv"), path_table(spec["paths"]))
+            write(os.path.join(study, f"paths_{AGED}.tsv"), path_table(spec["aged"], AGED))
             for cell in CELLS.split():
                 write(os.path.join(study, MISSION, "cells", f"sky130_fd_sc_hd__{cell}.capacitance.md"),
                       capacitance_report(cell, spec["figures"]))
@@ -187,10 +193,12 @@ class FullRun(unittest.TestCase):
         self.assertIn(f"The definition in decks/capacitance.toml is the {SLEW_LABEL}.", report)
 
         # candidates
-        self.assertIn(f"| slew_0.1 | {SLEW_LABEL} | -1.10 | chain start rise cout rise | 0 of 2 | 18.20 | 18.20 | "
-                      "6.00 | 12.14 | 1.050 | buf_1 A fall | yes |", report)
-        self.assertIn(f"| swing | {SWING_LABEL} | +1.16 | alu4 worst cout | 0 of 2 | 30.34 | 30.34 | 10.00 | 15.18 | "
-                      "1.200 | nand2_1 A rise |  |", report)
+        self.assertIn(f"| slew_0.1 | {SLEW_LABEL} | -1.10 | {MISSION} chain start rise cout rise | 0 of 4 | 18.20 | "
+                      "18.20 | 6.00 | 12.14 | 1.050 | buf_1 A fall | yes |", report)
+        self.assertIn(f"| swing | {SWING_LABEL} | +1.16 | {MISSION} alu4 worst cout | 0 of 4 | 30.34 | 30.34 | 10.00 | "
+                      "15.18 | 1.200 | nand2_1 A rise |  |", report)
+        self.assertIn(f"| {MISSION} | +1.16 | +1.16 | -1.10 | chain start rise cout rise |", report)
+        self.assertIn(f"| {AGED} | +1.16 | +1.16 | -1.10 | chain start rise cout rise |", report)
         self.assertIn("slew_0.1 is chosen, its worst path -1.10 %. Not chosen: swing (worst path +1.16 %); "
                       "delay_0.1 (worst path +1.16 %).", report)
         self.assertIn("| alu4 | worst cout | +1.16 | +1.16 | +1.05 |", report)
@@ -268,6 +276,28 @@ class Choice(unittest.TestCase):
                 self.assertIn("no candidate is at or above the floor on every pin with every timed path within 10 %",
                               result.stderr)
 
+    def test_a_path_just_past_the_bound_at_the_second_mission_blocks(self):
+        # slew_0.1 is the better at tt_025C_1v80 and the worse at the second mission, in both orders
+        missing = candidate(paths={("alu4", "worst cout"): "12.000"})
+        aged_past = candidate("slew", delay_scale="0.6", slew_scale="0.8",
+                              paths={("chain", "start rise cout rise"): "-1.100", ("alu4", "worst cout"): "1.050"},
+                              aged={("chain", "start rise cout rise"): "-10.001"})
+        for order in ([("swing", missing), ("slew_0.1", aged_past)], [("slew_0.1", aged_past), ("swing", missing)]):
+            with self.subTest(order=[name for name, _ in order]):
+                result, report = run(order, aged_past)
+                self.assertEqual(result.returncode, 1, result.stdout)
+                self.assertIsNone(report)
+        aged_worse = candidate("slew", delay_scale="0.6", slew_scale="0.8",
+                               paths={("chain", "start rise cout rise"): "-1.100", ("alu4", "worst cout"): "1.050"},
+                               aged={("chain", "start rise cout rise"): "-2.000"})
+        for order in ([("swing", TODAY), ("slew_0.1", aged_worse)], [("slew_0.1", aged_worse), ("swing", TODAY)]):
+            with self.subTest(order=[name for name, _ in order]):
+                # -2.00 % at the second mission against swing's +1.16 % at both
+                self.assertChosen(order, "swing")
+                result, report = run(order, TODAY)
+                self.assertIn(f"| slew_0.1 | {SLEW_LABEL} | -2.00 | {AGED} chain start rise cout rise | 0 of 4 |",
+                              report)
+
     def test_a_figure_just_below_the_floor_blocks(self):
         for figure, expected in (("1.998", "swing"), ("2.000", "slew_0.1"), ("2.002", "slew_0.1")):
             with self.subTest(figure=figure):
@@ -303,7 +333,7 @@ class StageError(unittest.TestCase):
             with self.subTest(row=row):
                 result, report = run([("swing", TODAY), ("slew_0.1", spec)], TODAY)
                 self.assertEqual(result.returncode, 0, result.stderr)
-                self.assertIn(f"| slew_0.1 | {SLEW_LABEL} | +1.16 | alu4 worst cout | 0 of 2 {row}", report)
+                self.assertIn(f"| slew_0.1 | {SLEW_LABEL} | +1.16 | {MISSION} alu4 worst cout | 0 of 4 {row}", report)
                 self.assertEqual(chosen(report), ["swing"])
 
 
@@ -411,15 +441,17 @@ class BrokenInput(unittest.TestCase):
 
     def test_paths_that_differ_between_candidates(self):
         self.assertFails("slew_0.1: its timed paths are not the swing's: "
-                         "[('alu4', 'worst cout'), ('alu4', 'worst zero')]",
-                         damage=replace_in("study/slew_0.1/paths.tsv", "\tworst cout\t", "\tworst zero\t"))
+                         f"[('{AGED}', 'alu4', 'worst cout'), ('{AGED}', 'alu4', 'worst zero')]",
+                         damage=replace_in(f"study/slew_0.1/paths_{AGED}.tsv", "\tworst cout\t", "\tworst zero\t"))
 
     def test_garbled_path_tables(self):
-        for damage, message in ((replace_in("study/swing/paths.tsv", "\t1.160\n", "\tslow\n"),
+        for damage, message in ((replace_in(f"study/swing/paths_{MISSION}.tsv", "\t1.160\n", "\tslow\n"),
                                  "error_pct is 'slow', not a number"),
-                                (replace_in("study/swing/paths.tsv", "error_pct", "error"),
+                                (replace_in(f"study/swing/paths_{AGED}.tsv", "error_pct", "error"),
                                  "the header differs from the one duty-corner paths writes"),
-                                (remove("study/slew_0.1/paths.tsv"), "paths.tsv: No such file"),
+                                (remove(f"study/slew_0.1/paths_{AGED}.tsv"), f"paths_{AGED}.tsv: No such file"),
+                                (replace_in(f"study/slew_0.1/paths_{AGED}.tsv", f"{AGED}\t", f"{MISSION}\t"),
+                                 f"a row of {MISSION} in the table of {AGED}"),
                                 (replace_in("ci/after.tsv", "\tworst cout\t", "\tworst zero\t"),
                                  "tt_025C_1v80: the paths before and after differ"),
                                 (replace_in("ci/before.tsv", "\t-0.674\n", "\t\n"), "error_pct is '', not a number")):
@@ -435,6 +467,11 @@ class BrokenInput(unittest.TestCase):
                                 (remove("capacitance.toml"), "capacitance.toml: No such file")):
             with self.subTest(message=message):
                 self.assertFails(message, damage=damage)
+
+    def test_no_path_mission(self):
+        def damage(folder, arguments):
+            arguments[arguments.index("--path-missions") + 1] = " "
+        self.assertFails("no mission in --path-missions", damage=damage)
 
     def test_candidate_option_without_a_folder(self):
         def damage(folder, arguments):
