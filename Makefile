@@ -229,8 +229,8 @@ stages: libs
 # are alike and the cache serves them after the first. A window candidate NAME:SLEW is measured at SLEW
 # ns with STUDY_LOAD pF on the outputs. The floor comes from signoff's report at STUDY_MISSION (make
 # signoff), the timed paths before the change from PATHS_BEFORE, a folder of paths_CORNER.tsv, and those
-# after and the stage bench at every CI corner from make test. The alu4 netlist that every candidate is
-# timed on at a mission is the one mapped onto that mission's committed library (make designs).
+# after and the stage bench at every mission from make. The alu4 netlist that every candidate is timed
+# on at a mission is the one mapped onto that mission's committed library (make designs).
 STUDY_MISSION       := tt_025C_1v80
 STUDY_PATH_MISSIONS ?= $(MISSIONS)
 STUDY_LOAD          := 0.005
@@ -278,9 +278,9 @@ capacitance-study: bin $(foreach m,$(sort $(STUDY_MISSION) $(STUDY_PATH_MISSIONS
 	  --kit $(PDK_ROOT)/$(PDK)/libs.ref/$(LIBRARY)/lib/$(LIBRARY)__$(STUDY_MISSION).lib \
 	  $(foreach c,$(STUDY_CANDIDATES),--candidate $(subst :,_,$(c))=$(BUILD)/study/$(subst :,_,$(c))) \
 	  --signoff $(SIGNOFF_REPORT) --definition $(CAPACITANCE) \
-	  $(foreach m,$(CI_MISSIONS) $(CI_SLOW_MISSIONS),--stages $(m)=$(BUILD)/reports/stages_$(m).tsv \
+	  $(foreach m,$(STUDY_PATH_MISSIONS),--stages $(m)=$(BUILD)/reports/stages_$(m).tsv \
 	    --paths $(m)=$(PATHS_BEFORE)/paths_$(m).tsv$(,)$(BUILD)/reports/paths_$(m).tsv) \
-	  --run "Made by make capacitance-study from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/stages tests/cases/designs sta tools 2>/dev/null || echo ' with local changes'), on the timed paths and stage benches of the build that make or make test wrote before it, and on signoff's report $(SIGNOFF_REPORT).$(if $(STUDY_NOTE), $(STUDY_NOTE))" \
+	  --run "Made by make capacitance-study from the sources of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- src decks models missions tests/cases/stages tests/cases/designs sta tools 2>/dev/null || echo ' with local changes'), on the timed paths and stage benches of the build that make wrote before it, and on signoff's report $(SIGNOFF_REPORT).$(if $(STUDY_NOTE), $(STUDY_NOTE))" \
 	  --out $(BUILD)/reports/pin_capacitance.md
 
 # PIN ORDERS: every cell's legal pin orders ranked at every NBTI mission among MISSIONS, and

@@ -387,7 +387,7 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
     out.append("")
 
     if corners:
-        out.append("## The stage bench at every CI corner\n")
+        out.append("## The stage bench at every mission\n")
         out.append("| Corner | Points | Past the bounds | Worst delay error (%) | Worst slew error (%) |")
         out.append("|---|---|---|---|---|")
         for corner, points in corners:
@@ -396,7 +396,7 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
             out.append(f"| {corner} | {len(points)} | {misses} | {worst:.2f} | {slew:.2f} |")
         out.append("")
         out.append("Each stage's worst delay and slew error sizes in %, as delay / slew, from which its bounds in "
-                   "tests/cases/stages/stages.toml were set; a blank is a stage that the corner did not run.\n")
+                   "tests/cases/stages/stages.toml were set; a blank is a stage that the mission did not run.\n")
         stages = []
         for _, points in corners:
             for p in points:
@@ -416,7 +416,7 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
 
     if paths:
         out.append("## Timed paths before and after\n")
-        out.append(f"Each CI corner's timed paths with the definition before the change and with the committed one; "
+        out.append(f"Each mission's timed paths with the definition before the change and with the committed one; "
                    f"a path past {PATH_BOUND_PCT} % is marked.\n")
         out.append("| Corner | Design | Path | Before (%) | After (%) | After against the bound |")
         out.append("|---|---|---|---|---|---|")

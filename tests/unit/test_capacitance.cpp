@@ -121,10 +121,10 @@ EdgeFigures probeCapacitance(const dc::CapacitanceDefinition& definition, const 
 }  // namespace
 
 // DEFINITION FILE
-TEST(CapacitanceDefinition, CommittedFileIsTheSlewWindowAtTheStudysPoint) {
+TEST(CapacitanceDefinition, CommittedFileIsTheOutputWindowAtTheStudysPoint) {
   const auto definition = dc::readCapacitanceDefinition(source("decks/capacitance.toml"));
-  EXPECT_EQ(definition.kind, dc::CapacitanceKind::Slew);
-  EXPECT_DOUBLE_EQ(definition.slewNs, 0.05);
+  EXPECT_EQ(definition.kind, dc::CapacitanceKind::Output);
+  EXPECT_DOUBLE_EQ(definition.slewNs, 0.1);
   EXPECT_DOUBLE_EQ(definition.loadPf, 0.005);
 }
 

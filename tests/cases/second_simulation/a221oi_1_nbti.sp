@@ -1,9 +1,10 @@
 * Second simulation of a221oi_1 at nbti_10y_sine25C125C_p50, written out in full
 * Rise delay of Y from A1 falling at slew 0.122474 ns and load 0.00524126 pF, over the three side
 * states that let A1 through (A2=1, C1=0, B1 B2 not both 1); and the greatest charge that A1 draws
-* over the same three states between the 20 and 80 % points of a ramp whose 20 to 80 % time is
-* 0.05 ns, with 5 fF on Y, over the 1.08 V that the window sweeps, the slew definition of the
-* inputs' capacitance at the slew and load that decks/capacitance.toml gives. Fixed 1 ps step ceiling.
+* over the same three states from the start of a ramp whose 20 to 80 % time is 0.1 ns, with 5 fF
+* on Y, until Y crosses 0.9 V, over the voltage that A1 has swept by then, the output definition
+* of the inputs' capacitance at the slew and load that decks/capacitance.toml gives. Fixed 1 ps
+* step ceiling.
 * Each pfet's shift is worked out here from the calibrated curve in its t^1/6 stage,
 * 22.56 mV * (PD * 2.46364e9 s / 1000 s)^(1/6), with the mission's equivalent time at 25 C and
 * the paper's PD at P = 0.5 on every pin: 0.5 for A1 and A2, 0.25 for B1 and B2, 0.125 for C1.
@@ -119,9 +120,9 @@ cy01 y01 0 5.24126f
 cy10 y10 0 5.24126f
 
 * Capacitance of A1 in each of the three side states: the starting level from the DC operating
-* point, then the measured edge at 2 ns over 83.333 ps (20 to 80 % in 0.05 ns), through a 0 V
-* ammeter per copy; the window runs from 2.016667 ns to 2.066667 ns on both edges
-vcr cr_src 0 pwl(0 0 2n 0 2.0833333n 1.8)
+* point, then the measured edge at 2 ns over 166.667 ps (20 to 80 % in 0.1 ns), through a 0 V
+* ammeter per copy; the window runs from 2 ns until the copy's Y crosses 0.9 V
+vcr cr_src 0 pwl(0 0 2n 0 2.1666667n 1.8)
 vamr00 cr_src cr00 0
 vamr01 cr_src cr01 0
 vamr10 cr_src cr10 0
@@ -131,7 +132,7 @@ xcr10 cr10 high high low low gnd_rail gnd_rail vdd_rail vdd_rail ycr10 a221oi_1_
 ccr00 ycr00 0 5f
 ccr01 ycr01 0 5f
 ccr10 ycr10 0 5f
-vcf cf_src 0 pwl(0 1.8 2n 1.8 2.0833333n 0)
+vcf cf_src 0 pwl(0 1.8 2n 1.8 2.1666667n 0)
 vamf00 cf_src cf00 0
 vamf01 cf_src cf01 0
 vamf10 cf_src cf10 0
@@ -148,14 +149,32 @@ meas tran d00 trig v(a1) val=0.9 td=1.5n fall=1 targ v(y00) val=0.9 td=1.5n rise
 meas tran d01 trig v(a1) val=0.9 td=1.5n fall=1 targ v(y01) val=0.9 td=1.5n rise=1
 meas tran d10 trig v(a1) val=0.9 td=1.5n fall=1 targ v(y10) val=0.9 td=1.5n rise=1
 let rise_delay = max(max(d00, d01), d10)
-meas tran qr00 integ i(vamr00) from=2.0166667n to=2.0666667n
-meas tran qr01 integ i(vamr01) from=2.0166667n to=2.0666667n
-meas tran qr10 integ i(vamr10) from=2.0166667n to=2.0666667n
-meas tran qf00 integ i(vamf00) from=2.0166667n to=2.0666667n
-meas tran qf01 integ i(vamf01) from=2.0166667n to=2.0666667n
-meas tran qf10 integ i(vamf10) from=2.0166667n to=2.0666667n
-let rise_capacitance = max(max(qr00, qr01), qr10) / 1.08
-let fall_capacitance = max(max(-qf00, -qf01), -qf10) / 1.08
+meas tran tr00 when v(ycr00)=0.9 td=2n fall=1
+meas tran qr00 integ i(vamr00) from=2n to=$&tr00
+meas tran er00 find v(cr00) at=$&tr00
+let cr00 = qr00 / er00
+meas tran tr01 when v(ycr01)=0.9 td=2n fall=1
+meas tran qr01 integ i(vamr01) from=2n to=$&tr01
+meas tran er01 find v(cr01) at=$&tr01
+let cr01 = qr01 / er01
+meas tran tr10 when v(ycr10)=0.9 td=2n fall=1
+meas tran qr10 integ i(vamr10) from=2n to=$&tr10
+meas tran er10 find v(cr10) at=$&tr10
+let cr10 = qr10 / er10
+meas tran tf00 when v(ycf00)=0.9 td=2n rise=1
+meas tran qf00 integ i(vamf00) from=2n to=$&tf00
+meas tran ef00 find v(cf00) at=$&tf00
+let cf00 = -qf00 / (1.8 - ef00)
+meas tran tf01 when v(ycf01)=0.9 td=2n rise=1
+meas tran qf01 integ i(vamf01) from=2n to=$&tf01
+meas tran ef01 find v(cf01) at=$&tf01
+let cf01 = -qf01 / (1.8 - ef01)
+meas tran tf10 when v(ycf10)=0.9 td=2n rise=1
+meas tran qf10 integ i(vamf10) from=2n to=$&tf10
+meas tran ef10 find v(cf10) at=$&tf10
+let cf10 = -qf10 / (1.8 - ef10)
+let rise_capacitance = max(max(cr00, cr01), cr10)
+let fall_capacitance = max(max(cf00, cf01), cf10)
 print d00
 print d01
 print d10

@@ -1,7 +1,7 @@
 * Second simulation of clkinv_8 at nbti_10y_sine25C125C_p50, written out in full
-* The charge that A draws between the 20 and 80 % points of a rising and of a falling ramp whose
-* 20 to 80 % time is 0.05 ns, with 5 fF on Y, over the 0.6 * 1.8 = 1.08 V that the window sweeps.
-* That is the slew definition of the inputs' capacitance at the slew and load that
+* The charge that A draws from the start of a rising and of a falling ramp whose 20 to 80 % time
+* is 0.1 ns, with 5 fF on Y, until Y crosses 0.9 V, over the voltage that A has swept by then.
+* That is the output definition of the inputs' capacitance at the slew and load that
 * decks/capacitance.toml gives. Fixed 1 ps step ceiling.
 * Every pfet gate is A, so every pfet takes the shift of a pin that is high half the time, PD 0.5
 * at P = 0.5, from the calibrated curve in its t^1/6 stage with the mission's equivalent time at
@@ -69,26 +69,34 @@ vgnd gnd_rail 0 0
 vdd vdd_rail 0 1.8
 
 * Capacitance of A on each edge: the starting level from the DC operating point, then the
-* measured edge at 2 ns over 83.333 ps (20 to 80 % in 0.05 ns), through a 0 V ammeter per copy.
-* The window runs from 2.016667 ns to 2.066667 ns on both edges.
+* measured edge at 2 ns over 166.667 ps (20 to 80 % in 0.1 ns), through a 0 V ammeter per copy.
+* The window runs from 2 ns until the copy's Y crosses 0.9 V.
 * clkinv_8 has no side inputs, so each edge has one copy.
-vcr cr_src 0 pwl(0 0 2n 0 2.0833333n 1.8)
+vcr cr_src 0 pwl(0 0 2n 0 2.1666667n 1.8)
 vamr cr_src cr 0
 xcr cr gnd_rail gnd_rail vdd_rail vdd_rail ycr clkinv_8_aged
 ccr ycr 0 5f
-vcf cf_src 0 pwl(0 1.8 2n 1.8 2.0833333n 0)
+vcf cf_src 0 pwl(0 1.8 2n 1.8 2.1666667n 0)
 vamf cf_src cf 0
 xcf cf gnd_rail gnd_rail vdd_rail vdd_rail ycf clkinv_8_aged
 ccf ycf 0 5f
 
 .control
 tran 0.1p 8n 0 1p
-meas tran qr integ i(vamr) from=2.0166667n to=2.0666667n
-meas tran qf integ i(vamf) from=2.0166667n to=2.0666667n
-let rise_capacitance = qr / 1.08
-let fall_capacitance = -qf / 1.08
+meas tran tr when v(ycr)=0.9 td=2n fall=1
+meas tran tf when v(ycf)=0.9 td=2n rise=1
+meas tran qr integ i(vamr) from=2n to=$&tr
+meas tran qf integ i(vamf) from=2n to=$&tf
+meas tran er find v(cr) at=$&tr
+meas tran ef find v(cf) at=$&tf
+let rise_capacitance = qr / er
+let fall_capacitance = -qf / (1.8 - ef)
+print tr
+print tf
 print qr
 print qf
+print er
+print ef
 print rise_capacitance
 print fall_capacitance
 quit
