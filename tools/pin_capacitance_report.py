@@ -300,9 +300,9 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
         if past:
             why.append(f"{len(past)} path{'' if len(past) == 1 else 's'} past {PATH_BOUND_PCT} %")
         if not why:
-            why.append(f"worst path {worst_path(c)[0]:+.2f} %")
+            why.append(f"worst path {worst_path(c)[0]:+.3f} %")
         reasons.append(f"{c['name']} ({', '.join(why)})")
-    out.append(f"{chosen['name']} is chosen, its worst path {worst_path(chosen)[0]:+.2f} %. Not chosen: "
+    out.append(f"{chosen['name']} is chosen, its worst path {worst_path(chosen)[0]:+.3f} %. Not chosen: "
                + "; ".join(reasons) + ".\n")
     swing = next(c for c in candidates if c["definition"][0] == "swing")
     out.append("The worst path error in % per mission and candidate:\n")

@@ -199,8 +199,8 @@ class FullRun(unittest.TestCase):
                       "15.18 | 1.200 | nand2_1 A rise |  |", report)
         self.assertIn(f"| {MISSION} | +1.16 | +1.16 | -1.10 | chain start rise cout rise |", report)
         self.assertIn(f"| {AGED} | +1.16 | +1.16 | -1.10 | chain start rise cout rise |", report)
-        self.assertIn("slew_0.1 is chosen, its worst path -1.10 %. Not chosen: swing (worst path +1.16 %); "
-                      "delay_0.1 (worst path +1.16 %).", report)
+        self.assertIn("slew_0.1 is chosen, its worst path -1.100 %. Not chosen: swing (worst path +1.160 %); "
+                      "delay_0.1 (worst path +1.160 %).", report)
         self.assertIn("| alu4 | worst cout | +1.16 | +1.16 | +1.05 |", report)
         self.assertEqual(chosen(report), ["slew_0.1"])
 
