@@ -138,17 +138,17 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
    * - V1
      - A window figure of an input's charge depends on the input's ramp and on when the output moves, while the charge over the swing depends only on the two DC states. A falling clkinv_8 input crosses 20 to 80 % in 10 ps on the capacitance bench and the output crosses 50 % 17.8 ps later, outside the window, but behind nand2_1's 160 ps edge it crosses inside it.
      - high
-     - A window definition in decks/capacitance.toml carries its own slew and output load and is measured there on every pin, never at the first index point. The study measured each window at 0.02, 0.05, 0.1 and 0.2 ns with 5 fF on the outputs, and the slew window at 0.05 ns is the definition.
-     - Unit tests CapacitanceWindow.NgspiceChargeOfAHandMadeCurrentMatchesTheHandCalculation, PlanBench.WindowDefinitionTakesItsSlewLoadAndThresholdSharesOnBothEdges and CapacitanceDeck.WindowIsItsShareOfTheRampTime; make capacitance-study and reports/pin_capacitance.md.
+     - A window definition in decks/capacitance.toml carries its own slew and output load and is measured there on every pin, never at the first index point. The study measured the slew window at 0.05 and 0.1 ns and the charge up to the output's delay threshold at 0.02, 0.05 and 0.1 ns, with 5 fF on the outputs, at every mission, and the latter at 0.1 ns is the definition.
+     - Unit tests CapacitanceWindow.NgspiceChargeOfAHandMadeCurrentMatchesTheHandCalculation, CapacitanceWindow.NgspiceChargeUpToTheOutputsCrossingMatchesTheHandCalculation, PlanBench.WindowDefinitionTakesItsSlewLoadAndThresholdSharesOnBothEdges, CapacitanceDeck.WindowIsItsShareOfTheRampTime and CapacitanceDeck.WindowToTheOutputsCrossingMeasuresItsTimeAndTheInputsLevel; make capacitance-study and reports/pin_capacitance.md.
    * - V2
      - Matching nand2_1's stage delay into clkinv_8 needs about 16.0 fF on clkinv_8 A, below signoff's floor of 22.1 / 1.35 = 16.4 fF, and the capacitance bench has no driver cell to define such a figure.
      - high
-     - Every candidate is held to signoff's floor on every pin before it can be chosen, and a delay-matched figure is no candidate. The delay windows fell below the floor on clkinv_8 A (15.3 to 16.0 fF), and the slew window at 0.05 ns gives it 21.18 fF rise and 19.07 fF fall at tt_025C_1v80.
+     - Every candidate is held to signoff's floor on every pin before it can be chosen, and a delay-matched figure is no candidate. The delay windows fell below the floor on clkinv_8 A (15.3 to 16.0 fF) in the study of commit 81ede85, and the charge up to the output's delay threshold gives it 22.26 fF rise and 19.20 fF fall at tt_025C_1v80.
      - The candidates' table in reports/pin_capacitance.md (PinCapacitanceReport.SelfTest); signoff's capacitance comparison at every CI corner.
    * - V3
      - The second simulation integrated only a221oi_1 A1's current over the whole swing, bounded at 1 %. Its rise and fall are 2.404 and 2.426 fF, so swapping them moves each figure by 0.45 and 0.88 %, inside the bound.
      - medium
-     - The second simulation also measures clkinv_8 A on both edges, each with the window of decks/capacitance.toml. At nbti_10y_sine25C125C_p50 clkinv_8 A's edges are 16 % apart and a221oi_1 A1's 2.4 %, so a swapped rise and fall fails it, and tests/second_simulation.sh says so for each pin. The unit tests of the capacitance bench also give the two edges unequal charges.
+     - The second simulation also measures clkinv_8 A on both edges, each with the window of decks/capacitance.toml. At nbti_10y_sine25C125C_p50 clkinv_8 A's edges are 12 % apart and a221oi_1 A1's 7.0 %, so a swapped rise and fall fails it, and tests/second_simulation.sh says so for each pin. The unit tests of the capacitance bench also give the two edges unequal charges.
      - tests/second_simulation.sh in CI; CapacitanceSpreads.WindowChargeIsOverTheVoltageItSweeps and CapacitanceWindow.NgspiceChargeOfAHandMadeCurrentMatchesTheHandCalculation.
    * - V4
      - A 25 % stage error sat in a path that was 4.4 % off, under the 10 % path bound, and the ECSM receiver row of nand2_1 A to Y fall ran only where the receiver was a fifth of the load.
@@ -163,8 +163,13 @@ flow does not exist yet, the row says "not built yet" and the part stands on sig
    * - V6
      - nand2_1 driving clkinv_8 alone timed 13.9 % slow, past the 10 % path bound; the swing overstated clkinv_8's fall load.
      - high
-     - Slew window at 0.05 ns, chosen on the timed paths: +3.9 %.
+     - Charge up to the output's delay threshold, chosen on the timed paths of every mission: within 4.7 %.
      - Timed paths nand_clkinv and buf_clkinv.
+   * - V7
+     - The slew window counted less of an aged receiver's charge: nand2_1 into nand4b_4 B, 0.02 ns start, timed 10.4 % fast at nbti_10y_sine25C125C_skew.
+     - high
+     - Charge up to the output's delay threshold: -7.7 %.
+     - Timed paths nand_nand4b and clkinv_nand_nand4b.
    * - U4
      - The plan's estimate for the whole library (15 to 20 CPU-hours a corner) matched none of its own figures, and CI had no check of the cells outside its sample. The Makefile ages a cell only after extracting it, so whole-list stress in CI would extract every cell.
      - medium

@@ -13,7 +13,7 @@ Each corner is named for the mission file that makes it (missions/NAME.toml give
 | NBTI engine | the reaction-diffusion curve, Arrhenius equivalent time over constant and sinusoidal profiles, calibration (`duty-corner calibrate`, reports/calibration.md) |
 | Stress | each pfet's probability of degradation from the pins' static probabilities (`duty-corner stress`; reports/stress/CELL.md for the six cells added last, written by tools/stress_reports.sh, and reports/stress_*.md for earlier studies) |
 | Ageing | each pfet's shift from its PD, the mission's equivalent time and the calibrated curve (`duty-corner age`; reports/mission_corners.md, written by tools/mission_corners.py through `make mission-corners`) |
-| Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`); timed paths of five designs against whole-design ngspice runs (`duty-corner paths`), Yosys mapping of alu4 with equivalence over every vector (tools/mapping_check.py) and OpenSTA's SDF written and read back (tools/sdf_check.py), at every corner |
+| Checks | the shift check of every NBTI mission against its fresh twin (`duty-corner shift-check`); the centre of every grid cell at every mission (grid refinement); ECSM playback and receiver runs (`duty-corner ecsm-check`); timed paths of seven designs against whole-design ngspice runs (`duty-corner paths`), Yosys mapping of alu4 with equivalence over every vector (tools/mapping_check.py) and OpenSTA's SDF written and read back (tools/sdf_check.py), at every corner |
 | Figures | reports/corners.md (the fresh corners against the kit, per cell and netlist kind), reports/reference.md (the fresh corner against the kit per arc class and cell, with histograms, and each pin's capacitance over its side states), reports/bench_agreement.md, reports/max_shift.md, reports/throughput.md, reports/unseen_points.md, reports/ecsm.md, reports/timed_paths.md, reports/pin_capacitance.md, reports/extracted_signoff.md, reports/waveform_passes.md |
 | Activity | `duty-corner activity` writes the missions act_alu4_rand4k_10y_sine25C125C and act_alu4_low4k_10y_sine25C125C, whose probabilities are the mean duties of alu4's pins under two workloads (reports/activity.md) |
 | Pin orders | `duty-corner pin-orders` ranks every cell's legal pin orders by the stress of each NBTI mission (reports/pin_orders.md) |
@@ -60,19 +60,19 @@ The CI sample is every cell at tt_025C_1v80 and at nbti_10y_sine25C125C_p50, whi
 | stage bench | `duty-corner stages --mission M --lib L --netlists build/NAME --stages tests/cases/stages/stages.toml --work W --out R --table T` | build/reports/stages_NAME.md and .tsv, each driver's delay and slew into a real receiver pin, OpenSTA against ngspice |
 | mission report | `tools/mission_corners.py --build B --missions "..." --fresh F --cells "..." --pending P --run T --out R` | build/reports/mission_corners.md, every NBTI mission's equivalent time, shift ranges, shift-check medians and written cells |
 
-Arcs come from the function strings and are matched one to one with the shipped timing groups, by related pin and sense, so that xor3_1, fa_1 and mux2i_2 get a group of each sense where the kit has one. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. Each input's capacitance is the charge drawn from its source between the input's slew thresholds on a ramp of 0.05 ns with 5 fF on every output, divided by the voltage that the window sweeps, measured in every side state of every group the pin is related to, on each edge apart; rise_capacitance and fall_capacitance take the greatest, and capacitance is their mean (see Input capacitance). The spread over the states is written beside each fragment as CELL.capacitance.md.
+Arcs come from the function strings and are matched one to one with the shipped timing groups, by related pin and sense, so that xor3_1, fa_1 and mux2i_2 get a group of each sense where the kit has one. Every side state of a group is simulated at every index point, and the slowest state at each point supplies both delay and slew. Each input's capacitance is the charge drawn from its source from the start of its edge until the cell's output crosses its delay threshold, on a ramp of 0.1 ns with 5 fF on every output, divided by the voltage that the input has swept by then, measured in every side state of every group the pin is related to, on each edge apart; rise_capacitance and fall_capacitance take the greatest, and capacitance is their mean (see Input capacitance). The spread over the states is written beside each fragment as CELL.capacitance.md.
 
 ## Input capacitance
 
-decks/capacitance.toml states the definition once, for every cell, and `characterise --capacitance-definition F` reads it (the Makefile's CAPACITANCE). An input's rise_capacitance and fall_capacitance are the charge that it draws between its slew thresholds (20 and 80 % of vdd) while it is driven by a straight ramp of 0.05 ns between those thresholds, with 5 fF on every output, divided by the 0.6 vdd that the window sweeps. The file can also give the charge over the whole swing at each group's first index point (`swing`) or the charge from the start of the edge up to the delay threshold (`delay`). A window figure depends on the input's slew and on when the output moves, so a window definition carries its own slew and output load and is measured there on every pin.
+decks/capacitance.toml states the definition once, for every cell, and `characterise --capacitance-definition F` reads it (the Makefile's CAPACITANCE). An input's rise_capacitance and fall_capacitance are the charge that it draws from the start of its edge until the cell's output crosses its delay threshold (50 % of vdd), while it is driven by a straight ramp of 0.1 ns between its slew thresholds (20 and 80 % of vdd) with 5 fF on every output, divided by the voltage that the input has swept by then: all of vdd where the output crosses after the ramp's end. The file can also give the charge over the whole swing at each group's first index point (`swing`), or the charge from the start of the edge up to the input's delay threshold (`delay`) or between its slew thresholds (`slew`). A window figure depends on the input's slew and on when the output moves, so a window definition carries its own slew and output load and is measured there on every pin.
 
-The definition is chosen on whole timed paths. `make capacitance-study` built the fresh corner once with each candidate, the charge over the swing and both windows at 0.02, 0.05, 0.1 and 0.2 ns with 5 fF on the outputs, and timed every path of the timed-path check on each candidate's library, the two-stage designs among them. A candidate qualifies when each edge of every pin lies at or above signoff's floor (a factor of 1.35 below signoff's own charge over the swing) and every path lies within 10 %, and the one whose worst path error is least is chosen. reports/pin_capacitance.md gives every candidate's path errors, its stage errors and its distance from the floor on every pin.
+The definition is chosen on whole timed paths at every mission. `make capacitance-study` characterised the eight cells at all nine missions with each candidate, the charge over the swing, the slew window at 0.05 and 0.1 ns and the charge up to the output's delay threshold at 0.02, 0.05 and 0.1 ns, each window with 5 fF on the outputs, and timed every path of the timed-path check on each candidate's library at each mission. A candidate qualifies when each edge of every pin lies at or above signoff's floor at tt_025C_1v80 (a factor of 1.35 below signoff's own charge over the swing) and every path at every mission lies within 10 %, and the one whose worst path error over the missions is least is chosen. reports/pin_capacitance.md gives every candidate's path errors per mission, its stage errors at tt_025C_1v80 and its distance from the floor on every pin.
 
-A falling clkinv_8 input draws much of its charge only once the inverter's output starts to move, which behind a slow driver comes after the driver's 50 % point. The charge over the swing gave clkinv_8 A 22.1 fF on both edges, so nand2_1 driving clkinv_8 alone was 13.9 % slow as a path at tt_025C_1v80 and 14.6 % at ss_100C_1v60. The slew window gives 21.18 fF rise and 19.07 fF fall at tt_025C_1v80, beside the kit's 21.58 and 18.84 fF, and the worst path at that corner is then the chain at -5.1 %. The delay windows fell below signoff's floor on clkinv_8 A, and the wider slew windows left the two-stage path 8.9 % (0.1 ns) and 16.6 % (0.2 ns) slow. One figure cannot give a driver into clkinv_8 both its delay and its slew: on the stage bench at tt_025C_1v80 OpenSTA's slew of such a driver is up to 23 % short, and the next stage makes up part of it.
+Behind a slow driver a receiver draws much of its charge only once its own output moves. The charge over the swing counts all of it, and nand2_1 driving clkinv_8 alone timed 14.6 % slow at ss_100C_1v60 with it. A window on the input's edge counts only the part that comes early enough, and that part shrinks where the receiver answers later: at nbti_10y_sine25C125C_skew the slew window at 0.05 ns gave nand4b_4 B 7.54 fF on a falling edge, against 8.16 fF fresh, and nand2_1 into nand4b_4 B with a 0.02 ns start timed 10.4 % fast there. The charge up to the output's delay threshold is the charge that a driver has delivered by the time the receiving stage answers, so it follows the receiver's own speed: nand4b_4 B takes 8.41 fF fresh and 8.15 fF at that mission on a falling edge, and clkinv_8 A 22.26 fF rise and 19.20 fF fall at tt_025C_1v80, beside the kit's 21.58 and 18.84 fF. The three ramps of this definition gave worst paths within 0.02 points of each other, and 0.1 ns the least.
 
-The window is measured at every corner on that corner's netlist, so an aged clkinv_8, whose output moves later, draws less within it (16.66 fF fall at nbti_10y_sine25C125C_p50). In the build of every mission by make on the sources of commit ccee002 (reports/timed_paths.md) every path at every mission lies within 8.3 % of ngspice. The worst is the chain's start rise to cout rise at the aged corners (-8.24 % at nbti_10y_sine25C125C_skew), and the two-stage designs lie within 7.3 %.
+In the build of every mission by make on the sources of commit a81c0a8 (reports/timed_paths.md) every path at every mission lies within 8.1 % of ngspice, those with a 0.02 ns start among them. The worst is clkinv_8 into nand2_1 into nand4b_4 B with a falling start of 0.02 ns, -8.06 % at nbti_10y_sine25C125C_skew and -5.40 % at tt_025C_1v80; every other path lies within 7.9 %. One figure cannot give a driver into clkinv_8 both its delay and its slew: on the stage bench at tt_025C_1v80 OpenSTA's slew of such a driver is up to 23 % short, and the next stage makes up part of it. The receivers that answer late, fa_1 and mux2i_2 S, now take figures close to their charge over the swing, and OpenSTA's delay of a driver into them is up to 9.2 % slow on the stage bench.
 
-The stage bench stays as a check at every CI corner (`make stages`, build/reports/stages_NAME.md). Each stage carries its own delay and slew bounds in tests/cases/stages/stages.toml, stated there once and set from the present definition's errors at the three CI corners, so that a change that makes any stage worse fails. A remedy for the clkinv_8 stages is a receiver model that gives the two halves of the edge their own capacitance. OpenSTA 3.1 ignored a receiver_capacitance group when the nets carry no parasitics, so this waits for a design with parasitics.
+The stage bench stays as a check at every mission (`make stages`, build/reports/stages_NAME.md), and CI runs it at its three corners. Each stage carries its own delay and slew bounds in tests/cases/stages/stages.toml, stated there once and set from the present definition's errors at every mission, so that a change that makes any stage worse fails. A remedy for the clkinv_8 stages is a receiver model that gives the two halves of the edge their own capacitance. OpenSTA 3.1 ignored a receiver_capacitance group when the nets carry no parasitics, so this waits for a design with parasitics.
 
 ## Grid refinement
 
@@ -102,13 +102,15 @@ These checks show that a written library works in a timing flow. `make designs` 
 | carry | a four-bit fa_1 ripple carry | cin to cout, both edges |
 | nand_clkinv | nand2_1 driving clkinv_8 alone, nand2_1 B at a port | start to y, both edges |
 | buf_clkinv | buf_1 driving clkinv_8 alone | start to y, both edges |
+| nand_nand4b | nand2_1 driving nand4b_4 B alone, every side input at a port | start to y, both edges, at a start of 0.1 and of 0.02 ns |
+| clkinv_nand_nand4b | clkinv_8 driving nand2_1 A, and nand2_1 driving nand4b_4 B alone | start to y, both edges, at a start of 0.1 and of 0.02 ns |
 | alu4 | a four-bit add-or-and block with nine inputs, its fa_1 and mux2i_2 instantiated in the RTL and the rest mapped by Yosys | the worst path to each of its six outputs |
 
-Every side input of the structural designs is a primary input. OpenSTA (sta/timed_paths.tcl) reads the library and the netlist, sets a 0.1 ns transition at every input and 10 fF at every output, and reports each path with its stages. ngspice runs the whole design from the subcircuits that the corner was characterised on (build/NAME/CELL.sp), with a straight ramp of the same 20 to 80 % time at the start point and the same capacitors (decks/path.sp). The delay runs from the start's 50 % crossing to the end's last 50 % crossing, and the end must start and finish within 10 % of vdd of its rails.
+Every side input of the structural designs is a primary input. OpenSTA (sta/timed_paths.tcl) reads the library and the netlist, sets a 0.1 ns transition at every input, or each of the design's own input_transitions_ns in tests/cases/designs/timed_paths.toml in turn, and 10 fF at every output, and reports each path with its stages; a path at a transition other than 0.1 ns is named with it. ngspice runs the whole design from the subcircuits that the corner was characterised on (build/NAME/CELL.sp), with a straight ramp of the same 20 to 80 % time at the start point and the same capacitors (decks/path.sp). The delay runs from the start's 50 % crossing to the end's last 50 % crossing, and the end must start and finish within 10 % of vdd of its rails.
 
-The side input vectors are found by evaluating the netlist with the library's function strings. A vector is kept when every stage of the path has its path input and its output moving, its output follows its path input both before and after the edge, and the end moves with the path's edges. OpenSTA is compared with the slowest of the kept vectors, because the library holds the slowest side state of every arc. Vectors that give the same values at every pin of the path's cells and of the cells on its nets are one vector electrically but for cells further off, so the first of them is simulated for all. At tt_025C_1v80 that runs 182 of the 318 sensitising vectors, and every path's slowest delay came within 1.2 ps (0.12 %) of the one that all 318 gave (reports/throughput.md). A path that no vector sensitises is a false path and fails the check. The bound is 10 % of the ngspice delay per path, an accuracy gate that never stands on signoff/pending (tools/pending_guard.py fails on a build:check:timed-paths row).
+The side input vectors are found by evaluating the netlist with the library's function strings. A vector is kept when every stage of the path has its path input and its output moving, its output follows its path input both before and after the edge, and the end moves with the path's edges. OpenSTA is compared with the slowest of the kept vectors, because the library holds the slowest side state of every arc. Vectors that give the same values at every pin of the path's cells and of the cells on its nets are one vector electrically but for cells further off, so the first of them is simulated for all. At tt_025C_1v80 the designs before the two into nand4b_4 B ran 182 of their 318 sensitising vectors, and every path's slowest delay came within 1.2 ps (0.12 %) of the one that all 318 gave (reports/throughput.md); each path of the two into nand4b_4 B has a single sensitising vector. A path that no vector sensitises is a false path and fails the check. The bound is 10 % of the ngspice delay per path, an accuracy gate that never stands on signoff/pending (tools/pending_guard.py fails on a build:check:timed-paths row).
 
-The path runs use trtol=7 (decks/path_spice.toml) instead of the benches' 0.15, which takes about a third of the time on an eight-stage path. Each design's longest path is run again at the benches' own options, and the two must agree to 1 %. Every stage's OpenSTA delay is also compared with the library's table, interpolated by duty-corner at the stage's slew and load, to 10 fs.
+The path runs use trtol=7 (decks/path_spice.toml) instead of the benches' 0.15, which takes about a third of the time on an eight-stage path. Each design's longest path is run again at the benches' own options, and the two must agree to 1 %. Every stage's OpenSTA delay is also compared with the library's table, interpolated by duty-corner at the stage's slew and load, to 2 fs. Where a slew falls outside the table's index, as clkinv_8's output nearly does behind a start of 0.02 ns (0.01001 ns at nbti_10y_sine25C125C_skew, against a first index of 0.01 ns), the lookup carries the nearest interval on, as OpenSTA does.
 
 The mapping check runs `synth -flatten`, `abc -liberty` and `stat -liberty` on alu4 with the instantiated cells kept, allows only the library's cells in the result, and simulates the mapped netlist against the RTL over all 512 input vectors with Icarus Verilog and the kit's functional models. The SDF check writes SDF of the mapped alu4 with OpenSTA and reads it back in a fresh session, and the worst arrival at every output and edge must agree to 1 ps with no warning. OpenSTA writes the two sense groups of a non-unate arc (fa_1 to SUM, mux2i_2 S, xor3_1) as two plain IOPATH lines and keeps only the second when it reads them, which made alu4's y outputs 208 ps fast at tt_025C_1v80. The check therefore splits each such pair into a posedge and a negedge line, telling the senses apart by OpenSTA's own report_dcalc, and keeps the SDF both as written and as split.
 

@@ -112,7 +112,7 @@ That is past the 40 minutes we keep. The same CPUs took 46 min 41 s at 28dea31 a
 
 ## Timed paths, mapping and SDF
 
-The timed-path check runs the five designs at each corner whose library holds their cells, so CI runs all five at tt_025C_1v80 and nbti_10y_sine25C125C_p50, and nand_clkinv and buf_clkinv alone at ss_100C_1v60, where fa_1 and mux2i_2 are withheld. Each of the first two corners takes 186 path transients (chain 96, carry 32, the two-stage designs 4, alu4 54) and five more at the benches' own options, and ss_100C_1v60 takes 4 and 2, in make on the sources of commit ccee002. The figures below come from `make designs` on a build by make on a clean clone of commit 0426536, run again with the check of commit ed5f0ae, unless a row says otherwise.
+The timed-path check runs the seven designs at each corner whose library holds their cells, so CI runs all seven at tt_025C_1v80 and nbti_10y_sine25C125C_p50, and nand_clkinv and buf_clkinv alone at ss_100C_1v60, where fa_1, mux2i_2 and nand4b_4 are withheld. Each of the first two corners takes 194 path transients (chain 96, carry 32, the two designs into clkinv_8 alone 4, the two into nand4b_4 B 8, each path at its two start transitions, alu4 54) and seven more at the benches' own options, and ss_100C_1v60 takes 4 and 2, in make on the sources of commit a81c0a8. The figures below come from `make designs` on a build by make on a clean clone of commit 0426536, run again with the check of commit ed5f0ae, unless a row says otherwise.
 
 | Figure | Value |
 |---|---|

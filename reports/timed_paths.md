@@ -2,28 +2,28 @@
 
 OpenSTA's path delays on each corner's library against ngspice runs of the whole design, built from the subcircuits that the corner was characterised on. Each path is simulated under the side input vectors that keep every stage sensitised, and OpenSTA is compared with the slowest. The bound is 10 % of the ngspice delay.
 
-Made by make designs from the sources of commit ccee002.
+Made by make designs from the sources of commit a81c0a8.
 
 ## Worst error per corner
 
 | Corner | Paths | Worst error | Path | Designs not run |
 |---|---|---|---|---|
-| act_alu4_low4k_10y_sine25C125C | 16 | -8.18 % | chain start rise cout rise | none |
-| act_alu4_rand4k_10y_sine25C125C | 16 | -7.95 % | chain start rise cout rise | none |
-| nbti_10y_const25C_p50 | 16 | -7.09 % | chain start rise cout rise | none |
-| nbti_10y_sine25C125C_p50 | 16 | -7.94 % | chain start rise cout rise | none |
-| nbti_10y_sine25C125C_skew | 16 | -8.24 % | chain start rise cout rise | none |
-| ss_100C_1v60 | 4 | -5.82 % | buf_clkinv start rise y fall | chain, carry, alu4 |
-| tt_025C_1v80 | 16 | -5.08 % | chain start fall cout rise | none |
-| tt_100C_1v80 | 16 | +6.78 % | nand_clkinv start rise y rise | none |
-| whatif_pfet_50mv | 16 | -5.61 % | chain start rise cout rise | none |
+| act_alu4_low4k_10y_sine25C125C | 24 | -7.85 % | clkinv_nand_nand4b start fall y rise at 0.02 ns | none |
+| act_alu4_rand4k_10y_sine25C125C | 24 | -7.84 % | clkinv_nand_nand4b start fall y rise at 0.02 ns | none |
+| nbti_10y_const25C_p50 | 24 | -7.23 % | clkinv_nand_nand4b start fall y rise at 0.02 ns | none |
+| nbti_10y_sine25C125C_p50 | 24 | -7.84 % | clkinv_nand_nand4b start fall y rise at 0.02 ns | none |
+| nbti_10y_sine25C125C_skew | 24 | -8.06 % | clkinv_nand_nand4b start fall y rise at 0.02 ns | none |
+| ss_100C_1v60 | 4 | +3.86 % | nand_clkinv start rise y rise | chain, carry, nand_nand4b, clkinv_nand_nand4b, alu4 |
+| tt_025C_1v80 | 24 | -5.40 % | clkinv_nand_nand4b start fall y rise at 0.02 ns | none |
+| tt_100C_1v80 | 24 | +4.65 % | nand_clkinv start rise y rise | none |
+| whatif_pfet_50mv | 24 | -5.99 % | clkinv_nand_nand4b start fall y rise at 0.02 ns | none |
 
 ## Mapping and SDF
 
 | Corner | Mapping | SDF |
 |---|---|---|
 | act_alu4_low4k_10y_sine25C125C | alu4: Pass. | alu4: Pass. All 12 endpoint edges agree to 1 ps, the largest difference being 0.001 ps. |
-| act_alu4_rand4k_10y_sine25C125C | alu4: Pass. | alu4: Pass. All 12 endpoint edges agree to 1 ps, the largest difference being 0.001 ps. |
+| act_alu4_rand4k_10y_sine25C125C | alu4: Pass. | alu4: Pass. All 12 endpoint edges agree to 1 ps, the largest difference being 0.002 ps. |
 | nbti_10y_const25C_p50 | alu4: Pass. | alu4: Pass. All 12 endpoint edges agree to 1 ps, the largest difference being 0.001 ps. |
 | nbti_10y_sine25C125C_p50 | alu4: Pass. | alu4: Pass. All 12 endpoint edges agree to 1 ps, the largest difference being 0.001 ps. |
 | nbti_10y_sine25C125C_skew | alu4: Pass. | alu4: Pass. All 12 endpoint edges agree to 1 ps, the largest difference being 0.001 ps. |
@@ -36,22 +36,30 @@ Made by make designs from the sources of commit ccee002.
 
 | Design | Path | STA (ns) | ngspice, slowest (ns) | Vectors sensitising, simulated | Error | Verdict |
 |---|---|---|---|---|---|---|
-| chain | start rise cout rise | 1.8548 | 2.0200 | 24, 24 | -8.18 % | pass |
-| chain | start rise cout fall | 2.3673 | 2.5064 | 24, 24 | -5.55 % | pass |
-| chain | start fall cout rise | 2.2268 | 2.3923 | 24, 24 | -6.92 % | pass |
-| chain | start fall cout fall | 2.9557 | 3.0968 | 24, 24 | -4.56 % | pass |
-| carry | cin rise cout rise | 0.8950 | 0.9257 | 16, 16 | -3.32 % | pass |
-| carry | cin fall cout fall | 2.5792 | 2.5553 | 16, 16 | +0.93 % | pass |
-| nand_clkinv | start rise y rise | 0.2366 | 0.2516 | 1, 1 | -5.98 % | pass |
-| nand_clkinv | start fall y fall | 0.3702 | 0.3946 | 1, 1 | -6.18 % | pass |
-| buf_clkinv | start rise y fall | 0.4246 | 0.4576 | 1, 1 | -7.20 % | pass |
-| buf_clkinv | start fall y rise | 0.2949 | 0.3065 | 1, 1 | -3.80 % | pass |
-| alu4 | worst cout | 2.6725 | 2.6542 | 16, 8 | +0.69 % | pass |
-| alu4 | worst y[0] | 1.3527 | 1.3781 | 64, 8 | -1.85 % | pass |
-| alu4 | worst y[1] | 1.9769 | 2.0082 | 32, 4 | -1.56 % | pass |
-| alu4 | worst y[2] | 2.6102 | 2.6408 | 16, 8 | -1.16 % | pass |
-| alu4 | worst y[3] | 3.2434 | 3.2585 | 8, 8 | -0.46 % | pass |
-| alu4 | worst zero | 0.9060 | 0.9134 | 54, 18 | -0.81 % | pass |
+| chain | start rise cout rise | 1.9322 | 2.0198 | 24, 24 | -4.34 % | pass |
+| chain | start rise cout fall | 2.4380 | 2.5060 | 24, 24 | -2.72 % | pass |
+| chain | start fall cout rise | 2.3043 | 2.3930 | 24, 24 | -3.71 % | pass |
+| chain | start fall cout fall | 3.0274 | 3.0974 | 24, 24 | -2.26 % | pass |
+| carry | cin rise cout rise | 0.9099 | 0.9253 | 16, 16 | -1.66 % | pass |
+| carry | cin fall cout fall | 2.5845 | 2.5593 | 16, 16 | +0.98 % | pass |
+| nand_clkinv | start rise y rise | 0.2527 | 0.2517 | 1, 1 | +0.43 % | pass |
+| nand_clkinv | start fall y fall | 0.3860 | 0.3946 | 1, 1 | -2.20 % | pass |
+| buf_clkinv | start rise y fall | 0.4432 | 0.4576 | 1, 1 | -3.14 % | pass |
+| buf_clkinv | start fall y rise | 0.3080 | 0.3066 | 1, 1 | +0.44 % | pass |
+| nand_nand4b | start rise y rise | 0.2161 | 0.2286 | 1, 1 | -5.46 % | pass |
+| nand_nand4b | start fall y fall | 0.2955 | 0.2973 | 1, 1 | -0.61 % | pass |
+| nand_nand4b | start rise y rise at 0.02 ns | 0.1859 | 0.2009 | 1, 1 | -7.44 % | pass |
+| nand_nand4b | start fall y fall at 0.02 ns | 0.2533 | 0.2550 | 1, 1 | -0.70 % | pass |
+| clkinv_nand_nand4b | start rise y fall | 0.2916 | 0.2952 | 1, 1 | -1.22 % | pass |
+| clkinv_nand_nand4b | start fall y rise | 0.2590 | 0.2745 | 1, 1 | -5.65 % | pass |
+| clkinv_nand_nand4b | start rise y fall at 0.02 ns | 0.2695 | 0.2743 | 1, 1 | -1.74 % | pass |
+| clkinv_nand_nand4b | start fall y rise at 0.02 ns | 0.2123 | 0.2304 | 1, 1 | -7.85 % | pass |
+| alu4 | worst cout | 2.6778 | 2.6541 | 16, 8 | +0.89 % | pass |
+| alu4 | worst y[0] | 1.3672 | 1.3782 | 64, 8 | -0.80 % | pass |
+| alu4 | worst y[1] | 1.9932 | 2.0079 | 32, 4 | -0.73 % | pass |
+| alu4 | worst y[2] | 2.6283 | 2.6403 | 16, 8 | -0.45 % | pass |
+| alu4 | worst y[3] | 3.2633 | 3.2581 | 8, 8 | +0.16 % | pass |
+| alu4 | worst zero | 0.9101 | 0.9131 | 54, 18 | -0.33 % | pass |
 
 - chain start rise cout rise: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=1 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=1.
 - chain start rise cout fall: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=1 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=0.
@@ -63,10 +71,18 @@ Made by make designs from the sources of commit ccee002.
 - nand_clkinv start fall y fall: start > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > y. Slowest under nand_b=1.
 - buf_clkinv start rise y fall: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
 - buf_clkinv start fall y rise: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
+- nand_nand4b start rise y rise: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start rise y rise at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
 - alu4 worst cout: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-COUT > cout. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
-- alu4 worst y[0]: a[0] > bit_slice[0].u_fa fa_1 A-SUM > _12_ clkinv_8 A-Y > bit_slice[0].u_mux mux2i_2 A0-Y > y[0]. Slowest under a[1]=1 a[2]=0 a[3]=1 b[0]=1 b[1]=0 b[2]=0 b[3]=1 sel=0.
+- alu4 worst y[0]: a[0] > bit_slice[0].u_fa fa_1 A-SUM > _12_ clkinv_8 A-Y > bit_slice[0].u_mux mux2i_2 A0-Y > y[0]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=0 b[2]=0 b[3]=1 sel=0.
 - alu4 worst y[1]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-SUM > _11_ clkinv_8 A-Y > bit_slice[1].u_mux mux2i_2 A0-Y > y[1]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=0 b[3]=0 sel=0.
-- alu4 worst y[2]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-SUM > _10_ clkinv_8 A-Y > bit_slice[2].u_mux mux2i_2 A0-Y > y[2]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=0 sel=0.
+- alu4 worst y[2]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-SUM > _10_ clkinv_8 A-Y > bit_slice[2].u_mux mux2i_2 A0-Y > y[2]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
 - alu4 worst y[3]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-SUM > _09_ clkinv_8 A-Y > bit_slice[3].u_mux mux2i_2 A0-Y > y[3]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
 - alu4 worst zero: b[2] > _14_ nand2_1 B-Y > _17_ nand2_1 B-Y > _18_ a221oi_1 C1-Y > zero. Slowest under a[0]=1 a[1]=1 a[2]=1 a[3]=0 b[0]=0 b[1]=0 b[3]=0 sel=1.
 
@@ -74,22 +90,30 @@ Made by make designs from the sources of commit ccee002.
 
 | Design | Path | STA (ns) | ngspice, slowest (ns) | Vectors sensitising, simulated | Error | Verdict |
 |---|---|---|---|---|---|---|
-| chain | start rise cout rise | 1.8821 | 2.0447 | 24, 24 | -7.95 % | pass |
-| chain | start rise cout fall | 2.3139 | 2.4502 | 24, 24 | -5.56 % | pass |
-| chain | start fall cout rise | 2.1835 | 2.3417 | 24, 24 | -6.76 % | pass |
-| chain | start fall cout fall | 2.8318 | 2.9638 | 24, 24 | -4.45 % | pass |
-| carry | cin rise cout rise | 0.9843 | 1.0165 | 16, 16 | -3.17 % | pass |
-| carry | cin fall cout fall | 2.4033 | 2.3870 | 16, 16 | +0.68 % | pass |
-| nand_clkinv | start rise y rise | 0.2357 | 0.2486 | 1, 1 | -5.19 % | pass |
-| nand_clkinv | start fall y fall | 0.3618 | 0.3851 | 1, 1 | -6.07 % | pass |
-| buf_clkinv | start rise y fall | 0.4264 | 0.4597 | 1, 1 | -7.23 % | pass |
-| buf_clkinv | start fall y rise | 0.2942 | 0.3042 | 1, 1 | -3.30 % | pass |
-| alu4 | worst cout | 2.4845 | 2.4739 | 16, 8 | +0.43 % | pass |
-| alu4 | worst y[0] | 1.3227 | 1.3606 | 64, 8 | -2.79 % | pass |
-| alu4 | worst y[1] | 1.9037 | 1.9458 | 32, 4 | -2.17 % | pass |
-| alu4 | worst y[2] | 2.4928 | 2.5347 | 16, 8 | -1.65 % | pass |
-| alu4 | worst y[3] | 3.0820 | 3.1097 | 8, 8 | -0.89 % | pass |
-| alu4 | worst zero | 0.8246 | 0.8312 | 54, 18 | -0.80 % | pass |
+| chain | start rise cout rise | 1.9577 | 2.0445 | 24, 24 | -4.25 % | pass |
+| chain | start rise cout fall | 2.3829 | 2.4502 | 24, 24 | -2.75 % | pass |
+| chain | start fall cout rise | 2.2579 | 2.3412 | 24, 24 | -3.56 % | pass |
+| chain | start fall cout fall | 2.9006 | 2.9646 | 24, 24 | -2.16 % | pass |
+| carry | cin rise cout rise | 1.0014 | 1.0168 | 16, 16 | -1.51 % | pass |
+| carry | cin fall cout fall | 2.4084 | 2.3890 | 16, 16 | +0.81 % | pass |
+| nand_clkinv | start rise y rise | 0.2508 | 0.2487 | 1, 1 | +0.84 % | pass |
+| nand_clkinv | start fall y fall | 0.3768 | 0.3852 | 1, 1 | -2.17 % | pass |
+| buf_clkinv | start rise y fall | 0.4449 | 0.4597 | 1, 1 | -3.22 % | pass |
+| buf_clkinv | start fall y rise | 0.3064 | 0.3043 | 1, 1 | +0.69 % | pass |
+| nand_nand4b | start rise y rise | 0.2161 | 0.2286 | 1, 1 | -5.46 % | pass |
+| nand_nand4b | start fall y fall | 0.2894 | 0.2910 | 1, 1 | -0.57 % | pass |
+| nand_nand4b | start rise y rise at 0.02 ns | 0.1859 | 0.2009 | 1, 1 | -7.44 % | pass |
+| nand_nand4b | start fall y fall at 0.02 ns | 0.2476 | 0.2492 | 1, 1 | -0.64 % | pass |
+| clkinv_nand_nand4b | start rise y fall | 0.2859 | 0.2892 | 1, 1 | -1.15 % | pass |
+| clkinv_nand_nand4b | start fall y rise | 0.2574 | 0.2729 | 1, 1 | -5.67 % | pass |
+| clkinv_nand_nand4b | start rise y fall at 0.02 ns | 0.2639 | 0.2684 | 1, 1 | -1.70 % | pass |
+| clkinv_nand_nand4b | start fall y rise at 0.02 ns | 0.2116 | 0.2296 | 1, 1 | -7.84 % | pass |
+| alu4 | worst cout | 2.4896 | 2.4742 | 16, 8 | +0.62 % | pass |
+| alu4 | worst y[0] | 1.3383 | 1.3601 | 64, 8 | -1.60 % | pass |
+| alu4 | worst y[1] | 1.9210 | 1.9458 | 32, 4 | -1.27 % | pass |
+| alu4 | worst y[2] | 2.5118 | 2.5341 | 16, 8 | -0.88 % | pass |
+| alu4 | worst y[3] | 3.1027 | 3.1097 | 8, 8 | -0.22 % | pass |
+| alu4 | worst zero | 0.8287 | 0.8312 | 54, 18 | -0.30 % | pass |
 
 - chain start rise cout rise: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=1 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=1.
 - chain start rise cout fall: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=1 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=0.
@@ -101,8 +125,16 @@ Made by make designs from the sources of commit ccee002.
 - nand_clkinv start fall y fall: start > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > y. Slowest under nand_b=1.
 - buf_clkinv start rise y fall: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
 - buf_clkinv start fall y rise: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
+- nand_nand4b start rise y rise: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start rise y rise at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
 - alu4 worst cout: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-COUT > cout. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
-- alu4 worst y[0]: a[0] > bit_slice[0].u_fa fa_1 A-SUM > _12_ clkinv_8 A-Y > bit_slice[0].u_mux mux2i_2 A0-Y > y[0]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=0 b[3]=1 sel=0.
+- alu4 worst y[0]: a[0] > bit_slice[0].u_fa fa_1 A-SUM > _12_ clkinv_8 A-Y > bit_slice[0].u_mux mux2i_2 A0-Y > y[0]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=0 b[3]=0 sel=0.
 - alu4 worst y[1]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-SUM > _11_ clkinv_8 A-Y > bit_slice[1].u_mux mux2i_2 A0-Y > y[1]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=0 b[3]=1 sel=0.
 - alu4 worst y[2]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-SUM > _10_ clkinv_8 A-Y > bit_slice[2].u_mux mux2i_2 A0-Y > y[2]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=0 sel=0.
 - alu4 worst y[3]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-SUM > _09_ clkinv_8 A-Y > bit_slice[3].u_mux mux2i_2 A0-Y > y[3]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
@@ -112,22 +144,30 @@ Made by make designs from the sources of commit ccee002.
 
 | Design | Path | STA (ns) | ngspice, slowest (ns) | Vectors sensitising, simulated | Error | Verdict |
 |---|---|---|---|---|---|---|
-| chain | start rise cout rise | 1.7609 | 1.8953 | 24, 24 | -7.09 % | pass |
-| chain | start rise cout fall | 2.1229 | 2.2364 | 24, 24 | -5.08 % | pass |
-| chain | start fall cout rise | 2.0209 | 2.1562 | 24, 24 | -6.27 % | pass |
-| chain | start fall cout fall | 2.5847 | 2.7005 | 24, 24 | -4.29 % | pass |
-| carry | cin rise cout rise | 0.9264 | 0.9571 | 16, 16 | -3.21 % | pass |
-| carry | cin fall cout fall | 2.1205 | 2.0985 | 16, 16 | +1.05 % | pass |
-| nand_clkinv | start rise y rise | 0.2322 | 0.2377 | 1, 1 | -2.30 % | pass |
-| nand_clkinv | start fall y fall | 0.3363 | 0.3562 | 1, 1 | -5.58 % | pass |
-| buf_clkinv | start rise y fall | 0.3954 | 0.4239 | 1, 1 | -6.72 % | pass |
-| buf_clkinv | start fall y rise | 0.2806 | 0.2854 | 1, 1 | -1.65 % | pass |
-| alu4 | worst cout | 2.1997 | 2.1779 | 16, 8 | +1.00 % | pass |
-| alu4 | worst y[0] | 1.1891 | 1.2130 | 64, 8 | -1.98 % | pass |
-| alu4 | worst y[1] | 1.6998 | 1.7249 | 32, 4 | -1.45 % | pass |
-| alu4 | worst y[2] | 2.2188 | 2.2402 | 16, 8 | -0.96 % | pass |
-| alu4 | worst y[3] | 2.7377 | 2.7490 | 8, 8 | -0.41 % | pass |
-| alu4 | worst zero | 0.7329 | 0.7386 | 54, 18 | -0.78 % | pass |
+| chain | start rise cout rise | 1.8234 | 1.8955 | 24, 24 | -3.80 % | pass |
+| chain | start rise cout fall | 2.1801 | 2.2360 | 24, 24 | -2.50 % | pass |
+| chain | start fall cout rise | 2.0799 | 2.1562 | 24, 24 | -3.54 % | pass |
+| chain | start fall cout fall | 2.6392 | 2.7006 | 24, 24 | -2.28 % | pass |
+| carry | cin rise cout rise | 0.9407 | 0.9573 | 16, 16 | -1.74 % | pass |
+| carry | cin fall cout fall | 2.1256 | 2.0986 | 16, 16 | +1.29 % | pass |
+| nand_clkinv | start rise y rise | 0.2429 | 0.2377 | 1, 1 | +2.21 % | pass |
+| nand_clkinv | start fall y fall | 0.3492 | 0.3562 | 1, 1 | -1.97 % | pass |
+| buf_clkinv | start rise y fall | 0.4115 | 0.4239 | 1, 1 | -2.92 % | pass |
+| buf_clkinv | start fall y rise | 0.2894 | 0.2854 | 1, 1 | +1.39 % | pass |
+| nand_nand4b | start rise y rise | 0.2052 | 0.2154 | 1, 1 | -4.77 % | pass |
+| nand_nand4b | start fall y fall | 0.2713 | 0.2734 | 1, 1 | -0.77 % | pass |
+| nand_nand4b | start rise y rise at 0.02 ns | 0.1752 | 0.1878 | 1, 1 | -6.67 % | pass |
+| nand_nand4b | start fall y fall at 0.02 ns | 0.2311 | 0.2332 | 1, 1 | -0.89 % | pass |
+| clkinv_nand_nand4b | start rise y fall | 0.2693 | 0.2728 | 1, 1 | -1.28 % | pass |
+| clkinv_nand_nand4b | start fall y rise | 0.2402 | 0.2534 | 1, 1 | -5.20 % | pass |
+| clkinv_nand_nand4b | start rise y fall at 0.02 ns | 0.2476 | 0.2522 | 1, 1 | -1.85 % | pass |
+| clkinv_nand_nand4b | start fall y rise at 0.02 ns | 0.1981 | 0.2135 | 1, 1 | -7.23 % | pass |
+| alu4 | worst cout | 2.2047 | 2.1775 | 16, 8 | +1.25 % | pass |
+| alu4 | worst y[0] | 1.2021 | 1.2124 | 64, 8 | -0.85 % | pass |
+| alu4 | worst y[1] | 1.7145 | 1.7249 | 32, 4 | -0.60 % | pass |
+| alu4 | worst y[2] | 2.2352 | 2.2406 | 16, 8 | -0.24 % | pass |
+| alu4 | worst y[3] | 2.7558 | 2.7489 | 8, 8 | +0.25 % | pass |
+| alu4 | worst zero | 0.7362 | 0.7388 | 54, 18 | -0.35 % | pass |
 
 - chain start rise cout rise: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=1 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=1.
 - chain start rise cout fall: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=1 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=0.
@@ -139,6 +179,14 @@ Made by make designs from the sources of commit ccee002.
 - nand_clkinv start fall y fall: start > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > y. Slowest under nand_b=1.
 - buf_clkinv start rise y fall: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
 - buf_clkinv start fall y rise: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
+- nand_nand4b start rise y rise: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start rise y rise at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
 - alu4 worst cout: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-COUT > cout. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
 - alu4 worst y[0]: a[0] > bit_slice[0].u_fa fa_1 A-SUM > _12_ clkinv_8 A-Y > bit_slice[0].u_mux mux2i_2 A0-Y > y[0]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=0 b[3]=1 sel=0.
 - alu4 worst y[1]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-SUM > _11_ clkinv_8 A-Y > bit_slice[1].u_mux mux2i_2 A0-Y > y[1]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=0 b[3]=0 sel=0.
@@ -150,22 +198,30 @@ Made by make designs from the sources of commit ccee002.
 
 | Design | Path | STA (ns) | ngspice, slowest (ns) | Vectors sensitising, simulated | Error | Verdict |
 |---|---|---|---|---|---|---|
-| chain | start rise cout rise | 1.8852 | 2.0479 | 24, 24 | -7.94 % | pass |
-| chain | start rise cout fall | 2.3137 | 2.4503 | 24, 24 | -5.58 % | pass |
-| chain | start fall cout rise | 2.1877 | 2.3463 | 24, 24 | -6.76 % | pass |
-| chain | start fall cout fall | 2.8328 | 2.9654 | 24, 24 | -4.47 % | pass |
-| carry | cin rise cout rise | 0.9964 | 1.0297 | 16, 16 | -3.24 % | pass |
-| carry | cin fall cout fall | 2.3599 | 2.3418 | 16, 16 | +0.77 % | pass |
-| nand_clkinv | start rise y rise | 0.2357 | 0.2486 | 1, 1 | -5.17 % | pass |
-| nand_clkinv | start fall y fall | 0.3641 | 0.3878 | 1, 1 | -6.11 % | pass |
-| buf_clkinv | start rise y fall | 0.4265 | 0.4597 | 1, 1 | -7.23 % | pass |
-| buf_clkinv | start fall y rise | 0.2942 | 0.3042 | 1, 1 | -3.29 % | pass |
-| alu4 | worst cout | 2.4518 | 2.4299 | 16, 8 | +0.90 % | pass |
-| alu4 | worst y[0] | 1.3234 | 1.3503 | 64, 8 | -1.99 % | pass |
-| alu4 | worst y[1] | 1.8929 | 1.9227 | 32, 4 | -1.55 % | pass |
-| alu4 | worst y[2] | 2.4714 | 2.5006 | 16, 8 | -1.17 % | pass |
-| alu4 | worst y[3] | 3.0498 | 3.0653 | 8, 8 | -0.51 % | pass |
-| alu4 | worst zero | 0.8228 | 0.8294 | 54, 18 | -0.80 % | pass |
+| chain | start rise cout rise | 1.9608 | 2.0477 | 24, 24 | -4.25 % | pass |
+| chain | start rise cout fall | 2.3827 | 2.4505 | 24, 24 | -2.76 % | pass |
+| chain | start fall cout rise | 2.2623 | 2.3465 | 24, 24 | -3.59 % | pass |
+| chain | start fall cout fall | 2.9017 | 2.9659 | 24, 24 | -2.17 % | pass |
+| carry | cin rise cout rise | 1.0136 | 1.0291 | 16, 16 | -1.50 % | pass |
+| carry | cin fall cout fall | 2.3650 | 2.3394 | 16, 16 | +1.09 % | pass |
+| nand_clkinv | start rise y rise | 0.2507 | 0.2486 | 1, 1 | +0.85 % | pass |
+| nand_clkinv | start fall y fall | 0.3793 | 0.3878 | 1, 1 | -2.20 % | pass |
+| buf_clkinv | start rise y fall | 0.4449 | 0.4597 | 1, 1 | -3.22 % | pass |
+| buf_clkinv | start fall y rise | 0.3063 | 0.3042 | 1, 1 | +0.70 % | pass |
+| nand_nand4b | start rise y rise | 0.2161 | 0.2286 | 1, 1 | -5.46 % | pass |
+| nand_nand4b | start fall y fall | 0.2908 | 0.2925 | 1, 1 | -0.58 % | pass |
+| nand_nand4b | start rise y rise at 0.02 ns | 0.1859 | 0.2009 | 1, 1 | -7.44 % | pass |
+| nand_nand4b | start fall y fall at 0.02 ns | 0.2489 | 0.2506 | 1, 1 | -0.66 % | pass |
+| clkinv_nand_nand4b | start rise y fall | 0.2872 | 0.2906 | 1, 1 | -1.17 % | pass |
+| clkinv_nand_nand4b | start fall y rise | 0.2573 | 0.2728 | 1, 1 | -5.68 % | pass |
+| clkinv_nand_nand4b | start rise y fall at 0.02 ns | 0.2652 | 0.2698 | 1, 1 | -1.71 % | pass |
+| clkinv_nand_nand4b | start fall y rise at 0.02 ns | 0.2116 | 0.2296 | 1, 1 | -7.84 % | pass |
+| alu4 | worst cout | 2.4568 | 2.4288 | 16, 8 | +1.16 % | pass |
+| alu4 | worst y[0] | 1.3390 | 1.3495 | 64, 8 | -0.78 % | pass |
+| alu4 | worst y[1] | 1.9102 | 1.9228 | 32, 4 | -0.65 % | pass |
+| alu4 | worst y[2] | 2.4903 | 2.5001 | 16, 8 | -0.39 % | pass |
+| alu4 | worst y[3] | 3.0705 | 3.0653 | 8, 8 | +0.17 % | pass |
+| alu4 | worst zero | 0.8270 | 0.8294 | 54, 18 | -0.29 % | pass |
 
 - chain start rise cout rise: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=1 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=1.
 - chain start rise cout fall: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=1 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=0.
@@ -177,9 +233,17 @@ Made by make designs from the sources of commit ccee002.
 - nand_clkinv start fall y fall: start > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > y. Slowest under nand_b=1.
 - buf_clkinv start rise y fall: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
 - buf_clkinv start fall y rise: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
+- nand_nand4b start rise y rise: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start rise y rise at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
 - alu4 worst cout: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-COUT > cout. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
-- alu4 worst y[0]: a[0] > bit_slice[0].u_fa fa_1 A-SUM > _12_ clkinv_8 A-Y > bit_slice[0].u_mux mux2i_2 A0-Y > y[0]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=0 b[3]=1 sel=0.
-- alu4 worst y[1]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-SUM > _11_ clkinv_8 A-Y > bit_slice[1].u_mux mux2i_2 A0-Y > y[1]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=0 b[3]=0 sel=0.
+- alu4 worst y[0]: a[0] > bit_slice[0].u_fa fa_1 A-SUM > _12_ clkinv_8 A-Y > bit_slice[0].u_mux mux2i_2 A0-Y > y[0]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=0 b[3]=0 sel=0.
+- alu4 worst y[1]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-SUM > _11_ clkinv_8 A-Y > bit_slice[1].u_mux mux2i_2 A0-Y > y[1]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=0 b[3]=1 sel=0.
 - alu4 worst y[2]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-SUM > _10_ clkinv_8 A-Y > bit_slice[2].u_mux mux2i_2 A0-Y > y[2]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
 - alu4 worst y[3]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-SUM > _09_ clkinv_8 A-Y > bit_slice[3].u_mux mux2i_2 A0-Y > y[3]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
 - alu4 worst zero: b[2] > _14_ nand2_1 B-Y > _17_ nand2_1 B-Y > _18_ a221oi_1 C1-Y > zero. Slowest under a[0]=1 a[1]=1 a[2]=1 a[3]=0 b[0]=0 b[1]=0 b[3]=0 sel=1.
@@ -188,22 +252,30 @@ Made by make designs from the sources of commit ccee002.
 
 | Design | Path | STA (ns) | ngspice, slowest (ns) | Vectors sensitising, simulated | Error | Verdict |
 |---|---|---|---|---|---|---|
-| chain | start rise cout rise | 1.8711 | 2.0391 | 24, 24 | -8.24 % | pass |
-| chain | start rise cout fall | 2.3029 | 2.4402 | 24, 24 | -5.62 % | pass |
-| chain | start fall cout rise | 2.1816 | 2.3320 | 24, 24 | -6.45 % | pass |
-| chain | start fall cout fall | 2.8563 | 2.9799 | 24, 24 | -4.15 % | pass |
-| carry | cin rise cout rise | 0.9991 | 1.0321 | 16, 16 | -3.20 % | pass |
-| carry | cin fall cout fall | 2.3641 | 2.3407 | 16, 16 | +1.00 % | pass |
-| nand_clkinv | start rise y rise | 0.2370 | 0.2528 | 1, 1 | -6.26 % | pass |
-| nand_clkinv | start fall y fall | 0.3621 | 0.3854 | 1, 1 | -6.06 % | pass |
-| buf_clkinv | start rise y fall | 0.4240 | 0.4568 | 1, 1 | -7.19 % | pass |
-| buf_clkinv | start fall y rise | 0.2951 | 0.3074 | 1, 1 | -3.98 % | pass |
-| alu4 | worst cout | 2.4782 | 2.4318 | 16, 8 | +1.91 % | pass |
-| alu4 | worst y[0] | 1.3223 | 1.3277 | 64, 8 | -0.41 % | pass |
-| alu4 | worst y[1] | 1.8914 | 1.9006 | 32, 4 | -0.48 % | pass |
-| alu4 | worst y[2] | 2.4712 | 2.4771 | 16, 8 | -0.24 % | pass |
-| alu4 | worst y[3] | 3.0510 | 3.0436 | 8, 8 | +0.24 % | pass |
-| alu4 | worst zero | 0.8653 | 0.8728 | 54, 18 | -0.86 % | pass |
+| chain | start rise cout rise | 1.9495 | 2.0396 | 24, 24 | -4.42 % | pass |
+| chain | start rise cout fall | 2.3745 | 2.4405 | 24, 24 | -2.70 % | pass |
+| chain | start fall cout rise | 2.2585 | 2.3325 | 24, 24 | -3.17 % | pass |
+| chain | start fall cout fall | 2.9274 | 2.9797 | 24, 24 | -1.75 % | pass |
+| carry | cin rise cout rise | 1.0164 | 1.0315 | 16, 16 | -1.46 % | pass |
+| carry | cin fall cout fall | 2.3690 | 2.3409 | 16, 16 | +1.20 % | pass |
+| nand_clkinv | start rise y rise | 0.2535 | 0.2528 | 1, 1 | +0.28 % | pass |
+| nand_clkinv | start fall y fall | 0.3774 | 0.3855 | 1, 1 | -2.09 % | pass |
+| buf_clkinv | start rise y fall | 0.4426 | 0.4568 | 1, 1 | -3.11 % | pass |
+| buf_clkinv | start fall y rise | 0.3085 | 0.3074 | 1, 1 | +0.37 % | pass |
+| nand_nand4b | start rise y rise | 0.2207 | 0.2341 | 1, 1 | -5.71 % | pass |
+| nand_nand4b | start fall y fall | 0.2901 | 0.2915 | 1, 1 | -0.49 % | pass |
+| nand_nand4b | start rise y rise at 0.02 ns | 0.1905 | 0.2064 | 1, 1 | -7.71 % | pass |
+| nand_nand4b | start fall y fall at 0.02 ns | 0.2483 | 0.2496 | 1, 1 | -0.55 % | pass |
+| clkinv_nand_nand4b | start rise y fall | 0.2866 | 0.2897 | 1, 1 | -1.10 % | pass |
+| clkinv_nand_nand4b | start fall y rise | 0.2641 | 0.2806 | 1, 1 | -5.87 % | pass |
+| clkinv_nand_nand4b | start rise y fall at 0.02 ns | 0.2645 | 0.2689 | 1, 1 | -1.62 % | pass |
+| clkinv_nand_nand4b | start fall y rise at 0.02 ns | 0.2172 | 0.2363 | 1, 1 | -8.06 % | pass |
+| alu4 | worst cout | 2.4831 | 2.4319 | 16, 8 | +2.11 % | pass |
+| alu4 | worst y[0] | 1.3377 | 1.3272 | 64, 8 | +0.80 % | pass |
+| alu4 | worst y[1] | 1.9087 | 1.9008 | 32, 4 | +0.42 % | pass |
+| alu4 | worst y[2] | 2.4901 | 2.4763 | 16, 8 | +0.55 % | pass |
+| alu4 | worst y[3] | 3.0715 | 3.0434 | 8, 8 | +0.92 % | pass |
+| alu4 | worst zero | 0.8698 | 0.8728 | 54, 18 | -0.35 % | pass |
 
 - chain start rise cout rise: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=1 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=1.
 - chain start rise cout fall: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=1 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=1 xor_c=1.
@@ -215,6 +287,14 @@ Made by make designs from the sources of commit ccee002.
 - nand_clkinv start fall y fall: start > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > y. Slowest under nand_b=1.
 - buf_clkinv start rise y fall: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
 - buf_clkinv start fall y rise: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
+- nand_nand4b start rise y rise: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start rise y rise at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
 - alu4 worst cout: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-COUT > cout. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
 - alu4 worst y[0]: a[0] > bit_slice[0].u_fa fa_1 A-SUM > _12_ clkinv_8 A-Y > bit_slice[0].u_mux mux2i_2 A0-Y > y[0]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=0 b[3]=0 sel=0.
 - alu4 worst y[1]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-SUM > _11_ clkinv_8 A-Y > bit_slice[1].u_mux mux2i_2 A0-Y > y[1]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=0 b[3]=1 sel=0.
@@ -228,11 +308,13 @@ Made by make designs from the sources of commit ccee002.
 |---|---|---|---|---|---|---|
 | chain | not run | | | | | the corner withholds sky130_fd_sc_hd__fa_1 (duty_corner_ss:liberty:sky130_fd_sc_hd__fa_1/ss_100C_1v60/present), sky130_fd_sc_hd__mux2i_2 (build:liberty:sky130_fd_sc_hd__mux2i_2/ss_100C_1v60/present), sky130_fd_sc_hd__nand4b_4 (build:liberty:sky130_fd_sc_hd__nand4b_4/ss_100C_1v60/present), sky130_fd_sc_hd__xor3_1 (build:liberty:sky130_fd_sc_hd__xor3_1/ss_100C_1v60/present) |
 | carry | not run | | | | | the corner withholds sky130_fd_sc_hd__fa_1 (duty_corner_ss:liberty:sky130_fd_sc_hd__fa_1/ss_100C_1v60/present) |
+| nand_nand4b | not run | | | | | the corner withholds sky130_fd_sc_hd__nand4b_4 (build:liberty:sky130_fd_sc_hd__nand4b_4/ss_100C_1v60/present) |
+| clkinv_nand_nand4b | not run | | | | | the corner withholds sky130_fd_sc_hd__nand4b_4 (build:liberty:sky130_fd_sc_hd__nand4b_4/ss_100C_1v60/present) |
 | alu4 | not run | | | | | the corner withholds sky130_fd_sc_hd__fa_1 (duty_corner_ss:liberty:sky130_fd_sc_hd__fa_1/ss_100C_1v60/present), sky130_fd_sc_hd__mux2i_2 (build:liberty:sky130_fd_sc_hd__mux2i_2/ss_100C_1v60/present) |
-| nand_clkinv | start rise y rise | 0.2807 | 0.2716 | 1, 1 | +3.35 % | pass |
-| nand_clkinv | start fall y fall | 0.3401 | 0.3569 | 1, 1 | -4.72 % | pass |
-| buf_clkinv | start rise y fall | 0.4127 | 0.4382 | 1, 1 | -5.82 % | pass |
-| buf_clkinv | start fall y rise | 0.2851 | 0.2800 | 1, 1 | +1.82 % | pass |
+| nand_clkinv | start rise y rise | 0.2821 | 0.2716 | 1, 1 | +3.86 % | pass |
+| nand_clkinv | start fall y fall | 0.3490 | 0.3570 | 1, 1 | -2.25 % | pass |
+| buf_clkinv | start rise y fall | 0.4238 | 0.4382 | 1, 1 | -3.28 % | pass |
+| buf_clkinv | start fall y rise | 0.2862 | 0.2800 | 1, 1 | +2.19 % | pass |
 
 - nand_clkinv start rise y rise: start > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > y. Slowest under nand_b=1.
 - nand_clkinv start fall y fall: start > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > y. Slowest under nand_b=1.
@@ -243,22 +325,30 @@ Made by make designs from the sources of commit ccee002.
 
 | Design | Path | STA (ns) | ngspice, slowest (ns) | Vectors sensitising, simulated | Error | Verdict |
 |---|---|---|---|---|---|---|
-| chain | start rise cout rise | 1.5506 | 1.6317 | 24, 24 | -4.97 % | pass |
-| chain | start rise cout fall | 1.8022 | 1.8690 | 24, 24 | -3.58 % | pass |
-| chain | start fall cout rise | 1.7339 | 1.8268 | 24, 24 | -5.08 % | pass |
-| chain | start fall cout fall | 2.1631 | 2.2417 | 24, 24 | -3.50 % | pass |
-| carry | cin rise cout rise | 0.8016 | 0.8261 | 16, 16 | -2.97 % | pass |
-| carry | cin fall cout fall | 1.7003 | 1.6893 | 16, 16 | +0.65 % | pass |
-| nand_clkinv | start rise y rise | 0.2241 | 0.2158 | 1, 1 | +3.86 % | pass |
-| nand_clkinv | start fall y fall | 0.2885 | 0.3004 | 1, 1 | -3.98 % | pass |
-| buf_clkinv | start rise y fall | 0.3448 | 0.3628 | 1, 1 | -4.96 % | pass |
-| buf_clkinv | start fall y rise | 0.2542 | 0.2488 | 1, 1 | +2.17 % | pass |
-| alu4 | worst cout | 1.7600 | 1.7501 | 16, 8 | +0.57 % | pass |
-| alu4 | worst y[0] | 0.9592 | 0.9787 | 64, 8 | -1.99 % | pass |
-| alu4 | worst y[1] | 1.3703 | 1.3893 | 32, 4 | -1.37 % | pass |
-| alu4 | worst y[2] | 1.7840 | 1.8023 | 16, 8 | -1.01 % | pass |
-| alu4 | worst y[3] | 2.1977 | 2.2090 | 8, 8 | -0.51 % | pass |
-| alu4 | worst zero | 0.5790 | 0.5835 | 54, 18 | -0.76 % | pass |
+| chain | start rise cout rise | 1.5846 | 1.6317 | 24, 24 | -2.89 % | pass |
+| chain | start rise cout fall | 1.8335 | 1.8691 | 24, 24 | -1.90 % | pass |
+| chain | start fall cout rise | 1.7635 | 1.8267 | 24, 24 | -3.46 % | pass |
+| chain | start fall cout fall | 2.1904 | 2.2416 | 24, 24 | -2.28 % | pass |
+| carry | cin rise cout rise | 0.8115 | 0.8261 | 16, 16 | -1.76 % | pass |
+| carry | cin fall cout fall | 1.7048 | 1.6892 | 16, 16 | +0.92 % | pass |
+| nand_clkinv | start rise y rise | 0.2250 | 0.2158 | 1, 1 | +4.27 % | pass |
+| nand_clkinv | start fall y fall | 0.2974 | 0.3004 | 1, 1 | -1.00 % | pass |
+| buf_clkinv | start rise y fall | 0.3556 | 0.3628 | 1, 1 | -1.98 % | pass |
+| buf_clkinv | start fall y rise | 0.2549 | 0.2488 | 1, 1 | +2.45 % | pass |
+| nand_nand4b | start rise y rise | 0.1861 | 0.1916 | 1, 1 | -2.88 % | pass |
+| nand_nand4b | start fall y fall | 0.2367 | 0.2392 | 1, 1 | -1.06 % | pass |
+| nand_nand4b | start rise y rise at 0.02 ns | 0.1568 | 0.1641 | 1, 1 | -4.49 % | pass |
+| nand_nand4b | start fall y fall at 0.02 ns | 0.2013 | 0.2040 | 1, 1 | -1.32 % | pass |
+| clkinv_nand_nand4b | start rise y fall | 0.2397 | 0.2431 | 1, 1 | -1.38 % | pass |
+| clkinv_nand_nand4b | start fall y rise | 0.2060 | 0.2146 | 1, 1 | -3.98 % | pass |
+| clkinv_nand_nand4b | start rise y fall at 0.02 ns | 0.2183 | 0.2228 | 1, 1 | -2.03 % | pass |
+| clkinv_nand_nand4b | start fall y rise at 0.02 ns | 0.1748 | 0.1847 | 1, 1 | -5.40 % | pass |
+| alu4 | worst cout | 1.7645 | 1.7501 | 16, 8 | +0.82 % | pass |
+| alu4 | worst y[0] | 0.9683 | 0.9786 | 64, 8 | -1.06 % | pass |
+| alu4 | worst y[1] | 1.3809 | 1.3893 | 32, 4 | -0.61 % | pass |
+| alu4 | worst y[2] | 1.7960 | 1.8023 | 16, 8 | -0.34 % | pass |
+| alu4 | worst y[3] | 2.2112 | 2.2090 | 8, 8 | +0.10 % | pass |
+| alu4 | worst zero | 0.5804 | 0.5833 | 54, 18 | -0.50 % | pass |
 
 - chain start rise cout rise: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=0 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=1.
 - chain start rise cout fall: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=0 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=0.
@@ -270,8 +360,16 @@ Made by make designs from the sources of commit ccee002.
 - nand_clkinv start fall y fall: start > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > y. Slowest under nand_b=1.
 - buf_clkinv start rise y fall: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
 - buf_clkinv start fall y rise: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
+- nand_nand4b start rise y rise: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start rise y rise at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
 - alu4 worst cout: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-COUT > cout. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
-- alu4 worst y[0]: a[0] > bit_slice[0].u_fa fa_1 A-SUM > _12_ clkinv_8 A-Y > bit_slice[0].u_mux mux2i_2 A0-Y > y[0]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=0 b[3]=1 sel=0.
+- alu4 worst y[0]: a[0] > bit_slice[0].u_fa fa_1 A-SUM > _12_ clkinv_8 A-Y > bit_slice[0].u_mux mux2i_2 A0-Y > y[0]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=0 b[3]=0 sel=0.
 - alu4 worst y[1]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-SUM > _11_ clkinv_8 A-Y > bit_slice[1].u_mux mux2i_2 A0-Y > y[1]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=0 b[3]=1 sel=0.
 - alu4 worst y[2]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-SUM > _10_ clkinv_8 A-Y > bit_slice[2].u_mux mux2i_2 A0-Y > y[2]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
 - alu4 worst y[3]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-SUM > _09_ clkinv_8 A-Y > bit_slice[3].u_mux mux2i_2 A0-Y > y[3]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
@@ -281,22 +379,30 @@ Made by make designs from the sources of commit ccee002.
 
 | Design | Path | STA (ns) | ngspice, slowest (ns) | Vectors sensitising, simulated | Error | Verdict |
 |---|---|---|---|---|---|---|
-| chain | start rise cout rise | 1.5855 | 1.6483 | 24, 24 | -3.81 % | pass |
-| chain | start rise cout fall | 1.7869 | 1.8390 | 24, 24 | -2.83 % | pass |
-| chain | start fall cout rise | 1.7219 | 1.8054 | 24, 24 | -4.62 % | pass |
-| chain | start fall cout fall | 2.1063 | 2.1764 | 24, 24 | -3.22 % | pass |
-| carry | cin rise cout rise | 0.8127 | 0.8364 | 16, 16 | -2.83 % | pass |
-| carry | cin fall cout fall | 1.6222 | 1.6165 | 16, 16 | +0.35 % | pass |
-| nand_clkinv | start rise y rise | 0.2400 | 0.2247 | 1, 1 | +6.78 % | pass |
-| nand_clkinv | start fall y fall | 0.2764 | 0.2839 | 1, 1 | -2.63 % | pass |
-| buf_clkinv | start rise y fall | 0.3390 | 0.3516 | 1, 1 | -3.58 % | pass |
-| buf_clkinv | start fall y rise | 0.2563 | 0.2455 | 1, 1 | +4.40 % | pass |
-| alu4 | worst cout | 1.6781 | 1.6735 | 16, 8 | +0.28 % | pass |
-| alu4 | worst y[0] | 0.9129 | 0.9296 | 64, 8 | -1.80 % | pass |
-| alu4 | worst y[1] | 1.3058 | 1.3214 | 32, 4 | -1.18 % | pass |
-| alu4 | worst y[2] | 1.7000 | 1.7162 | 16, 8 | -0.94 % | pass |
-| alu4 | worst y[3] | 2.0942 | 2.1058 | 8, 8 | -0.55 % | pass |
-| alu4 | worst zero | 0.5332 | 0.5378 | 54, 18 | -0.85 % | pass |
+| chain | start rise cout rise | 1.6041 | 1.6486 | 24, 24 | -2.70 % | pass |
+| chain | start rise cout fall | 1.8038 | 1.8383 | 24, 24 | -1.88 % | pass |
+| chain | start fall cout rise | 1.7378 | 1.8051 | 24, 24 | -3.73 % | pass |
+| chain | start fall cout fall | 2.1206 | 2.1763 | 24, 24 | -2.56 % | pass |
+| carry | cin rise cout rise | 0.8209 | 0.8363 | 16, 16 | -1.84 % | pass |
+| carry | cin fall cout fall | 1.6272 | 1.6161 | 16, 16 | +0.68 % | pass |
+| nand_clkinv | start rise y rise | 0.2351 | 0.2247 | 1, 1 | +4.65 % | pass |
+| nand_clkinv | start fall y fall | 0.2828 | 0.2839 | 1, 1 | -0.40 % | pass |
+| buf_clkinv | start rise y fall | 0.3468 | 0.3515 | 1, 1 | -1.35 % | pass |
+| buf_clkinv | start fall y rise | 0.2525 | 0.2455 | 1, 1 | +2.87 % | pass |
+| nand_nand4b | start rise y rise | 0.1919 | 0.1966 | 1, 1 | -2.37 % | pass |
+| nand_nand4b | start fall y fall | 0.2357 | 0.2384 | 1, 1 | -1.11 % | pass |
+| nand_nand4b | start rise y rise at 0.02 ns | 0.1649 | 0.1708 | 1, 1 | -3.46 % | pass |
+| nand_nand4b | start fall y fall at 0.02 ns | 0.2038 | 0.2067 | 1, 1 | -1.42 % | pass |
+| clkinv_nand_nand4b | start rise y fall | 0.2434 | 0.2472 | 1, 1 | -1.53 % | pass |
+| clkinv_nand_nand4b | start fall y rise | 0.2050 | 0.2127 | 1, 1 | -3.62 % | pass |
+| clkinv_nand_nand4b | start rise y fall at 0.02 ns | 0.2229 | 0.2278 | 1, 1 | -2.14 % | pass |
+| clkinv_nand_nand4b | start fall y rise at 0.02 ns | 0.1817 | 0.1902 | 1, 1 | -4.45 % | pass |
+| alu4 | worst cout | 1.6831 | 1.6735 | 16, 8 | +0.58 % | pass |
+| alu4 | worst y[0] | 0.9194 | 0.9295 | 64, 8 | -1.09 % | pass |
+| alu4 | worst y[1] | 1.3138 | 1.3214 | 32, 4 | -0.57 % | pass |
+| alu4 | worst y[2] | 1.7097 | 1.7162 | 16, 8 | -0.38 % | pass |
+| alu4 | worst y[3] | 2.1056 | 2.1058 | 8, 8 | -0.01 % | pass |
+| alu4 | worst zero | 0.5334 | 0.5378 | 54, 18 | -0.81 % | pass |
 
 - chain start rise cout rise: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=0 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=1.
 - chain start rise cout fall: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=0 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=0.
@@ -308,10 +414,18 @@ Made by make designs from the sources of commit ccee002.
 - nand_clkinv start fall y fall: start > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > y. Slowest under nand_b=1.
 - buf_clkinv start rise y fall: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
 - buf_clkinv start fall y rise: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
+- nand_nand4b start rise y rise: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start rise y rise at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
 - alu4 worst cout: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-COUT > cout. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
 - alu4 worst y[0]: a[0] > bit_slice[0].u_fa fa_1 A-SUM > _12_ clkinv_8 A-Y > bit_slice[0].u_mux mux2i_2 A0-Y > y[0]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=0 b[3]=0 sel=0.
 - alu4 worst y[1]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-SUM > _11_ clkinv_8 A-Y > bit_slice[1].u_mux mux2i_2 A0-Y > y[1]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=0 b[3]=1 sel=0.
-- alu4 worst y[2]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-SUM > _10_ clkinv_8 A-Y > bit_slice[2].u_mux mux2i_2 A0-Y > y[2]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
+- alu4 worst y[2]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-SUM > _10_ clkinv_8 A-Y > bit_slice[2].u_mux mux2i_2 A0-Y > y[2]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=0 sel=0.
 - alu4 worst y[3]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-SUM > _09_ clkinv_8 A-Y > bit_slice[3].u_mux mux2i_2 A0-Y > y[3]. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
 - alu4 worst zero: b[2] > _14_ nand2_1 B-Y > _17_ nand2_1 B-Y > _18_ a221oi_1 C1-Y > zero. Slowest under a[0]=1 a[1]=1 a[2]=1 a[3]=0 b[0]=0 b[1]=0 b[3]=0 sel=1.
 
@@ -319,22 +433,30 @@ Made by make designs from the sources of commit ccee002.
 
 | Design | Path | STA (ns) | ngspice, slowest (ns) | Vectors sensitising, simulated | Error | Verdict |
 |---|---|---|---|---|---|---|
-| chain | start rise cout rise | 1.6031 | 1.6984 | 24, 24 | -5.61 % | pass |
-| chain | start rise cout fall | 1.8868 | 1.9651 | 24, 24 | -3.98 % | pass |
-| chain | start fall cout rise | 1.8131 | 1.9172 | 24, 24 | -5.43 % | pass |
-| chain | start fall cout fall | 2.2797 | 2.3685 | 24, 24 | -3.75 % | pass |
-| carry | cin rise cout rise | 0.8330 | 0.8603 | 16, 16 | -3.17 % | pass |
-| carry | cin fall cout fall | 1.8158 | 1.8017 | 16, 16 | +0.79 % | pass |
-| nand_clkinv | start rise y rise | 0.2263 | 0.2218 | 1, 1 | +2.02 % | pass |
-| nand_clkinv | start fall y fall | 0.3006 | 0.3147 | 1, 1 | -4.50 % | pass |
-| buf_clkinv | start rise y fall | 0.3571 | 0.3781 | 1, 1 | -5.57 % | pass |
-| buf_clkinv | start fall y rise | 0.2615 | 0.2589 | 1, 1 | +1.00 % | pass |
-| alu4 | worst cout | 1.8810 | 1.8674 | 16, 8 | +0.73 % | pass |
-| alu4 | worst y[0] | 1.0209 | 1.0413 | 64, 8 | -1.96 % | pass |
-| alu4 | worst y[1] | 1.4595 | 1.4801 | 32, 4 | -1.39 % | pass |
-| alu4 | worst y[2] | 1.9021 | 1.9205 | 16, 8 | -0.96 % | pass |
-| alu4 | worst y[3] | 2.3447 | 2.3553 | 8, 8 | -0.45 % | pass |
-| alu4 | worst zero | 0.6236 | 0.6288 | 54, 18 | -0.82 % | pass |
+| chain | start rise cout rise | 1.6449 | 1.6981 | 24, 24 | -3.13 % | pass |
+| chain | start rise cout fall | 1.9250 | 1.9649 | 24, 24 | -2.03 % | pass |
+| chain | start fall cout rise | 1.8513 | 1.9175 | 24, 24 | -3.45 % | pass |
+| chain | start fall cout fall | 2.3149 | 2.3687 | 24, 24 | -2.27 % | pass |
+| carry | cin rise cout rise | 0.8439 | 0.8603 | 16, 16 | -1.91 % | pass |
+| carry | cin fall cout fall | 1.8204 | 1.8016 | 16, 16 | +1.04 % | pass |
+| nand_clkinv | start rise y rise | 0.2300 | 0.2218 | 1, 1 | +3.70 % | pass |
+| nand_clkinv | start fall y fall | 0.3106 | 0.3147 | 1, 1 | -1.30 % | pass |
+| buf_clkinv | start rise y fall | 0.3693 | 0.3781 | 1, 1 | -2.34 % | pass |
+| buf_clkinv | start fall y rise | 0.2645 | 0.2589 | 1, 1 | +2.18 % | pass |
+| nand_nand4b | start rise y rise | 0.1910 | 0.1978 | 1, 1 | -3.44 % | pass |
+| nand_nand4b | start fall y fall | 0.2457 | 0.2481 | 1, 1 | -0.95 % | pass |
+| nand_nand4b | start rise y rise at 0.02 ns | 0.1615 | 0.1703 | 1, 1 | -5.16 % | pass |
+| nand_nand4b | start fall y fall at 0.02 ns | 0.2089 | 0.2113 | 1, 1 | -1.15 % | pass |
+| clkinv_nand_nand4b | start rise y fall | 0.2472 | 0.2505 | 1, 1 | -1.32 % | pass |
+| clkinv_nand_nand4b | start fall y rise | 0.2155 | 0.2253 | 1, 1 | -4.35 % | pass |
+| clkinv_nand_nand4b | start rise y fall at 0.02 ns | 0.2257 | 0.2302 | 1, 1 | -1.94 % | pass |
+| clkinv_nand_nand4b | start fall y rise at 0.02 ns | 0.1807 | 0.1922 | 1, 1 | -5.99 % | pass |
+| alu4 | worst cout | 1.8856 | 1.8674 | 16, 8 | +0.98 % | pass |
+| alu4 | worst y[0] | 1.0311 | 1.0408 | 64, 8 | -0.93 % | pass |
+| alu4 | worst y[1] | 1.4713 | 1.4801 | 32, 4 | -0.60 % | pass |
+| alu4 | worst y[2] | 1.9153 | 1.9206 | 16, 8 | -0.27 % | pass |
+| alu4 | worst y[3] | 2.3594 | 2.3553 | 8, 8 | +0.17 % | pass |
+| alu4 | worst zero | 0.6255 | 0.6287 | 54, 18 | -0.51 % | pass |
 
 - chain start rise cout rise: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=1 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=1.
 - chain start rise cout fall: start > u_buf buf_1 A-X > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > u_aoi a221oi_1 A1-Y > u_nand4 nand4b_4 B-Y > u_mux mux2i_2 A0-Y > u_xor xor3_1 A-X > u_fa fa_1 A-COUT > cout. Slowest under aoi_a2=1 aoi_b1=1 aoi_b2=0 aoi_c1=0 fa_b=0 fa_cin=1 mux_a1=1 mux_s=0 nand4_a_n=0 nand4_c=1 nand4_d=1 nand_b=1 xor_b=0 xor_c=0.
@@ -346,6 +468,14 @@ Made by make designs from the sources of commit ccee002.
 - nand_clkinv start fall y fall: start > u_nand nand2_1 A-Y > u_inv clkinv_8 A-Y > y. Slowest under nand_b=1.
 - buf_clkinv start rise y fall: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
 - buf_clkinv start fall y rise: start > u_buf buf_1 A-X > u_inv clkinv_8 A-Y > y. Slowest under no side input.
+- nand_nand4b start rise y rise: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start rise y rise at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- nand_nand4b start fall y fall at 0.02 ns: start > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start rise y fall at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
+- clkinv_nand_nand4b start fall y rise at 0.02 ns: start > u_inv clkinv_8 A-Y > u_nand nand2_1 A-Y > u_nand4 nand4b_4 B-Y > y. Slowest under a_n=0 c=1 d=1 nand_b=1.
 - alu4 worst cout: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-COUT > bit_slice[2].u_fa fa_1 CIN-COUT > bit_slice[3].u_fa fa_1 CIN-COUT > cout. Slowest under a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1 sel=0.
 - alu4 worst y[0]: a[0] > bit_slice[0].u_fa fa_1 A-SUM > _12_ clkinv_8 A-Y > bit_slice[0].u_mux mux2i_2 A0-Y > y[0]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=0 b[3]=1 sel=0.
 - alu4 worst y[1]: a[0] > bit_slice[0].u_fa fa_1 A-COUT > bit_slice[1].u_fa fa_1 CIN-SUM > _11_ clkinv_8 A-Y > bit_slice[1].u_mux mux2i_2 A0-Y > y[1]. Slowest under a[1]=0 a[2]=0 a[3]=1 b[0]=1 b[1]=1 b[2]=0 b[3]=1 sel=0.
