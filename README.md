@@ -70,7 +70,7 @@ The definition is chosen on whole timed paths at every mission. `make capacitanc
 
 Behind a slow driver a receiver draws much of its charge only once its own output moves. The charge over the swing counts all of it, and nand2_1 driving clkinv_8 alone timed 14.6 % slow at ss_100C_1v60 with it. A window on the input's edge counts only the part that comes early enough, and that part shrinks where the receiver answers later: at nbti_10y_sine25C125C_skew the slew window at 0.05 ns gave nand4b_4 B 7.54 fF on a falling edge, against 8.16 fF fresh, and nand2_1 into nand4b_4 B with a 0.02 ns start timed 10.4 % fast there. The charge up to the output's delay threshold is the charge that a driver has delivered by the time the receiving stage answers, so it follows the receiver's own speed: nand4b_4 B takes 8.41 fF fresh and 8.15 fF at that mission on a falling edge, and clkinv_8 A 22.26 fF rise and 19.20 fF fall at tt_025C_1v80, beside the kit's 21.58 and 18.84 fF. The three ramps of this definition gave worst paths within 0.02 points of each other, and 0.1 ns the least.
 
-In the build of every mission by make on the sources of commit a81c0a8 (reports/timed_paths.md) every path at every mission lies within 8.1 % of ngspice, those with a 0.02 ns start among them. The worst is clkinv_8 into nand2_1 into nand4b_4 B with a falling start of 0.02 ns, -8.06 % at nbti_10y_sine25C125C_skew and -5.40 % at tt_025C_1v80; every other path lies within 7.9 %. One figure cannot give a driver into clkinv_8 both its delay and its slew: on the stage bench at tt_025C_1v80 OpenSTA's slew of such a driver is up to 23 % short, and the next stage makes up part of it. The receivers that answer late, fa_1 and mux2i_2 S, now take figures close to their charge over the swing, and OpenSTA's delay of a driver into them is up to 9.2 % slow on the stage bench.
+In the build of every mission by make on the sources of commit a81c0a8 (reports/timed_paths.md) every path at every mission lies within 8.1 % of ngspice, those with a 0.02 ns start among them. The worst is clkinv_8 into nand2_1 into nand4b_4 B with a falling start of 0.02 ns, -8.06 % at nbti_10y_sine25C125C_skew and -5.40 % at tt_025C_1v80; every other path lies within 7.9 %. One figure cannot give a driver into clkinv_8 both its delay and its slew: on the stage bench at tt_025C_1v80 OpenSTA's slew of such a driver is up to 23 % short, and the next stage makes up part of it. The receivers that answer late, fa_1 and mux2i_2 S, take figures near their charge over the swing (fa_1 A 7.69 fF rise against 7.61 fF at tt_025C_1v80), and OpenSTA's delay of a driver into them is up to 9.2 % slow on the stage bench.
 
 The stage bench stays as a check at every mission (`make stages`, build/reports/stages_NAME.md), and CI runs it at its three corners. Each stage carries its own delay and slew bounds in tests/cases/stages/stages.toml, stated there once and set from the present definition's errors at every mission, so that a change that makes any stage worse fails. A remedy for the clkinv_8 stages is a receiver model that gives the two halves of the edge their own capacitance. OpenSTA 3.1 ignored a receiver_capacitance group when the nets carry no parasitics, so this waits for a design with parasitics.
 
@@ -145,7 +145,7 @@ The cell list is read from the kit's tt_025C_1v80 Liberty by `duty-corner cells`
 
 A cell is left out of the whole library, with its row on signoff/pending, when its run fails or when its own median error against the kit's tt_025C_1v80 tables is past 10 %, at both corners, since an aged model is no better than its fresh twin. Each library reads only its own configurations' liberty rows (`--pending-names`), so a row under library_tt does not withhold the cell from the CI sample's library, whose configuration bounds the median over its eight cells.
 
-In the build of `make library` from an empty folder at commit 3879cac (reports/library.md), 105 of the 134 cells built so far are written at both corners. 26 are withheld for their own median against the kit. Twelve are the largest drives of the buffers and inverters and nand2_8 and nor2_8, which run 9 to 25 % faster than the kit's tables (signed medians); a C-only extraction, with no wire resistance, would explain that, but this is not tested yet. The other fourteen are small cells (the one-drive OR gates, buf_1, clkbuf_1, and2_0, nand4_1, nand4b_1 and two delay cells), 10 to 15 % slower than the kit. Three cells fail in extraction (nor4bb_4, probe_p_8 and probec_p_8), each with its reason on signoff/pending. signoff gives OPEN at both corners, on those rows alone: logic 105 of 105 and arcs 2,358 of 2,358 at each corner, and a median of 4.86 % against the kit over the written cells at tt_025C_1v80. The shift check finds the median slowdown of each of the 262 aged arcs of the written cells above two tolerances of its fresh twin, with no miss. `make library` with the signed families, from an empty folder on the sources of commit ccee002, whose inputs' capacitance is the slew window, wrote and withheld the same cells, and signoff gave the same verdicts and figures at both corners (arcs 2,358 of 2,358, every pin's capacitance among them, and the median of 4.86 %).
+In the build of `make library` from an empty folder at commit 3879cac (reports/library.md), 105 of the 134 cells built so far are written at both corners. 26 are withheld for their own median against the kit. Twelve are the largest drives of the buffers and inverters and nand2_8 and nor2_8, which run 9 to 25 % faster than the kit's tables (signed medians); a C-only extraction, with no wire resistance, would explain that, but this is not tested yet. The other fourteen are small cells (the one-drive OR gates, buf_1, clkbuf_1, and2_0, nand4_1, nand4b_1 and two delay cells), 10 to 15 % slower than the kit. Three cells fail in extraction (nor4bb_4, probe_p_8 and probec_p_8), each with its reason on signoff/pending. signoff gives OPEN at both corners, on those rows alone: logic 105 of 105 and arcs 2,358 of 2,358 at each corner, and a median of 4.86 % against the kit over the written cells at tt_025C_1v80. The shift check finds the median slowdown of each of the 262 aged arcs of the written cells above two tolerances of its fresh twin, with no miss. `make library` with the signed families, from an empty folder on the sources of commit 97d52c6, whose inputs' capacitance is the charge up to the output's delay threshold, wrote and withheld the same cells in 23 min 55 s on eight CPUs, and signoff gave the same verdicts and figures at both corners (arcs 2,358 of 2,358, every pin's capacitance among them, and the median of 4.86 %); the shift check again passed all 262 aged arcs.
 
 CI does not characterise the whole library. It runs the steps that cost no transient over every listed cell on the kit's plain netlists, with no extraction: `duty-corner cell-checks` matches each cell's arcs one to one with the kit's timing groups, builds its stress graph and every pfet's PD at nbti_10y_sine25C125C_p50, and evaluates the netlist at switch level against the kit's function string over every input vector. It fails by cell name. CI also checks that signoff/library_cells.toml is what `duty-corner cells` writes now. reports/library.md gives the cells written, withheld and failed per family, the medians against the kit, the centre shares and the cost of each family.
 
