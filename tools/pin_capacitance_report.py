@@ -308,10 +308,8 @@ def render(args, candidates, chosen, committed, floors, kit, corners, paths):
     out.append("The worst path error in % per mission and candidate:\n")
     out.append("| Mission | " + " | ".join(c["name"] for c in candidates) + " | Worst path of the chosen |")
     out.append("|---|" + "---|" * len(candidates) + "---|")
+    # path_errors has failed the report on a mission with no timed path
     for mission in args.path_missions.split():
-        if not any(key[0] == mission for key in swing["paths"]):
-            out.append(f"| {mission} | " + " | ".join("no path timed" for _ in candidates) + " | |")
-            continue
         _, key = worst_path(chosen, mission)
         out.append(f"| {mission} | " + " | ".join(f"{worst_path(c, mission)[0]:+.2f}" for c in candidates)
                    + f" | {key[1]} {key[2]} |")

@@ -468,6 +468,12 @@ class BrokenInput(unittest.TestCase):
             with self.subTest(message=message):
                 self.assertFails(message, damage=damage)
 
+    def test_a_mission_with_no_timed_path(self):
+        def damage(folder, arguments):
+            write(os.path.join(folder, "study", "swing", f"paths_{AGED}.tsv"),
+                  PATH_HEADER + f"{AGED}\tchain\tnot run\tthe corner withholds fa_1\t\t\t0\t0\t\t\n")
+        self.assertFails(f"paths_{AGED}.tsv: no timed path", damage=damage)
+
     def test_no_path_mission(self):
         def damage(folder, arguments):
             arguments[arguments.index("--path-missions") + 1] = " "
